@@ -1,0 +1,34 @@
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+export PDK ?= ihp-sg13g2
+
+LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(LEAVES:%=build/netlists/%.spice)
+
+.PHONY: all netlists channel lane test plots clean
+
+all: netlists channel
+
+netlists: $(NETLISTS)
+
+# xschem exits without a netlist where HOME has no .xschem folder
+build/netlists/%.spice: cells/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(dir $@)) $<
+	@test -s $@
+
+channel:
+	$(PYTHON) -m txlane.channel --check
+
+lane: all
+	signoff sim signoff/lane.toml lane --corner typ
+
+plots: all
+	$(PYTHON) -m txlane.plots
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/lane.toml
+
+clean:
+	rm -rf build

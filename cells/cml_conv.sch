@@ -1,0 +1,73 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {CMOS to CML data level} -600 -460 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -600 -400 0 0 {name=p1 lab=a}
+C {devices/ipin.sym} -600 -380 0 0 {name=p2 lab=ab}
+C {devices/opin.sym} -600 -360 0 0 {name=p3 lab=op}
+C {devices/opin.sym} -600 -340 0 0 {name=p4 lab=on}
+C {devices/iopin.sym} -600 -320 0 0 {name=p5 lab=vcc}
+C {devices/iopin.sym} -600 -300 0 0 {name=p6 lab=vdd}
+C {devices/iopin.sym} -600 -280 0 0 {name=p7 lab=vss}
+C {devices/ipin.sym} -600 -260 0 0 {name=p8 lab=vbn}
+T {loads} -200 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -500 0 0 {name=R1 w=1u l=6u model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {devices/lab_pin.sym} 0 -530 0 0 {name=p9 lab=vcc}
+C {devices/lab_pin.sym} 0 -470 0 0 {name=p10 lab=on}
+T {about 1.6 k, 0.3 V at the 190 uA tail} 40 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 -500 0 0 {name=R2 w=1u l=6u model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {devices/lab_pin.sym} 200 -530 0 0 {name=p11 lab=vcc}
+C {devices/lab_pin.sym} 200 -470 0 0 {name=p12 lab=op}
+T {cascodes} -200 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 -300 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 20 -330 0 1 {name=p13 lab=on}
+C {devices/lab_pin.sym} -20 -300 0 0 {name=p14 lab=vcas}
+C {devices/lab_pin.sym} 20 -270 0 1 {name=p15 lab=ca}
+C {devices/lab_pin.sym} 20 -300 0 1 {name=p16 lab=vss}
+T {Nx=1, holds the input pair V_CE near 0.75 V} 40 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 200 -300 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 220 -330 0 1 {name=p17 lab=op}
+C {devices/lab_pin.sym} 180 -300 0 0 {name=p18 lab=vcas}
+C {devices/lab_pin.sym} 220 -270 0 1 {name=p19 lab=cb}
+C {devices/lab_pin.sym} 220 -300 0 1 {name=p20 lab=vss}
+T {input pair} -200 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 -100 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 20 -130 0 1 {name=p21 lab=ca}
+C {devices/lab_pin.sym} -20 -100 0 0 {name=p22 lab=a}
+C {devices/lab_pin.sym} 20 -70 0 1 {name=p23 lab=tail}
+C {devices/lab_pin.sym} 20 -100 0 1 {name=p24 lab=vss}
+T {Nx=1 at 0.2 mA, bases swing 0 to vdd, emitters near 0.4 V} 40 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 200 -100 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 220 -130 0 1 {name=p25 lab=cb}
+C {devices/lab_pin.sym} 180 -100 0 0 {name=p26 lab=ab}
+C {devices/lab_pin.sym} 220 -70 0 1 {name=p27 lab=tail}
+C {devices/lab_pin.sym} 220 -100 0 1 {name=p28 lab=vss}
+T {tail} -200 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=M1 model=sg13_lv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=4}
+C {devices/lab_pin.sym} 120 70 0 1 {name=p29 lab=tail}
+C {devices/lab_pin.sym} 80 100 0 0 {name=p30 lab=vbn}
+C {devices/lab_pin.sym} 120 130 0 1 {name=p31 lab=vss}
+C {devices/lab_pin.sym} 120 100 0 1 {name=p32 lab=vss}
+T {4 unit tails, near 0.4 V across them} 140 50 0 0 0.2 0.2 {}
+T {cascode bias} 500 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 600 -500 0 0 {name=R3 w=0.5u l=10.7u model=rhigh spiceprefix=X b=0 m=1 body=vss}
+C {devices/lab_pin.sym} 600 -530 0 0 {name=p33 lab=vcc}
+C {devices/lab_pin.sym} 600 -470 0 0 {name=p34 lab=vcas}
+T {divider at 0.70 vcc: an input that turns on with its tail near ground still sees V_CE under 1.6 V} 640 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 600 -300 0 0 {name=R4 w=0.5u l=25u model=rhigh spiceprefix=X b=0 m=1 body=vss}
+C {devices/lab_pin.sym} 600 -330 0 0 {name=p35 lab=vcas}
+C {devices/lab_pin.sym} 600 -270 0 0 {name=p36 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 800 -300 0 0 {name=C1 model=cap_cmim spiceprefix=X w=10u l=10u m=1}
+C {devices/lab_pin.sym} 800 -330 0 0 {name=p37 lab=vcas}
+C {devices/lab_pin.sym} 800 -270 0 0 {name=p38 lab=vss}
+T {about 150 fF} 840 -350 0 0 0.2 0.2 {}
+T {route to the mux tree} 1000 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 -500 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 1100 -530 0 0 {name=p39 lab=op}
+C {devices/lab_pin.sym} 1100 -470 0 0 {name=p40 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1300 -500 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 1300 -530 0 0 {name=p41 lab=on}
+C {devices/lab_pin.sym} 1300 -470 0 0 {name=p42 lab=vss}

@@ -1,0 +1,108 @@
+Design notes
+============
+
+Each entry is a failure met while building the lane, with its cause and the fix. Figures come from
+the block benches in ``benches/blocks`` or the lane bench at the typical corner, as named.
+
+Lane bench
+----------
+
+**Node {vdd} left floating.** With the whole lane in one deck, the tail DACs' reference switches sat
+at 0 V and the operating point settled with the DAC references at 6 to 8 V and 114 mA drawn from vcc.
+The lane's x line carries about 150 nodes, and ngspice replaced the late node tokens that match a
+parameter name (``vdd``, set by the corner) with the unconnected node ``{vdd}``. A short x line, or a
+deck without the kit's capacitor and diode libraries, hides it. The bench now names its supply nodes
+``vdd_supply`` and ``vcc_supply``.
+
+**Slow behavioural lane.** The first behavioural run took 5 minutes for 420 bits. The 32 kit buffers
+that drive the bus cost about 12 us of PSP evaluation per device and iteration, and ``tran 1p``
+also set the largest step to 1 ps. The step limit was dropped, since the output is interpolated to
+1 ps anyway, and the truncation-error control still follows every edge.
+
+**First transient step.** With ``tran 1p`` the lane stopped at the first time point ("timestep too
+small", in the start-up device of ``cgm_bias``, which sits in deep saturation by design). The
+operating point was sound, and the same deck runs with a 2 ps output step. The bench now writes
+``tran 2p``, which also limits the step to 2 ps, and the measurements interpolate between the 2 ps
+points. A 5 ps step limit was tried to save time, but the channel's 2 ns lossless line then rang by
+several volts (the far end fell to -1.5 V before any bit had been sent), so the step stays at 2 ps.
+
+Blocks
+------
+
+**cml_conv input device over vce_max.** In the first behavioural-plus-transistor run the input pair of
+``cml_conv`` reached V_CE = 1.75 V while conducting. While a and ab cross near 0.6 V neither input
+conducts, the tail falls to about 0.1 V, and the device that turns on next briefly has its collector at
+the cascode's off level. The cascode base divider was lowered from 0.78 vcc to 0.70 vcc.
+
+**cgm_bias start-up stalled the lane.** The first start-up circuit pulled the mirror on through an npn
+whose base sat on a clamp node, and released it with a second npn held in deep saturation (V_CE of
+14 mV) once the core ran. In the lane the time step fell to 6e-24 s at 8 ns in that saturated device,
+with or without its self-heating, and the run stopped. An NMOS release device was tried next: a
+1u/1u one let go before the core had started (I_u stayed at 0.6 nA at typ), a 0.5u/4u one held on at
+the fast corner (I_u 9.1 uA). The start-up is now an npn13G2v follower from a two-diode clamp into
+the base line. It lifts the base line from zero and is cut off (V_BE about 0.5 V) once the core runs,
+so no device is left saturated. I_u is 13.02, 14.91 and 13.14 uA at typ, slow and fast, as before.
+
+**ser2_cmos polarity.** The C2MOS master, slave and latch each invert, so the first input reached the
+selector through three inversions and the second through four. An inverter at the second input
+fixed it. A pass-gate latch after the slave was rejected before simulation, since the slave's output
+is not driven while ck is low and would share charge with the held node.
+
+**ser2_cmos output edges and skew.** With a 1u/2u output inverter, q had 120 ps edges. At 1.5u/3u the
+edges are 111 ps, but the small inverter that makes qb then drove a larger gate and the q-qb skew grew
+from 31 to 50 ps. A 1u/2u inverter there brings it to 29 ps at typ.
+
+**Pad capacitance.** The first ``pad_esd`` measured 264 fF (an 80 fF pad estimate, a 9.5 um cmim and
+47 fF of ESD diodes). A 50 fF pad estimate and an 8.2 um cmim give 198 to 203 fF.
+
+**R_rep short by its heads.** At l = 3.4 um the rppd heads made R_rep 238 ohm, so SDO sat 23 mV
+below REP at the match and the launch was 785 mV. At l = 3.58 um it is 250 ohm, with -2 mV and 802 mV.
+
+**Predriver input pair forward biased.** With the predriver's input pair on the data level, its
+base-collector junctions reached +0.45 to +0.52 V and its tail MOS drain sat near 1.8 V at the fast
+corner. Input emitter followers, each with an rppd above its NMOS sink, put the pair at -0.33 V and
+the highest MOS drain at 1.27 V.
+
+**Undersized npn13G2v dump devices.** The dump-side npn13G2v devices were below the model's rating of
+0.5 mA per um of emitter. At the fast corner the main replica's dump device lost its gain and pushed
+2.3 mA out of its base, holding ``mainn``, and SDO's 20-80% fall grew to 71 ps. Sized to that rating,
+the fall is 22 ps.
+
+**Tail DAC accuracy.** The first 7-bit DAC had its mirror V_DS at 0.18 V, on the edge of triode, and
+the current rose 4% from 0.45 to 1.0 V at the output. A larger resistor between the cascode gate and
+the mirror gate puts the mirror near 0.3 V and the error within -0.5% to +0.9%. The first 11-bit
+elements (0.3u/1u) ran in weak inversion and left the reference cascode without headroom (+2.2% at
+0.9 V). Elements of 0.15u/2u at the same current density fixed it.
+
+**Tail DAC under a switching tail node.** A 200 mVpp, 5 GHz swing at ``out`` bounced the cascode gate
+by 78 mV through C_gd and raised the average full-scale current by 3.3%. A cmim on the cascode gate,
+scaled to each DAC, brings this to 1.2% at 200 mVpp and 0.0% at 50 mVpp. Cascodes of 1.5u/0.3u in
+place of 2u/0.5u cut the output capacitance of ``tail_dac7`` from 2.4 pF to 1.5 pF.
+
+**R_ptat from one long resistor.** A single rppd for R_ptat came out at 3.6 kohm, not 4.16 kohm,
+because of its poly heads. R_ptat is now built from the same 4u x 3.58u unit as R_rep, so their
+ratio holds over the resistor corners.
+
+**Termination mirror and self-heating.** The npn13G2v tail mirror's output rose 2%/V with its
+collector voltage, from self-heating (about 775 K/W) rather than Early effect. Two devices a side
+bring it to 0.8% between 0.6 and 1.5 V.
+
+**zcode_dac accuracy and settling.** The PMOS DAC was 1.5% to 3% low because its branches ran at a
+V_SD of 0.3 to 0.4 V against the diode's 0.55 V. A self-biased cascode leaves less than 0.5% from the
+PMOS side. Switching the large mirror gates dumped charge onto ``iunit`` and the gate line carried
+about 65 pF, so a code step took 1.4 to 2.6 us to settle. Only small cascode gates are switched now,
+and a step settles in 88 ns.
+
+**Standing sink at the slow corner.** The 16 I_u standing sink was 1.5% low at 2.375 V because the
+PMOS feeding its reference ran out of headroom. A larger helper emitter lowers that node by 70 mV,
+and the ratio is now 1.002 at every corner.
+
+Channel
+-------
+
+**Coax ladder mismatch.** With the bulk delay taken out, a ladder with a skin network in series and a
+dielectric R-C network in shunt gave S11 of -5.4 to -7.8 dB between 0.3 and 1 GHz, so the pad would
+see about 130 + 55j ohm at 300 MHz. The shunt network is now the dual of the series one
+(Y = Z / Z0^2), each fitted to half of the skin and dielectric loss, and the cable's return loss is
+about 38 dB. A 20 ps ladder delay with 12 sections was 0.51 dB off at 15 GHz; with no added delay
+and 10 sections it is within 0.22 dB.

@@ -1,0 +1,69 @@
+"""Safe-operating checks of every kit device in a transient run, against the limits of its model."""
+
+import re
+
+# terminal pairs and the most each may see, volts
+MOS_THIN = [(("d", "g"), 1.6), (("d", "s"), 1.6), (("d", "b"), 1.6), (("g", "s"), 1.6), (("g", "b"), 1.6), (("s", "b"), 1.6)]
+MOS_THICK = [(("d", "s"), 3.0), (("d", "g"), 3.0), (("g", "s"), 3.0), (("g", "b"), 3.0), (("d", "b"), 1.6), (("s", "b"), 1.6)]
+LIMITS = {
+    "sg13_lv_nmos": MOS_THIN, "sg13_lv_pmos": MOS_THIN,
+    "sg13_hv_nmos": MOS_THICK, "sg13_hv_pmos": MOS_THICK,
+}
+# vce_max holds while the device conducts; vbe_max and vbc_max always
+HBT = {"npn13g2": {"vce": 1.6, "vbe": 1.6, "vbc": 5.1}, "npn13g2v": {"vce": 2.2, "vbe": 1.6, "vbc": 7.0}}
+CONDUCTING_AMPS = 1e-6
+FAILURES = re.compile(r"(?m)^(Error\b.*|.*simulation\(s\) aborted.*|.*[Tt]imestep too small.*)$")
+
+
+def voltage(node):
+    return "0" if node in ("0", "gnd") else f"v({node})"
+
+
+def checks(device):
+    """(name, ngspice expression of the worst value over the run, limit) for one device."""
+    nodes = device.nodes
+    if device.model in LIMITS:
+        return [(f"{a}{b}", f"vecmax(abs({voltage(nodes[a])}-{voltage(nodes[b])}))", limit) for (a, b), limit in LIMITS[device.model]]
+    limits = HBT[device.model]
+    current = f"@q.{device.path}.q{device.model}[ic]"
+    vce = f"({voltage(nodes['c'])}-{voltage(nodes['e'])})"
+    return [
+        ("ce", f"vecmax({vce}*({current} gt {CONDUCTING_AMPS}))", limits["vce"]),
+        ("be", f"vecmax(abs({voltage(nodes['b'])}-{voltage(nodes['e'])}))", limits["vbe"]),
+        ("bc", f"vecmax(abs({voltage(nodes['b'])}-{voltage(nodes['c'])}))", limits["vbc"]),
+    ]
+
+
+def control_lines(devices):
+    """ngspice control lines that print 'soa INDEX CHECK VALUE' for every check of every device."""
+    lines = []
+    for index, device in enumerate(devices):
+        for name, expression, _limit in checks(device):
+            lines += [f"let soa_value = {expression}", f"echo soa {index} {name} $&soa_value"]
+    return lines
+
+
+def read(log_text, devices):
+    """Worst value of every check, by (device index, check name). A missing check is an error."""
+    found = {}
+    for index, name, value in re.findall(r"(?m)^soa (\d+) (\w+) (\S+)\s*$", log_text):
+        found[int(index), name] = float(value)
+    expected = {(index, name) for index, device in enumerate(devices) for name, _expression, _limit in checks(device)}
+    if missing := expected - set(found):
+        raise ValueError(f"{len(missing)} safe-operating checks printed no value")
+    return found
+
+
+def violations(log_text, devices):
+    """Devices over a limit, each once, with the checks it fails."""
+    found, over = read(log_text, devices), {}
+    for index, device in enumerate(devices):
+        for name, _expression, limit in checks(device):
+            if found[index, name] > limit:
+                over.setdefault(device.path, []).append(f"{name} {found[index, name]:.3f} > {limit}")
+    return over
+
+
+def simulation_failure(log_text):
+    match = FAILURES.search(log_text)
+    return match[1].strip() if match else ""

@@ -1,0 +1,74 @@
+# 10 Gb/s transmit lane with an adaptive active termination
+
+This is the transmit lane of a broadcast serialiser and 75 ohm cable driver on IHP SG13G2. It takes a
+64-bit word at 156.25 MHz and drives a 10 Gb/s NRZ stream into 75 ohm or 50 ohm coax from one pad,
+SDO. The fast path is npn13G2 current-mode logic on a 2.5 V supply (vcc), and the serialiser, bias and
+control are 1.2 V CMOS (vdd).
+
+In place of a poly back-termination resistor, the pad is terminated by a second transconductor. A 1/4
+replica of the output stage, driven by the same data, makes a node REP across a fixed resistor. The
+termination pair adds gm (V_REP - V_SDO) to SDO, so the output impedance is 1/gm, and a slow loop
+trims gm until the low-passed pad equals the low-passed replica. The impedance then follows the DC
+load (75 ohm or 50 ohm) and no signal current is lost in a back termination. The idea follows
+Nauta and Dijkstra, "Analog Line Driver with Adaptive Impedance Matching", sections II and III.
+
+The lane is designed at transistor level in ngspice: xschem leaf cells in `cells/`, hand-written SPICE
+levels in `spice/`, and plain ngspice or Python benches. The logic, the bit-by-bit model, the
+calibration path and the layout of the output stage are not built yet (see Open items).
+
+## Block diagram
+
+```
+ word[63:0] @156.25M -> [gearbox 64:32, RTL] -> d[31:0] @312.5M
+   -> [ser32to8: 16 x ser2_cmos @312.5M, 8 x ser2_cmos @625M] -> 8 x 1.25 Gb/s CMOS
+   -> [cml_conv x 8] -> [mux8to2: 4 x 2:1 @1.25G, 2 x 2:1 @2.5G] -> E, O @5 Gb/s
+   -> [ffe_mux: retiming + 3 x 2:1 @5G] -> pre, main, post @10 Gb/s
+   -> [predriver x 3] -> [out_stage: 3 tap pairs, replica, termination] -> SDO -> [pad_esd] -> channel
+        tail_dac5/6/7 (taps), tail_dac11 x 3 (replica), zcode_dac + cgm_bias (termination), bias_gen (vbn)
+ SDO, REP -> [lp_filter x 2] -> [lvl_shift x 2] -> [strongarm + trim] -> CMP_OUT -> logic   (not built yet)
+```
+
+A one leaves the pad as the main tap current flowing into SDO, so SDO is active low. Bit i of a word
+leaves in UI i. The conventions, port orders and the tree's bit order are in `doc/blocks.rst`, the
+output stage in `doc/out_stage.rst`, the design review in `doc/design_review.rst` and the failures met
+on the way in `doc/design_notes.rst`.
+
+## Results
+
+RESULTS_TABLE
+
+## Codes at the typical corner
+
+The logic and the model will find the mode codes. Until they exist, the lane runs with codes found
+by `python3 -m txlane.search`, a search on our own transistor simulations of `tx_driver` with its
+channel at the typical corner:
+
+- n: bisection over the 8-bit code with FFE off (main 86 codes for 75 ohm) and static ones, until SDO
+  equals REP, as training does.
+- Delta: the offset added to n at the termination DAC whose Z_out at 100 MHz, worse of both static
+  states, lies nearest the load.
+- FFE: the far-end response to one main-tap bit is simulated once, scaled and shifted to the other
+  taps, and summed over PRBS7 for every main, pre and post code that keeps the peak current at or
+  below 13.3 mA. The codes of the highest eye are taken and then checked in the lane.
+
+SEARCH_TABLE
+
+## Using it
+
+The project needs ngspice, xschem, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy, scipy,
+matplotlib and pytest, and `signoff`, the sign-off command of this workplace. Only a last line of
+`SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on
+the open-items list, and is no sign-off.
+
+| command | what it does |
+|---|---|
+| `make lane` | netlists the cells and runs the lane bench at the typical corner (about 15 CPU-minutes) |
+| `make test` | the unit tests, the channel check, the behavioural lane, and `signoff run signoff/lane.toml` |
+| `make plots` | the channel-loss plot and the typical-corner eye in `doc/plots/` |
+| `python3 -m txlane.search --header H --netlist N` | the code search above, with a corner header and the cell netlist |
+
+`.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`.
+
+## Open items
+
+`signoff/pending` is the one list of figures not met yet and of parts not built yet. CI prints it.
