@@ -18,10 +18,10 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=p8 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=p9 lab=vss}
 T {2 unit tails at 100 uA, so 50 uA a unit at Vds near 0.55 V} 40 -50 0 0 0.2 0.2 {}
 T {gate filter} 300 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R1 w=0.5u l=20u model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R1 w=0.5u l=2u model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=p10 lab=iref}
 C {devices/lab_pin.sym} 300 30 0 0 {name=p11 lab=vbn}
-T {about 10 k, no DC current, filters iref and diode noise} 340 -50 0 0 0.2 0.2 {}
+T {about 1 k, no DC current: with the diode it sets a 20 ns settling of vbn, which start-up needs} 340 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=C1 model=cap_cmim spiceprefix=X w=40u l=40u m=4}
 C {devices/lab_pin.sym} 500 -30 0 0 {name=p12 lab=vbn}
 C {devices/lab_pin.sym} 500 30 0 0 {name=p13 lab=vss}

@@ -14,20 +14,47 @@ parameter name (``vdd``, set by the corner) with the unconnected node ``{vdd}``.
 deck without the kit's capacitor and diode libraries, hides it. The bench now names its supply nodes
 ``vdd_supply`` and ``vcc_supply``.
 
+**No operating point for the whole lane.** ngspice's Newton iteration, gmin stepping and source
+stepping each failed on the whole transistor lane, after 10 to 20 minutes together, although every
+block converges alone. The C2MOS latches of ``ser2_cmos`` leave floating nodes while their clock is
+still, and the CML latches start balanced. Nodesets on every latch output did not help, nor did an
+``rshunt`` of 1 Gohm, nor node-by-node guesses from each block's own operating point. A run from
+zero with ``uic`` starts, but the bias and the termination's start-up would need microseconds, and
+``.ic`` values for those nodes alone stopped the first time step. The bench now takes the operating
+point from ngspice's transient fallback (``optran``): 200 ns of settling at the bench's time-zero
+levels in 100 ps steps, with every latch output given a starting state. The lane then runs 5 us with
+its clocks and bus still before the first edge (see the next entry), with the step allowed to grow to
+1 ns.
+
+**Termination DAC slow from power-up.** From power-up, ``zcode_dac`` overshoots: its gate line of
+about 60 pF (255 units of 32u/1u PMOS) charges to near vdd at once, all branches turn off, and only
+I_u (13 uA) through the cgm sink can pull it back, so the termination tail takes 2 to 4 us to reach its
+current (2.38 mA at code 183 after 4 us). A start-up pull from the gate line to ground, gated by
+``iunit``, did not help, because ``iunit`` follows the gate line up through R_b. The DAC is left as
+designed, since training takes tens of microseconds anyway, and the lane bench lets the lane settle for
+5 us with its clocks still before the bus and clocks start.
+
 **Slow behavioural lane.** The first behavioural run took 5 minutes for 420 bits. The 32 kit buffers
 that drive the bus cost about 12 us of PSP evaluation per device and iteration, and ``tran 1p``
-also set the largest step to 1 ps. The step limit was dropped, since the output is interpolated to
-1 ps anyway, and the truncation-error control still follows every edge.
+also set the largest step to 1 ps. With a 5 ps step limit, which the truncation-error control
+shortens at every edge, the behavioural lane takes 2.7 minutes.
 
 **First transient step.** With ``tran 1p`` the lane stopped at the first time point ("timestep too
-small", in the start-up device of ``cgm_bias``, which sits in deep saturation by design). The
-operating point was sound, and the same deck runs with a 2 ps output step. The bench now writes
-``tran 2p``, which also limits the step to 2 ps, and the measurements interpolate between the 2 ps
-points. A 5 ps step limit was tried to save time, but the channel's 2 ns lossless line then rang by
-several volts (the far end fell to -1.5 V before any bit had been sent), so the step stays at 2 ps.
+small", in a device of ``cgm_bias``). The operating point was sound, and the same deck runs with a
+2 ps output step, so the bench writes ``tran 2p`` with a 5 ps step limit.
+
+**False ringing from interpolated output.** With ``.options interp`` and a step limit above the
+output step, the written far-end voltage fell to -1.5 V before any bit had been sent, in the channel
+alone too. Without ``interp`` the same run is flat at 2.5 V until the first bit arrives. The bench
+writes the simulator's own time points, and the measurements interpolate between them.
 
 Blocks
 ------
+
+**vbn settled in 500 ns.** The first ``bias_gen`` put 10 kohm between its diode and the 10 pF that
+holds vbn, a time constant of 100 ns, so the lane's CML tails needed about 500 ns to reach their
+current from power-up. 1 kohm brings it to about 20 ns, and the 10 pF still holds vbn against the
+tails' kickback, since at 5 GHz its impedance is a few ohms.
 
 **cml_conv input device over vce_max.** In the first behavioural-plus-transistor run the input pair of
 ``cml_conv`` reached V_CE = 1.75 V while conducting. While a and ab cross near 0.6 V neither input

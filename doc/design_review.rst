@@ -162,8 +162,12 @@ Cases from a second review of the plan
        150 mV reflection, it saturates, so the pad moves with R_L C_SDO and the return loss for
        large waves is worse than the small-signal row shows.
      - serious
-     - See the output stage's notes for the simulated edge and the large-wave reflection.
-     - Open: a return-loss case with a 150 mV wave joins the adapt bench.
+     - Confirmed, not fixed yet. The output stage bench at the slow corner gives a reflection of
+       0.06 for a 10 mV wave (24 dB, as the AC run), 0.13 to 0.16 for 50 mV, and 0.56 to 0.59 for
+       150 mV (4.6 to 5.0 dB), and a 41 ps 10-90% pad edge for an 806 mV launch. A degenerated pair
+       with a larger tail no longer follows 1/gm = 4 R_ptat / (n ln 8), so the replica law and the
+       logic change with it, and that change is reviewed first.
+     - Open: a return-loss case with a 150 mV wave joins the adapt bench, as the project's own row.
    * - 18
      - 50 ohm, slow corner, FFE off, 4 mV offset. Mission tracking settles on the averaged pad
        drop, which halves at 50% ones, so the offset term and the standing drop unbalanced by

@@ -21,6 +21,9 @@ PRBS7_PERIOD = 127
 # bus to far end, the range in which the lag is searched
 LATENCY = (5e-9, 17e-9)
 BUS_START = 100e-12
+# The transistor lane first settles with its clocks stopped, since the termination DAC's gate line
+# takes about 3 us to settle from power-up. The bus and the clocks start after this.
+POWER_UP = 5e-6
 WARMUP_BITS = 100
 COMPARED_BITS = 264
 
@@ -90,7 +93,7 @@ def pwl(times, levels):
     return "pwl(" + " ".join(f"{time:.4e} {level}" for time, level in zip(times, levels)) + ")"
 
 
-def bus_sources(words, edge=50e-12):
+def bus_sources(words, start, edge=50e-12):
     """One PWL source and one kit buffer a bus line, as the RTL's flip-flops would drive them."""
     lines, period = [], PERIODS["ck312"]
     for line in range(words.shape[1]):
@@ -98,8 +101,8 @@ def bus_sources(words, edge=50e-12):
         for cycle, word in enumerate(words):
             bit = int(word[line])
             if bit != last:
-                start = cycle * period + BUS_START
-                times += [start, start + edge]
+                change = start + cycle * period + BUS_START
+                times += [change, change + edge]
                 levels += ["{vdd}" if last else "0", "{vdd}" if bit else "0"]
                 last = bit
         levels = [level if level == "0" else "{vdd}" for level in levels]
@@ -109,12 +112,12 @@ def bus_sources(words, edge=50e-12):
     return lines
 
 
-def clock_sources(edges):
-    """CMOS clocks single ended, CML clocks as pairs, each leg through 50 ohm."""
+def clock_sources(edges, start):
+    """CMOS clocks single ended, CML clocks as pairs, each leg through 50 ohm, all still until start."""
     lines = []
     for stage in ("ck312", "ck625"):
         period, rise = PERIODS[stage], 50e-12
-        delay = (edges[stage] - rise / 2) % period
+        delay = start + (edges[stage] - rise / 2) % period
         high = period / 2 - rise
         lines.append(f"v{stage} {stage}_src 0 pulse(0 {{vdd}} {delay:.4e} {rise:.3e} {rise:.3e} {high:.4e} {period:.4e})")
         lines.append(f"r{stage} {stage}_src {stage} 50")
@@ -122,7 +125,7 @@ def clock_sources(edges):
         period = PERIODS[stage]
         rise = 25e-12 if stage == "ck5" else 40e-12
         duty = 0.49 if stage == "ck5" else 0.5
-        delay = (edges[stage] - rise / 2) % period
+        delay = start + (edges[stage] - rise / 2) % period
         high = duty * period - rise
         low, top = "{vcc-0.4}", "{vcc}"
         lines.append(f"v{stage}p {stage}p_src 0 pulse({low} {top} {delay:.4e} {rise:.3e} {rise:.3e} {high:.4e} {period:.4e})")
@@ -169,7 +172,7 @@ def block_files(cells, behavioural):
     return files
 
 
-def deck(header, files, codes, timing, cable, bits):
+def deck(header, files, codes, timing, cable, bits, start):
     """The whole lane deck at one corner."""
     words = bus_words(bits)
     channel = os.environ.get("LANE_CHANNEL_DIR", ROOT / "channel")
@@ -181,17 +184,43 @@ def deck(header, files, codes, timing, cable, bits):
     lines += ["", "* supplies and references", f"vvcc {VCC} 0 {{vcc}}", f"vvdd {VDD} 0 {{vdd}}"]
     lines += [f"i{name} {VDD} {name} 100u" for name in ("iref_bias", "iref_main", "iref_pre", "iref_post", "iref_rmain", "iref_rpre", "iref_rpost")]
     lines += ["rcmp cmp_out 0 1meg"]
-    lines += ["", "* bus and clocks", *bus_sources(words), *clock_sources(timing.rising_edges())]
+    lines += ["", "* bus and clocks", *bus_sources(words, start), *clock_sources(timing.rising_edges(), start)]
     lines += ["", "* lane", lane_call(codes, cable)]
     lines += ["", "* channel and far-end receiver", f"xchannel sdo rx channel{cable}", f"rrx rx {VCC} {cable}", "crx rx 0 250f"]
     return lines
 
 
-def control(devices, stop, probes, outputs):
+# Latches and selectors start from one of their states, since the operating point does not converge
+# from the balanced one. Levels are offsets from vcc (CML) or from ground (CMOS).
+START_STATES = {"cml_latch": {"q": ("vcc", 0.0), "qn": ("vcc", -0.3)}, "cml_mux2": {"q": ("vcc", 0.0), "qn": ("vcc", -0.3)},
+                "ser2_cmos": {"q": ("vss", 0.0), "qb": ("vdd", 0.0)}}
+
+
+def start_states(calls):
+    """Node voltages that put every latch and selector in one of its states."""
+    levels = {"vcc": supply("vcc"), "vdd": supply("vdd"), "vss": 0.0}
+    values = {}
+    for call in calls:
+        for port, (rail, offset) in START_STATES[call.model].items():
+            values.setdefault(call.nodes[port], levels[rail] + offset)
+    return values
+
+
+def nodesets(values):
+    items = [f"v({node})={value:.5g}" for node, value in values.items()]
+    return [".nodeset " + " ".join(items[index:index + 6]) for index in range(0, len(items), 6)]
+
+
+def control(devices, stop, probes, outputs, start):
     """Transient run, the safe-operating checks, and the vectors that the comparison reads."""
     saves = ["all"] + [f"@q.{device.path}.q{device.model}[ic]" for device in devices if device.model.startswith("npn")]
     lines = [".save " + " ".join(saves[index:index + 8]) for index in range(0, len(saves), 8)]
-    lines += [".options interp", ".control", "set num_threads=1", f"tran 2p {stop:.4e}", "set wr_singlescale", "set wr_vecnames"]
+    # The operating point comes from ngspice's transient fallback: 200 ns of settling at the bench's
+    # time-zero levels, in 100 ps steps. Newton, gmin and source stepping all fail on the whole lane.
+    # While the clocks are still, the step may grow to 1 ns; every edge after that is a source breakpoint.
+    largest = "1n" if start else "5p"
+    lines += [".control", "set num_threads=1", "optran 0 0 0 100p 200n 0", f"tran 2p {stop:.4e} 0 {largest}",
+              "set wr_singlescale", "set wr_vecnames"]
     lines += soa.control_lines(devices)
     vectors = ["v(rx)", "v(sdo)", "v(rep)", "i(vvcc)", "i(vvdd)"]
     for p, n in probes.taps.values():
@@ -223,13 +252,17 @@ def run(args):
     probes = BEHAVIOURAL_PROBES if "tx_driver" in behavioural else TRANSISTOR_PROBES
     total = args.latency_bits + WARMUP_BITS + args.bits + 32
     bits = prbs(7, (total // 32 + 2) * 32)
-    stop = (args.latency_bits + WARMUP_BITS + args.bits + 8) * UI
+    start = 0.0 if behavioural else POWER_UP
+    stop = start + (args.latency_bits + WARMUP_BITS + args.bits + 8) * UI
 
     files = block_files(cells, behavioural)
-    text = deck(header, files, codes, timing, args.cable, bits)
-    devices = netlist.flatten(netlist.parse(path.read_text() for path in files), lane_call(codes, args.cable))
+    text = deck(header, files, codes, timing, args.cable, bits, start)
+    found = netlist.flatten(netlist.parse(path.read_text() for path in files), lane_call(codes, args.cable), cells=list(START_STATES))
+    devices = [device for device in found if device.model in netlist.DEVICES]
+    states = start_states([device for device in found if device.model in START_STATES])
+    text += nodesets(states)
     outputs = {"waves": folder / "waves.txt", "log": folder / "lane.log"}
-    text += control(devices, stop, probes, outputs)
+    text += control(devices, stop, probes, outputs, start)
     (folder / "lane.sp").write_text("\n".join(text) + "\n")
 
     log = folder / "lane.log"
@@ -241,7 +274,7 @@ def run(args):
     if failure:
         raise SystemExit(f"lane: {failure}, see {log}")
 
-    return measure(outputs, bits, codes, probes, devices, args, corner)
+    return measure(outputs, bits, probes, devices, args, start)
 
 
 def read_table(path):
@@ -277,14 +310,15 @@ def aligned(rows, start, bits, ones_low, latency):
     return received, lag
 
 
-def measure(outputs, bits, codes, probes, devices, args, corner):
+def measure(outputs, bits, probes, devices, args, start):
     column = read_table(outputs["waves"])
     time = column["time"]
     figures = {}
 
     # far end
-    rows, start = centred_fold(time, column["v(rx)"], LATENCY[0], time[-1] - UI)
-    _received, lag = aligned(rows, start, bits, True, LATENCY)
+    latency = (start + LATENCY[0], start + LATENCY[1])
+    rows, first = centred_fold(time, column["v(rx)"], latency[0], time[-1] - UI)
+    _received, lag = aligned(rows, first, bits, True, latency)
     first_row = WARMUP_BITS + lag
     rows = rows[first_row:first_row + args.bits]
     sent = bits[WARMUP_BITS:WARMUP_BITS + len(rows)]
@@ -297,17 +331,18 @@ def measure(outputs, bits, codes, probes, devices, args, corner):
     figures["bit_errors"] = eye.count_errors(received, sent, 0).errors
     figures["eye_height_mv"] = 1e3 * eye.eye_height(rows, sent)
     figures["eye_width_ui"] = eye.eye_width(rows, sent)
-    window = (start + first_row * UI, start + (first_row + len(rows)) * UI)
+    window = (first + first_row * UI, first + (first_row + len(rows)) * UI)
 
     # taps at the output stage's inputs
     streams = {}
     for tap, (p, n) in probes.taps.items():
         difference = column[f"v({p})"] - column[f"v({n})"]
         difference = -difference if probes.crossed[tap] else difference
-        tap_rows, tap_start = centred_fold(time, difference, LATENCY[0] - 3e-9, time[-1] - UI)
+        tap_rows, tap_start = centred_fold(time, difference, latency[0] - 3e-9, time[-1] - UI)
         streams[tap] = (eye.decide(tap_rows[:, tap_rows.shape[1] // 2], 0.0, one_is_low=False), tap_start)
     main, main_start = streams["main"]
-    main_lag = eye.find_lag(main, bits, range(int((LATENCY[0] - 3e-9 - main_start) / UI), int((LATENCY[0] - 3e-9 - main_start) / UI) + PRBS7_PERIOD))
+    lowest = int((latency[0] - 3e-9 - main_start) / UI)
+    main_lag = eye.find_lag(main, bits, range(lowest, lowest + PRBS7_PERIOD))
     tap_rows = slice(WARMUP_BITS + main_lag, WARMUP_BITS + main_lag + args.bits)
     for tap in ("pre", "post"):
         offset = round((streams[tap][1] - main_start) / UI)

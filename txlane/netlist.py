@@ -68,8 +68,11 @@ def instance_parts(line):
     return plain[:-1], plain[-1]
 
 
-def flatten(subcircuits, top_line, prefix=""):
-    """Every kit device under the x line top_line, with the nodes as ngspice names them."""
+def flatten(subcircuits, top_line, prefix="", cells=()):
+    """Every kit device under the x line top_line, with the nodes as ngspice names them.
+
+    Calls of the subcircuits named in cells are listed too, as a Device with their ports' nodes.
+    """
     devices = []
 
     def walk(line, mapping, path):
@@ -88,6 +91,8 @@ def flatten(subcircuits, top_line, prefix=""):
         definition = subcircuits[model]
         if len(flat) != len(definition.ports):
             raise ValueError(f"{here}: {model} has {len(definition.ports)} ports, the call gives {len(flat)}")
+        if model in cells:
+            devices.append(Device(here, model, dict(zip(definition.ports, flat))))
         inner = dict(zip(definition.ports, flat))
         for child in definition.lines:
             if child.startswith("x"):

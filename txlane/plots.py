@@ -67,7 +67,7 @@ def plot_eye(waves, title, path=PLOT_DIR / "eye_typ.png"):
 
     column = lane.read_table(waves)
     time, voltage = column["time"], column["v(rx)"]
-    rows, start = lane.centred_fold(time, voltage, lane.LATENCY[0], time[-1] - lane.UI)
+    rows, start = lane.centred_fold(time, voltage, time[-1] - (lane.COMPARED_BITS + 20) * lane.UI, time[-1] - lane.UI)
     first = rows.shape[0] - lane.COMPARED_BITS
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     phase = np.arange(2 * eye.PHASE_STEPS) * lane.UI / eye.PHASE_STEPS * 1e12

@@ -16,7 +16,8 @@ import sys
 import numpy as np
 
 from . import eye
-from .lane import ROOT, UI, VCC, VDD, Codes, code_nodes
+from .driver import TAPS, common, driver_call, static_inputs
+from .lane import ROOT, UI, Codes
 from .prbs import prbs
 
 MAIN_FULL = {75: 86, 50: 127}
@@ -33,35 +34,23 @@ class Setup:
     cable: int
 
 
-def driver_call(codes, inputs):
-    """The x line of tx_driver, with static or driven tap inputs."""
-    nodes = list(inputs)
-    nodes += code_nodes(codes.main, 7) + code_nodes(codes.pre, 5) + code_nodes(codes.post, 6)
-    nodes += code_nodes(codes.replica(codes.main), 11) + code_nodes(codes.replica(codes.pre), 11)
-    nodes += code_nodes(codes.replica(codes.post), 11) + code_nodes(codes.termination, 8)
-    nodes += ["iref_main", "iref_pre", "iref_post", "iref_rmain", "iref_rpre", "iref_rpost", "sdo", "rep", VCC, VDD, "0", "vbn"]
-    return "xdrv " + " ".join(nodes) + " tx_driver"
-
-
-def common(setup):
-    channel = ROOT / "channel" / f"channel{setup.cable}.spice"
-    lines = [f"tx_driver search, {setup.cable} ohm", f".include {setup.header}", f".include {setup.cells}",
-             f".include {ROOT / 'spice' / 'tx_driver.spice'}", f".include {channel}",
-             f"vvcc {VCC} 0 {{vcc}}", f"vvdd {VDD} 0 {{vdd}}", f"xbias iref_bias vbn {VCC} {VDD} 0 bias_gen"]
-    lines += [f"i{name} {VDD} {name} 100u" for name in ("iref_bias", "iref_main", "iref_pre", "iref_post", "iref_rmain", "iref_rpre", "iref_rpost")]
-    lines += [f"xchannel sdo rx channel{setup.cable}", f"rrx rx {VCC} {setup.cable}", "crx rx 0 250f"]
-    return lines
-
-
-def static_inputs(ones):
-    """Tap inputs at data level through the 300 ohm of a selector's load. Pre and post enter tx_driver as they come."""
-    high, low = "{vcc}", "{vcc-0.3}"
-    lines = []
-    for tap in ("pre", "main", "post"):
-        bit = ones if tap == "main" else not ones
-        lines += [f"v{tap}p {tap}p_src 0 {high if bit else low}", f"v{tap}n {tap}n_src 0 {low if bit else high}",
-                  f"r{tap}p {tap}p_src {tap}p 300", f"r{tap}n {tap}n_src {tap}n 300"]
-    return lines
+def simulate_print(setup, name, lines):
+    """Run a deck and return every 'name = value' that it prints."""
+    path = setup.folder / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n.end\n")
+    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=setup.folder)
+    (setup.folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    values = {}
+    for line in done.stdout.splitlines():
+        words = line.split(" = ")
+        if len(words) == 2 and "#" not in words[0]:
+            try:
+                values[words[0].strip()] = float(words[1])
+            except ValueError:
+                continue
+    if done.returncode != 0 or not values or "Error" in done.stdout:
+        raise SystemExit(f"search: {name} failed, see {setup.folder / name}.log")
+    return values
 
 
 def simulate(setup, name, lines):
@@ -77,9 +66,6 @@ def simulate(setup, name, lines):
     if done.returncode != 0 or not values:
         raise SystemExit(f"search: {name} failed, see {setup.folder / name}.log")
     return values
-
-
-TAPS = ["prep", "pren", "mainp", "mainn", "postp", "postn"]
 
 
 def balance(setup, codes):
@@ -143,7 +129,7 @@ def pulse_response(setup, codes):
         lines += [f"v{tap}p {tap}p_src 0 {low}", f"v{tap}n {tap}n_src 0 {high}", f"r{tap}p {tap}p_src {tap}p 300", f"r{tap}n {tap}n_src {tap}n 300"]
     stop = start + 6e-9
     table = setup.folder / "pulse.txt"
-    lines += [".options interp", ".control", "set num_threads=1", f"tran 2p {stop}", "set wr_singlescale", "set wr_vecnames",
+    lines += [".control", "set num_threads=1", f"tran 2p {stop} 0 5p", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {table} v(rx)", "let result_done = 1", "echo result_done=$&result_done", ".endc"]
     simulate(setup, "pulse", lines)
     data = np.loadtxt(table, skiprows=1)
