@@ -22,17 +22,19 @@ still, and the CML latches start balanced. Nodesets on every latch output did no
 zero with ``uic`` starts, but the bias and the termination's start-up would need microseconds, and
 ``.ic`` values for those nodes alone stopped the first time step. The bench now takes the operating
 point from ngspice's transient fallback (``optran``): 200 ns of settling at the bench's time-zero
-levels in 100 ps steps, with every latch output given a starting state. The lane then runs 5 us with
-its clocks and bus still before the first edge (see the next entry), with the step allowed to grow to
-1 ns.
+levels in 100 ps steps, with every latch output given a starting state.
 
 **Termination DAC slow from power-up.** From power-up, ``zcode_dac`` overshoots: its gate line of
 about 60 pF (255 units of 32u/1u PMOS) charges to near vdd at once, all branches turn off, and only
 I_u (13 uA) through the cgm sink can pull it back, so the termination tail takes 2 to 4 us to reach its
-current (2.38 mA at code 183 after 4 us). A start-up pull from the gate line to ground, gated by
-``iunit``, did not help, because ``iunit`` follows the gate line up through R_b. The DAC is left as
-designed, since training takes tens of microseconds anyway, and the lane bench lets the lane settle for
-5 us with its clocks still before the bus and clocks start.
+current (2.38 mA at code 183 after 4 us). The 200 ns of ``optran`` leave it far from settled, so in
+the lane runs the termination tail is still rising while the bits are compared. Two ways round it
+failed. A start-up pull from the gate line to ground, gated by ``iunit``, did nothing, because
+``iunit`` follows the gate line up through R_b. Letting the lane settle for 4 us with its clocks still
+did settle the tail, but 0.7 ns after the clocks started ngspice stopped ("timestep too small", 1e-21
+s) in a device of ``zcode_dac`` or ``cgm_bias``, with the step limit at 1 ns or 100 ps, with gear
+integration, and with self-heating off in the tail mirror. The run with a settled tail stays an open
+item.
 
 **Slow behavioural lane.** The first behavioural run took 5 minutes for 420 bits. The 32 kit buffers
 that drive the bus cost about 12 us of PSP evaluation per device and iteration, and ``tran 1p``

@@ -1,4 +1,4 @@
-"""tx_driver alone with its bias, channel and receiver: the deck pieces of the code search and of the lane's start."""
+"""tx_driver alone with its bias, channel and receiver, as the code search simulates it."""
 
 from .lane import ROOT, VCC, VDD, code_nodes
 
@@ -36,11 +36,3 @@ def static_inputs(ones):
                   f"r{tap}p {tap}p_src {tap}p 300", f"r{tap}n {tap}n_src {tap}n 300"]
     return lines
 
-
-def operating_point(setup, codes, ones=False):
-    """Every node voltage of tx_driver with its bias and channel at one static bit, by name."""
-    from .search import simulate_print
-
-    lines = common(setup) + static_inputs(ones) + [driver_call(codes, TAPS)]
-    lines += [".control", "set num_threads=1", "op", "print all", ".endc"]
-    return simulate_print(setup, "start", lines)

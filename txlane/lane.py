@@ -21,11 +21,11 @@ PRBS7_PERIOD = 127
 # bus to far end, the range in which the lag is searched
 LATENCY = (5e-9, 17e-9)
 BUS_START = 100e-12
-# The transistor lane first settles with its clocks stopped, since the termination DAC's gate line
-# takes about 3 us to settle from power-up. The bus and the clocks start after this.
-POWER_UP = 5e-6
+# Safe-operating limits are judged from here on: the first nanoseconds still carry the settling that
+# the operating point left unfinished.
+SOA_FROM = 10e-9
 WARMUP_BITS = 100
-COMPARED_BITS = 264
+COMPARED_BITS = 260
 
 # bench clock periods
 PERIODS = {"ck312": 3.2e-9, "ck625": 1.6e-9, "ck1": 0.8e-9, "ck2": 0.4e-9, "ck5": 0.2e-9}
@@ -217,10 +217,8 @@ def control(devices, stop, probes, outputs, start):
     lines = [".save " + " ".join(saves[index:index + 8]) for index in range(0, len(saves), 8)]
     # The operating point comes from ngspice's transient fallback: 200 ns of settling at the bench's
     # time-zero levels, in 100 ps steps. Newton, gmin and source stepping all fail on the whole lane.
-    # While the clocks are still, the step may grow to 1 ns; every edge after that is a source breakpoint.
-    largest = "1n" if start else "5p"
-    lines += [".control", "set num_threads=1", "optran 0 0 0 100p 200n 0", f"tran 2p {stop:.4e} 0 {largest}",
-              "set wr_singlescale", "set wr_vecnames"]
+    lines += [".control", "set num_threads=1", "optran 0 0 0 100p 200n 0", f"tran 2p {stop:.4e} 0 5p",
+              "set wr_singlescale", "set wr_vecnames", f"let soa_window = time ge {start + SOA_FROM:.4e}"]
     lines += soa.control_lines(devices)
     vectors = ["v(rx)", "v(sdo)", "v(rep)", "i(vvcc)", "i(vvdd)"]
     for p, n in probes.taps.values():
@@ -247,12 +245,20 @@ def run(args):
     if cells and not pathlib.Path(cells).is_file():
         raise SystemExit(f"lane: no cell netlist at {cells}")
 
-    codes = Codes(main=args.main, pre=args.pre, post=args.post, n=args.n, delta=args.delta)
+    n = args.n
+    if n is None and "tx_driver" in behavioural:
+        n = Codes.n
+    if n is None:
+        # training's code at this corner: FFE off, static ones, SDO balanced against REP
+        from .search import MAIN_FULL, Setup, find_n
+        n = find_n(Setup(header, pathlib.Path(cells).resolve(), folder, args.cable), MAIN_FULL[args.cable])
+        print(f"n = {n}", file=sys.stderr)
+    codes = Codes(main=args.main, pre=args.pre, post=args.post, n=n, delta=args.delta)
     timing = BEHAVIOURAL_TIMING if set(behavioural) == set(BEHAVIOURAL_BLOCKS) else Timing()
     probes = BEHAVIOURAL_PROBES if "tx_driver" in behavioural else TRANSISTOR_PROBES
     total = args.latency_bits + WARMUP_BITS + args.bits + 32
     bits = prbs(7, (total // 32 + 2) * 32)
-    start = 0.0 if behavioural else POWER_UP
+    start = 0.0
     stop = start + (args.latency_bits + WARMUP_BITS + args.bits + 8) * UI
 
     files = block_files(cells, behavioural)
@@ -383,12 +389,12 @@ def main(argv=None):
     parser.add_argument("--behavioural", default="", help="blocks to replace by behavioural stand-ins, comma separated, or all")
     parser.add_argument("--cable", type=int, default=75, choices=(75, 50))
     parser.add_argument("--bits", type=int, default=COMPARED_BITS)
-    parser.add_argument("--latency-bits", type=int, default=140)
-    parser.add_argument("--main", type=int, default=68)
-    parser.add_argument("--pre", type=int, default=8)
-    parser.add_argument("--post", type=int, default=30)
-    parser.add_argument("--n", type=int, default=107)
-    parser.add_argument("--delta", type=int, default=5)
+    parser.add_argument("--latency-bits", type=int, default=150)
+    parser.add_argument("--main", type=int, default=72)
+    parser.add_argument("--pre", type=int, default=0)
+    parser.add_argument("--post", type=int, default=34)
+    parser.add_argument("--n", type=int, help="termination code; by default found as training finds it, at the corner")
+    parser.add_argument("--delta", type=int, default=10)
     args = parser.parse_args(argv)
     figures = run(args)
     for name, value in figures.items():

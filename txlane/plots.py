@@ -40,15 +40,7 @@ def plot_channel_loss(path=PLOT_DIR / "channel_loss.png"):
     axes.legend(fontsize=8, loc="upper right")
     figure.tight_layout()
 
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.canvas.draw()
-    image = Image.fromarray(np.asarray(figure.canvas.buffer_rgba())).convert("RGB")
-    plt.close(figure)
-
-    # a 64-colour palette keeps the file near 10 kB
-    image.quantize(colors=64).save(path, optimize=True)
-    return path
+    return save_small(figure, path)
 
 
 def save_small(figure, path):

@@ -17,7 +17,7 @@ import numpy as np
 
 from . import eye
 from .driver import TAPS, common, driver_call, static_inputs
-from .lane import ROOT, UI, Codes
+from .lane import ROOT, UI, VCC, Codes
 from .prbs import prbs
 
 MAIN_FULL = {75: 86, 50: 127}
@@ -34,36 +34,21 @@ class Setup:
     cable: int
 
 
-def simulate_print(setup, name, lines):
-    """Run a deck and return every 'name = value' that it prints."""
+def simulate(setup, name, lines):
+    """Run a deck and return every 'name = value' or 'result_name=value' that it prints."""
     path = setup.folder / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n.end\n")
     done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=setup.folder)
     (setup.folder / f"{name}.log").write_text(done.stdout + done.stderr)
     values = {}
     for line in done.stdout.splitlines():
-        words = line.split(" = ")
+        words = line.split("=")
         if len(words) == 2 and "#" not in words[0]:
             try:
-                values[words[0].strip()] = float(words[1])
+                values[words[0].strip().removeprefix("result_")] = float(words[1])
             except ValueError:
                 continue
     if done.returncode != 0 or not values or "Error" in done.stdout:
-        raise SystemExit(f"search: {name} failed, see {setup.folder / name}.log")
-    return values
-
-
-def simulate(setup, name, lines):
-    path = setup.folder / f"{name}.sp"
-    path.write_text("\n".join(lines) + "\n.end\n")
-    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=setup.folder)
-    (setup.folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    values = {}
-    for line in done.stdout.splitlines():
-        words = line.replace("=", " ").split()
-        if len(words) == 2 and words[0].startswith("result_"):
-            values[words[0][7:]] = float(words[1])
-    if done.returncode != 0 or not values:
         raise SystemExit(f"search: {name} failed, see {setup.folder / name}.log")
     return values
 

@@ -23,19 +23,22 @@ def checks(device):
     """(name, ngspice expression of the worst value over the run, limit) for one device."""
     nodes = device.nodes
     if device.model in LIMITS:
-        return [(f"{a}{b}", f"vecmax(abs({voltage(nodes[a])}-{voltage(nodes[b])}))", limit) for (a, b), limit in LIMITS[device.model]]
+        return [(f"{a}{b}", f"vecmax(abs({voltage(nodes[a])}-{voltage(nodes[b])})*soa_window)", limit) for (a, b), limit in LIMITS[device.model]]
     limits = HBT[device.model]
     current = f"@q.{device.path}.q{device.model}[ic]"
     vce = f"({voltage(nodes['c'])}-{voltage(nodes['e'])})"
     return [
-        ("ce", f"vecmax({vce}*({current} gt {CONDUCTING_AMPS}))", limits["vce"]),
-        ("be", f"vecmax(abs({voltage(nodes['b'])}-{voltage(nodes['e'])}))", limits["vbe"]),
-        ("bc", f"vecmax(abs({voltage(nodes['b'])}-{voltage(nodes['c'])}))", limits["vbc"]),
+        ("ce", f"vecmax({vce}*({current} gt {CONDUCTING_AMPS})*soa_window)", limits["vce"]),
+        ("be", f"vecmax(abs({voltage(nodes['b'])}-{voltage(nodes['e'])})*soa_window)", limits["vbe"]),
+        ("bc", f"vecmax(abs({voltage(nodes['b'])}-{voltage(nodes['c'])})*soa_window)", limits["vbc"]),
     ]
 
 
 def control_lines(devices):
-    """ngspice control lines that print 'soa INDEX CHECK VALUE' for every check of every device."""
+    """ngspice control lines that print 'soa INDEX CHECK VALUE' for every check of every device.
+
+    The vector soa_window (1 where the run is judged, else 0) must exist before these lines.
+    """
     lines = []
     for index, device in enumerate(devices):
         for name, expression, _limit in checks(device):

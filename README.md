@@ -44,14 +44,24 @@ by `python3 -m txlane.search`, a search on our own transistor simulations of `tx
 channel at the typical corner:
 
 - n: bisection over the 8-bit code with FFE off (main 86 codes for 75 ohm) and static ones, until SDO
-  equals REP, as training does.
+  equals REP, as training does. The lane bench repeats this search at the corner it runs, so each
+  corner's lane runs with the n that training would find there.
 - Delta: the offset added to n at the termination DAC whose Z_out at 100 MHz, worse of both static
   states, lies nearest the load.
 - FFE: the far-end response to one main-tap bit is simulated once, scaled and shifted to the other
   taps, and summed over PRBS7 for every main, pre and post code that keeps the peak current at or
   below 13.3 mA. The codes of the highest eye are taken and then checked in the lane.
 
-SEARCH_TABLE
+| code | 75 ohm, typical corner | from |
+|---|---|---|
+| n (termination, FFE off) | 105 at typ, 117 at slow, 96 at fast | `find_n`, repeated by the lane bench at each corner |
+| Delta | 10 (Z_out 75.5 ohm; 9 gives 76.1, 11 gives 74.4) | `python3 -m txlane.search` at typ |
+| main, pre, post | 72, 0, 34 (9.0, 0 and 4.25 mA, peak 13.25 mA) | pulse-response search at typ, estimated eye 189 mV |
+| replica | round(8 c 128 / n) for each tap code c | the rule the logic will apply |
+
+The pre tap came out at zero: with this channel the first post-cursor dominates, and every code put
+into pre was worth more in main. Delta is about twice the 5 codes first planned, because Z_out at the
+match code is 81 to 82 ohm at typ (see the output stage's notes).
 
 ## Using it
 
