@@ -151,3 +151,14 @@ def test_behavioural_lane_carries_the_prbs_and_a_wiring_slip_is_caught(tmp_path)
         assert "lane:" in bad_output or "MeasurementError" in bad_output, bad_output
     else:
         assert bad["lane.bit_errors"] > 20, bad_output
+
+
+def test_garbled_bits_give_a_lag_and_errors_not_a_stop():
+    sent = prbs(7, 600)
+    received = np.zeros(400, dtype=int)
+    received[::2] = 1
+    lag = lane.lag_of(received, sent, range(0, 127))
+    assert 0 <= lag < 127
+    assert lane.eye.count_errors(received, sent, lag).errors > 100
+
+    assert lane.lag_of(sent[10:410].copy(), sent, range(0, 127)) == 117

@@ -312,8 +312,18 @@ def aligned(rows, start, bits, ones_low, latency):
     column = rows[:, rows.shape[1] // 2]
     received = eye.decide(column, (column.max() + column.min()) / 2, one_is_low=ones_low)
     lowest = int((latency[0] - start) / UI)
-    lag = eye.find_lag(received, bits, range(lowest, lowest + PRBS7_PERIOD))
-    return received, lag
+    return received, lag_of(received, bits, range(lowest, lowest + PRBS7_PERIOD))
+
+
+def lag_of(received, bits, lags):
+    """The lag with the fewest errors. Where bits are garbled, several lags tie, and the first is taken,
+    so the run still reports its errors rather than stopping."""
+    try:
+        return eye.find_lag(received, bits, lags)
+    except eye.MeasurementError as error:
+        if "ambiguous" not in str(error):
+            raise
+        return min((eye.count_errors(received, bits, lag).errors, lag) for lag in lags)[1]
 
 
 def measure(outputs, bits, probes, devices, args, start):
@@ -348,7 +358,7 @@ def measure(outputs, bits, probes, devices, args, start):
         streams[tap] = (eye.decide(tap_rows[:, tap_rows.shape[1] // 2], 0.0, one_is_low=False), tap_start)
     main, main_start = streams["main"]
     lowest = int((latency[0] - 3e-9 - main_start) / UI)
-    main_lag = eye.find_lag(main, bits, range(lowest, lowest + PRBS7_PERIOD))
+    main_lag = lag_of(main, bits, range(lowest, lowest + PRBS7_PERIOD))
     tap_rows = slice(WARMUP_BITS + main_lag, WARMUP_BITS + main_lag + args.bits)
     for tap in ("pre", "post"):
         offset = round((streams[tap][1] - main_start) / UI)
