@@ -36,6 +36,13 @@ s) in a device of ``zcode_dac`` or ``cgm_bias``, with the step limit at 1 ns or 
 integration, and with self-heating off in the tail mirror. The run with a settled tail stays an open
 item.
 
+**Eye width read short.** The first transistor runs gave an eye width of 0.39 UI at typ and slow and
+0.78 UI at fast, while the plotted eye was open over most of the UI at every corner. The rows were
+centred on the phase with the widest gap around the mid level over the whole run, which can put a
+row's edge inside the eye, and the width does not wrap round a row's edge. The bench now centres
+the rows again on the best opening of the compared bits. The same waveforms then give 0.78, 0.79 and
+0.78 UI.
+
 **Slow behavioural lane.** The first behavioural run took 5 minutes for 420 bits. The 32 kit buffers
 that drive the bus cost about 12 us of PSP evaluation per device and iteration, and ``tran 1p``
 also set the largest step to 1 ps. With a 5 ps step limit, which the truncation-error control

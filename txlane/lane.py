@@ -340,6 +340,12 @@ def measure(outputs, bits, probes, devices, args, start):
     sent = bits[WARMUP_BITS:WARMUP_BITS + len(rows)]
     if len(rows) < 2:
         raise SystemExit("lane: the run ended before the compared bits reached the far end")
+
+    # Centre the rows again on the open eye of the compared bits. The gap around the mid level, taken
+    # over the whole run, can put a row's edge inside the eye, which then shows only part of its width.
+    best = int(np.argmax(eye.eye_openings(rows, sent)))
+    first += (best - eye.PHASE_STEPS // 2) * UI / eye.PHASE_STEPS
+    rows = eye.fold(time, column["v(rx)"], first + first_row * UI, UI, len(sent))
     middle = eye.eye_threshold(rows, sent)
     best = int(np.argmax(eye.eye_openings(rows, sent)))
     received = eye.decide(rows[:, best], middle, one_is_low=True)
