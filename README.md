@@ -35,7 +35,35 @@ on the way in `doc/design_notes.rst`.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from transistors (schematic, with the kit's junction areas and estimated
+wire loads): the lane bench in a `signoff run signoff/lane.toml` of this tree's circuits, at each of
+the three corners, over 260 compared bits of PRBS7 after 100 bits of warm-up. The eye width and the
+edge times were measured again from that run's waveforms after the eye-centring fix in the design
+notes. No figure here comes from the model, which is not built yet, and no layout has been extracted.
+A transient run proves no low error rate: ngspice's devices are silent in transient.
+
+| figure | limit | typ | slow | fast |
+|---|---|---|---|---|
+| bits compared at the far end | at least 256 | 260 | 260 | 260 |
+| bit errors | 0 | 0 | 0 | 0 |
+| eye height at the far-end receiver node | at least 100 mV | 160.7 mV | 154.8 mV | 163.3 mV |
+| eye width at that node | at least 0.55 UI (stretch 0.65) | 0.78 UI | 0.79 UI | 0.78 UI |
+| tap stream mismatches against b(k+1), b(k), b(k-1) | 0 | 0 | 0 | 0 |
+| devices over a safe-operating limit | 0 | 12 (open) | 10 (open) | 41 (open) |
+| energy per bit, all supplies and the far-end termination | 8 pJ/bit stretch, typ | 20.1 pJ/bit | 17.6 pJ/bit | 22.5 pJ/bit |
+| SDO 20-80% rise and fall, median | | 31.6, 64.1 ps | 34.6, 64.3 ps | 28.5, 63.7 ps |
+| REP 20-80% rise and fall, median | | 65.7, 64.2 ps | 29.2, 68.0 ps | 63.0, 60.8 ps |
+| termination code n found as training would | | 105 | 117 | 96 |
+
+The lane runs with the termination tail still rising, because `zcode_dac` takes about 3 us to settle
+from power-up and the run starts from a 200 ns settling of the operating point. The impedance, return
+loss and launch rows wait for the adapt bench. The channel itself is checked by
+`python3 -m txlane.channel --check`: 14.00 dB at 5 GHz and 0.400 ohm DC for both coax models, and the
+transient pulse within 0.43% of the FFT of S21 at its peak.
+
+![Channel loss](doc/plots/channel_loss.png)
+
+![Eye at the typical corner](doc/plots/eye_typ.png)
 
 ## Codes at the typical corner
 
