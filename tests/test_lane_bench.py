@@ -123,7 +123,9 @@ def start_lane(folder, root=ROOT):
 
 def finish(process):
     output, _ = process.communicate(timeout=1800)
-    values = {line.split("=")[0].strip(): float(line.split("=")[1]) for line in output.splitlines() if line.startswith("lane.")}
+    names = ("bits", "bit_errors", "eye_height_mv", "eye_width_ui", "tap_errors", "soa_violations")
+    values = {f"lane.{line.split('=')[0].strip()}": float(line.split("=")[1]) for line in output.splitlines()
+              if line.split("=")[0].strip() in names}
     return process.returncode, output, values
 
 

@@ -252,7 +252,7 @@ def run(args):
         # training's code at this corner: FFE off, static ones, SDO balanced against REP
         from .search import MAIN_FULL, Setup, find_n
         n = find_n(Setup(header, pathlib.Path(cells).resolve(), folder, args.cable), MAIN_FULL[args.cable])
-        print(f"n = {n}", file=sys.stderr)
+        print(f"termination_code = {n}")
     codes = Codes(main=args.main, pre=args.pre, post=args.post, n=n, delta=args.delta)
     timing = BEHAVIOURAL_TIMING if set(behavioural) == set(BEHAVIOURAL_BLOCKS) else Timing()
     probes = BEHAVIOURAL_PROBES if "tx_driver" in behavioural else TRANSISTOR_PROBES
@@ -413,8 +413,9 @@ def main(argv=None):
     parser.add_argument("--delta", type=int, default=10)
     args = parser.parse_args(argv)
     figures = run(args)
+    # signoff adds the bench's name: bits becomes lane.bits
     for name, value in figures.items():
-        print(f"lane.{name} = {value:.6g}" if isinstance(value, float) else f"lane.{name} = {value}")
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 
