@@ -36,6 +36,10 @@ s) in a device of ``zcode_dac`` or ``cgm_bias``, with the step limit at 1 ns or 
 integration, and with self-heating off in the tail mirror. The run with a settled tail stays an open
 item.
 
+**Figures not read by signoff.** The first whole sign-off run read no figure of the lane bench: the
+bench printed ``lane.bits = 260``, while signoff reads bare names and adds the bench's name itself.
+The rows then failed for want of a value, not on the circuit. The bench prints ``bits = 260`` now.
+
 **Eye width read short.** The first transistor runs gave an eye width of 0.39 UI at typ and slow and
 0.78 UI at fast, while the plotted eye was open over most of the UI at every corner. The rows were
 centred on the phase with the widest gap around the mid level over the whole run, which can put a
