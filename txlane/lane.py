@@ -181,6 +181,8 @@ def deck(header, files, codes, timing, cable, bits, start):
     stdcells = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     lines += [f".include {path}" for path in [stdcells, *files, channel]]
 
+    # KLU factors the lane's matrix in half the time of the default solver
+    lines += ["", ".options klu"]
     lines += ["", "* supplies and references", f"vvcc {VCC} 0 {{vcc}}", f"vvdd {VDD} 0 {{vdd}}"]
     lines += [f"i{name} {VDD} {name} 100u" for name in ("iref_bias", "iref_main", "iref_pre", "iref_post", "iref_rmain", "iref_rpre", "iref_rpost")]
     lines += ["rcmp cmp_out 0 1meg"]
