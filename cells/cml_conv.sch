@@ -53,11 +53,11 @@ C {devices/lab_pin.sym} 120 130 0 1 {name=p31 lab=vss}
 C {devices/lab_pin.sym} 120 100 0 1 {name=p32 lab=vss}
 T {4 unit tails, near 0.4 V across them} 140 50 0 0 0.2 0.2 {}
 T {cascode bias} 500 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 600 -500 0 0 {name=R3 w=0.5u l=10.7u model=rhigh spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rhigh.sym} 600 -500 0 0 {name=R3 w=0.5u l=7.9u model=rhigh spiceprefix=X b=0 m=1 body=vss}
 C {devices/lab_pin.sym} 600 -530 0 0 {name=p33 lab=vcc}
 C {devices/lab_pin.sym} 600 -470 0 0 {name=p34 lab=vcas}
-T {divider at 0.70 vcc: an input that turns on with its tail near ground still sees V_CE under 1.6 V} 640 -550 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 600 -300 0 0 {name=R4 w=0.5u l=25u model=rhigh spiceprefix=X b=0 m=1 body=vss}
+T {divider near 0.775 vcc. A cascode turning on with its collector still at vcc sees vcc - vcas + V_BE (about 1.42 V at 2.625 V)} 640 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 600 -300 0 0 {name=R4 w=0.5u l=27.8u model=rhigh spiceprefix=X b=0 m=1 body=vss}
 C {devices/lab_pin.sym} 600 -330 0 0 {name=p35 lab=vcas}
 C {devices/lab_pin.sym} 600 -270 0 0 {name=p36 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 800 -300 0 0 {name=C1 model=cap_cmim spiceprefix=X w=10u l=10u m=1}
@@ -71,3 +71,23 @@ C {devices/lab_pin.sym} 1100 -470 0 0 {name=p40 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1300 -500 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -530 0 0 {name=p41 lab=on}
 C {devices/lab_pin.sym} 1300 -470 0 0 {name=p42 lab=vss}
+T {off-side bleeds} -200 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M2 model=sg13_lv_nmos spiceprefix=X w=0.3u l=3u ng=1 m=1}
+C {devices/lab_pin.sym} 20 270 0 1 {name=p43 lab=ca}
+C {devices/lab_pin.sym} -20 300 0 0 {name=p44 lab=vbn}
+C {devices/lab_pin.sym} 20 330 0 1 {name=p45 lab=vss}
+C {devices/lab_pin.sym} 20 300 0 1 {name=p46 lab=vss}
+T {about 2 uA (3 mV off the high level). Holds an off ca near vcas - 0.7 V, where it floated to vcas - 0.35 V unbiased} 40 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 420 0 0 {name=M3 model=sg13_lv_nmos spiceprefix=X w=0.3u l=3u ng=1 m=1}
+C {devices/lab_pin.sym} 20 390 0 1 {name=p47 lab=cb}
+C {devices/lab_pin.sym} -20 420 0 0 {name=p48 lab=vbn}
+C {devices/lab_pin.sym} 20 450 0 1 {name=p49 lab=vss}
+C {devices/lab_pin.sym} 20 420 0 1 {name=p50 lab=vss}
+T {cascode emitter caps} 500 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=C4 model=cap_cmim spiceprefix=X w=1.8u l=1.8u m=1}
+C {devices/lab_pin.sym} 600 270 0 0 {name=p51 lab=ca}
+C {devices/lab_pin.sym} 600 330 0 0 {name=p52 lab=vss}
+T {about 5 fF. Takes 0.1 V off the kick that a rising base couples through C_BC into its off collector while a and ab are both low} 640 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 420 0 0 {name=C5 model=cap_cmim spiceprefix=X w=1.8u l=1.8u m=1}
+C {devices/lab_pin.sym} 600 390 0 0 {name=p53 lab=cb}
+C {devices/lab_pin.sym} 600 450 0 0 {name=p54 lab=vss}

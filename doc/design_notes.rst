@@ -40,6 +40,12 @@ item.
 bench printed ``lane.bits = 260``, while signoff reads bare names and adds the bench's name itself.
 The rows then failed for want of a value, not on the circuit. The bench prints ``bits = 260`` now.
 
+**Goals without a figure.** The second sign-off run failed its two goals (tap errors and safe-operating
+violations) with "no figure", although the bench printed both counts. A goal sees only the figures of
+the specification rows, and no row carried these counts. They are now recorded by two stretch rows,
+``tap_errors`` and ``soa_violations``, and the goals bound ``spec.tap_errors`` and
+``spec.soa_violations`` at zero.
+
 **Eye width read short.** The first transistor runs gave an eye width of 0.39 UI at typ and slow and
 0.78 UI at fast, while the plotted eye was open over most of the UI at every corner. The rows were
 centred on the phase with the widest gap around the mid level over the whole run, which can put a
@@ -73,6 +79,17 @@ tails' kickback, since at 5 GHz its impedance is a few ohms.
 ``cml_conv`` reached V_CE = 1.75 V while conducting. While a and ab cross near 0.6 V neither input
 conducts, the tail falls to about 0.1 V, and the device that turns on next briefly has its collector at
 the cascode's off level. The cascode base divider was lowered from 0.78 vcc to 0.70 vcc.
+
+**cml_conv cascodes over vce_max at the fast corner.** With the cascode bases at 0.70 vcc, a cascode
+that turns on while its collector is still at vcc sees vcc - vcas + V_BE, 1.61 to 1.63 V at the fast
+corner in the lane. The divider now sits near 0.775 vcc, which gives 1.42 V in the block bench. Raising
+vcas alone would have put the input pair back over its limit, because an off cascode carries no
+current and its emitter floated to about vcas - 0.35 V. A 2 uA NMOS bleed on each emitter holds it
+near vcas - 0.7 V, and about 5 fF of cmim on each emitter node takes 0.1 V off the kick that the rising
+input base couples into the off collector while a and ab are both low. The bench is now driven like
+``ser2_cmos``, with ab one inverter behind a. The worst conducting V_CE at typ, slow and fast is 1.34,
+1.32 and 1.41 V on the input pair and 1.37, 1.28 and 1.42 V on the cascodes. The 20-80% rise is about
+4 ps longer (``benches/blocks/cml_conv.sp``).
 
 **cgm_bias start-up stalled the lane.** The first start-up circuit pulled the mirror on through an npn
 whose base sat on a clamp node, and released it with a second npn held in deep saturation (V_CE of
