@@ -9,19 +9,19 @@ C {devices/iopin.sym} -400 -580 0 0 {name=p108 lab=istand}
 C {devices/iopin.sym} -400 -560 0 0 {name=p109 lab=vcc}
 C {devices/iopin.sym} -400 -540 0 0 {name=p110 lab=vss}
 T {supply mirror} -400 -700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -500 0 0 {name=M3 model=sg13_hv_pmos spiceprefix=X w=40u l=4u ng=4 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -500 0 0 {name=M3 model=sg13_hv_pmos spiceprefix=X w=28u l=1.4u ng=2 m=1}
 C {devices/lab_pin.sym} 20 -530 0 1 {name=l1 lab=vcc}
 C {devices/lab_pin.sym} -20 -500 0 0 {name=l2 lab=g}
 C {devices/lab_pin.sym} 20 -470 0 1 {name=l3 lab=g}
 C {devices/lab_pin.sym} 20 -500 0 1 {name=l4 lab=vcc}
-T {thick oxide, 40/4 for a V_SG near 0.95 V, so no drain sits more than 1.6 V below the well} 40 -550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -500 0 0 {name=M4 model=sg13_hv_pmos spiceprefix=X w=40u l=4u ng=4 m=1}
+T {thick oxide. At 28/1.4 the gate line is about 0.5 pF and the core settles in about 90 ns from zero. W/L of 20 gives V_SG of 0.85 V and keeps M5 saturated with 0.33 V across it at the slow corner} 40 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -500 0 0 {name=M4 model=sg13_hv_pmos spiceprefix=X w=28u l=1.4u ng=2 m=1}
 C {devices/lab_pin.sym} 320 -530 0 1 {name=l5 lab=vcc}
 C {devices/lab_pin.sym} 280 -500 0 0 {name=l6 lab=g}
 C {devices/lab_pin.sym} 320 -470 0 1 {name=l7 lab=x}
 C {devices/lab_pin.sym} 320 -500 0 1 {name=l8 lab=vcc}
 T {same as M3} 340 -550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -500 0 0 {name=M5 model=sg13_hv_pmos spiceprefix=X w=40u l=4u ng=4 m=2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -500 0 0 {name=M5 model=sg13_hv_pmos spiceprefix=X w=28u l=1.4u ng=2 m=2}
 C {devices/lab_pin.sym} 620 -530 0 1 {name=l9 lab=vcc}
 C {devices/lab_pin.sym} 580 -500 0 0 {name=l10 lab=g}
 C {devices/lab_pin.sym} 620 -470 0 1 {name=l11 lab=y}
@@ -141,7 +141,7 @@ C {devices/lab_pin.sym} 880 500 0 0 {name=l82 lab=b}
 C {devices/lab_pin.sym} 920 530 0 1 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 920 500 0 1 {name=l84 lab=vss}
 T {I_u bleed for Q10} 940 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 700 0 0 {name=R9 model=rppd spiceprefix=X w=1u l=92.0u b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 300 700 0 0 {name=R9 model=rppd spiceprefix=X w=1u l=95.4u b=0 m=1 body=vss}
 C {devices/lab_pin.sym} 300 670 0 0 {name=l85 lab=e9}
 C {devices/lab_pin.sym} 300 730 0 0 {name=l86 lab=vss}
 T {(R_ptat + 16 R8) / 2, trimmed to give 16.0 I_u} 340 650 0 0 0.2 0.2 {}
@@ -151,15 +151,15 @@ C {devices/lab_pin.sym} 1180 500 0 0 {name=l88 lab=y2}
 C {devices/lab_pin.sym} 1220 530 0 1 {name=l89 lab=e8}
 C {devices/lab_pin.sym} 1220 500 0 1 {name=l90 lab=vss}
 T {Nx=2 adds 5 fF at REP} 1240 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 700 0 0 {name=R8 model=rppd spiceprefix=X w=1u l=10.3u b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 1200 700 0 0 {name=R8 model=rppd spiceprefix=X w=1u l=10.7u b=0 m=1 body=vss}
 C {devices/lab_pin.sym} 1200 670 0 0 {name=l91 lab=e8}
 C {devices/lab_pin.sym} 1200 730 0 0 {name=l92 lab=vss}
-T {0.66 R_ptat puts the emitter at 0.52 V at 0 C and 0.72 V at 100 C} 1240 650 0 0 0.2 0.2 {}
+T {0.68 R_ptat puts the emitter at 0.535 V at the fast corner (V_CE 2.09 V with REP at vcc) and 0.75 V at the slow corner} 1240 650 0 0 0.2 0.2 {}
 T {start-up} -400 800 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 900 0 0 {name=Rs model=rhigh spiceprefix=X w=0.5u l=25u b=9 m=1 body=vss}
 C {devices/lab_pin.sym} 0 870 0 0 {name=l93 lab=vcc}
 C {devices/lab_pin.sym} 0 930 0 0 {name=l94 lab=s}
-T {830 kohm, about 2 uA into the clamp} 40 850 0 0 0.2 0.2 {}
+T {830 kohm, about 1.4 uA into the clamp} 40 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2v.sym} 300 900 0 0 {name=Qd model=npn13G2v spiceprefix=X Nx=1 El=1}
 C {devices/lab_pin.sym} 320 870 0 1 {name=l95 lab=s}
 C {devices/lab_pin.sym} 280 900 0 0 {name=l96 lab=s}
@@ -176,4 +176,4 @@ C {devices/lab_pin.sym} 620 870 0 1 {name=l99 lab=vcc}
 C {devices/lab_pin.sym} 580 900 0 0 {name=l100 lab=s}
 C {devices/lab_pin.sym} 620 930 0 1 {name=l101 lab=b}
 C {devices/lab_pin.sym} 620 900 0 1 {name=l102 lab=vss}
-T {follower lifts b from zero and is cut off, V_BE near 0.5 V, once b runs at its own level; no device is left saturated} 640 850 0 0 0.2 0.2 {}
+T {follower lifts b from zero and drops to 0.13 to 0.25 uA (V_BE 0.50 to 0.66 V) once b runs at its own level, against 13 uA in Q6. No device is left saturated} 640 850 0 0 0.2 0.2 {}

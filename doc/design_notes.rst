@@ -100,6 +100,16 @@ the fast corner (I_u 9.1 uA). The start-up is now an npn13G2v follower from a tw
 the base line. It lifts the base line from zero and is cut off (V_BE about 0.5 V) once the core runs,
 so no device is left saturated. I_u is 13.02, 14.91 and 13.14 uA at typ, slow and fast, as before.
 
+**Standing sink starved in the lane.** In the lane, 200 ns of ``optran`` left the 16 I_u standing sink
+of ``cgm_bias`` at 25 to 42 uA against 208 uA, with its emitter near 0.07 V, so with REP at 2.51 V it
+conducted at V_CE 2.40 V, over the 2.2 V of npn13G2v. The core's PMOS mirror (40u/4u) had a gate line
+of about 2 pF that only about 5 uA discharged at start-up, and the core took 375 ns to settle. A mirror
+of 28u/1.4u has a quarter of the gate area and settles in 85 to 97 ns from zero state at every corner.
+R8 is 4% longer, so Q8's emitter sits at 0.535 V at the fast corner and V_CE is 2.09 V with its collector
+at vcc, and R9 is retrimmed to keep 16 I_u (ratio 1.001, 0.998 and 1.000 at typ, slow and fast, from
+``benches/blocks/cgm_bias.sp``). I_u is now 13.05, 14.94 and 13.18 uA. ngspice stopped in Q1 during a
+fast supply edge at the slow corner, in the old cell too, so the bench ramps the supplies in 2 ns.
+
 **ser2_cmos polarity.** The C2MOS master, slave and latch each invert, so the first input reached the
 selector through three inversions and the second through four. An inverter at the second input
 fixed it. A pass-gate latch after the slave was rejected before simulation, since the slave's output
