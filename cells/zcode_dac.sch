@@ -328,3 +328,7 @@ C {sg13g2_pr/rppd.sym} 900 600 0 0 {name=Rob model=rppd spiceprefix=X w=5u l=0.9
 C {devices/lab_pin.sym} 900 570 0 0 {name=l225 lab=eob}
 C {devices/lab_pin.sym} 900 630 0 0 {name=l226 lab=vss}
 T {same as Rra} 940 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1200 400 0 0 {name=Rk model=rhigh spiceprefix=X w=0.5u l=11u b=9 m=1 body=vss}
+C {devices/lab_pin.sym} 1200 370 0 0 {name=l227 lab=vcc}
+C {devices/lab_pin.sym} 1200 430 0 0 {name=l228 lab=low}
+T {keep-alive, 340 kohm from vcc for about 5 uA (0.4 code), so tterm stays a V_BE below SDO while the gate line settles} 1240 350 0 0 0.2 0.2 {}

@@ -160,6 +160,13 @@ PMOS side. Switching the large mirror gates dumped charge onto ``iunit`` and the
 about 65 pF, so a code step took 1.4 to 2.6 us to settle. Only small cascode gates are switched now,
 and a step settles in 88 ns.
 
+**Termination mirror over vce_max at start.** At the fast corner the termination mirror's output
+devices conducted at V_CE 2.21 V in the lane. The DAC's gate line started near vdd, so the mirror
+carried under 1 uA, V_BE of Q13 and Q14 fell towards 0.4 V and ``tterm`` rose to within that of REP.
+Degeneration drops nothing at that current. A 340 kohm rhigh from vcc to the mirror's reference node
+now holds about 5 uA in the mirror from power-up, and the worst conducting V_CE at fast is 1.97 V
+(``benches/blocks/zcode_dac.sp``). It adds 0.3 to 0.5 code to the tail, which Delta absorbs.
+
 **Standing sink at the slow corner.** The 16 I_u standing sink was 1.5% low at 2.375 V because the
 PMOS feeding its reference ran out of headroom. A larger helper emitter lowers that node by 70 mV,
 and the ratio is now 1.002 at every corner.
