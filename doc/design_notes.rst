@@ -146,6 +146,17 @@ by 78 mV through C_gd and raised the average full-scale current by 3.3%. A cmim 
 scaled to each DAC, brings this to 1.2% at 200 mVpp and 0.0% at 50 mVpp. Cascodes of 1.5u/0.3u in
 place of 2u/0.5u cut the output capacitance of ``tail_dac7`` from 2.4 pF to 1.5 pF.
 
+**Replica DAC floating at code 0.** With the pre tap at code 0, the pre replica's tail node floated up
+towards the replica pair's emitter level, and the switches of ``tail_dac11`` saw 2.17 V from drain to
+bulk at the fast corner. Two npn13G2v cascodes with their bases on vdd now sit between ``out`` and the
+MOS DAC, so no MOS node rises above vdd at any code. A bare npn on the mirrors gave errors of 1.3% to
+7.7%, because the 2 um mirror elements move about 20% per volt near 0.3 V, so each bit keeps its MOS
+cascode below the npn, with wider cascodes and mirrors to fit the headroom. The reference has 127
+elements in place of 128, which matches the step of ``tail_dac7`` at its working point (+0.8%), so the
+replica ratio holds within 0.4% between 0.7 and 1.1 V (``benches/blocks/tail_dac.sp``). The cascode
+needs its output at 0.6 V or more (0.7 V at slow), and the output capacitance falls from 566 fF to
+95 fF.
+
 **R_ptat from one long resistor.** A single rppd for R_ptat came out at 3.6 kohm, not 4.16 kohm,
 because of its poly heads. R_ptat is now built from the same 4u x 3.58u unit as R_rep, so their
 ratio holds over the resistor corners.
