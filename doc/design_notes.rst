@@ -125,6 +125,18 @@ from 31 to 50 ps. A 1u/2u inverter there brings it to 29 ps at typ.
 **R_rep short by its heads.** At l = 3.4 um the rppd heads made R_rep 238 ohm, so SDO sat 23 mV
 below REP at the match and the launch was 785 mV. At l = 3.58 um it is 250 ohm, with -2 mV and 802 mV.
 
+**Every edge over vce_max.** The lane counted 12 devices over vce_max at typ: the predriver pairs at
+1.83 V and the main, post and replica tap devices at 1.67 to 1.81 V. A tap device starts and stops
+conducting while its collector is still high, so its V_CE then is about vcc - V_high + 1.0 V for the
+main dump side Q2 (40 ohm to vcc), more than the V_BE first assumed. The predriver now drives the tap
+bases from its collectors (70 ohm loads, 5 mA tail) with a 102 ohm common-mode resistor that puts the
+high level at about vcc - 0.53 V, and 0.6 pF on the common node keeps the tap base currents from
+slowing the fall. About 1 mA of the tail flows in a 750 ohm resistor, whose current follows
+vcc - 2 V_BE, so the level tracks the tap V_BE with temperature. The largest conducting npn13G2 V_CE
+in the output stage bench is 1.536, 1.521, 1.536 and 1.550 V at typ, slow, fast and slow at 0 C, and a
+predriver takes 12.5 to 16.5 mW instead of 21.6 mW. The pad-side base now sits 0.52 to 0.55 V above
+SDO at the FFE peak (case 21 of the design review).
+
 **Predriver input pair forward biased.** With the predriver's input pair on the data level, its
 base-collector junctions reached +0.45 to +0.52 V and its tail MOS drain sat near 1.8 V at the fast
 corner. Input emitter followers, each with an rppd above its NMOS sink, put the pair at -0.33 V and

@@ -185,3 +185,45 @@ Cases from a second review of the plan
        and extracted-netlist benches and the layout fault, and the lane simulates the netlist
        extracted from that layout.
      - Not built yet: the layout and its configuration.
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 20
+     - A tap or predriver device starts and stops conducting while its collector is still at its
+       high level, so every edge counts against vce_max. With the predriver's output followers
+       (high level vcc - 0.88 V), the lane showed 1.67 to 1.83 V on the predriver pairs and on
+       the tap and replica devices of ``out_stage`` at typ.
+     - serious
+     - The predriver drives the tap bases from its collectors, with the high level at about
+       vcc - 0.53 V set by a common-mode resistor. The largest conducting V_CE in the output stage
+       bench is 1.55 V at the slow corner at 0 C.
+     - The lane bench's safe-operating count at every corner, and the output stage bench.
+   * - 21
+     - With the raised predriver level, the conducting pad-side device sits 0.52 to 0.55 V forward
+       from base to collector at the FFE peak. V_CE at turn-off and this forward bias add up to
+       about 2.07 V at typ for any predriver level, so this output stage cannot hold both below
+       1.55 V and 0.4 V.
+     - moderate
+     - Accepted. The FFE peak loses 3 mV at the slow corner, and about 7 fF more at SDO costs 0.3
+       to 0.45 dB of return loss. A lower swing at the tap emitters or a cascode would need a new
+       stack and goes through review first.
+     - The output stage bench (forward V_BC, FFE peak swing and return loss at four corners); the
+       lane's eye rows.
+   * - 22
+     - The output stage bench reads the worst return loss "to 5 GHz" on a grid of 20 points a
+       decade, which ends at 4.47 GHz. At 5 GHz the return loss is about 1.2 dB lower (10.56 dB
+       at typ).
+     - moderate
+     - Not fixed in the block bench. The adapt bench, which carries the return-loss row, must
+       sweep up to and including 5 GHz.
+     - Open: the adapt bench's return-loss row.

@@ -45,13 +45,15 @@ The replica dump sides are Q8 (npn13G2v Nx=2 El=4), Q10 (Nx=1 El=3) and Q12 (Nx=
 Dump-side collectors
 ~~~~~~~~~~~~~~~~~~~~
 
-A conducting dump device sits at about vcc minus the emitter node, near 1.75 V, which is above the
-1.6 V vce_max of npn13G2. We resolve this in two ways:
+A dump device starts and stops conducting with its collector at about vcc. With the first predriver
+(high level vcc - 0.88 V) that put it near 1.75 V, above the 1.6 V vce_max of npn13G2, and the choices
+below date from then. They still hold margin with the present level (vcc - 0.53 V):
 
 - Main (Q2) keeps an npn13G2 of the same size as Q1 and returns to vcc through R1 (40 ohm). The main
   code only runs between 68 (FFE on, 8.5 mA) and 127 (15.875 mA), so R1 drops 0.34 to 0.64 V. That
-  holds V_CE at 1.38 V (typ), and Q2 never saturates because its base sits 0.88 V below vcc. Below
-  about 40 codes the drop would be too small, so the main code must not be set that low. We kept a
+  holds the static V_CE at 1.04 V (typ). At 127 codes Q2's base sits about 0.1 V above its collector,
+  which is harmless. Below about 40 codes the drop would be too small, so the main code must not be
+  set that low. We kept a
   matched npn13G2 pair here because main carries most of the edge, and identical devices give
   identical loads on both predriver outputs.
 - Pre, post and all three replica pairs use npn13G2v (vce_max 2.2 V) on the dump side with the
@@ -93,9 +95,9 @@ from the testbench at the slow corner run at 0 C and 2.375 V, at the FFE peak (1
 ======================================================  =========
 item                                                    value
 ======================================================  =========
-SDO lowest (vcc - 1.05 V)                               1.329 V
+SDO lowest (vcc - 1.04 V)                               1.332 V
 less V_BE of Q13                                        0.80 V
-``tterm`` lowest                                        0.527 V
+``tterm`` lowest                                        0.530 V
 less the mirror minimum (V_CE 0.3 V, 50 mV of R_E)      0.35 V
 margin                                                  0.18 V
 ======================================================  =========
@@ -103,29 +105,62 @@ margin                                                  0.18 V
 Predriver
 ---------
 
-The predriver is an emitter follower, a differential pair with rppd loads and a second emitter
-follower. The input followers (1 mA each) take the data pair off vcc, so the differential pair works
-with V_BC near -0.35 V instead of forward biased. The pair (2 mA tail, 200 ohm loads) gives about
-410 mV, and the output followers (2 mA each) shift it down by one V_BE. Every NMOS sink hangs below an
-rppd (450 ohm at the input, 220 ohm at the output), because a MOS drain on a follower emitter would
-see vcc - V_BE, 1.8 V at the fast corner, against the 1.6 V limit of the kit's models.
+The predriver is a pair of input emitter followers and a differential pair whose collectors drive the
+tap bases directly. The followers (0.3 mA each) move the data pair down by one V_BE, so the pair
+collectors can sit well below vcc without saturating the pair. The pair (3 emitters a side, 5 mA)
+steers its tail between two 70 ohm loads, which return to vcc through one common 102 ohm resistor
+(R3). The whole tail flows in R3 whatever the data, so R3 sets the high level near vcc - 0.53 V and
+the loads set a swing of about 370 mV. A 0.6 pF cmim from vcc to the common node keeps it still while
+the tap bases draw their switching charge. The sink drains hang below rppd as before (1.5 kohm under
+each follower), and the tail node sits two V_BE below vcc, so no MOS drain comes near 1.6 V.
 
 ==================================  ===========================
 output level                        value (typ)
 ==================================  ===========================
-high level                          1.616 V (vcc - 0.88 V)
-low level                           1.207 V
-swing, single ended                 410 mV
-20-80% rise / fall into main        17.4 ps / 15.2 ps
-delay, input to output crossing     8.5 ps
-power                               21.6 mW
+high level                          1.968 V (vcc - 0.53 V)
+low level                           1.601 V
+swing, single ended                 367 mV
+20-80% rise / fall into main        19.7 ps / 9.2 ps
+delay, input to output crossing     9.7 ps
+power                               14.6 mW
 ==================================  ===========================
 
-The high level is set by two rules. With SDO at its lowest (vcc - 1.05 V) the pad-side base is then
-0.2 V above its collector, which the HBT tolerates, and the main tail node stays above the 0.35 V
-rule at 2.375 V and 0 C (see Results). One predriver design serves all three taps, sized for main
-(Q1 and Q7, 8 emitters, plus 15 fF of route on each output). Note that three predrivers take about
-65 mW, well above the 9 mW that the power budget allows.
+The high level is set by the collector-emitter voltage of the tap devices. A tap device starts and
+stops conducting while its collector is still at the high level, and at that moment its emitter sits
+one V_BE below the base that is still rising, less the dip while the two bases cross. The main dump
+side Q2 is the worst case, because its collector returns to vcc through only 40 ohm. Counted this way
+its V_CE comes to about 1.0 V more than vcc - V_high, and it falls by as much as the high level rises.
+With the earlier output followers (high level vcc - 0.88 V) the lane showed 1.81 V on Q2 and 1.83 V on
+the predriver pairs at typ. R3 puts Q2 at 1.55 V at the slow corner at 0 C, the worst of the four
+columns in Results, and every other conducting npn13G2 stays below it.
+
+About 1 mA of the tail flows in R6 (750 ohm) from the tail node to vss instead of the NMOS sink. That
+current follows vcc - 2 V_BE, so the high level rises with the tap V_BE when the chip is cold, and the
+part of the drop that R6 carries is a resistor ratio that does not move with the rppd corner. Without
+R6 the slow corner at 0 C came out 0.05 V above typ on Q2, and with it the four columns stay within
+0.03 V.
+
+The price is forward bias on the conducting pad-side devices at the FFE peak, where the base now sits
+0.52 to 0.55 V above SDO. At typ the FFE peak moves by less than 2 mV when the high level is swept
+from vcc - 0.41 V to vcc - 0.77 V. At the slow corner, where the junction turns on earliest, it loses
+3 mV (0.3%) at our level. The FFE peak swing in Results is 2 to 8 mV below that of the followers,
+mostly from the slower settling of the tap bases. With static ones the forward-biased collector
+junction of Q1, and the 70 ohm source at its base in place of a follower, add about 7 fF at SDO, so
+the worst return loss is 0.3 dB (typ) to 0.45 dB (slow) lower than with the followers. Note that V_CE
+of Q2 at its turn-off and the forward V_BC of Q1 at the FFE peak add up to vcc - SDO lowest + V_BE +
+0.1 V, about 2.07 V at typ, for any level the predriver sets. With this output stage the predriver can
+only trade one against the other, and it cannot hold both 1.55 V and 0.4 V.
+
+The predriver testbench (``benches/blocks/predriver.sp``) gives the table above. Across the corners
+the high level is vcc - 0.52 V (fast, and slow at 0 C) to vcc - 0.56 V (slow), the swing 354 to
+370 mV, the 20-80% edges 8 to 23 ps, the delay 8 to 12 ps and the power 12.5 to 16.5 mW. The largest
+MOS drain voltage is 1.31 V (fast). The input pair reaches a forward V_BC of 0.16 V at the slow corner
+and its own V_CE stays below 1.38 V. In the 50 ohm mode (main 127 codes, FFE off) Q2 reaches 1.55 V
+at typ and 1.57 V at the slow corner at 0 C, inside the model's 1.6 V but above our 1.55 V target.
+
+One predriver design serves all three taps, sized for main (Q1 and Q7, 8 emitters, plus 15 fF of route
+on each output). Three predrivers take about 44 mW, still well above the 9 mW that the power budget
+allows.
 
 Pad
 ---
@@ -186,25 +221,30 @@ matching code, 50 ohm                             160.0        177.0        144.
 SDO high level (V)                                2.448        2.310        2.577        2.328
 SDO low level (V)                                 1.646        1.511        1.771        1.524
 launch amplitude, FFE off (mVpp)                  802          800          807          804
-SDO - REP, static zeros (mV)                      0.05         0.44         0.18         0.27
-SDO - REP, static ones (mV)                       -2.17        -1.67        1.54         0.46
-SDO rise / fall, 20-80% (ps)                      23.2 / 23.4  25.9 / 25.5  21.1 / 22.0  25.5 / 25.6
-REP rise / fall, 20-80% (ps)                      18.5 / 16.1  22.3 / 19.0  15.5 / 14.1  21.3 / 18.4
-SDO rise / fall, 10-90% (ps)                      37.1 / 36.4  41.4 / 39.7  33.6 / 34.2  40.8 / 40.1
+SDO - REP, static zeros (mV)                      0.04         0.40         0.18         0.26
+SDO - REP, static ones (mV)                       -2.15        -1.71        1.58         0.48
+SDO rise / fall, 20-80% (ps)                      23.2 / 23.1  26.0 / 25.7  21.1 / 21.6  25.4 / 25.5
+REP rise / fall, 20-80% (ps)                      18.3 / 16.5  22.1 / 19.9  15.4 / 14.2  21.0 / 19.3
+SDO rise / fall, 10-90% (ps)                      37.2 / 36.3  41.8 / 40.4  33.8 / 34.0  40.8 / 40.2
 Z_out at 100 MHz, static ones (ohm)               81.0         84.5         79.5         82.5
 Z_out at 100 MHz, static zeros (ohm)              80.8         84.4         79.3         82.4
-return loss, worst to 5 GHz (dB)                  12.1         10.5         13.2         10.9
-FFE peak swing (mVpp)                             1010         1007         1012         1011
-SDO lowest at the FFE peak (V)                    1.449        1.315        1.576        1.329
-``tmain`` lowest, FFE on (V)                      0.563        0.513        0.682        0.370
-``tterm`` lowest, FFE on (V)                      0.680        0.606        0.789        0.527
-V_CE of Q2, static zeros (V)                      1.38         1.28         1.42         1.42
+return loss, worst to 5 GHz (dB)                  11.8         10.1         13.0         10.6
+FFE peak swing (mVpp)                             1006         999          1010         1005
+SDO lowest at the FFE peak (V)                    1.452        1.319        1.577        1.332
+``tmain`` lowest, FFE on (V)                      0.891        0.773        1.024        0.749
+``tterm`` lowest, FFE on (V)                      0.682        0.610        0.791        0.530
+V_CE of Q2, static zeros (V)                      1.04         1.00         1.06         1.03
 V_CE of Q14, static ones (V)                      1.62         1.57         1.64         1.65
+largest V_CE, conducting npn13G2, FFE off (V)     1.536        1.521        1.536        1.550
+largest V_CE, conducting npn13G2, FFE on (V)      1.530        1.513        1.530        1.543
+largest V_CE, predriver HBTs (V)                  1.31         1.17         1.34         1.38
+largest V_CE, conducting npn13G2v (V)             1.82         1.76         1.83         1.85
+pad-side base above SDO, FFE on (V)               0.535        0.519        0.537        0.549
+largest predriver MOS drain (V)                   1.18         1.07         1.32         1.00
 ================================================  ===========  ===========  ===========  ===========
 
-The lowest ``tmain`` (0.37 V at 0 C) is the short dip while the main pair crosses over. The static
-value is 0.49 V at that corner. Both meet the 0.35 V rule, but with little margin, so the predriver
-high level must not come down.
+The lowest ``tmain`` (0.75 V at the slow corner at 0 C) is the short dip while the main pair crosses
+over, well above the 0.35 V rule now that the predriver high level sits at about vcc - 0.53 V.
 
 Z_out depends on the termination code offset Δ as follows (static ones, Δ added to the termination
 tail only):
@@ -220,13 +260,6 @@ Z_out falls more slowly with Δ than 1/n would suggest, because about 10 ohm of 
 ideality of the pair and its base terms) does not scale with the tail. At typ a Δ of about 10 codes
 brings the 75 ohm case to 75 ohm, and the 50 ohm case needs about 21 codes, more than the 5 and 12
 codes assumed so far. The spread of Z_out over the corners at a fixed Δ is about 6%.
-
-The predriver testbench (``benches/blocks/predriver.sp``) drives the main pair and its replica from
-one predriver, with 10.75 mA into 75 ohm and 15.875 mA into 50 ohm. Its figures at typ are in the
-predriver table above. Across the corners the high level is 1.53 V (slow) to 1.74 V (fast), the
-swing 394 to 428 mV, the 20-80% edges 12 to 20 ps, the delay 7 to 11 ps and the power 20 to
-24 mW. The largest MOS drain voltage is 1.27 V (fast), and the input pair stays at V_BC of -0.30 V or
-lower.
 
 Large-signal return loss
 ------------------------

@@ -81,6 +81,16 @@ Rload sdo far {rload}
 Vfar far 0 dc {vcc} pwl(0 {vcc} 1n {vcc} 1.03n {vcc+vstep})
 Iac 0 sdo dc 0 ac 1
 
+* collector currents for the safe-operating check
+.save all
+.save @q.xpdpre.xq1.qnpn13g2[ic] @q.xpdpre.xq2.qnpn13g2[ic] @q.xpdpre.xq3.qnpn13g2[ic] @q.xpdpre.xq4.qnpn13g2[ic]
+.save @q.xpdmain.xq1.qnpn13g2[ic] @q.xpdmain.xq2.qnpn13g2[ic] @q.xpdmain.xq3.qnpn13g2[ic] @q.xpdmain.xq4.qnpn13g2[ic]
+.save @q.xpdpost.xq1.qnpn13g2[ic] @q.xpdpost.xq2.qnpn13g2[ic] @q.xpdpost.xq3.qnpn13g2[ic] @q.xpdpost.xq4.qnpn13g2[ic]
+.save @q.xdut.xq1.qnpn13g2[ic] @q.xdut.xq2.qnpn13g2[ic] @q.xdut.xq3.qnpn13g2[ic] @q.xdut.xq5.qnpn13g2[ic]
+.save @q.xdut.xq7.qnpn13g2[ic] @q.xdut.xq9.qnpn13g2[ic] @q.xdut.xq11.qnpn13g2[ic] @q.xdut.xq4.qnpn13g2v[ic]
+.save @q.xdut.xq6.qnpn13g2v[ic] @q.xdut.xq8.qnpn13g2v[ic] @q.xdut.xq10.qnpn13g2v[ic] @q.xdut.xq12.qnpn13g2v[ic]
+.save @q.xdut.xq13.qnpn13g2v[ic] @q.xdut.xq14.qnpn13g2v[ic]
+
 .control
 
 * unit current at this corner
@@ -135,54 +145,143 @@ alterparam nterm = $n75
 alterparam hold = 0
 reset
 
-* FFE off at the matched code
-tran 0.5p 6.6n
-meas tran sdo_zero avg v(sdo) from=0.9n to=1.7n
-meas tran sdo_one avg v(sdo) from=2.5n to=3.3n
-meas tran rep_zero avg v(rep) from=0.9n to=1.7n
-meas tran rep_one avg v(rep) from=2.5n to=3.3n
-meas tran tmain_one avg v(tmain) from=2.5n to=3.3n
-let vce_q2 = v(xdut.dmain) - v(tmain)
-let vce_q14 = v(vcc) - v(tterm)
-meas tran vce_q2_zero avg vce_q2 from=0.9n to=1.7n
-meas tran vce_q14_one avg vce_q14 from=2.5n to=3.3n
-let swing = sdo_zero - sdo_one
-let rswing = rep_zero - rep_one
-let s10 = sdo_one + 0.1*swing
-let s20 = sdo_one + 0.2*swing
-let s80 = sdo_one + 0.8*swing
-let s90 = sdo_one + 0.9*swing
-let r20 = rep_one + 0.2*rswing
-let r80 = rep_one + 0.8*rswing
-meas tran tf_sdo trig v(sdo) val=$&s80 fall=1 td=1.6n targ v(sdo) val=$&s20 fall=1 td=1.6n
-meas tran tr_sdo trig v(sdo) val=$&s20 rise=1 td=3.2n targ v(sdo) val=$&s80 rise=1 td=3.2n
-meas tran tf_rep trig v(rep) val=$&r80 fall=1 td=1.6n targ v(rep) val=$&r20 fall=1 td=1.6n
-meas tran tr_rep trig v(rep) val=$&r20 rise=1 td=3.2n targ v(rep) val=$&r80 rise=1 td=3.2n
-meas tran tf90_sdo trig v(sdo) val=$&s90 fall=1 td=1.6n targ v(sdo) val=$&s10 fall=1 td=1.6n
-meas tran tr90_sdo trig v(sdo) val=$&s10 rise=1 td=3.2n targ v(sdo) val=$&s90 rise=1 td=3.2n
-let launch_mvpp = 1000*swing
-let sdo_minus_rep_zeros_mv = 1000*(sdo_zero - rep_zero)
-let sdo_minus_rep_ones_mv = 1000*(sdo_one - rep_one)
-let sdo_rise_2080_ps = 1e12*tr_sdo
-let sdo_fall_2080_ps = 1e12*tf_sdo
-let rep_rise_2080_ps = 1e12*tr_rep
-let rep_fall_2080_ps = 1e12*tf_rep
-let sdo_rise_1090_ps = 1e12*tr90_sdo
-let sdo_fall_1090_ps = 1e12*tf90_sdo
-echo "sdo_high_v = $&sdo_zero"
-echo "sdo_low_v = $&sdo_one"
-echo "launch_mvpp = $&launch_mvpp"
-echo "sdo_minus_rep_zeros_mv = $&sdo_minus_rep_zeros_mv"
-echo "sdo_minus_rep_ones_mv = $&sdo_minus_rep_ones_mv"
-echo "sdo_rise_2080_ps = $&sdo_rise_2080_ps"
-echo "sdo_fall_2080_ps = $&sdo_fall_2080_ps"
-echo "rep_rise_2080_ps = $&rep_rise_2080_ps"
-echo "rep_fall_2080_ps = $&rep_fall_2080_ps"
-echo "sdo_rise_1090_ps = $&sdo_rise_1090_ps"
-echo "sdo_fall_1090_ps = $&sdo_fall_1090_ps"
-echo "tmain_ones_v = $&tmain_one"
-echo "vce_q2_zeros_v = $&vce_q2_zero"
-echo "vce_q14_ones_v = $&vce_q14_one"
+* transients at the matched code, FFE off and then FFE on (68, 8 and 30 codes)
+foreach ffe 0 1
+  if $ffe = 0
+    set mode = off
+  else
+    set mode = on
+    alterparam cmain = 68
+    alterparam cpre = 8
+    alterparam cpost = 30
+  end
+  reset
+  tran 0.5p 6.6n
+  if $ffe = 0
+    meas tran sdo_zero avg v(sdo) from=0.9n to=1.7n
+    meas tran sdo_one avg v(sdo) from=2.5n to=3.3n
+    meas tran rep_zero avg v(rep) from=0.9n to=1.7n
+    meas tran rep_one avg v(rep) from=2.5n to=3.3n
+    meas tran tmain_one avg v(tmain) from=2.5n to=3.3n
+    let vce_q2 = v(xdut.dmain) - v(tmain)
+    let vce_q14 = v(vcc) - v(tterm)
+    meas tran vce_q2_zero avg vce_q2 from=0.9n to=1.7n
+    meas tran vce_q14_one avg vce_q14 from=2.5n to=3.3n
+    let swing = sdo_zero - sdo_one
+    let rswing = rep_zero - rep_one
+    let s10 = sdo_one + 0.1*swing
+    let s20 = sdo_one + 0.2*swing
+    let s80 = sdo_one + 0.8*swing
+    let s90 = sdo_one + 0.9*swing
+    let r20 = rep_one + 0.2*rswing
+    let r80 = rep_one + 0.8*rswing
+    meas tran tf_sdo trig v(sdo) val=$&s80 fall=1 td=1.6n targ v(sdo) val=$&s20 fall=1 td=1.6n
+    meas tran tr_sdo trig v(sdo) val=$&s20 rise=1 td=3.2n targ v(sdo) val=$&s80 rise=1 td=3.2n
+    meas tran tf_rep trig v(rep) val=$&r80 fall=1 td=1.6n targ v(rep) val=$&r20 fall=1 td=1.6n
+    meas tran tr_rep trig v(rep) val=$&r20 rise=1 td=3.2n targ v(rep) val=$&r80 rise=1 td=3.2n
+    meas tran tf90_sdo trig v(sdo) val=$&s90 fall=1 td=1.6n targ v(sdo) val=$&s10 fall=1 td=1.6n
+    meas tran tr90_sdo trig v(sdo) val=$&s10 rise=1 td=3.2n targ v(sdo) val=$&s90 rise=1 td=3.2n
+    let launch_mvpp = 1000*swing
+    let sdo_minus_rep_zeros_mv = 1000*(sdo_zero - rep_zero)
+    let sdo_minus_rep_ones_mv = 1000*(sdo_one - rep_one)
+    let sdo_rise_2080_ps = 1e12*tr_sdo
+    let sdo_fall_2080_ps = 1e12*tf_sdo
+    let rep_rise_2080_ps = 1e12*tr_rep
+    let rep_fall_2080_ps = 1e12*tf_rep
+    let sdo_rise_1090_ps = 1e12*tr90_sdo
+    let sdo_fall_1090_ps = 1e12*tf90_sdo
+    echo "sdo_high_v = $&sdo_zero"
+    echo "sdo_low_v = $&sdo_one"
+    echo "launch_mvpp = $&launch_mvpp"
+    echo "sdo_minus_rep_zeros_mv = $&sdo_minus_rep_zeros_mv"
+    echo "sdo_minus_rep_ones_mv = $&sdo_minus_rep_ones_mv"
+    echo "sdo_rise_2080_ps = $&sdo_rise_2080_ps"
+    echo "sdo_fall_2080_ps = $&sdo_fall_2080_ps"
+    echo "rep_rise_2080_ps = $&rep_rise_2080_ps"
+    echo "rep_fall_2080_ps = $&rep_fall_2080_ps"
+    echo "sdo_rise_1090_ps = $&sdo_rise_1090_ps"
+    echo "sdo_fall_1090_ps = $&sdo_fall_1090_ps"
+    echo "tmain_ones_v = $&tmain_one"
+    echo "vce_q2_zeros_v = $&vce_q2_zero"
+    echo "vce_q14_ones_v = $&vce_q14_one"
+  else
+    meas tran ffe_hi max v(sdo) from=3.3n to=6.5n
+    meas tran ffe_lo min v(sdo) from=3.3n to=6.5n
+    meas tran ffe_zero avg v(sdo) from=0.9n to=1.7n
+    meas tran ffe_one avg v(sdo) from=2.5n to=3.3n
+    meas tran ffe_tail min v(tmain) from=3.3n to=6.5n
+    meas tran ffe_tterm min v(tterm) from=3.3n to=6.5n
+    let ffe_peak_mvpp = 1000*(ffe_hi - ffe_lo)
+    let ffe_static_mvpp = 1000*(ffe_zero - ffe_one)
+    echo "ffe_peak_mvpp = $&ffe_peak_mvpp"
+    echo "ffe_static_mvpp = $&ffe_static_mvpp"
+    echo "ffe_sdo_min_v = $&ffe_lo"
+    echo "ffe_tmain_min_v = $&ffe_tail"
+    echo "ffe_tterm_min_v = $&ffe_tterm"
+  end
+
+  * worst V_CE of every HBT while its collector carries more than 1 uA
+  let window = time ge 0.2n
+  let vce_predriver = 0
+  let drain_predriver = vecmax(v(vbn))
+  foreach tap pre main post
+    let vce1 = vecmax((v({$tap}n)-v(xpd{$tap}.ta))*(@q.xpd{$tap}.xq1.qnpn13g2[ic] gt 1u)*window)
+    let vce2 = vecmax((v({$tap}p)-v(xpd{$tap}.ta))*(@q.xpd{$tap}.xq2.qnpn13g2[ic] gt 1u)*window)
+    let vce3 = vecmax((v(vcc)-v(xpd{$tap}.bp))*(@q.xpd{$tap}.xq3.qnpn13g2[ic] gt 1u)*window)
+    let vce4 = vecmax((v(vcc)-v(xpd{$tap}.bn))*(@q.xpd{$tap}.xq4.qnpn13g2[ic] gt 1u)*window)
+    compose vce_all values $&vce_predriver $&vce1 $&vce2 $&vce3 $&vce4
+    let vce_predriver = vecmax(vce_all)
+    let drain1 = vecmax(v(xpd{$tap}.ta)*window)
+    let drain2 = vecmax(v(xpd{$tap}.gp)*window)
+    let drain3 = vecmax(v(xpd{$tap}.gn)*window)
+    compose drain_all values $&drain_predriver $&drain1 $&drain2 $&drain3
+    let drain_predriver = vecmax(drain_all)
+  end
+  echo "vce_predriver_max_v_{$mode} = $&vce_predriver"
+  echo "predriver_drain_max_v_{$mode} = $&drain_predriver"
+
+  set devices = ( q1 q2 q3 q5 q7 q9 q11 )
+  set collectors = ( sdo xdut.dmain sdo sdo rep rep rep )
+  set emitters = ( tmain tmain tpre tpost rmain rpre rpost )
+  let index = 0
+  let vce_taps = 0
+  foreach device $devices
+    let index = index + 1
+    set collector = $collectors[$&index]
+    set emitter = $emitters[$&index]
+    let vce = vecmax((v($collector)-v($emitter))*(@q.xdut.x{$device}.qnpn13g2[ic] gt 1u)*window)
+    echo "vce_{$device}_v_{$mode} = $&vce"
+    compose vce_all values $&vce_taps $&vce
+    let vce_taps = vecmax(vce_all)
+  end
+  echo "vce_taps_max_v_{$mode} = $&vce_taps"
+
+  set devices = ( q4 q6 q8 q10 q12 q13 q14 )
+  set collectors = ( vcc vcc vcc vcc vcc sdo vcc )
+  set emitters = ( tpre tpost rmain rpre rpost tterm tterm )
+  let index = 0
+  let vce_wide = 0
+  foreach device $devices
+    let index = index + 1
+    set collector = $collectors[$&index]
+    set emitter = $emitters[$&index]
+    let vce = vecmax((v($collector)-v($emitter))*(@q.xdut.x{$device}.qnpn13g2v[ic] gt 1u)*window)
+    compose vce_all values $&vce_wide $&vce
+    let vce_wide = vecmax(vce_all)
+  end
+  echo "vce_npn13g2v_max_v_{$mode} = $&vce_wide"
+
+  * forward V_BC of the pad-side devices, largest at the FFE peak
+  let vbc_main = vecmax((v(mainp)-v(sdo))*window)
+  let vbc_pre = vecmax((v(prep)-v(sdo))*window)
+  let vbc_post = vecmax((v(postp)-v(sdo))*window)
+  compose vbc_all values $&vbc_main $&vbc_pre $&vbc_post
+  let vbc_pad = vecmax(vbc_all)
+  echo "tap_vbc_max_v_{$mode} = $&vbc_pad"
+end
+alterparam cmain = 86
+alterparam cpre = 0
+alterparam cpost = 0
 
 * output impedance and return loss at the matched code, both static states
 alterparam hold = 1
@@ -261,25 +360,6 @@ end
 alterparam vstep = 0
 alterparam hold = 0
 
-* FFE on: 68, 8 and 30 codes, replica codes following
-alterparam cmain = 68
-alterparam cpre = 8
-alterparam cpost = 30
-reset
-tran 0.5p 6.6n
-meas tran ffe_hi max v(sdo) from=3.3n to=6.5n
-meas tran ffe_lo min v(sdo) from=3.3n to=6.5n
-meas tran ffe_zero avg v(sdo) from=0.9n to=1.7n
-meas tran ffe_one avg v(sdo) from=2.5n to=3.3n
-meas tran ffe_tail min v(tmain) from=3.3n to=6.5n
-meas tran ffe_tterm min v(tterm) from=3.3n to=6.5n
-let ffe_peak_mvpp = 1000*(ffe_hi - ffe_lo)
-let ffe_static_mvpp = 1000*(ffe_zero - ffe_one)
-echo "ffe_peak_mvpp = $&ffe_peak_mvpp"
-echo "ffe_static_mvpp = $&ffe_static_mvpp"
-echo "ffe_sdo_min_v = $&ffe_lo"
-echo "ffe_tmain_min_v = $&ffe_tail"
-echo "ffe_tterm_min_v = $&ffe_tterm"
 .endc
 
 .end

@@ -38,6 +38,11 @@ Istand rep 0 {16*iu}
 Ctmain tmain 0 120f
 Crmain rmain 0 30f
 
+* collector currents for the safe-operating check
+.save all
+.save @q.xpd.xq1.qnpn13g2[ic] @q.xpd.xq2.qnpn13g2[ic] @q.xpd.xq3.qnpn13g2[ic] @q.xpd.xq4.qnpn13g2[ic]
+.save @q.xos.xq1.qnpn13g2[ic] @q.xos.xq2.qnpn13g2[ic] @q.xos.xq7.qnpn13g2[ic]
+
 .control
 foreach code 86 127
   alterparam cmain = $code
@@ -62,19 +67,38 @@ foreach code 86 127
   meas tran tout_f when vdiff=0 fall=1 td=0.59n
   meas tran icc avg i(vccp) from=0.4n to=2.3n
   meas tran vsup avg v(vccp) from=0.4n to=2.3n
-  let vbc = v(xpd.bp) - v(xpd.cn)
-  meas tran vbc_max max vbc from=0.3n to=2.3n
+  let vbc = v(xpd.bp) - v(mainn)
+  meas tran vbc_p max vbc from=0.3n to=2.3n
+  let vbc = v(xpd.bn) - v(mainp)
+  meas tran vbc_n max vbc from=0.3n to=2.3n
+  compose vbc_all values $&vbc_p $&vbc_n
+  let vbc_max = vecmax(vbc_all)
   let sat = v(mainp) - v(sdo)
   meas tran sat_max max sat from=0.3n to=2.3n
   meas tran tail_min min v(tmain) from=0.3n to=2.3n
   meas tran td_max max v(xpd.gp) from=0.3n to=2.3n
-  meas tran fp_max max v(xpd.fp) from=0.3n to=2.3n
+  meas tran ta_max max v(xpd.ta) from=0.3n to=2.3n
+
+  * worst V_CE while the collector carries more than 1 uA
+  let window = time ge 0.3n
+  let vce1 = vecmax((v(mainn)-v(xpd.ta))*(@q.xpd.xq1.qnpn13g2[ic] gt 1u)*window)
+  let vce2 = vecmax((v(mainp)-v(xpd.ta))*(@q.xpd.xq2.qnpn13g2[ic] gt 1u)*window)
+  let vce3 = vecmax((v(vccp)-v(xpd.bp))*(@q.xpd.xq3.qnpn13g2[ic] gt 1u)*window)
+  let vce4 = vecmax((v(vccp)-v(xpd.bn))*(@q.xpd.xq4.qnpn13g2[ic] gt 1u)*window)
+  compose vce_all values $&vce1 $&vce2 $&vce3 $&vce4
+  let vce_pd = vecmax(vce_all)
+  let vce_q1 = vecmax((v(sdo)-v(tmain))*(@q.xos.xq1.qnpn13g2[ic] gt 1u)*window)
+  let vce_q2 = vecmax((v(xos.dmain)-v(tmain))*(@q.xos.xq2.qnpn13g2[ic] gt 1u)*window)
+  let vce_q7 = vecmax((v(rep)-v(rmain))*(@q.xos.xq7.qnpn13g2[ic] gt 1u)*window)
+
+  let op_drop = vsup - op_high
   let swing_mv = 1000*swing
   let rise_ps = 1e12*trise
   let fall_ps = 1e12*tfall
   let delay_ps = 1e12*(tout - tin + tout_f - tin_f)/2
   let power_mw = -1000*icc*vsup
   echo "op_high_v_$code = $&op_high"
+  echo "op_high_below_vcc_v_$code = $&op_drop"
   echo "swing_mv_$code = $&swing_mv"
   echo "rise_2080_ps_$code = $&rise_ps"
   echo "fall_2080_ps_$code = $&fall_ps"
@@ -84,7 +108,11 @@ foreach code 86 127
   echo "tap_vbc_max_v_$code = $&sat_max"
   echo "tmain_min_v_$code = $&tail_min"
   echo "input_drain_max_v_$code = $&td_max"
-  echo "follower_drain_max_v_$code = $&fp_max"
+  echo "tail_drain_max_v_$code = $&ta_max"
+  echo "vce_predriver_max_v_$code = $&vce_pd"
+  echo "vce_q1_v_$code = $&vce_q1"
+  echo "vce_q2_v_$code = $&vce_q2"
+  echo "vce_q7_v_$code = $&vce_q7"
 end
 .endc
 
