@@ -33,8 +33,10 @@ failed. A start-up pull from the gate line to ground, gated by ``iunit``, did no
 ``iunit`` follows the gate line up through R_b. Letting the lane settle for 4 us with its clocks still
 did settle the tail, but 0.7 ns after the clocks started ngspice stopped ("timestep too small", 1e-21
 s) in a device of ``zcode_dac`` or ``cgm_bias``, with the step limit at 1 ns or 100 ps, with gear
-integration, and with self-heating off in the tail mirror. The run with a settled tail stays an open
-item.
+integration, and with self-heating off in the tail mirror. ``optran`` in 1 ns steps over 4 us stopped
+at its first step, in a cascode of ``cml_conv``. A probe of a typical-corner lane deck showed the
+termination pair carrying under 1 uA at the start of the transient. The run with a settled tail stays
+an open item.
 
 **Figures not read by signoff.** The first whole sign-off run read no figure of the lane bench: the
 bench printed ``lane.bits = 260``, while signoff reads bare names and adds the bench's name itself.

@@ -36,28 +36,32 @@ on the way in `doc/design_notes.rst`.
 ## Results
 
 Every figure below comes from transistors (schematic, with the kit's junction areas and estimated
-wire loads): the lane bench in a `signoff run signoff/lane.toml` of this tree's circuits, at each of
-the three corners, over 260 compared bits of PRBS7 after 100 bits of warm-up. The eye width and the
-edge times were measured again from that run's waveforms after the eye-centring fix in the design
-notes. No figure here comes from the model, which is not built yet, and no layout has been extracted.
-A transient run proves no low error rate: ngspice's devices are silent in transient.
+wire loads): the lane bench at each of the three corners, over 260 compared bits of PRBS7 after 100
+bits of warm-up, as printed by `.ci/run` on a clean clone of commit 9f4af63. No figure here comes from
+the model, which is not built yet, and no layout has been extracted. A transient run proves no low
+error rate: ngspice's devices are silent in transient.
 
 | figure | limit | typ | slow | fast |
 |---|---|---|---|---|
 | bits compared at the far end | at least 256 | 260 | 260 | 260 |
 | bit errors | 0 | 0 | 0 | 0 |
-| eye height at the far-end receiver node | at least 100 mV | 160.7 mV | 154.8 mV | 163.3 mV |
-| eye width at that node | at least 0.55 UI (stretch 0.65) | 0.78 UI | 0.79 UI | 0.78 UI |
+| eye height at the far-end receiver node | at least 100 mV | 169.0 mV | 160.9 mV | 171.5 mV |
+| eye width at that node | at least 0.55 UI (stretch 0.65) | 0.81 UI | 0.81 UI | 0.80 UI |
 | tap stream mismatches against b(k+1), b(k), b(k-1) | 0 | 0 | 0 | 0 |
-| devices over a safe-operating limit | 0 | 12 (open) | 10 (open) | 41 (open) |
-| energy per bit, all supplies and the far-end termination | 8 pJ/bit stretch, typ | 20.1 pJ/bit | 17.6 pJ/bit | 22.5 pJ/bit |
-| SDO 20-80% rise and fall, median | | 31.6, 64.1 ps | 34.6, 64.3 ps | 28.5, 63.7 ps |
-| REP 20-80% rise and fall, median | | 65.7, 64.2 ps | 29.2, 68.0 ps | 63.0, 60.8 ps |
-| termination code n found as training would | | 105 | 117 | 96 |
+| devices over a safe-operating limit while conducting | 0 | 0 | 0 | 0 |
+| energy per bit, all supplies and the far-end termination | 8 pJ/bit stretch, typ | 18.1 pJ/bit | 16.0 pJ/bit | 20.3 pJ/bit |
+| SDO 20-80% rise and fall, median | | 65.7, 63.9 ps | 66.7, 64.0 ps | 64.5, 63.0 ps |
+| REP 20-80% rise and fall, median | | 66.2, 59.8 ps | 69.9, 62.2 ps | 63.2, 57.8 ps |
+| termination code n found as training would | | 105 | 116 | 95 |
 
-The lane runs with the termination tail still rising, because `zcode_dac` takes about 3 us to settle
-from power-up and the run starts from a 200 ns settling of the operating point. The impedance, return
-loss and launch rows wait for the adapt bench. The channel itself is checked by
+The edge times are taken between the lowest and highest levels of the run, which with FFE on are the
+FFE peaks, so only full swings between peaks count and the figures are not comparable with the 21 to
+26 ps that the output stage bench gives with FFE off. The lane runs with the termination tail nearly
+off: `zcode_dac` takes about 3 us to settle from power-up, and the run starts from a 200 ns settling
+of the operating point, at whose end the termination pair carries under 1 uA. At the match the
+termination carries only its standing current, so the pad swing is expected to be about the same.
+What these runs lack is the absorption at the pad of reflections from the far end. The impedance,
+return loss and launch rows wait for the adapt bench. The channel itself is checked by
 `python3 -m txlane.channel --check`: 14.00 dB at 5 GHz and 0.400 ohm DC for both coax models, and the
 transient pulse within 0.43% of the FFT of S21 at its peak.
 
@@ -100,7 +104,7 @@ the open-items list, and is no sign-off.
 
 | command | what it does |
 |---|---|
-| `make lane` | netlists the cells and runs the lane bench at the typical corner (about 15 CPU-minutes) |
+| `make lane` | netlists the cells and runs the lane bench at the typical corner (about 40 minutes on one core) |
 | `make test` | the unit tests, the channel check, the behavioural lane, and `signoff run signoff/lane.toml` |
 | `make plots` | the channel-loss plot and the typical-corner eye in `doc/plots/` |
 | `python3 -m txlane.search --header H --netlist N` | the code search above, with a corner header and the cell netlist |
