@@ -109,7 +109,11 @@ the open-items list, and is no sign-off.
 | `make plots` | the channel-loss plot and the typical-corner eye in `doc/plots/` |
 | `python3 -m txlane.search --header H --netlist N` | the code search above, with a corner header and the cell netlist |
 
-`.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`.
+`.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. On a clean
+clone of commit 52ecdb9 it passed in about 81 minutes on 8 cores, with `SIGNOFF OPEN` (every failing
+item is on the open-items list). That is well above the 30 minutes we aim for: the lane bench takes
+about 40 minutes a corner on one ngspice thread, and the circuit fault reruns it at typ after the
+three corners.
 
 ## Open items
 
