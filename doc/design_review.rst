@@ -72,7 +72,8 @@ First review
      - npn13G2v mirror tail under the termination and a rule that no device exceeds its model's
        safe-operating limits.
      - Built. The lane bench counts every device's violations and prints ``lane.soa_violations``,
-       bounded at 0 by a goal. The adapt bench's count comes later.
+       bounded at 0 by a goal through the stretch row ``soa_violations``. The clean-clone CI run of
+       commit 52ecdb9 counted 0 at typ, slow and fast. The adapt bench's count comes later.
    * - 8
      - 44 emitters a side put about 106 fF at SDO, so return loss misses 8 dB.
      - serious
@@ -207,7 +208,8 @@ Found while building
      - The predriver drives the tap bases from its collectors, with the high level at about
        vcc - 0.53 V set by a common-mode resistor. The largest conducting V_CE in the output stage
        bench is 1.55 V at the slow corner at 0 C.
-     - The lane bench's safe-operating count at every corner, and the output stage bench.
+     - The lane bench's safe-operating count at every corner (0 at typ, slow and fast in the CI run
+       of commit 52ecdb9), and the output stage bench.
    * - 21
      - With the raised predriver level, the conducting pad-side device sits 0.52 to 0.55 V forward
        from base to collector at the FFE peak. V_CE at turn-off and this forward bias add up to
