@@ -5,7 +5,7 @@ export PDK ?= ihp-sg13g2
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all netlists channel lane test plots clean
+.PHONY: all netlists channel lane test plots clean bench
 
 all: netlists channel
 
@@ -22,6 +22,12 @@ channel:
 
 lane: all
 	signoff sim signoff/lane.toml lane --corner typ
+
+# one block bench at one corner of benches/corners.toml, e.g. make bench BENCH=out_stage CORNER=slow_cold
+CORNER ?= typ
+bench: netlists
+	$(PYTHON) -m txlane.blocks build/blocks.toml
+	signoff sim build/blocks.toml $(BENCH) --corner $(CORNER)
 
 plots: all
 	$(PYTHON) -m txlane.plots
