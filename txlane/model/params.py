@@ -1,0 +1,144 @@
+"""Numbers of one corner that the model and the loop plant read."""
+
+import dataclasses
+import math
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+LOADS = (75, 50)
+TAPS = ("pre", "main", "post")
+
+# main codes with FFE off, and the highest sum of tap codes that the termination stack holds
+MAIN_FFE_OFF = {75: 86, 50: 127}
+PEAK_CODES = {75: 96, 50: 144}
+
+REPLICA_CODE_MAX = 2047
+N_CODE_MAX = 255
+BETA_STEPS = 128
+
+
+def thermal_voltage(celsius):
+    return BOLTZMANN * (celsius + 273.15) / CHARGE
+
+
+@dataclasses.dataclass
+class Corner:
+    name: str = "typ"
+    vcc: float = 2.5
+    temperature: float = 25.0
+
+    # bias and replica
+    i_unit: float = 30e-6
+    n0: int = 56
+    replica_ratio: int = 4
+    r_rep: float = 250.0
+    bleed: float = 20e-6
+
+    # tap and replica DACs, amperes per code of a tap and the DAC's own gain
+    tap_step: float = 125e-6
+    tap_gain: dict = dataclasses.field(default_factory=lambda: {tap: 1.0 for tap in TAPS})
+    replica_gain: float = 1.0
+
+    # termination, Z_out(n) = a / n + b for each load
+    zout_a: dict = dataclasses.field(default_factory=lambda: {75: 3500.0, 50: 3500.0})
+    zout_b: dict = dataclasses.field(default_factory=lambda: {75: 42.4, 50: 28.6})
+    beta_code: dict = dataclasses.field(default_factory=lambda: {75: 87, 50: 59})
+
+    # calibration path, referred to the pad
+    filter_tau: float = 100e-9
+    comparator_offset: float = 4e-3
+    comparator_noise: float = 1e-3
+    trim_step: float = 3e-3
+
+    # pad, link and clock
+    cable_resistance: float = 0.4
+    sdo_capacitance: float = 330e-15
+    rep_tau: float = 23e-12
+    tap_edge: float = 20e-12
+    duty: float = 0.49
+    driver_noise: float = 0.2e-3
+
+    # Arrays from block simulations (pad step, channel, DAC sweeps), keyed by name. Empty means the
+    # model falls back to the analytic pad and needs the channel from its own AC run.
+    waves: dict = dataclasses.field(default_factory=dict)
+
+    @property
+    def thermal_voltage(self):
+        return thermal_voltage(self.temperature)
+
+    def beta(self, load):
+        return self.beta_code[load] / BETA_STEPS
+
+    def tap_current(self, tap, code):
+        return code * self.tap_step * self.tap_gain[tap]
+
+    def replica_code(self, code, n, load):
+        """Replica DAC code for tap code c, round(8 c (n0/n + beta)), saturating at 11 bits."""
+        if n <= 0:
+            return REPLICA_CODE_MAX if code else 0
+        return min(REPLICA_CODE_MAX, round(8 * code * (self.n0 / n + self.beta(load))))
+
+    def zout(self, n, load):
+        return self.zout_a[load] / n + self.zout_b[load]
+
+    def standing_rep(self, n, load):
+        """Standing current at REP: 7 I_u from cgm_bias and beta n I_u / (2N) from zcode_dac."""
+        return (self.n0 + self.beta(load) * n) * self.i_unit / (2 * self.replica_ratio)
+
+    def d_rep(self, current, n, load):
+        """REP's drop below vcc with pad-side tap current `current`, from the plan's equation."""
+        share = (self.n0 / n + self.beta(load)) / self.replica_ratio
+        return self.r_rep * (current * share + self.standing_rep(n, load))
+
+    def d_sdo(self, current, n, load, resistance):
+        """SDO's drop below vcc into a DC load `resistance` (ohm, cable included), termination in mode `load`.
+
+        Half of each tail, bleeds included, flows into SDO.
+        """
+        d_rep = self.d_rep(current, n, load)
+        if math.isinf(resistance):
+            return d_rep
+        standing = (n * self.i_unit + 2 * self.bleed) / 2
+        ratio = resistance / self.zout(n, load)
+        return d_rep + (resistance * (current + standing) - d_rep) / (1 + ratio)
+
+    def match_code(self, resistance, load):
+        """Real n at which R_L = R_rep (n0/n + beta) / N, or inf when the load is below the replica's floor."""
+        excess = self.replica_ratio * resistance / self.r_rep - self.beta(load)
+        return self.n0 / excess if excess > 0 else math.inf
+
+    @classmethod
+    def from_blocks(cls, header, netlist, folder):
+        """Parameters from block simulations at the corner of `header`, with the cells of `netlist`."""
+        from . import blocks
+        return blocks.measure(header, netlist, folder)
+
+
+# Estimates before block simulations exist: rppd, r_E (about 6% of Z_out at 75 ohm and 9% at 50 ohm)
+# and the filter's tau scaled as the kit's corners move them.
+ESTIMATES = {
+    "typ": dict(vcc=2.5, temperature=25.0, rppd=1.0, emitter=1.0, tau=1.0),
+    "slow": dict(vcc=2.375, temperature=100.0, rppd=1.1, emitter=1.27, tau=1.4),
+    "fast": dict(vcc=2.625, temperature=0.0, rppd=0.9, emitter=0.73, tau=0.7),
+}
+EMITTER_OHMS = {75: 2.4, 50: 2.6}
+DEGENERATION_OHMS = {75: 40.0, 50: 26.0}
+
+
+def estimate(name):
+    """A Corner for typ, slow or fast from the plan's spreads, with the beta codes of typ."""
+    spread = ESTIMATES[name]
+    base = Corner()
+    r_ptat = base.r_rep * base.n0 * math.log(8) / (4 * base.replica_ratio) * spread["rppd"]
+    return Corner(
+        name=name,
+        vcc=spread["vcc"],
+        temperature=spread["temperature"],
+        i_unit=thermal_voltage(spread["temperature"]) * math.log(8) / r_ptat,
+        r_rep=base.r_rep * spread["rppd"],
+        zout_a={load: base.zout_a[load] * spread["rppd"] for load in LOADS},
+        zout_b={load: DEGENERATION_OHMS[load] * spread["rppd"] + EMITTER_OHMS[load] * spread["emitter"]
+                for load in LOADS},
+        filter_tau=base.filter_tau * spread["tau"],
+    )
