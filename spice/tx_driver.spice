@@ -5,7 +5,7 @@
 + rmain0 rmain1 rmain2 rmain3 rmain4 rmain5 rmain6 rmain7 rmain8 rmain9 rmain10
 + rpre0 rpre1 rpre2 rpre3 rpre4 rpre5 rpre6 rpre7 rpre8 rpre9 rpre10
 + rpost0 rpost1 rpost2 rpost3 rpost4 rpost5 rpost6 rpost7 rpost8 rpost9 rpost10
-+ n0 n1 n2 n3 n4 n5 n6 n7
++ n0 n1 n2 n3 n4 n5 n6 n7 mode beta0 beta1 beta2 beta3 beta4 beta5 beta6
 + iref_main iref_pre iref_post iref_rmain iref_rpre iref_rpost
 + sdo rep vcc vdd vss vbn
 
@@ -24,7 +24,7 @@ xw_post_p dpost_p vss cparasitic c=6f
 xw_post_n dpost_n vss cparasitic c=6f
 
 * output stage
-xout dpre_p dpre_n dmain_p dmain_n dpost_p dpost_n tpre tmain tpost rtpre rtmain rtpost tterm sdo rep vcc vss out_stage
+xout dpre_p dpre_n dmain_p dmain_n dpost_p dpost_n tpre tmain tpost rtpre rtmain rtpost tail75 tail50 sdo rep vcc vss out_stage
 
 * tap tails
 xdac_main main0 main1 main2 main3 main4 main5 main6 iref_main tmain vdd vss tail_dac7
@@ -37,10 +37,14 @@ xdac_rpre rpre0 rpre1 rpre2 rpre3 rpre4 rpre5 rpre6 rpre7 rpre8 rpre9 rpre10 ire
 xdac_rpost rpost0 rpost1 rpost2 rpost3 rpost4 rpost5 rpost6 rpost7 rpost8 rpost9 rpost10 iref_rpost rtpost vdd vss tail_dac11
 
 * termination bias
-* The standing sink joins rep here, so rep carries 16 I_u whatever the code.
+* Both standing sinks land on rep: 7 I_u from cgm_bias and beta n I_u / 8 from zcode_dac.
 xcgm iunit rep vcc vss cgm_bias
-xzdac n0 n1 n2 n3 n4 n5 n6 n7 iunit tterm vcc vdd vss zcode_dac
+xzdac n0 n1 n2 n3 n4 n5 n6 n7 mode beta0 beta1 beta2 beta3 beta4 beta5 beta6 iunit tail75 tail50 rep vcc vdd vss zcode_dac
 xw_iunit iunit vss cparasitic c=20f
+
+* mirror outputs to the pair tails, about 50 um each
+xw_tail75 tail75 vss cparasitic c=8f
+xw_tail50 tail50 vss cparasitic c=8f
 
 * pad
 xpad sdo vcc vss pad_esd

@@ -1,0 +1,170 @@
+"""The adapt bench's measurements, on numbers with known answers and on resistor stand-ins for tx_driver."""
+
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from txlane import adapt, deck, driver
+
+# numbers
+
+def test_output_impedance_takes_the_load_out_of_the_pad():
+    driver_ohms, load_ohms = 80.0, 75.0 + 5j
+    total = 1 / (1 / driver_ohms + 1 / load_ohms)
+    assert adapt.output_impedance([total], [load_ohms])[0] == pytest.approx(80.0)
+
+
+def test_output_impedance_refuses_unequal_or_empty_sweeps():
+    with pytest.raises(adapt.MeasurementError):
+        adapt.output_impedance([1.0, 2.0], [1.0])
+    with pytest.raises(adapt.MeasurementError):
+        adapt.output_impedance([], [])
+    with pytest.raises(adapt.MeasurementError):
+        adapt.output_impedance([np.nan], [75.0])
+
+
+def test_impedance_is_read_on_the_grid_only():
+    frequency = np.array([90e6, 100e6, 110e6])
+    assert adapt.impedance_at(frequency, [1.0, -82.0 + 1j, 3.0]) == pytest.approx(abs(-82 + 1j))
+    with pytest.raises(adapt.MeasurementError):
+        adapt.impedance_at(np.array([90e6, 105e6]), [1.0, 2.0])
+
+
+def test_return_loss_of_a_resistor():
+    frequency = np.linspace(10e6, 5e9, 500)
+    assert adapt.return_loss_db(frequency, np.full(500, 150.0), 75) == pytest.approx(20 * math.log10(3))
+    assert adapt.return_loss_db(frequency, np.full(500, 37.5), 75) == pytest.approx(20 * math.log10(3))
+
+
+def test_return_loss_needs_the_whole_band():
+    # the first block bench's grid, which ended short of 5 GHz
+    frequency = 10e6 * 10 ** (np.arange(54) / 20)
+    assert frequency[-1] < 4.5e9
+    with pytest.raises(adapt.MeasurementError):
+        adapt.return_loss_db(frequency, np.full(54, 75.0), 75)
+    with pytest.raises(adapt.MeasurementError):
+        adapt.return_loss_db(np.linspace(20e6, 5e9, 10), np.full(10, 75.0), 75)
+
+
+def test_return_loss_takes_the_worst_point_in_either_order():
+    frequency = np.array([10e6, 1e9, 5e9])
+    impedance = np.array([75.0, 100.0, 60.0])
+    worst = -20 * math.log10(25 / 175)
+    assert adapt.return_loss_db(frequency, impedance, 75) == pytest.approx(worst)
+    assert adapt.return_loss_db(frequency[::-1], impedance[::-1], 75) == pytest.approx(worst)
+
+
+def test_return_loss_ignores_points_outside_the_band():
+    frequency = np.array([1e6, 10e6, 5e9, 6e9])
+    impedance = np.array([1.0, 75.0, 75.0 * 1.5, 1.0])
+    assert adapt.return_loss_db(frequency, impedance, 75) == pytest.approx(20 * math.log10(5))
+
+
+def test_wave_reflection_sign_and_size():
+    # a matched pad moves by the wave, a short-like pad by less, an open-like pad by more
+    assert adapt.wave_reflection(2.0, 2.15, 0.15) == pytest.approx(0.0)
+    assert adapt.wave_reflection(2.0, 2.1, 0.15) == pytest.approx(-1 / 3)
+    assert adapt.wave_reflection(2.0, 1.8, -0.15) == pytest.approx(1 / 3)
+    with pytest.raises(adapt.MeasurementError):
+        adapt.wave_reflection(2.0, 2.1, 0.0)
+
+
+def test_wave_return_loss_takes_the_largest_reflection_in_either_order():
+    assert adapt.wave_return_loss_db([0.1, -0.3]) == pytest.approx(-20 * math.log10(0.3))
+    assert adapt.wave_return_loss_db([-0.3, 0.1]) == pytest.approx(-20 * math.log10(0.3))
+    with pytest.raises(adapt.MeasurementError):
+        adapt.wave_return_loss_db([])
+    with pytest.raises(adapt.MeasurementError):
+        adapt.wave_return_loss_db([0.1, np.nan])
+
+
+def test_furthest_impedance_in_either_order():
+    assert adapt.furthest([70.0, 81.0], 75) == 81.0
+    assert adapt.furthest([81.0, 70.0], 75) == 81.0
+    assert adapt.furthest([52.0, 47.5], 50) == 47.5
+    with pytest.raises(adapt.MeasurementError):
+        adapt.furthest([], 75)
+
+
+def test_launch_swing_of_known_levels():
+    length = 4e-9
+    time = np.linspace(0, 4 * length, 4001)
+    run = np.minimum((time // length).astype(int), 3)
+    pad = np.where(run % 2, 2.5 - 0.8, 2.5)
+    assert adapt.launch_swing(time, pad, (0, 1, 0, 1), length) == pytest.approx(0.8)
+    with pytest.raises(adapt.MeasurementError):
+        adapt.launch_swing(time, pad, (0, 0, 0, 0), length)
+    with pytest.raises(adapt.MeasurementError):
+        adapt.launch_swing(time[:100], pad[:100], (0, 1, 0, 1), length)
+
+
+# logs and tables
+
+def test_a_garbled_table_fails(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text("frequency total_re\n1e7 75.0\n2e7 garbled\n")
+    with pytest.raises(driver.SimulationError):
+        adapt.read_table(path)
+    with pytest.raises(driver.SimulationError):
+        adapt.read_table(tmp_path / "missing.txt")
+
+
+def test_missing_or_garbled_values_fail():
+    assert driver.values("a = 1.5\nb = -2e-3\n", ["a", "b"]) == {"a": 1.5, "b": -2e-3}
+    with pytest.raises(driver.SimulationError):
+        driver.values("a = 1.5\n", ["a", "b"])
+    with pytest.raises(driver.SimulationError):
+        driver.values("a = 1.5\nb = nonsense\n", ["a", "b"])
+
+
+def test_a_failed_simulation_is_seen():
+    assert driver.failed("Note: fine\nx = 1\n") == ""
+    assert "Timestep too small" in driver.failed("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
+    assert driver.failed("Error: unknown subckt: xdrv\n").startswith("Error")
+
+
+# resistor stand-ins for tx_driver, run in ngspice
+
+def standin(tmp_path, body):
+    """A header, a bias_gen stub and a tx_driver of the given body, on tx_driver's ports."""
+    header = tmp_path / "header.spice"
+    header.write_text(".param vcc=2.5\n.param vdd=1.2\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt bias_gen iref vbn vcc vdd vss\nrref iref vss 6k\nrvbn vbn vss 6k\n.ends\n")
+    level = tmp_path / "tx_driver.spice"
+    level.write_text(".subckt tx_driver " + " ".join(deck.TX_DRIVER_PORTS) + "\n" + body + "\n.ends\n")
+    return adapt.Runs(driver.Setup(header, cells, tmp_path, 75, levels=(level,)))
+
+
+def test_output_impedance_and_return_loss_of_a_resistor_driver(tmp_path):
+    runs = standin(tmp_path, "rout sdo vcc 80\ncout sdo vss 200f")
+    frequency, impedance = runs.sweep(deck.Codes(), 75, True, "sweep")
+    assert frequency[0] == pytest.approx(10e6) and frequency[-1] == pytest.approx(5e9)
+    expected = 1 / (1 / 80 + 2j * math.pi * frequency * 200e-15)
+    assert np.allclose(impedance, expected, rtol=1e-3)
+    assert adapt.impedance_at(frequency, impedance) == pytest.approx(80.0, rel=1e-3)
+    reflection = abs((expected - 75) / (expected + 75)).max()
+    assert adapt.return_loss_db(frequency, impedance, 75) == pytest.approx(-20 * math.log10(reflection), abs=0.01)
+
+
+@pytest.mark.parametrize("ohms, reflection", [(150.0, 1 / 3), (37.5, -1 / 3), (75.0, 0.0)])
+def test_wave_reflection_of_a_resistor_driver(tmp_path, ohms, reflection):
+    runs = standin(tmp_path, f"rout sdo vcc {ohms}")
+    found = runs.wave(deck.Codes(), 75, True, "wave")
+    assert len(found) == 2
+    assert found == pytest.approx([reflection, reflection], abs=2e-3)
+
+
+def test_launch_of_a_switched_current(tmp_path):
+    # 10 mA into a 75 ohm back termination beside the cable: the swing is 10 mA x (75 || 75.4)
+    runs = standin(tmp_path, "bout sdo vss i = 10m * (v(mainp) > v(mainn))\nrback sdo vcc 75\nerep rep vss sdo vss 1")
+    figures = runs.launch(deck.Codes(), "launch")
+    assert figures["launch_mvpp"] == pytest.approx(10 * 75 * 75.4 / 150.4, rel=5e-3)
+
+
+def test_a_deck_that_cannot_run_fails(tmp_path):
+    runs = standin(tmp_path, "xmissing sdo vcc no_such_cell")
+    with pytest.raises(driver.SimulationError):
+        runs.sweep(deck.Codes(), 75, True, "sweep")
