@@ -1,0 +1,475 @@
+"""cocotb cases of tx_logic around the loop plant."""
+
+import json
+import math
+import os
+import pickle
+
+import cocotb
+import numpy as np
+from cocotb.triggers import FallingEdge, RisingEdge
+from cocotb.utils import get_sim_time
+
+from txlane.model.loop import Codes, LoopPlant, TrainingResult, equilibrium_code, zout_error_pct
+from txlane.model.params import Corner, estimate
+from txlane.prbs import prbs
+
+CONTROL, FFE75, FFE50, BETA, LOOP, STATUS, REPLICA, REPPOST = range(8)
+SOURCE_WORD, SOURCE_PRBS7, SOURCE_PRBS31 = 0, 1, 2
+FFE_CODES = {75: (66, 0, 30), 50: (98, 0, 46)}
+MAIN_FFE_OFF = {75: 86, 50: 127}
+TIMEOUT_US = 150.0
+SETTLING_LIMIT_US = 200.0
+FLAGS = ("open_load", "low_load", "lock", "timeout")
+
+
+def replica_expected(code, n, beta):
+    """round(8 c (56 / n + beta / 128)), half up, saturating at 11 bits."""
+    if code == 0:
+        return 0
+    if n == 0:
+        return 2047
+    return min(2047, (7168 * code + code * beta * n + 8 * n) // (16 * n))
+
+
+class Case:
+    """Checks of one case, gathered so that every miss is logged before the case fails."""
+
+    def __init__(self, dut, name):
+        self.dut = dut
+        self.name = name
+        self.misses = []
+        self.figures = {}
+
+    def check(self, condition, text):
+        if not condition:
+            self.misses.append(text)
+            self.dut._log.error("%s: %s", self.name, text)
+
+    def figure(self, name, value):
+        self.figures[name] = value
+        self.dut._log.info("%s: %s = %s", self.name, name, value)
+
+    def close(self):
+        path = os.environ.get("LOGIC_RESULTS")
+        if path:
+            with open(path, "a") as stream:
+                stream.write(json.dumps(dict(case=self.name, misses=self.misses, figures=self.figures)) + "\n")
+        assert not self.misses, f"{self.name}: " + "; ".join(self.misses)
+
+
+class Run:
+    """The plant (or a stuck comparator) answering the comparator clock, with a trace."""
+
+    def __init__(self, dut, plant=None, stuck=None):
+        self.dut = dut
+        self.plant = plant
+        self.stuck = stuck
+        self.start_ns = get_sim_time("ns")
+        self.last_ns = self.start_ns
+        self.last_ones = int(dut.ones_total.value)
+        self.last_bits = int(dut.bits_total.value)
+        self.time_us = []
+        self.n = []
+        self.trim = []
+        self.flags = []
+        self.seen = {flag: None for flag in FLAGS}
+        self.density = 1.0
+
+    def now_us(self):
+        return (get_sim_time("ns") - self.start_ns) / 1000
+
+    def codes(self):
+        dut = self.dut
+        return Codes(n=int(dut.n.value), cable50=bool(dut.mode.value), beta=int(dut.beta.value),
+                     main=int(dut.tap_main.value), pre=int(dut.tap_pre.value), post=int(dut.tap_post.value),
+                     rep_main=int(dut.rep_main.value), rep_pre=int(dut.rep_pre.value),
+                     rep_post=int(dut.rep_post.value), trim=int(dut.trim.value))
+
+    def flag(self, name):
+        return bool(getattr(self.dut, name).value)
+
+    async def step(self):
+        dut = self.dut
+        await RisingEdge(dut.cmp_clk)
+        now = get_sim_time("ns")
+        ones, bits = int(dut.ones_total.value), int(dut.bits_total.value)
+        density = (ones - self.last_ones) / (bits - self.last_bits) if bits > self.last_bits else 1.0
+        self.last_ones, self.last_bits = ones, bits
+        self.density = density
+        codes = self.codes()
+        shorted = bool(dut.cal_short.value)
+        if self.plant is not None:
+            self.plant.advance((now - self.last_ns) * 1e-9, codes, density, shorted)
+            dut.cmp.value = self.plant.decide(codes.trim, shorted)
+        else:
+            dut.cmp.value = self.stuck
+        self.last_ns = now
+
+        time = self.now_us()
+        self.time_us.append(time)
+        self.n.append(codes.n)
+        self.trim.append(codes.trim)
+        for name in FLAGS:
+            if self.seen[name] is None and self.flag(name):
+                self.seen[name] = time
+
+    async def until(self, predicate, limit_us):
+        """Step until predicate() holds (True) or limit_us of simulated time pass (False)."""
+        steps = int(limit_us * 1000 / 51.2) + 1
+        for _ in range(steps):
+            await self.step()
+            if predicate():
+                return True
+        return False
+
+    def window(self, after_us):
+        return [n for time, n in zip(self.time_us, self.n) if time >= after_us]
+
+
+async def write(dut, address, value):
+    await FallingEdge(dut.clk)
+    dut.reg_address.value = address
+    dut.reg_write_data.value = value
+    dut.reg_write.value = 1
+    await FallingEdge(dut.clk)
+    dut.reg_write.value = 0
+
+
+async def read(dut, address):
+    await FallingEdge(dut.clk)
+    dut.reg_address.value = address
+    await FallingEdge(dut.clk)
+    await FallingEdge(dut.clk)
+    return int(dut.reg_read_data.value)
+
+
+async def reset(dut, density=0.5):
+    dut.rst_n.value = 0
+    dut.reg_write.value = 0
+    dut.reg_address.value = 0
+    dut.reg_write_data.value = 0
+    dut.cmp.value = 0
+    dut.density.value = round(density * 256)
+    dut.rc_tap.value = 0
+    dut.rc_n.value = 0
+    dut.rc_beta.value = 0
+    for _ in range(8):
+        await FallingEdge(dut.clk)
+    dut.rst_n.value = 1
+
+
+async def configure(dut, corner, load=75, ffe_off=False, source=SOURCE_WORD):
+    """Registers after reset: beta of the corner, then the mode, which retrains if it changed."""
+    await write(dut, BETA, corner.beta_code[75] | corner.beta_code[50] << 8)
+    await write(dut, CONTROL, int(load == 50) | int(ffe_off) << 1 | source << 2)
+
+
+async def train(dut, corner, resistance, load=75, ffe_off=False, density=0.5, residual_offset=None,
+                untrimmed_offset=30e-3, seed=1, limit_us=SETTLING_LIMIT_US, mission_us=0.0,
+                source=SOURCE_WORD):
+    """Reset, configure and run until lock (then mission_us more) or limit_us; returns the Run."""
+    await reset(dut, density)
+    plant = LoopPlant(corner, resistance, untrimmed_offset=untrimmed_offset,
+                      residual_offset=residual_offset, seed=seed)
+    run = Run(dut, plant)
+    await configure(dut, corner, load, ffe_off, source)
+    await run.until(lambda: run.flag("lock"), limit_us)
+    if run.seen["lock"] is not None and mission_us > 0:
+        await run.until(lambda: False, mission_us)
+    return run
+
+
+def check_lock(case, run, corner, resistance, load, ffe_off=False):
+    """Lock in time, no flag, n near the match code, trim as the SAR must find it, codes as the rule."""
+    codes = run.codes()
+    case.check(run.seen["lock"] is not None and run.seen["lock"] <= SETTLING_LIMIT_US,
+               f"no lock within {SETTLING_LIMIT_US} us")
+    for flag in ("open_load", "low_load", "timeout"):
+        case.check(run.seen[flag] is None, f"{flag} rose on a good load")
+    settled = equilibrium_code(run.plant, codes, run.density)
+    case.check(settled is not None and abs(codes.n - settled) <= 2,
+               f"n = {codes.n}, the plant settles at {settled}")
+    zout = zout_error_pct(corner, load, resistance + corner.cable_resistance, [codes.n])
+    case.check(zout <= 10, f"Z_out off by {zout:.1f}% at n = {codes.n}")
+    trim_expected = 64 + run.plant.untrimmed_offset / corner.trim_step
+    case.check(abs(codes.trim - trim_expected) <= 1.0, f"trim {codes.trim}, expected {trim_expected:.1f}")
+    taps = (MAIN_FFE_OFF[load], 0, 0) if ffe_off else FFE_CODES[load]
+    case.check((codes.main, codes.pre, codes.post) == taps,
+               f"taps {(codes.main, codes.pre, codes.post)} in mission, expected {taps}")
+    case.check(codes.cable50 == (load == 50), "mode pin does not follow the cable")
+    case.check(codes.beta == corner.beta_code[load], f"beta {codes.beta}, register {corner.beta_code[load]}")
+    for tap, code, replica in (("main", codes.main, codes.rep_main), ("pre", codes.pre, codes.rep_pre),
+                               ("post", codes.post, codes.rep_post)):
+        expected = replica_expected(code, codes.n, codes.beta)
+        case.check(replica == expected, f"replica {tap} code {replica}, expected {expected}")
+    if run.seen["lock"] is not None:
+        case.figure("settling_us", round(run.seen["lock"], 2))
+    case.figure("n", codes.n)
+    case.figure("trim", codes.trim)
+    case.figure("zout_error_pct", round(zout, 2))
+
+
+@cocotb.test()
+async def lock75(dut):
+    """75 ohm cable, typical parameters"""
+    case = Case(dut, "lock75")
+    corner = Corner()
+    run = await train(dut, corner, 75.0, load=75, mission_us=5)
+    check_lock(case, run, corner, 75.0, 75)
+    case.close()
+
+
+@cocotb.test()
+async def lock50(dut):
+    """50 ohm cable, typical parameters"""
+    case = Case(dut, "lock50")
+    corner = Corner()
+    run = await train(dut, corner, 50.0, load=50, mission_us=5)
+    check_lock(case, run, corner, 50.0, 50)
+    case.close()
+
+
+@cocotb.test()
+async def ffe_off(dut):
+    """FFE off keeps the training main code in mission mode"""
+    case = Case(dut, "ffe_off")
+    corner = Corner()
+    run = await train(dut, corner, 75.0, load=75, ffe_off=True, mission_us=5)
+    check_lock(case, run, corner, 75.0, 75, ffe_off=True)
+    case.close()
+
+
+async def rail_case(dut, case, resistance, flag, rail):
+    corner = Corner()
+    run = await train(dut, corner, resistance, limit_us=TIMEOUT_US + 20)
+    codes = run.codes()
+    case.check(run.seen["lock"] is None, "lock rose")
+    case.check(run.seen[flag] is not None, f"{flag} never rose")
+    case.check(run.flag(flag), f"{flag} not held at the end")
+    case.check(codes.n == rail, f"n = {codes.n}, not at the rail {rail}")
+    timeout = run.seen["timeout"]
+    case.check(timeout is not None and abs(timeout - TIMEOUT_US) < 1.0, f"timeout at {timeout} us")
+    if run.seen[flag] is not None:
+        case.figure(f"{flag}_us", round(run.seen[flag], 2))
+
+
+@cocotb.test()
+async def open_load(dut):
+    """An open cable drives n to 0 and raises OPEN, never lock"""
+    case = Case(dut, "open_load")
+    await rail_case(dut, case, math.inf, "open_load", 0)
+    case.close()
+
+
+@cocotb.test()
+async def low_load(dut):
+    """A 25 ohm load drives n to 255 and raises LOW, never lock"""
+    case = Case(dut, "low_load")
+    await rail_case(dut, case, 25.0, "low_load", 255)
+    case.close()
+
+
+@cocotb.test()
+async def open_then_good(dut):
+    """An open cable, then a 75 ohm one: OPEN clears and the loop locks"""
+    case = Case(dut, "open_then_good")
+    corner = Corner()
+    await reset(dut)
+    plant = LoopPlant(corner, math.inf)
+    run = Run(dut, plant)
+    await configure(dut, corner)
+    raised = await run.until(lambda: run.flag("open_load"), 100)
+    case.check(raised, "OPEN did not rise on the open cable")
+    attached = run.now_us()
+    plant.set_load(75.0)
+    locked = await run.until(lambda: run.flag("lock"), 100)
+    case.check(locked, "no lock after the cable was attached")
+    case.check(not run.flag("open_load"), "OPEN still raised after lock")
+    settled = equilibrium_code(plant, run.codes(), 1.0)
+    case.check(settled is not None and abs(run.codes().n - settled) <= 2,
+               f"n = {run.codes().n}, the plant settles at {settled}")
+    case.figure("relock_us", round(run.now_us() - attached, 2))
+    case.close()
+
+
+@cocotb.test()
+async def stuck_comparator(dut):
+    """A comparator stuck low or high: a rail flag and the time-out, never lock"""
+    case = Case(dut, "stuck_comparator")
+    corner = Corner()
+    for level, flag, rail, trim in ((0, "open_load", 0, 0), (1, "low_load", 255, 127)):
+        await reset(dut)
+        run = Run(dut, stuck=level)
+        await configure(dut, corner)
+        await run.until(lambda: False, TIMEOUT_US + 10)
+        codes = run.codes()
+        case.check(run.seen["lock"] is None, f"lock rose with cmp stuck at {level}")
+        case.check(run.flag(flag), f"{flag} not raised with cmp stuck at {level}")
+        case.check(run.flag("timeout"), f"no time-out with cmp stuck at {level}")
+        case.check(codes.n == rail and codes.trim == trim,
+                   f"n = {codes.n}, trim = {codes.trim} with cmp stuck at {level}")
+    case.close()
+
+
+@cocotb.test()
+async def reset_mid_training(dut):
+    """Reset during the n search, then a clean training"""
+    case = Case(dut, "reset_mid_training")
+    corner = Corner()
+    await reset(dut)
+    run = Run(dut, LoopPlant(corner, 75.0))
+    await configure(dut, corner)
+    await run.until(lambda: False, 8)
+    case.check(bool(dut.training.value) and not bool(dut.cal_short.value) and int(dut.n.value) != 0,
+               "not in the n search at 8 us")
+
+    dut.rst_n.value = 0
+    for _ in range(4):
+        await FallingEdge(dut.clk)
+    held = dict(n=int(dut.n.value), trim=int(dut.trim.value), training=int(dut.training.value),
+                cal_short=int(dut.cal_short.value), lock=int(dut.lock.value), d=int(dut.d.value),
+                main=int(dut.tap_main.value))
+    expected = dict(n=0, trim=64, training=1, cal_short=0, lock=0, d=0, main=0)
+    case.check(held == expected, f"outputs in reset {held}, expected {expected}")
+
+    run = await train(dut, corner, 75.0, mission_us=2)
+    check_lock(case, run, corner, 75.0, 75)
+    case.close()
+
+
+@cocotb.test()
+async def mode_change(dut):
+    """Lock at 75 ohm, switch to 50 ohm: retrain and lock at the 50 ohm code"""
+    case = Case(dut, "mode_change")
+    corner = Corner()
+    run = await train(dut, corner, 75.0, mission_us=5)
+    case.check(run.flag("lock"), "no first lock at 75 ohm")
+
+    plant = LoopPlant(corner, 50.0)
+    run = Run(dut, plant)
+    await write(dut, CONTROL, 1)
+    await run.until(lambda: bool(dut.cal_short.value), 2)
+    case.check(not run.flag("lock") and bool(dut.training.value), "lock or mission held after the mode change")
+    case.check(bool(dut.cal_short.value), "no trim after the mode change")
+    await run.until(lambda: run.flag("lock"), SETTLING_LIMIT_US)
+    await run.until(lambda: False, 5)
+    check_lock(case, run, corner, 50.0, 50)
+    case.close()
+
+
+async def mission_case(dut, case, density):
+    """50 ohm at the slow corner's parameters, offset raising Z, tracking for 100 us in mission mode"""
+    corner = estimate("slow")
+    run = await train(dut, corner, 50.0, load=50, density=density, residual_offset=-corner.comparator_offset,
+                      mission_us=100)
+    case.check(run.seen["lock"] is not None, "no lock")
+    if run.seen["lock"] is None:
+        return
+    reached = run.window(run.seen["lock"] + 20)
+    error = zout_error_pct(corner, 50, 50.0 + corner.cable_resistance, reached)
+    case.check(error <= 10, f"Z_out off by {error:.1f}% at the codes reached")
+    case.check(max(reached) - min(reached) <= 2, f"n spans {min(reached)} to {max(reached)} in mission mode")
+    case.figure("zout_error_pct", round(error, 2))
+    case.figure("n_min", min(reached))
+    case.figure("n_max", max(reached))
+
+
+@cocotb.test()
+async def mission_slow50_ones25(dut):
+    """Mission tracking at 25% ones"""
+    case = Case(dut, "mission_slow50_ones25")
+    await mission_case(dut, case, 0.25)
+    case.close()
+
+
+@cocotb.test()
+async def mission_slow50_ones50(dut):
+    """Mission tracking at 50% ones"""
+    case = Case(dut, "mission_slow50_ones50")
+    await mission_case(dut, case, 0.5)
+    case.close()
+
+
+async def capture(dut, cycles):
+    """Serial bits off the bus, d[j] of cycle c as bit 32 c + j."""
+    bits = []
+    for _ in range(cycles):
+        await FallingEdge(dut.clk_bus)
+        value = int(dut.d.value)
+        bits.extend((value >> j) & 1 for j in range(32))
+    return np.array(bits, dtype=np.uint8)
+
+
+@cocotb.test()
+async def prbs_gearbox(dut):
+    """Static ones while training, then PRBS7 and PRBS31 through the gearbox in bit order"""
+    case = Case(dut, "prbs_gearbox")
+    corner = Corner()
+    await reset(dut)
+    run = Run(dut, LoopPlant(corner, 75.0))
+    await configure(dut, corner, source=SOURCE_PRBS7)
+    await run.until(lambda: False, 2)
+    ones = await capture(dut, 64)
+    case.check(ones.all(), "training data is not static ones")
+    await run.until(lambda: run.flag("lock"), SETTLING_LIMIT_US)
+    case.check(run.flag("lock"), "no lock")
+
+    for order, source in ((7, SOURCE_PRBS7), (31, SOURCE_PRBS31)):
+        await write(dut, CONTROL, source << 2)
+        for _ in range(8):
+            await FallingEdge(dut.clk)
+        bits = await capture(dut, 256)
+        seed = sum(int(bits[order - 1 - j]) << j for j in range(order))
+        expected = prbs(order, len(bits) - order, seed=seed)
+        errors = int(np.count_nonzero(bits[order:] != expected))
+        case.check(seed != 0 and errors == 0, f"PRBS{order}: {errors} bits differ from the sequence")
+    case.close()
+
+
+@cocotb.test()
+async def replica_codes(dut):
+    """Replica code divider against the rule over a seeded sample of tap codes, n and beta"""
+    case = Case(dut, "replica_codes")
+    await reset(dut)
+    rng = np.random.default_rng(7)
+    trials = [(0, 100, 87), (127, 0, 127), (127, 1, 127), (127, 255, 0), (1, 255, 0), (86, 108, 87),
+              (127, 165, 59)]
+    trials += [tuple(int(v) for v in row) for row in
+               np.column_stack([rng.integers(0, 128, 400), rng.integers(0, 256, 400), rng.integers(0, 128, 400)])]
+    wrong = 0
+    for tap, n, beta in trials:
+        dut.rc_tap.value, dut.rc_n.value, dut.rc_beta.value = tap, n, beta
+        for _ in range(34):
+            await FallingEdge(dut.clk)
+        if int(dut.rc_code.value) != replica_expected(tap, n, beta):
+            wrong += 1
+            if wrong <= 5:
+                case.check(False, f"c {tap}, n {n}, beta {beta}: code {int(dut.rc_code.value)}, "
+                                  f"expected {replica_expected(tap, n, beta)}")
+    case.figure("replica_mismatches", wrong)
+    case.check(wrong == 0, f"{wrong} of {len(trials)} replica codes wrong")
+    case.close()
+
+
+@cocotb.test(skip="LOGIC_JOB" not in os.environ)
+async def training_job(dut):
+    """Training at a caller's corner and load, for txlane.model.loop.train"""
+    with open(os.environ["LOGIC_JOB"], "rb") as stream:
+        job = pickle.load(stream)
+    corner = job["corner"]
+    run = await train(dut, corner, job["resistance"], load=job["load"], ffe_off=job["ffe_off"],
+                      density=job["density"], residual_offset=job["residual_offset"],
+                      untrimmed_offset=job["untrimmed_offset"], seed=job["seed"], limit_us=job["limit_us"],
+                      mission_us=job["mission_us"])
+    codes = run.codes()
+    result = TrainingResult(
+        n=codes.n, trim=codes.trim,
+        replica=dict(main=codes.rep_main, pre=codes.rep_pre, post=codes.rep_post),
+        taps=dict(main=codes.main, pre=codes.pre, post=codes.post),
+        settling_us=run.seen["lock"] if run.seen["lock"] is not None else math.nan,
+        lock=run.flag("lock"), open_load=run.flag("open_load"), low_load=run.flag("low_load"),
+        timeout=run.flag("timeout"), flags_seen=dict(run.seen),
+        time_us=np.array(run.time_us), n_trace=np.array(run.n), trim_trace=np.array(run.trim))
+    with open(os.environ["LOGIC_RESULT"], "wb") as stream:
+        pickle.dump(result, stream)
