@@ -4,126 +4,191 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -1200 -980 0 0 {name=p1 lab=prep}
-C {devices/ipin.sym} -1200 -960 0 0 {name=p2 lab=pren}
-C {devices/ipin.sym} -1200 -940 0 0 {name=p3 lab=mainp}
-C {devices/ipin.sym} -1200 -920 0 0 {name=p4 lab=mainn}
-C {devices/ipin.sym} -1200 -900 0 0 {name=p5 lab=postp}
-C {devices/ipin.sym} -1200 -880 0 0 {name=p6 lab=postn}
-C {devices/iopin.sym} -1200 -860 0 0 {name=p7 lab=tpre}
-C {devices/iopin.sym} -1200 -840 0 0 {name=p8 lab=tmain}
-C {devices/iopin.sym} -1200 -820 0 0 {name=p9 lab=tpost}
-C {devices/iopin.sym} -1200 -800 0 0 {name=p10 lab=rpre}
-C {devices/iopin.sym} -1200 -780 0 0 {name=p11 lab=rmain}
-C {devices/iopin.sym} -1200 -760 0 0 {name=p12 lab=rpost}
-C {devices/iopin.sym} -1200 -740 0 0 {name=p13 lab=tterm}
-C {devices/iopin.sym} -1200 -720 0 0 {name=p14 lab=sdo}
-C {devices/iopin.sym} -1200 -700 0 0 {name=p15 lab=rep}
-C {devices/iopin.sym} -1200 -680 0 0 {name=p16 lab=vcc}
-C {devices/iopin.sym} -1200 -660 0 0 {name=p17 lab=vss}
-T {main tap} -80 -760 0 0 0.2 0.2 {}
-T {6 emitters: 2.6 mA each at the 15.875 mA full scale} 30 -670 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 -600 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=6}
-C {devices/lab_pin.sym} 20 -630 0 1 {name=l1 lab=sdo}
-C {devices/lab_pin.sym} -20 -600 0 0 {name=l2 lab=mainp}
-C {devices/lab_pin.sym} 20 -570 0 1 {name=l3 lab=tmain}
-C {devices/lab_pin.sym} 20 -600 0 1 {name=l4 lab=vss}
-T {matches Q1 so the main pair switches symmetrically} 510 -670 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 480 -600 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=6}
-C {devices/lab_pin.sym} 500 -630 0 1 {name=l5 lab=dmain}
-C {devices/lab_pin.sym} 460 -600 0 0 {name=l6 lab=mainn}
-C {devices/lab_pin.sym} 500 -570 0 1 {name=l7 lab=tmain}
-C {devices/lab_pin.sym} 500 -600 0 1 {name=l8 lab=vss}
-T {40 ohm: holds Q2 under 1.6 V V_CE down to 5 mA of main} 510 -850 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 480 -780 0 0 {name=R1 w=10e-6 l=1.2e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
-C {devices/lab_pin.sym} 480 -810 0 0 {name=l9 lab=vcc}
-C {devices/lab_pin.sym} 480 -750 0 0 {name=l10 lab=dmain}
-T {pre tap} 920 -760 0 0 0.2 0.2 {}
-T {2 emitters: 1.9 mA each at the 3.875 mA full scale} 1030 -670 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1000 -600 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=2}
-C {devices/lab_pin.sym} 1020 -630 0 1 {name=l11 lab=sdo}
-C {devices/lab_pin.sym} 980 -600 0 0 {name=l12 lab=prep}
-C {devices/lab_pin.sym} 1020 -570 0 1 {name=l13 lab=tpre}
-C {devices/lab_pin.sym} 1020 -600 0 1 {name=l14 lab=vss}
-T {2 x 4 um npn13G2v: 4 mA at 0.5 mA/um, vce_max 2.2 V} 1510 -670 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2v.sym} 1480 -600 0 0 {name=Q4 model=npn13G2v spiceprefix=X Nx=2 El=4}
-C {devices/lab_pin.sym} 1500 -630 0 1 {name=l15 lab=vcc}
-C {devices/lab_pin.sym} 1460 -600 0 0 {name=l16 lab=pren}
-C {devices/lab_pin.sym} 1500 -570 0 1 {name=l17 lab=tpre}
-C {devices/lab_pin.sym} 1500 -600 0 1 {name=l18 lab=vss}
-T {post tap} 1920 -760 0 0 0.2 0.2 {}
-T {3 emitters: 2.6 mA each at the 7.875 mA full scale} 2030 -670 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2000 -600 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=3}
-C {devices/lab_pin.sym} 2020 -630 0 1 {name=l19 lab=sdo}
-C {devices/lab_pin.sym} 1980 -600 0 0 {name=l20 lab=postp}
-C {devices/lab_pin.sym} 2020 -570 0 1 {name=l21 lab=tpost}
-C {devices/lab_pin.sym} 2020 -600 0 1 {name=l22 lab=vss}
-T {4 x 4 um npn13G2v: 8 mA at 0.5 mA/um, vce_max 2.2 V} 2510 -670 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2v.sym} 2480 -600 0 0 {name=Q6 model=npn13G2v spiceprefix=X Nx=4 El=4}
-C {devices/lab_pin.sym} 2500 -630 0 1 {name=l23 lab=vcc}
-C {devices/lab_pin.sym} 2460 -600 0 0 {name=l24 lab=postn}
-C {devices/lab_pin.sym} 2500 -570 0 1 {name=l25 lab=tpost}
-C {devices/lab_pin.sym} 2500 -600 0 1 {name=l26 lab=vss}
-T {replica taps} -80 -360 0 0 0.2 0.2 {}
-T {2 emitters: same current density as Q1 at n = 107} 30 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 -200 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=2}
-C {devices/lab_pin.sym} 20 -230 0 1 {name=l27 lab=rep}
-C {devices/lab_pin.sym} -20 -200 0 0 {name=l28 lab=mainp}
-C {devices/lab_pin.sym} 20 -170 0 1 {name=l29 lab=rmain}
-C {devices/lab_pin.sym} 20 -200 0 1 {name=l30 lab=vss}
-T {2 x 4 um npn13G2v: 4 mA, above every matched code} 510 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2v.sym} 480 -200 0 0 {name=Q8 model=npn13G2v spiceprefix=X Nx=2 El=4}
-C {devices/lab_pin.sym} 500 -230 0 1 {name=l31 lab=vcc}
-C {devices/lab_pin.sym} 460 -200 0 0 {name=l32 lab=mainn}
-C {devices/lab_pin.sym} 500 -170 0 1 {name=l33 lab=rmain}
-C {devices/lab_pin.sym} 500 -200 0 1 {name=l34 lab=vss}
-T {1 emitter: at most 1.3 mA} 1030 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1000 -200 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1020 -230 0 1 {name=l35 lab=rep}
-C {devices/lab_pin.sym} 980 -200 0 0 {name=l36 lab=prep}
-C {devices/lab_pin.sym} 1020 -170 0 1 {name=l37 lab=rpre}
-C {devices/lab_pin.sym} 1020 -200 0 1 {name=l38 lab=vss}
-T {1 x 3 um npn13G2v: 1.5 mA} 1510 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2v.sym} 1480 -200 0 0 {name=Q10 model=npn13G2v spiceprefix=X Nx=1 El=3}
-C {devices/lab_pin.sym} 1500 -230 0 1 {name=l39 lab=vcc}
-C {devices/lab_pin.sym} 1460 -200 0 0 {name=l40 lab=pren}
-C {devices/lab_pin.sym} 1500 -170 0 1 {name=l41 lab=rpre}
-C {devices/lab_pin.sym} 1500 -200 0 1 {name=l42 lab=vss}
-T {1 emitter: 1.1 to 1.7 mA in use} 2030 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2000 -200 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 2020 -230 0 1 {name=l43 lab=rep}
-C {devices/lab_pin.sym} 1980 -200 0 0 {name=l44 lab=postp}
-C {devices/lab_pin.sym} 2020 -170 0 1 {name=l45 lab=rpost}
-C {devices/lab_pin.sym} 2020 -200 0 1 {name=l46 lab=vss}
-T {2 x 3 um npn13G2v: 3 mA} 2510 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2v.sym} 2480 -200 0 0 {name=Q12 model=npn13G2v spiceprefix=X Nx=2 El=3}
-C {devices/lab_pin.sym} 2500 -230 0 1 {name=l47 lab=vcc}
-C {devices/lab_pin.sym} 2460 -200 0 0 {name=l48 lab=postn}
-C {devices/lab_pin.sym} 2500 -170 0 1 {name=l49 lab=rpost}
-C {devices/lab_pin.sym} 2500 -200 0 1 {name=l50 lab=vss}
-T {250 ohm R_rep, one fixed resistor: no switch on rep} 3030 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3000 -200 0 0 {name=R2 w=4e-6 l=3.58e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
-C {devices/lab_pin.sym} 3000 -230 0 0 {name=l51 lab=vcc}
-C {devices/lab_pin.sym} 3000 -170 0 0 {name=l52 lab=rep}
-T {termination} -80 40 0 0 0.2 0.2 {}
-T {4 x 5 um npn13G2v: r_E 1.65 ohm, 2.2 V vce_max} 30 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2v.sym} 0 200 0 0 {name=Q13 model=npn13G2v spiceprefix=X Nx=4 El=5}
-C {devices/lab_pin.sym} 20 170 0 1 {name=l53 lab=sdo}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l54 lab=sdo}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l55 lab=tterm}
-C {devices/lab_pin.sym} 20 200 0 1 {name=l56 lab=vss}
-T {same geometry as Q13 and the cgm_bias core} 510 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2v.sym} 480 200 0 0 {name=Q14 model=npn13G2v spiceprefix=X Nx=4 El=5}
-C {devices/lab_pin.sym} 500 170 0 1 {name=l57 lab=vcc}
-C {devices/lab_pin.sym} 460 200 0 0 {name=l58 lab=rep}
-C {devices/lab_pin.sym} 500 230 0 1 {name=l59 lab=tterm}
-C {devices/lab_pin.sym} 500 200 0 1 {name=l60 lab=vss}
-T {route loads} 920 40 0 0 0.2 0.2 {}
-T {15 fF: sdo route to the pad and the filter tap} 1030 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 200 0 0 {name=C1 model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 1000 170 0 0 {name=l61 lab=sdo}
-C {devices/lab_pin.sym} 1000 230 0 0 {name=l62 lab=vss}
-T {5 fF: short rep route to the filter tap} 1510 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1480 200 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1480 170 0 0 {name=l63 lab=rep}
-C {devices/lab_pin.sym} 1480 230 0 0 {name=l64 lab=vss}
+C {devices/ipin.sym} -1400 -980 0 0 {name=p1 lab=prep}
+C {devices/ipin.sym} -1400 -960 0 0 {name=p2 lab=pren}
+C {devices/ipin.sym} -1400 -940 0 0 {name=p3 lab=mainp}
+C {devices/ipin.sym} -1400 -920 0 0 {name=p4 lab=mainn}
+C {devices/ipin.sym} -1400 -900 0 0 {name=p5 lab=postp}
+C {devices/ipin.sym} -1400 -880 0 0 {name=p6 lab=postn}
+C {devices/iopin.sym} -1400 -860 0 0 {name=p7 lab=tpre}
+C {devices/iopin.sym} -1400 -840 0 0 {name=p8 lab=tmain}
+C {devices/iopin.sym} -1400 -820 0 0 {name=p9 lab=tpost}
+C {devices/iopin.sym} -1400 -800 0 0 {name=p10 lab=rpre}
+C {devices/iopin.sym} -1400 -780 0 0 {name=p11 lab=rmain}
+C {devices/iopin.sym} -1400 -760 0 0 {name=p12 lab=rpost}
+C {devices/iopin.sym} -1400 -740 0 0 {name=p13 lab=tail75}
+C {devices/iopin.sym} -1400 -720 0 0 {name=p14 lab=tail50}
+C {devices/iopin.sym} -1400 -700 0 0 {name=p15 lab=sdo}
+C {devices/iopin.sym} -1400 -680 0 0 {name=p16 lab=rep}
+C {devices/iopin.sym} -1400 -660 0 0 {name=p17 lab=vcc}
+C {devices/iopin.sym} -1400 -640 0 0 {name=p18 lab=vss}
+T {tap pairs} -1000 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} -900 -600 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=6}
+C {devices/lab_pin.sym} -920 -600 0 0 {name=l1 lab=mainp}
+C {devices/lab_pin.sym} -880 -600 0 1 {name=l2 lab=vss}
+C {sg13g2_pr/npn13G2v.sym} -740 -600 0 1 {name=Q2 model=npn13G2v spiceprefix=X Nx=4 El=4}
+C {devices/lab_pin.sym} -720 -600 0 1 {name=l3 lab=mainn}
+C {devices/lab_pin.sym} -760 -600 0 0 {name=l4 lab=vss}
+N -880 -570 -880 -540 {}
+N -760 -570 -760 -540 {}
+N -880 -540 -820 -540 {}
+N -820 -540 -760 -540 {}
+N -820 -540 -820 -510 {}
+C {devices/lab_pin.sym} -820 -510 0 1 {name=l5 lab=tmain}
+N -760 -630 -760 -660 {}
+C {devices/lab_pin.sym} -760 -660 0 0 {name=l6 lab=vcc}
+N -880 -630 -880 -720 {}
+C {sg13g2_pr/npn13G2v.sym} -620 -600 0 1 {name=Q3 model=npn13G2v spiceprefix=X Nx=4 El=4}
+C {devices/lab_pin.sym} -600 -600 0 1 {name=l7 lab=mainn}
+C {devices/lab_pin.sym} -640 -600 0 0 {name=l8 lab=vss}
+N -640 -570 -640 -540 {}
+N -760 -540 -640 -540 {}
+N -640 -630 -640 -660 {}
+C {devices/lab_pin.sym} -640 -660 0 0 {name=l9 lab=vcc}
+T {Q2 and Q3: 32 um of npn13G2v for 15.875 mA at 0.5 mA/um} -860 -490 0 0 0.2 0.2 {}
+T {their collectors turn off near vcc, above the 1.6 V of npn13G2} -860 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} -320 -600 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=2}
+C {devices/lab_pin.sym} -340 -600 0 0 {name=l10 lab=prep}
+C {devices/lab_pin.sym} -300 -600 0 1 {name=l11 lab=vss}
+C {sg13g2_pr/npn13G2v.sym} -160 -600 0 1 {name=Q5 model=npn13G2v spiceprefix=X Nx=2 El=4}
+C {devices/lab_pin.sym} -140 -600 0 1 {name=l12 lab=pren}
+C {devices/lab_pin.sym} -180 -600 0 0 {name=l13 lab=vss}
+N -300 -570 -300 -540 {}
+N -180 -570 -180 -540 {}
+N -300 -540 -240 -540 {}
+N -240 -540 -180 -540 {}
+N -240 -540 -240 -510 {}
+C {devices/lab_pin.sym} -240 -510 0 1 {name=l14 lab=tpre}
+N -180 -630 -180 -660 {}
+C {devices/lab_pin.sym} -180 -660 0 0 {name=l15 lab=vcc}
+N -300 -630 -300 -720 {}
+C {sg13g2_pr/npn13G2.sym} 140 -600 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=3}
+C {devices/lab_pin.sym} 120 -600 0 0 {name=l16 lab=postp}
+C {devices/lab_pin.sym} 160 -600 0 1 {name=l17 lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 300 -600 0 1 {name=Q7 model=npn13G2v spiceprefix=X Nx=4 El=4}
+C {devices/lab_pin.sym} 320 -600 0 1 {name=l18 lab=postn}
+C {devices/lab_pin.sym} 280 -600 0 0 {name=l19 lab=vss}
+N 160 -570 160 -540 {}
+N 280 -570 280 -540 {}
+N 160 -540 220 -540 {}
+N 220 -540 280 -540 {}
+N 220 -540 220 -510 {}
+C {devices/lab_pin.sym} 220 -510 0 1 {name=l20 lab=tpost}
+N 280 -630 280 -660 {}
+C {devices/lab_pin.sym} 280 -660 0 0 {name=l21 lab=vcc}
+N 160 -630 160 -720 {}
+N -880 -720 -300 -720 {}
+N -300 -720 160 -720 {}
+N 160 -720 560 -720 {}
+C {devices/lab_pin.sym} 560 -720 0 1 {name=l22 lab=sdo}
+T {replica taps} -1000 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} -900 -100 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=2}
+C {devices/lab_pin.sym} -920 -100 0 0 {name=l23 lab=mainp}
+C {devices/lab_pin.sym} -880 -100 0 1 {name=l24 lab=vss}
+C {sg13g2_pr/npn13G2v.sym} -740 -100 0 1 {name=Q9 model=npn13G2v spiceprefix=X Nx=2 El=4}
+C {devices/lab_pin.sym} -720 -100 0 1 {name=l25 lab=mainn}
+C {devices/lab_pin.sym} -760 -100 0 0 {name=l26 lab=vss}
+N -880 -70 -880 -40 {}
+N -760 -70 -760 -40 {}
+N -880 -40 -820 -40 {}
+N -820 -40 -760 -40 {}
+N -820 -40 -820 -10 {}
+C {devices/lab_pin.sym} -820 -10 0 1 {name=l27 lab=rmain}
+N -760 -130 -760 -160 {}
+C {devices/lab_pin.sym} -760 -160 0 0 {name=l28 lab=vcc}
+N -880 -130 -880 -220 {}
+C {sg13g2_pr/npn13G2.sym} -320 -100 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} -340 -100 0 0 {name=l29 lab=prep}
+C {devices/lab_pin.sym} -300 -100 0 1 {name=l30 lab=vss}
+C {sg13g2_pr/npn13G2v.sym} -160 -100 0 1 {name=Q11 model=npn13G2v spiceprefix=X Nx=1 El=3}
+C {devices/lab_pin.sym} -140 -100 0 1 {name=l31 lab=pren}
+C {devices/lab_pin.sym} -180 -100 0 0 {name=l32 lab=vss}
+N -300 -70 -300 -40 {}
+N -180 -70 -180 -40 {}
+N -300 -40 -240 -40 {}
+N -240 -40 -180 -40 {}
+N -240 -40 -240 -10 {}
+C {devices/lab_pin.sym} -240 -10 0 1 {name=l33 lab=rpre}
+N -180 -130 -180 -160 {}
+C {devices/lab_pin.sym} -180 -160 0 0 {name=l34 lab=vcc}
+N -300 -130 -300 -220 {}
+C {sg13g2_pr/npn13G2.sym} 140 -100 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 120 -100 0 0 {name=l35 lab=postp}
+C {devices/lab_pin.sym} 160 -100 0 1 {name=l36 lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 300 -100 0 1 {name=Q13 model=npn13G2v spiceprefix=X Nx=2 El=3}
+C {devices/lab_pin.sym} 320 -100 0 1 {name=l37 lab=postn}
+C {devices/lab_pin.sym} 280 -100 0 0 {name=l38 lab=vss}
+N 160 -70 160 -40 {}
+N 280 -70 280 -40 {}
+N 160 -40 220 -40 {}
+N 220 -40 280 -40 {}
+N 220 -40 220 -10 {}
+C {devices/lab_pin.sym} 220 -10 0 1 {name=l39 lab=rpost}
+N 280 -130 280 -160 {}
+C {devices/lab_pin.sym} 280 -160 0 0 {name=l40 lab=vcc}
+N 160 -130 160 -220 {}
+N -880 -220 -300 -220 {}
+N -300 -220 160 -220 {}
+C {sg13g2_pr/rppd.sym} 560 -250 0 0 {name=R1 w=4e-6 l=3.58e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+N 160 -220 560 -220 {}
+C {devices/lab_pin.sym} 560 -280 0 0 {name=l41 lab=vcc}
+N 560 -220 720 -220 {}
+C {devices/lab_pin.sym} 720 -220 0 1 {name=l42 lab=rep}
+T {R_rep, 250 ohm: the unit of R_ptat and the standing sink} 590 -280 0 0 0.2 0.2 {}
+T {termination pairs, 75 ohm and 50 ohm} -1000 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2v.sym} -900 400 0 0 {name=Q14 model=npn13G2v spiceprefix=X Nx=3 El=5}
+C {devices/lab_pin.sym} -880 400 0 1 {name=l43 lab=vss}
+C {sg13g2_pr/npn13G2v.sym} -740 400 0 1 {name=Q15 model=npn13G2v spiceprefix=X Nx=3 El=5}
+C {devices/lab_pin.sym} -760 400 0 0 {name=l44 lab=vss}
+C {sg13g2_pr/npn13G2v.sym} -500 400 0 0 {name=Q17 model=npn13G2v spiceprefix=X Nx=4 El=5}
+C {devices/lab_pin.sym} -480 400 0 1 {name=l45 lab=vss}
+C {sg13g2_pr/npn13G2v.sym} -340 400 0 1 {name=Q16 model=npn13G2v spiceprefix=X Nx=4 El=5}
+C {devices/lab_pin.sym} -360 400 0 0 {name=l46 lab=vss}
+N -920 400 -920 300 {}
+N -880 370 -880 300 {}
+N -920 300 -880 300 {}
+N -320 400 -320 300 {}
+N -360 370 -360 300 {}
+N -360 300 -320 300 {}
+N -880 300 -620 300 {}
+N -620 300 -360 300 {}
+N -620 300 -620 260 {}
+C {devices/lab_pin.sym} -620 260 0 1 {name=l47 lab=sdo}
+N -720 400 -620 400 {}
+N -620 400 -520 400 {}
+N -620 400 -620 440 {}
+C {devices/lab_pin.sym} -620 440 0 1 {name=l48 lab=rep}
+N -760 370 -760 340 {}
+C {devices/lab_pin.sym} -760 340 0 0 {name=l49 lab=vcc}
+N -480 370 -480 340 {}
+C {devices/lab_pin.sym} -480 340 0 1 {name=l50 lab=vcc}
+C {sg13g2_pr/rppd.sym} -880 490 0 0 {name=R2 w=16e-6 l=0.9e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+N -880 430 -880 460 {}
+C {devices/lab_pin.sym} -880 430 0 1 {name=l51 lab=e75s}
+C {sg13g2_pr/rppd.sym} -760 490 0 0 {name=R3 w=16e-6 l=0.9e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+N -760 430 -760 460 {}
+C {devices/lab_pin.sym} -760 430 0 0 {name=l52 lab=e75r}
+C {sg13g2_pr/rppd.sym} -480 490 0 0 {name=R5 w=20e-6 l=0.65e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+N -480 430 -480 460 {}
+C {devices/lab_pin.sym} -480 430 0 1 {name=l53 lab=e50r}
+C {sg13g2_pr/rppd.sym} -360 490 0 0 {name=R4 w=20e-6 l=0.65e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+N -360 430 -360 460 {}
+C {devices/lab_pin.sym} -360 430 0 0 {name=l54 lab=e50s}
+N -880 520 -820 520 {}
+N -820 520 -760 520 {}
+N -820 520 -820 550 {}
+C {devices/lab_pin.sym} -820 550 0 1 {name=l55 lab=tail75}
+N -480 520 -420 520 {}
+N -420 520 -360 520 {}
+N -420 520 -420 550 {}
+C {devices/lab_pin.sym} -420 550 0 1 {name=l56 lab=tail50}
+T {R2 to R5: short and wide, so little of SDO's budget} -1000 560 0 0 0.2 0.2 {}
+T {route loads} 300 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 400 0 0 {name=C1 model=cparasitic C=15f spiceprefix=X}
+C {devices/lab_pin.sym} 400 370 0 1 {name=l57 lab=sdo}
+C {devices/lab_pin.sym} 400 430 0 1 {name=l58 lab=vss}
+T {15 fF: sdo route to the pad and the filter tap} 430 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 400 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 800 370 0 1 {name=l59 lab=rep}
+C {devices/lab_pin.sym} 800 430 0 1 {name=l60 lab=vss}
+T {5 fF: short rep route to the filter tap} 830 330 0 0 0.2 0.2 {}
