@@ -11,7 +11,7 @@ C {devices/opin.sym} -400 -140 0 0 {name=p4 lab=q}
 C {devices/opin.sym} -400 -120 0 0 {name=p5 lab=qb}
 C {devices/iopin.sym} -400 -100 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -400 -80 0 0 {name=p7 lab=vss}
-T {clock phase: 7 clocked stages and ck2} -40 -260 0 0 0.2 0.2 {}
+T {clock phases} -40 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MPck1 model=sg13_lv_pmos spiceprefix=X w=1.6u l=0.13u ng=1 m=1}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l8 lab=vdd}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l9 lab=ckn}
@@ -22,7 +22,6 @@ C {devices/lab_pin.sym} 20 70 0 1 {name=l12 lab=ckn}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l13 lab=vss}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l14 lab=ck}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l15 lab=vss}
-T {clock phase: 7 clocked stages} 200 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -100 0 0 {name=MPck2 model=sg13_lv_pmos spiceprefix=X w=1.6u l=0.13u ng=1 m=1}
 C {devices/lab_pin.sym} 260 -130 0 1 {name=l16 lab=vdd}
 C {devices/lab_pin.sym} 260 -70 0 1 {name=l17 lab=ckp}
@@ -44,7 +43,7 @@ C {devices/lab_pin.sym} 500 70 0 1 {name=l28 lab=d1n}
 C {devices/lab_pin.sym} 500 130 0 1 {name=l29 lab=vss}
 C {devices/lab_pin.sym} 460 100 0 0 {name=l30 lab=d1}
 C {devices/lab_pin.sym} 500 100 0 1 {name=l31 lab=vss}
-T {master, open while ck low, near minimum} 680 -300 0 0 0.2 0.2 {}
+T {d0 master} 680 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 -160 0 0 {name=MPm0a model=sg13_lv_pmos spiceprefix=X w=0.84u l=0.13u ng=1 m=1}
 C {devices/lab_pin.sym} 740 -190 0 1 {name=l32 lab=vdd}
 C {devices/lab_pin.sym} 740 -130 0 1 {name=l33 lab=master0_up}
@@ -65,7 +64,7 @@ C {devices/lab_pin.sym} 740 130 0 1 {name=l44 lab=master0_down}
 C {devices/lab_pin.sym} 740 190 0 1 {name=l45 lab=vss}
 C {devices/lab_pin.sym} 700 160 0 0 {name=l46 lab=d0}
 C {devices/lab_pin.sym} 740 160 0 1 {name=l47 lab=vss}
-T {slave, open while ck high, near minimum} 920 -260 0 0 0.2 0.2 {}
+T {d0 slave} 920 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 -160 0 0 {name=MPs0a model=sg13_lv_pmos spiceprefix=X w=0.84u l=0.13u ng=1 m=1}
 C {devices/lab_pin.sym} 980 -190 0 1 {name=l48 lab=vdd}
 C {devices/lab_pin.sym} 980 -130 0 1 {name=l49 lab=slave0_up}
@@ -86,7 +85,7 @@ C {devices/lab_pin.sym} 980 130 0 1 {name=l60 lab=slave0_down}
 C {devices/lab_pin.sym} 980 190 0 1 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 940 160 0 0 {name=l62 lab=master0}
 C {devices/lab_pin.sym} 980 160 0 1 {name=l63 lab=vss}
-T {master, open while ck low, near minimum} 1160 -300 0 0 0.2 0.2 {}
+T {d1 master} 1160 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -160 0 0 {name=MPm1a model=sg13_lv_pmos spiceprefix=X w=0.84u l=0.13u ng=1 m=1}
 C {devices/lab_pin.sym} 1220 -190 0 1 {name=l64 lab=vdd}
 C {devices/lab_pin.sym} 1220 -130 0 1 {name=l65 lab=master1_up}
@@ -107,7 +106,7 @@ C {devices/lab_pin.sym} 1220 130 0 1 {name=l76 lab=master1_down}
 C {devices/lab_pin.sym} 1220 190 0 1 {name=l77 lab=vss}
 C {devices/lab_pin.sym} 1180 160 0 0 {name=l78 lab=d1n}
 C {devices/lab_pin.sym} 1220 160 0 1 {name=l79 lab=vss}
-T {slave, open while ck high, near minimum} 1400 -260 0 0 0.2 0.2 {}
+T {d1 slave} 1400 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -160 0 0 {name=MPs1a model=sg13_lv_pmos spiceprefix=X w=0.84u l=0.13u ng=1 m=1}
 C {devices/lab_pin.sym} 1460 -190 0 1 {name=l80 lab=vdd}
 C {devices/lab_pin.sym} 1460 -130 0 1 {name=l81 lab=slave1_up}
@@ -128,7 +127,7 @@ C {devices/lab_pin.sym} 1460 130 0 1 {name=l92 lab=slave1_down}
 C {devices/lab_pin.sym} 1460 190 0 1 {name=l93 lab=vss}
 C {devices/lab_pin.sym} 1420 160 0 0 {name=l94 lab=master1}
 C {devices/lab_pin.sym} 1460 160 0 1 {name=l95 lab=vss}
-T {latch, open while ck low, near minimum} 1640 -300 0 0 0.2 0.2 {}
+T {d1 latch, open while ck low} 1640 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -160 0 0 {name=MPl1a model=sg13_lv_pmos spiceprefix=X w=0.84u l=0.13u ng=1 m=1}
 C {devices/lab_pin.sym} 1700 -190 0 1 {name=l96 lab=vdd}
 C {devices/lab_pin.sym} 1700 -130 0 1 {name=l97 lab=latch1_up}
@@ -149,7 +148,7 @@ C {devices/lab_pin.sym} 1700 130 0 1 {name=l108 lab=latch1_down}
 C {devices/lab_pin.sym} 1700 190 0 1 {name=l109 lab=vss}
 C {devices/lab_pin.sym} 1660 160 0 0 {name=l110 lab=slave1}
 C {devices/lab_pin.sym} 1700 160 0 1 {name=l111 lab=vss}
-T {d0 side of selector, drives 2 inverters} 1880 -260 0 0 0.2 0.2 {}
+T {selector, d0 side} 1880 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1920 -160 0 0 {name=MPx0a model=sg13_lv_pmos spiceprefix=X w=1.2u l=0.13u ng=1 m=1}
 C {devices/lab_pin.sym} 1940 -190 0 1 {name=l112 lab=vdd}
 C {devices/lab_pin.sym} 1940 -130 0 1 {name=l113 lab=select0_up}
@@ -170,7 +169,7 @@ C {devices/lab_pin.sym} 1940 130 0 1 {name=l124 lab=select0_down}
 C {devices/lab_pin.sym} 1940 190 0 1 {name=l125 lab=vss}
 C {devices/lab_pin.sym} 1900 160 0 0 {name=l126 lab=slave0}
 C {devices/lab_pin.sym} 1940 160 0 1 {name=l127 lab=vss}
-T {d1 side of selector, drives 2 inverters} 2120 -300 0 0 0.2 0.2 {}
+T {selector, d1 side} 2120 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2160 -160 0 0 {name=MPx1a model=sg13_lv_pmos spiceprefix=X w=1.2u l=0.13u ng=1 m=1}
 C {devices/lab_pin.sym} 2180 -190 0 1 {name=l128 lab=vdd}
 C {devices/lab_pin.sym} 2180 -130 0 1 {name=l129 lab=select1_up}
@@ -191,7 +190,7 @@ C {devices/lab_pin.sym} 2180 130 0 1 {name=l140 lab=select1_down}
 C {devices/lab_pin.sym} 2180 190 0 1 {name=l141 lab=vss}
 C {devices/lab_pin.sym} 2140 160 0 0 {name=l142 lab=latch1}
 C {devices/lab_pin.sym} 2180 160 0 1 {name=l143 lab=vss}
-T {25 fF load, about 110 ps edges} 2360 -260 0 0 0.2 0.2 {}
+T {q driver} 2360 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -100 0 0 {name=MPo1 model=sg13_lv_pmos spiceprefix=X w=3u l=0.13u ng=2 m=1}
 C {devices/lab_pin.sym} 2420 -130 0 1 {name=l144 lab=vdd}
 C {devices/lab_pin.sym} 2420 -70 0 1 {name=l145 lab=q}
@@ -213,7 +212,7 @@ C {devices/lab_pin.sym} 2660 70 0 1 {name=l156 lab=muxp}
 C {devices/lab_pin.sym} 2660 130 0 1 {name=l157 lab=vss}
 C {devices/lab_pin.sym} 2620 100 0 0 {name=l158 lab=muxn}
 C {devices/lab_pin.sym} 2660 100 0 1 {name=l159 lab=vss}
-T {25 fF load, about 110 ps edges} 2840 -260 0 0 0.2 0.2 {}
+T {qb driver} 2840 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2880 -100 0 0 {name=MPo3 model=sg13_lv_pmos spiceprefix=X w=3u l=0.13u ng=2 m=1}
 C {devices/lab_pin.sym} 2900 -130 0 1 {name=l160 lab=vdd}
 C {devices/lab_pin.sym} 2900 -70 0 1 {name=l161 lab=qb}

@@ -30,21 +30,21 @@ C {devices/lab_pin.sym} 20 -230 0 1 {name=p18 lab=ng}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=p19 lab=iref}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=p20 lab=cref}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=p21 lab=vss}
-T {cascode, one finger per element, wide to stay saturated with 0.2 V across it} 40 -250 0 0 0.2 0.2 {}
+T {cascodes, wide so they stay saturated with 0.2 V across them} 40 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2 model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=1 m=4}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=p22 lab=cref}
 C {devices/lab_pin.sym} -20 0 0 0 {name=p23 lab=vdd}
 C {devices/lab_pin.sym} 20 30 0 1 {name=p24 lab=sref}
 C {devices/lab_pin.sym} 20 0 0 1 {name=p25 lab=vss}
-T {always-on copy of the bit switch, 12.5 uA per um} 40 -50 0 0 0.2 0.2 {}
+T {always-on copy of the bit switch} 40 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M3 model=sg13_lv_nmos spiceprefix=X w=0.6u l=2u ng=1 m=127}
 C {devices/lab_pin.sym} 20 170 0 1 {name=p26 lab=sref}
 C {devices/lab_pin.sym} -20 200 0 0 {name=p27 lab=ng}
 C {devices/lab_pin.sym} 20 230 0 1 {name=p28 lab=vss}
 C {devices/lab_pin.sym} 20 200 0 1 {name=p29 lab=vss}
-T {element 0.79 uA, 0.6u wide for a low saturation voltage} 40 150 0 0 0.2 0.2 {}
+T {reference elements} 40 150 0 0 0.2 0.2 {}
 T {127 elements, not 128: the step comes out 0.8% high, as the tap DACs do at their working point} 40 170 0 0 0.2 0.2 {}
-T {two npn13G2v 4 x 5 um: 8 mA at 0.2 mA/um holds full scale down to out = 0.7 V, vce_max 2.2 V} 40 -490 0 0 0.2 0.2 {}
+T {two npn13G2v 4 x 5 um hold full scale (8 mA) down to out = 0.7 V within vce_max} 40 -490 0 0 0.2 0.2 {}
 T {bases on vdd hold cas, and every MOS node, below vdd whatever out does} 40 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2v.sym} 0 -400 0 0 {name=Q1 model=npn13G2v spiceprefix=X Nx=4 El=5}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=p30 lab=out}
@@ -57,7 +57,6 @@ C {devices/lab_pin.sym} 130 -400 0 0 {name=p35 lab=vdd}
 C {devices/lab_pin.sym} 170 -370 0 1 {name=p36 lab=cas}
 C {devices/lab_pin.sym} 170 -400 0 1 {name=p37 lab=vss}
 T {b0, 5 elements (3.937 uA)} 280 -300 0 0 0.2 0.2 {}
-T {switch at 12.5 uA per um, as M2} 340 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -200 0 0 {name=M4 model=sg13_lv_nmos spiceprefix=X w=0.375u l=0.3u ng=1 m=5}
 C {devices/lab_pin.sym} 320 -230 0 1 {name=p38 lab=cas}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=p39 lab=iref}

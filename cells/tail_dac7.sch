@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 20 -230 0 1 {name=p14 lab=ng}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=p15 lab=iref}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=p16 lab=cref}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=p17 lab=vss}
-T {cascode, 1.5u/0.3u a 25 uA, small drain area on out} 40 -250 0 0 0.2 0.2 {}
+T {cascodes} 40 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2 model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=4}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=p18 lab=cref}
 C {devices/lab_pin.sym} -20 0 0 0 {name=p19 lab=vdd}
@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 20 170 0 1 {name=p22 lab=sref}
 C {devices/lab_pin.sym} -20 200 0 0 {name=p23 lab=ng}
 C {devices/lab_pin.sym} 20 230 0 1 {name=p24 lab=vss}
 C {devices/lab_pin.sym} 20 200 0 1 {name=p25 lab=vss}
-T {element 25 uA, L=1u for matching, 4 of them take iref} 40 150 0 0 0.2 0.2 {}
+T {reference elements} 40 150 0 0 0.2 0.2 {}
 T {b0, 5 elements (125 uA)} 280 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -200 0 0 {name=M4 model=sg13_lv_nmos spiceprefix=X w=1.5u l=0.3u ng=1 m=5}
 C {devices/lab_pin.sym} 320 -230 0 1 {name=p26 lab=out}
