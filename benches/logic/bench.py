@@ -1,5 +1,6 @@
 """cocotb cases of tx_logic around the loop plant."""
 
+import dataclasses
 import json
 import math
 import os
@@ -144,13 +145,14 @@ async def read(dut, address):
     return int(dut.reg_read_data.value)
 
 
-async def reset(dut, density=0.5):
+async def reset(dut, density=0.5, seed=1):
     dut.rst_n.value = 0
     dut.reg_write.value = 0
     dut.reg_address.value = 0
     dut.reg_write_data.value = 0
     dut.cmp.value = 0
     dut.density.value = round(density * 256)
+    dut.data_seed.value = seed
     dut.rc_tap.value = 0
     dut.rc_n.value = 0
     dut.rc_beta.value = 0
@@ -169,14 +171,16 @@ async def train(dut, corner, resistance, load=75, ffe_off=False, density=0.5, re
                 untrimmed_offset=30e-3, seed=1, limit_us=SETTLING_LIMIT_US, mission_us=0.0,
                 source=SOURCE_WORD):
     """Reset, configure and run until lock (then mission_us more) or limit_us; returns the Run."""
-    await reset(dut, density)
+    await reset(dut, density, seed)
     plant = LoopPlant(corner, resistance, untrimmed_offset=untrimmed_offset,
                       residual_offset=residual_offset, seed=seed)
     run = Run(dut, plant)
     await configure(dut, corner, load, ffe_off, source)
     await run.until(lambda: run.flag("lock"), limit_us)
-    if run.seen["lock"] is not None and mission_us > 0:
-        await run.until(lambda: False, mission_us)
+
+    # the FFE codes load at lock, and the replica codes follow a few clocks later
+    if run.seen["lock"] is not None:
+        await run.until(lambda: False, max(mission_us, 0.5))
     return run
 
 
@@ -369,7 +373,9 @@ async def mission_case(dut, case, density):
     reached = run.window(run.seen["lock"] + 20)
     error = zout_error_pct(corner, 50, 50.0 + corner.cable_resistance, reached)
     case.check(error <= 10, f"Z_out off by {error:.1f}% at the codes reached")
-    case.check(max(reached) - min(reached) <= 2, f"n spans {min(reached)} to {max(reached)} in mission mode")
+    settled = equilibrium_code(run.plant, run.codes(), density)
+    case.check(settled is not None and max(abs(n - settled) for n in reached) <= 4,
+               f"n from {min(reached)} to {max(reached)}, the plant settles at {settled}")
     case.figure("zout_error_pct", round(error, 2))
     case.figure("n_min", min(reached))
     case.figure("n_max", max(reached))
@@ -388,6 +394,42 @@ async def mission_slow50_ones50(dut):
     """Mission tracking at 50% ones"""
     case = Case(dut, "mission_slow50_ones50")
     await mission_case(dut, case, 0.5)
+    case.close()
+
+
+@cocotb.test()
+async def limit_cycle(dut):
+    """Without comparator noise the track dithers over at most 3 codes, in training and in mission mode"""
+    case = Case(dut, "limit_cycle")
+    corner = dataclasses.replace(Corner(), comparator_noise=0.0)
+    run = await train(dut, corner, 75.0, mission_us=40)
+    case.check(run.seen["lock"] is not None, "no lock")
+    if run.seen["lock"] is not None:
+        lock = run.seen["lock"]
+        tracking = [n for time, n in zip(run.time_us, run.n) if lock - 10 <= time <= lock]
+        mission = run.window(lock + 10)
+        for name, codes in (("training", tracking), ("mission", mission)):
+            case.check(max(codes) - min(codes) <= 2, f"{name} track spans {min(codes)} to {max(codes)}")
+            case.figure(f"{name}_span", max(codes) - min(codes))
+    case.close()
+
+
+@cocotb.test()
+async def sparse_data(dut):
+    """Below 25% ones every mission decision is skipped, so n holds where it was"""
+    case = Case(dut, "sparse_data")
+    corner = Corner()
+    run = await train(dut, corner, 75.0, mission_us=10)
+    case.check(run.flag("lock"), "no lock")
+    dut.density.value = round(0.1 * 256)
+    await run.until(lambda: False, 2)
+    held = run.codes().n
+    await run.until(lambda: False, 30)
+    moved = [n for n in run.window(run.now_us() - 30) if n != held]
+    case.check(not moved, f"n moved from {held} to {sorted(set(moved))} at 10% ones")
+    settled = equilibrium_code(run.plant, run.codes(), 0.1)
+    case.figure("held_n", held)
+    case.figure("settled_n_at_10pct", round(settled, 1) if settled is not None else -1)
     case.close()
 
 
@@ -470,6 +512,7 @@ async def training_job(dut):
         settling_us=run.seen["lock"] if run.seen["lock"] is not None else math.nan,
         lock=run.flag("lock"), open_load=run.flag("open_load"), low_load=run.flag("low_load"),
         timeout=run.flag("timeout"), flags_seen=dict(run.seen),
+        mission_n=run.window(run.seen["lock"] + 10) if run.seen["lock"] is not None else [],
         time_us=np.array(run.time_us), n_trace=np.array(run.n), trim_trace=np.array(run.trim))
     with open(os.environ["LOGIC_RESULT"], "wb") as stream:
         pickle.dump(result, stream)

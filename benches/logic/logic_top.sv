@@ -9,6 +9,7 @@ module logic_top (
     input  logic [31:0] reg_write_data,
     input  logic        cmp,
     input  logic [8:0]  density,
+    input  logic [31:0] data_seed,
     input  logic [6:0]  rc_tap,
     input  logic [7:0]  rc_n,
     input  logic [6:0]  rc_beta,
@@ -53,10 +54,13 @@ module logic_top (
     always #1.6 clk_bus = !clk_bus;
     always @(posedge clk_bus) clk <= !clk;
 
-    // each bit is a one with probability density / 256
+    // each bit is a one with probability density / 256, from a seed taken in reset
     always @(posedge clk) begin
-        for (int i = 0; i < 64; i++)
-            word[i] <= ($random(seed) & 255) < density;
+        if (!rst_n)
+            seed = data_seed;
+        else
+            for (int i = 0; i < 64; i++)
+                word[i] <= ($random(seed) & 255) < density;
     end
 
     always @(posedge clk_bus) begin

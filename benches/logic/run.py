@@ -15,7 +15,7 @@ sys.path[:0] = [str(ROOT), str(BENCH)]
 
 CASES = ["lock75", "lock50", "ffe_off", "open_load", "low_load", "open_then_good", "stuck_comparator",
          "reset_mid_training", "mode_change", "mission_slow50_ones25", "mission_slow50_ones50",
-         "prbs_gearbox", "replica_codes"]
+         "limit_cycle", "sparse_data", "prbs_gearbox", "replica_codes"]
 
 # figures of single cases printed beside the totals
 FIGURES = {"settling75_us": ("lock75", "settling_us"), "settling50_us": ("lock50", "settling_us"),
@@ -23,10 +23,10 @@ FIGURES = {"settling75_us": ("lock75", "settling_us"), "settling50_us": ("lock50
            "mission50_zout_error_pct": ("mission_slow50_ones50", "zout_error_pct")}
 
 
-def reset_test(folder):
+def reset_test(folder, rtl=ROOT / "rtl"):
     """Unknown output bits of tx_logic after reset, from the Icarus reset bench."""
     binary = folder / "reset_tb.vvp"
-    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv")) + [str(BENCH / "reset_tb.sv")]
+    sources = sorted(str(path) for path in Path(rtl).glob("*.sv")) + [str(BENCH / "reset_tb.sv")]
     subprocess.run(["iverilog", "-g2012", "-s", "reset_tb", "-o", str(binary)] + sources, check=True)
     output = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True).stdout
     found = re.findall(r"^reset_unknowns = (\d+)$", output, re.MULTILINE)

@@ -176,7 +176,11 @@ def zout_error_pct(corner, load, resistance, codes):
 
 @dataclasses.dataclass
 class TrainingResult:
-    """What training found, with n and trim against time for a plot."""
+    """What training found, with n and trim against time for a plot.
+
+    Times are in us from the release of reset. flags_seen holds the time each flag first rose (None if
+    never), and mission_n the n of every comparator clock from 10 us after lock to the end of the run.
+    """
 
     n: int
     trim: int
@@ -188,6 +192,7 @@ class TrainingResult:
     low_load: bool
     timeout: bool
     flags_seen: dict
+    mission_n: list
     time_us: np.ndarray
     n_trace: np.ndarray
     trim_trace: np.ndarray
@@ -228,8 +233,10 @@ def train(corner=None, resistance=75.0, load=75, ffe_off=False, untrimmed_offset
         result_file = work / "result.pickle"
         job_file.write_bytes(pickle.dumps(job))
 
-        if str(BENCH) not in sys.path:
-            sys.path.insert(0, str(BENCH))
+        # the simulator's Python takes this process's path, and needs the bench and the project on it
+        for path in (str(BENCH), str(ROOT)):
+            if path not in sys.path:
+                sys.path.insert(0, path)
         runner = build(work / "sim")
         log = work / "sim.log"
         try:

@@ -1,0 +1,115 @@
+"""The RTL through Yosys and Icarus, the reset test, the bench's runner and the training entry."""
+
+import importlib.util
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+RUNNER = ROOT / "benches" / "logic" / "run.py"
+FAULT = ROOT / "benches" / "logic" / "faults" / "rail_votes_kept.patch"
+
+
+def load_runner():
+    spec = importlib.util.spec_from_file_location("logic_run", RUNNER)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_yosys_reads_and_synthesises_cleanly(tmp_path):
+    script = f"read_slang {' '.join(map(str, RTL))}; hierarchy -check -top tx_logic; synth -top tx_logic; check -assert"
+    result = subprocess.run(["yosys", "-p", script], capture_output=True, text=True, cwd=tmp_path)
+    assert result.returncode == 0, result.stdout[-3000:] + result.stderr
+    # ABC notes that every netlist it is handed is combinational, which is how Yosys calls it
+    warnings = [line for line in result.stdout.splitlines()
+                if re.search(r"warning", line, re.IGNORECASE) and "network is combinational" not in line
+                and "0 warnings" not in line]
+    assert not warnings
+    assert "undef bits" not in result.stdout
+
+
+def test_reset_leaves_no_unknown_output(tmp_path):
+    assert load_runner().reset_test(tmp_path) == 0
+
+
+def test_reset_test_sees_an_unreset_register(tmp_path):
+    copy = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", copy)
+    gearbox = copy / "gearbox.sv"
+    text = gearbox.read_text()
+    assert "            d         <= '0;\n" in text
+    gearbox.write_text(text.replace("            d         <= '0;\n", "", 1))
+    assert load_runner().reset_test(tmp_path, rtl=copy) == 32
+
+
+def test_trim_sar_finds_the_highest_code_that_keeps_q_high(tmp_path):
+    binary = tmp_path / "trim_sar_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "rtl" / "trim_sar.sv"),
+                    str(ROOT / "tests" / "cases" / "trim_sar_tb.sv")], check=True)
+    output = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True).stdout
+    assert re.search(r"^searches = 86$", output, re.MULTILINE), output
+    assert re.search(r"^errors = 0$", output, re.MULTILINE), output
+
+
+def test_fault_patch_applies_and_says_so(tmp_path):
+    assert FAULT.read_text().startswith("Deliberate test bug")
+    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
+    subprocess.run(["patch", "-p1", "--dry-run", "-i", str(FAULT)], cwd=tmp_path, check=True,
+                   capture_output=True)
+
+
+def test_runner_refuses_an_unknown_case(tmp_path):
+    result = subprocess.run([sys.executable, str(RUNNER), "no_such_case"], capture_output=True, text=True,
+                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin:/usr/local/bin"})
+    assert result.returncode != 0
+    assert "failures" not in result.stdout
+
+
+def test_runner_prints_its_figures(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    result = subprocess.run([sys.executable, str(RUNNER), "lock75", "open_load"], capture_output=True,
+                            text=True)
+    assert result.returncode == 0, result.stderr[-3000:]
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
+    assert figures["cases"] == "2"
+    assert figures["failures"] == "0"
+    assert figures["reset_unknowns"] == "0"
+    assert 20 < float(figures["settling75_us"]) < 200
+
+
+def test_training_entry_finds_the_match_and_flags_an_open_load(tmp_path):
+    from txlane.model.loop import train
+    from txlane.model.params import Corner
+
+    corner = Corner()
+    found = train(corner, 75.0, folder=tmp_path)
+    assert found.lock and not (found.open_load or found.low_load or found.timeout)
+    assert abs(found.n - corner.match_code(75.4, 75)) < 10
+    for tap in ("main", "pre", "post"):
+        code = found.taps[tap]
+        expected = min(2047, math.floor(8 * code * (56 / found.n + 87 / 128) + 0.5)) if code else 0
+        assert found.replica[tap] == expected
+    assert (found.taps["main"], found.taps["post"]) == (66, 30)
+    assert 20 < found.settling_us < 200
+    assert len(found.time_us) == len(found.n_trace) == len(found.trim_trace) > 100
+
+    opened = train(corner, math.inf, limit_us=40, folder=tmp_path)
+    assert opened.open_load and not opened.lock and opened.n == 0
+    assert math.isnan(opened.settling_us)
+    assert opened.flags_seen["lock"] is None and opened.flags_seen["open_load"] < 40
+
+
+def test_training_entry_rejects_a_garbled_request(tmp_path):
+    from txlane.model.loop import train
+
+    with pytest.raises(ValueError):
+        train(resistance=75.0, load=60, folder=tmp_path)
+    with pytest.raises(ValueError):
+        train(resistance=-1.0, folder=tmp_path)
