@@ -1,0 +1,220 @@
+Logic
+=====
+
+The lane's logic is synthesisable SystemVerilog in ``rtl/``, with ``tx_logic`` as its top. It feeds
+the serialiser with 32-bit half-words, holds the registers, clocks the comparator and runs the
+training sequencer that sets the termination code n, the comparator trim and the replica codes.
+Everything runs on the 156.25 MHz word clock ``clk`` except the gearbox's output side, which runs on
+the 312.5 MHz bus clock ``clk_bus``.
+
+==================  ==========================================================================
+module              what it does
+==================  ==========================================================================
+``tx_logic``        top: reset synchronisers, data source, comparator clock and synchroniser,
+                    ones window, tap codes
+``gearbox``         64:32, low half-word first
+``prbs_gen``        64-bit parallel PRBS7 and PRBS31
+``lane_regs``       registers
+``train_seq``       training and tracking of n, flags
+``trim_sar``        comparator offset trim by SAR
+``replica_code``    one replica tail code, by restoring division
+==================  ==========================================================================
+
+Data path
+---------
+
+The data source is the ``word`` input, PRBS7 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1), chosen in
+the control register. While training, the source is replaced by all ones. Bit i of a word leaves the
+pad in UI i: ``d[j]`` carries bit j in the first bus cycle after the word is taken and bit 32 + j in
+the second (``doc/blocks.rst`` has the serialiser's side). Both PRBS registers start from all ones and
+follow ``txlane/prbs.py`` bit for bit, so word bit 0 of the first PRBS7 word is the first bit that
+``prbs(7, ...)`` returns.
+
+The two clocks must rise together. The gearbox passes a toggle from the word domain to tell the bus
+side which half is due, so the path from ``word_q`` to ``d`` is a half-word-period path (3.2 ns),
+launched on ``clk`` and caught on the next ``clk_bus`` edge. ``rst_n`` is asserted asynchronously and
+released through two flops in each domain.
+
+Training
+--------
+
+Training starts after reset, after any write that changes the cable or the FFE-off bit, and after a
+1 is written to the retrain bit. It runs with static ones and FFE off at the mode's main code (86 for
+75 ohm, 127 for 50 ohm), and goes through these steps:
+
+1. Comparator trim. ``trim_sar`` raises ``cal_short``, waits 128 clocks for the shorted filters, and
+   then sets the trim bits from the MSB, starting at 64. Each trial waits 24 clocks and keeps its bit
+   when ``cmp`` is still 1, because a higher code subtracts from the comparator's input.
+2. Release. ``cal_short`` falls and the sequencer waits ``settle`` comparator periods.
+3. Search. n is found by SAR over its 8 bits from 128. Each trial waits ``settle`` periods and then
+   takes 16 decisions, and the bit is kept when more than 8 of them are 1 (SDO above REP, so n must
+   rise).
+4. Tracking. Every majority of 8 decisions is one tracking decision: up on 5 or more ones, down on 3
+   or fewer, none on a tie. n steps by one code on each up or down.
+
+A comparator period is 8 clocks (51.2 ns). ``cmp_clk`` is bit 2 of a free-running divider, so the
+comparator decides on its rising edge, and ``cmp`` passes two flops before use. The sequencer reads the
+synchronised decision once a period, four clocks after the edge that made it.
+
+Every tracking decision checks the rail rule first. When n has been at 0 or 255 for 16 decisions in a
+row, OPEN (at 0) or LOW (at 255) is raised and lock falls. Otherwise the lock rule is checked: lock
+rises when n is off both rails and the last 32 decisions hold at least one up and one down. Decisions
+taken at a rail clear this history, because with an open load the history fills with downs, and the
+first up after a good cable is attached would otherwise satisfy the rule at once. OPEN and LOW fall
+when n leaves the rail, and lock stays until a rail flag or a retrain. TIMEOUT rises when lock has not
+risen 150 us after training started, and stays until the next training.
+
+With the default ``settle`` of 12 periods, training takes about 27 us from reset to lock: 1.8 us of
+trim, 0.7 us of release, 11.5 us of search (8 trials of 28 periods) and 13.1 us of tracking (the 32
+decisions that the lock rule needs).
+
+Mission mode
+------------
+
+At the first lock the lane leaves training. The tap codes change to the cable's FFE registers (or
+stay at the FFE-off codes when FFE is off), the chosen data goes out, and tracking waits ``settle``
+periods before it counts decisions again.
+
+In mission mode each tracking decision is weighted by the running disparity of the words in the
+filter's window. The window is a first-order average of each word's disparity (2 x ones - 64) over
+about 16 words, close to the filter's 100 ns. Its ones fraction sets a weight of 0 to 16, and a
+decision adds or takes its weight from an accumulator. n steps when the accumulator reaches 16, and
+keeps the remainder. In training the weight is always 16, so every decision steps. At 50% ones two
+decisions in the same direction make a step, and a plain up-down dither no longer moves n. Below 25%
+ones the comparator sees mostly its own offset, so those decisions are dropped before the vote.
+
+Replica codes
+-------------
+
+Each replica tail gets round(8 c (n0 / n + beta)) for its tap code c, with n0 = 56 and beta = code /
+128 of the mode's beta register. The divider computes (7168 c + c beta n + 8 n) / 16, divided by n, so
+halves round up, and saturates at 2047 (also for n = 0 with c above 0). A code of c = 0 gives 0. It
+recomputes without pause, so the codes follow n and the tap codes within 16 clocks. Note that
+Python's ``round`` rounds halves to even, so a comparison with the RTL should use
+``floor(x + 0.5)``.
+
+For example, at 75 ohm with n = 108, beta 87 and main 86 in training: 8 x 86 x (56/108 + 87/128) =
+824.4, so ``rep_main`` is 824.
+
+Registers
+---------
+
+Registers are 32 bits wide, written with ``reg_write`` and read on ``reg_read_data`` one clock after
+``reg_address`` is set.
+
+=======  ========  ======================================================================  ====================
+address  name      fields                                                                  reset
+=======  ========  ======================================================================  ====================
+0        CONTROL   [0] cable (1 = 50 ohm), [1] FFE off, [3:2] source (0 word, 1 PRBS7,     0
+                   2 PRBS31), [8] retrain (write 1, reads 0)
+1        FFE75     [6:0] main, [12:8] pre, [21:16] post                                     main 66, post 30
+2        FFE50     [6:0] main, [12:8] pre, [21:16] post                                     main 98, post 46
+3        BETA      [6:0] beta at 75 ohm, [14:8] beta at 50 ohm                              87, 59
+4        LOOP      [5:0] settle (comparator periods), [8] mission tracking on              12, on
+5        STATUS    [0] OPEN, [1] LOW, [2] LOCK, [3] TIMEOUT, [4] training, [15:8] n,        read only
+                   [22:16] trim
+6        REPLICA   [10:0] main replica code, [26:16] pre replica code                      read only
+7        REPPOST   [10:0] post replica code                                                read only
+=======  ========  ======================================================================  ====================
+
+The reset FFE codes hold the peak at 12.0 mA at 75 ohm and 18.0 mA at 50 ohm. They stand in until the
+model's per-cable code search gives its own.
+
+Ports
+-----
+
+=============================================================  ===  ===============================================
+port                                                           dir  meaning
+=============================================================  ===  ===============================================
+``clk``                                                        in   156.25 MHz word clock
+``clk_bus``                                                    in   312.5 MHz bus clock, rising with ``clk``
+``rst_n``                                                      in   asynchronous reset, active low
+``word[63:0]``                                                 in   data word, bit 0 first
+``reg_write``, ``reg_address[2:0]``, ``reg_write_data[31:0]``  in   register write and address
+``reg_read_data[31:0]``                                        out  register read data
+``cmp``                                                        in   comparator output, asynchronous
+``d[31:0]``                                                    out  bus to ``ser32to8``, on ``clk_bus``
+``cmp_clk``                                                    out  comparator clock, 156.25/8 MHz
+``cal_short``, ``trim[6:0]``                                   out  to ``cal_path``
+``n[7:0]``, ``mode``, ``beta[6:0]``                            out  to ``zcode_dac`` (``mode`` high selects 50 ohm)
+``tap_main[6:0]``, ``tap_pre[4:0]``, ``tap_post[5:0]``         out  tap DAC codes
+``rep_main[10:0]``, ``rep_pre[10:0]``, ``rep_post[10:0]``      out  replica DAC codes
+``open_load``, ``low_load``, ``lock``, ``timeout``             out  status flags
+``training``                                                   out  high from reset to the first lock
+=============================================================  ===  ===============================================
+
+Trim search for the comparator bench
+------------------------------------
+
+``trim_sar`` is also simulated alone inside the calibration path through ngspice's ``d_cosim`` with
+Icarus. It needs ``iverilog -g2012``. Its parameters ``SETTLE`` (24) and ``SHORT_WAIT`` (128) count
+clocks of whatever drives ``clk``. With ``clk`` at 156.25 MHz and the comparator at 156.25/8 MHz, 24
+clocks leave room for a fresh decision made after the trim moved, and two flops of synchronisation.
+``start`` is taken on its rising edge, so a held start runs one search. The search leaves a residual
+offset between 0 and one trim step, in the direction that keeps q at 1.
+
+Verification
+------------
+
+The logic bench (``benches/logic/run.py``) drives the RTL in Icarus through cocotb around the loop
+plant of ``txlane/model/loop.py``. The plant takes the codes the RTL drives, works out the averaged SDO
+and REP drops from the ones density of the bits that left on the bus, filters them with tau, and
+makes the comparator's decision with its offset, trim step and seeded noise at each rising edge of
+``cmp_clk``. The trim sees an untrimmed offset of 30 mV at the pad. A residual offset (4 mV by
+default) is added only outside the short, so the trim cannot remove it. The bench also runs the
+Icarus reset test (``benches/logic/reset_tb.sv``), which counts the unknown bits of every output in
+the 16 clocks after reset.
+
+It prints ``cases``, ``failures`` and ``reset_unknowns``, and exits non-zero when it cannot run. Run
+it with ``python3 benches/logic/run.py`` (about 2 minutes), or name cases to run only those.
+
+======================  =====================================================================
+case                    what must hold
+======================  =====================================================================
+lock75, lock50          lock within 200 us, no flag, n within 2 codes of the plant's settled
+                        code, trim within one code of the ideal search, FFE, mode, beta and
+                        replica codes as the registers and the rule give
+ffe_off                 as lock75, with main 86, pre and post 0 in mission mode
+open_load               OPEN raised, n at 0, no lock, TIMEOUT at 150 us
+low_load                25 ohm: LOW raised, n at 255, no lock, TIMEOUT at 150 us
+open_then_good          OPEN on an open cable, then lock near the match once 75 ohm is attached
+stuck_comparator        cmp held at 0 and then at 1: OPEN or LOW with TIMEOUT, trim and n at
+                        their rails, no lock
+reset_mid_training      outputs at their reset values in reset, then a clean lock
+mode_change             75 ohm lock, then 50 ohm: lock falls, trim runs again, lock at 50 ohm
+mission_slow50_ones25   50 ohm, slow parameters, residual offset raising Z_out, 100 us of
+mission_slow50_ones50   mission tracking at 25% and 50% ones: Z_out within 10% at every code
+                        reached and n within 4 codes of the plant's settled code
+limit_cycle             no comparator noise: n spans at most 3 codes in training and in mission
+sparse_data             10% ones after lock: n does not move
+prbs_gearbox            static ones in training, then PRBS7 and PRBS31 on the bus in bit order
+replica_codes           the divider against the rule over 407 sets of c, n and beta
+======================  =====================================================================
+
+Results of ``python3 benches/logic/run.py`` on the RTL as committed (model and RTL, typical
+parameters of ``txlane.model.params.Corner`` except where named):
+
+===================================================  ==============
+figure                                               value
+===================================================  ==============
+cases, failures                                      15, 0
+reset_unknowns                                       0
+settling from reset to lock, 75 ohm and 50 ohm       27.07 us
+n at the end of lock75 and lock50                    112, 172
+Z_out error at those codes                           2.3%, 2.9%
+OPEN and LOW raised after reset                      20.5 us
+relock after attaching 75 ohm to an open lane        45.9 us
+mission, slow parameters, 50 ohm, 25% ones           n 202 to 204, Z_out error 1.11%
+mission, slow parameters, 50 ohm, 50% ones           n 202 to 204, Z_out error 1.11%
+===================================================  ==============
+
+The slow parameters are the plan-based estimates of ``txlane.model.params.estimate("slow")``, not
+block simulations, and Z_out there is the model's a/n + b. The impedance rows of the specification
+are judged on transistors by the adapt bench.
+
+``txlane.model.loop.train()`` runs the same training for another bench at any ``Corner`` and load,
+and returns n, trim, the tap and replica codes, the settling time from reset in us, the flags, the
+time each flag first rose, and n and trim against time.
+
+A slip the bench must catch is kept as a patch in ``benches/logic/faults/rail_votes_kept.patch``:
+with the rail votes left in the lock history, ``open_then_good`` locks at n = 16 and fails.
