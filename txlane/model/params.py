@@ -63,6 +63,10 @@ class Corner:
     # model falls back to the analytic pad and needs the channel from its own AC run.
     waves: dict = dataclasses.field(default_factory=dict)
 
+    # where each number came from, and the block runs' own checks
+    origin: dict = dataclasses.field(default_factory=dict)
+    checks: dict = dataclasses.field(default_factory=dict)
+
     @property
     def thermal_voltage(self):
         return thermal_voltage(self.temperature)
@@ -97,11 +101,12 @@ class Corner:
         Half of each tail, bleeds included, flows into SDO.
         """
         d_rep = self.d_rep(current, n, load)
-        if math.isinf(resistance):
-            return d_rep
         standing = (n * self.i_unit + 2 * self.bleed) / 2
-        ratio = resistance / self.zout(n, load)
-        return d_rep + (resistance * (current + standing) - d_rep) / (1 + ratio)
+        zout = self.zout(n, load)
+        # An open load leaves the whole current to the termination.
+        if math.isinf(resistance):
+            return d_rep + zout * (current + standing)
+        return d_rep + (resistance * (current + standing) - d_rep) / (1 + resistance / zout)
 
     def match_code(self, resistance, load):
         """Real n at which R_L = R_rep (n0/n + beta) / N, or inf when the load is below the replica's floor."""

@@ -1,0 +1,113 @@
+import numpy as np
+import pytest
+
+from txlane.model import blocks, link, params
+from txlane.model.params import Corner
+
+
+def square(duty, period=200e-12, periods=12, points=400):
+    time = np.linspace(0, periods * period, periods * points + 1)
+    phase = (time / period) % 1
+    return time, np.where(phase < duty, 1.0, -1.0) + 1e-3 * np.sin(time / period)
+
+
+def test_duty_of_a_known_square_wave():
+    for duty in (0.3, 0.49, 0.6):
+        time, values = square(duty)
+        assert blocks.duty_of(time, values, 4 * 200e-12, 200e-12) == pytest.approx(duty, abs=0.005)
+
+
+def test_duty_of_a_still_clock_fails():
+    time = np.linspace(0, 2e-9, 1000)
+    with pytest.raises(link.ModelError):
+        blocks.duty_of(time, np.ones_like(time), 0.0, 200e-12)
+
+
+def test_duty_of_a_clock_at_the_wrong_rate_fails():
+    time, values = square(0.5, period=100e-12, periods=24)
+    with pytest.raises(link.ModelError):
+        blocks.duty_of(time, values, 0.8e-9, 200e-12)
+
+
+def test_crossings_split_by_direction():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    rising, falling = blocks.crossings(time, np.array([-1.0, 1.0, 1.0, -3.0]))
+    assert rising.tolist() == [0.5]
+    assert falling.tolist() == [2.25]
+
+
+def test_figures_are_read_and_a_missing_one_fails():
+    log = "noise\nduty = 0.4889\n  zr_ones106 = -3.5e+01\nnot = a number\n"
+    values = blocks.figures_of(log, ["duty", "zr_ones106"])
+    assert values == {"duty": 0.4889, "zr_ones106": -35.0}
+    with pytest.raises(link.ModelError):
+        blocks.figures_of(log, ["duty", "dsdo_ones106"])
+
+
+def test_corner_settings_from_a_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib x mos_ss\n.temp 100\n.param vdd=1.14\n.param vcc=2.375\n")
+    assert blocks.corner_settings(header) == {"temperature": 100.0, "vcc": 2.375, "vdd": 1.14}
+    header.write_text(".lib x mos_ss\n.param vdd=1.14\n.param vcc=2.375\n")
+    with pytest.raises(link.ModelError):
+        blocks.corner_settings(header)
+
+
+def test_slope_through_origin():
+    assert blocks.slope_through_origin([1, 2, 3], [2.0, 4.0, 6.0]) == pytest.approx(2.0)
+
+
+def test_return_loss_picks_the_worst_point_in_either_order():
+    freq = np.array([1e9, 2e9, 8e9])
+    # 150 ohm on 75 reflects a third (9.54 dB); 100 ohm reflects a seventh (16.9 dB); 8 GHz is out of band
+    for values in ([150.0, 100.0, 1e6], [100.0, 150.0, 1e6]):
+        table = {"freq": freq, "zout": np.array(values, dtype=complex)}
+        assert blocks.return_loss_db(table, 75) == pytest.approx(20 * np.log10(3), rel=1e-6)
+
+
+def test_return_loss_with_no_point_in_band_fails():
+    with pytest.raises(link.ModelError):
+        blocks.return_loss_db({"freq": np.array([6e9]), "zout": np.array([75.0 + 0j])}, 75)
+
+
+def synthetic_runs(corner, load, codes, a, b, r_rep, i_unit):
+    """What the termination runs print for a termination of exactly a/n + b and a replica of r_rep, i_unit."""
+    resistance = load + corner.cable_resistance
+    main = params.MAIN_FFE_OFF[load]
+    lsb = corner.tap_step / (8 * corner.replica_ratio) * corner.replica_gain
+    values = {}
+    for n in codes:
+        zout = a / n + b
+        total = 1 / (1 / zout + 1 / resistance)
+        standing = r_rep * i_unit * (corner.n0 + corner.beta(load) * n) / (2 * corner.replica_ratio)
+        replica = blocks.mode_codes(corner, load, n, main).replica(main) * lsb
+        for state, rep in (("ones", standing + r_rep * replica), ("zeros", standing)):
+            values.update({f"zr_{state}{n}": total, f"zi_{state}{n}": 0.0, f"drep_{state}{n}": rep,
+                           f"dsdo_{state}{n}": rep})
+    return values
+
+
+def test_termination_fit_recovers_its_numbers():
+    corner = Corner()
+    for load, a, b in ((75, 3400.0, 44.0), (50, 3600.0, 27.0)):
+        codes = blocks.termination_codes(corner, load)
+        values = synthetic_runs(corner, load, codes, a, b, 240.0, 31e-6)
+        fitted = blocks.fit_termination(corner, load, codes, values)
+        assert fitted["a"] == pytest.approx(a, rel=1e-6)
+        assert fitted["b"] == pytest.approx(b, rel=1e-6)
+        assert fitted["r_rep"] == pytest.approx(240.0, rel=1e-6)
+        assert fitted["i_unit"] == pytest.approx(31e-6, rel=1e-6)
+        assert fitted["beta_seen"] == pytest.approx(corner.beta(load), rel=1e-6)
+
+
+def test_termination_codes_bracket_the_match():
+    corner = Corner()
+    low, middle, high = blocks.termination_codes(corner, 75)
+    assert low < corner.match_code(75.4, 75) < high
+    assert middle == round(corner.match_code(75.4, 75))
+
+
+def test_recommended_beta_puts_the_replica_on_b():
+    corner = Corner(r_rep=250.0)
+    assert blocks.recommended_beta({"b": 42.4}, corner) == round(128 * 4 * 42.4 / 250)
+    assert blocks.recommended_beta({"b": 28.6}, corner) == 59

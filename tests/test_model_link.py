@@ -1,0 +1,143 @@
+import numpy as np
+import pytest
+
+from txlane.model import link
+from txlane.model.params import Corner
+
+UI = link.UI
+
+
+def flat_channel(load=75, ohms=75.0):
+    """A channel that is a plain resistor at the pad with the receiver on it."""
+    freq = link.frequencies()[:link.AC_POINTS + 1]
+    return link.Channel(load, freq, np.full(len(freq), ohms, dtype=complex), np.ones(len(freq), dtype=complex))
+
+
+def matched_corner(**changes):
+    """Z_out(n) equals the replica's resistance at n = 100 for a 75 ohm load."""
+    corner = Corner(bleed=0.0, **changes)
+    n = 100
+    replica = corner.r_rep * (corner.n0 / n + corner.beta(75)) / corner.replica_ratio
+    corner.zout_a[75] = 0.0
+    corner.zout_b[75] = replica
+    return corner, n, replica
+
+
+def test_bit_current_has_the_area_of_one_ui():
+    assert abs(link.bit_current(np.array([0.0]), 20e-12)[0]) == pytest.approx(UI)
+
+
+def test_matched_pulse_carries_i_times_r_at_dc():
+    corner, n, ohms = matched_corner()
+    pulse = link.far_end_pulse(corner, flat_channel(ohms=ohms), "main", n, 75)
+    # one ampere for one UI into R_L in parallel with Z_out, with the replica's feed doubling it
+    assert pulse.sum() * link.SAMPLE == pytest.approx(ohms * UI, rel=1e-3)
+
+
+def test_pulse_without_replica_feed_is_halved():
+    corner, n, ohms = matched_corner(replica_gain=0.0)
+    pulse = link.far_end_pulse(corner, flat_channel(ohms=ohms), "main", n, 75)
+    assert pulse.sum() * link.SAMPLE == pytest.approx(ohms * UI / 2, rel=1e-3)
+
+
+def test_pad_is_one_pole_of_c_times_half_r_with_instant_rep():
+    capacitance = 2e-12
+    corner, n, ohms = matched_corner(sdo_capacitance=capacitance, rep_tau=0.0, tap_edge=0.06e-12)
+    pulse = link.far_end_pulse(corner, flat_channel(ohms=ohms), "main", n, 75)
+    tau = capacitance * ohms / 2
+    # halfway through the bit, away from the corners that the 61 GHz band limit rounds
+    assert pulse[link.STEPS // 2] == pytest.approx(ohms * (1 - np.exp(-UI / 2 / tau)), rel=0.01)
+
+
+def test_pulse_is_causal_and_starts_at_zero():
+    corner, n, ohms = matched_corner()
+    pulse = link.far_end_pulse(corner, flat_channel(ohms=ohms), "main", n, 75)
+    assert np.abs(pulse[-1000:]).max() < 1e-3 * pulse.max()
+    assert int(np.argmax(pulse)) < 2 * link.STEPS
+
+
+def test_pre_leaves_one_ui_early_and_post_one_late_both_subtracting():
+    corner, n, ohms = matched_corner()
+    responses = link.tap_responses(corner, flat_channel(ohms=ohms), n, 75)
+    bits = np.zeros(127)
+    bits[20] = 1
+    waves = link.code_waves(bits, responses)
+    middle = link.STEPS // 2
+    assert int(np.argmax(waves["main"][:, middle])) == 20
+    assert int(np.argmin(waves["pre"][:, middle])) == 19
+    assert int(np.argmin(waves["post"][:, middle])) == 21
+    assert waves["pre"][19, middle] == pytest.approx(-waves["main"][20, middle])
+
+
+def test_ideal_eye_is_the_full_swing_and_wide_open():
+    rows = np.zeros((1, link.STEPS))
+    rows[0] = 0.5
+    response = link.Response(rows, 0)
+    bits = np.array([0, 1, 1, 0, 1, 0, 0, 1])
+    drop = link.periodic_wave(bits, response)
+    found = link.pattern_eye(bits, drop)
+    assert found.height == pytest.approx(0.5)
+    assert found.width == pytest.approx(1.0)
+
+
+def test_folding_wraps_a_long_response_onto_the_pattern():
+    rows = np.ones((5, link.STEPS))
+    folded = link.folded(link.Response(rows, -1), 3)
+    # UIs -1, 0, 1, 2, 3 land on rows 2, 0, 1, 2, 0
+    assert folded[:, 0].tolist() == [2.0, 1.0, 2.0]
+
+
+def test_ffe_search_cancels_a_post_cursor():
+    rows = np.zeros((3, link.STEPS))
+    rows[1] = 1.0
+    rows[2] = 0.4
+    responses = {"main": link.Response(rows, -1), "pre": link.Response(-rows, -2), "post": link.Response(-rows, 0)}
+    corner = Corner()
+    bits = np.array(link.prbs(7, 127))
+    waves = link.code_waves(bits, responses)
+    # Main m and post p leave m - |0.4 m - p| - 0.4 p, highest at p = 0.4 m with m at its top code.
+    codes, height = link.search_codes(corner, bits, waves, peak=200)
+    assert codes == {"main": 127, "pre": 0, "post": 51}
+    assert height == pytest.approx(125e-6 * 1.4 * (127 - 51), rel=1e-6)
+    found = link.pattern_eye(bits, link.drop_wave(corner, codes, waves))
+    assert found.height == pytest.approx(height)
+    within = link.search_codes(corner, bits, waves, peak=96)[0]
+    assert within["main"] + within["pre"] + within["post"] <= 96
+
+
+def test_ffe_search_with_no_room_fails():
+    rows = np.ones((1, link.STEPS))
+    responses = {tap: link.Response(rows, 0) for tap in ("pre", "main", "post")}
+    bits = np.array(link.prbs(7, 127))
+    with pytest.raises(link.ModelError):
+        link.search_codes(Corner(), bits, link.code_waves(bits, responses), peak=10)
+
+
+def test_channel_on_a_foreign_grid_fails():
+    freq = np.linspace(0, 10e9, link.AC_POINTS + 1)
+    channel = link.Channel(75, freq, np.ones(len(freq), dtype=complex), np.ones(len(freq), dtype=complex))
+    with pytest.raises(link.ModelError):
+        channel.on_grid()
+
+
+def test_garbled_or_missing_table_fails(tmp_path):
+    garbled = tmp_path / "ac.txt"
+    garbled.write_text("frequency v(pad)\n1 2 3\n4 5\n")
+    with pytest.raises((link.ModelError, ValueError)):
+        link.read_table(garbled, 3)
+    with pytest.raises(link.ModelError):
+        link.read_table(tmp_path / "missing.txt", 3)
+    nan = tmp_path / "nan.txt"
+    nan.write_text("frequency v(pad)\n1 nan 3\n")
+    with pytest.raises(link.ModelError):
+        link.read_table(nan, 3)
+
+
+def test_missing_channel_netlist_fails(tmp_path):
+    with pytest.raises(link.ModelError):
+        link.channel_deck(60, "a.txt", "b.txt")
+
+
+def test_response_that_does_not_fit_fails():
+    with pytest.raises(link.ModelError):
+        link.response_rows(np.zeros(100 * link.STEPS), 10)

@@ -1,0 +1,383 @@
+"""Block simulations at one corner, and the Corner that they fill."""
+
+import dataclasses
+import math
+import pathlib
+import re
+
+import numpy as np
+
+from .. import deck
+from . import link, params
+
+VCC, VDD = deck.VCC, deck.VDD
+FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+# tail voltage of the tap DACs, inside the range that out_stage gives them
+DAC_TAIL_VOLTS = 0.9
+DAC_CODES = {"main": (16, 32, 64, 86, 127), "pre": (4, 8, 16, 31), "post": (8, 16, 32, 63)}
+DAC_CELLS = {"main": ("tail_dac7", 7), "pre": ("tail_dac5", 5), "post": ("tail_dac6", 6)}
+REPLICA_CODES = (256, 839, 1024, 2047)
+
+# n around each match, and the tap code of the replica runs
+TERMINATION_MATCH = {75: 108, 50: 165}
+AC_FREQUENCY = 100e6
+
+# the 5 GHz clock as the bench gives it, and the buffer's load (eleven latch clock inputs and the route)
+CLOCK_PERIOD = 200e-12
+CLOCK_EDGE = 25e-12
+CLOCK_DUTY = 0.49
+CLOCK_LOAD = 40e-15
+CLOCK_PERIODS = 12
+
+# tap inputs at data level behind the 300 ohm of a selector's load
+DATA_HIGH, DATA_LOW = "{vcc}", "{vcc-0.3}"
+STEP_START = 0.3e-9
+STEP_EDGE = 20e-12
+STEP_STOP = 2.5e-9
+NOISE_BAND = (10e6, 30e9)
+
+
+def corner_settings(header):
+    """Temperature, vcc and vdd written in a corner header."""
+    text = pathlib.Path(header).read_text()
+    found = {}
+    for key, pattern in (("temperature", r"^\.temp\s+([-+0-9.eE]+)"), ("vcc", r"^\.param\s+vcc\s*=\s*([-+0-9.eE]+)"),
+                         ("vdd", r"^\.param\s+vdd\s*=\s*([-+0-9.eE]+)")):
+        match = re.search(pattern, text, re.MULTILINE | re.IGNORECASE)
+        if match is None:
+            raise link.ModelError(f"the corner header {header} sets no {key}")
+        found[key] = float(match.group(1))
+    return found
+
+
+def figures_of(log, names):
+    """The `name = number` lines of a log. Every name asked for must be there."""
+    values = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    if missing := [name for name in names if name not in values]:
+        raise link.ModelError(f"the run printed no {', '.join(missing)}")
+    return values
+
+
+def head(title, header, netlist, *more):
+    lines = [title, f".include {pathlib.Path(header).resolve()}", f".include {pathlib.Path(netlist).resolve()}"]
+    lines += [f".include {path}" for path in more]
+    return lines + [f"vvcc {VCC} 0 {{vcc}}", f"vvdd {VDD} 0 {{vdd}}"]
+
+
+def control(analysis, lets):
+    """A control block that runs `analysis` and prints every let as `name = value`."""
+    lines = [".control", "set num_threads=1", *analysis]
+    for name, expression in lets.items():
+        lines += [f"let {name} = {expression}", f"echo {name} = $&{name}"]
+    return lines + [".endc", ".end"]
+
+
+def simulate(folder, name, lines, names):
+    log = link.run_ngspice("\n".join(lines) + "\n", folder, name)
+    return figures_of(log, names)
+
+
+def bits(value, count):
+    return [VDD if value >> index & 1 else "0" for index in range(count)]
+
+
+# tap and replica DACs
+
+def dac_lines(name, cell, width, code):
+    return [f"i{name} {VDD} r{name} 100u", f"v{name} o{name} 0 {DAC_TAIL_VOLTS}",
+            f"x{name} {' '.join(bits(code, width))} r{name} o{name} {VDD} 0 {cell}"]
+
+
+def dac_gains(header, netlist, folder):
+    """Tap DAC gain per tap (current against code times 125 uA), and the replica DAC's against its LSB."""
+    lines = head("tap and replica DACs against code", header, netlist)
+    lets = {}
+    for tap, codes in DAC_CODES.items():
+        cell, width = DAC_CELLS[tap]
+        for code in codes:
+            name = f"{tap}{code}"
+            lines += dac_lines(name, cell, width, code)
+            lets[name] = f"-i(v{name})"
+    for code in REPLICA_CODES:
+        name = f"replica{code}"
+        lines += dac_lines(name, "tail_dac11", 11, code)
+        lets[name] = f"-i(v{name})"
+    values = simulate(folder, "dacs", lines + control(["op"], lets), list(lets))
+
+    step = deck.TAP_STEP_AMPS
+    gains = {tap: slope_through_origin(codes, [values[f"{tap}{code}"] for code in codes]) / step
+             for tap, codes in DAC_CODES.items()}
+    lsb = step / (8 * deck.REPLICA_RATIO)
+    replica = slope_through_origin(REPLICA_CODES, [values[f"replica{code}"] for code in REPLICA_CODES]) / lsb
+    return gains, replica
+
+
+def slope_through_origin(x, y):
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    return float(np.dot(x, y) / np.dot(x, x))
+
+
+# clock buffer duty
+
+def clock_duty(header, netlist, folder):
+    """Duty of the 5 GHz clock after cml_clkbuf, from the bench's 49% clock, over its last eight periods."""
+    lines = head("5 GHz clock buffer duty", header, netlist)
+    high = CLOCK_DUTY * CLOCK_PERIOD - CLOCK_EDGE
+    lines += [f"xbias iref vbn {VCC} {VDD} 0 bias_gen", f"iref {VDD} iref 100u",
+              f"vckp ckp_src 0 pulse({{vcc-0.4}} {{vcc}} 0 {CLOCK_EDGE} {CLOCK_EDGE} {high:.4e} {CLOCK_PERIOD})",
+              f"vckn ckn_src 0 pulse({{vcc}} {{vcc-0.4}} 0 {CLOCK_EDGE} {CLOCK_EDGE} {high:.4e} {CLOCK_PERIOD})",
+              "rckp ckp_src ckp 50", "rckn ckn_src ckn 50",
+              f"xbuf ckp ckn op on {VCC} 0 vbn cml_clkbuf",
+              f"xloadp op 0 cparasitic c={CLOCK_LOAD:.3e}", f"xloadn on 0 cparasitic c={CLOCK_LOAD:.3e}"]
+    stop = CLOCK_PERIODS * CLOCK_PERIOD
+    table = pathlib.Path(folder) / "clock.txt"
+    table.unlink(missing_ok=True)
+    analysis = [f"tran 0.5p {stop:.4e} 0 0.5p", "set wr_singlescale", "set wr_vecnames", f"wrdata {table.name} v(op)-v(on)"]
+    simulate(folder, "clock", lines + control(analysis, {}), [])
+    data = link.read_table(table, 2)
+    return duty_of(data[:, 0], data[:, 1], stop - 8 * CLOCK_PERIOD, CLOCK_PERIOD)
+
+
+def duty_of(time, difference, start, period):
+    """Share of each period in which the difference is positive, averaged over whole periods from start."""
+    rising, falling = crossings(time, difference)
+    rising = rising[rising >= start]
+    if len(rising) < 2:
+        raise link.ModelError("the clock has fewer than two rising edges after its start-up")
+    highs = []
+    for begin, end in zip(rising[:-1], rising[1:]):
+        fall = falling[(falling > begin) & (falling < end)]
+        if len(fall) != 1 or abs(end - begin - period) > 0.1 * period:
+            raise link.ModelError(f"the clock does not toggle once a period near t = {begin:.4g} s")
+        highs.append((fall[0] - begin) / (end - begin))
+    return float(np.mean(highs))
+
+
+def crossings(time, values):
+    """Times at which values cross zero upwards and downwards, linearly interpolated."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    above = values > 0
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    fraction = values[index] / (values[index] - values[index + 1])
+    times = time[index] + fraction * (time[index + 1] - time[index])
+    upward = above[index + 1]
+    return times[upward], times[~upward]
+
+
+# tx_driver copies
+
+def driver_copy(tag, codes, ones, load_ohms, ac=False):
+    """One tx_driver with its own references and static tap inputs, SDO on a resistor to vcc."""
+    nodes = {port: f"{port}_{tag}" for port in deck.TAP_INPUTS + deck.REFERENCES + ["sdo", "rep"]}
+    nodes.update(deck.code_ties(codes))
+    nodes.update({"vcc": VCC, "vdd": VDD, "vss": "0", "vbn": "vbn"})
+    lines = [deck.instance(f"xdrv_{tag}", "tx_driver", deck.TX_DRIVER_PORTS, nodes)]
+    for tap in params.TAPS:
+        positive, negative = ("data_high", "data_low") if ones else ("data_low", "data_high")
+        lines += [f"r{tap}p_{tag} {positive} {tap}p_{tag} 300", f"r{tap}n_{tag} {negative} {tap}n_{tag} 300"]
+    lines += [f"i{name}_{tag} {VDD} {name}_{tag} 100u" for name in deck.REFERENCES]
+    if load_ohms is not None:
+        lines.append(f"rload_{tag} sdo_{tag} {VCC} {load_ohms:.6g}")
+    if ac:
+        lines.append(f"iac_{tag} 0 sdo_{tag} dc 0 ac 1")
+    return lines
+
+
+def driver_head(title, header, netlist, *more):
+    lines = head(title, header, netlist, deck.ROOT / "spice" / "tx_driver.spice", *more)
+    return lines + [f"xbias iref_bias vbn {VCC} {VDD} 0 bias_gen", f"iref_bias {VDD} iref_bias 100u",
+                    f"vdata_high data_high 0 {DATA_HIGH}", f"vdata_low data_low 0 {DATA_LOW}"]
+
+
+def mode_codes(corner, load, n, main):
+    return deck.Codes(mode=deck.CABLES.index(load), main=main, pre=0, post=0, n=n, beta=corner.beta_code[load])
+
+
+def termination_codes(corner, load):
+    """Three codes around the match that the corner's present numbers predict, 10% apart."""
+    match = corner.match_code(load + corner.cable_resistance, load)
+    if not math.isfinite(match):
+        match = TERMINATION_MATCH[load]
+    return [int(round(match * scale)) for scale in (0.9, 1.0, 1.1)]
+
+
+def termination_runs(corner, header, netlist, folder, load, codes):
+    """SDO, REP and Z_out at 100 MHz for each n, in both static states, at the mode's FFE-off main code.
+
+    Each copy is a deck of its own, because ngspice's operating point of several copies in one deck
+    takes far longer than the copies one at a time.
+    """
+    resistance = load + corner.cable_resistance
+    main = params.MAIN_FFE_OFF[load]
+    values = {}
+    for n in codes:
+        for state in ("ones", "zeros"):
+            tag = f"{state}{n}"
+            lines = driver_head(f"termination at n = {n}, static {state}, {load} ohm", header, netlist)
+            lines += driver_copy(tag, mode_codes(corner, load, n, main), state == "ones", resistance, ac=True)
+            lets = {f"dsdo_{tag}": f"v({VCC}) - v(sdo_{tag})", f"drep_{tag}": f"v({VCC}) - v(rep_{tag})"}
+            ac_lets = {f"zr_{tag}": f"real(v(sdo_{tag}))", f"zi_{tag}": f"imag(v(sdo_{tag}))"}
+            text = lines + control(["op"], lets)[:-2] + [f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}"]
+            text += control([], ac_lets)[2:]
+            values.update(simulate(folder, f"termination{load}_{tag}", text, list(lets) + list(ac_lets)))
+    return values
+
+
+def fit_termination(corner, load, codes, values):
+    """a and b of Z_out(n) = a/n + b, and R_rep and I_u from REP's drops.
+
+    With static zeros REP carries only its standing current, R_rep I_u (n0 + beta n) / (2N). With static
+    ones it adds R_rep times the replica current, which the replica DAC's code and gain give.
+    """
+    resistance = load + corner.cable_resistance
+    zout = {}
+    for state in ("ones", "zeros"):
+        total = np.array([complex(values[f"zr_{state}{n}"], values[f"zi_{state}{n}"]) for n in codes])
+        zout[state] = np.abs(1 / (1 / total - 1 / resistance))
+    inverse = 1 / np.asarray(codes, dtype=float)
+    a, b = np.polyfit(inverse, (zout["ones"] + zout["zeros"]) / 2, 1)
+
+    standing = np.array([values[f"drep_zeros{n}"] for n in codes])
+    busy = np.array([values[f"drep_ones{n}"] for n in codes])
+    main = params.MAIN_FFE_OFF[load]
+    lsb = corner.tap_step / (8 * corner.replica_ratio) * corner.replica_gain
+    replica = np.array([mode_codes(corner, load, n, main).replica(main) for n in codes]) * lsb
+    r_rep = slope_through_origin(replica, busy - standing)
+    slope, intercept = np.polyfit(np.asarray(codes, dtype=float), standing, 1)
+    i_unit = 2 * corner.replica_ratio * intercept / (r_rep * corner.n0)
+    return {"a": float(a), "b": float(b), "r_rep": r_rep, "i_unit": float(i_unit),
+            "beta_seen": float(slope * 2 * corner.replica_ratio / (r_rep * i_unit)),
+            "zout_ones": zout["ones"], "zout_zeros": zout["zeros"],
+            "sdo_ones": np.array([values[f"dsdo_ones{n}"] for n in codes]), "rep_ones": busy}
+
+
+# pad
+
+def pad_step(corner, header, netlist, folder, load, n):
+    """SDO's drop per ampere after a main-tap step at the FFE-off code, into R_L at the pad."""
+    resistance = load + corner.cable_resistance
+    main = params.MAIN_FFE_OFF[load]
+    lines = driver_head(f"pad step, {load} ohm, n = {n}", header, netlist)
+    lines += [line for line in driver_copy("step", mode_codes(corner, load, n, main), False, resistance)
+              if not line.startswith("rmain")]
+    lines += [f"vstep_p mainp_src 0 pulse({DATA_LOW} {DATA_HIGH} {STEP_START} {STEP_EDGE} {STEP_EDGE} 1 2)",
+              f"vstep_n mainn_src 0 pulse({DATA_HIGH} {DATA_LOW} {STEP_START} {STEP_EDGE} {STEP_EDGE} 1 2)",
+              "rmainp_step mainp_src mainp_step 300", "rmainn_step mainn_src mainn_step 300"]
+    table = pathlib.Path(folder) / f"pad_step{load}.txt"
+    table.unlink(missing_ok=True)
+    analysis = [f"tran 1p {STEP_STOP:.4e} 0 1p", "set wr_singlescale", "set wr_vecnames",
+                f"wrdata {table.name} v({VCC})-v(sdo_step)"]
+    simulate(folder, f"pad_step{load}", lines + control(analysis, {}), [])
+    data = link.read_table(table, 2)
+    before = data[:, 0] < STEP_START
+    if not before.any():
+        raise link.ModelError("the pad step run holds no point before the step")
+    drop = (data[:, 1] - data[before, 1][-1]) / corner.tap_current("main", main)
+    after = data[:, 0] >= STEP_START
+    return {"time": data[after, 0] - STEP_START, "drop": drop[after], "resistance": resistance}
+
+
+def pad_impedance(corner, header, netlist, folder, load, n):
+    """Z_out(f) of the termination with its pad on the model's grid, in both static states."""
+    resistance = load + corner.cable_resistance
+    main = params.MAIN_FFE_OFF[load]
+    found = {}
+    for state in ("ones", "zeros"):
+        lines = driver_head(f"pad impedance, {load} ohm, n = {n}, static {state}", header, netlist)
+        lines += driver_copy(state, mode_codes(corner, load, n, main), state == "ones", resistance, ac=True)
+        table = pathlib.Path(folder) / f"zout{load}_{state}.txt"
+        table.unlink(missing_ok=True)
+        analysis = ["set wr_singlescale", "set wr_vecnames",
+                    f"ac lin {link.AC_POINTS} {link.FREQ_STEP:.9e} {link.AC_POINTS * link.FREQ_STEP:.9e}",
+                    f"wrdata {table.name} v(sdo_{state})"]
+        simulate(folder, f"zout{load}_{state}", lines + control(analysis, {}), [])
+        data = link.read_table(table, 3)
+        total = data[:, 1] + 1j * data[:, 2]
+        found[state] = {"freq": data[:, 0], "zout": 1 / (1 / total - 1 / resistance)}
+    return found
+
+
+def return_loss_db(table, load, low=10e6, high=5e9):
+    """Worst return loss of Z_out(f) against the line's impedance over the band, in dB."""
+    inside = (table["freq"] >= low) & (table["freq"] <= high)
+    if not inside.any():
+        raise link.ModelError("no impedance point inside the return-loss band")
+    zout = table["zout"][inside]
+    reflection = np.abs((zout - load) / (zout + load))
+    return float(-20 * np.log10(reflection.max()))
+
+
+def driver_noise(corner, header, netlist, folder, load, n, codes):
+    """Integrated noise at the far-end node from the driver and the channel, the receiver's resistor noiseless."""
+    channel = deck.ROOT / "channel" / f"channel{load}.spice"
+    lines = driver_head(f"driver noise at the far end, {load} ohm", header, netlist, channel)
+    lines += driver_copy("noise", codes, True, None, ac=True)
+    lines += [f"xchannel sdo_noise rx channel{load}", f"rrx rx {VCC} {load} noisy=0", "crx rx 0 250f"]
+    analysis = [f"noise v(rx) iac_noise dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}", "setplot noise2"]
+    values = simulate(folder, f"noise{load}", lines + control(analysis, {"far_noise": "onoise_total"}), ["far_noise"])
+    return values["far_noise"]
+
+
+# the whole corner
+
+def recommended_beta(fitted, corner):
+    """The beta code that puts R_rep beta / N on the fitted b, as the register would be set at typ."""
+    return int(round(params.BETA_STEPS * corner.replica_ratio * fitted["b"] / corner.r_rep))
+
+
+def measure(header, netlist, folder, loads=params.LOADS):
+    """Every block simulation at the header's corner, and the Corner they fill.
+
+    The filter's tau and the comparator's offset and noise stay at the plan's figures until the
+    calibration path has a bench to take them from, and `origin` says so.
+    """
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    settings = corner_settings(header)
+    corner = params.Corner(name=folder.name, vcc=settings["vcc"], temperature=settings["temperature"])
+    origin = dict.fromkeys(["filter_tau", "comparator_offset", "comparator_noise", "trim_step", "sdo_capacitance",
+                            "rep_tau", "tap_edge"], "plan")
+
+    corner.tap_gain, corner.replica_gain = dac_gains(header, netlist, folder)
+    corner.duty = clock_duty(header, netlist, folder)
+    origin.update(tap_gain="tail DACs", replica_gain="tail_dac11", duty="cml_clkbuf")
+
+    fits, codes = {}, {}
+    for load in loads:
+        codes[load] = termination_codes(corner, load)
+        values = termination_runs(corner, header, netlist, folder, load, codes[load])
+        fits[load] = fit_termination(corner, load, codes[load], values)
+        corner.zout_a[load], corner.zout_b[load] = fits[load]["a"], fits[load]["b"]
+    corner.r_rep = float(np.mean([fit["r_rep"] for fit in fits.values()]))
+    corner.i_unit = float(np.mean([fit["i_unit"] for fit in fits.values()]))
+    origin.update(zout_a="tx_driver", zout_b="tx_driver", r_rep="tx_driver", i_unit="tx_driver", bleed="plan")
+
+    checks = {}
+    for load in loads:
+        n = int(round(corner.match_code(load + corner.cable_resistance, load)))
+        corner.waves[f"pad_step{load}"] = pad_step(corner, header, netlist, folder, load, n)
+        impedance = pad_impedance(corner, header, netlist, folder, load, n)
+        corner.waves[f"zout{load}"] = impedance["ones"]
+        corner.waves[f"channel{load}"] = link.channel_ac(load, folder)
+        checks[f"return_loss{load}_db"] = min(return_loss_db(table, load) for table in impedance.values())
+        checks[f"beta{load}_code"] = recommended_beta(fits[load], corner)
+        checks[f"match{load}_code"] = n
+        predicted = [corner.d_sdo(corner.tap_current("main", params.MAIN_FFE_OFF[load]), code, load,
+                                  load + corner.cable_resistance) for code in codes[load]]
+        checks[f"sdo{load}_error_mv"] = float(1e3 * np.max(np.abs(np.array(predicted) - fits[load]["sdo_ones"])))
+    origin.update(pad_step="tx_driver", zout="tx_driver", channel="channel AC")
+
+    load = loads[0]
+    n = checks[f"match{load}_code"]
+    ffe = deck.DEFAULT_CODES[load]
+    noise_codes = deck.Codes(mode=deck.CABLES.index(load), main=ffe.main, pre=ffe.pre, post=ffe.post, n=n,
+                             beta=corner.beta_code[load])
+    corner.driver_noise = driver_noise(corner, header, netlist, folder, load, n, noise_codes)
+    origin["driver_noise"] = "tx_driver .noise"
+    corner.origin, corner.checks = origin, checks
+    return corner
