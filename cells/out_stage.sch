@@ -45,8 +45,8 @@ N -640 -570 -640 -540 {}
 N -760 -540 -640 -540 {}
 N -640 -630 -640 -660 {}
 C {devices/lab_pin.sym} -640 -660 0 0 {name=l9 lab=vcc}
-T {Q2 and Q3: 32 um of npn13G2v for 15.875 mA at 0.5 mA/um} -860 -490 0 0 0.2 0.2 {}
-T {their collectors turn off near vcc, above the 1.6 V of npn13G2} -860 -470 0 0 0.2 0.2 {}
+T {Q2, Q3: 32 um of npn13G2v carry 15.875 mA at 0.5 mA/um.} -780 -490 0 0 0.2 0.2 {}
+T {They turn off with the collector at vcc, above what npn13G2 allows.} -780 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -320 -600 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=2}
 C {devices/lab_pin.sym} -340 -600 0 0 {name=l10 lab=prep}
 C {devices/lab_pin.sym} -300 -600 0 1 {name=l11 lab=vss}
@@ -134,15 +134,15 @@ N 160 -220 560 -220 {}
 C {devices/lab_pin.sym} 560 -280 0 0 {name=l41 lab=vcc}
 N 560 -220 720 -220 {}
 C {devices/lab_pin.sym} 720 -220 0 1 {name=l42 lab=rep}
-T {R_rep, 250 ohm: the unit of R_ptat and the standing sink} 590 -280 0 0 0.2 0.2 {}
+T {R_rep, 250 ohm, no switch on rep} 590 -310 0 0 0.2 0.2 {}
 T {termination pairs, 75 ohm and 50 ohm} -1000 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2v.sym} -900 400 0 0 {name=Q14 model=npn13G2v spiceprefix=X Nx=3 El=5}
 C {devices/lab_pin.sym} -880 400 0 1 {name=l43 lab=vss}
 C {sg13g2_pr/npn13G2v.sym} -740 400 0 1 {name=Q15 model=npn13G2v spiceprefix=X Nx=3 El=5}
 C {devices/lab_pin.sym} -760 400 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} -500 400 0 0 {name=Q17 model=npn13G2v spiceprefix=X Nx=4 El=5}
+C {sg13g2_pr/npn13G2v.sym} -500 400 0 0 {name=Q17 model=npn13G2v spiceprefix=X Nx=3 El=5}
 C {devices/lab_pin.sym} -480 400 0 1 {name=l45 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} -340 400 0 1 {name=Q16 model=npn13G2v spiceprefix=X Nx=4 El=5}
+C {sg13g2_pr/npn13G2v.sym} -340 400 0 1 {name=Q16 model=npn13G2v spiceprefix=X Nx=3 El=5}
 C {devices/lab_pin.sym} -360 400 0 0 {name=l46 lab=vss}
 N -920 400 -920 300 {}
 N -880 370 -880 300 {}
@@ -168,10 +168,10 @@ C {devices/lab_pin.sym} -880 430 0 1 {name=l51 lab=e75s}
 C {sg13g2_pr/rppd.sym} -760 490 0 0 {name=R3 w=16e-6 l=0.9e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 N -760 430 -760 460 {}
 C {devices/lab_pin.sym} -760 430 0 0 {name=l52 lab=e75r}
-C {sg13g2_pr/rppd.sym} -480 490 0 0 {name=R5 w=20e-6 l=0.65e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} -480 490 0 0 {name=R5 w=20e-6 l=0.6e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 N -480 430 -480 460 {}
 C {devices/lab_pin.sym} -480 430 0 1 {name=l53 lab=e50r}
-C {sg13g2_pr/rppd.sym} -360 490 0 0 {name=R4 w=20e-6 l=0.65e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} -360 490 0 0 {name=R4 w=20e-6 l=0.6e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 N -360 430 -360 460 {}
 C {devices/lab_pin.sym} -360 430 0 0 {name=l54 lab=e50s}
 N -880 520 -820 520 {}
@@ -182,7 +182,9 @@ N -480 520 -420 520 {}
 N -420 520 -360 520 {}
 N -420 520 -420 550 {}
 C {devices/lab_pin.sym} -420 550 0 1 {name=l56 lab=tail50}
-T {R2 to R5: short and wide, so little of SDO's budget} -1000 560 0 0 0.2 0.2 {}
+T {R2, R3 19 ohm and R4, R5 11.3 ohm: short and wide, about 2 fF an end} -1000 580 0 0 0.2 0.2 {}
+T {Q14 to Q17 share one geometry (15 um a side). Larger devices load SDO and REP more,} -1000 600 0 0 0.2 0.2 {}
+T {smaller ones raise beta and push the 50 ohm code past 230 at the slow corner.} -1000 620 0 0 0.2 0.2 {}
 T {route loads} 300 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 400 400 0 0 {name=C1 model=cparasitic C=15f spiceprefix=X}
 C {devices/lab_pin.sym} 400 370 0 1 {name=l57 lab=sdo}

@@ -112,7 +112,8 @@ set num_threads=1
 * unit current at this corner
 op
 let iu_corner = 1e-6*v(iu)
-alterparam iu = $&iu_corner
+set iu_amps = "$&iu_corner"
+alterparam iu = $iu_amps
 let iu_ua = v(iu)
 echo "iu_ua = $&iu_ua"
 
@@ -139,7 +140,7 @@ foreach load 75 50
   else
     alterparam mode = 1
     alterparam rload = 50
-    set beta = 59
+    set beta = 60
     set peak_main = 99
     set peak_post = 45
     set ffe_off_main = 127
@@ -200,6 +201,8 @@ foreach load 75 50
   echo "beta_fit_code_$load = $&beta_fit"
   echo "n_match_$load = $nmatch_1"
   echo "n_code_$load = $ncode_1"
+  let tail_ma = $ncode_1*$iu_amps*1000
+  echo "tail_ma_$load = $&tail_ma"
   alterparam betacode = $beta
   alterparam nterm = $ncode_1
   alterparam acsdo = 1
@@ -285,7 +288,9 @@ foreach load 75 50
   end
   let stack_margin_mv = 1000*(tail_low - 0.35)
   let rep_low = v(rep)
+  let sdo_low = v(sdo)
   echo "stack_rep_v_$load = $&rep_low"
+  echo "stack_sdo_v_$load = $&sdo_low"
   echo "stack_tail_v_$load = $&tail_low"
   echo "stack_margin_mv_$load = $&stack_margin_mv"
   alterparam vwave = 0
