@@ -1,12 +1,13 @@
 """The adapt bench's measurements, on numbers with known answers and on resistor stand-ins for tx_driver."""
 
 import math
-import pathlib
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from txlane import adapt, deck, driver
+
 
 # numbers
 
@@ -139,8 +140,9 @@ def standin(tmp_path, body):
 
 
 def test_output_impedance_and_return_loss_of_a_resistor_driver(tmp_path):
-    runs = standin(tmp_path, "rout sdo vcc 80\ncout sdo vss 200f")
-    frequency, impedance = runs.sweep(deck.Codes(), 75, True, "sweep")
+    runs = standin(tmp_path, "rout sdo vcc 80\ncout sdo vss 200f\nrrep rep vss 1k\nvrep vcc rep_drop 0.1\nrdrop rep_drop rep 1u")
+    frequency, impedance, balance = runs.sweep(deck.Codes(), 75, True, "sweep")
+    assert balance == pytest.approx(0.1, abs=1e-4)
     assert frequency[0] == pytest.approx(10e6) and frequency[-1] == pytest.approx(5e9)
     expected = 1 / (1 / 80 + 2j * math.pi * frequency * 200e-15)
     assert np.allclose(impedance, expected, rtol=1e-3)
@@ -168,3 +170,52 @@ def test_a_deck_that_cannot_run_fails(tmp_path):
     runs = standin(tmp_path, "xmissing sdo vcc no_such_cell")
     with pytest.raises(driver.SimulationError):
         runs.sweep(deck.Codes(), 75, True, "sweep")
+
+
+# training results
+
+def training(flags=None, settling=27.0, n_trace=(128, 96, 108, 109, 108), times=(1.0, 5.0, 27.0, 40.0, 60.0),
+             mission=(111, 112, 111), taps=None):
+    seen = {"open_load": None, "low_load": None, "lock": settling, "timeout": None, **(flags or {})}
+    return SimpleNamespace(flags_seen=seen, settling_us=math.nan if settling is None else settling,
+                           time_us=np.array(times), n_trace=np.array(n_trace), mission_n=list(mission),
+                           taps=taps or {"main": 66, "pre": 0, "post": 30}, n=mission[-1] if mission else n_trace[-1])
+
+
+def test_a_flag_counts_only_without_lock():
+    assert adapt.flag_figure(training({"open_load": 40.0}, settling=None), "open_load") == 1
+    assert adapt.flag_figure(training({"open_load": 40.0}), "open_load") == 0
+    assert adapt.flag_figure(training(settling=None), "open_load") == 0
+    with pytest.raises(adapt.MeasurementError):
+        adapt.flag_figure(SimpleNamespace(flags_seen={"lock": None}), "low_load")
+
+
+def test_settling_is_the_slower_lock_in_either_order():
+    fast, slow = training(settling=20.0), training(settling=35.0)
+    assert adapt.settling_figure([fast, slow], 300.0) == 35.0
+    assert adapt.settling_figure([slow, fast], 300.0) == 35.0
+    assert adapt.settling_figure([fast, training(settling=None)], 300.0) == 300.0
+    with pytest.raises(adapt.MeasurementError):
+        adapt.settling_figure([], 300.0)
+
+
+def test_lock_code_is_n_when_lock_rose():
+    assert adapt.lock_code(training()) == 108
+    with pytest.raises(adapt.MeasurementError):
+        adapt.lock_code(training(settling=None))
+    with pytest.raises(adapt.MeasurementError):
+        adapt.lock_code(training(times=(1.0, 5.0)))
+
+
+def test_trained_codes_of_training_and_mission():
+    found, mission = adapt.trained_codes(training(), 50, 59)
+    assert (found.mode, found.n, found.main, found.pre, found.post, found.beta) == (1, 108, 127, 0, 0, 59)
+    assert [codes.n for codes in mission] == [111, 112]
+    assert (mission[0].main, mission[0].post, mission[0].mode) == (66, 30, 1)
+
+
+def test_one_point_sweep_of_a_resistor_driver(tmp_path):
+    runs = standin(tmp_path, "rout sdo vcc 60")
+    frequency, impedance, balance = runs.sweep(deck.Codes(), 75, True, "point", band=False)
+    assert list(frequency) == [100e6] and math.isnan(balance)
+    assert adapt.impedance_at(frequency, impedance) == pytest.approx(60.0, rel=1e-4)

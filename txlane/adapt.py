@@ -2,16 +2,18 @@
 
 import argparse
 import dataclasses
+import math
 import os
 import pathlib
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from typing import NamedTuple
 
 import numpy as np
 
 from . import driver, eye, netlist, soa
-from .deck import CABLES, MAIN_FULL, UI, Codes
+from .deck import CABLES, UI, VCC, Codes
 from .driver import Setup, SimulationError
 
 MODES = {75: 0, 50: 1}
@@ -28,9 +30,16 @@ STEPS = ((1e-9, 1), (3.5e-9, 0), (6e-9, -1), (8.5e-9, 0))
 SETTLED = (1.0e-9, 1.5e-9)
 # Long runs of 40 UI are read from 1.5 ns to 3.5 ns after they start, which is settled and ends before the
 # edge's echo from the far end returns to the pad (about 4 ns).
-LAUNCH_RUNS = (0, 1, 0, 1)
+LAUNCH_RUNS = (0, 1, 0)
 LAUNCH_RUN_BITS = 40
 LAUNCH_WINDOW = (1.5e-9, 3.5e-9)
+STRESS_TIME = 2e-9
+# training runs
+MISSION_DENSITY = 0.25
+MISSION_US = 20.0
+TRAINING_LIMIT_US = 300.0
+# Training drives n to the bottom on an open cable and to the top on 25 ohm; the pad is checked there.
+STRESS_LOADS = {"open": None, "low": 25.0}
 
 
 class MeasurementError(ValueError):
@@ -117,8 +126,8 @@ def launch_swing(time, voltage, runs, length, window=LAUNCH_WINDOW):
 
 # tables written by ngspice
 
-def read_table(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_table(path, rows=2):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, with at least the rows asked for."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise SimulationError(f"{path} was not written")
@@ -128,12 +137,18 @@ def read_table(path):
             data = np.loadtxt(handle, ndmin=2)
         except ValueError as error:
             raise SimulationError(f"{path} is garbled: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] != len(names):
+    if data.shape[0] < rows or data.shape[1] != len(names):
         raise SimulationError(f"{path} holds no usable table")
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
 # transistor runs
+
+class Sweep(NamedTuple):
+    frequency: np.ndarray
+    impedance: np.ndarray
+    balance: float
+
 
 @dataclasses.dataclass
 class Runs:
@@ -155,22 +170,27 @@ class Runs:
         for path, failed in soa.violations(log, self.devices).items():
             self.over.setdefault(path, failed)
 
-    def sweep(self, codes, cable, ones, name):
-        """Z_out of the driver and its return loss against the cable, from 10 MHz to 5 GHz, in one static state."""
+    def sweep(self, codes, cable, ones, name, band=True):
+        """Z_out of the driver in one static state, over the band (with SDO - REP at DC) or at 100 MHz alone."""
         setup = self.at(cable)
         lines = driver.common(setup, f"tx_driver impedance, {cable} ohm") + driver.static_inputs(ones) + [driver.driver_call(codes)]
         # The load alone sits beside the driver on nodes of its own, so one AC run gives both impedances.
         lines += ["iac 0 sdo dc 0 ac 1", *driver.channel_load(cable, "load_sdo", "load_"), "iload 0 load_sdo dc 0 ac 1"]
         table = setup.folder / f"{name}.txt"
-        lines += [".control", "set num_threads=1", SWEEP, "set wr_singlescale", "set wr_vecnames",
-                  "let total_re = real(v(sdo))", "let total_im = imag(v(sdo))",
+        lines += [".control", "set num_threads=1"]
+        if band:
+            lines += ["op", "let sdo_minus_rep = v(sdo) - v(rep)", "print sdo_minus_rep", SWEEP]
+        else:
+            lines.append(f"ac lin 1 {ZOUT_FREQUENCY:g} {ZOUT_FREQUENCY:g}")
+        lines += ["set wr_singlescale", "set wr_vecnames", "let total_re = real(v(sdo))", "let total_im = imag(v(sdo))",
                   "let load_re = real(v(load_sdo))", "let load_im = imag(v(load_sdo))",
                   f"wrdata {table} total_re total_im load_re load_im", ".endc"]
-        driver.run(setup.folder, name, lines)
-        column = read_table(table)
+        log = driver.run(setup.folder, name, lines)
+        balance = driver.values(log, ["sdo_minus_rep"])["sdo_minus_rep"] if band else math.nan
+        column = read_table(table, rows=1)
         total = column["total_re"] + 1j * column["total_im"]
         load = column["load_re"] + 1j * column["load_im"]
-        return np.real(column["frequency"]), output_impedance(total, load)
+        return Sweep(np.real(column["frequency"]), output_impedance(total, load), balance)
 
     def wave(self, codes, cable, ones, name):
         """Reflections of a wave from an ideal line of the cable's impedance, up and then down, in one static state."""
@@ -201,6 +221,20 @@ class Runs:
                 reflections.append(wave_reflection(before, after, size * WAVE))
         return reflections
 
+    def stress(self, codes, load, ones, name):
+        """A short run with the pad open (load None) or on a resistor to vcc, for the safe-operating count; SDO's level."""
+        setup = self.setup
+        lines = driver.supplies(setup, f"tx_driver on a {'open' if load is None else f'{load:g} ohm'} load")
+        lines += driver.static_inputs(ones) + [driver.driver_call(codes)]
+        if load is not None:
+            lines.append(f"rload sdo {VCC} {load:g}")
+        lines += self.saves() + [".control", "set num_threads=1", f"tran 10p {STRESS_TIME:.4e} 0 50p",
+                                  "let soa_window = time ge 0", *soa.control_lines(self.devices),
+                                  f"meas tran sdo_v find v(sdo) at={STRESS_TIME:.4e}", ".endc"]
+        log = driver.run(setup.folder, name, lines)
+        self.check(log)
+        return driver.values(log, ["sdo_v"])["sdo_v"]
+
     def launch(self, codes, name):
         """Pad swing between long runs, FFE off, with the 75 ohm channel; also SDO and REP edges."""
         setup = self.at(75)
@@ -217,8 +251,12 @@ class Runs:
         column = read_table(table)
         time = column["time"]
         figures = {"launch_mvpp": 1e3 * launch_swing(time, column["v(sdo)"], LAUNCH_RUNS, LAUNCH_RUN_BITS * UI)}
+        # edges between the settled levels, not the extremes, which carry the far end's echo
         for node in ("sdo", "rep"):
-            edges = eye.edge_times(time, column[f"v({node})"])
+            voltage = column[f"v({node})"]
+            high = window_mean(time, voltage, LAUNCH_WINDOW[0], LAUNCH_WINDOW[1])
+            low = high - launch_swing(time, voltage, LAUNCH_RUNS, LAUNCH_RUN_BITS * UI)
+            edges = eye.edge_times(time, voltage, low, high)
             figures[f"{node}_rise_ps"] = 1e12 * float(np.median(edges.rise))
             figures[f"{node}_fall_ps"] = 1e12 * float(np.median(edges.fall))
         return figures
@@ -239,41 +277,117 @@ def training_by_bisection(setup):
     return {cable: training_codes(cable, find_n(dataclasses.replace(setup, cable=cable))) for cable in CABLES}
 
 
-def measure(runs, found, mission=None):
-    """Every transistor figure at the codes found by training, and at those of mission tracking where given."""
-    mission = mission or {}
-    figures, impedances = {}, {cable: [] for cable in CABLES}
-    losses = []
+def flag_figure(result, flag):
+    """1 when the flag rose and lock never did, else 0."""
+    seen = result.flags_seen
+    if flag not in seen or "lock" not in seen:
+        raise MeasurementError(f"the training result holds no record of {flag} or lock")
+    return int(seen[flag] is not None and seen["lock"] is None)
+
+
+def settling_figure(results, limit_us):
+    """The slower lock of several trainings, in us. A training that never locked counts as its whole run."""
+    if not results:
+        raise MeasurementError("no training to time")
+    times = [limit_us if math.isnan(result.settling_us) else result.settling_us for result in results]
+    return max(times)
+
+
+def lock_code(result):
+    """n when lock rose, from the trace of n against time."""
+    if math.isnan(result.settling_us):
+        raise MeasurementError("training never locked, so it found no code")
+    times, codes = np.asarray(result.time_us), np.asarray(result.n_trace)
+    before = np.nonzero(times <= result.settling_us)[0]
+    if times.size != codes.size or before.size == 0:
+        raise MeasurementError("the trace of n does not reach the lock")
+    return int(codes[before[-1]])
+
+
+def trained_codes(result, cable, beta):
+    """Training's codes (FFE off, static ones) at the n of lock, and mission's codes at each n it reached."""
+    mode = MODES[cable]
+    training = Codes(mode=mode, n=lock_code(result), beta=beta).ffe_off()
+    taps = result.taps
+    mission = [Codes(mode=mode, main=taps["main"], pre=taps["pre"], post=taps["post"], n=n, beta=beta)
+               for n in sorted(set(result.mission_n))]
+    return training, mission
+
+
+def train(corner, folder):
+    """Training with the logic around the model: both modes on their cables, then an open cable and 25 ohm."""
+    from .model import loop
+
+    runs = {cable: loop.train(corner, resistance=cable, load=cable, density=MISSION_DENSITY, mission_us=MISSION_US,
+                              limit_us=TRAINING_LIMIT_US, folder=folder) for cable in CABLES}
+    runs["open"] = loop.train(corner, resistance=math.inf, load=75, limit_us=TRAINING_LIMIT_US, folder=folder)
+    runs["low"] = loop.train(corner, resistance=25.0, load=75, limit_us=TRAINING_LIMIT_US, folder=folder)
+    return runs
+
+
+def measure(runs, found, mission, stress):
+    """Every transistor figure at the codes of training, of mission tracking and of the bad loads."""
+    figures, impedances, losses = {}, {cable: [] for cable in CABLES}, []
     with ThreadPoolExecutor(max_workers=2) as pool:
         sweeps = {}
         for cable in CABLES:
-            for stage, codes in (("training", found[cable]), ("mission", mission.get(cable))):
-                if codes is None:
-                    continue
+            cases = [("training", found[cable])] + [(f"mission_n{codes.n}", codes) for codes in mission.get(cable, [])]
+            for stage, codes in cases:
                 for state in ("ones", "zeros"):
-                    name = f"sweep{cable}_{stage}_{state}"
-                    sweeps[cable, stage, state] = pool.submit(runs.sweep, codes, cable, state == "ones", name)
+                    name = f"{cable}_{stage}_{state}"
+                    job = pool.submit(runs.sweep, codes, cable, state == "ones", f"sweep{name}", stage == "training")
+                    sweeps[name] = (cable, stage, job)
         waves = {(cable, ones): pool.submit(runs.wave, found[cable], cable, ones, f"wave{cable}_{'ones' if ones else 'zeros'}")
                  for cable in CABLES for ones in (True, False)}
         launch = pool.submit(runs.launch, found[75], "launch75")
+        pads = {(load, ones): pool.submit(runs.stress, codes, STRESS_LOADS[load], ones, f"{load}_{'ones' if ones else 'zeros'}")
+                for load, codes in stress.items() for ones in (True, False)}
 
-        for (cable, stage, state), job in sweeps.items():
-            frequency, impedance = job.result()
-            value = impedance_at(frequency, impedance)
-            impedances[cable].append(value)
-            figures[f"zout{cable}_{stage}_{state}_ohm"] = value
-            if cable == 75:
-                losses.append(return_loss_db(frequency, impedance, 75))
+        for name, (cable, stage, job) in sweeps.items():
+            frequency, impedance, balance = job.result()
+            figures[f"zout{name}_ohm"] = impedance_at(frequency, impedance)
+            impedances[cable].append(figures[f"zout{name}_ohm"])
+            if stage == "training":
+                figures[f"balance{name}_mv"] = 1e3 * balance
+                if cable == 75:
+                    losses.append(return_loss_db(frequency, impedance, 75))
         for cable in CABLES:
             figures[f"zout{cable}_ohm"] = furthest(impedances[cable], cable)
         figures["return_loss_db"] = min(losses)
         for cable in CABLES:
             reflections = [value for ones in (True, False) for value in waves[cable, ones].result()]
-            name = "return_loss_wave_db" if cable == 75 else f"return_loss_wave{cable}_db"
-            figures[name] = wave_return_loss_db(reflections)
+            figures["return_loss_wave_db" if cable == 75 else f"return_loss_wave{cable}_db"] = wave_return_loss_db(reflections)
         figures.update(launch.result())
+        for (load, ones), job in pads.items():
+            figures[f"sdo_{load}_{'ones' if ones else 'zeros'}_v"] = job.result()
     figures["soa_violations"] = len(runs.over)
     return figures
+
+
+def model_and_logic(setup, figures):
+    """Block parameters at the corner, training on them, and the codes found."""
+    from .model.params import Corner
+    from .model.run import evaluate
+
+    corner = Corner.from_blocks(setup.header, setup.cells, setup.folder / "model")
+    results = train(corner, setup.folder / "logic")
+    figures["settling_us"] = settling_figure([results[cable] for cable in CABLES], TRAINING_LIMIT_US)
+    figures["open_load_flag"] = flag_figure(results["open"], "open_load")
+    figures["low_load_flag"] = flag_figure(results["low"], "low_load")
+    found, mission = {}, {}
+    for cable in CABLES:
+        found[cable], mission[cable] = trained_codes(results[cable], cable, corner.beta_code[cable])
+
+    # PRBS31 jitter at the codes that mission mode ends with on the 75 ohm cable
+    taps = results[75].taps
+    codes = Codes(mode=MODES[75], main=taps["main"], pre=taps["pre"], post=taps["post"], n=results[75].n,
+                  beta=corner.beta_code[75])
+    link = evaluate(corner, codes, setup.folder / "model")
+    figures["tj_ui"] = link["tj_ui"]
+    figures["model_eye_height_mv"] = link["eye_height_mv"]
+    figures["model_eye_width_ui"] = link["eye_width_ui"]
+    stress = {load: Codes(n=max(1, results[load].n), beta=corner.beta_code[75]).ffe_off() for load in ("open", "low")}
+    return found, mission, stress
 
 
 def run(args):
@@ -286,10 +400,16 @@ def run(args):
             raise SimulationError(f"no {what}")
     setup = Setup(pathlib.Path(header).resolve(), pathlib.Path(cells).resolve(), folder, 75)
 
-    found = training_by_bisection(setup)
-    figures = {f"n{cable}_code": found[cable].n for cable in CABLES}
+    figures = {}
+    if args.codes == "bisection":
+        print("* codes by bisection on the transistors: no model or logic figures", file=sys.stderr)
+        found, mission = training_by_bisection(setup), {}
+        stress = {"open": dataclasses.replace(found[75], n=1), "low": dataclasses.replace(found[75], n=255)}
+    else:
+        found, mission, stress = model_and_logic(setup, figures)
+    figures.update({f"n{cable}_code": found[cable].n for cable in CABLES})
     runs = Runs(setup, devices_of(setup, found[75]))
-    figures.update(measure(runs, found))
+    figures.update(measure(runs, found, mission, stress))
     for path, failed in runs.over.items():
         print(f"* over a safe-operating limit: {path}: {', '.join(failed)}", file=sys.stderr)
     return figures
@@ -300,6 +420,8 @@ def main(argv=None):
     parser.add_argument("--header", help="corner header, when not run by signoff")
     parser.add_argument("--netlist", help="cell netlist, when not run by signoff")
     parser.add_argument("--folder", default="build/adapt/run")
+    parser.add_argument("--codes", choices=("logic", "bisection"), default="logic",
+                        help="codes from the logic trained on the model, or from bisection on the transistors")
     args = parser.parse_args(argv)
     try:
         figures = run(args)

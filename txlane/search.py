@@ -57,7 +57,7 @@ def output_impedance(setup, codes):
     runs = Runs(setup)
     found = []
     for ones in (True, False):
-        frequency, impedance = runs.sweep(codes, setup.cable, ones, f"zout_{'ones' if ones else 'zeros'}_b{codes.beta}")
+        frequency, impedance, _balance = runs.sweep(codes, setup.cable, ones, f"zout_{'ones' if ones else 'zeros'}_b{codes.beta}")
         found.append(impedance_at(frequency, impedance))
     return max(found, key=lambda value: abs(value - setup.cable))
 
