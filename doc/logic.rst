@@ -87,11 +87,12 @@ Replica codes
 -------------
 
 Each replica tail gets round(8 c (n0 / n + beta)) for its tap code c, with n0 = 56 and beta = code /
-128 of the mode's beta register. The divider computes (7168 c + c beta n + 8 n) / 16, divided by n, so
-halves round up, and saturates at 2047 (also for n = 0 with c above 0). A code of c = 0 gives 0. It
-recomputes without pause, so the codes follow n and the tap codes within 16 clocks. Note that
-Python's ``round`` rounds halves to even, so a comparison with the RTL should use
-``floor(x + 0.5)``.
+128 of the mode's beta register. That is floor((c (7168 + beta n) + 8 n) / 16 / n), so halves round
+up, and the code saturates at 2047 (also for n = 0 with c above 0). A code of c = 0 gives 0. Both
+products are made by shift and add and the quotient by long division, one bit a clock, to keep every
+adder within 17 bits at the word clock. A pass takes 28 clocks and starts again at once, and a change
+of n, beta or the tap code restarts it, so the codes follow within 30 clocks (192 ns). Note that
+Python's ``round`` rounds halves to even, so a comparison with the RTL should use ``floor(x + 0.5)``.
 
 For example, at 75 ohm with n = 108, beta 87 and main 86 in training: 8 x 86 x (56/108 + 87/128) =
 824.4, so ``rep_main`` is 824.
@@ -187,6 +188,8 @@ mission_slow50_ones50   mission tracking at 25% and 50% ones: Z_out within 10% a
                         reached and n within 4 codes of the plant's settled code
 limit_cycle             no comparator noise: n spans at most 3 codes in training and in mission
 sparse_data             10% ones after lock: n does not move
+registers               reset values, read back of every writable bit, STATUS and replica codes
+                        after lock, and the retrain bit
 prbs_gearbox            static ones in training, then PRBS7 and PRBS31 on the bus in bit order
 replica_codes           the divider against the rule over 407 sets of c, n and beta
 ======================  =====================================================================
@@ -197,11 +200,11 @@ parameters of ``txlane.model.params.Corner`` except where named):
 ===================================================  ==============
 figure                                               value
 ===================================================  ==============
-cases, failures                                      15, 0
+cases, failures                                      16, 0
 reset_unknowns                                       0
 settling from reset to lock, 75 ohm and 50 ohm       27.07 us
-n at the end of lock75 and lock50                    112, 172
-Z_out error at those codes                           2.3%, 2.9%
+n at the end of lock75 and lock50                    112, 171
+Z_out error at those codes                           2.3%, 2.6%
 OPEN and LOW raised after reset                      20.5 us
 relock after attaching 75 ohm to an open lane        45.9 us
 mission, slow parameters, 50 ohm, 25% ones           n 202 to 204, Z_out error 1.11%

@@ -9,10 +9,10 @@ module gearbox (
     input  logic        rst_word_n,
     input  logic        rst_bus_n,
     input  logic [63:0] word,
+    output logic [63:0] word_q,
     output logic [31:0] d
 );
 
-    logic [63:0] word_q;
     logic        phase_word;
     logic        phase_bus;
 

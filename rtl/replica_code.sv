@@ -1,12 +1,11 @@
 `timescale 1ns / 1ps
 
 // Replica tail code round(8 c (n0 / n + beta / 128)) for one tap, saturated to 11 bits.
-// With n0 = 56 this is (7168 c + c beta n) / (16 n), rounded half up, which equals the rounded
-// numerator shifted down by 4 and divided by n. The quotient comes from a restoring division, one bit
-// a clock, and the module recomputes without pause, so the code follows n, c and beta within 16 clocks.
-module replica_code #(
-    parameter int N0 = 56
-) (
+// With n0 = 56 this is floor((c (7168 + beta n) + 8 n) / 16 / n). Both products are formed by
+// shift and add, a bit of the 7-bit factor a clock, and the quotient by long division, a bit a
+// clock, so no adder is wider than 17 bits. A pass takes 28 clocks and starts again at once, or
+// two clocks after n, c or beta change.
+module replica_code (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [6:0]  tap,
@@ -15,73 +14,124 @@ module replica_code #(
     output logic [10:0] code
 );
 
-    typedef enum logic [1:0] {LOAD, PRODUCT, DIVIDE} step_t;
+    typedef enum logic [2:0] {LOAD, BETA_N, OFFSET, PRODUCT, SATURATE, DIVIDE} step_t;
+
+    localparam logic [15:0] N0_SCALED = 16'd7168;
 
     step_t       step;
     logic [6:0]  tap_q;
     logic [7:0]  n_q;
     logic [6:0]  beta_q;
-    logic [14:0] beta_n;
-    logic [19:0] remainder;
-    logic [7:0]  divisor;
+    logic [3:0]  count;
+    logic [6:0]  factor;
+    logic [15:0] multiplicand;
+    logic [15:0] high;
+    logic [6:0]  low;
+    logic [7:0]  partial;
+    logic [10:0] dividend_low;
     logic [10:0] quotient;
-    logic [3:0]  bit_index;
+    logic        changed;
 
-    wire [19:0] shifted = 20'(divisor) << bit_index;
-    wire        fits    = remainder >= shifted;
-    wire [11:0] quotient_next = {quotient, fits};
+    // one step of an LSB-first serial multiply: add on the high part, then shift right
+    wire [16:0] sum = {1'b0, high} + (factor[0] ? {1'b0, multiplicand} : 17'd0);
+
+    // one step of long division by n
+    wire [8:0] trial = {partial, dividend_low[10]};
+    wire [9:0] remainder = {1'b0, trial} - {2'b0, n_q};
+    wire       fits = !remainder[9];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            step      <= LOAD;
-            tap_q     <= '0;
-            n_q       <= '0;
-            beta_q    <= '0;
-            beta_n    <= '0;
-            remainder <= '0;
-            divisor   <= '0;
-            quotient  <= '0;
-            bit_index <= '0;
-            code      <= '0;
+            step         <= LOAD;
+            tap_q        <= '0;
+            n_q          <= '0;
+            beta_q       <= '0;
+            count        <= '0;
+            factor       <= '0;
+            multiplicand <= '0;
+            high         <= '0;
+            low          <= '0;
+            partial      <= '0;
+            dividend_low <= '0;
+            quotient     <= '0;
+            code         <= '0;
+            changed      <= 1'b0;
+        end else if (step != LOAD && changed) begin
+            step    <= LOAD;
+            changed <= 1'b0;
         end else begin
+            // a change of the inputs restarts the pass a clock later
+            changed <= tap != tap_q || n != n_q || beta != beta_q;
+
             case (step)
                 LOAD: begin
-                    tap_q  <= tap;
-                    n_q    <= n;
-                    beta_q <= beta;
-                    step   <= PRODUCT;
+                    tap_q        <= tap;
+                    n_q          <= n;
+                    beta_q       <= beta;
+                    factor       <= beta;
+                    multiplicand <= {8'd0, n};
+                    high         <= '0;
+                    low          <= '0;
+                    count        <= 4'd6;
+                    step         <= BETA_N;
                 end
 
+                // beta n, 15 bits in high and low
+                BETA_N: begin
+                    high   <= sum[16:1];
+                    low    <= {sum[0], low[6:1]};
+                    factor <= factor >> 1;
+                    count  <= count - 4'd1;
+                    if (count == 4'd0)
+                        step <= OFFSET;
+                end
+
+                // 7168 + beta n, and 8 n preset in the high part, where it comes out added to the product
+                OFFSET: begin
+                    multiplicand <= N0_SCALED + {high[7:0], low};
+                    factor       <= tap_q;
+                    high         <= {5'd0, n_q, 3'd0};
+                    low          <= '0;
+                    count        <= 4'd6;
+                    step         <= PRODUCT;
+                end
+
+                // c (7168 + beta n) + 8 n, 23 bits in high and low
                 PRODUCT: begin
-                    beta_n    <= beta_q * n_q;
-                    divisor   <= n_q;
-                    remainder <= '0;
-                    quotient  <= '0;
-                    bit_index <= 4'd12;
-                    step      <= DIVIDE;
+                    high   <= sum[16:1];
+                    low    <= {sum[0], low[6:1]};
+                    factor <= factor >> 1;
+                    count  <= count - 4'd1;
+                    if (count == 4'd0)
+                        step <= SATURATE;
+                end
+
+                // The dividend is {high, low} >> 4, 19 bits. Its top 8 bits at or above n mean a
+                // quotient of 2048 or more, and n = 0 lands here too.
+                SATURATE: begin
+                    if (tap_q == 7'd0) begin
+                        code <= '0;
+                        step <= LOAD;
+                    end else if (high[15:8] >= n_q) begin
+                        code <= 11'h7ff;
+                        step <= LOAD;
+                    end else begin
+                        partial      <= high[15:8];
+                        dividend_low <= {high[7:0], low[6:4]};
+                        quotient     <= '0;
+                        count        <= 4'd10;
+                        step         <= DIVIDE;
+                    end
                 end
 
                 DIVIDE: begin
-                    // first pass forms the rounded dividend, then one quotient bit a clock
-                    if (bit_index == 4'd12) begin
-                        remainder <= 20'((tap_q * (24'(N0 * 128) + 24'(beta_n)) + {13'd0, n_q, 3'd0}) >> 4);
-                        bit_index <= 4'd11;
-                    end else begin
-                        if (fits)
-                            remainder <= remainder - shifted;
-                        quotient <= quotient_next[10:0];
-
-                        if (bit_index == 4'd0) begin
-                            step <= LOAD;
-                            if (tap_q == 7'd0)
-                                code <= '0;
-                            else if (quotient_next[11])
-                                code <= 11'h7ff;
-                            else
-                                code <= quotient_next[10:0];
-                        end else begin
-                            bit_index <= bit_index - 4'd1;
-                        end
+                    partial      <= fits ? remainder[7:0] : trial[7:0];
+                    dividend_low <= dividend_low << 1;
+                    quotient     <= {quotient[9:0], fits};
+                    count        <= count - 4'd1;
+                    if (count == 4'd0) begin
+                        code <= {quotient[9:0], fits};
+                        step <= LOAD;
                     end
                 end
 

@@ -39,6 +39,11 @@ module train_seq #(
     logic [4:0]             votes;
     logic [4:0]             vote_count;
     logic signed [5:0]      step_sum;
+    logic                   up;
+    logic                   down;
+    logic                   move_up;
+    logic                   move_down;
+    logic [2:0]             phase;
     logic [30:0]            up_history;
     logic [30:0]            down_history;
     logic [5:0]             decisions;
@@ -48,22 +53,19 @@ module train_seq #(
 
     assign training = !mission;
 
-    // one tracking decision from the votes gathered so far and this strobe's
+    // votes gathered so far and this strobe's
     wire [4:0] votes_now = votes + {4'd0, cmp};
-    wire       up        = votes_now >= 5'd5;
-    wire       down      = votes_now <= 5'd3;
 
-    // decisions in training count in full, mission ones by the window's ones
+    // A tracking decision takes three clocks after its last vote: accumulate, step n, then the
+    // rail and lock rules on the new n. The next strobe is five clocks away.
     wire signed [5:0] step_weight = mission ? $signed({1'b0, weight}) : 6'sd16;
     wire signed [5:0] step_next   = up ? step_sum + step_weight : down ? step_sum - step_weight : step_sum;
     wire              stepping    = track_enable || !mission;
     wire              step_up     = stepping && step_next >= 6'sd16;
     wire              step_down   = stepping && step_next <= -6'sd16;
 
-    wire [7:0] n_next   = step_up && n != 8'd255 ? n + 8'd1 : step_down && n != 8'd0 ? n - 8'd1 : n;
-    wire       at_rail  = n_next == 8'd0 || n_next == 8'd255;
-    wire       rail_hit = at_rail && rail_count >= 5'd15;
-
+    wire        at_rail   = n == 8'd0 || n == 8'd255;
+    wire        rail_hit  = at_rail && rail_count >= 5'd15;
     wire [31:0] up_next   = {up_history, up};
     wire [31:0] down_next = {down_history, down};
     wire        lock_rule = !at_rail && decisions >= 6'd31 && |up_next && |down_next;
@@ -79,6 +81,11 @@ module train_seq #(
             votes        <= '0;
             vote_count   <= '0;
             step_sum     <= '0;
+            up           <= 1'b0;
+            down         <= 1'b0;
+            move_up      <= 1'b0;
+            move_down    <= 1'b0;
+            phase        <= '0;
             up_history   <= '0;
             down_history <= '0;
             decisions    <= '0;
@@ -93,6 +100,7 @@ module train_seq #(
             state        <= START;
             trim_start   <= 1'b0;
             mission      <= 1'b0;
+            phase        <= '0;
             n            <= 8'd0;
             open_load    <= 1'b0;
             low_load     <= 1'b0;
@@ -161,6 +169,7 @@ module train_seq #(
                                 decisions    <= '0;
                                 rail_count   <= '0;
                                 wait_count   <= '0;
+                                phase        <= '0;
                             end else begin
                                 n[bit_index]     <= votes_now > 5'd8;
                                 n[bit_index - 1] <= 1'b1;
@@ -171,6 +180,8 @@ module train_seq #(
                 end
 
                 TRACK: begin
+                    phase <= {phase[1:0], 1'b0};
+
                     // below 25% ones the comparator sees mostly its own offset, so such decisions are dropped
                     if (strobe && wait_count != 0) begin
                         wait_count <= wait_count - 1'b1;
@@ -179,44 +190,61 @@ module train_seq #(
                             votes      <= votes_now;
                             vote_count <= vote_count + 1'b1;
                         end else begin
-                            votes        <= '0;
-                            vote_count   <= '0;
-                            n            <= n_next;
-                            step_sum     <= !stepping ? 6'sd0 : step_up ? step_next - 6'sd16
-                                          : step_down ? step_next + 6'sd16 : step_next;
-                            up_history   <= up_next[30:0];
-                            down_history <= down_next[30:0];
-                            if (decisions != 6'd32)
-                                decisions <= decisions + 1'b1;
+                            votes      <= '0;
+                            vote_count <= '0;
+                            up         <= votes_now >= 5'd5;
+                            down       <= votes_now <= 5'd3;
+                            phase[0]   <= 1'b1;
+                        end
+                    end
 
-                            // Rail rule ahead of the lock rule. Votes clamped at a rail are dropped from the
-                            // lock history, or the downs of an open load would let lock rise as soon as a
-                            // good cable lifts n off the bottom.
-                            if (at_rail) begin
-                                up_history   <= '0;
-                                down_history <= '0;
-                                decisions    <= '0;
-                                if (rail_count != 5'd16)
-                                    rail_count <= rail_count + 1'b1;
-                                if (rail_hit) begin
-                                    open_load <= n_next == 8'd0;
-                                    low_load  <= n_next == 8'd255;
-                                    lock      <= 1'b0;
-                                end
-                            end else begin
-                                rail_count <= '0;
-                                open_load  <= 1'b0;
-                                low_load   <= 1'b0;
-                                if (lock_rule) begin
-                                    lock        <= 1'b1;
-                                    ever_locked <= 1'b1;
+                    if (phase[0]) begin
+                        move_up   <= step_up;
+                        move_down <= step_down;
+                        step_sum  <= !stepping ? 6'sd0 : step_up ? step_next - 6'sd16
+                                   : step_down ? step_next + 6'sd16 : step_next;
+                    end
 
-                                    // the FFE codes load now, so let the filters settle again
-                                    if (!mission) begin
-                                        mission    <= 1'b1;
-                                        wait_count <= settle;
-                                        step_sum   <= '0;
-                                    end
+                    if (phase[1]) begin
+                        if (move_up && n != 8'd255)
+                            n <= n + 8'd1;
+                        else if (move_down && n != 8'd0)
+                            n <= n - 8'd1;
+                    end
+
+                    if (phase[2]) begin
+                        up_history   <= up_next[30:0];
+                        down_history <= down_next[30:0];
+                        if (decisions != 6'd32)
+                            decisions <= decisions + 1'b1;
+
+                        // Rail rule ahead of the lock rule. Votes clamped at a rail are dropped from the
+                        // lock history, or the downs of an open load would let lock rise as soon as a
+                        // good cable lifts n off the bottom.
+                        if (at_rail) begin
+                            up_history   <= '0;
+                            down_history <= '0;
+                            decisions    <= '0;
+                            if (rail_count != 5'd16)
+                                rail_count <= rail_count + 1'b1;
+                            if (rail_hit) begin
+                                open_load <= n == 8'd0;
+                                low_load  <= n == 8'd255;
+                                lock      <= 1'b0;
+                            end
+                        end else begin
+                            rail_count <= '0;
+                            open_load  <= 1'b0;
+                            low_load   <= 1'b0;
+                            if (lock_rule) begin
+                                lock        <= 1'b1;
+                                ever_locked <= 1'b1;
+
+                                // the FFE codes load now, so let the filters settle again
+                                if (!mission) begin
+                                    mission    <= 1'b1;
+                                    wait_count <= settle;
+                                    step_sum   <= '0;
                                 end
                             end
                         end

@@ -48,6 +48,10 @@ module tx_logic (
     logic        strobe;
     logic [63:0] prbs_word;
     logic [63:0] source_word;
+    logic [63:0] sent_word;
+    logic [3:0]  byte_count [8];
+    logic [3:0]  byte_ones [8];
+    logic [6:0]  ones_now;
     logic [6:0]  ones;
     logic signed [11:0] window;
     logic [4:0]  weight;
@@ -130,29 +134,44 @@ module tx_logic (
         .rst_word_n (rst_sync_n),
         .rst_bus_n  (rst_bus_sync_n),
         .word       (source_word),
+        .word_q     (sent_word),
         .d          (d)
     );
 
-    // ones in the filter's window
+    // Ones in the filter's window, counted a byte at a time from the word the gearbox holds and summed
+    // a clock later. The count is written out as additions, because Icarus 13 miscounts $countones of
+    // an indexed part-select.
     always_comb begin
-        logic [3:0] group [8];
         for (int g = 0; g < 8; g++) begin
-            group[g] = '0;
+            byte_count[g] = '0;
             for (int b = 0; b < 8; b++)
-                group[g] = group[g] + {3'd0, source_word[8 * g + b]};
+                byte_count[g] = byte_count[g] + {3'd0, sent_word[8 * g + b]};
         end
-        ones = ((7'(group[0]) + 7'(group[1])) + (7'(group[2]) + 7'(group[3])))
-             + ((7'(group[4]) + 7'(group[5])) + (7'(group[6]) + 7'(group[7])));
     end
+
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            for (int g = 0; g < 8; g++)
+                byte_ones[g] <= '0;
+        end else begin
+            for (int g = 0; g < 8; g++)
+                byte_ones[g] <= byte_count[g];
+        end
+    end
+
+    assign ones_now = ((7'(byte_ones[0]) + 7'(byte_ones[1])) + (7'(byte_ones[2]) + 7'(byte_ones[3])))
+                    + ((7'(byte_ones[4]) + 7'(byte_ones[5])) + (7'(byte_ones[6]) + 7'(byte_ones[7])));
 
     // window holds 16 times the running disparity of the last 16 or so words (about 100 ns, the
     // filter's time constant), so -1024 is no ones and +1024 all ones
     always_ff @(posedge clk or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
+            ones   <= '0;
             window <= '0;
             weight <= 5'd8;
             sparse <= 1'b0;
         end else begin
+            ones   <= ones_now;
             window <= window + 12'(2 * $signed({1'b0, ones}) - 64) - (window >>> 4);
             weight <= 5'((window + 12'sd1024) >>> 7);
             sparse <= window < -12'sd512;

@@ -433,6 +433,45 @@ async def sparse_data(dut):
     case.close()
 
 
+@cocotb.test()
+async def registers(dut):
+    """Reset values, write and read back, STATUS and REPLICA after lock, and the retrain bit"""
+    case = Case(dut, "registers")
+    corner = Corner()
+    await reset(dut)
+    resets = {CONTROL: 0, FFE75: 66 | 30 << 16, FFE50: 98 | 46 << 16, BETA: 87 | 59 << 8, LOOP: 12 | 1 << 8}
+    for address, value in resets.items():
+        read_back = await read(dut, address)
+        case.check(read_back == value, f"register {address} resets to {read_back:#x}, expected {value:#x}")
+
+    # every writable bit, then the reset values again
+    patterns = {FFE75: 0x3F1F7F, FFE50: 0x2A155A, BETA: 0x7F7F, LOOP: 0x13F}
+    for address, value in patterns.items():
+        await write(dut, address, value)
+        read_back = await read(dut, address)
+        case.check(read_back == value, f"register {address} reads {read_back:#x} after {value:#x}")
+    for address, value in resets.items():
+        await write(dut, address, value)
+
+    run = Run(dut, LoopPlant(corner, 75.0))
+    await run.until(lambda: run.flag("lock"), SETTLING_LIMIT_US)
+    await run.until(lambda: False, 1)
+    codes = run.codes()
+    status = await read(dut, STATUS)
+    expected = 1 << 2 | codes.n << 8 | codes.trim << 16
+    case.check(status == expected, f"STATUS {status:#x}, expected {expected:#x}")
+    replica = await read(dut, REPLICA)
+    case.check(replica == codes.rep_main | codes.rep_pre << 16, f"REPLICA {replica:#x}")
+    case.check(await read(dut, REPPOST) == codes.rep_post, "REPPOST differs from rep_post")
+
+    await write(dut, CONTROL, 1 << 8)
+    await run.until(lambda: bool(dut.cal_short.value), 2)
+    case.check(bool(dut.cal_short.value) and bool(dut.training.value) and not run.flag("lock"),
+               "the retrain bit did not restart training")
+    case.check(await read(dut, CONTROL) == 0, "the retrain bit reads back")
+    case.close()
+
+
 async def capture(dut, cycles):
     """Serial bits off the bus, d[j] of cycle c as bit 32 c + j."""
     bits = []
@@ -482,7 +521,7 @@ async def replica_codes(dut):
     wrong = 0
     for tap, n, beta in trials:
         dut.rc_tap.value, dut.rc_n.value, dut.rc_beta.value = tap, n, beta
-        for _ in range(34):
+        for _ in range(40):
             await FallingEdge(dut.clk)
         if int(dut.rc_code.value) != replica_expected(tap, n, beta):
             wrong += 1

@@ -15,7 +15,7 @@ sys.path[:0] = [str(ROOT), str(BENCH)]
 
 CASES = ["lock75", "lock50", "ffe_off", "open_load", "low_load", "open_then_good", "stuck_comparator",
          "reset_mid_training", "mode_change", "mission_slow50_ones25", "mission_slow50_ones50",
-         "limit_cycle", "sparse_data", "prbs_gearbox", "replica_codes"]
+         "limit_cycle", "sparse_data", "registers", "prbs_gearbox", "replica_codes"]
 
 # figures of single cases printed beside the totals
 FIGURES = {"settling75_us": ("lock75", "settling_us"), "settling50_us": ("lock50", "settling_us"),
