@@ -154,6 +154,11 @@ clocks leave room for a fresh decision made after the trim moved, and two flops 
 ``start`` is taken on its rising edge, so a held start runs one search. The search leaves a residual
 offset between 0 and one trim step, in the direction that keeps q at 1.
 
+Note that ``d_cosim`` with Icarus hands a vector port over MSB first, so the first of the seven trim
+nodes on the instance line is ``trim[6]``. ``tests/cases/trim_sar_cosim.cir`` runs ``trim_sar`` alone
+in ngspice this way, against an ideal comparator with 20 mV of offset and 3 mV steps, and ends at code
+70 with ``cal_short`` low and ``done`` high.
+
 Verification
 ------------
 

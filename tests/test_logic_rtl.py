@@ -113,3 +113,18 @@ def test_training_entry_rejects_a_garbled_request(tmp_path):
         train(resistance=75.0, load=60, folder=tmp_path)
     with pytest.raises(ValueError):
         train(resistance=-1.0, folder=tmp_path)
+
+
+def test_trim_sar_runs_in_ngspice_d_cosim(tmp_path):
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "trim_sar"), str(ROOT / "rtl" / "trim_sar.sv")],
+                   check=True)
+    result = subprocess.run(["ngspice", "-b", str(ROOT / "tests" / "cases" / "trim_sar_cosim.cir")],
+                            cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    found = {name: float(value) for name, value in
+             re.findall(r"^(\w+)\s+=\s+(\S+)", result.stdout, re.MULTILINE)}
+    # 20 mV less 3 mV a code stays positive up to code 70
+    assert found["trim_code"] == pytest.approx(70)
+    assert found["short_during"] == pytest.approx(1.2)
+    assert found["short_after"] == pytest.approx(0.0)
+    assert found["done_after"] == pytest.approx(1.2)
