@@ -97,7 +97,14 @@ def test_termination_fit_recovers_its_numbers():
         assert fitted["b"] == pytest.approx(b, rel=1e-6)
         assert fitted["r_rep"] == pytest.approx(240.0, rel=1e-6)
         assert fitted["i_unit"] == pytest.approx(31e-6, rel=1e-6)
-        assert fitted["beta_seen"] == pytest.approx(corner.beta(load), rel=1e-6)
+
+
+def test_replica_alone_places_the_match_whatever_zout():
+    corner = Corner()
+    values = synthetic_runs(corner, 75, [106], 900.0, 60.0, 225.0, 30.6e-6)
+    r_rep, i_unit = blocks.replica_of(corner, 75, [106], values)
+    assert r_rep == pytest.approx(225.0, rel=1e-6)
+    assert i_unit == pytest.approx(30.6e-6, rel=1e-6)
 
 
 def test_termination_codes_bracket_the_match():
@@ -107,7 +114,43 @@ def test_termination_codes_bracket_the_match():
     assert middle == round(corner.match_code(75.4, 75))
 
 
-def test_recommended_beta_puts_the_replica_on_b():
-    corner = Corner(r_rep=250.0)
-    assert blocks.recommended_beta({"b": 42.4}, corner) == round(128 * 4 * 42.4 / 250)
-    assert blocks.recommended_beta({"b": 28.6}, corner) == 59
+def test_recommended_beta_lands_the_match_on_the_load():
+    # a = R_rep n0 / N and b = R_rep beta / N give back beta itself
+    corner = Corner(r_rep=250.0, zout_a={75: 3500.0, 50: 3500.0}, zout_b={75: 250 * 0.6797 / 4, 50: 250 * 0.4609 / 4})
+    assert blocks.recommended_beta(corner, 75) == 87
+    assert blocks.recommended_beta(corner, 50) == 59
+    # a 4.6% larger gm term needs a larger beta, and the match then meets Z_out
+    corner.zout_a[75] = 3660.0
+    code = blocks.recommended_beta(corner, 75)
+    assert code > 87
+    corner.beta_code[75] = code
+    n = corner.match_code(75.4, 75)
+    assert corner.zout(n, 75) == pytest.approx(75.4, rel=0.005)
+
+
+def test_recommended_beta_fails_without_room_for_gm():
+    corner = Corner(zout_b={75: 80.0, 50: 28.6})
+    with pytest.raises(link.ModelError):
+        blocks.recommended_beta(corner, 75)
+
+
+def test_time_constant_of_a_known_exponential():
+    time = np.linspace(0, 1e-6, 5001)
+    start, tau = 0.5e-9, 100e-9
+    values = np.where(time > start, 1 - np.exp(-(time - start) / tau), 0.0)
+    assert blocks.time_constant(time, values, start) == pytest.approx(tau, rel=0.01)
+    assert blocks.time_constant(time, 2 * values, start) == pytest.approx(tau, rel=0.01)
+
+
+def test_time_constant_of_an_unsettled_step_fails():
+    time = np.linspace(0, 1e-6, 5001)
+    values = 1 - np.exp(-time / 1e-6)
+    with pytest.raises(link.ModelError):
+        blocks.time_constant(time, values, 0.0)
+
+
+def test_subcircuit_ports_are_read(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.subckt lp_filter in out vss\nr1 in out 1k\n.ends\n")
+    assert blocks.subcircuit_ports(netlist, "lp_filter") == ["in", "out", "vss"]
+    assert blocks.subcircuit_ports(netlist, "strongarm") is None

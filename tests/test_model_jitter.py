@@ -93,3 +93,12 @@ def test_closed_eye_fails():
     responses = {tap: link.Response(rows, -1) for tap in ("pre", "main", "post")}
     with pytest.raises(link.ModelError):
         jitter.run(Corner(), responses, CODES, bits=1 << 12)
+
+
+def test_empirical_bathtub_counts_both_edges():
+    from txlane.model import plots
+    crossings = np.array([-0.1, 0.1, -0.1, 0.1]) * UI
+    curve = plots.empirical_bathtub(np.array([0.05, 0.5, 0.95]), crossings)
+    assert curve.tolist() == [0.5, 0.0, 0.5]
+    with pytest.raises(link.ModelError):
+        plots.empirical_bathtub(np.array([0.5]), np.array([]))

@@ -19,7 +19,7 @@ DAC_CODES = {"main": (16, 32, 64, 86, 127), "pre": (4, 8, 16, 31), "post": (8, 1
 DAC_CELLS = {"main": ("tail_dac7", 7), "pre": ("tail_dac5", 5), "post": ("tail_dac6", 6)}
 REPLICA_CODES = (256, 839, 1024, 2047)
 
-# n around each match, and the tap code of the replica runs
+# the plan's matches, for a corner whose present numbers put the match out of reach
 TERMINATION_MATCH = {75: 108, 50: 165}
 AC_FREQUENCY = 100e6
 
@@ -34,8 +34,11 @@ CLOCK_PERIODS = 12
 DATA_HIGH, DATA_LOW = "{vcc}", "{vcc-0.3}"
 STEP_START = 0.3e-9
 STEP_EDGE = 20e-12
-STEP_STOP = 2.5e-9
+STEP_STOP = 1.8e-9
+IMPEDANCE_POINTS_PER_DECADE = 40
 NOISE_BAND = (10e6, 30e9)
+FILTER_PORTS = ["in", "out", "vss"]
+FILTER_STOP = 1e-6
 
 
 def corner_settings(header):
@@ -169,16 +172,49 @@ def crossings(time, values):
     return times[upward], times[~upward]
 
 
+# calibration filter
+
+def subcircuit_ports(netlist, name):
+    """Ports of a subcircuit in the netlist, or None when it is not there."""
+    match = re.search(rf"^\.subckt\s+{name}\s+(.*)$", pathlib.Path(netlist).read_text(), re.MULTILINE | re.IGNORECASE)
+    if match is None:
+        return None
+    return [word for word in match.group(1).split() if "=" not in word and word.lower() != "params:"]
+
+
+def filter_tau(header, netlist, folder):
+    """Time constant of lp_filter from a 1 V step, the time to 63.2% of the final value."""
+    lines = head("lp_filter step", header, netlist)
+    lines += ["vstep in 0 pwl(0 0 1n 1)", "xfilter in out 0 lp_filter"]
+    table = pathlib.Path(folder) / "filter.txt"
+    table.unlink(missing_ok=True)
+    analysis = [f"tran 1n {FILTER_STOP:.4e} 0 2n", "set wr_singlescale", "set wr_vecnames", f"wrdata {table.name} v(out)"]
+    simulate(folder, "filter", lines + control(analysis, {}), [])
+    data = link.read_table(table, 2)
+    return time_constant(data[:, 0], data[:, 1], 0.5e-9)
+
+
+def time_constant(time, values, start):
+    """63.2% time of a first-order step that starts at `start`, against its last value."""
+    final = values[-1]
+    if final <= 0 or values[-1] - values[int(0.9 * len(values))] > 0.01 * final:
+        raise link.ModelError("the filter step has not settled by the end of the run")
+    crossed = np.nonzero(values >= (1 - math.exp(-1)) * final)[0]
+    index = crossed[0]
+    fraction = ((1 - math.exp(-1)) * final - values[index - 1]) / (values[index] - values[index - 1])
+    return float(time[index - 1] + fraction * (time[index] - time[index - 1]) - start)
+
+
 # tx_driver copies
 
-def driver_copy(tag, codes, ones, load_ohms, ac=False):
-    """One tx_driver with its own references and static tap inputs, SDO on a resistor to vcc."""
+def driver_copy(tag, codes, inputs, load_ohms, ac=False):
+    """One tx_driver with its own references and static tap inputs (ones or zeros), SDO on a resistor to vcc."""
     nodes = {port: f"{port}_{tag}" for port in deck.TAP_INPUTS + deck.REFERENCES + ["sdo", "rep"]}
     nodes.update(deck.code_ties(codes))
     nodes.update({"vcc": VCC, "vdd": VDD, "vss": "0", "vbn": "vbn"})
     lines = [deck.instance(f"xdrv_{tag}", "tx_driver", deck.TX_DRIVER_PORTS, nodes)]
+    positive, negative = {"ones": ("data_high", "data_low"), "zeros": ("data_low", "data_high")}[inputs]
     for tap in params.TAPS:
-        positive, negative = ("data_high", "data_low") if ones else ("data_low", "data_high")
         lines += [f"r{tap}p_{tag} {positive} {tap}p_{tag} 300", f"r{tap}n_{tag} {negative} {tap}n_{tag} 300"]
     lines += [f"i{name}_{tag} {VDD} {name}_{tag} 100u" for name in deck.REFERENCES]
     if load_ohms is not None:
@@ -206,11 +242,44 @@ def termination_codes(corner, load):
     return [int(round(match * scale)) for scale in (0.9, 1.0, 1.1)]
 
 
+def replica_of(corner, load, codes, values):
+    """R_rep and I_u from REP's drops in both static states.
+
+    With static zeros REP carries only its standing current, R_rep I_u (n0 + beta n) / (2N). With
+    static ones it adds R_rep times the replica current, which the replica DAC's code and gain give.
+    """
+    standing = np.array([values[f"drep_zeros{n}"] for n in codes])
+    busy = np.array([values[f"drep_ones{n}"] for n in codes])
+    main = params.MAIN_FFE_OFF[load]
+    lsb = corner.tap_step / (8 * corner.replica_ratio) * corner.replica_gain
+    replica = np.array([mode_codes(corner, load, n, main).replica(main) for n in codes]) * lsb
+    r_rep = slope_through_origin(replica, busy - standing)
+    shares = np.array([corner.n0 + corner.beta(load) * n for n in codes]) / (2 * corner.replica_ratio)
+    i_unit = slope_through_origin(shares, standing) / r_rep
+    return r_rep, i_unit
+
+
+def match_codes(corner, header, netlist, folder, load):
+    """Codes around the match, found from one pair of runs at the predicted match.
+
+    The match depends on R_rep and beta alone, so the replica's drops at one code place it, and the
+    Z_out fit then runs where the termination pair is balanced.
+    """
+    guess = termination_codes(corner, load)[1]
+    values = termination_runs(corner, header, netlist, folder, load, [guess])
+    r_rep, _ = replica_of(corner, load, [guess], values)
+    placed = dataclasses.replace(corner, r_rep=r_rep)
+    codes = termination_codes(placed, load)
+    missing = [n for n in codes if n != guess]
+    values.update(termination_runs(corner, header, netlist, folder, load, missing))
+    return codes, values
+
+
 def termination_runs(corner, header, netlist, folder, load, codes):
     """SDO, REP and Z_out at 100 MHz for each n, in both static states, at the mode's FFE-off main code.
 
-    Each copy is a deck of its own, because ngspice's operating point of several copies in one deck
-    takes far longer than the copies one at a time.
+    Each operating point is a deck of its own. Several copies in one deck, or a DC sweep through the
+    states, took ngspice far longer, because every point falls back to gmin stepping.
     """
     resistance = load + corner.cable_resistance
     main = params.MAIN_FFE_OFF[load]
@@ -219,7 +288,7 @@ def termination_runs(corner, header, netlist, folder, load, codes):
         for state in ("ones", "zeros"):
             tag = f"{state}{n}"
             lines = driver_head(f"termination at n = {n}, static {state}, {load} ohm", header, netlist)
-            lines += driver_copy(tag, mode_codes(corner, load, n, main), state == "ones", resistance, ac=True)
+            lines += driver_copy(tag, mode_codes(corner, load, n, main), state, resistance, ac=True)
             lets = {f"dsdo_{tag}": f"v({VCC}) - v(sdo_{tag})", f"drep_{tag}": f"v({VCC}) - v(rep_{tag})"}
             ac_lets = {f"zr_{tag}": f"real(v(sdo_{tag}))", f"zi_{tag}": f"imag(v(sdo_{tag}))"}
             text = lines + control(["op"], lets)[:-2] + [f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}"]
@@ -229,11 +298,7 @@ def termination_runs(corner, header, netlist, folder, load, codes):
 
 
 def fit_termination(corner, load, codes, values):
-    """a and b of Z_out(n) = a/n + b, and R_rep and I_u from REP's drops.
-
-    With static zeros REP carries only its standing current, R_rep I_u (n0 + beta n) / (2N). With static
-    ones it adds R_rep times the replica current, which the replica DAC's code and gain give.
-    """
+    """a and b of Z_out(n) = a/n + b over both static states, with R_rep and I_u from REP's drops."""
     resistance = load + corner.cable_resistance
     zout = {}
     for state in ("ones", "zeros"):
@@ -241,19 +306,10 @@ def fit_termination(corner, load, codes, values):
         zout[state] = np.abs(1 / (1 / total - 1 / resistance))
     inverse = 1 / np.asarray(codes, dtype=float)
     a, b = np.polyfit(inverse, (zout["ones"] + zout["zeros"]) / 2, 1)
-
-    standing = np.array([values[f"drep_zeros{n}"] for n in codes])
-    busy = np.array([values[f"drep_ones{n}"] for n in codes])
-    main = params.MAIN_FFE_OFF[load]
-    lsb = corner.tap_step / (8 * corner.replica_ratio) * corner.replica_gain
-    replica = np.array([mode_codes(corner, load, n, main).replica(main) for n in codes]) * lsb
-    r_rep = slope_through_origin(replica, busy - standing)
-    slope, intercept = np.polyfit(np.asarray(codes, dtype=float), standing, 1)
-    i_unit = 2 * corner.replica_ratio * intercept / (r_rep * corner.n0)
-    return {"a": float(a), "b": float(b), "r_rep": r_rep, "i_unit": float(i_unit),
-            "beta_seen": float(slope * 2 * corner.replica_ratio / (r_rep * i_unit)),
+    r_rep, i_unit = replica_of(corner, load, codes, values)
+    return {"a": float(a), "b": float(b), "r_rep": r_rep, "i_unit": i_unit,
             "zout_ones": zout["ones"], "zout_zeros": zout["zeros"],
-            "sdo_ones": np.array([values[f"dsdo_ones{n}"] for n in codes]), "rep_ones": busy}
+            "sdo_ones": np.array([values[f"dsdo_ones{n}"] for n in codes])}
 
 
 # pad
@@ -263,14 +319,14 @@ def pad_step(corner, header, netlist, folder, load, n):
     resistance = load + corner.cable_resistance
     main = params.MAIN_FFE_OFF[load]
     lines = driver_head(f"pad step, {load} ohm, n = {n}", header, netlist)
-    lines += [line for line in driver_copy("step", mode_codes(corner, load, n, main), False, resistance)
+    lines += [line for line in driver_copy("step", mode_codes(corner, load, n, main), "zeros", resistance)
               if not line.startswith("rmain")]
     lines += [f"vstep_p mainp_src 0 pulse({DATA_LOW} {DATA_HIGH} {STEP_START} {STEP_EDGE} {STEP_EDGE} 1 2)",
               f"vstep_n mainn_src 0 pulse({DATA_HIGH} {DATA_LOW} {STEP_START} {STEP_EDGE} {STEP_EDGE} 1 2)",
               "rmainp_step mainp_src mainp_step 300", "rmainn_step mainn_src mainn_step 300"]
     table = pathlib.Path(folder) / f"pad_step{load}.txt"
     table.unlink(missing_ok=True)
-    analysis = [f"tran 1p {STEP_STOP:.4e} 0 1p", "set wr_singlescale", "set wr_vecnames",
+    analysis = [f"tran 1p {STEP_STOP:.4e} 0 2p", "set wr_singlescale", "set wr_vecnames",
                 f"wrdata {table.name} v({VCC})-v(sdo_step)"]
     simulate(folder, f"pad_step{load}", lines + control(analysis, {}), [])
     data = link.read_table(table, 2)
@@ -283,17 +339,17 @@ def pad_step(corner, header, netlist, folder, load, n):
 
 
 def pad_impedance(corner, header, netlist, folder, load, n):
-    """Z_out(f) of the termination with its pad on the model's grid, in both static states."""
+    """Z_out(f) of the termination with its pad, in both static states, up to the model's top frequency."""
     resistance = load + corner.cable_resistance
     main = params.MAIN_FFE_OFF[load]
     found = {}
     for state in ("ones", "zeros"):
         lines = driver_head(f"pad impedance, {load} ohm, n = {n}, static {state}", header, netlist)
-        lines += driver_copy(state, mode_codes(corner, load, n, main), state == "ones", resistance, ac=True)
+        lines += driver_copy(state, mode_codes(corner, load, n, main), state, resistance, ac=True)
         table = pathlib.Path(folder) / f"zout{load}_{state}.txt"
         table.unlink(missing_ok=True)
         analysis = ["set wr_singlescale", "set wr_vecnames",
-                    f"ac lin {link.AC_POINTS} {link.FREQ_STEP:.9e} {link.AC_POINTS * link.FREQ_STEP:.9e}",
+                    f"ac dec {IMPEDANCE_POINTS_PER_DECADE} 10meg {link.AC_POINTS * link.FREQ_STEP:.9e}",
                     f"wrdata {table.name} v(sdo_{state})"]
         simulate(folder, f"zout{load}_{state}", lines + control(analysis, {}), [])
         data = link.read_table(table, 3)
@@ -316,7 +372,7 @@ def driver_noise(corner, header, netlist, folder, load, n, codes):
     """Integrated noise at the far-end node from the driver and the channel, the receiver's resistor noiseless."""
     channel = deck.ROOT / "channel" / f"channel{load}.spice"
     lines = driver_head(f"driver noise at the far end, {load} ohm", header, netlist, channel)
-    lines += driver_copy("noise", codes, True, None, ac=True)
+    lines += driver_copy("noise", codes, "ones", None, ac=True)
     lines += [f"xchannel sdo_noise rx channel{load}", f"rrx rx {VCC} {load} noisy=0", "crx rx 0 250f"]
     analysis = [f"noise v(rx) iac_noise dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}", "setplot noise2"]
     values = simulate(folder, f"noise{load}", lines + control(analysis, {"far_noise": "onoise_total"}), ["far_noise"])
@@ -325,16 +381,26 @@ def driver_noise(corner, header, netlist, folder, load, n, codes):
 
 # the whole corner
 
-def recommended_beta(fitted, corner):
-    """The beta code that puts R_rep beta / N on the fitted b, as the register would be set at typ."""
-    return int(round(params.BETA_STEPS * corner.replica_ratio * fitted["b"] / corner.r_rep))
+def recommended_beta(corner, load):
+    """The beta code at which the loop's match lands on Z_out(n) = R_L, as the register would be set at typ.
+
+    With Z_out = a/n + b the match needs a/n = R_L - b, and beta = N R_L / R_rep - n0 / n.
+    """
+    resistance = load + corner.cable_resistance
+    gm_part = resistance - corner.zout_b[load]
+    if gm_part <= 0:
+        raise link.ModelError(f"b of {corner.zout_b[load]:.1f} ohm leaves no room for gm at {load} ohm")
+    n = corner.zout_a[load] / gm_part
+    beta = corner.replica_ratio * resistance / corner.r_rep - corner.n0 / n
+    return int(round(params.BETA_STEPS * beta))
 
 
 def measure(header, netlist, folder, loads=params.LOADS):
     """Every block simulation at the header's corner, and the Corner they fill.
 
-    The filter's tau and the comparator's offset and noise stay at the plan's figures until the
-    calibration path has a bench to take them from, and `origin` says so.
+    The comparator's offset and noise stay at the plan's figures until the calibration path has a bench
+    to take them from, and so does the filter's tau while the netlist holds no lp_filter of ports in,
+    out and vss. `origin` says which.
     """
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -346,11 +412,13 @@ def measure(header, netlist, folder, loads=params.LOADS):
     corner.tap_gain, corner.replica_gain = dac_gains(header, netlist, folder)
     corner.duty = clock_duty(header, netlist, folder)
     origin.update(tap_gain="tail DACs", replica_gain="tail_dac11", duty="cml_clkbuf")
+    if subcircuit_ports(netlist, "lp_filter") == FILTER_PORTS:
+        corner.filter_tau = filter_tau(header, netlist, folder)
+        origin["filter_tau"] = "lp_filter"
 
     fits, codes = {}, {}
     for load in loads:
-        codes[load] = termination_codes(corner, load)
-        values = termination_runs(corner, header, netlist, folder, load, codes[load])
+        codes[load], values = match_codes(corner, header, netlist, folder, load)
         fits[load] = fit_termination(corner, load, codes[load], values)
         corner.zout_a[load], corner.zout_b[load] = fits[load]["a"], fits[load]["b"]
     corner.r_rep = float(np.mean([fit["r_rep"] for fit in fits.values()]))
@@ -365,7 +433,7 @@ def measure(header, netlist, folder, loads=params.LOADS):
         corner.waves[f"zout{load}"] = impedance["ones"]
         corner.waves[f"channel{load}"] = link.channel_ac(load, folder)
         checks[f"return_loss{load}_db"] = min(return_loss_db(table, load) for table in impedance.values())
-        checks[f"beta{load}_code"] = recommended_beta(fits[load], corner)
+        checks[f"beta{load}_code"] = recommended_beta(corner, load)
         checks[f"match{load}_code"] = n
         predicted = [corner.d_sdo(corner.tap_current("main", params.MAIN_FFE_OFF[load]), code, load,
                                   load + corner.cable_resistance) for code in codes[load]]

@@ -204,6 +204,7 @@ def run(corner, responses, codes, bits=RUN_BITS, seed=SEED, clock_jitter=CLOCK_J
 
     deterministic = float(np.ptp(clean_times))
     random = float(np.std(jitter_times - clean_times))
-    mean = clean_times.mean()
+    # crossings are given from the middle of the clean spread, where the dual-Dirac model centres them
+    middle = (clean_times.max() + clean_times.min()) / 2
     return Jitter(deterministic, random, dual_dirac_tj(deterministic, random), threshold,
-                  jitter_times - mean, clean_times - mean)
+                  jitter_times - middle, clean_times - middle)
