@@ -180,6 +180,7 @@ case                    what must hold
 lock75, lock50          lock within 200 us, no flag, n within 2 codes of the plant's settled
                         code, trim within one code of the ideal search, FFE, mode, beta and
                         replica codes as the registers and the rule give
+lock_corners            as lock75 and lock50, at the slow and the fast corners' estimated parameters
 ffe_off                 as lock75, with main 86, pre and post 0 in mission mode
 open_load               OPEN raised, n at 0, no lock, TIMEOUT at 150 us
 low_load                25 ohm: LOW raised, n at 255, no lock, TIMEOUT at 150 us
@@ -205,10 +206,12 @@ parameters of ``txlane.model.params.Corner`` except where named):
 ===================================================  ==============
 figure                                               value
 ===================================================  ==============
-cases, failures                                      16, 0
+cases, failures                                      17, 0
 reset_unknowns                                       0
 settling from reset to lock, 75 ohm and 50 ohm       27.07 us
 n at the end of lock75 and lock50                    112, 171
+n at slow and fast parameters, 75 ohm                142, 89
+n at slow and fast parameters, 50 ohm                218, 135
 Z_out error at those codes                           2.3%, 2.6%
 OPEN and LOW raised after reset                      20.5 us
 relock after attaching 75 ohm to an open lane        45.9 us
@@ -216,7 +219,7 @@ mission, slow parameters, 50 ohm, 25% ones           n 202 to 204, Z_out error 1
 mission, slow parameters, 50 ohm, 50% ones           n 202 to 204, Z_out error 1.11%
 ===================================================  ==============
 
-The slow parameters are the plan-based estimates of ``txlane.model.params.estimate("slow")``, not
+The slow and fast parameters are the plan-based estimates of ``txlane.model.params.estimate()``, not
 block simulations, and Z_out there is the model's a/n + b. The impedance rows of the specification
 are judged on transistors by the adapt bench.
 

@@ -244,6 +244,21 @@ async def ffe_off(dut):
     case.close()
 
 
+@cocotb.test()
+async def lock_corners(dut):
+    """75 and 50 ohm locks at the slow and fast corners' estimated parameters"""
+    case = Case(dut, "lock_corners")
+    for name in ("slow", "fast"):
+        corner = estimate(name)
+        for load in (75, 50):
+            run = await train(dut, corner, float(load), load=load, mission_us=5)
+            check = Case(dut, f"lock_corners {name} {load} ohm")
+            check_lock(check, run, corner, float(load), load)
+            case.misses += check.misses
+            case.figure(f"n_{name}{load}", run.codes().n)
+    case.close()
+
+
 async def rail_case(dut, case, resistance, flag, rail):
     corner = Corner()
     run = await train(dut, corner, resistance, limit_us=TIMEOUT_US + 20)
