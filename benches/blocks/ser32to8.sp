@@ -112,6 +112,10 @@ compose expected6 values 0 0 1 1 0 1 1 1 1 0 0 1 0 0 1 1 1 0 1 1 1 0 0 1 0 0 0 1
 compose expected7 values 1 0 0 0 0 1 0 0 1 0 0 1 0 0 0 1 1 1 0 0 1 1 1 1 1 0 1 1 0 0 0 0
 let bits = length(expected0)
 
+* first-rank bits just before and after those streams, s16_0 to s16_15
+compose before16 values 1 0 0 0 0 1 0 0 0 0 1 1 0 0 1 0
+compose after16 values 1 0 1 0 1 0 1 1 1 0 0 1 0 0 1 0
+
 tran 10p 36.6n
 let half = v(vdd)[0]/2
 meas tran edge312 when v(ck312)=$&half rise=2
@@ -123,181 +127,26 @@ let edge625 = rise625 + 2.4n
 let errors = 0
 let early = 1
 let late = 0
-let index = 0
-while index < bits
-  let when = edge625 + 0.8n*index + 0.8n
-  meas tran sample find v(q0) at=$&when
-  if (sample > half) ne expected0[index]
-    let errors = errors + 1
-  end
-  if index > 0
-    if expected0[index] ne expected0[index - 1]
-      let start = edge625 + 0.8n*index
-      meas tran crossing when v(q0)=$&half cross=1 td=$&start
-      let delay_now = crossing - start
-      if delay_now < early
-        let early = delay_now
-      end
-      if delay_now > late
-        let late = delay_now
+foreach lane 0 1 2 3 4 5 6 7
+  let expected = expected$lane
+  let index = 0
+  while index < bits
+    let when = edge625 + 0.8n*index + 0.8n
+    meas tran sample find v(q$lane) at=$&when
+    if (sample > half) ne expected[index]
+      let errors = errors + 1
+    end
+    if index > 0
+      if expected[index] ne expected[index - 1]
+        let start = edge625 + 0.8n*index
+        meas tran crossing when v(q$lane)=$&half cross=1 td=$&start
+        let delay_now = crossing - start
+        let early = min(early, delay_now)
+        let late = max(late, delay_now)
       end
     end
+    let index = index + 1
   end
-  let index = index + 1
-end
-let index = 0
-while index < bits
-  let when = edge625 + 0.8n*index + 0.8n
-  meas tran sample find v(q1) at=$&when
-  if (sample > half) ne expected1[index]
-    let errors = errors + 1
-  end
-  if index > 0
-    if expected1[index] ne expected1[index - 1]
-      let start = edge625 + 0.8n*index
-      meas tran crossing when v(q1)=$&half cross=1 td=$&start
-      let delay_now = crossing - start
-      if delay_now < early
-        let early = delay_now
-      end
-      if delay_now > late
-        let late = delay_now
-      end
-    end
-  end
-  let index = index + 1
-end
-let index = 0
-while index < bits
-  let when = edge625 + 0.8n*index + 0.8n
-  meas tran sample find v(q2) at=$&when
-  if (sample > half) ne expected2[index]
-    let errors = errors + 1
-  end
-  if index > 0
-    if expected2[index] ne expected2[index - 1]
-      let start = edge625 + 0.8n*index
-      meas tran crossing when v(q2)=$&half cross=1 td=$&start
-      let delay_now = crossing - start
-      if delay_now < early
-        let early = delay_now
-      end
-      if delay_now > late
-        let late = delay_now
-      end
-    end
-  end
-  let index = index + 1
-end
-let index = 0
-while index < bits
-  let when = edge625 + 0.8n*index + 0.8n
-  meas tran sample find v(q3) at=$&when
-  if (sample > half) ne expected3[index]
-    let errors = errors + 1
-  end
-  if index > 0
-    if expected3[index] ne expected3[index - 1]
-      let start = edge625 + 0.8n*index
-      meas tran crossing when v(q3)=$&half cross=1 td=$&start
-      let delay_now = crossing - start
-      if delay_now < early
-        let early = delay_now
-      end
-      if delay_now > late
-        let late = delay_now
-      end
-    end
-  end
-  let index = index + 1
-end
-let index = 0
-while index < bits
-  let when = edge625 + 0.8n*index + 0.8n
-  meas tran sample find v(q4) at=$&when
-  if (sample > half) ne expected4[index]
-    let errors = errors + 1
-  end
-  if index > 0
-    if expected4[index] ne expected4[index - 1]
-      let start = edge625 + 0.8n*index
-      meas tran crossing when v(q4)=$&half cross=1 td=$&start
-      let delay_now = crossing - start
-      if delay_now < early
-        let early = delay_now
-      end
-      if delay_now > late
-        let late = delay_now
-      end
-    end
-  end
-  let index = index + 1
-end
-let index = 0
-while index < bits
-  let when = edge625 + 0.8n*index + 0.8n
-  meas tran sample find v(q5) at=$&when
-  if (sample > half) ne expected5[index]
-    let errors = errors + 1
-  end
-  if index > 0
-    if expected5[index] ne expected5[index - 1]
-      let start = edge625 + 0.8n*index
-      meas tran crossing when v(q5)=$&half cross=1 td=$&start
-      let delay_now = crossing - start
-      if delay_now < early
-        let early = delay_now
-      end
-      if delay_now > late
-        let late = delay_now
-      end
-    end
-  end
-  let index = index + 1
-end
-let index = 0
-while index < bits
-  let when = edge625 + 0.8n*index + 0.8n
-  meas tran sample find v(q6) at=$&when
-  if (sample > half) ne expected6[index]
-    let errors = errors + 1
-  end
-  if index > 0
-    if expected6[index] ne expected6[index - 1]
-      let start = edge625 + 0.8n*index
-      meas tran crossing when v(q6)=$&half cross=1 td=$&start
-      let delay_now = crossing - start
-      if delay_now < early
-        let early = delay_now
-      end
-      if delay_now > late
-        let late = delay_now
-      end
-    end
-  end
-  let index = index + 1
-end
-let index = 0
-while index < bits
-  let when = edge625 + 0.8n*index + 0.8n
-  meas tran sample find v(q7) at=$&when
-  if (sample > half) ne expected7[index]
-    let errors = errors + 1
-  end
-  if index > 0
-    if expected7[index] ne expected7[index - 1]
-      let start = edge625 + 0.8n*index
-      meas tran crossing when v(q7)=$&half cross=1 td=$&start
-      let delay_now = crossing - start
-      if delay_now < early
-        let early = delay_now
-      end
-      if delay_now > late
-        let late = delay_now
-      end
-    end
-  end
-  let index = index + 1
 end
 echo errors = $&errors
 
@@ -318,1183 +167,34 @@ echo window_end_ps = $&window_end_ps
 echo window_ps = $&window_ps
 
 * first rank outputs after each ck312 edge
+* s16_r carries the even bits of q(r) and s16_(r+8) the odd ones, one bit every 1.6 ns from 6.8 ns.
 let early16 = 1
 let late16 = 0
-meas tran crossing when v(xdut.s16_0)=$&half cross=1 td=6.7n
-let delay_now = crossing - 6.8n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_0)=$&half cross=1 td=11.5n
-let delay_now = crossing - 11.6n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_0)=$&half cross=1 td=13.1n
-let delay_now = crossing - 13.2n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_0)=$&half cross=1 td=16.3n
-let delay_now = crossing - 16.4n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_0)=$&half cross=1 td=17.9n
-let delay_now = crossing - 18n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_0)=$&half cross=1 td=19.5n
-let delay_now = crossing - 19.6n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_0)=$&half cross=1 td=21.1n
-let delay_now = crossing - 21.2n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_0)=$&half cross=1 td=25.9n
-let delay_now = crossing - 26n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_0)=$&half cross=1 td=27.5n
-let delay_now = crossing - 27.6n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_0)=$&half cross=1 td=29.1n
-let delay_now = crossing - 29.2n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_0)=$&half cross=1 td=30.7n
-let delay_now = crossing - 30.8n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_0)=$&half cross=1 td=32.3n
-let delay_now = crossing - 32.4n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_1)=$&half cross=1 td=9.9n
-let delay_now = crossing - 10n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_1)=$&half cross=1 td=11.5n
-let delay_now = crossing - 11.6n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_1)=$&half cross=1 td=13.1n
-let delay_now = crossing - 13.2n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_1)=$&half cross=1 td=14.7n
-let delay_now = crossing - 14.8n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_1)=$&half cross=1 td=16.3n
-let delay_now = crossing - 16.4n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_1)=$&half cross=1 td=17.9n
-let delay_now = crossing - 18n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_1)=$&half cross=1 td=19.5n
-let delay_now = crossing - 19.6n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_1)=$&half cross=1 td=25.9n
-let delay_now = crossing - 26n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_1)=$&half cross=1 td=27.5n
-let delay_now = crossing - 27.6n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_1)=$&half cross=1 td=29.1n
-let delay_now = crossing - 29.2n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_2)=$&half cross=1 td=6.7n
-let delay_now = crossing - 6.8n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_2)=$&half cross=1 td=16.3n
-let delay_now = crossing - 16.4n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_2)=$&half cross=1 td=17.9n
-let delay_now = crossing - 18n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_2)=$&half cross=1 td=24.3n
-let delay_now = crossing - 24.4n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_2)=$&half cross=1 td=32.3n
-let delay_now = crossing - 32.4n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_3)=$&half cross=1 td=8.3n
-let delay_now = crossing - 8.4n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_3)=$&half cross=1 td=14.7n
-let delay_now = crossing - 14.8n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_3)=$&half cross=1 td=16.3n
-let delay_now = crossing - 16.4n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_3)=$&half cross=1 td=17.9n
-let delay_now = crossing - 18n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_3)=$&half cross=1 td=22.7n
-let delay_now = crossing - 22.8n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_3)=$&half cross=1 td=25.9n
-let delay_now = crossing - 26n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_3)=$&half cross=1 td=30.7n
-let delay_now = crossing - 30.8n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_3)=$&half cross=1 td=32.3n
-let delay_now = crossing - 32.4n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_4)=$&half cross=1 td=8.3n
-let delay_now = crossing - 8.4n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_4)=$&half cross=1 td=11.5n
-let delay_now = crossing - 11.6n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_4)=$&half cross=1 td=14.7n
-let delay_now = crossing - 14.8n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_4)=$&half cross=1 td=17.9n
-let delay_now = crossing - 18n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_4)=$&half cross=1 td=21.1n
-let delay_now = crossing - 21.2n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_4)=$&half cross=1 td=22.7n
-let delay_now = crossing - 22.8n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_4)=$&half cross=1 td=24.3n
-let delay_now = crossing - 24.4n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_4)=$&half cross=1 td=25.9n
-let delay_now = crossing - 26n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_4)=$&half cross=1 td=29.1n
-let delay_now = crossing - 29.2n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_4)=$&half cross=1 td=30.7n
-let delay_now = crossing - 30.8n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_4)=$&half cross=1 td=32.3n
-let delay_now = crossing - 32.4n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_5)=$&half cross=1 td=6.7n
-let delay_now = crossing - 6.8n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_5)=$&half cross=1 td=8.3n
-let delay_now = crossing - 8.4n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_5)=$&half cross=1 td=11.5n
-let delay_now = crossing - 11.6n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_5)=$&half cross=1 td=13.1n
-let delay_now = crossing - 13.2n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_5)=$&half cross=1 td=16.3n
-let delay_now = crossing - 16.4n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_5)=$&half cross=1 td=22.7n
-let delay_now = crossing - 22.8n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_5)=$&half cross=1 td=24.3n
-let delay_now = crossing - 24.4n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_5)=$&half cross=1 td=27.5n
-let delay_now = crossing - 27.6n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_5)=$&half cross=1 td=29.1n
-let delay_now = crossing - 29.2n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_6)=$&half cross=1 td=8.3n
-let delay_now = crossing - 8.4n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_6)=$&half cross=1 td=9.9n
-let delay_now = crossing - 10n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_6)=$&half cross=1 td=11.5n
-let delay_now = crossing - 11.6n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_6)=$&half cross=1 td=14.7n
-let delay_now = crossing - 14.8n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_6)=$&half cross=1 td=17.9n
-let delay_now = crossing - 18n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_6)=$&half cross=1 td=24.3n
-let delay_now = crossing - 24.4n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_6)=$&half cross=1 td=30.7n
-let delay_now = crossing - 30.8n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_7)=$&half cross=1 td=6.7n
-let delay_now = crossing - 6.8n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_7)=$&half cross=1 td=8.3n
-let delay_now = crossing - 8.4n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_7)=$&half cross=1 td=13.1n
-let delay_now = crossing - 13.2n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_7)=$&half cross=1 td=14.7n
-let delay_now = crossing - 14.8n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_7)=$&half cross=1 td=19.5n
-let delay_now = crossing - 19.6n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_7)=$&half cross=1 td=21.1n
-let delay_now = crossing - 21.2n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_7)=$&half cross=1 td=22.7n
-let delay_now = crossing - 22.8n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_7)=$&half cross=1 td=29.1n
-let delay_now = crossing - 29.2n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_7)=$&half cross=1 td=32.3n
-let delay_now = crossing - 32.4n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_8)=$&half cross=1 td=6.7n
-let delay_now = crossing - 6.8n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_8)=$&half cross=1 td=8.3n
-let delay_now = crossing - 8.4n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_8)=$&half cross=1 td=9.9n
-let delay_now = crossing - 10n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_8)=$&half cross=1 td=11.5n
-let delay_now = crossing - 11.6n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_8)=$&half cross=1 td=13.1n
-let delay_now = crossing - 13.2n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_8)=$&half cross=1 td=16.3n
-let delay_now = crossing - 16.4n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_8)=$&half cross=1 td=17.9n
-let delay_now = crossing - 18n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_8)=$&half cross=1 td=21.1n
-let delay_now = crossing - 21.2n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_8)=$&half cross=1 td=22.7n
-let delay_now = crossing - 22.8n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_8)=$&half cross=1 td=24.3n
-let delay_now = crossing - 24.4n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_8)=$&half cross=1 td=32.3n
-let delay_now = crossing - 32.4n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_9)=$&half cross=1 td=6.7n
-let delay_now = crossing - 6.8n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_9)=$&half cross=1 td=19.5n
-let delay_now = crossing - 19.6n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_9)=$&half cross=1 td=24.3n
-let delay_now = crossing - 24.4n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_9)=$&half cross=1 td=29.1n
-let delay_now = crossing - 29.2n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_9)=$&half cross=1 td=30.7n
-let delay_now = crossing - 30.8n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_9)=$&half cross=1 td=32.3n
-let delay_now = crossing - 32.4n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_10)=$&half cross=1 td=8.3n
-let delay_now = crossing - 8.4n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_10)=$&half cross=1 td=14.7n
-let delay_now = crossing - 14.8n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_10)=$&half cross=1 td=16.3n
-let delay_now = crossing - 16.4n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_10)=$&half cross=1 td=17.9n
-let delay_now = crossing - 18n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_10)=$&half cross=1 td=19.5n
-let delay_now = crossing - 19.6n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_10)=$&half cross=1 td=21.1n
-let delay_now = crossing - 21.2n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_10)=$&half cross=1 td=22.7n
-let delay_now = crossing - 22.8n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_10)=$&half cross=1 td=25.9n
-let delay_now = crossing - 26n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_10)=$&half cross=1 td=32.3n
-let delay_now = crossing - 32.4n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_11)=$&half cross=1 td=9.9n
-let delay_now = crossing - 10n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_11)=$&half cross=1 td=17.9n
-let delay_now = crossing - 18n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_11)=$&half cross=1 td=19.5n
-let delay_now = crossing - 19.6n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_11)=$&half cross=1 td=24.3n
-let delay_now = crossing - 24.4n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_11)=$&half cross=1 td=25.9n
-let delay_now = crossing - 26n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_11)=$&half cross=1 td=27.5n
-let delay_now = crossing - 27.6n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_11)=$&half cross=1 td=29.1n
-let delay_now = crossing - 29.2n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_11)=$&half cross=1 td=32.3n
-let delay_now = crossing - 32.4n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_12)=$&half cross=1 td=6.7n
-let delay_now = crossing - 6.8n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_12)=$&half cross=1 td=8.3n
-let delay_now = crossing - 8.4n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_12)=$&half cross=1 td=9.9n
-let delay_now = crossing - 10n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_12)=$&half cross=1 td=13.1n
-let delay_now = crossing - 13.2n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_12)=$&half cross=1 td=16.3n
-let delay_now = crossing - 16.4n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_12)=$&half cross=1 td=17.9n
-let delay_now = crossing - 18n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_12)=$&half cross=1 td=19.5n
-let delay_now = crossing - 19.6n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_12)=$&half cross=1 td=21.1n
-let delay_now = crossing - 21.2n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_12)=$&half cross=1 td=24.3n
-let delay_now = crossing - 24.4n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_12)=$&half cross=1 td=25.9n
-let delay_now = crossing - 26n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_12)=$&half cross=1 td=30.7n
-let delay_now = crossing - 30.8n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_12)=$&half cross=1 td=32.3n
-let delay_now = crossing - 32.4n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_13)=$&half cross=1 td=6.7n
-let delay_now = crossing - 6.8n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_13)=$&half cross=1 td=13.1n
-let delay_now = crossing - 13.2n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_13)=$&half cross=1 td=14.7n
-let delay_now = crossing - 14.8n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_13)=$&half cross=1 td=16.3n
-let delay_now = crossing - 16.4n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_13)=$&half cross=1 td=21.1n
-let delay_now = crossing - 21.2n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_13)=$&half cross=1 td=24.3n
-let delay_now = crossing - 24.4n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_13)=$&half cross=1 td=29.1n
-let delay_now = crossing - 29.2n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_13)=$&half cross=1 td=32.3n
-let delay_now = crossing - 32.4n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_14)=$&half cross=1 td=6.7n
-let delay_now = crossing - 6.8n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_14)=$&half cross=1 td=8.3n
-let delay_now = crossing - 8.4n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_14)=$&half cross=1 td=13.1n
-let delay_now = crossing - 13.2n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_14)=$&half cross=1 td=14.7n
-let delay_now = crossing - 14.8n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_14)=$&half cross=1 td=16.3n
-let delay_now = crossing - 16.4n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_14)=$&half cross=1 td=17.9n
-let delay_now = crossing - 18n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_14)=$&half cross=1 td=19.5n
-let delay_now = crossing - 19.6n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_14)=$&half cross=1 td=21.1n
-let delay_now = crossing - 21.2n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_14)=$&half cross=1 td=22.7n
-let delay_now = crossing - 22.8n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_14)=$&half cross=1 td=24.3n
-let delay_now = crossing - 24.4n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_14)=$&half cross=1 td=25.9n
-let delay_now = crossing - 26n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_14)=$&half cross=1 td=27.5n
-let delay_now = crossing - 27.6n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_15)=$&half cross=1 td=9.9n
-let delay_now = crossing - 10n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_15)=$&half cross=1 td=11.5n
-let delay_now = crossing - 11.6n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_15)=$&half cross=1 td=14.7n
-let delay_now = crossing - 14.8n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_15)=$&half cross=1 td=16.3n
-let delay_now = crossing - 16.4n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_15)=$&half cross=1 td=17.9n
-let delay_now = crossing - 18n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_15)=$&half cross=1 td=21.1n
-let delay_now = crossing - 21.2n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_15)=$&half cross=1 td=22.7n
-let delay_now = crossing - 22.8n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_15)=$&half cross=1 td=25.9n
-let delay_now = crossing - 26n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_15)=$&half cross=1 td=27.5n
-let delay_now = crossing - 27.6n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
-end
-meas tran crossing when v(xdut.s16_15)=$&half cross=1 td=29.1n
-let delay_now = crossing - 29.2n
-if delay_now < early16
-  let early16 = delay_now
-end
-if delay_now > late16
-  let late16 = delay_now
+foreach second 0 1
+  foreach lane 0 1 2 3 4 5 6 7
+    let stream = $lane + 8*$second
+    set stream = "$&stream"
+    let expected = expected$lane
+    let previous = before16[stream]
+    let k = 0
+    while k < 17
+      if k < 16
+        let bit = expected[2*k + $second]
+      else
+        let bit = after16[stream]
+      end
+      if bit ne previous
+        let moment = 6.8n + 1.6n*k
+        let start = moment - 0.1n
+        meas tran crossing when v(xdut.s16_$stream)=$&half cross=1 td=$&start
+        let delay_now = crossing - moment
+        let early16 = min(early16, delay_now)
+        let late16 = max(late16, delay_now)
+      end
+      let previous = bit
+      let k = k + 1
+    end
+  end
 end
 let s16_after_ck312_min_ps = early16*1e12
 let s16_after_ck312_max_ps = late16*1e12
