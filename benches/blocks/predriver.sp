@@ -1,6 +1,8 @@
 predriver block bench: main tap of out_stage as the load
 
-.param iu=12.9u lsb=125u rlsb=3.90625u cmain=86 rload=75 nterm=107
+.param iu=29.4u lsb=125u rlsb=3.90625u n0=56
+.param cmain=86 rload=75 nterm=108 betacode=91 mode=0 bleed=10u
+.param ratio={n0/nterm+betacode/128}
 
 * supplies and vbn
 Vcc vcc 0 {vcc}
@@ -16,42 +18,83 @@ Rdp sp dp 300
 Rdn sn dn 300
 
 * predriver into the main pair and its replica; pre and post inputs parked
-Vccp vccp 0 {vcc}
+* Vccp is a 0 V probe, so the predriver follows a swept vcc
+Vccp vccp vcc 0
 Xpd dp dn mainp mainn vccp 0 vbn predriver
 Vpre_p prep 0 {vcc-1.3}
 Vpre_n pren 0 {vcc-0.9}
 Vpost_p postp 0 {vcc-1.3}
 Vpost_n postn 0 {vcc-0.9}
-Xos prep pren mainp mainn postp postn tpre tmain tpost rpre rmain rpost tterm sdo rep vcc 0 out_stage
+Xos prep pren mainp mainn postp postn tpre tmain tpost rpre rmain rpost tail75 tail50 sdo rep vcc 0 out_stage
 Xpad sdo vcc 0 pad_esd
 Rload sdo vcc {rload}
 
-* ideal tail sinks at the matching code
+* ideal tail sinks at the typical match code of the mode, the idle pair on its bleed
 Itmain tmain 0 {cmain*lsb}
-Irmain rmain 0 {rlsb*floor(8*cmain*128/nterm+0.5)}
+Irmain rmain 0 {rlsb*floor(8*cmain*ratio+0.5)}
 Itpre tpre 0 0
 Itpost tpost 0 0
 Irpre rpre 0 0
 Irpost rpost 0 0
-Itterm tterm 0 {nterm*iu}
-Istand rep 0 {16*iu}
+It75 tail75 0 {(1-mode)*nterm*iu+mode*bleed}
+It50 tail50 0 {mode*nterm*iu+(1-mode)*bleed}
+Istand rep 0 {7*iu+betacode/128*nterm*iu/8}
 Ctmain tmain 0 120f
 Crmain rmain 0 30f
 
-* collector currents for the safe-operating check
+* a second pad on its own node for its capacitance and leakage
+Vpadc padc 0 dc {vcc-0.5} ac 1
+Xpadc padc vcc 0 pad_esd
+
 .save all
 .save @q.xpd.xq1.qnpn13g2[ic] @q.xpd.xq2.qnpn13g2[ic] @q.xpd.xq3.qnpn13g2[ic] @q.xpd.xq4.qnpn13g2[ic]
-.save @q.xos.xq1.qnpn13g2[ic] @q.xos.xq2.qnpn13g2[ic] @q.xos.xq7.qnpn13g2[ic]
+.save @q.xos.xq1.qnpn13g2[ic] @q.xos.xq8.qnpn13g2[ic] @q.xos.xq2.qnpn13g2v[ic] @q.xos.xq3.qnpn13g2v[ic]
 
 .control
-foreach code 86 127
-  alterparam cmain = $code
-  if $code = 127
+set num_threads=1
+
+* HBTs of the safe-operating check: path, model, collector, emitter
+set hbt_names = ( pd_q1 pd_q2 pd_q3 pd_q4 q1 q8 q2 q3 )
+set hbt_paths = ( xpd.xq1 xpd.xq2 xpd.xq3 xpd.xq4 xos.xq1 xos.xq8 xos.xq2 xos.xq3 )
+set hbt_models = ( npn13g2 npn13g2 npn13g2 npn13g2 npn13g2 npn13g2 npn13g2v npn13g2v )
+set hbt_collectors = ( mainn mainp vccp vccp sdo rep vcc vcc )
+set hbt_emitters = ( xpd.ta xpd.ta xpd.bp xpd.bn tmain rmain tmain tmain )
+
+* pad leakage over the SDO range and pad capacitance at 1 GHz
+op
+let supply = v(vcc)
+let low = supply - 1.1
+dc vpadc $&low $&supply 0.05
+let pad_leak_ua = 1e6*vecmax(abs(i(vpadc)))
+echo "pad_leak_ua = $&pad_leak_ua"
+ac lin 1 1g 1g
+let pad_cap_ff = 1e15*abs(imag(i(vpadc)))/(2*pi*1e9)
+echo "pad_cap_ff = $&pad_cap_ff"
+
+* high level over the supply range, static zero (mainn high)
+dc vcc 2.375 2.625 0.125
+let drop = v(vcc) - v(mainn)
+let drop_change_mv = 1000*(drop[2] - drop[0])
+echo "op_high_drop_change_mv = $&drop_change_mv"
+
+foreach load 75 50
+  if $load = 75
+    alterparam cmain = 86
+    alterparam rload = 75
+    alterparam nterm = 108
+    alterparam betacode = 91
+    alterparam mode = 0
+  else
+    alterparam cmain = 127
     alterparam rload = 50
-    alterparam nterm = 160
+    alterparam nterm = 165
+    alterparam betacode = 59
+    alterparam mode = 1
   end
   reset
   tran 0.5p 2.4n
+
+  * levels, edges and delay at op (mainp)
   meas tran op_high avg v(mainp) from=2.0n to=2.25n
   meas tran op_low avg v(mainp) from=1.6n to=1.85n
   let swing = op_high - op_low
@@ -67,52 +110,54 @@ foreach code 86 127
   meas tran tout_f when vdiff=0 fall=1 td=0.59n
   meas tran icc avg i(vccp) from=0.4n to=2.3n
   meas tran vsup avg v(vccp) from=0.4n to=2.3n
-  let vbc = v(xpd.bp) - v(mainn)
-  meas tran vbc_p max vbc from=0.3n to=2.3n
-  let vbc = v(xpd.bn) - v(mainp)
-  meas tran vbc_n max vbc from=0.3n to=2.3n
-  compose vbc_all values $&vbc_p $&vbc_n
-  let vbc_max = vecmax(vbc_all)
-  let sat = v(mainp) - v(sdo)
-  meas tran sat_max max sat from=0.3n to=2.3n
-  meas tran tail_min min v(tmain) from=0.3n to=2.3n
-  meas tran td_max max v(xpd.gp) from=0.3n to=2.3n
-  meas tran ta_max max v(xpd.ta) from=0.3n to=2.3n
+  meas tran op_peak max v(mainp) from=0.3n to=2.3n
 
-  * worst V_CE while the collector carries more than 1 uA
+  * forward V_BC of the predriver pair and of the pad-side tap
   let window = time ge 0.3n
-  let vce1 = vecmax((v(mainn)-v(xpd.ta))*(@q.xpd.xq1.qnpn13g2[ic] gt 1u)*window)
-  let vce2 = vecmax((v(mainp)-v(xpd.ta))*(@q.xpd.xq2.qnpn13g2[ic] gt 1u)*window)
-  let vce3 = vecmax((v(vccp)-v(xpd.bp))*(@q.xpd.xq3.qnpn13g2[ic] gt 1u)*window)
-  let vce4 = vecmax((v(vccp)-v(xpd.bn))*(@q.xpd.xq4.qnpn13g2[ic] gt 1u)*window)
-  compose vce_all values $&vce1 $&vce2 $&vce3 $&vce4
-  let vce_pd = vecmax(vce_all)
-  let vce_q1 = vecmax((v(sdo)-v(tmain))*(@q.xos.xq1.qnpn13g2[ic] gt 1u)*window)
-  let vce_q2 = vecmax((v(xos.dmain)-v(tmain))*(@q.xos.xq2.qnpn13g2[ic] gt 1u)*window)
-  let vce_q7 = vecmax((v(rep)-v(rmain))*(@q.xos.xq7.qnpn13g2[ic] gt 1u)*window)
+  let vbc_p = vecmax((v(xpd.bp) - v(mainn))*window)
+  let vbc_n = vecmax((v(xpd.bn) - v(mainp))*window)
+  let input_vbc_max = max(vbc_p, vbc_n)
+  let tap_vbc_max = vecmax((v(mainp) - v(sdo))*window)
+
+  * MOS drains and the tail stack
+  let tmain_min = vecmin(v(tmain)*window + 10*(1 - window))
+  let gate_drain_max = max(vecmax(v(xpd.gp)*window), vecmax(v(xpd.gn)*window))
+  let tail_drain_max = vecmax(v(xpd.ta)*window)
+  let stack_mid_max = vecmax(v(xpd.ts)*window)
+
+  * largest V_CE of each HBT while it carries more than 1 uA
+  let index = 0
+  foreach name $hbt_names
+    let index = index + 1
+    set path = $hbt_paths[$&index]
+    set model = $hbt_models[$&index]
+    set collector = $hbt_collectors[$&index]
+    set emitter = $hbt_emitters[$&index]
+    let vce = vecmax((v($collector) - v($emitter))*(@q.{$path}.q{$model}[ic] gt 1u)*window)
+    echo "vce_{$name}_v_$load = $&vce"
+  end
 
   let op_drop = vsup - op_high
+  let overshoot_mv = 1000*(op_peak - op_high)
   let swing_mv = 1000*swing
   let rise_ps = 1e12*trise
   let fall_ps = 1e12*tfall
   let delay_ps = 1e12*(tout - tin + tout_f - tin_f)/2
   let power_mw = -1000*icc*vsup
-  echo "op_high_v_$code = $&op_high"
-  echo "op_high_below_vcc_v_$code = $&op_drop"
-  echo "swing_mv_$code = $&swing_mv"
-  echo "rise_2080_ps_$code = $&rise_ps"
-  echo "fall_2080_ps_$code = $&fall_ps"
-  echo "delay_ps_$code = $&delay_ps"
-  echo "power_mw_$code = $&power_mw"
-  echo "input_vbc_max_v_$code = $&vbc_max"
-  echo "tap_vbc_max_v_$code = $&sat_max"
-  echo "tmain_min_v_$code = $&tail_min"
-  echo "input_drain_max_v_$code = $&td_max"
-  echo "tail_drain_max_v_$code = $&ta_max"
-  echo "vce_predriver_max_v_$code = $&vce_pd"
-  echo "vce_q1_v_$code = $&vce_q1"
-  echo "vce_q2_v_$code = $&vce_q2"
-  echo "vce_q7_v_$code = $&vce_q7"
+  echo "op_high_v_$load = $&op_high"
+  echo "op_high_below_vcc_v_$load = $&op_drop"
+  echo "swing_mv_$load = $&swing_mv"
+  echo "overshoot_mv_$load = $&overshoot_mv"
+  echo "rise_2080_ps_$load = $&rise_ps"
+  echo "fall_2080_ps_$load = $&fall_ps"
+  echo "delay_ps_$load = $&delay_ps"
+  echo "power_mw_$load = $&power_mw"
+  echo "input_vbc_max_v_$load = $&input_vbc_max"
+  echo "tap_vbc_max_v_$load = $&tap_vbc_max"
+  echo "tmain_min_v_$load = $&tmain_min"
+  echo "input_drain_max_v_$load = $&gate_drain_max"
+  echo "tail_drain_max_v_$load = $&tail_drain_max"
+  echo "tail_stack_mid_max_v_$load = $&stack_mid_max"
 end
 .endc
 
