@@ -73,7 +73,6 @@ class Run:
         self.time_us = []
         self.n = []
         self.trim = []
-        self.flags = []
         self.seen = {flag: None for flag in FLAGS}
         self.density = 1.0
 

@@ -214,7 +214,8 @@ def train(corner=None, resistance=75.0, load=75, ffe_off=False, untrimmed_offset
     """Run training on the RTL around the plant and return what it found.
 
     `load` picks the termination mode (75 or 50), `resistance` is the far-end load in ohm (math.inf for
-    an open cable). The run stops at lock plus `mission_us`, or at `limit_us` from reset.
+    an open cable). The run stops at lock plus `mission_us`, or at `limit_us` from reset. A bad load
+    raises OPEN or LOW about 20 us after reset and TIMEOUT at 150 us.
     """
     corner = corner if corner is not None else Corner()
     if load not in (75, 50):
@@ -239,14 +240,15 @@ def train(corner=None, resistance=75.0, load=75, ffe_off=False, untrimmed_offset
                 sys.path.insert(0, path)
         runner = build(work / "sim")
         log = work / "sim.log"
+        failed = False
         try:
             runner.test(test_module="bench", hdl_toplevel="logic_top", test_dir=work,
                         build_dir=work / "sim", testcase="training_job", seed=seed,
                         extra_env={"LOGIC_JOB": str(job_file), "LOGIC_RESULT": str(result_file)},
                         log_file=log)
-        except subprocess.CalledProcessError as error:
-            raise RuntimeError(f"the logic simulation failed, see {log}") from error
-        if not result_file.exists():
+        except subprocess.CalledProcessError:
+            failed = True
+        if failed or not result_file.exists():
             text = log.read_text() if log.exists() else ""
-            raise RuntimeError("the logic simulation left no result\n" + text[-2000:])
+            raise RuntimeError("the logic simulation failed or left no result\n" + text[-3000:])
         return pickle.loads(result_file.read_bytes())
