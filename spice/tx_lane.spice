@@ -7,7 +7,7 @@
 + rmain0 rmain1 rmain2 rmain3 rmain4 rmain5 rmain6 rmain7 rmain8 rmain9 rmain10
 + rpre0 rpre1 rpre2 rpre3 rpre4 rpre5 rpre6 rpre7 rpre8 rpre9 rpre10
 + rpost0 rpost1 rpost2 rpost3 rpost4 rpost5 rpost6 rpost7 rpost8 rpost9 rpost10
-+ n0 n1 n2 n3 n4 n5 n6 n7
++ n0 n1 n2 n3 n4 n5 n6 n7 mode beta0 beta1 beta2 beta3 beta4 beta5 beta6
 + iref_bias iref_main iref_pre iref_post iref_rmain iref_rpre iref_rpost
 + cmp_clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 cal_short cmp_out
 + sdo rep vcc vdd vss
@@ -46,7 +46,10 @@ xdrv prep pren mainp mainn postp postn
 + rmain0 rmain1 rmain2 rmain3 rmain4 rmain5 rmain6 rmain7 rmain8 rmain9 rmain10
 + rpre0 rpre1 rpre2 rpre3 rpre4 rpre5 rpre6 rpre7 rpre8 rpre9 rpre10
 + rpost0 rpost1 rpost2 rpost3 rpost4 rpost5 rpost6 rpost7 rpost8 rpost9 rpost10
-+ n0 n1 n2 n3 n4 n5 n6 n7
++ n0 n1 n2 n3 n4 n5 n6 n7 mode beta0 beta1 beta2 beta3 beta4 beta5 beta6
 + iref_main iref_pre iref_post iref_rmain iref_rpre iref_rpost
 + sdo rep vcc vdd vss vbn tx_driver
+
+* calibration path
+xcal sdo rep cmp_clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 cal_short cmp_out vcc vdd vss cal_path
 .ends tx_lane

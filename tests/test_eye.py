@@ -264,3 +264,49 @@ def test_eye_needs_both_levels_and_matching_rows():
 def test_edge_times_without_edge_raises():
     with pytest.raises(MeasurementError):
         eye.edge_times([0, 1, 2, 3], [0.0, 0.1, 0.0, 0.1], 0, 1)
+
+
+# replica tracking
+
+def drop_waves(gain, lag=0.0, count=300):
+    """A pad drop of PRBS7 bits and a replica drop of gain times it, lag later, both on one time grid."""
+    bits = prbs7(count)
+    time, voltage = nrz(bits)
+    pad = 0.9 - voltage
+    replica = 0.05 + gain * np.interp(time - lag, time, pad)
+    return time, pad, replica
+
+
+@pytest.mark.parametrize("gain", [0.9, 1.0, 2.0, -1.0])
+def test_window_slope_gives_the_gain(gain):
+    time, pad, replica = drop_waves(gain)
+    slope = eye.window_slope(time, pad, replica, (10 * UI, 290 * UI), 5e-9, UI)
+    assert slope == pytest.approx(gain, abs=0.005)
+
+
+def test_window_slope_ignores_a_lag():
+    time, pad, replica = drop_waves(1.0, lag=0.25 * UI)
+    assert eye.window_slope(time, pad, replica, (10 * UI, 290 * UI), 5e-9, UI) == pytest.approx(1.0, abs=0.01)
+
+
+def test_window_slope_swaps_to_the_inverse():
+    time, pad, replica = drop_waves(0.8)
+    assert eye.window_slope(time, replica, pad, (10 * UI, 290 * UI), 5e-9, UI) == pytest.approx(1.25, abs=0.01)
+
+
+def test_window_slope_refuses_bad_input():
+    time, pad, replica = drop_waves(1.0)
+    with pytest.raises(MeasurementError):
+        eye.window_slope(time, pad, replica[:-1], (10 * UI, 290 * UI), 5e-9, UI)
+    garbled = replica.copy()
+    garbled[500] = np.nan
+    with pytest.raises(MeasurementError):
+        eye.window_slope(time, pad, garbled, (10 * UI, 290 * UI), 5e-9, UI)
+    with pytest.raises(MeasurementError):
+        eye.window_slope(time, pad, replica, (10 * UI, 400 * UI), 5e-9, UI)
+    with pytest.raises(MeasurementError):
+        eye.window_slope(time, pad, replica, (10 * UI, 61 * UI), 5e-9, UI)
+    with pytest.raises(MeasurementError):
+        eye.window_slope(time, np.ones_like(pad), replica, (10 * UI, 290 * UI), 5e-9, UI)
+    with pytest.raises(MeasurementError):
+        eye.window_slope(time, pad, None, (10 * UI, 290 * UI), 5e-9, UI)

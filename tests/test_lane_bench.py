@@ -9,22 +9,104 @@ import sys
 import numpy as np
 import pytest
 
-from txlane import lane, netlist, soa
+from txlane import deck, lane, netlist, retime, soa
 from txlane.prbs import bus_words, prbs
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 
-# codes and clocks
+# codes, ports and clocks
 
-def test_replica_codes_follow_the_termination_code():
-    codes = lane.Codes(main=86, pre=0, post=0, n=107, delta=5)
-    assert codes.replica(86) == round(8 * 86 * 128 / 107) == 823
-    assert codes.replica(0) == 0
-    assert codes.termination == 112
-    assert lane.Codes(main=127, n=64).replica(127) == 2032
-    assert lane.Codes(main=127, n=60).replica(127) == 2047
+def test_replica_codes_follow_n_and_beta():
+    codes = deck.Codes(main=66, pre=0, post=30, n=108, beta=87)
+    assert codes.values()["rmain"] == round(8 * 66 * (56 / 108 + 87 / 128)) == 633
+    assert codes.values()["rpost"] == 288
+    assert codes.values()["rpre"] == 0
+    assert deck.Codes(main=86, n=200, beta=0).replica(86) == 193
+    assert deck.Codes(main=86, n=56, beta=0).replica(86) == 688
+    assert deck.Codes(main=127, n=20, beta=127).replica(127) == 2047
+
+
+def test_replica_codes_from_the_caller_win():
+    codes = deck.Codes(rmain=600, rpost=250)
+    assert (codes.values()["rmain"], codes.values()["rpost"], codes.values()["rpre"]) == (600, 250, 0)
+    assert codes.ffe_off().values()["rmain"] == codes.ffe_off().replica(86)
+
+
+@pytest.mark.parametrize("fields", [{"main": 128}, {"pre": -1}, {"beta": 128}, {"trim": 128}, {"n": 256}, {"n": 0},
+                                    {"mode": 2}, {"rmain": 2048}])
+def test_codes_out_of_range_are_refused(fields):
+    with pytest.raises(ValueError):
+        deck.Codes(**fields)
+
+
+def test_each_cable_has_its_own_defaults():
+    assert deck.DEFAULT_CODES[75].cable == 75 and deck.DEFAULT_CODES[50].cable == 50
+    peak = {cable: (codes.main + codes.pre + codes.post) * deck.TAP_STEP_AMPS for cable, codes in deck.DEFAULT_CODES.items()}
+    assert peak[75] == pytest.approx(12.0e-3) and peak[50] == pytest.approx(18.0e-3)
+
+
+def test_code_ties_are_lsb_first_and_mode_is_one_for_50_ohm():
+    assert deck.code_nodes(5, 4) == [deck.VDD, "0", deck.VDD, "0"]
+    ties = deck.code_ties(deck.Codes(n=6, beta=64))
+    assert [ties[f"n{index}"] for index in range(3)] == ["0", deck.VDD, deck.VDD]
+    assert ties["beta6"] == deck.VDD and ties["beta0"] == "0"
+    assert ties["mode"] == "0" and deck.code_ties(deck.DEFAULT_CODES[50])["mode"] == deck.VDD
+    assert "trim0" not in ties and deck.code_ties(deck.Codes(trim=1), with_trim=True)["trim0"] == deck.VDD
+
+
+def subckt_ports(path, name):
+    subcircuit = netlist.parse([path.read_text()])[name]
+    return subcircuit.ports
+
+
+def test_port_lists_match_the_spice_levels():
+    assert subckt_ports(ROOT / "spice" / "tx_lane.spice", "tx_lane") == deck.TX_LANE_PORTS
+    assert subckt_ports(ROOT / "spice" / "tx_driver.spice", "tx_driver") == deck.TX_DRIVER_PORTS
+    stand_ins = ROOT / "tests" / "cases" / "behavioural"
+    assert subckt_ports(stand_ins / "tx_driver.spice", "tx_driver") == deck.TX_DRIVER_PORTS
+    assert subckt_ports(stand_ins / "cal_path.spice", "cal_path") == deck.CAL_PATH_PORTS
+
+
+def test_instance_refuses_a_missing_or_unknown_port():
+    ports = ["a", "b", "vss"]
+    assert deck.instance("x1", "cell", ports, {"a": "n1", "b": "n2", "vss": "0"}) == "x1 n1 n2 0 cell"
+    with pytest.raises(ValueError):
+        deck.instance("x1", "cell", ports, {"a": "n1", "vss": "0"})
+    with pytest.raises(ValueError):
+        deck.instance("x1", "cell", ports, {"a": "n1", "b": "n2", "c": "n3", "vss": "0"})
+
+
+def test_lane_call_ties_codes_trim_and_supplies():
+    words = lane.lane_call(deck.Codes(trim=65)).split()
+    nodes = dict(zip(deck.TX_LANE_PORTS, words[1:-1]))
+    assert words[0] == "xlane" and words[-1] == "tx_lane" and len(words) == len(deck.TX_LANE_PORTS) + 2
+    assert nodes["trim0"] == deck.VDD and nodes["trim6"] == deck.VDD and nodes["trim1"] == "0"
+    assert nodes["cal_short"] == "0" and nodes["vcc"] == deck.VCC and nodes["vss"] == "0"
+    assert nodes["cmp_clk"] == "cmp_clk" and nodes["d31"] == "d31"
+
+
+def run_deck(folder, lines):
+    path = folder / "deck.sp"
+    path.write_text("\n".join(lines) + "\n.end\n")
+    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return {line.split("=")[0].strip(): float(line.split("=")[1]) for line in done.stdout.splitlines()
+            if line.count("=") == 1 and line.split("=")[0].strip() in ("rise1", "fall1", "rise2", "low")}
+
+
+def test_clock_source_has_pulse_timing(tmp_path):
+    lines = ["clock source", ".param vcc=2.5"]
+    lines += deck.clock_source("ck", "ck", "{vcc-0.4}", "{vcc}", 200e-12, 30e-12, 25e-12, 0.49, ohms=50)
+    lines += ["rload ck 0 1meg", ".control", "tran 0.5p 0.6n", "meas tran rise1 when v(ck)=2.3 rise=1",
+              "meas tran fall1 when v(ck)=2.3 fall=1", "meas tran rise2 when v(ck)=2.3 rise=2",
+              "meas tran low find v(ck) at=20p", ".endc"]
+    found = run_deck(tmp_path, lines)
+    assert found["rise1"] == pytest.approx(42.5e-12, abs=0.5e-12)
+    assert found["fall1"] == pytest.approx(30e-12 + 98e-12 + 12.5e-12, abs=0.5e-12)
+    assert found["rise2"] - found["rise1"] == pytest.approx(200e-12, abs=0.5e-12)
+    assert found["low"] == pytest.approx(2.1, abs=1e-3)
 
 
 def test_each_clock_samples_the_middle_of_the_stage_before():
@@ -43,10 +125,6 @@ def test_prbs7_and_bus_layout():
     words = bus_words(np.arange(64) % 2)
     assert words.shape == (2, 32)
     assert words[1, 0] == 0 and words[0, 31] == 1
-
-
-def test_code_ties_are_lsb_first():
-    assert lane.code_nodes(5, 4) == [lane.VDD, "0", lane.VDD, "0"]
 
 
 # flattening
@@ -102,6 +180,116 @@ def test_npn13g2v_has_the_wider_collector_limit():
     assert [limit for name, _expression, limit in soa.checks(fast) if name == "ce"] == [2.2]
 
 
+# settled termination, codes from a caller, model hook
+
+DRIVER = """
+.subckt out_stage sdo rep tail75 tail50 vss
+xq1 sdo sdo tail75 vss npn13G2v Nx=2
+xq2 sdo sdo tail50 vss npn13G2v Nx=2
+.ends
+.subckt cgm_bias iunit istand vcc vss
+xm1 iunit g vcc vcc sg13_hv_pmos w=1u l=1u
+.ends
+.subckt zdac iunit tail75 tail50 vss
+xqr iunit iunit vss vss npn13G2v Nx=1
+xq75a tail75 iunit vss vss npn13G2v Nx=1
+xq75b tail75 iunit vss vss npn13G2v Nx=1
+xq50 tail50 iunit vss vss npn13G2v Nx=1
+.ends
+.subckt driver sdo rep vcc vss
+xout sdo rep t75 t50 vss out_stage
+xcgm iu rep vcc vss cgm_bias
+xz iu t75 t50 vss zdac
+.ends
+"""
+
+
+def driver_devices():
+    return netlist.flatten(netlist.parse([DRIVER]), "xdrv sdo rep vcc 0 driver", cells=["out_stage", "cgm_bias"])
+
+
+def test_settling_probes_follow_the_mode():
+    found = driver_devices()
+    probes = lane.settling_probes(found, deck.Codes(mode=0))
+    assert probes.tail == ["@q.xdrv.xz.xq75a.qnpn13g2v[ic]", "@q.xdrv.xz.xq75b.qnpn13g2v[ic]"]
+    assert probes.unit == ["@q.xdrv.xz.xqr.qnpn13g2v[ic]"]
+    assert lane.settling_probes(found, deck.DEFAULT_CODES[50]).tail == ["@q.xdrv.xz.xq50.qnpn13g2v[ic]"]
+
+
+def test_settling_probes_need_the_tail_devices():
+    found = [device for device in driver_devices() if "xq75" not in device.path]
+    with pytest.raises(SystemExit):
+        lane.settling_probes(found, deck.Codes(mode=0))
+    with pytest.raises(SystemExit):
+        lane.settling_probes([device for device in driver_devices() if device.model != "cgm_bias"], deck.Codes())
+
+
+def test_termination_error_against_n_units():
+    unit = np.full(50, 30e-6)
+    assert lane.termination_error_pct(np.full(50, 108 * 30e-6 * 0.97), unit, 108) == pytest.approx(-3.0)
+    assert lane.termination_error_pct(np.full(50, 108 * 30e-6 * 1.04), unit, 108) == pytest.approx(4.0)
+    assert lane.termination_error_pct(np.full(50, 1e-6), unit, 108) == pytest.approx(-99.97, abs=0.01)
+    with pytest.raises(lane.eye.MeasurementError):
+        lane.termination_error_pct(np.full(50, 3e-3), np.zeros(50), 108)
+    with pytest.raises(lane.eye.MeasurementError):
+        lane.termination_error_pct(np.array([3e-3, np.nan]), unit[:2], 108)
+
+
+@pytest.mark.parametrize("model, expected", [(110.0, 10.0), (90.0, 10.0), (100.0, 0.0), (200.0, 100.0)])
+def test_model_error_is_relative_to_the_transistors(model, expected):
+    assert lane.model_error_pct(model, 100.0) == pytest.approx(expected)
+
+
+def test_model_error_needs_a_transistor_eye():
+    with pytest.raises(lane.eye.MeasurementError):
+        lane.model_error_pct(100.0, 0.0)
+    with pytest.raises(lane.eye.MeasurementError):
+        lane.model_error_pct(float("nan"), 100.0)
+
+
+def test_codes_come_from_defaults_file_and_command_line(tmp_path):
+    table = tmp_path / "codes.json"
+    table.write_text('{"n": 101, "beta": 80, "trim": 70, "rmain": 640}')
+    codes = lane.chosen_codes(lane.parse(["--codes", str(table), "--n", "99"]), "typ")
+    assert (codes.n, codes.beta, codes.trim, codes.main, codes.values()["rmain"]) == (99, 80, 70, 66, 640)
+    assert lane.chosen_codes(lane.parse(["--cable", "50"]), "typ") == deck.DEFAULT_CODES[50]
+
+
+def codes_hook(corner, cable):
+    return {"n": 120 if corner == "slow" else 100, "mode": 0 if cable == 75 else 1}
+
+
+def test_codes_from_a_hook():
+    codes = lane.chosen_codes(lane.parse(["--codes-from", "tests.test_lane_bench:codes_hook"]), "slow")
+    assert codes.n == 120
+
+
+def test_garbled_or_mismatched_codes_are_refused(tmp_path):
+    table = tmp_path / "codes.json"
+    table.write_text('{"delta": 10}')
+    with pytest.raises(SystemExit):
+        lane.chosen_codes(lane.parse(["--codes", str(table)]), "typ")
+    table.write_text('{"mode": 1}')
+    with pytest.raises(SystemExit):
+        lane.chosen_codes(lane.parse(["--codes", str(table)]), "typ")
+    table.write_text('{"n": 1')
+    with pytest.raises(ValueError):
+        lane.chosen_codes(lane.parse(["--codes", str(table)]), "typ")
+    with pytest.raises(SystemExit):
+        lane.load_hook("txlane.lane")
+
+
+def test_control_saves_only_what_is_read():
+    found = driver_devices()
+    devices = [device for device in found if device.model in netlist.DEVICES]
+    settling = lane.settling_probes(found, deck.Codes())
+    lines = lane.control(devices, 40e-9, lane.TRANSISTOR_PROBES, settling, {"waves": "waves.txt"}, 0.0)
+    saves = " ".join(line for line in lines if line.startswith(".save")).split()
+    assert "all" not in saves
+    assert "v(xdrv.t75)" in saves and "@q.xdrv.xz.xq50.qnpn13g2v[ic]" in saves and "v(xlane.xdrv.dmain_p)" in saves
+    assert all(vector in saves for vector in settling.tail + settling.unit + ["v(rx)", "i(vvcc)"])
+
+
 # behavioural lane
 
 def header(folder):
@@ -113,17 +301,21 @@ def header(folder):
     return folder / "header.spice"
 
 
-def start_lane(folder, root=ROOT):
+def model_hook(codes, corner):
+    return 80.0 if (codes.n, corner) == (108, "typ") else float("nan")
+
+
+def start_lane(folder, root=ROOT, extra=()):
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), SIGNOFF_VCC="2.5", SIGNOFF_VDD="1.2", PDK="ihp-sg13g2",
                        PYTHONPATH=str(root))
     command = [sys.executable, "-m", "txlane.lane", "--behavioural", "all", "--header", str(header(folder)),
-               "--folder", str(folder), "--bits", "256"]
+               "--folder", str(folder), "--bits", "256", *extra]
     return subprocess.Popen(command, cwd=root, env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
 
 
 def finish(process):
     output, _ = process.communicate(timeout=1800)
-    names = ("bits", "bit_errors", "eye_height_mv", "eye_width_ui", "tap_errors", "soa_violations")
+    names = ("bits", "bit_errors", "eye_height_mv", "eye_width_ui", "tap_errors", "soa_violations", "model_error_pct")
     values = {f"lane.{line.split('=')[0].strip()}": float(line.split("=")[1]) for line in output.splitlines()
               if line.split("=")[0].strip() in names}
     return process.returncode, output, values
@@ -141,7 +333,7 @@ def test_behavioural_lane_carries_the_prbs_and_a_wiring_slip_is_caught(tmp_path)
     slipped = tmp_path / "slipped"
     slipped.mkdir()
 
-    runs = [start_lane(clean), start_lane(slipped, copy)]
+    runs = [start_lane(clean, extra=["--model-eye", "tests.test_lane_bench:model_hook"]), start_lane(slipped, copy)]
     (status, output, good), (bad_status, bad_output, bad) = finish(runs[0]), finish(runs[1])
 
     assert status == 0, output
@@ -149,6 +341,7 @@ def test_behavioural_lane_carries_the_prbs_and_a_wiring_slip_is_caught(tmp_path)
     assert good["lane.bit_errors"] == 0
     assert good["lane.tap_errors"] == 0
     assert good["lane.eye_height_mv"] > 50
+    assert good["lane.model_error_pct"] == pytest.approx(100 * abs(80 - good["lane.eye_height_mv"]) / good["lane.eye_height_mv"], abs=0.01)
     if bad_status:
         assert "lane:" in bad_output or "MeasurementError" in bad_output, bad_output
     else:
@@ -164,3 +357,76 @@ def test_garbled_bits_give_a_lag_and_errors_not_a_stop():
     assert lane.eye.count_errors(received, sent, lag).errors > 100
 
     assert lane.lag_of(sent[10:410].copy(), sent, range(0, 127)) == 117
+
+
+# retiming bench
+
+def tap_waves(bits, lag, start, centre=50e-12, shifts=None):
+    """Differential tap waves whose rows from start carry bits[k - lag + shift], edges half a UI from centre."""
+    shifts = shifts or {"pre": 1, "main": 0, "post": -1}
+    rows = 40
+    time = start - 2 * deck.UI + np.arange((rows + 4) * 100) * deck.UI / 100
+    waves = {}
+    for tap, shift in shifts.items():
+        index = np.floor((time - start - centre + deck.UI / 2) / deck.UI).astype(int) - lag + shift
+        square = np.where(np.asarray(bits)[np.clip(index, 0, len(bits) - 1)] == 1, 0.3, -0.3)
+        waves[tap] = np.convolve(square, np.ones(31) / 31, mode="same")
+    return time, waves
+
+
+def test_retime_reads_phase_lag_and_clean_taps():
+    bits = prbs(7, 200)
+    start = 3.6e-9
+    time, waves = tap_waves(bits, -20, start, centre=30e-12)
+    reading = retime.nominal_reading(time, waves, start, bits)
+    assert reading.lag == -20
+    assert 10e-12 < reading.phase < 50e-12
+    assert retime.tap_errors(time, waves, start, reading, bits) == 0
+
+
+@pytest.mark.parametrize("shifts", [{"pre": -1, "main": 0, "post": 1}, {"pre": 1, "main": 0, "post": 1},
+                                    {"pre": 3, "main": 2, "post": 1}])
+def test_retime_counts_taps_off_their_bits(shifts):
+    bits = prbs(7, 200)
+    start = 3.6e-9
+    time, waves = tap_waves(bits, -20, start)
+    reading = retime.Reading(50e-12, -20)
+    _time, slipped = tap_waves(bits, -20, start, shifts=shifts)
+    assert retime.tap_errors(time, slipped, start, reading, bits) > 5
+
+
+def test_retime_refuses_garbled_waves_and_lost_bits():
+    bits = prbs(7, 200)
+    start = 3.6e-9
+    time, waves = tap_waves(bits, -20, start)
+    waves["post"] = waves["post"].copy()
+    waves["post"][300] = np.nan
+    with pytest.raises(lane.eye.MeasurementError):
+        retime.tap_errors(time, waves, start, retime.Reading(50e-12, -20), bits)
+    time, waves = tap_waves(bits, -20, start)
+    with pytest.raises(SystemExit):
+        retime.tap_errors(time, waves, start, retime.Reading(50e-12, -190), bits)
+
+
+@pytest.mark.parametrize("edges", [(-37e-12, 61e-12), (-61e-12, 37e-12)])
+def test_margin_search_finds_each_edge(monkeypatch, edges):
+    def errors_at(_bench, offset, _reading, _values):
+        return 0 if edges[0] < offset < edges[1] else 9
+
+    monkeypatch.setattr(retime, "errors_at", errors_at)
+    early = retime.edge_of_margin(None, None, None, -1)
+    late = retime.edge_of_margin(None, None, None, 1)
+    assert -edges[0] - retime.RESOLUTION <= early < -edges[0]
+    assert edges[1] - retime.RESOLUTION <= late < edges[1]
+
+
+def test_margin_search_stops_at_half_a_period(monkeypatch):
+    monkeypatch.setattr(retime, "errors_at", lambda *_arguments: 0)
+    assert retime.edge_of_margin(None, None, None, 1) == pytest.approx(retime.SWEEP_LIMIT)
+
+
+@pytest.mark.parametrize("open_from, open_to, centre", [(20, 61, 40), (80, 121, 0.0), (70, 101, 85)])
+def test_eye_centre_is_the_middle_of_the_open_run(open_from, open_to, centre):
+    opening = np.full(100, 0.01)
+    opening[np.arange(open_from, open_to) % 100] = 0.3
+    assert retime.eye_centre(opening) == pytest.approx(centre)

@@ -50,7 +50,8 @@ class Codes:
     """Register settings of one mode, as the logic loads them after training.
 
     mode 0 is the 75 ohm pair and mode 1 the 50 ohm pair. beta is the 7-bit register (beta = code / 128)
-    and trim the comparator's offset-binary code. The replica DACs follow main, pre and post.
+    and trim the comparator's offset-binary code. The replica DACs follow main, pre and post unless the
+    caller gives their codes (rmain, rpre, rpost) as the logic computed them.
     """
 
     mode: int = 0
@@ -61,10 +62,15 @@ class Codes:
     beta: int = 87
     trim: int = TRIM_NONE
     n0: int = N0
+    rmain: int | None = None
+    rpre: int | None = None
+    rpost: int | None = None
 
     def __post_init__(self):
-        for name in ("main", "pre", "post", "n", "beta", "trim"):
+        for name in ("main", "pre", "post", "n", "beta", "trim", "rmain", "rpre", "rpost"):
             value = getattr(self, name)
+            if value is None and name.startswith("r"):
+                continue
             if not 0 <= value < 1 << CODE_WIDTHS[name]:
                 raise ValueError(f"code {name} = {value} does not fit in {CODE_WIDTHS[name]} bits")
         if self.mode not in (0, 1):
@@ -81,12 +87,13 @@ class Codes:
 
     def values(self):
         """Value of every code field, replica codes included, by port prefix."""
-        return {"main": self.main, "pre": self.pre, "post": self.post, "rmain": self.replica(self.main),
-                "rpre": self.replica(self.pre), "rpost": self.replica(self.post), "n": self.n, "beta": self.beta,
+        replicas = {f"r{tap}": getattr(self, f"r{tap}") for tap in ("main", "pre", "post")}
+        replicas = {name: self.replica(getattr(self, name[1:])) if value is None else value for name, value in replicas.items()}
+        return {"main": self.main, "pre": self.pre, "post": self.post, **replicas, "n": self.n, "beta": self.beta,
                 "trim": self.trim}
 
     def ffe_off(self):
-        return dataclasses.replace(self, main=MAIN_FULL[self.cable], pre=0, post=0)
+        return dataclasses.replace(self, main=MAIN_FULL[self.cable], pre=0, post=0, rmain=None, rpre=None, rpost=None)
 
 
 # The FFE codes hold the peak near 12.0 mA at 75 ohm and 18 mA at 50 ohm. n and beta are the plan's
@@ -114,3 +121,21 @@ def instance(name, subcircuit, ports, nodes):
     if extra := sorted(set(nodes) - set(ports)):
         raise ValueError(f"{name}: {subcircuit} has no port {', '.join(extra)}")
     return " ".join([name] + [nodes[port] for port in ports] + [subcircuit])
+
+
+def clock_wave(low, high, period, delay, edge, duty=0.5):
+    """B-source expression of a trapezoid clock with PULSE's timing, low until delay.
+
+    A PULSE source sets a breakpoint at every corner, after which ngspice cuts its step to a tenth. This
+    expression sets none, so the step follows the circuit's own edges.
+    """
+    phase = f"((time-{delay:.6e})/{period:.6e})"
+    fraction = f"({phase}-floor({phase}))"
+    ramp = edge / period
+    shape = f"max(0,min(1,min({fraction}/{ramp:.6g},({duty + ramp:.6g}-{fraction})/{ramp:.6g})))"
+    return f"{low}+({high}-({low}))*(time<{delay:.6e}?0:{shape})"
+
+
+def clock_source(name, node, low, high, period, delay, edge, duty=0.5, ohms=50):
+    """A clock through its source resistance, as a B-source and a resistor."""
+    return [f"b{name} {node}_src 0 v={clock_wave(low, high, period, delay, edge, duty)}", f"r{name} {node}_src {node} {ohms}"]

@@ -2,21 +2,21 @@
 
 import argparse
 import dataclasses
+import importlib
+import json
 import os
 import pathlib
+import resource
 import subprocess
 import sys
 
 import numpy as np
 
 from . import eye, netlist, soa
+from .deck import (CML_CLOCKS, CMP_CLOCK_PERIOD, DEFAULT_CODES, PERIODS, REFERENCE_AMPS, REFERENCES, ROOT, STAGES,
+                   TX_LANE_PORTS, UI, VCC, VDD, Codes, bits_of, clock_source, code_nodes, code_ties, instance)
 from .prbs import bus_words, prbs
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-UI = 100e-12
-# Supply nodes of the bench. Named vdd and vcc, they would clash with the corner's parameters: ngspice then
-# turns a late node of the lane's long x line into the unconnected node {vdd}.
-VDD, VCC = "vdd_supply", "vcc_supply"
 PRBS7_PERIOD = 127
 # bus to far end, the range in which the lag is searched
 LATENCY = (5e-9, 17e-9)
@@ -24,33 +24,18 @@ BUS_START = 100e-12
 # Safe-operating limits are judged from here on: the first nanoseconds still carry the settling that
 # the operating point left unfinished.
 SOA_FROM = 10e-9
-WARMUP_BITS = 100
-COMPARED_BITS = 260
+# The compared bits reach the far end about 94 UI after the bus starts.
+LATENCY_BITS = 110
+WARMUP_BITS = 30
+COMPARED_BITS = 256
+SETTLING_WINDOW = 5e-9
+# 500 ps steps reach the same operating point as 100 ps steps at typ in a third of the time. The short
+# step stays as the fallback where the long one stops on ngspice's timestep.
+OPTRAN_STEPS = ("500p", "100p")
 
-# bench clock periods
-PERIODS = {"ck312": 3.2e-9, "ck625": 1.6e-9, "ck1": 0.8e-9, "ck2": 0.4e-9, "ck5": 0.2e-9}
-STAGES = ["ck312", "ck625", "ck1", "ck2", "ck5"]
-LEVELS = ["ser32to8", "mux8to2", "ffe_mux", "tx_driver", "tx_lane"]
-BEHAVIOURAL_BLOCKS = ["ser32to8", "cml_conv", "cml_clkbuf", "mux8to2", "ffe_mux", "tx_driver", "bias_gen"]
-
-
-@dataclasses.dataclass
-class Codes:
-    """Register settings of one mode. The replica follows main, pre and post through round(8 c n0 / n)."""
-
-    main: int = 86
-    pre: int = 0
-    post: int = 0
-    n: int = 107
-    delta: int = 5
-    n0: int = 128
-
-    def replica(self, code):
-        return min(2047, round(8 * code * self.n0 / self.n))
-
-    @property
-    def termination(self):
-        return min(255, self.n + self.delta)
+LEVELS = ["ser32to8", "mux8to2", "ffe_mux", "tx_driver", "cal_path", "tx_lane"]
+BEHAVIOURAL_BLOCKS = ["ser32to8", "cml_conv", "cml_clkbuf", "mux8to2", "ffe_mux", "tx_driver", "bias_gen", "cal_path"]
+STAND_INS = ROOT / "tests" / "cases" / "behavioural"
 
 
 @dataclasses.dataclass
@@ -70,7 +55,7 @@ class Timing:
 
     def rising_edges(self):
         """Time of the first rising edge of each clock, bus cycle 0 starting at t = 0."""
-        edges, data_change, period = {}, BUS_START + self.bus, PERIODS["ck312"]
+        edges, data_change = {}, BUS_START + self.bus
         for stage in STAGES:
             period = PERIODS[stage]
             edges[stage] = (data_change + period / 2) % period
@@ -79,14 +64,6 @@ class Timing:
 
 
 BEHAVIOURAL_TIMING = Timing(bus=40e-12, ck312=30e-12, ck625=30e-12, ck1=30e-12, ck2=30e-12, ck5=30e-12)
-
-
-def bits_of(name, count):
-    return [f"{name}{index}" for index in range(count)]
-
-
-def code_nodes(value, count):
-    return [VDD if value >> index & 1 else "0" for index in range(count)]
 
 
 def pwl(times, levels):
@@ -105,7 +82,6 @@ def bus_sources(words, start, edge=50e-12):
                 times += [change, change + edge]
                 levels += ["{vdd}" if last else "0", "{vdd}" if bit else "0"]
                 last = bit
-        levels = [level if level == "0" else "{vdd}" for level in levels]
         lines.append(f"vbus{line} bus{line} 0 {pwl(times, levels)}")
         lines.append(f"xbuf{line} d{line} bus{line} {VDD} 0 sg13g2_buf_1")
         lines.append(f"xwbus{line} d{line} 0 cparasitic c=10f")
@@ -113,37 +89,32 @@ def bus_sources(words, start, edge=50e-12):
 
 
 def clock_sources(edges, start):
-    """CMOS clocks single ended, CML clocks as pairs, each leg through 50 ohm, all still until start."""
+    """CMOS clocks single ended, CML clocks as pairs, each leg through 50 ohm."""
     lines = []
     for stage in ("ck312", "ck625"):
         period, rise = PERIODS[stage], 50e-12
         delay = start + (edges[stage] - rise / 2) % period
-        high = period / 2 - rise
-        lines.append(f"v{stage} {stage}_src 0 pulse(0 {{vdd}} {delay:.4e} {rise:.3e} {rise:.3e} {high:.4e} {period:.4e})")
-        lines.append(f"r{stage} {stage}_src {stage} 50")
-    for stage in ("ck1", "ck2", "ck5"):
+        lines += clock_source(stage, stage, "0", "{vdd}", period, delay, rise)
+    for stage in CML_CLOCKS:
         period = PERIODS[stage]
         rise = 25e-12 if stage == "ck5" else 40e-12
         duty = 0.49 if stage == "ck5" else 0.5
         delay = start + (edges[stage] - rise / 2) % period
-        high = duty * period - rise
-        low, top = "{vcc-0.4}", "{vcc}"
-        lines.append(f"v{stage}p {stage}p_src 0 pulse({low} {top} {delay:.4e} {rise:.3e} {rise:.3e} {high:.4e} {period:.4e})")
-        lines.append(f"v{stage}n {stage}n_src 0 pulse({top} {low} {delay:.4e} {rise:.3e} {rise:.3e} {high:.4e} {period:.4e})")
-        lines.append(f"r{stage}p {stage}p_src {stage}p 50")
-        lines.append(f"r{stage}n {stage}n_src {stage}n 50")
+        lines += clock_source(f"{stage}p", f"{stage}p", "{vcc-0.4}", "{vcc}", period, delay, rise, duty)
+        lines += clock_source(f"{stage}n", f"{stage}n", "{vcc}", "{vcc-0.4}", period, delay, rise, duty)
+
+    # The comparator's first decision falls after the compared bits, so its clock only has to be there.
+    lines += clock_source("cmp_clk", "cmp_clk", "0", "{vdd}", CMP_CLOCK_PERIOD, start + CMP_CLOCK_PERIOD / 2, 100e-12)
     return lines
 
 
-def lane_call(codes, cable):
-    """The x line of the lane, with the code ports tied to vdd or ground."""
-    nodes = [f"d{index}" for index in range(32)] + ["ck312", "ck625", "ck1p", "ck1n", "ck2p", "ck2n", "ck5p", "ck5n"]
-    nodes += code_nodes(codes.main, 7) + code_nodes(codes.pre, 5) + code_nodes(codes.post, 6)
-    nodes += code_nodes(codes.replica(codes.main), 11) + code_nodes(codes.replica(codes.pre), 11)
-    nodes += code_nodes(codes.replica(codes.post), 11) + code_nodes(codes.termination, 8)
-    nodes += ["iref_bias", "iref_main", "iref_pre", "iref_post", "iref_rmain", "iref_rpre", "iref_rpost"]
-    nodes += ["0"] * 9 + ["cmp_out", "sdo", "rep", VCC, VDD, "0"]
-    return "xlane " + " ".join(nodes) + " tx_lane"
+def lane_call(codes):
+    """The x line of the lane, with the code and trim ports tied to vdd or ground."""
+    nodes = {port: port for port in TX_LANE_PORTS}
+    nodes.update({f"d{index}": f"d{index}" for index in range(32)})
+    nodes.update(code_ties(codes, with_trim=True))
+    nodes.update({"cal_short": "0", "vcc": VCC, "vdd": VDD, "vss": "0"})
+    return instance("xlane", "tx_lane", TX_LANE_PORTS, nodes)
 
 
 @dataclasses.dataclass
@@ -165,30 +136,33 @@ BEHAVIOURAL_PROBES = Probes(
 
 def block_files(cells, behavioural):
     """The files that define the lane's blocks. A behavioural stand-in comes first, since ngspice keeps a subcircuit's first definition."""
-    stand_ins = ROOT / "tests" / "cases" / "behavioural"
-    files = [stand_ins / "logic.spice"] + [stand_ins / f"{name}.spice" for name in behavioural] if behavioural else []
+    files = [STAND_INS / "logic.spice"] + [STAND_INS / f"{name}.spice" for name in behavioural] if behavioural else []
     files += [pathlib.Path(cells)] if cells else []
     files += [ROOT / "spice" / f"{name}.spice" for name in LEVELS if name not in behavioural]
     return files
 
 
-def deck(header, files, codes, timing, cable, bits, start):
+def missing_levels(behavioural):
+    return [name for name in LEVELS if name not in behavioural and not (ROOT / "spice" / f"{name}.spice").is_file()]
+
+
+def deck(header, files, codes, timing, bits, start):
     """The whole lane deck at one corner."""
     words = bus_words(bits)
-    channel = os.environ.get("LANE_CHANNEL_DIR", ROOT / "channel")
-    channel = pathlib.Path(channel).resolve() / f"channel{cable}.spice"
-    lines = [f"lane bench, {cable} ohm cable", f".include {header}"]
+    channel = pathlib.Path(os.environ.get("LANE_CHANNEL_DIR", ROOT / "channel")).resolve() / f"channel{codes.cable}.spice"
+    lines = [f"lane bench, {codes.cable} ohm cable", f".include {header}"]
     stdcells = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     lines += [f".include {path}" for path in [stdcells, *files, channel]]
 
     # KLU factors the lane's matrix in half the time of the default solver
     lines += ["", ".options klu"]
     lines += ["", "* supplies and references", f"vvcc {VCC} 0 {{vcc}}", f"vvdd {VDD} 0 {{vdd}}"]
-    lines += [f"i{name} {VDD} {name} 100u" for name in ("iref_bias", "iref_main", "iref_pre", "iref_post", "iref_rmain", "iref_rpre", "iref_rpost")]
+    lines += [f"i{name} {VDD} {name} {REFERENCE_AMPS:g}" for name in ["iref_bias", *REFERENCES]]
     lines += ["rcmp cmp_out 0 1meg"]
     lines += ["", "* bus and clocks", *bus_sources(words, start), *clock_sources(timing.rising_edges(), start)]
-    lines += ["", "* lane", lane_call(codes, cable)]
-    lines += ["", "* channel and far-end receiver", f"xchannel sdo rx channel{cable}", f"rrx rx {VCC} {cable}", "crx rx 0 250f"]
+    lines += ["", "* lane", lane_call(codes)]
+    lines += ["", "* channel and far-end receiver", f"xchannel sdo rx channel{codes.cable}", f"rrx rx {VCC} {codes.cable}",
+              "crx rx 0 250f"]
     return lines
 
 
@@ -213,76 +187,136 @@ def nodesets(values):
     return [".nodeset " + " ".join(items[index:index + 6]) for index in range(0, len(items), 6)]
 
 
-def control(devices, stop, probes, outputs, start):
+# settled termination
+
+@dataclasses.dataclass
+class Settling:
+    """Collector currents of the termination's tail mirror and of the unit current's source, by vector name."""
+
+    tail: list
+    unit: list
+
+
+def collector_vector(device):
+    return f"@q.{device.path}.q{device.model}[ic]"
+
+
+def settling_probes(found, codes):
+    """The HBTs whose collectors carry the mode's termination tail, and those that take I_u from cgm_bias."""
+    calls = {device.model: device for device in found if device.model in ("out_stage", "cgm_bias")}
+    if set(calls) != {"out_stage", "cgm_bias"}:
+        raise SystemExit(f"lane: the lane holds no {' or '.join(sorted({'out_stage', 'cgm_bias'} - set(calls)))} to settle")
+    tail_node = calls["out_stage"].nodes["tail50" if codes.mode else "tail75"]
+    unit_node = calls["cgm_bias"].nodes["iunit"]
+    hbts = [device for device in found if device.model.startswith("npn")]
+    tail = [collector_vector(device) for device in hbts if device.nodes["c"] == tail_node]
+    unit = [collector_vector(device) for device in hbts if device.nodes["c"] == unit_node]
+    if not tail or not unit:
+        raise SystemExit(f"lane: no HBT collector on {tail_node if not tail else unit_node}, so the tail cannot be judged")
+    return Settling(tail, unit)
+
+
+def control(devices, stop, probes, settling, outputs, start, optran_step=OPTRAN_STEPS[0]):
     """Transient run, the safe-operating checks, and the vectors that the comparison reads."""
-    saves = ["all"] + [f"@q.{device.path}.q{device.model}[ic]" for device in devices if device.model.startswith("npn")]
-    lines = [".save " + " ".join(saves[index:index + 8]) for index in range(0, len(saves), 8)]
-    # The operating point comes from ngspice's transient fallback: 200 ns of settling at the bench's
-    # time-zero levels, in 100 ps steps. Newton, gmin and source stepping all fail on the whole lane.
-    lines += [".control", "set num_threads=1", "optran 0 0 0 100p 200n 0", f"tran 2p {stop:.4e} 0 5p",
-              "set wr_singlescale", "set wr_vecnames", f"let soa_window = time ge {start + SOA_FROM:.4e}"]
-    lines += soa.control_lines(devices)
     vectors = ["v(rx)", "v(sdo)", "v(rep)", "i(vvcc)", "i(vvdd)"]
     for p, n in probes.taps.values():
         vectors += [f"v({p})", f"v({n})"]
+    if settling:
+        vectors += settling.tail + settling.unit
+
+    # Only the vectors read are saved: every let line below searches all saved vectors.
+    nodes = {node for device in devices for node in device.nodes.values() if node not in netlist.GLOBAL_NODES}
+    saves = [f"v({node})" for node in sorted(nodes)] + [collector_vector(device) for device in devices if device.model.startswith("npn")]
+    saves += [vector for vector in vectors if vector not in saves]
+    lines = [".save " + " ".join(saves[index:index + 8]) for index in range(0, len(saves), 8)]
+
+    # The operating point comes from ngspice's transient fallback: 200 ns of settling at the bench's
+    # time-zero levels. Newton, gmin and source stepping all fail on the whole lane.
+    lines += [".control", "set num_threads=1", f"optran 0 0 0 {optran_step} 200n 0", f"tran 2p {stop:.4e} 0 5p",
+              "set wr_singlescale", "set wr_vecnames", f"let soa_window = time ge {start + SOA_FROM:.4e}"]
+    lines += soa.control_lines(devices)
     lines += [f"wrdata {outputs['waves']} " + " ".join(vectors), ".endc", ".end"]
     return lines
 
 
-def run(args):
-    corner = os.environ.get("SIGNOFF_CORNER", args.corner)
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", args.folder or f"build/lane/{corner}")).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    header = pathlib.Path(os.environ.get("SIGNOFF_HEADER") or args.header or "").resolve()
-    cells = os.environ.get("SIGNOFF_NETLIST") or args.netlist or ""
-    if not header.is_file():
-        raise SystemExit("lane: no corner header (SIGNOFF_HEADER)")
-    behavioural = [name for name in args.behavioural.split(",") if name] if args.behavioural else []
-    if behavioural == ["all"]:
-        behavioural = BEHAVIOURAL_BLOCKS
-    if unknown := set(behavioural) - set(BEHAVIOURAL_BLOCKS):
-        raise SystemExit(f"lane: no behavioural stand-in for {', '.join(sorted(unknown))}")
-    if not cells and set(behavioural) != set(BEHAVIOURAL_BLOCKS):
-        raise SystemExit("lane: no cell netlist (SIGNOFF_NETLIST)")
-    if cells and not pathlib.Path(cells).is_file():
-        raise SystemExit(f"lane: no cell netlist at {cells}")
+# codes and the model from a caller
 
-    n = args.n
-    if n is None and "tx_driver" in behavioural:
-        n = Codes.n
-    if n is None:
-        # training's code at this corner: FFE off, static ones, SDO balanced against REP
-        from .search import MAIN_FULL, Setup, find_n
-        n = find_n(Setup(header, pathlib.Path(cells).resolve(), folder, args.cable), MAIN_FULL[args.cable])
-        print(f"termination_code = {n}")
-    codes = Codes(main=args.main, pre=args.pre, post=args.post, n=n, delta=args.delta)
-    timing = BEHAVIOURAL_TIMING if set(behavioural) == set(BEHAVIOURAL_BLOCKS) else Timing()
+def load_hook(text):
+    """A callable named as MODULE:FUNCTION."""
+    module, _, function = text.partition(":")
+    if not module or not function:
+        raise SystemExit(f"lane: a hook is named MODULE:FUNCTION, not {text!r}")
+    return getattr(importlib.import_module(module), function)
+
+
+def codes_from(data):
+    """Codes from a mapping with the fields of Codes; replica codes may be given as rmain, rpre and rpost."""
+    fields = {field.name for field in dataclasses.fields(Codes)}
+    if unknown := set(data) - fields:
+        raise SystemExit(f"lane: unknown code field {', '.join(sorted(unknown))}")
+    return Codes(**data)
+
+
+def model_error_pct(model_mv, transistor_mv):
+    """|model eye height - transistor eye height| / transistor eye height, in percent."""
+    if not (np.isfinite(model_mv) and np.isfinite(transistor_mv)) or transistor_mv <= 0:
+        raise eye.MeasurementError(f"no model error against a transistor eye of {transistor_mv} mV")
+    return 100 * abs(model_mv - transistor_mv) / transistor_mv
+
+
+def run_lane(codes, header, cells, folder, behavioural=(), bits=COMPARED_BITS, latency_bits=LATENCY_BITS,
+             warmup_bits=WARMUP_BITS, model_eye=None, corner="typ"):
+    """Simulate the lane at the given codes and return its figures.
+
+    model_eye, when given, is called with the codes and the corner's name and must return the model's eye
+    height in mV at the same corner and codes, which adds model_error_pct.
+    """
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    behavioural = list(behavioural)
+    if missing := missing_levels(behavioural):
+        if missing != ["cal_path"]:
+            raise SystemExit(f"lane: no SPICE level for {', '.join(missing)}")
+        print("* lane: spice/cal_path.spice is not there yet, so the calibration path is a behavioural stand-in",
+              file=sys.stderr)
+        behavioural.append("cal_path")
+    timing = BEHAVIOURAL_TIMING if {"ser32to8", "mux8to2", "ffe_mux"} <= set(behavioural) else Timing()
     probes = BEHAVIOURAL_PROBES if "tx_driver" in behavioural else TRANSISTOR_PROBES
-    total = args.latency_bits + WARMUP_BITS + args.bits + 32
-    bits = prbs(7, (total // 32 + 2) * 32)
+    total = latency_bits + warmup_bits + bits + 32
+    sent = prbs(7, (total // 32 + 2) * 32)
     start = 0.0
-    stop = start + (args.latency_bits + WARMUP_BITS + args.bits + 8) * UI
+    stop = start + (latency_bits + warmup_bits + bits + 8) * UI
 
     files = block_files(cells, behavioural)
-    text = deck(header, files, codes, timing, args.cable, bits, start)
-    found = netlist.flatten(netlist.parse(path.read_text() for path in files), lane_call(codes, args.cable), cells=list(START_STATES))
+    text = deck(header, files, codes, timing, sent, start)
+    found = netlist.flatten(netlist.parse(path.read_text() for path in files), lane_call(codes),
+                            cells=[*START_STATES, "out_stage", "cgm_bias"])
     devices = [device for device in found if device.model in netlist.DEVICES]
-    states = start_states([device for device in found if device.model in START_STATES])
-    text += nodesets(states)
+    settling = None if "tx_driver" in behavioural else settling_probes(found, codes)
+    text += nodesets(start_states([device for device in found if device.model in START_STATES]))
     outputs = {"waves": folder / "waves.txt", "log": folder / "lane.log"}
-    text += control(devices, stop, probes, outputs, start)
-    (folder / "lane.sp").write_text("\n".join(text) + "\n")
 
-    log = folder / "lane.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", str(folder / "lane.sp")], stdout=handle, stderr=subprocess.STDOUT, cwd=folder)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for step in OPTRAN_STEPS:
+        outputs["waves"].unlink(missing_ok=True)
+        (folder / "lane.sp").write_text("\n".join(text + control(devices, stop, probes, settling, outputs, start, step)) + "\n")
+        with open(outputs["log"], "w") as handle:
+            done = subprocess.run(["ngspice", "-b", str(folder / "lane.sp")], stdout=handle, stderr=subprocess.STDOUT, cwd=folder)
+        if "Transient op failed" not in outputs["log"].read_text(errors="replace"):
+            break
+        print(f"* lane: the operating point failed with {step} steps", file=sys.stderr)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     if done.returncode != 0 or not outputs["waves"].is_file():
-        raise SystemExit(f"lane: ngspice failed (exit {done.returncode}), see {log}")
-    failure = soa.simulation_failure(log.read_text(errors="replace"))
-    if failure:
-        raise SystemExit(f"lane: {failure}, see {log}")
+        raise SystemExit(f"lane: ngspice failed (exit {done.returncode}), see {outputs['log']}")
+    if failure := soa.simulation_failure(outputs["log"].read_text(errors="replace")):
+        raise SystemExit(f"lane: {failure}, see {outputs['log']}")
 
-    return measure(outputs, bits, probes, devices, args, start)
+    figures = measure(outputs, sent, probes, settling, devices, codes, bits, warmup_bits, start)
+    figures["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    figures["simulated_bits"] = latency_bits + warmup_bits + bits + 8
+    if model_eye is not None:
+        figures["model_error_pct"] = model_error_pct(float(model_eye(codes, corner)), figures["eye_height_mv"])
+    return figures
 
 
 def read_table(path):
@@ -328,7 +362,15 @@ def lag_of(received, bits, lags):
         return min((eye.count_errors(received, bits, lag).errors, lag) for lag in lags)[1]
 
 
-def measure(outputs, bits, probes, devices, args, start):
+def termination_error_pct(tail_amps, unit_amps, n):
+    """Mean tail current against n times the mean unit current, in percent."""
+    tail, unit = np.mean(tail_amps), np.mean(unit_amps)
+    if not (np.isfinite(tail) and np.isfinite(unit)) or unit <= 0 or n <= 0:
+        raise eye.MeasurementError(f"no termination error from a tail of {tail} A and a unit of {unit} A")
+    return 100 * (tail / (n * unit) - 1)
+
+
+def measure(outputs, bits, probes, settling, devices, codes, count, warmup_bits, start):
     column = read_table(outputs["waves"])
     time = column["time"]
     figures = {}
@@ -337,9 +379,9 @@ def measure(outputs, bits, probes, devices, args, start):
     latency = (start + LATENCY[0], start + LATENCY[1])
     rows, first = centred_fold(time, column["v(rx)"], latency[0], time[-1] - UI)
     _received, lag = aligned(rows, first, bits, True, latency)
-    first_row = WARMUP_BITS + lag
-    rows = rows[first_row:first_row + args.bits]
-    sent = bits[WARMUP_BITS:WARMUP_BITS + len(rows)]
+    first_row = warmup_bits + lag
+    rows = rows[first_row:first_row + count]
+    sent = bits[warmup_bits:warmup_bits + len(rows)]
     if len(rows) < 2:
         raise SystemExit("lane: the run ended before the compared bits reached the far end")
 
@@ -355,7 +397,7 @@ def measure(outputs, bits, probes, devices, args, start):
     figures["bit_errors"] = eye.count_errors(received, sent, 0).errors
     figures["eye_height_mv"] = 1e3 * eye.eye_height(rows, sent)
     figures["eye_width_ui"] = eye.eye_width(rows, sent)
-    window = (first + first_row * UI, first + (first_row + len(rows)) * UI)
+    far_window = (first + first_row * UI, first + (first_row + len(rows)) * UI)
 
     # taps at the output stage's inputs
     streams = {}
@@ -367,22 +409,38 @@ def measure(outputs, bits, probes, devices, args, start):
     main, main_start = streams["main"]
     lowest = int((latency[0] - 3e-9 - main_start) / UI)
     main_lag = lag_of(main, bits, range(lowest, lowest + PRBS7_PERIOD))
-    tap_rows = slice(WARMUP_BITS + main_lag, WARMUP_BITS + main_lag + args.bits)
+    tap_rows = slice(warmup_bits + main_lag, warmup_bits + main_lag + count)
     for tap in ("pre", "post"):
         offset = round((streams[tap][1] - main_start) / UI)
         streams[tap] = (np.roll(streams[tap][0], offset), main_start)
-    sent = bits[WARMUP_BITS - 1:WARMUP_BITS + args.bits + 1]
+    sent = bits[warmup_bits - 1:warmup_bits + count + 1]
     counts = eye.tap_mismatches(streams["pre"][0][tap_rows], main[tap_rows], streams["post"][0][tap_rows], sent[1:-1])
     figures["tap_errors"] = sum(count.errors for count in counts.values())
 
-    # supplies and edges over the compared bits
-    inside = (time >= window[0]) & (time <= window[1])
+    # The pad sends the compared bits one channel delay before they reach the far end.
+    pad_window = (main_start + (warmup_bits + main_lag) * UI, main_start + (warmup_bits + main_lag + count) * UI)
+    at_pad = (time >= pad_window[0]) & (time <= pad_window[1])
+    inside = (time >= far_window[0]) & (time <= far_window[1])
+
+    # supplies and edges
     power = -(np.mean(column["i(vvcc)"][inside]) * supply("vcc") + np.mean(column["i(vvdd)"][inside]) * supply("vdd"))
     figures["energy_pj_per_bit"] = power * UI * 1e12
     for node in ("sdo", "rep"):
-        edges = eye.edge_times(time[inside], column[f"v({node})"][inside])
+        edges = eye.edge_times(time[at_pad], column[f"v({node})"][at_pad])
         figures[f"{node}_rise_ps"] = 1e12 * float(np.median(edges.rise))
         figures[f"{node}_fall_ps"] = 1e12 * float(np.median(edges.fall))
+
+    # settled termination and replica over the compared bits at the pad
+    if settling:
+        tail = sum(column[vector] for vector in settling.tail)
+        unit = sum(column[vector] for vector in settling.unit)
+        uniform = np.arange(pad_window[0], pad_window[1], UI / 20)
+        figures["termination_error_pct"] = termination_error_pct(
+            eye.resample(time, tail, uniform), eye.resample(time, unit, uniform), codes.n)
+        drops = {node: supply("vcc") - column[f"v({node})"] for node in ("sdo", "rep")}
+        figures["replica_error_pct"] = 100 * (eye.window_slope(time, drops["sdo"], drops["rep"], pad_window, SETTLING_WINDOW, UI) - 1)
+    else:
+        print("* lane: the settled figures need the transistor tx_driver", file=sys.stderr)
 
     over = soa.violations(outputs["log"].read_text(errors="replace"), devices)
     for path, failed in over.items():
@@ -398,7 +456,7 @@ def supply(name):
     return float(value)
 
 
-def main(argv=None):
+def parse(argv):
     parser = argparse.ArgumentParser(prog="python3 -m txlane.lane")
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--folder")
@@ -407,15 +465,55 @@ def main(argv=None):
     parser.add_argument("--behavioural", default="", help="blocks to replace by behavioural stand-ins, comma separated, or all")
     parser.add_argument("--cable", type=int, default=75, choices=(75, 50))
     parser.add_argument("--bits", type=int, default=COMPARED_BITS)
-    parser.add_argument("--latency-bits", type=int, default=150)
-    parser.add_argument("--main", type=int, default=72)
-    parser.add_argument("--pre", type=int, default=0)
-    parser.add_argument("--post", type=int, default=34)
-    parser.add_argument("--n", type=int, help="termination code; by default found as training finds it, at the corner")
-    parser.add_argument("--delta", type=int, default=10)
-    args = parser.parse_args(argv)
-    figures = run(args)
+    parser.add_argument("--latency-bits", type=int, default=LATENCY_BITS)
+    parser.add_argument("--warmup-bits", type=int, default=WARMUP_BITS)
+    parser.add_argument("--codes", help="JSON file of code fields (mode main pre post n beta trim, rmain rpre rpost)")
+    parser.add_argument("--codes-from", help="MODULE:FUNCTION called with (corner, cable) that returns a mapping of code fields")
+    parser.add_argument("--model-eye", help="MODULE:FUNCTION called with (codes, corner) that returns the model's eye height in mV")
+    for name in ("main", "pre", "post", "n", "beta", "trim", "rmain", "rpre", "rpost"):
+        parser.add_argument(f"--{name}", type=int, help=f"{name} code, overriding the defaults and the files")
+    return parser.parse_args(argv)
+
+
+def chosen_codes(args, corner):
+    """Defaults of the cable, then the caller's file or hook, then single codes from the command line."""
+    fields = dataclasses.asdict(DEFAULT_CODES[args.cable])
+    if args.codes:
+        fields.update(json.loads(pathlib.Path(args.codes).read_text()))
+    if args.codes_from:
+        fields.update(load_hook(args.codes_from)(corner, args.cable))
+    fields.update({name: value for name in ("main", "pre", "post", "n", "beta", "trim", "rmain", "rpre", "rpost")
+                   if (value := getattr(args, name)) is not None})
+    codes = codes_from(fields)
+    if codes.cable != args.cable:
+        raise SystemExit(f"lane: mode {codes.mode} does not drive the {args.cable} ohm cable")
+    return codes
+
+
+def main(argv=None):
+    args = parse(argv)
+    corner = os.environ.get("SIGNOFF_CORNER", args.corner)
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", args.folder or f"build/lane/{corner}")).resolve()
+    header = pathlib.Path(os.environ.get("SIGNOFF_HEADER") or args.header or "").resolve()
+    cells = os.environ.get("SIGNOFF_NETLIST") or args.netlist or ""
+    if not header.is_file():
+        raise SystemExit("lane: no corner header (SIGNOFF_HEADER)")
+    behavioural = [name for name in args.behavioural.split(",") if name]
+    if behavioural == ["all"]:
+        behavioural = BEHAVIOURAL_BLOCKS
+    if unknown := set(behavioural) - set(BEHAVIOURAL_BLOCKS):
+        raise SystemExit(f"lane: no behavioural stand-in for {', '.join(sorted(unknown))}")
+    if not cells and set(behavioural) != set(BEHAVIOURAL_BLOCKS):
+        raise SystemExit("lane: no cell netlist (SIGNOFF_NETLIST)")
+    if cells and not pathlib.Path(cells).is_file():
+        raise SystemExit(f"lane: no cell netlist at {cells}")
+
+    codes = chosen_codes(args, corner)
+    model_eye = load_hook(args.model_eye) if args.model_eye else None
+    figures = run_lane(codes, header, cells, folder, behavioural, args.bits, args.latency_bits, args.warmup_bits, model_eye, corner)
+
     # signoff adds the bench's name: bits becomes lane.bits
+    print(f"termination_code = {codes.n}\nbeta_code = {codes.beta}\ntrim_code = {codes.trim}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
