@@ -29,7 +29,7 @@ module replica_code (
     logic [6:0]  low;
     logic [7:0]  partial;
     logic [10:0] dividend_low;
-    logic [10:0] quotient;
+    logic [9:0]  quotient;
     logic        changed;
 
     // one step of an LSB-first serial multiply: add on the high part, then shift right
@@ -127,10 +127,10 @@ module replica_code (
                 DIVIDE: begin
                     partial      <= fits ? remainder[7:0] : trial[7:0];
                     dividend_low <= dividend_low << 1;
-                    quotient     <= {quotient[9:0], fits};
+                    quotient     <= {quotient[8:0], fits};
                     count        <= count - 4'd1;
                     if (count == 4'd0) begin
-                        code <= {quotient[9:0], fits};
+                        code <= {quotient, fits};
                         step <= LOAD;
                     end
                 end
