@@ -154,7 +154,7 @@ crossing (``word_q`` to ``d``) is timed from ``clk`` to the next ``clk_bus`` edg
 word-clock logic is wider than 17 bits, and the slow steps (products, division, the tracking
 decision) are spread over several clocks.
 
-A quick estimate of ours, not the sign-off flow, gives 0.77 ns of setup slack on ``clk`` and 0.71 ns
+A quick estimate of ours, not the sign-off flow, gives 1.04 ns of setup slack on ``clk`` and 1.19 ns
 on ``clk_bus``: Yosys synthesis onto the kit's slow library (1.08 V, 125 C), OpenROAD global
 placement with ``repair_design`` and estimated parasitics, 5% derate, ideal clocks, no routing.
 
