@@ -38,11 +38,11 @@ module reset_tb;
     always #1.6 clk_bus = !clk_bus;
     always @(posedge clk_bus) clk <= !clk;
 
-    wire [166:0] outputs = {reg_read_data, d, cmp_clk, cal_short, trim, n, mode, beta, tap_main, tap_pre,
+    wire [144:0] outputs = {reg_read_data, d, cmp_clk, cal_short, trim, n, mode, beta, tap_main, tap_pre,
                             tap_post, rep_main, rep_pre, rep_post, open_load, low_load, lock, timeout,
                             training};
 
-    function automatic int unknown_bits(input logic [166:0] value);
+    function automatic int unknown_bits(input logic [144:0] value);
         int count = 0;
         for (int i = 0; i < $bits(value); i++)
             if (value[i] === 1'bx || value[i] === 1'bz)
