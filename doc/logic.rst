@@ -199,6 +199,7 @@ ffe_off                 as lock75, with main 86, pre and post 0 in mission mode
 open_load               OPEN raised, n at 0, no lock, TIMEOUT at 150 us
 low_load                25 ohm: LOW raised, n at 255, no lock, TIMEOUT at 150 us
 open_then_good          OPEN on an open cable, then lock near the match once 75 ohm is attached
+cable_removed           the cable pulled in mission mode: n at 0, OPEN raised, lock falls
 stuck_comparator        cmp held at 0 and then at 1: OPEN or LOW with TIMEOUT, trim and n at
                         their rails, no lock
 reset_mid_training      outputs at their reset values in reset, then a clean lock
@@ -220,7 +221,7 @@ parameters of ``txlane.model.params.Corner`` except where named):
 ===================================================  ==============
 figure                                               value
 ===================================================  ==============
-cases, failures                                      17, 0
+cases, failures                                      18, 0
 reset_unknowns                                       0
 settling from reset to lock, 75 ohm and 50 ohm       27.07 us
 n at the end of lock75 and lock50                    112, 171
@@ -229,6 +230,7 @@ n at slow and fast parameters, 50 ohm                218, 135
 Z_out error at those codes                           2.3%, 2.6%
 OPEN and LOW raised after reset                      20.5 us
 relock after attaching 75 ohm to an open lane        45.9 us
+OPEN after the cable is pulled in mission mode       102.9 us
 mission, slow parameters, 50 ohm, 25% ones           n 202 to 204, Z_out error 1.11%
 mission, slow parameters, 50 ohm, 50% ones           n 202 to 204, Z_out error 1.11%
 ===================================================  ==============

@@ -312,6 +312,23 @@ async def open_then_good(dut):
 
 
 @cocotb.test()
+async def cable_removed(dut):
+    """The cable pulled in mission mode: n runs to the bottom, OPEN rises and lock falls"""
+    case = Case(dut, "cable_removed")
+    corner = Corner()
+    run = await train(dut, corner, 75.0, mission_us=5)
+    case.check(run.flag("lock"), "no lock before the cable was pulled")
+    pulled = run.now_us()
+    run.plant.set_load(math.inf)
+    raised = await run.until(lambda: run.flag("open_load"), 200)
+    case.check(raised, "OPEN did not rise after the cable was pulled")
+    case.check(not run.flag("lock"), "lock held with the cable pulled")
+    case.check(run.codes().n == 0, f"n = {run.codes().n} with the cable pulled")
+    case.figure("open_after_us", round(run.now_us() - pulled, 2))
+    case.close()
+
+
+@cocotb.test()
 async def stuck_comparator(dut):
     """A comparator stuck low or high: a rail flag and the time-out, never lock"""
     case = Case(dut, "stuck_comparator")

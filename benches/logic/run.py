@@ -13,7 +13,7 @@ BENCH = Path(__file__).resolve().parent
 ROOT = BENCH.parents[1]
 sys.path[:0] = [str(ROOT), str(BENCH)]
 
-CASES = ["lock75", "lock50", "lock_corners", "ffe_off", "open_load", "low_load", "open_then_good", "stuck_comparator",
+CASES = ["lock75", "lock50", "lock_corners", "ffe_off", "open_load", "low_load", "open_then_good", "cable_removed", "stuck_comparator",
          "reset_mid_training", "mode_change", "mission_slow50_ones25", "mission_slow50_ones50",
          "limit_cycle", "sparse_data", "registers", "prbs_gearbox", "replica_codes"]
 
