@@ -1,0 +1,58 @@
+trim_switch block bench, on-resistance over the input range and the step left at release
+
+.option method=gear
+vcc vcc 0 {vcc}
+vdd vdd 0 {vdd}
+
+* short asserted from 0.1 to 2.1 us, through lvl_up as in cal_path
+vsource source 0 dc 0 pwl(0 0 100n 0 100.1n {vdd} 2100n {vdd} 2100.1n 0)
+rsource source cal_short 200
+xup cal_short short_b vcc 0 lvl_up
+
+* three copies at vcc - 1.1, vcc - 0.93 and vcc - 0.1, with 20 mV between the pad-side inputs
+.subckt switch_case vcc vdd short_b level=1
+va sdo 0 {level + 0.01}
+vb rep 0 {level - 0.01}
+xfilter_sdo sdo a 0 lp_filter
+xfilter_rep rep b 0 lp_filter
+vsense a a_switch 0
+xswitch a_switch b short_b vcc trim_switch
+xshift_sdo a shifted_sdo vcc vdd 0 lvl_shift
+xshift_rep b shifted_rep vcc vdd 0 lvl_shift
+.ends
+xlow vcc vdd short_b switch_case level={vcc-1.1}
+xmatch vcc vdd short_b switch_case level={vcc-0.93}
+xhigh vcc vdd short_b switch_case level={vcc-0.1}
+
+.control
+tran 0.1n 3.5u 0 1n
+let across_low = v(xlow.a_switch) - v(xlow.b)
+meas tran d_low find across_low at=2u
+meas tran i_low find i(v.xlow.vsense) at=2u
+let across_match = v(xmatch.a_switch) - v(xmatch.b)
+meas tran d_match find across_match at=2u
+meas tran i_match find i(v.xmatch.vsense) at=2u
+let across_high = v(xhigh.a_switch) - v(xhigh.b)
+meas tran d_high find across_high at=2u
+meas tran i_high find i(v.xhigh.vsense) at=2u
+let ron_low_ohm = d_low/i_low
+let ron_match_ohm = d_match/i_match
+let ron_high_ohm = d_high/i_high
+echo "ron_low_ohm = $&ron_low_ohm"
+echo "ron_match_ohm = $&ron_match_ohm"
+echo "ron_high_ohm = $&ron_high_ohm"
+
+* short residue: what is left between the shifter inputs during the short
+let residue_v = v(xmatch.a) - v(xmatch.b)
+meas tran residue find residue_v at=2u
+let residue_mv = residue*1000
+echo "short_residue_mv = $&residue_mv"
+
+* common-mode step at the filter outputs when the short opens
+let mid = (v(xmatch.a) + v(xmatch.b))/2
+meas tran mid_before find mid at=2.09u
+meas tran mid_peak max mid from=2.1u to=3.5u
+meas tran mid_dip min mid from=2.1u to=3.5u
+let release_step_mv = max(abs(mid_peak - mid_before), abs(mid_dip - mid_before))*1000
+echo "release_step_mv = $&release_step_mv"
+.endc
