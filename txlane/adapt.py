@@ -305,8 +305,15 @@ def lock_code(result):
 
 
 def trained_codes(result, cable, beta):
-    """Training's codes (FFE off, static ones) at the n of lock, and mission's codes at each n it reached."""
+    """Training's codes (FFE off, static ones) at the n of lock, and mission's codes at each n it reached.
+
+    Without lock the transistors still run, at the last n of training and with no mission codes, so the
+    rows show what the failure does to the pad.
+    """
     mode = MODES[cable]
+    if math.isnan(result.settling_us):
+        print(f"* {cable} ohm: training never locked; transistor runs at its last n", file=sys.stderr)
+        return Codes(mode=mode, n=max(1, int(result.n_trace[-1])), beta=beta).ffe_off(), []
     training = Codes(mode=mode, n=lock_code(result), beta=beta).ffe_off()
     taps = result.taps
     mission = [Codes(mode=mode, main=taps["main"], pre=taps["pre"], post=taps["post"], n=n, beta=beta)
@@ -382,12 +389,34 @@ def model_and_logic(setup, figures):
     taps = results[75].taps
     codes = Codes(mode=MODES[75], main=taps["main"], pre=taps["pre"], post=taps["post"], n=results[75].n,
                   beta=corner.beta_code[75])
-    link = evaluate(corner, codes, setup.folder / "model")
-    figures["tj_ui"] = link["tj_ui"]
-    figures["model_eye_height_mv"] = link["eye_height_mv"]
-    figures["model_eye_width_ui"] = link["eye_width_ui"]
+    if math.isnan(results[75].settling_us):
+        print("* no tj_ui: the 75 ohm mode never reached mission mode", file=sys.stderr)
+    else:
+        link = evaluate(corner, codes, setup.folder / "model")
+        figures["tj_ui"] = link["tj_ui"]
+        figures["model_eye_height_mv"] = link["eye_height_mv"]
+        figures["model_eye_width_ui"] = link["eye_width_ui"]
     stress = {load: Codes(n=max(1, results[load].n), beta=corner.beta_code[75]).ffe_off() for load in ("open", "low")}
     return found, mission, stress
+
+
+def lane_codes(corner, cable):
+    """Codes for the lane bench (its --codes-from hook): training at this corner and mission mode at half
+    ones, as PRBS7 has. The trim is left out, since the model's comparator is not the lane's."""
+    from .model import loop
+    from .model.params import Corner
+
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or f"build/adapt/lane/{corner}").resolve()
+    header, cells = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not cells:
+        raise SimulationError("lane codes need SIGNOFF_HEADER and SIGNOFF_NETLIST")
+    parameters = Corner.from_blocks(header, cells, folder / "model")
+    result = loop.train(parameters, resistance=cable, load=cable, density=0.5, mission_us=MISSION_US,
+                        limit_us=TRAINING_LIMIT_US, folder=folder / "logic")
+    if math.isnan(result.settling_us):
+        raise SimulationError(f"training never locked on the {cable} ohm cable at {corner}")
+    return {"mode": MODES[cable], "n": result.n, "beta": parameters.beta_code[cable], **result.taps,
+            **{f"r{tap}": code for tap, code in result.replica.items()}}
 
 
 def run(args):
@@ -425,7 +454,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         figures = run(args)
-    except (SimulationError, MeasurementError, eye.MeasurementError, ValueError) as error:
+    except (SimulationError, MeasurementError, eye.MeasurementError, ValueError, RuntimeError) as error:
         print(f"adapt: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
