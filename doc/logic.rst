@@ -243,5 +243,5 @@ are judged on transistors by the adapt bench.
 and returns n, trim, the tap and replica codes, the settling time from reset in us, the flags, the
 time each flag first rose, and n and trim against time.
 
-A slip the bench must catch is kept as a patch in ``benches/logic/faults/rail_votes_kept.patch``:
+A slip the bench must catch is kept as a patch in ``tests/faults/rail_votes_kept.patch``:
 with the rail votes left in the lock history, ``open_then_good`` locks at n = 16 and fails.
