@@ -221,3 +221,24 @@ def test_one_point_sweep_of_a_resistor_driver(tmp_path):
     frequency, impedance, balance = runs.sweep(deck.Codes(), 75, True, "point", band=False)
     assert list(frequency) == [100e6] and math.isnan(balance)
     assert adapt.impedance_at(frequency, impedance) == pytest.approx(60.0, rel=1e-4)
+
+
+def test_every_figure_of_a_resistor_driver(tmp_path):
+    # 80 ohm back termination and a switched 10 mA: every impedance is 80 ohm, whatever the codes
+    runs = standin(tmp_path, "bout sdo vss i = 10m * (v(mainp) > v(mainn))\nrback sdo vcc 80\nerep rep vss sdo vss 1")
+    found = {75: deck.Codes(n=108).ffe_off(), 50: deck.Codes(mode=1, n=165, beta=59).ffe_off()}
+    mission = {75: [deck.Codes(n=111), deck.Codes(n=112)], 50: []}
+    stress = {"open": deck.Codes(n=1).ffe_off(), "low": deck.Codes(n=255).ffe_off()}
+    figures = adapt.measure(runs, found, mission, stress)
+    assert figures["zout75_ohm"] == pytest.approx(80.0, rel=1e-3)
+    assert figures["zout50_ohm"] == pytest.approx(80.0, rel=1e-3)
+    assert figures["zout75_mission_ohm"] == pytest.approx(80.0, rel=1e-3)
+    assert (figures["n75_mission_low_code"], figures["n75_mission_high_code"]) == (111, 112)
+    assert "zout50_mission_ohm" not in figures
+    assert figures["return_loss_db"] == pytest.approx(20 * math.log10(155 / 5), abs=0.05)
+    assert figures["return_loss_wave_db"] == pytest.approx(20 * math.log10(155 / 5), abs=0.3)
+    assert figures["return_loss_wave50_db"] == pytest.approx(20 * math.log10(130 / 30), abs=0.05)
+    assert figures["launch_mvpp"] == pytest.approx(10 * 80 * 75.4 / 155.4, rel=5e-3)
+    assert figures["balance75_training_ones_mv"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["sdo_low_ones_v"] == pytest.approx(2.5 - 10e-3 * (80 * 25 / 105), abs=1e-3)
+    assert figures["soa_violations"] == 0

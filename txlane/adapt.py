@@ -166,9 +166,9 @@ class Runs:
         names = ["all"] + [f"@q.{device.path}.q{device.model}[ic]" for device in self.devices if device.model.startswith("npn")]
         return [".save " + " ".join(names[index:index + 8]) for index in range(0, len(names), 8)]
 
-    def check(self, log):
+    def check(self, log, name):
         for path, failed in soa.violations(log, self.devices).items():
-            self.over.setdefault(path, failed)
+            self.over.setdefault(path, []).extend(f"{check} in {name}" for check in failed)
 
     def sweep(self, codes, cable, ones, name, band=True):
         """Z_out of the driver in one static state, over the band (with SDO - REP at DC) or at 100 MHz alone."""
@@ -209,7 +209,7 @@ class Runs:
                                   "set wr_vecnames", "let soa_window = time ge 0", *soa.control_lines(self.devices),
                                   f"wrdata {table} v(sdo)", ".endc"]
         log = driver.run(setup.folder, name, lines)
-        self.check(log)
+        self.check(log, name)
         column = read_table(table)
         time, pad = column["time"], column["v(sdo)"]
         reflections, rest = [], None
@@ -232,7 +232,7 @@ class Runs:
                                   "let soa_window = time ge 0", *soa.control_lines(self.devices),
                                   f"meas tran sdo_v find v(sdo) at={STRESS_TIME:.4e}", ".endc"]
         log = driver.run(setup.folder, name, lines)
-        self.check(log)
+        self.check(log, name)
         return driver.values(log, ["sdo_v"])["sdo_v"]
 
     def launch(self, codes, name):
@@ -247,7 +247,7 @@ class Runs:
                                   "set wr_vecnames", "let soa_window = time ge 0", *soa.control_lines(self.devices),
                                   f"wrdata {table} v(sdo) v(rep)", ".endc"]
         log = driver.run(setup.folder, name, lines)
-        self.check(log)
+        self.check(log, name)
         column = read_table(table)
         time = column["time"]
         figures = {"launch_mvpp": 1e3 * launch_swing(time, column["v(sdo)"], LAUNCH_RUNS, LAUNCH_RUN_BITS * UI)}
@@ -334,32 +334,36 @@ def train(corner, folder):
 
 def measure(runs, found, mission, stress):
     """Every transistor figure at the codes of training, of mission tracking and of the bad loads."""
-    figures, impedances, losses = {}, {cable: [] for cable in CABLES}, []
+    figures, losses = {}, []
     with ThreadPoolExecutor(max_workers=2) as pool:
-        sweeps = {}
+        training, tracking = {}, {cable: [] for cable in CABLES}
         for cable in CABLES:
-            cases = [("training", found[cable])] + [(f"mission_n{codes.n}", codes) for codes in mission.get(cable, [])]
-            for stage, codes in cases:
-                for state in ("ones", "zeros"):
-                    name = f"{cable}_{stage}_{state}"
-                    job = pool.submit(runs.sweep, codes, cable, state == "ones", f"sweep{name}", stage == "training")
-                    sweeps[name] = (cable, stage, job)
+            for state in ("ones", "zeros"):
+                ones = state == "ones"
+                training[cable, state] = pool.submit(runs.sweep, found[cable], cable, ones, f"sweep{cable}_{state}")
+                tracking[cable] += [pool.submit(runs.sweep, codes, cable, ones, f"point{cable}_n{codes.n}_{state}", False)
+                                    for codes in mission.get(cable, [])]
         waves = {(cable, ones): pool.submit(runs.wave, found[cable], cable, ones, f"wave{cable}_{'ones' if ones else 'zeros'}")
                  for cable in CABLES for ones in (True, False)}
         launch = pool.submit(runs.launch, found[75], "launch75")
         pads = {(load, ones): pool.submit(runs.stress, codes, STRESS_LOADS[load], ones, f"{load}_{'ones' if ones else 'zeros'}")
                 for load, codes in stress.items() for ones in (True, False)}
 
-        for name, (cable, stage, job) in sweeps.items():
-            frequency, impedance, balance = job.result()
-            figures[f"zout{name}_ohm"] = impedance_at(frequency, impedance)
-            impedances[cable].append(figures[f"zout{name}_ohm"])
-            if stage == "training":
-                figures[f"balance{name}_mv"] = 1e3 * balance
+        for cable in CABLES:
+            impedances = []
+            for state in ("ones", "zeros"):
+                frequency, impedance, balance = training[cable, state].result()
+                figures[f"zout{cable}_training_{state}_ohm"] = impedance_at(frequency, impedance)
+                figures[f"balance{cable}_training_{state}_mv"] = 1e3 * balance
+                impedances.append(figures[f"zout{cable}_training_{state}_ohm"])
                 if cable == 75:
                     losses.append(return_loss_db(frequency, impedance, 75))
-        for cable in CABLES:
-            figures[f"zout{cable}_ohm"] = furthest(impedances[cable], cable)
+            points = [impedance_at(job.result().frequency, job.result().impedance) for job in tracking[cable]]
+            if points:
+                figures[f"zout{cable}_mission_ohm"] = furthest(points, cable)
+                figures[f"n{cable}_mission_low_code"] = min(codes.n for codes in mission[cable])
+                figures[f"n{cable}_mission_high_code"] = max(codes.n for codes in mission[cable])
+            figures[f"zout{cable}_ohm"] = furthest(impedances + points, cable)
         figures["return_loss_db"] = min(losses)
         for cable in CABLES:
             reflections = [value for ones in (True, False) for value in waves[cable, ones].result()]
