@@ -17,9 +17,9 @@ from . import eye
 from .adapt import BETA, MODES, Runs, impedance_at
 from .deck import UI, Codes
 from .driver import HIGH, LOW, Setup, common, driver_call, run, static_inputs, values
+from .model.params import PEAK_CODES
 from .prbs import prbs
 
-PEAK_CODES = {75: 106, 50: 160}
 STEP_AMPS = 125e-6
 BETAS = range(40, 121, 8)
 
