@@ -13,7 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 RUNNER = ROOT / "benches" / "logic" / "run.py"
-FAULT = ROOT / "benches" / "logic" / "faults" / "rail_votes_kept.patch"
+FAULT = ROOT / "tests" / "faults" / "rail_votes_kept.patch"
 
 
 def load_runner():
