@@ -10,12 +10,12 @@ C {devices/iopin.sym} -400 -1160 0 0 {name=p3 lab=vcc}
 C {devices/iopin.sym} -400 -1140 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -400 -1120 0 0 {name=p5 lab=vss}
 T {follower} -400 -600 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2v.sym} 0 -500 0 0 {name=Q1 model=npn13G2v spiceprefix=X Nx=1 El=1}
+C {sg13g2_pr/npn13G2v.sym} 0 -500 0 0 {name=Q1 model="npn13G2v selft=0" spiceprefix=X Nx=1 El=2.5}
 C {devices/lab_pin.sym} 20 -530 0 1 {name=l1 lab=vcc}
 C {devices/lab_pin.sym} -20 -500 0 0 {name=l2 lab=in}
 C {devices/lab_pin.sym} 20 -470 0 1 {name=l3 lab=e}
 C {devices/lab_pin.sym} 20 -500 0 1 {name=l4 lab=vss}
-T {npn13G2v, since V_CE reaches 2.0 V with the input at vcc - 1.1 V at 0 C} 40 -550 0 0 0.2 0.2 {}
+T {npn13G2v, since V_CE reaches 2.0 V with the input at vcc - 1.1 V at 0 C. Self-heating is off (selft=0 after the model name) because with it ngspice stopped in this device with timestep too small. It dissipates about 0.1 mW, the same on both sides} 40 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 -500 0 0 {name=Rs model=rppd spiceprefix=X w=1u l=96.7u b=0 m=1 body=vss}
 C {devices/lab_pin.sym} 300 -530 0 0 {name=l5 lab=e}
 C {devices/lab_pin.sym} 300 -470 0 0 {name=l6 lab=vss}
