@@ -4,163 +4,177 @@ Output stage
 The output stage drives SDO with three current-steering HBT pairs (pre, main and post) and terminates
 it with an active transconductor instead of a back-termination resistor. Every tap pair sends its tail
 current either into SDO or back to vcc, so the supply current does not depend on the data. A 1/4
-replica of the three tap pairs, driven by the same inputs, makes the node REP across one fixed rppd
-resistor. The termination pair then adds gm (V_REP - V_SDO) to SDO, and the slow loop sets its tail
-(n units of I_u) so that the averaged SDO equals the averaged REP. Three identical predrivers bring the
-tap streams from data level to the level the tap bases need, and ``pad_esd`` holds the kit's ESD diodes
+replica of the three tap pairs, driven by the same bases, makes the node REP across one fixed rppd
+(R_rep, 250 ohm). For each load there is one degenerated npn13G2v pair. One device has base and
+collector on SDO, the other has its base on REP and its collector on vcc, and both emitters reach the
+pair's tail through equal rppd resistors R_E. Only the pair of the selected mode gets tail current
+(n units of I_u from ``zcode_dac``), and the idle pair sits on its bleed.
+
+The pair adds a current in proportion to V_REP - V_SDO to SDO, so it looks like a resistor of
+
+    Z_out(n) = 4 R_ptat / (n ln 8) + 2 R_E + 2 r_E
+
+from SDO, where r_E is the ohmic emitter and base resistance of one device. The slow loop steps n until
+the filtered SDO equals the filtered REP. For example, at the typical corner into 75 ohm the loop
+settles at n = 114 (3.35 mA of tail), which gives 30.7 ohm from the gm term, 38.0 ohm from R2 and R3
+and about 6.4 ohm from 2 r_E. The bench measures 75.0 ohm. Three identical predrivers bring the tap
+streams from data level to the level the tap bases need, and ``pad_esd`` holds the kit's ESD diodes
 and the pad capacitance.
 
 Cells and ports
 ---------------
 
-=========  ==============================================================================
+=========  =============================================================================================
 cell       ports, in netlist order
-=========  ==============================================================================
-out_stage  prep pren mainp mainn postp postn tpre tmain tpost rpre rmain rpost tterm sdo rep vcc vss
+=========  =============================================================================================
+out_stage  prep pren mainp mainn postp postn tpre tmain tpost rpre rmain rpost tail75 tail50 sdo rep vcc vss
 predriver  dp dn op on vcc vss vbn
 pad_esd    sdo vcc vss
-=========  ==============================================================================
+=========  =============================================================================================
 
-The tail ports (``tpre``, ``tmain``, ``tpost``, ``rpre``, ``rmain``, ``rpost`` and ``tterm``) are the
-common emitter nodes and sink current into the DACs and the termination mirror. A tap input ``p``
+``tpre``, ``tmain``, ``tpost``, ``rpre``, ``rmain`` and ``rpost`` are the common emitters of the tap and
+replica pairs and sink into the tail DACs. ``tail75`` and ``tail50`` are the bottoms of the two
+termination pairs (the far ends of R_E) and sink into the ``zcode_dac`` mirrors. A tap input ``p``
 above ``n`` steers that tap's current into SDO (or into REP for the replica).
 
 Tap pairs
 ---------
 
 Each pad-side device is an npn13G2 sized for at most about 2.6 mA per emitter at the tap's full scale.
-The replica devices carry I n0 / (N n), which is 0.30 of the tap current at n = 107, and are sized for
-roughly the same current density as their taps.
+The replica devices carry I (n0 / n + beta) / N, which is about 0.3 of the tap current at the match, and
+are sized for roughly the same current density as their taps.
 
-=====  ================  ========================  ====================  ==============================
-tap    full scale        pad side                  replica pad side      dump side
-=====  ================  ========================  ====================  ==============================
-main   15.875 mA (7 b)   Q1, npn13G2 Nx=6          Q7, npn13G2 Nx=2      Q2 npn13G2 Nx=6 with 40 ohm R1
-pre    3.875 mA (5 b)    Q3, npn13G2 Nx=2          Q9, npn13G2 Nx=1      Q4 npn13G2v Nx=2 El=4
-post   7.875 mA (6 b)    Q5, npn13G2 Nx=3          Q11, npn13G2 Nx=1     Q6 npn13G2v Nx=4 El=4
-=====  ================  ========================  ====================  ==============================
+=====  ================  ================  ===========================  =================  ===================
+tap    full scale        pad side          pad dump side                replica            replica dump side
+=====  ================  ================  ===========================  =================  ===================
+main   15.875 mA (7 b)   Q1 npn13G2 Nx=6   Q2, Q3 npn13G2v Nx=4 El=4    Q8 npn13G2 Nx=2    Q9 Nx=2 El=4
+pre    3.875 mA (5 b)    Q4 npn13G2 Nx=2   Q5 npn13G2v Nx=2 El=4        Q10 npn13G2 Nx=1   Q11 Nx=1 El=3
+post   7.875 mA (6 b)    Q6 npn13G2 Nx=3   Q7 npn13G2v Nx=4 El=4        Q12 npn13G2 Nx=1   Q13 Nx=2 El=3
+=====  ================  ================  ===========================  =================  ===================
 
-The replica dump sides are Q8 (npn13G2v Nx=2 El=4), Q10 (Nx=1 El=3) and Q12 (Nx=2 El=3).
+Every dump side is an npn13G2v (vce_max 2.2 V) with its collector on vcc. At the model's 0.5 mA per um
+of emitter, the pad dump sides are sized for their tap's full scale and the replica dump sides for their
+largest current at a matched code. Near the bottom code of an open-load search the replica runs above
+that rating until the time-out.
 
-Dump-side collectors
-~~~~~~~~~~~~~~~~~~~~
+Main dump side
+~~~~~~~~~~~~~~
 
-A dump device starts and stops conducting with its collector at about vcc. With the first predriver
-(high level vcc - 0.88 V) that put it near 1.75 V, above the 1.6 V vce_max of npn13G2, and the choices
-below date from then. They still hold margin with the present level (vcc - 0.53 V):
+The main dump side used to be an npn13G2 (Nx=6, like Q1) returning to vcc through a 40 ohm rppd. At the
+slow corner at 0 C and 2.625 V (corner ``slow_cold_high``) it conducted at 1.642 V into 75 ohm with FFE
+off in the bench of that design, above the 1.6 V of npn13G2. The worst moment is the turn-off. The
+collector is then back at vcc, because the resistor carries almost no current, while the emitter is
+still held one V_BE below the rising base of Q1. A larger resistor cannot help there, and a higher
+predriver level would only move the stress onto Q1's forward V_BC at the FFE peak.
 
-- Main (Q2) keeps an npn13G2 of the same size as Q1 and returns to vcc through R1 (40 ohm). The main
-  code only runs between 68 (FFE on, 8.5 mA) and 127 (15.875 mA), so R1 drops 0.34 to 0.64 V. That
-  holds the static V_CE at 1.04 V (typ). At 127 codes Q2's base sits about 0.1 V above its collector,
-  which is harmless. Below about 40 codes the drop would be too small, so the main code must not be
-  set that low. We kept a
-  matched npn13G2 pair here because main carries most of the edge, and identical devices give
-  identical loads on both predriver outputs.
-- Pre, post and all three replica pairs use npn13G2v (vce_max 2.2 V) on the dump side with the
-  collector at vcc. Their currents go down to about 1 mA (pre at FFE codes, the replica at large n),
-  where a resistor would drop too little.
-
-The npn13G2v model is rated for 0.5 mA per um of emitter length (Nx x El), and each dump device is
-sized for its tap's full scale on that basis. The replica devices are sized for the largest current at
-a matched code (Q8 carries 3.6 mA at the fast corner), so at the bottom code of an open-load search
-they run above their rating until the time-out. Note that an npn13G2v has 3 to 6 times the saturation
-current of its npn13G2 partner, so these pairs switch 27 to 45 mV off centre. With the 410 mV drive
-this moves each edge of the pre, post and replica currents by about 1.5 ps.
+We replaced it with two npn13G2v (Q2 and Q3, Nx=4 El=4 each, 32 um for 15.875 mA) with their collectors
+straight on vcc, and removed the resistor. The out_stage bench now puts them at 1.69 V at
+``slow_cold_high`` against 2.2 V. The price is a switching offset: 32 um of npn13G2v has about five
+times the saturation current of Q1, so the main pair switches about 40 mV off centre, as the pre, post
+and replica pairs already did. At typ into 75 ohm (FFE off) this made the SDO rise 1.8 ps slower and the
+fall 3.1 ps faster than with the old npn13G2 and its resistor, run in the same deck. The replica's main
+pair has the same kind of offset, so REP keeps its timing relation to SDO.
 
 Replica
 -------
 
-REP is loaded by one rppd (R2, w = 4 um, l = 3.58 um, 250 ohm at typ) to vcc and nothing switched. The
-standing current 16 I_u from ``cgm_bias`` is joined to REP outside this cell. With the drops measured
-from vcc,
+REP is loaded by R1 (rppd, w = 4 um, l = 3.58 um, 250 ohm at typ) to vcc, with nothing switched. The
+replica DAC codes are round(8 c (n0 / n + beta)) for tap code c, with n0 = 56 and beta = code / 128 from
+the mode's register. REP also carries a standing current (n0 + beta n) I_u / 8: 7 I_u from ``cgm_bias``
+and beta n I_u / 8 from the second output of ``zcode_dac``. Both are joined to REP outside this cell.
+With the drops measured from vcc,
 
-    D_REP = R_rep (I n0 / (N n) + 16 I_u)
+    D_REP = R_rep (I (n0 / n + beta) + (n0 + beta n) I_u / 2) / 4
 
-and the loop balances at R_L = R_rep n0 / (N n), that is n = 107 for 75 ohm and n = 160 for 50 ohm.
+and the loop balances at R_L = R_rep (n0 / n + beta) / 4 whatever Z_out is. Since
+R_rep n0 / 4 = 4 R_ptat / ln 8 by construction, Z_out equals R_L at the match when
+R_rep beta / 4 = 2 R_E + 2 r_E. R_E is rppd like R_rep, and beta takes up 2 r_E at typ.
 
-Termination
------------
+Termination pairs
+-----------------
 
-Q13 and Q14 are npn13G2v with 4 emitters of 5 um each (r_E about 1.65 ohm at typ). Q13 has base and
-collector on SDO, and Q14 has its base on REP and its collector on vcc. Their common emitter is
-``tterm``. The REP-side device conducts with V_CE = D_SDO + V_BE, 1.62 V at typ with static ones and
-about 1.85 V at the FFE peak, so npn13G2 would not do.
+=======  ===================  =======================  ==========================  ===============
+load     SDO side, REP side   R_E (rppd, each side)    tail at the match           beta register
+=======  ===================  =======================  ==========================  ===============
+75 ohm   Q14, Q15             R2, R3: 16 x 0.9 um,     2.7 to 5.0 mA               91 (0.711)
+                              19.0 ohm at typ          (n = 91 to 150)
+50 ohm   Q16, Q17             R4, R5: 20 x 0.6 um,     3.9 to 7.2 mA               59 (0.461)
+                              11.3 ohm at typ          (n = 132 to 217)
+=======  ===================  =======================  ==========================  ===============
+
+All four devices are npn13G2v with Nx=3 and El=5 (15 um of emitter). The REP-side device conducts at
+V_CE = D_SDO + V_BE, up to 1.84 V in the bench, so npn13G2 would not do. The beta registers are
+the codes that put Z_out on the load at typ (the bench's fit gives 91.07 and 59.38). The tail and code
+ranges above are those of the four corners in Results.
+
+The resistors are short and wide so that each end carries only about 2 fF. About a quarter of R2's
+value and a third of R4's is contact head, which does not follow the rppd corner, so R_E tracks R_rep
+only to about 2.5%. The measured 2 r_E (from the beta fit, R_rep beta / 4 - 2 R_E) is 6.4 ohm in the
+75 ohm pair and 6.3 ohm in the 50 ohm pair, that is 8.5% and 12.6% of Z_out, above the 6% we aimed for.
+At the four main corners this costs nothing: Z_out stays within 0.9% of the load with the typical beta,
+because r_E and the heads move against each other there. At the corners that cross passives against
+transistors they move together, and Z_out is 3.8% off at 75 ohm and 5.0% off at 50 ohm (table under
+Results). Building R_E from parallel R_rep units would remove the head part (about 1.3%), and we
+estimate it would add about 15 fF at SDO.
+
+We chose one geometry for both pairs after trying others in the bench deck:
+
+- With a 20 um 50 ohm pair, the idle pair put about 48 fF on SDO and the return loss at the slow corner
+  was 8.34 dB against 8.62 dB with 15 um. REP was 12 fF heavier.
+- With a 10 um 75 ohm pair, beta rose to 96 and n to 169 at the slow corner, and the larger tail left
+  28 mV of stack margin instead of 79 mV.
+
+The 50 ohm pair runs at the densest: 7.2 mA of tail at the slow corner is 0.24 mA per um on each side,
+and a 150 mV wave moves one side to about 0.45 mA per um, within the model's 0.5 mA per um at 100 C.
+
+Both tails carry a bleed (10 uA in the bench) so that the idle pair's emitters cannot float up towards
+SDO. The idle pair still costs capacitance, because its two base-emitter junctions connect SDO to REP
+through a node that only the bleed holds.
 
 Stack rule
 ~~~~~~~~~~
 
-The tail mirror under ``tterm`` must stay out of saturation at the lowest SDO. The figures below are
-from the testbench at the slow corner run at 0 C and 2.375 V, at the FFE peak (13.3 mA into 75 ohm):
+The tail mirror in ``zcode_dac`` needs 0.35 V. The worst case is the FFE peak held at REP while a
+150 mV wave from the cable pulls SDO down, which steers the whole tail into the REP-side device. The
+bench holds the FFE peak static (main and post taps into SDO), steps the far end down by 300 mV and reads
+the operating point. Worked at the slow corner at 0 C and 2.375 V (corner ``slow_cold``):
 
-======================================================  =========
-item                                                    value
-======================================================  =========
-SDO lowest (vcc - 1.04 V)                               1.332 V
-less V_BE of Q13                                        0.80 V
-``tterm`` lowest                                        0.530 V
-less the mirror minimum (V_CE 0.3 V, 50 mV of R_E)      0.35 V
-margin                                                  0.18 V
-======================================================  =========
+=====================================================  ==========  ==========
+item                                                   75 ohm      50 ohm
+=====================================================  ==========  ==========
+FFE peak (main + post codes)                           12.0 mA     18.0 mA
+tail at the corner's match code                        3.56 mA     5.11 mA
+REP at the peak                                        1.344 V     1.352 V
+SDO under the wave                                     1.172 V     1.175 V
+less V_BE of the REP-side device and its R_E drop      0.919 V     0.921 V
+tail node                                              0.424 V     0.431 V
+margin over 0.35 V                                     74 mV       81 mV
+=====================================================  ==========  ==========
+
+At 75 ohm the 0.919 V splits into 0.848 V of V_BE (Q15 with the whole tail) and 71 mV across R3 and
+r_E. With the earlier 13.25 mA peak (main 72, post 34) the same operating point puts the tail at 0.332 V,
+18 mV short, so the peak stays near 12.0 mA (for example main 66, pre 0, post 30). The largest peak that
+fits at 75 ohm is about 13.0 mA.
+
+What that costs the eye is an estimate. The channel is linear and the taps are current steering, so the
+eye scales with the tap currents when their ratio is kept. Going from a 13.25 mA peak to 12.0 mA takes
+about 9% off the eye, so the 169 mV (typ) and 161 mV (slow) of the first transistor lane would become
+about 153 mV and 146 mV. This leaves out the slower edges of the degenerated termination (see Results),
+which only a lane run can price.
 
 Predriver
 ---------
 
 The predriver is a pair of input emitter followers and a differential pair whose collectors drive the
-tap bases directly. The followers (0.3 mA each) move the data pair down by one V_BE, so the pair
-collectors can sit well below vcc without saturating the pair. The pair (3 emitters a side, 5 mA)
-steers its tail between two 70 ohm loads, which return to vcc through one common 102 ohm resistor
-(R3). The whole tail flows in R3 whatever the data, so R3 sets the high level near vcc - 0.53 V and
-the loads set a swing of about 370 mV. A 0.6 pF cmim from vcc to the common node keeps it still while
-the tap bases draw their switching charge. The sink drains hang below rppd as before (1.5 kohm under
-each follower), and the tail node sits two V_BE below vcc, so no MOS drain comes near 1.6 V.
+tap bases directly, with a high level near vcc - 0.53 V and a swing of about 370 mV. Its own figures
+are in ``benches/blocks/predriver.sp``. Note that V_CE of a pad-side device at its turn-off and its
+forward V_BC at the FFE peak add up to about vcc - SDO lowest + V_BE + 0.1 V whatever level the
+predriver sets, so the predriver can only trade one against the other.
 
-==================================  ===========================
-output level                        value (typ)
-==================================  ===========================
-high level                          1.968 V (vcc - 0.53 V)
-low level                           1.601 V
-swing, single ended                 367 mV
-20-80% rise / fall into main        19.7 ps / 9.2 ps
-delay, input to output crossing     9.7 ps
-power                               14.6 mW
-==================================  ===========================
-
-The high level is set by the collector-emitter voltage of the tap devices. A tap device starts and
-stops conducting while its collector is still at the high level, and at that moment its emitter sits
-one V_BE below the base that is still rising, less the dip while the two bases cross. The main dump
-side Q2 is the worst case, because its collector returns to vcc through only 40 ohm. Counted this way
-its V_CE comes to about 1.0 V more than vcc - V_high, and it falls by as much as the high level rises.
-With the earlier output followers (high level vcc - 0.88 V) the lane showed 1.81 V on Q2 and 1.83 V on
-the predriver pairs at typ. R3 puts Q2 at 1.55 V at the slow corner at 0 C, the worst of the four
-columns in Results, and every other conducting npn13G2 stays below it.
-
-About 1 mA of the tail flows in R6 (750 ohm) from the tail node to vss instead of the NMOS sink. That
-current follows vcc - 2 V_BE, so the high level rises with the tap V_BE when the chip is cold, and the
-part of the drop that R6 carries is a resistor ratio that does not move with the rppd corner. Without
-R6 the slow corner at 0 C came out 0.05 V above typ on Q2, and with it the four columns stay within
-0.03 V.
-
-The price is forward bias on the conducting pad-side devices at the FFE peak, where the base now sits
-0.52 to 0.55 V above SDO. At typ the FFE peak moves by less than 2 mV when the high level is swept
-from vcc - 0.41 V to vcc - 0.77 V. At the slow corner, where the junction turns on earliest, it loses
-3 mV (0.3%) at our level. The FFE peak swing in Results is 2 to 8 mV below that of the followers,
-mostly from the slower settling of the tap bases. With static ones the forward-biased collector
-junction of Q1, and the 70 ohm source at its base in place of a follower, add about 7 fF at SDO, so
-the worst return loss is 0.3 dB (typ) to 0.45 dB (slow) lower than with the followers. Note that V_CE
-of Q2 at its turn-off and the forward V_BC of Q1 at the FFE peak add up to vcc - SDO lowest + V_BE +
-0.1 V, about 2.07 V at typ, for any level the predriver sets. With this output stage the predriver can
-only trade one against the other, and it cannot hold both 1.55 V and 0.4 V.
-
-The predriver testbench (``benches/blocks/predriver.sp``) gives the table above. Across the corners
-the high level is vcc - 0.52 V (fast, and slow at 0 C) to vcc - 0.56 V (slow), the swing 354 to
-370 mV, the 20-80% edges 8 to 23 ps, the delay 8 to 12 ps and the power 12.5 to 16.5 mW. The largest
-MOS drain voltage is 1.31 V (fast). The input pair reaches a forward V_BC of 0.16 V at the slow corner
-and its own V_CE stays below 1.38 V. In the 50 ohm mode (main 127 codes, FFE off) Q2 reaches 1.55 V
-at typ and 1.57 V at the slow corner at 0 C, inside the model's 1.6 V but above our 1.55 V target.
-
-One predriver design serves all three taps, sized for main (Q1 and Q7, 8 emitters, plus 15 fF of route
-on each output). Three predrivers take about 44 mW, still well above the 9 mW that the power budget
-allows.
+The largest conducting V_CE of Q1 at ``slow_cold_high`` is 1.496 V with the predriver of commit 9f4af63
+and 1.410 V with the predriver of commit 1fe7474, both in the out_stage bench at the match and with FFE
+on and off at both loads. SDO's high level now sits lower by the standing half tail in the load (about
+130 mV at that corner), which is why Q1 is further from 1.6 V here than with the old termination.
 
 Pad
 ---
@@ -173,118 +187,138 @@ a cmim of 8.2 um x 8.2 um (102 fF). Pad and ESD come to 198 to 203 fF at typ bet
 Capacitance at SDO and REP
 --------------------------
 
-The figures below are estimates from the model cards at the typical operating point, except the pad,
-which was simulated. The return loss that the testbench measures includes all of them.
+Because the termination is active, its share of the SDO admittance is not a plain capacitor. The bench
+prints the effective capacitance Im(Y) / (2 pi f) at 5 GHz, which is what sets the return loss, and the
+items below split it at the slow corner (the cap corner) into 75 ohm with static ones. Items marked
+"removed" are the change when that part is taken out of the bench deck. The others are the model's
+junction capacitances at the operating point and the route values.
 
-=============================================================  ========  ================
-SDO item                                                       typ, fF   cap corner, fF
-=============================================================  ========  ================
-pad and ESD                                                    200       214
-route to pad and filter tap (cap_cpara 15 fF, filter 3 fF)     18        20
-tap collectors Q1, Q3, Q5 (11 emitters: C_BC and C_CS)         28        31
-termination Q13: half of C_BE to ``tterm``, and C_CS           50        58
-total (limit 350 fF at the cap corner)                         296       323
-=============================================================  ========  ================
+=================================================================  ========  ===================
+SDO item                                                           fF        found by
+=================================================================  ========  ===================
+pad and ESD                                                        214.5     removed
+route to the pad (C1, 15 fF) and filter tap (3 fF)                 19.5      values at the corner
+tap collectors Q1, Q4, Q6 (C_BC and C_CS)                          40.1      operating point
+idle 50 ohm pair Q16, Q17, R4, R5                                  40.4      removed
+75 ohm pair Q14 (C_CS) and R2                                      11        operating point
+sum of the passive items (limit 350 fF at the cap corner)          325.5
+active 75 ohm pair as a whole, at 5 GHz                            -27.1     removed
+effective at 5 GHz (bench, ``sdo_cap_5ghz_ff_1_75``)               292.4
+=================================================================  ========  ===================
 
-=============================================================  ========
-REP item                                                       typ, fF
-=============================================================  ========
-Q14 base to collector (cjc, cjep, cbco)                        23
-replica collectors Q7, Q9, Q11                                 11
-route (cap_cpara 5 fF) and filter tap                          8
-standing sink collector in ``cgm_bias`` (estimate)             10
-R_rep                                                          1
-total                                                          53
-=============================================================  ========
+The active pair's impedance rises with frequency like an inductor, so at 5 GHz it takes back more than
+its own junctions add.
 
-Because SDO and REP move together with the data, the base-emitter capacitance of Q14 (about 42 fF as
-seen from REP) is charged only by their difference and is left out of the REP total. The REP time
-constant is then about 250 ohm x 53 fF = 13 ps. The cell's own share is 43 fF. Q14 is the largest
-item, and it is fixed by the termination's geometry.
+REP is driven alone at 1 GHz for its figure, so the base-emitter capacitance of the REP-side devices
+counts in full here. On a data edge SDO moves with REP and most of it is not charged, so REP's 20-80%
+edge in Results is the figure that matters for the eye.
+
+=================================================================  ========  ===================
+REP item (1 GHz)                                                   fF        found by
+=================================================================  ========  ===================
+route C2 (5 fF), filter tap (3 fF), sink collectors (10 and 8 fF)  26.5      removed
+replica collectors Q8, Q10, Q12 (C_BC and C_CS)                    14.9      operating point
+REP-side device Q15 of the active pair                             32.4      removed
+idle 50 ohm pair Q16, Q17                                          45.6      removed
+R_rep and the rest                                                 1
+total (bench, ``rep_cap_1ghz_ff_75``)                              120.3
+=================================================================  ========  ===================
+
+With all of it charged, REP would have a time constant of 275 ohm x 120 fF = 33 ps at this corner. In
+the transient REP's 20-80% edges come out within about 1 ps of SDO's at 75 ohm. With the undegenerated
+pair REP was the faster node (22 ps against 26 ps for SDO at the slow corner), and the termination now
+holds SDO back to REP's pace on every edge.
 
 Results
 -------
 
-``benches/blocks/out_stage.sp`` runs the three predrivers, the output stage, ``pad_esd`` and a 75 ohm
-load to vcc. Tails come from ideal sinks. I_u follows V_T ln 8 / R_ptat with an rppd R_ptat, as
-``cgm_bias`` does, so the matching code moves with the corner. The bench first finds the code n where
-SDO equals REP with static ones, and runs everything else at that code with Δ = 0. FFE off is main
-86 codes (10.75 mA). FFE on is main 68, pre 8 and post 30 codes. The column "slow, 0 C" is the slow
-corner run at 0 C, which is where the stack rules are set.
+``benches/blocks/out_stage.sp`` runs the three predrivers, the output stage, ``pad_esd`` and the load to
+vcc through a far-end source. Tails come from bench sinks. I_u = V_T ln 8 / R_ptat with R_ptat built of
+R_rep units (7 + 1/4 + 1/32 of them, 1.82 kohm), as ``cgm_bias`` makes it, and REP takes the standing
+current (n0 + beta n) I_u / 8 from two bench sinks. The other pair idles on a 10 uA bleed. For each load
+the bench:
 
-================================================  ===========  ===========  ===========  ===========
-figure                                            typ          slow         fast         slow, 0 C
-================================================  ===========  ===========  ===========  ===========
-I_u (uA)                                          12.92        14.50        13.20        10.81
-matching code, 75 ohm                             106.6        117.7        96.4         116.2
-matching code, 50 ohm                             160.0        177.0        144.7        174.5
-SDO high level (V)                                2.448        2.310        2.577        2.328
-SDO low level (V)                                 1.646        1.511        1.771        1.524
-launch amplitude, FFE off (mVpp)                  802          800          807          804
-SDO - REP, static zeros (mV)                      0.04         0.40         0.18         0.26
-SDO - REP, static ones (mV)                       -2.15        -1.71        1.58         0.48
-SDO rise / fall, 20-80% (ps)                      23.2 / 23.1  26.0 / 25.7  21.1 / 21.6  25.4 / 25.5
-REP rise / fall, 20-80% (ps)                      18.3 / 16.5  22.1 / 19.9  15.4 / 14.2  21.0 / 19.3
-SDO rise / fall, 10-90% (ps)                      37.2 / 36.3  41.8 / 40.4  33.8 / 34.0  40.8 / 40.2
-Z_out at 100 MHz, static ones (ohm)               81.0         84.5         79.5         82.5
-Z_out at 100 MHz, static zeros (ohm)              80.8         84.4         79.3         82.4
-return loss, worst to 5 GHz (dB)                  11.8         10.1         13.0         10.6
-FFE peak swing (mVpp)                             1006         999          1010         1005
-SDO lowest at the FFE peak (V)                    1.452        1.319        1.577        1.332
-``tmain`` lowest, FFE on (V)                      0.891        0.773        1.024        0.749
-``tterm`` lowest, FFE on (V)                      0.682        0.610        0.791        0.530
-V_CE of Q2, static zeros (V)                      1.04         1.00         1.06         1.03
-V_CE of Q14, static ones (V)                      1.62         1.57         1.64         1.65
-largest V_CE, conducting npn13G2, FFE off (V)     1.536        1.521        1.536        1.550
-largest V_CE, conducting npn13G2, FFE on (V)      1.530        1.513        1.530        1.543
-largest V_CE, predriver HBTs (V)                  1.31         1.17         1.34         1.38
-largest V_CE, conducting npn13G2v (V)             1.82         1.76         1.83         1.85
-pad-side base above SDO, FFE on (V)               0.535        0.519        0.537        0.549
-largest predriver MOS drain (V)                   1.18         1.07         1.32         1.00
-================================================  ===========  ===========  ===========  ===========
+1. fits beta: it finds the match code n (SDO = REP, FFE off, static ones) at the register beta, at beta
+   + 6 and at a secant step, and prints the beta that would put Z_out at 100 MHz on the load;
+2. measures Z_out at 100 MHz and the return loss from 10 MHz to 5 GHz in both static states, at the
+   register beta and its match code;
+3. steps the far end by twice a 150 mV wave, both ways and in both states, and prints the worst return
+   loss 2 dV_SDO / dV_far - 1, read 0.4 to 0.6 ns after the step;
+4. works the stack rule above;
+5. runs the 64-bit pattern with FFE off (main 86 or 127 codes) and on (peak 12.0 or 18.0 mA), for the
+   edges, the launch amplitude and the largest V_CE of all 29 HBTs while each carries more than 1 uA.
 
-The lowest ``tmain`` (0.75 V at the slow corner at 0 C) is the short dip while the main pair crosses
-over, well above the 0.35 V rule now that the predriver high level sits at about vcc - 0.53 V.
+Each figure below was printed by ``make bench BENCH=out_stage CORNER=<corner>`` on the committed deck,
+at the corner named in the column.
 
-Z_out depends on the termination code offset Δ as follows (static ones, Δ added to the termination
-tail only):
+======================================  ==============  ==============  ==============  ==============
+75 ohm                                  typ             slow            fast            slow_cold
+======================================  ==============  ==============  ==============  ==============
+I_u (uA)                                29.41           33.37           29.76           24.71
+match code n                            114             150             91              144
+beta that matches Z_out (code)          91.07           91.26           90.72           91.07
+Z_out, ones / zeros (ohm)               75.03 / 74.91   75.25 / 75.16   74.76 / 74.64   75.02 / 74.91
+Z_out error, worse state (%)            0.12            0.34            0.49            0.12
+return loss to 5 GHz (dB)               9.81            8.61            10.83           8.97
+150 mV wave return loss (dB)            14.46           25.51           9.65            16.32
+launch amplitude, FFE off (mVpp)        804.5           799.7           805.1           803.3
+SDO rise / fall, 20-80% (ps)            32.3 / 27.2     36.9 / 30.8     28.4 / 25.1     35.9 / 29.3
+REP rise / fall, 20-80% (ps)            31.8 / 27.2     37.8 / 32.0     26.8 / 23.7     36.7 / 30.5
+SDO capacitance at 5 GHz, ones (fF)     256.8           292.4           233.0           279.9
+REP capacitance at 1 GHz (fF)           108.8           120.3           99.2            116.5
+stack margin over 0.35 V (mV)           245             79              404             74
+======================================  ==============  ==============  ==============  ==============
 
-==========  ===========================  ===========================  ===========================
-load        typ, Δ = 0 / 6 / 12          slow, Δ = 0 / 6 / 12         fast, Δ = 0 / 6 / 12
-==========  ===========================  ===========================  ===========================
-75 ohm      81.0 / 77.2 / 73.8           84.5 / 80.9 / 77.6           79.5 / 75.0 / 71.1
-50 ohm      55.8 / 54.0 / 52.3           58.5 / 56.9 / 55.3           53.9 / 52.0 / 50.3
-==========  ===========================  ===========================  ===========================
+======================================  ==============  ==============  ==============  ==============
+50 ohm                                  typ             slow            fast            slow_cold
+======================================  ==============  ==============  ==============  ==============
+match code n                            166             217             132             207
+beta that matches Z_out (code)          59.38           59.67           59.14           59.84
+Z_out, ones / zeros (ohm)               50.16 / 50.04   50.37 / 50.40   50.13 / 50.01   50.45 / 50.33
+Z_out error, worse state (%)            0.33            0.80            0.25            0.90
+return loss to 5 GHz (dB)               13.38           11.57           14.75           12.18
+150 mV wave return loss (dB)            13.34           23.18           9.12            14.74
+launch amplitude, FFE off (mVpp)        790.3           784.5           792.7           789.4
+SDO rise / fall, 20-80% (ps)            26.9 / 21.7     30.8 / 26.7     23.8 / 19.2     29.7 / 24.1
+REP rise / fall, 20-80% (ps)            30.9 / 25.6     36.9 / 30.7     26.1 / 22.3     35.5 / 28.8
+stack margin over 0.35 V (mV)           250             83              402             81
+======================================  ==============  ==============  ==============  ==============
 
-Z_out falls more slowly with Δ than 1/n would suggest, because about 10 ohm of it (2 r_E, the
-ideality of the pair and its base terms) does not scale with the tail. At typ a Δ of about 10 codes
-brings the 75 ohm case to 75 ohm, and the 50 ohm case needs about 21 codes, more than the 5 and 12
-codes assumed so far. The spread of Z_out over the corners at a fixed Δ is about 6%.
+Z_out is read at 100 MHz and the return loss is the worse of both static states from 10 MHz to 5 GHz.
+The wave return loss is the worst of both states and both step directions.
+
+Safe operation, both loads, FFE off and on, largest conducting V_CE in volts:
+
+==========================================  ======  ======  ======  =========  ==============
+device                                      typ     slow    fast    slow_cold  slow_cold_high
+==========================================  ======  ======  ======  =========  ==============
+Q1, main pad side (npn13G2)                 1.313   1.310   1.264   1.393      1.410
+largest npn13G2, predrivers included        1.318   1.310   1.399   1.393      1.410
+Q2, Q3, main dump side (npn13G2v)           1.575   1.629   1.498   1.669      1.692
+Q15, Q17, REP-side termination (npn13G2v)   1.809   1.814   1.805   1.840      1.841
+devices over their limit                    0       0       0       0          0
+==========================================  ======  ======  ======  =========  ==============
+
+The largest npn13G2v is Q17 in every column. Crossed corners (same bench):
+
+=====================================  ==============  ==================  ==================
+figure                                 fast_hot_low    slow_fast_passives  fast_slow_passives
+=====================================  ==============  ==================  ==================
+Z_out error, 75 ohm / 50 ohm (%)       0.13 / 0.11     3.83 / 5.01         3.82 / 4.74
+return loss to 5 GHz, 75 ohm (dB)      10.40           9.25                9.94
+150 mV wave return loss, 75 ohm (dB)   16.99           16.56               16.44
+stack margin, 75 ohm (mV)              182             162                 341
+largest npn13G2 / npn13G2v V_CE (V)    1.202 / 1.754   1.257 / 1.764       1.369 / 1.830
+devices over their limit               0               0                   0
+=====================================  ==============  ==================  ==================
 
 Large-signal return loss
 ------------------------
 
-The loop and the AC return loss describe small signals. The termination pair is not degenerated and
-its tail is about 1.4 mA, so it can move the pad current by only about +/-0.7 mA. A wave returning from
-the cable that needs more current than that is not absorbed. To see the size of the effect, the bench holds
-the taps static and steps the far end of the 75 ohm load by twice an incident wave (so that a matched
-pad would move by exactly the wave). The reflection coefficient is then 2 dV_SDO / dV_far - 1, read
-0.4 ns after the step.
-
-=========================  =============  =============  =============
-incident wave              typ, Γ         slow, Γ        slow, return loss
-=========================  =============  =============  =============
-10 mV                      0.03 to 0.05   0.06           23.9 to 24.5 dB
-50 mV                      0.16 to 0.20   0.13 to 0.16   16.2 to 17.4 dB
-150 mV                     0.64 to 0.67   0.56 to 0.59   4.6 to 5.0 dB
-=========================  =============  =============  =============
-
-The ranges cover both static states and both step directions. The AC return loss at 100 MHz at the
-slow corner is 24.4 dB, which agrees with the 10 mV step. At 150 mV the pad sees mostly the open
-termination (Γ near 0.6). The active termination absorbs reflections of a few tens of millivolts
-only, which is the expected limit of an undegenerated pair on a 1.4 mA tail. On a 75 ohm cable with 14 dB of loss at 5 GHz, waves coming back
-from the far end are small, but a large discontinuity near the pad (a package or connector step) will
-be reflected a second time. With the 806 mV launch (800 mV measured) the 10-90% edges at SDO are
-41.4 ps (rise) and 39.7 ps (fall) at the slow corner. The loop is unchanged. A degenerated or larger
-termination tail would widen the linear range at the cost of gm per unit current and of SDO
-capacitance.
+A 150 mV wave from the cable needs 2 mA from the pair at 75 ohm (3 mA at 50 ohm) to be absorbed, and a
+pair can give at most half its tail either way. The undegenerated pair of the first cut matched 75 ohm
+with only 1.4 mA of tail, so the same wave came back at 4.6 to 5.0 dB at the slow corner. With R_E
+taking about half of Z_out, the gm term needs n to be about 2.5 times larger, and the tail is 2.7 to
+5.0 mA at 75 ohm. The wave is then absorbed almost whole where the tail is large (25.5 dB at the slow
+corner, 5.0 mA) and partly clipped where it is small (9.65 dB at the fast corner, 2.7 mA, with R_E at
+the low end of rppd). The fast corner is therefore the one to watch for this figure.

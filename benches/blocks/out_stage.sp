@@ -77,16 +77,17 @@ Crpre rpre 0 15f
 Crmain rmain 0 30f
 Crpost rpost 0 20f
 
-* termination tails: the mode's pair gets n units, the idle pair its bleed
-It75 tail75 0 {(1-mode)*floor(nterm+0.5)*iu+mode*bleed}
-It50 tail50 0 {mode*floor(nterm+0.5)*iu+(1-mode)*bleed}
+* termination tails: the mode's pair gets n units, and both carry the bleed
+It75 tail75 0 {(1-mode)*floor(nterm+0.5)*iu+bleed}
+It50 tail50 0 {mode*floor(nterm+0.5)*iu+bleed}
 Ct75 tail75 0 40f
 Ct50 tail50 0 50f
 
-* standing REP current, 7 I_u from cgm_bias and beta n I_u / 8 from zcode_dac
+* standing REP current, 7 I_u from cgm_bias and beta n I_u / 8 from zcode_dac, with their collectors
 Istand rep 0 {7*iu}
 Irepsink rep 0 {betacode/128*floor(nterm+0.5)*iu/8}
 Cstand rep 0 10f
+Crepsink rep 0 8f
 Cfsdo sdo 0 3f
 Cfrep rep 0 3f
 
@@ -140,7 +141,7 @@ foreach load 75 50
   else
     alterparam mode = 1
     alterparam rload = 50
-    set beta = 60
+    set beta = 59
     set peak_main = 99
     set peak_post = 45
     set ffe_off_main = 127
@@ -215,17 +216,17 @@ foreach load 75 50
     alterparam spre = $state
     alterparam spost = $state
     reset
-    ac dec 40 10meg 5g
+    ac lin 500 10meg 5g
     let zout = 1/(1/v(sdo) - 1/$load)
     let rloss = -db((zout - $load)/(zout + $load))
     let zmag = mag(zout)
     meas ac z100 find zmag at=100meg
     meas ac rlmin min rloss
     let ysdo = imag(1/v(sdo))
-    meas ac csdo find ysdo at=1g
-    let csdo_ff = 1e15*csdo/(2*pi*1e9)
+    meas ac csdo find ysdo at=5g
+    let csdo_ff = 1e15*csdo/(2*pi*5e9)
     echo "zout_{$state}_$load = $&z100"
-    echo "sdo_cap_ff_{$state}_$load = $&csdo_ff"
+    echo "sdo_cap_5ghz_ff_{$state}_$load = $&csdo_ff"
     let zerr = 100*abs(z100/$load - 1)
     if zerr gt $zerr_worst
       set zerr_worst = "$&zerr"
@@ -246,7 +247,7 @@ foreach load 75 50
   reset
   ac lin 1 1g 1g
   let crep_ff = 1e15*imag(1/v(rep))/(2*pi*1e9)
-  echo "rep_cap_ff_$load = $&crep_ff"
+  echo "rep_cap_1ghz_ff_$load = $&crep_ff"
   alterparam acrep = 0
 
   * 150 mV wave from the cable
