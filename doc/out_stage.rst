@@ -139,17 +139,17 @@ The tail mirror in ``zcode_dac`` needs 0.35 V. The worst case is the FFE peak he
 bench holds the FFE peak static (main and post taps into SDO), steps the far end down by 300 mV and reads
 the operating point. Worked at the slow corner at 0 C and 2.375 V (corner ``slow_cold``):
 
-=====================================================  ==========  ==========
-item                                                   75 ohm      50 ohm
-=====================================================  ==========  ==========
-FFE peak (main + post codes)                           12.0 mA     18.0 mA
-tail at the corner's match code                        3.56 mA     5.11 mA
-REP at the peak                                        1.344 V     1.352 V
-SDO under the wave                                     1.172 V     1.175 V
-less V_BE of the REP-side device and its R_E drop      0.919 V     0.921 V
-tail node                                              0.424 V     0.431 V
-margin over 0.35 V                                     74 mV       81 mV
-=====================================================  ==========  ==========
+=====================================================  =================  =================
+item                                                   75 ohm             50 ohm
+=====================================================  =================  =================
+FFE peak (main + post codes)                           12.0 mA (66 + 30)  18.0 mA (99 + 45)
+tail at the corner's match code                        3.56 mA            5.11 mA
+REP at the peak                                        1.344 V            1.352 V
+SDO under the wave                                     1.172 V            1.175 V
+less V_BE of the REP-side device and its R_E drop      0.919 V            0.921 V
+tail node                                              0.424 V            0.431 V
+margin over 0.35 V                                     74 mV              81 mV
+=====================================================  =================  =================
 
 At 75 ohm the 0.919 V splits into 0.848 V of V_BE (Q15 with the whole tail) and 71 mV across R3 and
 r_E. With the earlier 13.25 mA peak (main 72, post 34) the same operating point puts the tail at 0.332 V,
