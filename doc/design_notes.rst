@@ -196,6 +196,49 @@ now holds about 5 uA in the mirror from power-up, and the worst conducting V_CE 
 PMOS feeding its reference ran out of headroom. A larger helper emitter lowers that node by 70 mV,
 and the ratio is now 1.002 at every corner.
 
+**Main dump side over vce_max at 2.625 V and 0 C.** With the termination rebuilt, the output stage
+bench at the slow corner, 0 C and 2.625 V put Q2 (npn13G2, main dump side) at 1.642 V into 75 ohm. The
+device turns off with its collector at vcc while its emitter is held by the rising Q1, so a collector
+resistor cannot help. The dump side is now 32 um of npn13G2v with the collector on vcc (1.692 V against
+2.2 V there). It switches about 40 mV off centre, which moves the SDO edges by 2 to 3 ps at typ.
+
+**A large 50 ohm termination pair costs return loss while idle.** A 50 ohm pair of 20 um put about 48 fF
+on SDO in the 75 ohm mode, and the return loss at the slow corner fell to 8.34 dB (8.62 dB with 15 um).
+Both pairs are now 15 um a side. The price is a larger r_E share of Z_out (12.6% at 50 ohm), which shows
+as 3.8% and 5.0% Z_out errors at the crossings of passives against transistors.
+
+**Too small a 75 ohm pair leaves no stack.** With 10 um a side the pair needed beta 96 and n 169 at the
+slow corner, and the stack margin fell to 28 mV. It was rejected for 15 um.
+
+**The 13.25 mA FFE peak does not fit the degenerated pair.** At the slow corner at 0 C the tail node fell
+to 0.332 V under the old peak, 18 mV short of the mirror's 0.35 V. About 13.0 mA is the largest peak that
+fits, and the FFE codes hold it near 12.0 mA (74 mV of margin with a 150 mV wave).
+
+**Bench parameters in B-source braces.** ``alterparam`` did not update parameters inside B-source
+expressions, so the output stage bench's sweeps ran at their first value. The bench drives those nodes
+from DC sources that ``alter`` reaches.
+
+Logic
+-----
+
+**Lock after an open load far below the match.** Votes taken while n was clamped at the bottom stayed in
+the lock history, so when a good cable was attached the first up vote completed the up-and-down rule and
+lock rose at n = 16 against a match near 110. Votes taken at a rail now clear the history. The slip is
+kept as the logic bench's fault.
+
+**Ones count miscounted in Icarus.** Icarus 13 returned wrong values for ``$countones`` of an indexed
+part-select inside a loop, so the ones window was wrong and the sparse-data case moved n at 10% ones. The
+count is written out as additions.
+
+**Word-clock paths too long.** A first estimate of the logic at the slow corner gave -3.1 ns of setup
+slack (-6.1 ns before the ones count was split). The ones count is pipelined from the held word, the
+replica divider uses shift-and-add and long division with no adder wider than 17 bits, and a tracking
+decision is spread over three clocks.
+
+**Stale replica codes at lock.** Read at the moment of lock, the replica code was 821 against 818,
+because it had not yet followed the FFE codes that load at lock. The training entry now stops 0.5 us
+after lock.
+
 Channel
 -------
 
