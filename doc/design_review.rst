@@ -229,3 +229,94 @@ Found while building
      - Not fixed in the block bench. The adapt bench, which carries the return-loss row, must
        sweep up to and including 5 GHz.
      - Open: the adapt bench's return-loss row.
+
+Third look: a termination for large waves
+-----------------------------------------
+
+The output stage bench confirmed case 17, so the termination became one degenerated npn13G2v pair for
+each mode, with replica codes round(8 c (n0 / n + beta)) and a standing current at REP with a part in
+proportion to n. A first version with eight binary-weighted degenerated slices was broken by a fresh
+reviewer (cases 23 to 27), and the pair version was read by another (cases 28 to 32).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 23
+     - 20 um of emitter over 255 binary units is 0.08 um a unit, below the model's 1 um. Units large
+       enough for the wanted r_E put about 930 fF at SDO (2 to 3 dB of return loss), and minimum-size
+       small slices leave Z_out about 9% high.
+     - blocking
+     - No slices. One degenerated pair per mode, sized so that 2 r_E stays under about 6% of Z_out.
+     - SDO's capacitance itemised in the output stage's notes; ``adapt.return_loss_db``,
+       ``adapt.zout75_ohm`` and ``adapt.zout50_ohm`` at every corner.
+   * - 24
+     - A tail with no current (an idle pair) charges up towards SDO, and at the next code step its
+       mirror conducts at 2.35 to 2.4 V against 2.2 V (fast corner, tracking between 95 and 96).
+     - serious
+     - Both tails carry a bleed of at most 20 uA at all times.
+     - The safe-operating counts of the adapt and lane benches at every corner; a code step after a run
+       at code 0 in the ``zcode_dac`` bench at the fast corner.
+   * - 25
+     - The degeneration resistors of 255 narrow units put about 26 fF more at SDO, and floating
+       emitters of off slices 10 to 15 fF, so SDO reaches about 370 fF and the return loss 7.9 dB.
+     - serious
+     - Four short and wide resistors of tens of ohms, itemised with the tail mirrors in SDO's budget.
+     - ``adapt.return_loss_db`` at every corner in both output states.
+   * - 26
+     - r_E does not track rppd (about x1.27 and x0.73 at the process corners against x1.10 and x0.90),
+       so Z_out / R_L moves by +2.0% at slow and 0 C and by -1.5 to -2.4% at fast.
+     - serious
+     - 2 r_E under about 6% of Z_out, r_E's spread listed in the impedance budget, trim sized for 4 mV.
+     - ``adapt.zout75_ohm`` and ``adapt.zout50_ohm`` at every corner and at the crossed corners.
+   * - 27
+     - The termination and REP's standing sink take 6.8 mW at 75 ohm and 9.7 mW at 50 ohm, more than the
+       6 mW budgeted.
+     - minor
+     - The power budget carries 5 mW at 75 ohm and 9 mW at 50 ohm for the pair version.
+     - ``lane.energy_pj_per_bit`` with the breakdown in the datasheet.
+   * - 28
+     - With n0 = 128 carried over, the pair version matches 75 ohm at n = 267 and 50 ohm at n = 395,
+       beyond the 8-bit code, so LOW rises on a good cable.
+     - serious
+     - n0 = 56 with I_u near 30 uA, so the match falls between codes 89 and 160 at 75 ohm and 132 and
+       235 at 50 ohm over the spreads.
+     - The logic bench's 75 ohm and 50 ohm lock cases at slow and fast parameters;
+       ``adapt.open_load_flag`` and ``adapt.low_load_flag`` with lock on good loads at every corner.
+   * - 29
+     - Slow corner, 0 C, 2.375 V, 75 ohm, FFE peak 12.5 mA: the loop sets the tail to 3.9 mA and a 150 mV
+       wave steers it all to the REP side, which leaves 0.341 V for the mirror against 0.35 V. The
+       50 ohm pair with 12 um misses by 45 mV and runs above 0.5 mA per um.
+     - serious
+     - The stack rule is worked with the corner's tail and the wave, the FFE peak held near 12.0 mA at
+       75 ohm, and the 50 ohm pair has about 22 um.
+     - The output stage bench's 150 mV wave at the slow corner at 0 C with its safe-operating count; the
+       stack rule in the output stage's notes; ``adapt.return_loss_wave_db`` at every corner.
+   * - 30
+     - 12 um devices give 2 r_E of 5.1 to 5.5 ohm, 10 to 11% of 50 ohm, moving +/-3.3% over the corners.
+       Sized for 6%, both pairs put about 44 fF on REP, which reaches about 83 fF (21 to 25 ps).
+     - serious
+     - Pairs sized for the impedance budget, REP's capacitance and the pad's rise re-itemised.
+     - The lane bench's SDO and REP edge times and eye rows at every corner; ``adapt.zout50_ohm``.
+   * - 31
+     - A beta n standing part with a fixed ratio while the codes use the beta register moves Z_out by
+       0.6 ohm between training and mission mode at 25% ones for a difference of 0.04 in beta, and a
+       50 uA idle bleed adds 0.6% with nothing to match it at REP.
+     - minor
+     - The beta register sets the ratio of the zcode DAC's second output, and the bleeds are at most
+       20 uA, both in the impedance budget.
+     - The logic bench's mission-tracking case and ``adapt.zout50_ohm`` at the codes reached in mission
+       mode.
+   * - 32
+     - After an open load n sits at 0, the selected pair has neither DAC current nor bleed, its tail
+       floats to about SDO - 0.27 V, and the first code step after a cable is attached puts 2.36 V on
+       the mirror (fast corner, 100 C).
+     - minor
+     - Both tails carry the bleed.
+     - The logic bench's open load followed by a good one, and the safe-operating count of the adapt
+       bench's runs.
