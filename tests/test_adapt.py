@@ -190,6 +190,11 @@ def test_a_flag_counts_only_without_lock():
         adapt.flag_figure(SimpleNamespace(flags_seen={"lock": None}), "low_load")
 
 
+def test_flags_on_good_loads_are_counted():
+    assert adapt.good_load_flags([training(), training()]) == 0
+    assert adapt.good_load_flags([training({"timeout": 150.0, "low_load": 150.0}, settling=None), training()]) == 2
+
+
 def test_settling_is_the_slower_lock_in_either_order():
     fast, slow = training(settling=20.0), training(settling=35.0)
     assert adapt.settling_figure([fast, slow], 300.0) == 35.0

@@ -259,6 +259,8 @@ class Runs:
             edges = eye.edge_times(time, voltage, low, high)
             figures[f"{node}_rise_ps"] = 1e12 * float(np.median(edges.rise))
             figures[f"{node}_fall_ps"] = 1e12 * float(np.median(edges.fall))
+        for edge in ("rise", "fall"):
+            figures[f"rep_minus_sdo_{edge}_ps"] = figures[f"rep_{edge}_ps"] - figures[f"sdo_{edge}_ps"]
         return figures
 
 
@@ -283,6 +285,11 @@ def flag_figure(result, flag):
     if flag not in seen or "lock" not in seen:
         raise MeasurementError(f"the training result holds no record of {flag} or lock")
     return int(seen[flag] is not None and seen["lock"] is None)
+
+
+def good_load_flags(results):
+    """Flags that rose while training on good cables, which must be none."""
+    return sum(result.flags_seen[flag] is not None for result in results for flag in ("open_load", "low_load", "timeout"))
 
 
 def settling_figure(results, limit_us):
@@ -385,6 +392,7 @@ def model_and_logic(setup, figures):
     figures["settling_us"] = settling_figure([results[cable] for cable in CABLES], TRAINING_LIMIT_US)
     figures["open_load_flag"] = flag_figure(results["open"], "open_load")
     figures["low_load_flag"] = flag_figure(results["low"], "low_load")
+    figures["good_load_flags"] = good_load_flags([results[cable] for cable in CABLES])
     found, mission = {}, {}
     for cable in CABLES:
         found[cable], mission[cable] = trained_codes(results[cable], cable, corner.beta_code[cable])
