@@ -320,3 +320,74 @@ reviewer (cases 23 to 27), and the pair version was read by another (cases 28 to
      - Both tails carry the bleed.
      - The logic bench's open load followed by a good one, and the safe-operating count of the adapt
        bench's runs.
+
+Review of the termination as built
+----------------------------------
+
+The built output stage departs from the plan in a few sizes (both pairs 15 um a side, 2 R_E of 38 ohm
+and 22.6 ohm, main's dump side npn13G2v, a predriver level that does not follow vcc, REP at about
+120 fF). A fresh reviewer read the specification and the plan with these changes, worked the cases below
+by hand and with small numerical models (not with ngspice), and found the beta codes, R_ptat, the r_E
+shares, both capacitance sums, the pad pole, the voltage limits of the npn13G2v devices and the match
+condition sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 33
+     - 50 ohm, rppd -10% and r_E +27%: the beta part of the replica is all rppd while 2 r_E (6.3 ohm)
+       is not, so Z_out comes to 52.8 ohm against 50.4 ohm (+4.8%) on top of the other terms, about
+       12.4% in all. The idle pair's 20 uA bleed puts about 4.7 kohm across the pad (-1.6% at 75 ohm),
+       which the loop cannot see.
+     - serious
+     - Not changed yet. The output stage bench shows 3.8% (75 ohm) and 5.0% (50 ohm) at the crossings
+       of passives against transistors and under 1% at typ, slow, fast and slow at 0 C. Longer,
+       narrower R_E (heads a smaller share) and a smaller bleed are the remedies if a row fails.
+     - ``adapt.zout75_ohm`` and ``adapt.zout50_ohm`` at every corner; the output stage bench at the
+       crossings (``doc/crossings.rst``).
+   * - 34
+     - 2.625 V, 0 C, rppd -10%: SDO idles at 2.528 V, and with a fixed predriver level the pad-side
+       npn13G2 of main could turn on at V_CE 1.65 to 1.78 V after a run of zeros.
+     - serious
+     - Checked by simulation: with the predriver's level held by a tail that does not follow vcc, the
+       largest conducting npn13G2 V_CE in the output stage bench is 1.410 V at the slow corner, 0 C and
+       2.625 V, and no device exceeds its limit at any of the eight corners and crossings.
+     - The output stage bench's safe-operating count at every corner and crossing; the lane's
+       ``soa_violations``.
+   * - 35
+     - The wave rule 2 R_E / Z_out >= 0.53 is not met on paper (0.507 at 75 ohm, 0.452 at 50 ohm). With
+       r_E counted and rppd -10%, r_E -27% at 0 C the reviewer's model gives 9.4 dB at 75 ohm.
+     - moderate
+     - The rule is taken on (2 R_E + 2 r_E) / Z_out. The output stage bench gives 9.65 dB at the fast
+       corner (the low-rppd, cold case), the worst of its corners.
+     - ``adapt.return_loss_wave_db`` (our own row, at least 8 dB) at every corner.
+   * - 36
+     - REP's 250 ohm x 120 fF is 30 ps, so the 20-80% edges come to about 40 ps at SDO and 44 ps at REP
+       at typ on the reviewer's two-node model, and about 6% of eye is lost against a 20 ps REP.
+     - moderate
+     - Carried in the eye budget. N = 3 (R_rep about 188 ohm) is the remedy if an eye row fails.
+     - The lane bench's eye rows and SDO and REP edges at every corner.
+   * - 37
+     - The match code depends only on R_rep / R_L. With R_rep 15% high the 50 ohm match sits near 235,
+       and a 49 ohm load would push n to 255 and raise LOW on a good cable.
+     - moderate
+     - Not changed yet. The output stage bench puts the 50 ohm match at 217 at the slow corner. A
+       smaller n0 (48, with R_ptat of 6.24 units) would centre both ranges and is the remedy if a lock
+       case fails.
+     - The logic bench's lock cases at the slow and fast parameters; ``adapt.low_load_flag`` and the
+       adapt bench's lock on good loads at every corner.
+   * - 38
+     - Main's 32 um dump side runs at 0.50 mA per um at 15.875 mA, and the 50 ohm pair at 7.5 mA at code
+       235 and 100 C. The constant-gm core cannot have both the pairs' geometry and density. Main's
+       40 mV switching offset distorts its pulse width by about 0.04 UI, which the jitter budget does not
+       carry. The termination and REP's sink take about 9.6 mW at 75 ohm and 13 mW at 50 ohm.
+     - minor
+     - The densities are at the model's rating and are listed in the output stage's notes. The duty term
+       and the power are carried in the model and the datasheet.
+     - The model's jitter run (``adapt.tj_ui``); ``lane.energy_pj_per_bit``.
