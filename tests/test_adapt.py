@@ -217,6 +217,8 @@ def test_trained_codes_of_training_and_mission():
     assert (found.mode, found.n, found.main, found.pre, found.post, found.beta) == (1, 108, 127, 0, 0, 59)
     assert [codes.n for codes in mission] == [111, 112]
     assert (mission[0].main, mission[0].post, mission[0].mode) == (66, 30, 1)
+    _, mission = adapt.trained_codes(training(mission=(113, 111, 112, 114)), 75, 87)
+    assert [codes.n for codes in mission] == [111, 114]
     found, mission = adapt.trained_codes(training(settling=None, n_trace=(128, 192, 255)), 75, 87)
     assert (found.n, found.main, mission) == (255, 86, [])
 

@@ -322,9 +322,10 @@ def trained_codes(result, cable, beta):
         print(f"* {cable} ohm: training never locked; transistor runs at its last n", file=sys.stderr)
         return Codes(mode=mode, n=max(1, int(result.n_trace[-1])), beta=beta).ffe_off(), []
     training = Codes(mode=mode, n=lock_code(result), beta=beta).ffe_off()
+    # Z_out falls as n rises, so the lowest and highest n visited hold the worst
     taps = result.taps
-    mission = [Codes(mode=mode, main=taps["main"], pre=taps["pre"], post=taps["post"], n=n, beta=beta)
-               for n in sorted(set(result.mission_n))]
+    visited = sorted({min(result.mission_n), max(result.mission_n)}) if len(result.mission_n) else []
+    mission = [Codes(mode=mode, main=taps["main"], pre=taps["pre"], post=taps["post"], n=n, beta=beta) for n in visited]
     return training, mission
 
 
