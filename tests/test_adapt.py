@@ -154,9 +154,10 @@ def test_output_impedance_and_return_loss_of_a_resistor_driver(tmp_path):
 @pytest.mark.parametrize("ohms, reflection", [(150.0, 1 / 3), (37.5, -1 / 3), (75.0, 0.0)])
 def test_wave_reflection_of_a_resistor_driver(tmp_path, ohms, reflection):
     runs = standin(tmp_path, f"rout sdo vcc {ohms}")
-    found = runs.wave(deck.Codes(), 75, True, "wave")
+    found, drift = runs.wave(deck.Codes(), 75, True, "wave")
     assert len(found) == 2
     assert found == pytest.approx([reflection, reflection], abs=2e-3)
+    assert drift < 1e-4
 
 
 def test_launch_of_a_switched_current(tmp_path):
@@ -248,4 +249,13 @@ def test_every_figure_of_a_resistor_driver(tmp_path):
     assert figures["launch_mvpp"] == pytest.approx(10 * 80 * 75.4 / 155.4, rel=5e-3)
     assert figures["balance75_training_ones_mv"] == pytest.approx(0.0, abs=1e-3)
     assert figures["sdo_low_ones_v"] == pytest.approx(2.5 - 10e-3 * (80 * 25 / 105), abs=1e-3)
+    assert figures["wave_drift_mv"] < 0.1
     assert figures["soa_violations"] == 0
+
+
+def test_wave_drift_of_a_slow_driver(tmp_path):
+    # 150 ohm at DC, 75 ohm fast: the pad still moves by millivolts a nanosecond after the wave
+    runs = standin(tmp_path, "rout sdo vcc 150\nrslow sdo slow 150\ncslow slow vcc 5p")
+    found, drift = runs.wave(deck.Codes(), 75, True, "wave")
+    assert drift > 2e-3
+    assert 0 < found[0] < 1 / 3

@@ -150,6 +150,11 @@ class Sweep(NamedTuple):
     balance: float
 
 
+class Wave(NamedTuple):
+    reflections: list
+    drift: float
+
+
 @dataclasses.dataclass
 class Runs:
     """tx_driver runs at one corner, with the devices whose safe-operating limits are checked."""
@@ -212,14 +217,17 @@ class Runs:
         self.check(log, name)
         column = read_table(table)
         time, pad = column["time"], column["v(sdo)"]
-        reflections, rest = [], None
+        reflections, drift = [], 0.0
+        middle = (SETTLED[0] + SETTLED[1]) / 2
         for when, size in STEPS:
             arrival = when + LINE_DELAY
             before = window_mean(time, pad, arrival - 0.4e-9, arrival - 0.05e-9)
             after = window_mean(time, pad, arrival + SETTLED[0], arrival + SETTLED[1])
+            halves = [window_mean(time, pad, arrival + start, arrival + stop) for start, stop in ((SETTLED[0], middle), (middle, SETTLED[1]))]
+            drift = max(drift, abs(halves[1] - halves[0]))
             if size:
                 reflections.append(wave_reflection(before, after, size * WAVE))
-        return reflections
+        return Wave(reflections, drift)
 
     def stress(self, codes, load, ones, name):
         """A short run with the pad open (load None) or on a resistor to vcc, for the safe-operating count; SDO's level."""
@@ -374,8 +382,10 @@ def measure(runs, found, mission, stress):
             figures[f"zout{cable}_ohm"] = furthest(impedances + points, cable)
         figures["return_loss_db"] = min(losses)
         for cable in CABLES:
-            reflections = [value for ones in (True, False) for value in waves[cable, ones].result()]
+            reflections = [value for ones in (True, False) for value in waves[cable, ones].result().reflections]
             figures["return_loss_wave_db" if cable == 75 else f"return_loss_wave{cable}_db"] = wave_return_loss_db(reflections)
+        # how far the pad still moves inside the read window, between its two halves
+        figures["wave_drift_mv"] = 1e3 * max(job.result().drift for job in waves.values())
         figures.update(launch.result())
         for (load, ones), job in pads.items():
             figures[f"sdo_{load}_{'ones' if ones else 'zeros'}_v"] = job.result()
