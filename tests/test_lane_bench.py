@@ -175,6 +175,81 @@ def test_a_missing_check_fails():
         soa.violations("soa 0 ce 1.0\n", devices)
 
 
+def write_raw(path, vectors, points=None, flags="real"):
+    names = list(vectors)
+    points = points if points is not None else len(vectors[names[0]])
+    header = ["Title: test", "Plotname: Transient Analysis", f"Flags: {flags}", f"No. Variables: {len(names)}",
+              f"No. Points: {points}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    values = np.column_stack([np.asarray(vectors[name], dtype="<f8") for name in names])
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + values.tobytes())
+    return path
+
+
+def soa_vectors(devices, level=0.5):
+    """Every vector the checks of devices read, at one level, with time from 0 to 9."""
+    vectors = {"time": np.arange(10.0)}
+    for device in devices:
+        for node in device.nodes.values():
+            if node not in netlist.GLOBAL_NODES:
+                vectors[f"v({node})"] = np.full(10, level)
+        if device.model.startswith("npn"):
+            vectors[f"i({soa.collector_current(device)})"] = np.full(10, 1e-3)
+    return vectors
+
+
+@pytest.mark.parametrize("late", [True, False])
+def test_violations_in_a_raw_file(tmp_path, late):
+    devices = netlist.flatten(netlist.parse([HIERARCHY]), "xtop n1 n2 vcc 0 top")
+    vectors = soa_vectors(devices)
+    # n2 is xq1's collector and xm1's gate: 1.7 V to their emitter and source, early or late in the run
+    step = 7 if late else 2
+    vectors["v(n2)"] = vectors["v(n2)"].copy()
+    vectors["v(n2)"][step] = 2.2
+    table = soa.read_raw(write_raw(tmp_path / "run.raw", vectors))
+    over = soa.violations_in(table, devices, table["time"] >= 5)
+    assert set(over) == ({"xtop.x1.xq1", "xtop.x1.xm1"} if late else set())
+    assert soa.worst_values(table, devices, table["time"] >= 0)[0, "ce"] == pytest.approx(1.7)
+
+
+def test_a_device_off_is_not_held_to_vce_max(tmp_path):
+    devices = netlist.flatten(netlist.parse([HIERARCHY]), "xtop n1 n2 vcc 0 top")
+    vectors = soa_vectors(devices)
+    vectors["v(n2)"] = np.full(10, 2.2)
+    vectors["i(@q.xtop.x1.xq1.qnpn13g2[ic])"] = np.full(10, 1e-9)
+    table = soa.read_raw(write_raw(tmp_path / "run.raw", vectors))
+    assert soa.worst_values(table, devices, table["time"] >= 0)[0, "ce"] == 0
+    assert soa.worst_values(table, devices, table["time"] >= 0)[0, "bc"] == pytest.approx(1.7)
+
+
+def test_a_missing_vector_or_a_broken_raw_file_fails(tmp_path):
+    devices = netlist.flatten(netlist.parse([HIERARCHY]), "xtop n1 n2 vcc 0 top")
+    vectors = soa_vectors(devices)
+    del vectors["v(xtop.inner)"]
+    table = soa.read_raw(write_raw(tmp_path / "run.raw", vectors))
+    with pytest.raises(ValueError):
+        soa.violations_in(table, devices, table["time"] >= 0)
+    with pytest.raises(ValueError):
+        soa.violations_in(table, [], table["time"] > 100)
+    with pytest.raises(ValueError):
+        soa.read_raw(write_raw(tmp_path / "short.raw", soa_vectors(devices), points=20))
+    with pytest.raises(ValueError):
+        soa.read_raw(write_raw(tmp_path / "complex.raw", soa_vectors(devices), flags="complex"))
+    (tmp_path / "text.raw").write_text("Title: test\nValues:\n0 1\n")
+    with pytest.raises(ValueError):
+        soa.read_raw(tmp_path / "text.raw")
+
+
+def test_read_raw_reads_what_ngspice_writes(tmp_path):
+    deck = ["raw file", "v1 a 0 pwl(0 0 1n 1)", "r1 a b 1k", "r2 b 0 3k", ".control", "tran 10p 1n",
+            "set filetype=binary", f"write {tmp_path / 'run.raw'}", ".endc", ".end"]
+    (tmp_path / "run.sp").write_text("\n".join(deck) + "\n")
+    subprocess.run(["ngspice", "-b", str(tmp_path / "run.sp")], capture_output=True, cwd=tmp_path, timeout=60, check=True)
+    table = soa.read_raw(tmp_path / "run.raw")
+    assert table["v(b)"] == pytest.approx(0.75 * table["v(a)"], abs=1e-9)
+    assert table["time"][-1] == pytest.approx(1e-9)
+
+
 def test_npn13g2v_has_the_wider_collector_limit():
     fast = netlist.Device("x1", "npn13g2v", {"c": "a", "b": "b", "e": "e", "bn": "0"})
     assert [limit for name, _expression, limit in soa.checks(fast) if name == "ce"] == [2.2]
@@ -283,7 +358,7 @@ def test_control_saves_only_what_is_read():
     found = driver_devices()
     devices = [device for device in found if device.model in netlist.DEVICES]
     settling = lane.settling_probes(found, deck.Codes())
-    lines = lane.control(devices, 40e-9, lane.TRANSISTOR_PROBES, settling, {"waves": "waves.txt"}, 0.0)
+    lines = lane.control(devices, 40e-9, lane.TRANSISTOR_PROBES, settling, {"waves": "waves.txt", "raw": "lane.raw"}, 0.0)
     saves = " ".join(line for line in lines if line.startswith(".save")).split()
     assert "all" not in saves
     assert "v(xdrv.t75)" in saves and "@q.xdrv.xz.xq50.qnpn13g2v[ic]" in saves and "v(xlane.xdrv.dmain_p)" in saves
@@ -361,72 +436,108 @@ def test_garbled_bits_give_a_lag_and_errors_not_a_stop():
 
 # retiming bench
 
-def tap_waves(bits, lag, start, centre=50e-12, shifts=None):
-    """Differential tap waves whose rows from start carry bits[k - lag + shift], edges half a UI from centre."""
+def tap_waves(bits, lag, starts, centre=50e-12, shifts=None):
+    """Differential tap waves whose row k, from starts[k], carries bits[k - lag + shift], crossing half a UI from centre."""
     shifts = shifts or {"pre": 1, "main": 0, "post": -1}
-    rows = 40
-    time = start - 2 * deck.UI + np.arange((rows + 4) * 100) * deck.UI / 100
+    time = np.arange(starts[0] - 2 * deck.UI, starts[-1] + 3 * deck.UI, 1e-12)
+    row = np.searchsorted(starts, time - centre + deck.UI / 2, side="right") - 1
     waves = {}
     for tap, shift in shifts.items():
-        index = np.floor((time - start - centre + deck.UI / 2) / deck.UI).astype(int) - lag + shift
-        square = np.where(np.asarray(bits)[np.clip(index, 0, len(bits) - 1)] == 1, 0.3, -0.3)
+        square = np.where(np.asarray(bits)[np.clip(row - lag + shift, 0, len(bits) - 1)] == 1, 0.3, -0.3)
         waves[tap] = np.convolve(square, np.ones(31) / 31, mode="same")
     return time, waves
 
 
+def uniform_rows(count=40, first=3.6e-9):
+    return first + np.arange(count) * deck.UI
+
+
 def test_retime_reads_phase_lag_and_clean_taps():
     bits = prbs(7, 200)
-    start = 3.6e-9
-    time, waves = tap_waves(bits, -20, start, centre=30e-12)
-    reading = retime.nominal_reading(time, waves, start, bits)
+    starts = uniform_rows()
+    time, waves = tap_waves(bits, -20, starts, centre=30e-12)
+    reading = retime.nominal_reading(time, waves, starts[:16], bits)
     assert reading.lag == -20
-    assert 10e-12 < reading.phase < 50e-12
-    assert retime.tap_errors(time, waves, start, reading, bits) == 0
+    assert reading.phase == pytest.approx(30e-12, abs=3e-12)
+    assert retime.row_errors(time, waves, starts, reading, bits).sum() == 0
 
 
 @pytest.mark.parametrize("shifts", [{"pre": -1, "main": 0, "post": 1}, {"pre": 1, "main": 0, "post": 1},
                                     {"pre": 3, "main": 2, "post": 1}])
 def test_retime_counts_taps_off_their_bits(shifts):
     bits = prbs(7, 200)
-    start = 3.6e-9
-    time, waves = tap_waves(bits, -20, start)
-    reading = retime.Reading(50e-12, -20)
-    _time, slipped = tap_waves(bits, -20, start, shifts=shifts)
-    assert retime.tap_errors(time, slipped, start, reading, bits) > 5
+    starts = uniform_rows()
+    time, slipped = tap_waves(bits, -20, starts, shifts=shifts)
+    assert retime.row_errors(time, slipped, starts, retime.Reading(50e-12, -20), bits).sum() > 5
 
 
 def test_retime_refuses_garbled_waves_and_lost_bits():
     bits = prbs(7, 200)
-    start = 3.6e-9
-    time, waves = tap_waves(bits, -20, start)
+    starts = uniform_rows()
+    time, waves = tap_waves(bits, -20, starts)
     waves["post"] = waves["post"].copy()
     waves["post"][300] = np.nan
     with pytest.raises(lane.eye.MeasurementError):
-        retime.tap_errors(time, waves, start, retime.Reading(50e-12, -20), bits)
-    time, waves = tap_waves(bits, -20, start)
+        retime.row_errors(time, waves, starts, retime.Reading(50e-12, -20), bits)
+    time, waves = tap_waves(bits, -20, starts)
     with pytest.raises(SystemExit):
-        retime.tap_errors(time, waves, start, retime.Reading(50e-12, -190), bits)
+        retime.row_errors(time, waves, starts, retime.Reading(50e-12, -190), bits)
 
 
-@pytest.mark.parametrize("edges", [(-37e-12, 61e-12), (-61e-12, 37e-12)])
-def test_margin_search_finds_each_edge(monkeypatch, edges):
-    def errors_at(_bench, offset, _reading, _values):
-        return 0 if edges[0] < offset < edges[1] else 9
-
-    monkeypatch.setattr(retime, "errors_at", errors_at)
-    early = retime.edge_of_margin(None, None, None, -1)
-    late = retime.edge_of_margin(None, None, None, 1)
-    assert -edges[0] - retime.RESOLUTION <= early < -edges[0]
-    assert edges[1] - retime.RESOLUTION <= late < edges[1]
-
-
-def test_margin_search_stops_at_half_a_period(monkeypatch):
-    monkeypatch.setattr(retime, "errors_at", lambda *_arguments: 0)
-    assert retime.edge_of_margin(None, None, None, 1) == pytest.approx(retime.SWEEP_LIMIT)
+def test_rows_follow_the_drifting_clock():
+    edges = retime.Bench(None, None, None).edges
+    starts = retime.row_starts(edges, 120)
+    start = retime.drift_start(edges)
+    before, after = np.diff(starts[starts < start]), np.diff(starts[starts > start + deck.UI])
+    assert before == pytest.approx(deck.UI)
+    assert after == pytest.approx(deck.UI / 0.99)
+    assert retime.offsets(edges, [start + 50 * deck.UI])[0] == pytest.approx(50e-12)
+    assert retime.offsets(edges, [start - deck.UI])[0] == 0
 
 
-@pytest.mark.parametrize("open_from, open_to, centre", [(20, 61, 40), (80, 121, 0.0), (70, 101, 85)])
-def test_eye_centre_is_the_middle_of_the_open_run(open_from, open_to, centre):
-    opening = np.full(100, 0.01)
-    opening[np.arange(open_from, open_to) % 100] = 0.3
+def sweep_rows(late_row, right_row, count=240):
+    """Rows wrong at the nominal lag from late_row on, and wrong at the slipped lag until right_row."""
+    wrong, slipped = np.zeros(count, dtype=int), np.ones(count, dtype=int)
+    wrong[3] = 2
+    wrong[late_row:] = 1
+    wrong[late_row + 3] = 0
+    slipped[right_row:] = 0
+    slipped[right_row - 4] = 0
+    return wrong, slipped
+
+
+@pytest.mark.parametrize("late_row, right_row", [(60, 160), (150, 170)])
+def test_margins_from_the_slip_and_the_recovery(late_row, right_row):
+    edges = retime.Bench(None, None, None).edges
+    starts = retime.row_starts(edges, 240)
+    wrong, slipped = sweep_rows(late_row, right_row)
+    late, early = retime.margins(edges, starts, wrong, slipped)
+    assert late == pytest.approx(retime.offsets(edges, [starts[late_row] - retime.PIPELINE])[0])
+    assert early == pytest.approx(retime.SWEEP - retime.offsets(edges, [starts[right_row]])[0])
+    assert 0 < late < retime.SWEEP and 0 < early < retime.SWEEP
+
+
+def test_margins_without_a_slip_or_a_recovery():
+    edges = retime.Bench(None, None, None).edges
+    starts = retime.row_starts(edges, 240)
+    assert retime.margins(edges, starts, np.zeros(240, dtype=int), np.ones(240, dtype=int)) == (retime.SWEEP, 0.0)
+    wrong, slipped = sweep_rows(60, 240)
+    assert retime.margins(edges, starts, wrong, slipped)[1] == 0.0
+
+
+def test_drifting_clock_source_moves_its_edges(tmp_path):
+    lines = ["drifting clock", ".param vcc=2.5"]
+    lines += deck.clock_source("ck", "ck", "{vcc-0.4}", "{vcc}", 200e-12, 30e-12, 25e-12, 0.5, ohms=50, drift=(1e-9, 0.01))
+    lines += ["rload ck 0 1meg", ".control", "tran 0.5p 4n", "meas tran rise1 when v(ck)=2.3 rise=3",
+              "meas tran rise2 when v(ck)=2.3 rise=18", ".endc"]
+    found = run_deck(tmp_path, lines)
+    assert found["rise1"] == pytest.approx(30e-12 + 12.5e-12 + 2 * 200e-12, abs=0.5e-12)
+    assert found["rise2"] == pytest.approx((17 * 200e-12 + 42.5e-12 - 0.01 * 1e-9) / 0.99, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("closed_from, closed_to, centre", [(70, 91, 30), (90, 111, 50), (5, 16, 60)])
+def test_eye_centre_is_half_a_ui_from_the_crossing(closed_from, closed_to, centre):
+    opening = np.full(100, 0.3)
+    opening[np.arange(closed_from, closed_to) % 100] = 0.02
+    opening[(closed_from + closed_to) // 2 % 100] = 0.0
     assert retime.eye_centre(opening) == pytest.approx(centre)

@@ -123,19 +123,21 @@ def instance(name, subcircuit, ports, nodes):
     return " ".join([name] + [nodes[port] for port in ports] + [subcircuit])
 
 
-def clock_wave(low, high, period, delay, edge, duty=0.5):
+def clock_wave(low, high, period, delay, edge, duty=0.5, drift=None):
     """B-source expression of a trapezoid clock with PULSE's timing, low until delay.
 
     A PULSE source sets a breakpoint at every corner, after which ngspice cuts its step to a tenth. This
-    expression sets none, so the step follows the circuit's own edges.
+    expression sets none, so the step follows the circuit's own edges. drift, a pair (start, rate), delays
+    the clock by rate seconds a second from start on.
     """
-    phase = f"((time-{delay:.6e})/{period:.6e})"
+    shift = f"{delay:.6e}" if drift is None else f"({delay:.6e}+{drift[1]:.6g}*max(0,time-{drift[0]:.6e}))"
+    phase = f"((time-{shift})/{period:.6e})"
     fraction = f"({phase}-floor({phase}))"
     ramp = edge / period
     shape = f"max(0,min(1,min({fraction}/{ramp:.6g},({duty + ramp:.6g}-{fraction})/{ramp:.6g})))"
     return f"{low}+({high}-({low}))*(time<{delay:.6e}?0:{shape})"
 
 
-def clock_source(name, node, low, high, period, delay, edge, duty=0.5, ohms=50):
+def clock_source(name, node, low, high, period, delay, edge, duty=0.5, ohms=50, drift=None):
     """A clock through its source resistance, as a B-source and a resistor."""
-    return [f"b{name} {node}_src 0 v={clock_wave(low, high, period, delay, edge, duty)}", f"r{name} {node}_src {node} {ohms}"]
+    return [f"b{name} {node}_src 0 v={clock_wave(low, high, period, delay, edge, duty, drift)}", f"r{name} {node}_src {node} {ohms}"]

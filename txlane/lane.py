@@ -224,7 +224,8 @@ def control(devices, stop, probes, settling, outputs, start, optran_step=OPTRAN_
     if settling:
         vectors += settling.tail + settling.unit
 
-    # Only the vectors read are saved: every let line below searches all saved vectors.
+    # Only the vectors read are saved, and the safe-operating checks run on them in Python: each let
+    # line in ngspice searches every saved vector, which cost minutes on the whole lane.
     nodes = {node for device in devices for node in device.nodes.values() if node not in netlist.GLOBAL_NODES}
     saves = [f"v({node})" for node in sorted(nodes)] + [collector_vector(device) for device in devices if device.model.startswith("npn")]
     saves += [vector for vector in vectors if vector not in saves]
@@ -233,9 +234,8 @@ def control(devices, stop, probes, settling, outputs, start, optran_step=OPTRAN_
     # The operating point comes from ngspice's transient fallback: 200 ns of settling at the bench's
     # time-zero levels. Newton, gmin and source stepping all fail on the whole lane.
     lines += [".control", "set num_threads=1", f"optran 0 0 0 {optran_step} 200n 0", f"tran 2p {stop:.4e} 0 5p",
-              "set wr_singlescale", "set wr_vecnames", f"let soa_window = time ge {start + SOA_FROM:.4e}"]
-    lines += soa.control_lines(devices)
-    lines += [f"wrdata {outputs['waves']} " + " ".join(vectors), ".endc", ".end"]
+              "set wr_singlescale", "set wr_vecnames", f"wrdata {outputs['waves']} " + " ".join(vectors),
+              "set filetype=binary", f"write {outputs['raw']}", ".endc", ".end"]
     return lines
 
 
@@ -294,11 +294,12 @@ def run_lane(codes, header, cells, folder, behavioural=(), bits=COMPARED_BITS, l
     devices = [device for device in found if device.model in netlist.DEVICES]
     settling = None if "tx_driver" in behavioural else settling_probes(found, codes)
     text += nodesets(start_states([device for device in found if device.model in START_STATES]))
-    outputs = {"waves": folder / "waves.txt", "log": folder / "lane.log"}
+    outputs = {"waves": folder / "waves.txt", "log": folder / "lane.log", "raw": folder / "lane.raw"}
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     for step in OPTRAN_STEPS:
         outputs["waves"].unlink(missing_ok=True)
+        outputs["raw"].unlink(missing_ok=True)
         (folder / "lane.sp").write_text("\n".join(text + control(devices, stop, probes, settling, outputs, start, step)) + "\n")
         with open(outputs["log"], "w") as handle:
             done = subprocess.run(["ngspice", "-b", str(folder / "lane.sp")], stdout=handle, stderr=subprocess.STDOUT, cwd=folder)
@@ -306,7 +307,7 @@ def run_lane(codes, header, cells, folder, behavioural=(), bits=COMPARED_BITS, l
             break
         print(f"* lane: the operating point failed with {step} steps", file=sys.stderr)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if done.returncode != 0 or not outputs["waves"].is_file():
+    if done.returncode != 0 or not outputs["waves"].is_file() or not outputs["raw"].is_file():
         raise SystemExit(f"lane: ngspice failed (exit {done.returncode}), see {outputs['log']}")
     if failure := soa.simulation_failure(outputs["log"].read_text(errors="replace")):
         raise SystemExit(f"lane: {failure}, see {outputs['log']}")
@@ -442,7 +443,11 @@ def measure(outputs, bits, probes, settling, devices, codes, count, warmup_bits,
     else:
         print("* lane: the settled figures need the transistor tx_driver", file=sys.stderr)
 
-    over = soa.violations(outputs["log"].read_text(errors="replace"), devices)
+    # The raw file holds every device node, hundreds of megabytes, so it goes once it is read.
+    table = soa.read_raw(outputs["raw"])
+    over = soa.violations_in(table, devices, table["time"] >= start + SOA_FROM)
+    del table
+    outputs["raw"].unlink()
     for path, failed in over.items():
         print(f"* over a safe-operating limit: {path}: {', '.join(failed)}", file=sys.stderr)
     figures["soa_violations"] = len(over)

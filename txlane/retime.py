@@ -1,7 +1,6 @@
 """Retiming bench: the CML tree and the tap retiming on transistors, with the 5 GHz clock moved against the data."""
 
 import argparse
-import concurrent.futures
 import dataclasses
 import os
 import pathlib
@@ -27,10 +26,17 @@ SERIALISER_LEAD = 100e-12
 
 # The tree and the retiming hold up to about 2.9 ns of the operating point's states before the first bit sent.
 SETTLE = 3.6e-9
-COMPARED_UIS = 32
-COARSE_STEP = 50e-12
-RESOLUTION = 6.25e-12
-SWEEP_LIMIT = PERIODS["ck5"] / 2
+NOMINAL_UIS = 16
+# From the end of the nominal bits on, the 5 GHz clock is delayed by 1 ps every UI, so one run sweeps a
+# whole period: the late edge of the margin is where the taps first go wrong, and its early edge is where
+# they come right again, a bit later. The 1% frequency offset this takes is far below the latches' own
+# timing, and an error shows at the taps at most two clock periods after the sampling that caused it.
+DRIFT_PER_UI = 1e-12
+SWEEP = PERIODS["ck5"]
+PIPELINE = 2 * PERIODS["ck5"]
+# A 10 ps step limit moves the tap crossings by under 2 ps against 5 ps, in 60% of the time. The whole
+# lane stops on ngspice's timestep with 10 ps, so 5 ps stays as the fallback.
+MAX_STEPS = ("10p", "5p")
 
 
 def input_changes(timing):
@@ -61,26 +67,41 @@ def converter_sources(bits, first, edge=50e-12):
     return lines
 
 
-def clock_sources(edges, offset):
-    """The 1.25 and 2.5 GHz clocks at the lane's phases, and the 5 GHz clock moved by offset."""
+def clock_sources(edges):
+    """The 1.25 and 2.5 GHz clocks at the lane's phases, and the 5 GHz clock drifting late."""
     lines = []
     for stage in CML_CLOCKS:
         period = PERIODS[stage]
         rise = 25e-12 if stage == "ck5" else 40e-12
         duty = 0.49 if stage == "ck5" else 0.5
-        delay = (edges[stage] - rise / 2 + (offset if stage == "ck5" else 0.0)) % period
-        lines += clock_source(f"{stage}p", f"{stage}p", "{vcc-0.4}", "{vcc}", period, delay, rise, duty)
-        lines += clock_source(f"{stage}n", f"{stage}n", "{vcc}", "{vcc-0.4}", period, delay, rise, duty)
+        delay = (edges[stage] - rise / 2) % period
+        drift = (drift_start(edges), drift_rate()) if stage == "ck5" else None
+        for leg, low, high in (("p", "{vcc-0.4}", "{vcc}"), ("n", "{vcc}", "{vcc-0.4}")):
+            lines += clock_source(f"{stage}{leg}", f"{stage}{leg}", low, high, period, delay, rise, duty, drift=drift)
         lines.append(f"xbuf_{stage} {stage}p {stage}n k{stage}p k{stage}n {VCC} 0 vbn cml_clkbuf")
     return lines
 
 
-def body(bits, offset, timing):
+def drift_rate():
+    return DRIFT_PER_UI / UI
+
+
+def first_edge(edges):
+    """First rising edge of the 5 GHz source after the settling time."""
+    period = PERIODS["ck5"]
+    return edges["ck5"] + np.ceil((SETTLE - edges["ck5"]) / period) * period
+
+
+def drift_start(edges):
+    return first_edge(edges) + NOMINAL_UIS * UI
+
+
+def body(bits, timing):
     """Everything between the includes and the control lines."""
     lines = ["", "* supplies and bias", f"vvcc {VCC} 0 {{vcc}}", f"vvdd {VDD} 0 {{vdd}}",
              f"iiref_bias {VDD} iref_bias {REFERENCE_AMPS:g}", f"xbias iref_bias vbn {VCC} {VDD} 0 bias_gen"]
     lines += ["", "* serialiser outputs into the converters", *converter_sources(bits, input_changes(timing))]
-    lines += ["", "* clocks", *clock_sources(timing.rising_edges(), offset)]
+    lines += ["", "* clocks", *clock_sources(timing.rising_edges())]
     lines += ["", "* tree and tap retiming", tree_call(), ffe_call()]
 
     # Pre and post enter their predrivers crossed, as in tx_driver. The predrivers carry the output stage's tap bases.
@@ -107,7 +128,10 @@ class Bench:
     cells: pathlib.Path
     folder: pathlib.Path
     timing: Timing = dataclasses.field(default_factory=Timing)
-    offsets: list = dataclasses.field(default_factory=list)
+
+    @property
+    def edges(self):
+        return self.timing.rising_edges()
 
     @property
     def files(self):
@@ -115,19 +139,19 @@ class Bench:
         return [stdcells, self.cells, *(ROOT / "spice" / f"{name}.spice" for name in LEVELS)]
 
 
-def stop_time():
-    return SETTLE + (COMPARED_UIS + 4) * UI
+def stop_time(edges):
+    return drift_start(edges) + SWEEP / drift_rate() + PIPELINE + 4 * UI
 
 
-def sent_bits():
-    words = int(stop_time() / WORD_PERIOD) + 2
+def sent_bits(edges):
+    words = int(stop_time(edges) / WORD_PERIOD) + 2
     return prbs(7, words * CONVERTERS)
 
 
-def deck(bench, offset):
-    lines = [f"retiming bench, 5 GHz clock moved by {offset * 1e12:+.1f} ps", f".include {bench.header}"]
+def deck(bench):
+    lines = ["retiming bench, 5 GHz clock drifting late", f".include {bench.header}"]
     lines += [f".include {path}" for path in bench.files]
-    return lines + body(sent_bits(), offset, bench.timing)
+    return lines + body(sent_bits(bench.edges), bench.timing)
 
 
 def ngspice(bench, name, lines):
@@ -136,151 +160,134 @@ def ngspice(bench, name, lines):
     done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=bench.folder)
     log = done.stdout + done.stderr
     (bench.folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise SystemExit(f"retime: ngspice failed in {name} (exit {done.returncode}), see {name}.log")
     if failure := soa.simulation_failure(log):
         raise SystemExit(f"retime: {failure} in {name}, see {name}.log")
+    if done.returncode != 0:
+        raise SystemExit(f"retime: ngspice failed in {name} (exit {done.returncode}), see {name}.log")
 
 
-def operating_point(bench):
-    """Node voltages of the bench at time zero, which every offset shares because the clocks start low.
-
-    It runs once, and every offset run starts from its node voltages with uic. Nodesets alone send
-    ngspice into gmin stepping, which costs more than the run itself.
-    """
+def simulate(bench):
+    """Tap differences of the run, by tap, with the time vector."""
+    name = "sweep"
+    waves = bench.folder / f"{name}.txt"
+    vectors = [f"v({node})" for pair in TAPS.values() for node in pair]
     texts = [path.read_text() for path in bench.files[1:]]
     calls = []
     for line in (tree_call(), ffe_call()):
         calls += netlist.flatten(netlist.parse(texts), line, cells=list(START_STATES))
-    lines = deck(bench, 0.0) + nodesets(start_states([call for call in calls if call.model in START_STATES]))
-    values = bench.folder / "operating_point.txt"
-    lines += [".control", "set num_threads=1", "optran 0 0 0 500p 200n 0", "op", f"print all > {values}", ".endc", ".end"]
-    ngspice(bench, "operating_point", lines)
-    found = {}
-    for line in values.read_text().splitlines():
-        name, equals, value = line.partition("=")
-        if equals and "#" not in name:
-            found[name.strip()] = float(value)
-    if len(found) < 100:
-        raise SystemExit(f"retime: the operating point holds only {len(found)} node voltages, see operating_point.log")
-    return found
-
-
-def simulate(bench, offset, start_values):
-    """Tap differences of one run, by tap, with the time vector."""
-    bench.offsets.append(offset)
-    name = f"offset{round(offset * 1e13):+05d}"
-    waves = bench.folder / f"{name}.txt"
-    vectors = [f"v({node})" for pair in TAPS.values() for node in pair]
-    lines = deck(bench, offset) + [line.replace(".nodeset", ".ic", 1) for line in nodesets(start_values)]
-    # A 10 ps step limit moves the tap crossings by under 2 ps against 5 ps, in 60% of the time.
-    lines += [".save " + " ".join(vectors), ".options klu", ".control", "set num_threads=1",
-              f"tran 2p {stop_time():.4e} 0 10p uic",
-              "set wr_singlescale", "set wr_vecnames", f"wrdata {waves} " + " ".join(vectors), ".endc", ".end"]
-    ngspice(bench, name, lines)
+    lines = deck(bench) + nodesets(start_states([call for call in calls if call.model in START_STATES]))
+    for step in MAX_STEPS:
+        control = [".save " + " ".join(vectors), ".options klu", ".control", "set num_threads=1", "optran 0 0 0 500p 100n 0",
+                   f"tran 2p {stop_time(bench.edges):.4e} 0 {step}", "set wr_singlescale", "set wr_vecnames",
+                   f"wrdata {waves} " + " ".join(vectors), ".endc", ".end"]
+        try:
+            ngspice(bench, name, lines + control)
+            break
+        except SystemExit as error:
+            if "timestep too small" not in str(error).lower() or step == MAX_STEPS[-1]:
+                raise
     column = read_table(waves)
     return column["time"], {tap: column[f"v({p})"] - column[f"v({n})"] for tap, (p, n) in TAPS.items()}
 
 
+def row_starts(edges, count):
+    """Start of each UI at the tap outputs, in the time of the drifting 5 GHz source: every half period."""
+    period, first, start = PERIODS["ck5"], first_edge(edges), drift_start(edges)
+    rate = drift_rate()
+    nominal = first + np.arange(count) * period / 2
+    return np.where(nominal <= start, nominal, (nominal - rate * start) / (1 - rate))
+
+
+def offsets(edges, times):
+    """How far late the 5 GHz clock had moved at the given times, in seconds."""
+    return drift_rate() * np.maximum(0.0, np.asarray(times) - drift_start(edges))
+
+
 @dataclasses.dataclass
 class Reading:
-    """Where and how the taps are sampled: phase of the eye centre after each 5 GHz edge, and the lag of main."""
+    """Where the taps are sampled: the eye centre after the start of each UI, and the lag of main."""
 
     phase: float
     lag: int
 
 
-def clock_start(bench, offset):
-    """First rising edge of the 5 GHz source after the settling time, moved by offset."""
-    period = PERIODS["ck5"]
-    edge = bench.timing.rising_edges()["ck5"] + offset
-    return edge + np.ceil((SETTLE - edge) / period) * period
-
-
-def tap_bits(time, difference, start, phase, count):
-    rows = eye.fold(time, difference, start + phase, UI, count, steps=1)
-    return eye.decide(rows[:, 0], 0.0, one_is_low=False)
+def tap_bits(time, difference, starts, phase):
+    return eye.decide(eye.resample(time, difference, np.asarray(starts) + phase), 0.0, one_is_low=False)
 
 
 def eye_centre(opening):
-    """Middle of the longest run of phases within 90% of the widest opening, wrapping round the UI."""
+    """Phase half a UI from the middle of the crossing, the longest run below half the widest opening."""
     steps = len(opening)
-    wide = np.concatenate([opening, opening]) >= 0.9 * opening.max()
-    best, run, end = 0, 0, 0
-    for index, is_open in enumerate(wide):
-        run = run + 1 if is_open else 0
+    closed = np.concatenate([opening, opening]) < 0.5 * opening.max()
+    best, run, end = 0, 0, int(np.argmin(opening))
+    for index, is_closed in enumerate(closed):
+        run = run + 1 if is_closed else 0
         if run > best:
             best, end = run, index
     best = min(best, steps)
-    return (end - (best - 1) / 2) % steps
+    return (end - (best - 1) / 2 + steps / 2) % steps
 
 
-def nominal_reading(time, taps, start, bits):
-    """Eye centre of main after the clock edges, and its lag against the bits sent."""
-    rows = eye.fold(time, taps["main"], start, UI, COMPARED_UIS)
-    phase = eye_centre(np.abs(rows).min(axis=0)) * UI / eye.PHASE_STEPS
-    main = tap_bits(time, taps["main"], start, phase, COMPARED_UIS)
-    earliest = -int(start / UI)
+def nominal_reading(time, taps, starts, bits):
+    """Eye centre of main after the clock edges, and its lag against the bits sent, over the nominal rows."""
+    phases = np.arange(eye.PHASE_STEPS) * UI / eye.PHASE_STEPS
+    samples = eye.resample(time, taps["main"], (np.asarray(starts)[:, None] + phases).ravel()).reshape(len(starts), -1)
+    phase = eye_centre(np.abs(samples).min(axis=0)) * UI / eye.PHASE_STEPS
+    main = tap_bits(time, taps["main"], starts, phase)
+    earliest = -int(starts[0] / UI)
     return Reading(phase, lag_of(main, bits, range(earliest, earliest + eye.MIN_OVERLAP + 100)))
 
 
-def tap_errors(time, taps, start, reading, bits):
-    """Mismatches of pre, main and post against b(k+1), b(k), b(k-1) at the nominal lag."""
-    streams = {tap: tap_bits(time, taps[tap], start, reading.phase, COMPARED_UIS) for tap in TAPS}
+def row_errors(time, taps, starts, reading, bits):
+    """For each row, whether pre, main or post differs from b(k+1), b(k), b(k-1) at the nominal lag."""
+    streams = {tap: tap_bits(time, taps[tap], starts, reading.phase) for tap in TAPS}
     # row k of main carries sent bit k - lag
-    index = np.arange(-1, COMPARED_UIS + 1) - reading.lag
+    index = np.arange(-1, len(starts) + 1) - reading.lag
     if index.min() < 0 or index.max() >= len(bits):
         raise SystemExit(f"retime: lag {reading.lag} puts the compared rows outside the bits sent")
     sent = np.asarray(bits)[index]
-    counts = eye.tap_mismatches(streams["pre"], streams["main"], streams["post"], sent[1:-1])
-    return sum(count.errors for count in counts.values())
+    wrong = (streams["pre"] != sent[2:]).astype(int) + (streams["main"] != sent[1:-1]) + (streams["post"] != sent[:-2])
+    return wrong
 
 
-def errors_at(bench, offset, reading, start_values):
-    time, taps = simulate(bench, offset, start_values)
-    return tap_errors(time, taps, clock_start(bench, offset), reading, sent_bits())
+def margins(edges, starts, wrong, slipped):
+    """Late and early edges of the margin, in seconds, from the rows wrong at the nominal lag and at the
+    lag two UIs earlier, which the taps carry once the retiming has slipped by one 5 GHz period.
+
+    The late edge is taken at the earliest sampling that can have made the first wrong row, and the early
+    edge at the latest that can have made the first right row after the slip, so both err on the low side.
+    """
+    drifting = starts > drift_start(edges)
+    first = np.nonzero(drifting & (wrong > 0))[0]
+    if len(first) == 0:
+        return SWEEP, 0.0
+    late = float(min(offsets(edges, [starts[first[0]] - PIPELINE])[0], SWEEP))
+    after = np.arange(len(starts)) > first[0]
+    still = np.nonzero(after & (slipped > 0))[0]
+    right = first[0] + 1 if len(still) == 0 else still[-1] + 1
+    if right >= len(starts) or offsets(edges, [starts[right]])[0] >= SWEEP:
+        return late, 0.0
+    return late, float(SWEEP - offsets(edges, [starts[right]])[0])
 
 
-def edge_of_margin(bench, reading, start_values, direction):
-    """Largest passing offset on one side: coarse steps out to half a period, then bisection."""
-    passing, failing = 0.0, None
-    step = COARSE_STEP
-    while passing + step <= SWEEP_LIMIT + 1e-15:
-        trial = passing + step
-        if errors_at(bench, direction * trial, reading, start_values):
-            failing = trial
-            break
-        passing = trial
-    if failing is None:
-        return passing
-    while failing - passing > RESOLUTION:
-        trial = (passing + failing) / 2
-        if errors_at(bench, direction * trial, reading, start_values):
-            failing = trial
-        else:
-            passing = trial
-    return passing
-
-
-def run(bench, jobs=2):
+def run(bench):
+    """Tap errors over the nominal rows and both edges of the margin."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    bits = sent_bits()
-    start_values = operating_point(bench)
-    time, taps = simulate(bench, 0.0, start_values)
-    start = clock_start(bench, 0.0)
-    reading = nominal_reading(time, taps, start, bits)
-    errors = tap_errors(time, taps, start, reading, bits)
-    figures = {"tap_errors": errors}
-    if errors:
-        figures.update(margin_ps=0.0, early_margin_ps=0.0, late_margin_ps=0.0)
-    else:
-        with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-            early, late = pool.map(lambda direction: edge_of_margin(bench, reading, start_values, direction), (-1, 1))
-        figures.update(margin_ps=1e12 * (early + late), early_margin_ps=1e12 * early, late_margin_ps=1e12 * late)
+    time, taps = simulate(bench)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["phase_runs"] = len(bench.offsets)
-    figures["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    return figures
+    count = int(np.floor((time[-1] - first_edge(bench.edges)) / (PERIODS["ck5"] / 2))) - 2
+    starts = row_starts(bench.edges, count)
+    bits = sent_bits(bench.edges)
+    reading = nominal_reading(time, taps, starts[:NOMINAL_UIS], bits)
+    wrong = row_errors(time, taps, starts, reading, bits)
+    errors = int(wrong[:NOMINAL_UIS].sum())
+    if errors:
+        late = early = 0.0
+    else:
+        slipped = row_errors(time, taps, starts, Reading(reading.phase, reading.lag - 2), bits)
+        late, early = margins(bench.edges, starts, wrong, slipped)
+    return {"tap_errors": errors, "margin_ps": 1e12 * (early + late), "early_margin_ps": 1e12 * early,
+            "late_margin_ps": 1e12 * late, "cpu_s": (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)}
 
 
 def main(argv=None):
@@ -288,7 +295,6 @@ def main(argv=None):
     parser.add_argument("--folder")
     parser.add_argument("--header")
     parser.add_argument("--netlist")
-    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2), help="ngspice runs at a time")
     args = parser.parse_args(argv)
     corner = os.environ.get("SIGNOFF_CORNER", "typ")
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or args.folder or f"build/retime/{corner}").resolve()
@@ -300,7 +306,7 @@ def main(argv=None):
     if not cells.is_file():
         raise SystemExit("retime: no cell netlist (SIGNOFF_NETLIST)")
 
-    figures = run(Bench(header, cells, folder), args.jobs)
+    figures = run(Bench(header, cells, folder))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
