@@ -16,12 +16,12 @@ C {devices/lab_pin.sym} -20 -500 0 0 {name=l2 lab=in}
 C {devices/lab_pin.sym} 20 -470 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 -500 0 1 {name=l4 lab=vss}
 T {thin oxide, since middle stays under 1.45 V. A few tens of uA pull outb down in a few ns} 40 -550 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2v.sym} 300 -500 0 0 {name=Q3 model=npn13G2v spiceprefix=X Nx=1 El=1}
+C {sg13g2_pr/npn13G2v.sym} 300 -500 0 0 {name=Q3 model="npn13G2v selft=0" spiceprefix=X Nx=1 El=1}
 C {devices/lab_pin.sym} 320 -530 0 1 {name=l5 lab=outb}
 C {devices/lab_pin.sym} 280 -500 0 0 {name=l6 lab=bias}
 C {devices/lab_pin.sym} 320 -470 0 1 {name=l7 lab=middle}
 C {devices/lab_pin.sym} 320 -500 0 1 {name=l8 lab=vss}
-T {cascode with its emitter at 0.55 vcc - V_BE, at least 0.5 V, so it never conducts above 2.2 V. It brings outb to about 0.8 V} 340 -550 0 0 0.2 0.2 {}
+T {cascode with its emitter at 0.55 vcc - V_BE, at least 0.5 V, so it never conducts above 2.2 V. It brings outb below 1 V} 340 -550 0 0 0.2 0.2 {}
 T {cascode bias} -400 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 -100 0 0 {name=Rd1 model=rhigh spiceprefix=X w=0.5u l=33.2u b=9 m=1 body=vss}
 C {devices/lab_pin.sym} 0 -130 0 0 {name=l9 lab=vcc}
@@ -44,11 +44,12 @@ C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=Cb2 model=cap_cmim spiceprefix=X w=
 C {devices/lab_pin.sym} 300 270 0 0 {name=l17 lab=base2}
 C {devices/lab_pin.sym} 300 330 0 0 {name=l18 lab=vss}
 T {0.2 pF, 100 ns with Rb2, so Q2 turns on only once Q3 has taken outb below 1 V. Q2 then takes it to 10 mV} 340 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2v.sym} 600 300 0 0 {name=Q2 model=npn13G2v spiceprefix=X Nx=1 El=1}
+C {sg13g2_pr/npn13G2v.sym} 600 300 0 0 {name=Q2 model="npn13G2v selft=0" spiceprefix=X Nx=1 El=1}
 C {devices/lab_pin.sym} 620 270 0 1 {name=l19 lab=outb}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l20 lab=base2}
 C {devices/lab_pin.sym} 620 330 0 1 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 620 300 0 1 {name=l22 lab=vss}
+T {Q2 and Q3 have self-heating off, since with it ngspice stopped in them (timestep too small) while they were off} 640 250 0 0 0.2 0.2 {}
 T {pull-up} -400 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 700 0 0 {name=Rup model=rhigh spiceprefix=X w=0.5u l=33.2u b=9 m=1 body=vss}
 C {devices/lab_pin.sym} 0 670 0 0 {name=l23 lab=vcc}
