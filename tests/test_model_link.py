@@ -87,7 +87,8 @@ def test_folding_wraps_a_long_response_onto_the_pattern():
     assert folded[:, 0].tolist() == [2.0, 1.0, 2.0]
 
 
-def test_ffe_search_cancels_a_post_cursor():
+def test_ffe_search_cancels_a_post_cursor(monkeypatch):
+    monkeypatch.setattr(link, "SEARCH_PRE", range(0, 4))
     rows = np.zeros((3, link.STEPS))
     rows[1] = 1.0
     rows[2] = 0.4
@@ -141,3 +142,33 @@ def test_missing_channel_netlist_fails(tmp_path):
 def test_response_that_does_not_fit_fails():
     with pytest.raises(link.ModelError):
         link.response_rows(np.zeros(100 * link.STEPS), 10)
+
+
+def measured_corner(ohms=75.0):
+    """A pad measured as an ideal step of `ohms` per ampere into R_L = ohms, with Z_out = ohms at every frequency."""
+    corner = Corner()
+    time = np.arange(0, 1.5e-9, 1e-12)
+    corner.waves["pad_step75_main"] = {"time": time, "drop": np.full(len(time), ohms), "resistance": ohms}
+    freq = link.frequencies()[1:link.AC_POINTS + 1]
+    corner.waves["zout75"] = {"freq": freq, "zout": np.full(len(freq), ohms, dtype=complex)}
+    return corner
+
+
+def test_measured_pad_into_its_own_load_is_the_step_itself():
+    pulse = link.far_end_pulse(measured_corner(), flat_channel(ohms=75.0), "main", 100, 75)
+    assert pulse.sum() * link.SAMPLE == pytest.approx(75.0 * UI, rel=1e-3)
+    # an ideal step rings at the 61 GHz band edge, so the middle of the bit is averaged
+    assert np.mean(pulse[30:70]) == pytest.approx(75.0, rel=0.02)
+
+
+def test_measured_pad_into_a_heavier_load_follows_the_norton_source():
+    # Norton current 2 / R_L per volt of the measured step, into Z_out alone when the channel is nearly open
+    pulse = link.far_end_pulse(measured_corner(), flat_channel(ohms=1e9), "main", 100, 75)
+    assert pulse.sum() * link.SAMPLE == pytest.approx(2 * 75.0 * UI, rel=1e-3)
+
+
+def test_pre_and_post_fall_back_to_the_main_step():
+    corner = measured_corner()
+    pre = link.far_end_pulse(corner, flat_channel(), "pre", 100, 75)
+    main = link.far_end_pulse(corner, flat_channel(), "main", 100, 75)
+    assert np.allclose(pre, main)

@@ -32,6 +32,10 @@ CLOCK_PERIODS = 12
 
 # tap inputs at data level behind the 300 ohm of a selector's load
 DATA_HIGH, DATA_LOW = "{vcc}", "{vcc-0.3}"
+# Each tap steps with the others at FFE codes near the peak, because the pad's low level sets how far the
+# tap devices compress. The 50 ohm mode takes every tap's response from its main step.
+STEP_CODES = {75: {"main": 60, "pre": 4, "post": 32}, 50: {"main": 90, "pre": 0, "post": 54}}
+STEP_TAPS = {75: ("main", "pre", "post"), 50: ("main",)}
 STEP_START = 0.3e-9
 STEP_EDGE = 20e-12
 STEP_STOP = 1.8e-9
@@ -314,26 +318,30 @@ def fit_termination(corner, load, codes, values):
 
 # pad
 
-def pad_step(corner, header, netlist, folder, load, n):
-    """SDO's drop per ampere after a main-tap step at the FFE-off code, into R_L at the pad."""
+def pad_step(corner, header, netlist, folder, load, codes, tap):
+    """SDO's drop per ampere of the tap's current into SDO after one tap steps, into R_L at the pad.
+
+    The other taps hold zeros at their codes. Pre and post enter crossed, so their step takes current
+    out of SDO, and the sign is turned back to that of a current into SDO.
+    """
     resistance = load + corner.cable_resistance
-    main = params.MAIN_FFE_OFF[load]
-    lines = driver_head(f"pad step, {load} ohm, n = {n}", header, netlist)
-    lines += [line for line in driver_copy("step", mode_codes(corner, load, n, main), "zeros", resistance)
-              if not line.startswith("rmain")]
-    lines += [f"vstep_p mainp_src 0 pulse({DATA_LOW} {DATA_HIGH} {STEP_START} {STEP_EDGE} {STEP_EDGE} 1 2)",
-              f"vstep_n mainn_src 0 pulse({DATA_HIGH} {DATA_LOW} {STEP_START} {STEP_EDGE} {STEP_EDGE} 1 2)",
-              "rmainp_step mainp_src mainp_step 300", "rmainn_step mainn_src mainn_step 300"]
-    table = pathlib.Path(folder) / f"pad_step{load}.txt"
+    lines = driver_head(f"{tap} tap step, {load} ohm, n = {codes.n}", header, netlist)
+    lines += [line for line in driver_copy("step", codes, "zeros", resistance) if not line.startswith(f"r{tap}")]
+    lines += [f"vstep_p {tap}p_src 0 pulse({DATA_LOW} {DATA_HIGH} {STEP_START} {STEP_EDGE} {STEP_EDGE} 1 2)",
+              f"vstep_n {tap}n_src 0 pulse({DATA_HIGH} {DATA_LOW} {STEP_START} {STEP_EDGE} {STEP_EDGE} 1 2)",
+              f"r{tap}p_step {tap}p_src {tap}p_step 300", f"r{tap}n_step {tap}n_src {tap}n_step 300"]
+    name = f"pad_step{load}_{tap}"
+    table = pathlib.Path(folder) / f"{name}.txt"
     table.unlink(missing_ok=True)
     analysis = [f"tran 1p {STEP_STOP:.4e} 0 2p", "set wr_singlescale", "set wr_vecnames",
                 f"wrdata {table.name} v({VCC})-v(sdo_step)"]
-    simulate(folder, f"pad_step{load}", lines + control(analysis, {}), [])
+    simulate(folder, name, lines + control(analysis, {}), [])
     data = link.read_table(table, 2)
     before = data[:, 0] < STEP_START
     if not before.any():
         raise link.ModelError("the pad step run holds no point before the step")
-    drop = (data[:, 1] - data[before, 1][-1]) / corner.tap_current("main", main)
+    sign = 1.0 if tap == "main" else -1.0
+    drop = sign * (data[:, 1] - data[before, 1][-1]) / corner.tap_current(tap, getattr(codes, tap))
     after = data[:, 0] >= STEP_START
     return {"time": data[after, 0] - STEP_START, "drop": drop[after], "resistance": resistance}
 
@@ -406,8 +414,9 @@ def measure(header, netlist, folder, loads=params.LOADS):
     folder.mkdir(parents=True, exist_ok=True)
     settings = corner_settings(header)
     corner = params.Corner(name=folder.name, vcc=settings["vcc"], temperature=settings["temperature"])
-    origin = dict.fromkeys(["filter_tau", "comparator_offset", "comparator_noise", "trim_step", "sdo_capacitance",
-                            "rep_tau", "tap_edge"], "plan")
+    origin = dict.fromkeys(["filter_tau", "comparator_offset", "comparator_noise", "sdo_capacitance", "rep_tau",
+                            "tap_edge", "bleed"], "plan")
+    origin["trim_step"] = "strongarm bench at typ"
 
     corner.tap_gain, corner.replica_gain = dac_gains(header, netlist, folder)
     corner.duty = clock_duty(header, netlist, folder)
@@ -423,12 +432,14 @@ def measure(header, netlist, folder, loads=params.LOADS):
         corner.zout_a[load], corner.zout_b[load] = fits[load]["a"], fits[load]["b"]
     corner.r_rep = float(np.mean([fit["r_rep"] for fit in fits.values()]))
     corner.i_unit = float(np.mean([fit["i_unit"] for fit in fits.values()]))
-    origin.update(zout_a="tx_driver", zout_b="tx_driver", r_rep="tx_driver", i_unit="tx_driver", bleed="plan")
+    origin.update(zout_a="tx_driver", zout_b="tx_driver", r_rep="tx_driver", i_unit="tx_driver")
 
     checks = {}
     for load in loads:
         n = int(round(corner.match_code(load + corner.cable_resistance, load)))
-        corner.waves[f"pad_step{load}"] = pad_step(corner, header, netlist, folder, load, n)
+        step_codes = dataclasses.replace(mode_codes(corner, load, n, 0), **STEP_CODES[load])
+        for tap in STEP_TAPS[load]:
+            corner.waves[f"pad_step{load}_{tap}"] = pad_step(corner, header, netlist, folder, load, step_codes, tap)
         impedance = pad_impedance(corner, header, netlist, folder, load, n)
         corner.waves[f"zout{load}"] = impedance["ones"]
         corner.waves[f"channel{load}"] = link.channel_ac(load, folder)

@@ -161,7 +161,7 @@ def pad_voltage(corner, tap, n, load, channel_impedance):
     freq = frequencies()
     omega = 2 * np.pi * freq
     load_admittance = 1 / channel_impedance
-    step = corner.waves.get(f"pad_step{load}")
+    step = corner.waves.get(f"pad_step{load}_{tap}", corner.waves.get(f"pad_step{load}_main"))
     if step is None:
         zout = corner.zout(n, load)
         termination = 1 / zout + 1j * omega * corner.sdo_capacitance
@@ -170,7 +170,7 @@ def pad_voltage(corner, tap, n, load, channel_impedance):
         return norton / (termination + load_admittance)
 
     termination = 1 / measured_zout(corner, load, freq)
-    pulse = measured_pulse(step, freq)
+    pulse = measured_pulse(step)
     resistance = step["resistance"]
     return pulse * (termination + 1 / resistance) / (termination + load_admittance)
 
@@ -182,12 +182,15 @@ def measured_zout(corner, load, freq):
     return real + 1j * imag
 
 
-def measured_pulse(step, freq):
-    """Spectrum of a one-UI pulse built from a measured step, per ampere of tap current."""
+def measured_pulse(step):
+    """Spectrum of a one-UI pulse built from a measured step, per ampere of tap current.
+
+    The step is zero before its first point and holds its last value after the run.
+    """
     time = np.arange(POINTS) * SAMPLE
     start = step["time"][0]
-    drop = np.interp(time + start, step["time"], step["drop"], right=step["drop"][-1])
-    later = np.interp(time + start - UI, step["time"], step["drop"], left=drop[0], right=step["drop"][-1])
+    drop = np.interp(time + start, step["time"], step["drop"], left=0.0, right=step["drop"][-1])
+    later = np.interp(time + start - UI, step["time"], step["drop"], left=0.0, right=step["drop"][-1])
     pulse = drop - later
     pulse -= pulse[-1]
     return np.fft.rfft(pulse) * SAMPLE

@@ -45,11 +45,11 @@ class Corner:
     zout_b: dict = dataclasses.field(default_factory=lambda: {75: 42.4, 50: 28.6})
     beta_code: dict = dataclasses.field(default_factory=lambda: {75: 87, 50: 59})
 
-    # calibration path, referred to the pad
+    # calibration path, referred to the pad (trim step: the strongarm bench's mean step at typ)
     filter_tau: float = 100e-9
     comparator_offset: float = 4e-3
     comparator_noise: float = 1e-3
-    trim_step: float = 3e-3
+    trim_step: float = 2.78e-3
 
     # pad, link and clock
     cable_resistance: float = 0.4
