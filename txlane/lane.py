@@ -103,7 +103,8 @@ def clock_sources(edges, start):
         lines += clock_source(f"{stage}p", f"{stage}p", "{vcc-0.4}", "{vcc}", period, delay, rise, duty)
         lines += clock_source(f"{stage}n", f"{stage}n", "{vcc}", "{vcc-0.4}", period, delay, rise, duty)
 
-    # The comparator's first decision falls after the compared bits, so its clock only has to be there.
+    # The comparator decides once, half its period in, among the compared bits as in mission mode, so its
+    # kickback through the filters is part of the eye.
     lines += clock_source("cmp_clk", "cmp_clk", "0", "{vdd}", CMP_CLOCK_PERIOD, start + CMP_CLOCK_PERIOD / 2, 100e-12)
     return lines
 
