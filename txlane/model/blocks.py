@@ -446,9 +446,10 @@ def measure(header, netlist, folder, loads=params.LOADS):
         checks[f"return_loss{load}_db"] = min(return_loss_db(table, load) for table in impedance.values())
         checks[f"beta{load}_code"] = recommended_beta(corner, load)
         checks[f"match{load}_code"] = n
-        predicted = [corner.d_sdo(corner.tap_current("main", params.MAIN_FFE_OFF[load]), code, load,
-                                  load + corner.cable_resistance) for code in codes[load]]
-        checks[f"sdo{load}_error_mv"] = float(1e3 * np.max(np.abs(np.array(predicted) - fits[load]["sdo_ones"])))
+        # the plant's SDO at the match code, which the loop settles on, against the simulated one
+        current = corner.tap_current("main", params.MAIN_FFE_OFF[load])
+        predicted = corner.d_sdo(current, codes[load][1], load, load + corner.cable_resistance)
+        checks[f"sdo{load}_error_mv"] = float(1e3 * (predicted - fits[load]["sdo_ones"][1]))
     origin.update(pad_step="tx_driver", zout="tx_driver", channel="channel AC")
 
     load = loads[0]

@@ -54,6 +54,18 @@ def evaluate(corner, codes, folder=None, bits=jitter.RUN_BITS, seed=jitter.SEED)
     return {"eye_height_mv": 1e3 * eye.height, "eye_width_ui": eye.width, **found.in_ui(), "jitter_bits": bits}
 
 
+def corner_figures(corner):
+    """The block simulations' numbers that the model and the loop plant read, in the units we quote."""
+    figures = {"i_unit_ua": 1e6 * corner.i_unit, "r_rep_ohm": corner.r_rep, "replica_gain": corner.replica_gain,
+               "duty": corner.duty, "filter_tau_ns": 1e9 * corner.filter_tau,
+               "driver_noise_uv": 1e6 * corner.driver_noise}
+    figures.update({f"{tap}_gain": gain for tap, gain in corner.tap_gain.items()})
+    for load in params.LOADS:
+        figures[f"zout_a{load}_ohm"] = corner.zout_a[load]
+        figures[f"zout_b{load}_ohm"] = corner.zout_b[load]
+    return figures
+
+
 def cpu_seconds():
     """CPU time of this process and of the simulators it has waited for."""
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -73,7 +85,7 @@ def main(argv=None):
     folder = pathlib.Path(args.folder)
     corner = params.Corner.from_blocks(args.header, args.netlist, folder)
     blocks_seconds = cpu_seconds() - start
-    for name, value in corner.checks.items():
+    for name, value in {**corner_figures(corner), **corner.checks}.items():
         print(f"{name} = {value:.6g}")
 
     # n where the loop would settle with the corner's beta, then the FFE codes at that n
