@@ -419,6 +419,7 @@ def model_and_logic(setup, figures):
         figures["tj_ui"] = link["tj_ui"]
         figures["model_eye_height_mv"] = link["eye_height_mv"]
         figures["model_eye_width_ui"] = link["eye_width_ui"]
+    # Codes has no n = 0, where an open cable leaves training, so code 1 (one I_u of tail) stands in.
     stress = {load: Codes(n=max(1, results[load].n), beta=corner.beta_code[75]).ffe_off() for load in ("open", "low")}
     return found, mission, stress
 
