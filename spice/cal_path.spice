@@ -9,7 +9,7 @@ xwire_sdo sdo vss cparasitic C=1f
 xwire_rep rep vss cparasitic C=1f
 
 * short during trim, ahead of the shifters
-xup cal_short short_b vcc vss lvl_up
+xup cal_short short_b vcc vdd vss lvl_up
 xshort sdo_filtered rep_filtered short_b vcc trim_switch
 
 * shifters

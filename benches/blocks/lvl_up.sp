@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 * logic input through 200 ohm with 100 ps edges, high from 0.2 to 1.2 us
 vsource source 0 dc 0 pwl(0 0 200n 0 200.1n {vdd} 1200n {vdd} 1200.1n 0)
 rsource source in 200
-xup in short_b vcc 0 lvl_up
+xup in short_b vcc vdd 0 lvl_up
 
 * load: the trim switch between two filter outputs at the match level
 vsdo sdo 0 {vcc-0.93}

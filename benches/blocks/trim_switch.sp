@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 * short asserted from 0.1 to 2.1 us, through lvl_up as in cal_path
 vsource source 0 dc 0 pwl(0 0 100n 0 100.1n {vdd} 2100n {vdd} 2100.1n 0)
 rsource source cal_short 200
-xup cal_short short_b vcc 0 lvl_up
+xup cal_short short_b vcc vdd 0 lvl_up
 
 * three copies at vcc - 1.1, vcc - 0.93 and vcc - 0.1, with 20 mV between the pad-side inputs
 .subckt switch_case vcc vdd short_b level=1

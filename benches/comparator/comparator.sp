@@ -23,9 +23,10 @@ vrep rep 0 pwl(0 {level + untrimmed_span/2} {u1} {level + untrimmed_span/2} {u2}
 xcal sdo rep clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 cal_short q vcc vdd 0 cal_path
 
 * logic: word clock, comparator clock, synchroniser and trim_sar in Icarus
+* Its outputs leave 1 ns after the Verilog event, which only shifts the bench's own clock and trim bits.
 adut [q_digital] [clk_digital cal_short_digital trim6_digital trim5_digital trim4_digital trim3_digital
 + trim2_digital trim1_digital trim0_digital done_digital] logic
-.model logic d_cosim simulation="ivlng" sim_args=["comparator_bench.vvp"]
+.model logic d_cosim simulation="ivlng" sim_args=["comparator_bench.vvp"] delay=1n
 
 * bridges with their delays set, and logic outputs through 100 ohm with 100 ps edges
 aq [q] [q_digital] to_logic
