@@ -154,3 +154,14 @@ def test_subcircuit_ports_are_read(tmp_path):
     netlist.write_text("* cells\n.subckt lp_filter in out vss\nr1 in out 1k\n.ends\n")
     assert blocks.subcircuit_ports(netlist, "lp_filter") == ["in", "out", "vss"]
     assert blocks.subcircuit_ports(netlist, "strongarm") is None
+
+
+def test_tail_gain_is_read_back_from_the_standing_drop():
+    corner = Corner(bleed=20e-6)
+    load, codes = 75, [96, 106, 117]
+    truth = Corner(bleed=20e-6, tail_gain=0.955)
+    resistance = load + corner.cable_resistance
+    fitted = {"zout_zeros": np.array([truth.zout(n, load) for n in codes]),
+              "rep_zeros": np.array([truth.d_rep(0.0, n, load) for n in codes]),
+              "sdo_zeros": np.array([truth.d_sdo(0.0, n, load, resistance) for n in codes])}
+    assert blocks.tail_gain_of(corner, load, codes, fitted) == pytest.approx(0.955, rel=1e-9)

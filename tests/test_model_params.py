@@ -94,3 +94,12 @@ def test_estimates_follow_the_plan_spreads():
 def test_unknown_estimate_fails():
     with pytest.raises(KeyError):
         params.estimate("nokit")
+
+
+def test_a_short_tail_lifts_sdo_by_half_the_missing_current_across_the_load_and_termination():
+    full, short = Corner(bleed=0.0), Corner(bleed=0.0, tail_gain=0.95)
+    n, resistance = 108, 75.4
+    missing = 0.05 * n * 30e-6 / 2
+    parallel = 1 / (1 / resistance + 1 / full.zout(n, 75))
+    lift = full.d_sdo(10e-3, n, 75, resistance) - short.d_sdo(10e-3, n, 75, resistance)
+    assert lift == pytest.approx(missing * parallel, rel=1e-6)

@@ -313,7 +313,23 @@ def fit_termination(corner, load, codes, values):
     r_rep, i_unit = replica_of(corner, load, codes, values)
     return {"a": float(a), "b": float(b), "r_rep": r_rep, "i_unit": i_unit,
             "zout_ones": zout["ones"], "zout_zeros": zout["zeros"],
-            "sdo_ones": np.array([values[f"dsdo_ones{n}"] for n in codes])}
+            "sdo_ones": np.array([values[f"dsdo_ones{n}"] for n in codes]),
+            "sdo_zeros": np.array([values[f"dsdo_zeros{n}"] for n in codes]),
+            "rep_zeros": np.array([values[f"drep_zeros{n}"] for n in codes])}
+
+
+def tail_gain_of(corner, load, codes, fitted):
+    """Termination tail over n I_u, from SDO's standing drop with static zeros, the bleed taken as set.
+
+    With no tap current in SDO, D_SDO - D_REP = (R_L S - D_REP) / (1 + R_L / Z_out), where S is the
+    standing current into SDO, (tail + 2 bleed) / 2.
+    """
+    resistance = load + corner.cable_resistance
+    gains = []
+    for n, sdo, rep, zout in zip(codes, fitted["sdo_zeros"], fitted["rep_zeros"], fitted["zout_zeros"]):
+        standing = ((sdo - rep) * (1 + resistance / zout) + rep) / resistance
+        gains.append((2 * standing - 2 * corner.bleed) / (n * corner.i_unit))
+    return float(np.mean(gains))
 
 
 # pad
@@ -432,7 +448,8 @@ def measure(header, netlist, folder, loads=params.LOADS):
         corner.zout_a[load], corner.zout_b[load] = fits[load]["a"], fits[load]["b"]
     corner.r_rep = float(np.mean([fit["r_rep"] for fit in fits.values()]))
     corner.i_unit = float(np.mean([fit["i_unit"] for fit in fits.values()]))
-    origin.update(zout_a="tx_driver", zout_b="tx_driver", r_rep="tx_driver", i_unit="tx_driver")
+    corner.tail_gain = float(np.mean([tail_gain_of(corner, load, codes[load], fits[load]) for load in loads]))
+    origin.update(zout_a="tx_driver", zout_b="tx_driver", r_rep="tx_driver", i_unit="tx_driver", tail_gain="tx_driver")
 
     checks = {}
     for load in loads:

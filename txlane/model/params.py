@@ -34,6 +34,8 @@ class Corner:
     replica_ratio: int = 4
     r_rep: float = 250.0
     bleed: float = 20e-6
+    # termination tail over n I_u, as SDO's standing drop shows it
+    tail_gain: float = 1.0
 
     # tap and replica DACs, amperes per code of a tap and the DAC's own gain
     tap_step: float = 125e-6
@@ -95,13 +97,14 @@ class Corner:
         share = (self.n0 / n + self.beta(load)) / self.replica_ratio
         return self.r_rep * (current * share + self.standing_rep(n, load))
 
-    def d_sdo(self, current, n, load, resistance):
-        """SDO's drop below vcc into a DC load `resistance` (ohm, cable included), termination in mode `load`.
+    def standing_sdo(self, n):
+        """Half of each tail, bleeds included, flows into SDO."""
+        return (n * self.i_unit * self.tail_gain + 2 * self.bleed) / 2
 
-        Half of each tail, bleeds included, flows into SDO.
-        """
+    def d_sdo(self, current, n, load, resistance):
+        """SDO's drop below vcc into a DC load `resistance` (ohm, cable included), termination in mode `load`."""
         d_rep = self.d_rep(current, n, load)
-        standing = (n * self.i_unit + 2 * self.bleed) / 2
+        standing = self.standing_sdo(n)
         zout = self.zout(n, load)
         # An open load leaves the whole current to the termination.
         if math.isinf(resistance):

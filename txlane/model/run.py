@@ -58,7 +58,7 @@ def corner_figures(corner):
     """The block simulations' numbers that the model and the loop plant read, in the units we quote."""
     figures = {"i_unit_ua": 1e6 * corner.i_unit, "r_rep_ohm": corner.r_rep, "replica_gain": corner.replica_gain,
                "duty": corner.duty, "filter_tau_ns": 1e9 * corner.filter_tau,
-               "driver_noise_uv": 1e6 * corner.driver_noise}
+               "driver_noise_uv": 1e6 * corner.driver_noise, "tail_gain": corner.tail_gain}
     figures.update({f"{tap}_gain": gain for tap, gain in corner.tap_gain.items()})
     for load in params.LOADS:
         figures[f"zout_a{load}_ohm"] = corner.zout_a[load]
