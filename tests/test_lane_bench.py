@@ -500,7 +500,7 @@ def sweep_rows(late_row, right_row, count=240):
     wrong, slipped = np.zeros(count, dtype=int), np.ones(count, dtype=int)
     wrong[3] = 2
     wrong[late_row:] = 1
-    wrong[late_row + 3] = 0
+    wrong[late_row + 3:late_row + 4] = 0
     slipped[right_row:] = 0
     slipped[right_row - 4] = 0
     return wrong, slipped
@@ -541,3 +541,70 @@ def test_eye_centre_is_half_a_ui_from_the_crossing(closed_from, closed_to, centr
     opening[np.arange(closed_from, closed_to) % 100] = 0.02
     opening[(closed_from + closed_to) // 2 % 100] = 0.0
     assert retime.eye_centre(opening) == pytest.approx(centre)
+
+
+def test_rows_of_the_early_run_come_faster():
+    edges = retime.Bench(None, None, None).edges
+    starts = retime.row_starts(edges, 120, -1)
+    assert np.diff(starts[starts > retime.drift_start(edges) + deck.UI]) == pytest.approx(deck.UI / 1.01)
+
+
+def stub_sweeps(monkeypatch, runs):
+    """retime.sweep answers from runs by direction; the calls made are recorded."""
+    calls = []
+
+    def sweep(_bench, direction, reach=retime.SWEEP):
+        calls.append((direction, round(reach * 1e12)))
+        return runs[direction]
+
+    monkeypatch.setattr(retime, "sweep", sweep)
+    return calls
+
+
+def sweep_of(late_row, right_row, complete, errors=0, direction=1):
+    edges = retime.Bench(None, None, None).edges
+    wrong, slipped = sweep_rows(late_row, right_row)
+    wrong[3] = errors
+    return retime.Sweep(errors, retime.row_starts(edges, 240, direction), wrong, slipped, complete)
+
+
+def test_a_complete_late_run_gives_both_edges(monkeypatch):
+    late_run = sweep_of(80, 160, True)
+    calls = stub_sweeps(monkeypatch, {1: late_run})
+    figures = retime.run(retime.Bench(None, None, None))
+    late, early = retime.margins(retime.Bench(None, None, None).edges, late_run.starts, late_run.wrong, late_run.slipped)
+    assert calls == [(1, 200)]
+    assert figures["tap_errors"] == 0
+    assert (figures["late_margin_ps"], figures["early_margin_ps"]) == pytest.approx((1e12 * late, 1e12 * early))
+    assert figures["margin_ps"] == pytest.approx(1e12 * (late + early))
+    assert 40 < figures["late_margin_ps"] < 50 and 65 < figures["early_margin_ps"] < 75
+
+
+def test_a_stopped_late_run_takes_the_early_edge_from_a_second_run(monkeypatch):
+    calls = stub_sweeps(monkeypatch, {1: sweep_of(60, 240, False), -1: sweep_of(100, 240, False, direction=-1)})
+    figures = retime.run(retime.Bench(None, None, None))
+    assert calls[0] == (1, 200) and calls[1][0] == -1
+    assert calls[1][1] == round(200 - figures["late_margin_ps"] + 20)
+    assert 20 < figures["late_margin_ps"] < 30
+    assert 60 < figures["early_margin_ps"] < 70
+
+
+def test_runs_that_stop_before_going_wrong_fail(monkeypatch):
+    stub_sweeps(monkeypatch, {1: sweep_of(60, 240, False), -1: sweep_of(240, 240, False, direction=-1)})
+    with pytest.raises(SystemExit):
+        retime.run(retime.Bench(None, None, None))
+
+
+def test_nominal_errors_collapse_the_margin(monkeypatch):
+    calls = stub_sweeps(monkeypatch, {1: sweep_of(60, 160, True, errors=4)})
+    figures = retime.run(retime.Bench(None, None, None))
+    assert calls == [(1, 200)] and figures["tap_errors"] == 4 and figures["margin_ps"] == 0
+
+
+def test_retime_needs_its_cells(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt cml_latch d dn ck ckn q qn vcc vss vbn\n.ends\n")
+    with pytest.raises(SystemExit, match="cml_conv"):
+        retime.main(["--header", str(header), "--netlist", str(cells), "--folder", str(tmp_path)])

@@ -26,24 +26,27 @@ SERIALISER_LEAD = 100e-12
 
 # The tree and the retiming hold up to about 2.9 ns of the operating point's states before the first bit sent.
 SETTLE = 3.6e-9
-NOMINAL_UIS = 16
+NOMINAL_UIS = 32
 # From the end of the nominal bits on, the 5 GHz clock is delayed by 1 ps every UI, so one run sweeps a
 # whole period: the late edge of the margin is where the taps first go wrong, and its early edge is where
 # they come right again, a bit later. The 1% frequency offset this takes is far below the latches' own
 # timing, and an error shows at the taps at most two clock periods after the sampling that caused it.
+# Sampling inside the aperture can stop ngspice on its timestep. The run has then given the late edge,
+# and a second run with the clock drifting early gives the other.
 DRIFT_PER_UI = 1e-12
 SWEEP = PERIODS["ck5"]
 PIPELINE = 2 * PERIODS["ck5"]
 # A 10 ps step limit moves the tap crossings by under 2 ps against 5 ps, in 60% of the time. The whole
 # lane stops on ngspice's timestep with 10 ps, so 5 ps stays as the fallback.
 MAX_STEPS = ("10p", "5p")
+SIDES = {1: "late", -1: "early"}
+EARLY_REACH = 20e-12
 
 
 def input_changes(timing):
-    """Times at which the converter inputs change, from the lane's clock phases."""
+    """First time at which the converter inputs change, from the lane's clock phases."""
     edges = timing.rising_edges()
-    first = (edges["ck625"] + timing.ck625 - SERIALISER_LEAD) % WORD_PERIOD
-    return first
+    return (edges["ck625"] + timing.ck625 - SERIALISER_LEAD) % WORD_PERIOD
 
 
 def converter_sources(bits, first, edge=50e-12):
@@ -67,15 +70,15 @@ def converter_sources(bits, first, edge=50e-12):
     return lines
 
 
-def clock_sources(edges):
-    """The 1.25 and 2.5 GHz clocks at the lane's phases, and the 5 GHz clock drifting late."""
+def clock_sources(edges, direction):
+    """The 1.25 and 2.5 GHz clocks at the lane's phases, and the 5 GHz clock drifting late (1) or early (-1)."""
     lines = []
     for stage in CML_CLOCKS:
         period = PERIODS[stage]
         rise = 25e-12 if stage == "ck5" else 40e-12
         duty = 0.49 if stage == "ck5" else 0.5
         delay = (edges[stage] - rise / 2) % period
-        drift = (drift_start(edges), drift_rate()) if stage == "ck5" else None
+        drift = (drift_start(edges), direction * drift_rate()) if stage == "ck5" else None
         for leg, low, high in (("p", "{vcc-0.4}", "{vcc}"), ("n", "{vcc}", "{vcc-0.4}")):
             lines += clock_source(f"{stage}{leg}", f"{stage}{leg}", low, high, period, delay, rise, duty, drift=drift)
         lines.append(f"xbuf_{stage} {stage}p {stage}n k{stage}p k{stage}n {VCC} 0 vbn cml_clkbuf")
@@ -96,12 +99,12 @@ def drift_start(edges):
     return first_edge(edges) + NOMINAL_UIS * UI
 
 
-def body(bits, timing):
+def body(bits, timing, direction):
     """Everything between the includes and the control lines."""
     lines = ["", "* supplies and bias", f"vvcc {VCC} 0 {{vcc}}", f"vvdd {VDD} 0 {{vdd}}",
              f"iiref_bias {VDD} iref_bias {REFERENCE_AMPS:g}", f"xbias iref_bias vbn {VCC} {VDD} 0 bias_gen"]
     lines += ["", "* serialiser outputs into the converters", *converter_sources(bits, input_changes(timing))]
-    lines += ["", "* clocks", *clock_sources(timing.rising_edges())]
+    lines += ["", "* clocks", *clock_sources(timing.rising_edges(), direction)]
     lines += ["", "* tree and tap retiming", tree_call(), ffe_call()]
 
     # Pre and post enter their predrivers crossed, as in tx_driver. The predrivers carry the output stage's tap bases.
@@ -139,19 +142,19 @@ class Bench:
         return [stdcells, self.cells, *(ROOT / "spice" / f"{name}.spice" for name in LEVELS)]
 
 
-def stop_time(edges):
-    return drift_start(edges) + SWEEP / drift_rate() + PIPELINE + 4 * UI
+def stop_time(edges, reach=SWEEP):
+    return drift_start(edges) + reach / drift_rate() + PIPELINE + 4 * UI
 
 
 def sent_bits(edges):
-    words = int(stop_time(edges) / WORD_PERIOD) + 2
+    words = int(stop_time(edges, SWEEP) / WORD_PERIOD) + 2
     return prbs(7, words * CONVERTERS)
 
 
-def deck(bench):
-    lines = ["retiming bench, 5 GHz clock drifting late", f".include {bench.header}"]
+def deck(bench, direction):
+    lines = [f"retiming bench, 5 GHz clock drifting {SIDES[direction]}", f".include {bench.header}"]
     lines += [f".include {path}" for path in bench.files]
-    return lines + body(sent_bits(bench.edges), bench.timing)
+    return lines + body(sent_bits(bench.edges), bench.timing, direction)
 
 
 def ngspice(bench, name, lines):
@@ -166,40 +169,49 @@ def ngspice(bench, name, lines):
         raise SystemExit(f"retime: ngspice failed in {name} (exit {done.returncode}), see {name}.log")
 
 
-def simulate(bench):
-    """Tap differences of the run, by tap, with the time vector."""
-    name = "sweep"
+def simulate(bench, direction, reach=SWEEP):
+    """Tap differences of one run by tap, the time vector, and whether the run reached its end."""
+    name = SIDES[direction]
     waves = bench.folder / f"{name}.txt"
     vectors = [f"v({node})" for pair in TAPS.values() for node in pair]
     texts = [path.read_text() for path in bench.files[1:]]
     calls = []
     for line in (tree_call(), ffe_call()):
         calls += netlist.flatten(netlist.parse(texts), line, cells=list(START_STATES))
-    lines = deck(bench) + nodesets(start_states([call for call in calls if call.model in START_STATES]))
+    lines = deck(bench, direction) + nodesets(start_states([call for call in calls if call.model in START_STATES]))
+
+    def table():
+        column = read_table(waves)
+        return column["time"], {tap: column[f"v({p})"] - column[f"v({n})"] for tap, (p, n) in TAPS.items()}
+
     for step in MAX_STEPS:
+        waves.unlink(missing_ok=True)
         control = [".save " + " ".join(vectors), ".options klu", ".control", "set num_threads=1", "optran 0 0 0 500p 100n 0",
-                   f"tran 2p {stop_time(bench.edges):.4e} 0 {step}", "set wr_singlescale", "set wr_vecnames",
+                   f"tran 2p {stop_time(bench.edges, reach):.4e} 0 {step}", "set wr_singlescale", "set wr_vecnames",
                    f"wrdata {waves} " + " ".join(vectors), ".endc", ".end"]
         try:
             ngspice(bench, name, lines + control)
-            break
+            return (*table(), True)
         except SystemExit as error:
-            if "timestep too small" not in str(error).lower() or step == MAX_STEPS[-1]:
+            if "timestep too small" not in str(error).lower():
                 raise
-    column = read_table(waves)
-    return column["time"], {tap: column[f"v({p})"] - column[f"v({n})"] for tap, (p, n) in TAPS.items()}
+            if waves.is_file() and (partial := table())[0][-1] > drift_start(bench.edges) + PIPELINE:
+                print(f"* retime: the {name} run stopped on ngspice's timestep at {partial[0][-1] * 1e9:.2f} ns", file=sys.stderr)
+                return (*partial, False)
+            if step == MAX_STEPS[-1]:
+                raise
 
 
-def row_starts(edges, count):
+def row_starts(edges, count, direction=1):
     """Start of each UI at the tap outputs, in the time of the drifting 5 GHz source: every half period."""
     period, first, start = PERIODS["ck5"], first_edge(edges), drift_start(edges)
-    rate = drift_rate()
+    rate = direction * drift_rate()
     nominal = first + np.arange(count) * period / 2
     return np.where(nominal <= start, nominal, (nominal - rate * start) / (1 - rate))
 
 
 def offsets(edges, times):
-    """How far late the 5 GHz clock had moved at the given times, in seconds."""
+    """How far the 5 GHz clock had moved, either way, at the given times, in seconds."""
     return drift_rate() * np.maximum(0.0, np.asarray(times) - drift_start(edges))
 
 
@@ -250,6 +262,14 @@ def row_errors(time, taps, starts, reading, bits):
     return wrong
 
 
+def first_wrong(edges, starts, wrong):
+    """Clock movement at the earliest sampling that can have made the first wrong row of the drift, or None."""
+    drifting = np.nonzero((starts > drift_start(edges)) & (wrong > 0))[0]
+    if len(drifting) == 0:
+        return None
+    return float(min(offsets(edges, [starts[drifting[0]] - PIPELINE])[0], SWEEP))
+
+
 def margins(edges, starts, wrong, slipped):
     """Late and early edges of the margin, in seconds, from the rows wrong at the nominal lag and at the
     lag two UIs earlier, which the taps carry once the retiming has slipped by one 5 GHz period.
@@ -257,36 +277,61 @@ def margins(edges, starts, wrong, slipped):
     The late edge is taken at the earliest sampling that can have made the first wrong row, and the early
     edge at the latest that can have made the first right row after the slip, so both err on the low side.
     """
-    drifting = starts > drift_start(edges)
-    first = np.nonzero(drifting & (wrong > 0))[0]
-    if len(first) == 0:
+    late = first_wrong(edges, starts, wrong)
+    if late is None:
         return SWEEP, 0.0
-    late = float(min(offsets(edges, [starts[first[0]] - PIPELINE])[0], SWEEP))
-    after = np.arange(len(starts)) > first[0]
+    first = int(np.nonzero((starts > drift_start(edges)) & (wrong > 0))[0][0])
+    after = np.arange(len(starts)) > first
     still = np.nonzero(after & (slipped > 0))[0]
-    right = first[0] + 1 if len(still) == 0 else still[-1] + 1
+    right = first + 1 if len(still) == 0 else still[-1] + 1
     if right >= len(starts) or offsets(edges, [starts[right]])[0] >= SWEEP:
         return late, 0.0
     return late, float(SWEEP - offsets(edges, [starts[right]])[0])
 
 
-def run(bench):
-    """Tap errors over the nominal rows and both edges of the margin."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    time, taps = simulate(bench)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+@dataclasses.dataclass
+class Sweep:
+    errors: int
+    starts: np.ndarray
+    wrong: np.ndarray
+    slipped: np.ndarray
+    complete: bool
+
+
+def sweep(bench, direction, reach=SWEEP):
+    """Tap errors over the nominal rows, and the rows wrong at the nominal and slipped lags, of one run."""
+    time, taps, complete = simulate(bench, direction, reach)
     count = int(np.floor((time[-1] - first_edge(bench.edges)) / (PERIODS["ck5"] / 2))) - 2
-    starts = row_starts(bench.edges, count)
+    starts = row_starts(bench.edges, count, direction)
     bits = sent_bits(bench.edges)
     reading = nominal_reading(time, taps, starts[:NOMINAL_UIS], bits)
     wrong = row_errors(time, taps, starts, reading, bits)
-    errors = int(wrong[:NOMINAL_UIS].sum())
-    if errors:
+    slipped = row_errors(time, taps, starts, Reading(reading.phase, reading.lag - 2 * direction), bits)
+    return Sweep(int(wrong[:NOMINAL_UIS].sum()), starts, wrong, slipped, complete)
+
+
+def run(bench):
+    """Tap errors over the nominal rows and both edges of the margin."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    late_run = sweep(bench, 1)
+    if late_run.errors:
         late = early = 0.0
+    elif late_run.complete:
+        late, early = margins(bench.edges, late_run.starts, late_run.wrong, late_run.slipped)
     else:
-        slipped = row_errors(time, taps, starts, Reading(reading.phase, reading.lag - 2), bits)
-        late, early = margins(bench.edges, starts, wrong, slipped)
-    return {"tap_errors": errors, "margin_ps": 1e12 * (early + late), "early_margin_ps": 1e12 * early,
+        # The early edge lies within a period of the late one, so the early run stops a little past that.
+        late = first_wrong(bench.edges, late_run.starts, late_run.wrong)
+        if late is None:
+            raise SystemExit("retime: the late run stopped on ngspice's timestep before its taps went wrong")
+        reach = min(SWEEP, SWEEP - late + EARLY_REACH)
+        early_run = sweep(bench, -1, reach)
+        early = first_wrong(bench.edges, early_run.starts, early_run.wrong)
+        if early is None and early_run.complete:
+            early = reach
+        if early is None or early_run.errors:
+            raise SystemExit("retime: the early run stopped on ngspice's timestep before its taps went wrong")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return {"tap_errors": late_run.errors, "margin_ps": 1e12 * (early + late), "early_margin_ps": 1e12 * early,
             "late_margin_ps": 1e12 * late, "cpu_s": (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)}
 
 
@@ -305,6 +350,8 @@ def main(argv=None):
         raise SystemExit("retime: no corner header (SIGNOFF_HEADER)")
     if not cells.is_file():
         raise SystemExit("retime: no cell netlist (SIGNOFF_NETLIST)")
+    if missing := sorted(set(CELLS) - set(netlist.parse([cells.read_text()]))):
+        raise SystemExit(f"retime: the cell netlist defines no {', '.join(missing)}")
 
     figures = run(Bench(header, cells, folder))
     for name, value in figures.items():
