@@ -42,10 +42,6 @@ xcgm iunit rep vcc vss cgm_bias
 xzdac n0 n1 n2 n3 n4 n5 n6 n7 mode beta0 beta1 beta2 beta3 beta4 beta5 beta6 iunit tail75 tail50 rep vcc vdd vss zcode_dac
 xw_iunit iunit vss cparasitic c=20f
 
-* mirror outputs to the pair tails, about 50 um each
-xw_tail75 tail75 vss cparasitic c=8f
-xw_tail50 tail50 vss cparasitic c=8f
-
 * pad
 xpad sdo vcc vss pad_esd
 .ends tx_driver
