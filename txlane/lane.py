@@ -14,7 +14,7 @@ import numpy as np
 
 from . import eye, netlist, soa
 from .deck import (CML_CLOCKS, CMP_CLOCK_PERIOD, DEFAULT_CODES, PERIODS, REFERENCE_AMPS, REFERENCES, ROOT, STAGES,
-                   TX_LANE_PORTS, UI, VCC, VDD, Codes, bits_of, clock_source, code_nodes, code_ties, instance)
+                   TX_LANE_PORTS, UI, VCC, VDD, Codes, clock_source, code_ties, instance)
 from .prbs import bus_words, prbs
 
 PRBS7_PERIOD = 127
@@ -218,7 +218,7 @@ def settling_probes(found, codes):
 
 
 def control(devices, stop, probes, settling, outputs, start, optran_step=OPTRAN_STEPS[0]):
-    """Transient run, the safe-operating checks, and the vectors that the comparison reads."""
+    """Transient run and the vectors that the comparison and the safe-operating checks read."""
     vectors = ["v(rx)", "v(sdo)", "v(rep)", "i(vvcc)", "i(vvdd)"]
     for p, n in probes.taps.values():
         vectors += [f"v({p})", f"v({n})"]
