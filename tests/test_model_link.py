@@ -111,7 +111,7 @@ def test_ffe_search_with_no_room_fails():
     responses = {tap: link.Response(rows, 0) for tap in ("pre", "main", "post")}
     bits = np.array(link.prbs(7, 127))
     with pytest.raises(link.ModelError):
-        link.search_codes(Corner(), bits, link.code_waves(bits, responses), peak=10)
+        link.search_codes(Corner(), bits, link.code_waves(bits, responses), peak=0)
 
 
 def test_channel_on_a_foreign_grid_fails():

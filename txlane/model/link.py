@@ -25,8 +25,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 PRECURSOR_UI = 4
 POSTCURSOR_UI = 200
 
-# the search's ranges: main below 40 codes starves the dump resistor
-SEARCH_MAIN = range(40, 128)
+# the FFE search's ranges
+SEARCH_MAIN = range(1, 128)
 SEARCH_PRE = range(0, 32)
 SEARCH_POST = range(0, 64)
 

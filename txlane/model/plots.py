@@ -63,9 +63,11 @@ def main(argv=None):
     parser.add_argument("--netlist", required=True)
     parser.add_argument("--folder", default="build/model/plots")
     parser.add_argument("--cable", type=int, default=75, choices=params.LOADS)
+    parser.add_argument("--corner", default="typ", help="the corner's name, for the title")
     args = parser.parse_args(argv)
 
     corner = params.Corner.from_blocks(args.header, args.netlist, args.folder)
+    corner.name = args.corner
     load = args.cable
     n = int(round(corner.match_code(load + corner.cable_resistance, load)))
     codes, _ = run.find_ffe(corner, deck.Codes(mode=deck.CABLES.index(load), n=n, beta=corner.beta_code[load]))
