@@ -73,17 +73,17 @@ ser2_cmos setup         75.8   106.6       81.0            70.1          105.6  
 ser2_cmos setup margin  671.9  625.0       662.5           681.2         625.0               709.4
 ser2_cmos clock to q    279.5  384.8       307.0           244.8         382.7               205.4
 ser32to8 errors         0      0           0               0             0                   0
-ser32to8 q after ck625  375    517         408             339           513                 283
-                        to 454 to 622      to 493          to 421        to 625              to 346
-cml_conv delay          62     76          67              58            72                  60
-                        to 73  to 102      to 80           to 63         to 93               to 60
+ser32to8 first q move   375    517         408             339           513                 283
+ser32to8 last q move    454    622         493             421           625                 346
+cml_conv delay, least   62     76          67              58            72                  60
+cml_conv delay, most    73     102         80              63            93                  60
 setup to 880 ps         354    156         307             396           162                 474
 hold after 880 ps       357    513         396             317           504                 263
 ======================  =====  ==========  ==============  ============  ==================  ==================
 
-The clock to q row is the slowest of the four edges of ``ser2_cmos``. The last two rows are the margins
-of the data at the ``mux8to2`` inputs around the 880 ps sampling instant, worked from the two rows
-above them. The slow devices at 100 C with fast passives come closest (162 ps), because the CMOS gets
+The clock to q row is the slowest of the four edges of ``ser2_cmos``. The q moves of ``ser32to8``
+are counted from the 625 MHz edge. The last two rows are the margins of the data at the ``mux8to2``
+inputs around the 880 ps sampling instant, worked from the four rows above them. The slow devices at 100 C with fast passives come closest (162 ps), because the CMOS gets
 no help from the cold.
 
 CML tree
