@@ -29,6 +29,8 @@ bench: netlists
 	$(PYTHON) -m txlane.blocks build/blocks.toml
 	signoff sim build/blocks.toml $(BENCH) --corner $(CORNER)
 
+include benches/crossings.mk
+
 plots: all
 	$(PYTHON) -m txlane.plots
 

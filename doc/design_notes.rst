@@ -139,6 +139,15 @@ in the output stage bench is 1.536, 1.521, 1.536 and 1.550 V at typ, slow, fast 
 predriver takes 12.5 to 16.5 mW instead of 21.6 mW. The pad-side base now sits 0.52 to 0.55 V above
 SDO at the FFE peak (case 21 of the design review).
 
+**Predriver level following vcc.** At the slow corner, 0 C and 2.625 V the pad-side main device Q1
+conducted at 1.606 to 1.621 V. Q1 peaks as it turns on, so its V_CE follows the predriver's drop below
+vcc plus half its swing, and that drop grew by 50 to 60 mV from 2.375 to 2.625 V: the 750 ohm resistor
+to vss carried a current that rises with vcc, and the single 0.5 um tail device gained about 6% with
+its drain voltage. The resistor is gone and the tail is two stacked devices from vbn (544 units over
+136), so the drop moves by 8.6 to 12.3 mV over the supply range and Q1 stays at or below 1.41 V at every
+corner and crossing (``benches/blocks/predriver.sp`` and the output stage bench). The pad-side base now
+sits 23 to 31 mV higher above SDO at the fast corner.
+
 **Predriver input pair forward biased.** With the predriver's input pair on the data level, its
 base-collector junctions reached +0.45 to +0.52 V and its tail MOS drain sat near 1.8 V at the fast
 corner. Input emitter followers, each with an rppd above its NMOS sink, put the pair at -0.33 V and
