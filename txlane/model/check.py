@@ -15,7 +15,7 @@ COMPARED_BITS = 254
 TAIL_BITS = 40
 START = 0.5e-9
 EDGE = 20e-12
-# far-end delays searched for the alignment, in steps of a sample of the eye
+# far-end delays over which the alignment is searched
 DELAYS = (1.8e-9, 2.8e-9)
 RECENTRE_PASSES = 6
 

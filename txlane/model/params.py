@@ -61,7 +61,7 @@ class Corner:
     duty: float = 0.49
     driver_noise: float = 0.2e-3
 
-    # Arrays from block simulations (pad step, channel, DAC sweeps), keyed by name. Empty means the
+    # Arrays from block simulations (pad steps, Z_out(f), channel), keyed by name. Empty means the
     # model falls back to the analytic pad and needs the channel from its own AC run.
     waves: dict = dataclasses.field(default_factory=dict)
 

@@ -1,0 +1,256 @@
+Bit-by-bit model
+================
+
+The model is what we use where a transistor run would be far too long: training with the logic
+around it, the FFE code search, and a million bits of PRBS31 for the total jitter. It is linear. Each
+tap's far-end response to one bit comes from the pad and the channel, the data pattern is summed over
+those responses, and the eye is measured with the same functions as the lane bench
+(``txlane/eye.py``). Its numbers come from short block simulations at the corner being judged, so
+the model of the slow corner is fed by the slow corner's transistors.
+
+The code is in ``txlane/model/``: ``params.py`` (the numbers of one corner), ``blocks.py`` (the block
+simulations that fill them), ``link.py`` (pulse responses, eye and FFE search), ``jitter.py`` (the
+PRBS31 run and the dual-Dirac estimate), ``run.py`` (the benches' entry) and ``plots.py`` (the
+bathtub). ``loop.py``, the adaptation loop's plant, belongs to the logic and reads the same
+``Corner``.
+
+Parameters of a corner
+----------------------
+
+``Corner`` holds every number the model and the loop plant read. Its defaults are the plan's values
+at typ, and ``params.estimate("slow")`` or ``"fast"`` scales them by the plan's spreads (rppd
++/-10%, r_E +/-27%, the filter's tau up to 1.4 times). ``Corner.from_blocks(header, netlist, folder)``
+replaces them with simulated values, and ``corner.origin`` says where each one came from.
+
+=====================  ============  ===============================================================
+field                  default       filled from
+=====================  ============  ===============================================================
+i_unit                 30 uA         REP's standing drop in ``tx_driver`` with static zeros
+r_rep                  250 ohm       REP's drop between static ones and zeros over the replica current
+tap_gain               1.0 per tap   tail DAC currents against code at 0.9 V
+replica_gain           1.0           ``tail_dac11`` current against code
+zout_a, zout_b         3500, 42.4 /  Z_out at 100 MHz at three codes around the match, both states
+                       28.6 ohm
+beta_code              87 / 59       the register, not simulated
+filter_tau             100 ns        ``lp_filter`` step, when the netlist holds it (ports in, out, vss)
+comparator_offset      4 mV          plan budget at the pad, until the comparator bench reports
+comparator_noise       1 mV rms      plan, as above
+trim_step              2.78 mV       the strongarm bench's mean step at typ
+bleed                  20 uA         plan (the most the tails may carry)
+tail_gain              1.0           SDO's standing drop with static zeros, the bleed taken as set
+duty                   0.49          ``cml_clkbuf`` driven by the bench's 49% clock
+driver_noise           0.2 mV rms    ``.noise`` of ``tx_driver`` into the channel, at the far end
+waves                  empty         pad step, Z_out(f) and the channel AC (see below)
+=====================  ============  ===============================================================
+
+Loads are keyed by their impedance (75 or 50). A few methods carry the DC equations of the loop,
+with drops D measured down from vcc:
+
+- ``d_rep``: D_REP = R_rep (I (n0/n + beta)/N + (n0 + beta n) I_u / (2N))
+- ``d_sdo``: D_SDO = D_REP + (R_L (I + S) - D_REP) / (1 + R_L / Z_out(n)), with the standing
+  current S = (g n I_u + 2 I_bleed) / 2 and g the tail gain, and D_REP + Z_out (I + S) for an open
+  load
+- ``match_code``: n = n0 / (N R_L / R_rep - beta), infinite when the load is below the replica's
+  floor (25 ohm is)
+
+At the match SDO equals REP whatever Z_out is, so a heavier load pulls SDO below REP and asks for a
+smaller n. The tests check both.
+
+Block simulations
+-----------------
+
+``blocks.measure`` runs short ngspice decks at the corner of the header it is given, with the cells'
+netlist and ``spice/tx_driver.spice``, one thread each and one at a time. They take 2.5 to 4
+CPU-minutes a corner.
+
+===========================  ========================================================================
+run                          what we take from it
+===========================  ========================================================================
+tail DACs                    current against code at 0.9 V, fitted through the origin, for each tap
+                             and the replica
+cml_clkbuf                   duty of the 5 GHz clock over eight periods, from a 49% bench clock
+tx_driver, termination       operating point and Z_out at 100 MHz, static ones and zeros, at three
+                             codes 10% apart around the match
+tx_driver, pad steps         SDO's drop after each tap steps into R_L, the others holding zeros at
+                             60/4/32 (75 ohm) or 90/0/54 (50 ohm, main only), n at the match
+lp_filter                    tau from a 1 V step
+tx_driver, pad impedance     Z_out(f) from 10 MHz to 61 GHz in both states, and the return loss
+tx_driver, noise             integrated ``.noise`` at the far-end node with the channel
+channel                      impedance seen from the pad and transfer to the receiver node
+===========================  ========================================================================
+
+The termination runs place the match first. One pair of runs at the code that the present numbers
+predict gives R_rep from REP alone, which fixes the match without Z_out, and the fit then runs at
+0.9, 1.0 and 1.1 of that code. We learned this the hard way: far from the match the termination pair
+is steered off balance, its large-signal Z_out is 114 ohm at n = 80 on a 75 ohm load, and a fit over
+80 to 140 gave a = 5600 ohm. Near the match, a comes out at typ about 5% above R_rep n0 / N, and
+that is why the recommended beta code at 75 ohm is 90 and not 87.
+
+Every operating point is its own deck. The kit's HBT model sends NaN into its thermal limiting on
+the first Newton step, so ngspice falls back to gmin stepping (about 550 iterations) on every point,
+and several copies in one deck, or a DC sweep through the states, took several times longer.
+
+The runs also give checks that are printed with the figures: the return loss in the worse state, the
+match code, the beta code at which the match would land on Z_out(n) = R_L, and the plant's D_SDO
+less the simulated one at the match code.
+
+The link
+--------
+
+The pad is treated as a Norton source. A tap current I_tap, plus the termination's own feed of
+D_REP / Z_out, flows into the termination's admittance in parallel with the channel's:
+
+    D_SDO(f) = I_tap (1 + R_L' H_rep / Z_out) / (1/Z_out + j w C_SDO + 1/Z_ch)
+
+where R_L' is REP's drop per ampere of that tap and H_rep is REP's lag. With a measured pad step
+into R_L, the Norton current is taken from the step, V_RL (1/Z_out(f) + 1/R_L), and Z_out(f) from the
+AC run, so nothing of the analytic pad remains. Each tap has its own step, taken with the other taps
+at FFE codes near the peak (see below for why). The far-end response is D_SDO times the channel's
+transfer to the receiver node, and an inverse FFT gives it in 1 ps steps over 32.8 ns.
+
+For example, the main tap's step at typ settles at about 74 ohm per ampere into 75.4 ohm, and with
+the channel its far-end pulse of one UI peaks at about 22 ohm per ampere, 2.2 ns after the bit
+leaves. A main code of 62 (7.75 mA) therefore pulls the far end down by about 170 mV for an isolated
+one.
+
+Pre carries b(k+1) and post b(k-1), so a bit's pre pulse leaves one UI early and its post pulse one
+UI late, both subtracting. For a periodic pattern each tap's response is folded onto the pattern
+length and convolved circularly, which gives one row a bit with that bit's cursor in the middle of
+the row. The eye height and width then come from ``eye.eye_height`` and ``eye.eye_width``.
+
+The FFE search tries every main, pre and post code whose sum stays within the mode's peak (96 codes,
+12.0 mA, at 75 ohm and 144 codes at 50 ohm) and keeps the highest PRBS7 opening at any phase. It
+takes about 4 s.
+
+Total jitter
+------------
+
+``jitter.run`` sends 2^20 bits of PRBS31 and finds every crossing of the far-end node at the PRBS7
+eye's threshold, twice: once clean and once with the random parts. It is an estimate and assumes:
+
+- 0.5 ps rms white clock jitter on every UI boundary, the same for the three taps (seed 31)
+- the 5 GHz duty moving every second boundary by (2 duty - 1) UI
+- the driver noise as Gaussian voltage at the far end, turned into time by the slope at the crossing
+- the clock jitter entering linearly through the slope of each tap's step response
+
+DJ is the peak-to-peak of the clean crossings, which bounds the dual-Dirac DJ from above, RJ is the
+rms of the difference between the two runs, and TJ = DJ + 2 Q(1e-12) RJ with Q = 7.03. The run takes
+about 16 s. The bathtub in ``doc/plots/bathtub.png`` draws the dual-Dirac curve with each edge's outer
+Dirac at full weight, so it meets 1e-12 exactly at an opening of 1 - TJ, beside the crossings of the
+run itself.
+
+.. image:: plots/bathtub.png
+
+Entry points
+------------
+
+==================================================  ==============================================
+call                                                returns
+==================================================  ==============================================
+``Corner.from_blocks(header, netlist, folder)``      the filled ``Corner``
+``run.find_ffe(corner, codes)``                     codes with the main, pre and post of the
+                                                    highest eye, and that eye in volts
+``run.link_eye(corner, codes)``                     the PRBS7 eye (height in volts, width in UI),
+                                                    for the lane's model comparison
+``run.evaluate(corner, codes)``                     ``eye_height_mv``, ``eye_width_ui``,
+                                                    ``dj_ui``, ``rj_ui``, ``tj_ui``
+``python3 -m txlane.model.run``                     the block runs, the match, the FFE search and
+                                                    the figures, printed as ``name = value``
+``python3 -m txlane.model.check``                   transistor and model eyes at ``--codes``
+``python3 -m txlane.model.plots``                   the bathtub plot
+==================================================  ==============================================
+
+The three commands take ``--header`` and ``--netlist`` (a corner header as signoff writes it, and the
+cells' netlist). ``codes`` is a ``deck.Codes``. Its ``beta`` replaces the corner's register for its mode, and its
+``n`` is used as given.
+
+Results
+-------
+
+Every figure below comes from ``python3 -m txlane.model.run`` at the commit that brought the
+termination's tail gain (2a11bfc), on the cells of the working tree as they stood at 09:59 UTC, which
+held the new ``zcode_dac``, ``cgm_bias`` and ``bias_gen`` before they were committed. The headers are
+signoff's for typ, slow and fast. The block figures are schematic simulations, and the eye and
+jitter figures are the model's at 75 ohm, at n on the match and the FFE codes that the model's own
+search found. The search ranged main from 40 up at that commit; it now starts at 1, which cannot move
+an optimum at main 62.
+
+=========================================  ==========  ==========  ==========
+figure                                     typ         slow        fast
+=========================================  ==========  ==========  ==========
+I_u (uA)                                   30.42       35.20       30.63
+R_rep (ohm)                                249.2       274.2       225.8
+tail gain                                  0.985       0.976       0.988
+a, b at 75 ohm (ohm)                       3655, 42.5  3899, 48.4  3340, 37.9
+a, b at 50 ohm (ohm)                       3675, 27.7  3872, 31.7  3393, 24.4
+match code at 75 / 50 ohm (beta 87 / 59)   106 / 161   133 / 204   85 / 130
+beta code that lands the match on R_L      90 / 59     91 / 59     91 / 59
+plant's SDO less the simulated (mV)        1.0 / 1.4   5.9 / 6.8   -1.4 / -0.9
+return loss, worse state, to 5 GHz (dB)    7.75        6.24        8.85
+return loss at 50 ohm (dB)                 10.74       8.11        12.37
+5 GHz duty after cml_clkbuf                0.4889      0.4891      0.4887
+filter tau (ns)                            95.9        110.6       68.6
+driver noise at the far end (uV rms)       164         186         154
+tap DAC gain, main / pre / post            1.008 /     1.008 /     1.009 /
+                                           1.000 /     0.996 /     1.007 /
+                                           1.008       1.008       1.009
+FFE codes found (main / pre / post)        62/0/34     62/0/34     62/0/34
+eye height, PRBS7 (mV)                     149.9       141.6       154.8
+eye width, PRBS7 (UI)                      0.82        0.82        0.83
+DJ, RJ (UI)                                0.317,      0.316,      0.321,
+                                           0.0067      0.0068      0.0067
+TJ at 1e-12, PRBS31, 2^20 bits (UI)        0.412       0.411       0.415
+block simulations, CPU (s)                 171         243         156
+FFE search, eyes and jitter run, CPU (s)   20          21          20
+=========================================  ==========  ==========  ==========
+
+The return loss here is the model's small-signal figure at the match with FFE off, and it is under
+the specification's 8 dB at typ and slow. The adapt bench owns that row. The TJ estimate assumes the
+clock jitter, duty and noise listed above and nothing else, and 2^20 bits give crossings down to
+about 2e-6, so the 1e-12 point is the dual-Dirac extrapolation.
+
+Agreement with the transistors
+------------------------------
+
+``python3 -m txlane.model.check`` runs ``tx_driver`` with the 75 ohm channel and the receiver on
+transistors, the three tap streams of PRBS7 coming from sources at data level with 20 ps edges
+through 300 ohm, and measures the far-end eye over 254 bits after 40 bits of warm-up, with the lane
+bench's eye functions. The model's PRBS7 eye at the same codes is set beside it. At typ, n = 106 and
+beta 87:
+
+================  ======================  ======================  =========
+main/pre/post     transistors (mV, UI)    model (mV, UI)          error
+================  ======================  ======================  =========
+62/0/34           139.6, 0.87             149.9, 0.82             7.4%
+60/3/33           131.4, 0.84             138.8, 0.84             5.6%
+56/0/40           103.3, 0.72             111.2, 0.74             7.6%
+================  ======================  ======================  =========
+
+The model stays within 8% of the transistors on eye height at these codes, and it ranks them as the
+transistors do, so the code search can be trusted near its optimum. We did not run the check at slow
+or fast. It costs about 7 CPU-minutes a code set, so it is a command to run by hand, not a CI step.
+
+The check also found the model's weak points as they were. Two of them led to changes:
+
+- A pad step taken with FFE off (main 86, pre and post at 0) gave a far-end swing 14% above the
+  transistors' in a PRBS run, because with the FFE codes the pad sits about 340 mV lower and the tap
+  devices switch more slowly there. Each tap now has its own step at FFE codes near the peak.
+- On the cells of an earlier working state the transistor eyes were 70 to 91 mV, and the model was
+  off by 1% to 67% depending on the codes. Those runs showed SDO recovering over about 2 ns after a
+  burst of data (up to 65 mV away from REP) and a termination tail node that swung from 0.76 to
+  1.57 V with the data, and neither can be superposed. Single, double and quadruple main bits into
+  the channel differed from the sum of single bits by +3% and -4% at the far end. Once the bias and
+  termination cells moved on, the same check gave the table above.
+
+The plant's DC equations were checked against the termination runs too: at the match code the plant
+puts SDO within the ``sdo_error`` of the results table of the simulated value, once the termination's
+tail gain is taken from SDO's standing drop. Without it, the slow corner's tail (about 4% under
+n I_u) left the plant 8 mV off at 75 ohm and 9 mV at 50 ohm.
+
+Limits
+------
+
+The model is linear, and a driver whose termination tail or pad level moves with the data is not.
+The pad steps are taken once at the match and at one set of FFE codes and reused at every code. The
+comparator's offset and noise are the plan's until the comparator bench reports them, and the bleed
+is the most the tails may carry, since the standing drop gives only the sum of tail and bleed.
