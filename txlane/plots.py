@@ -1,5 +1,6 @@
 """Plots for the documentation."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -73,9 +74,115 @@ def plot_eye(waves, title, path=PLOT_DIR / "eye_typ.png"):
     return save_small(figure, path)
 
 
+# training runs: label, loop.train arguments, colour
+LOCK_RUNS = (
+    ("75 ohm", dict(resistance=75.0, load=75, mission_us=5.0), "tab:blue"),
+    ("50 ohm", dict(resistance=50.0, load=50, mission_us=5.0), "tab:orange"),
+)
+BAD_LOAD_RUNS = (
+    ("open cable", dict(resistance=math.inf, load=75, limit_us=170.0), "tab:red"),
+    ("25 ohm load", dict(resistance=25.0, load=75, limit_us=170.0), "tab:green"),
+)
+FLAG_LABELS = {"lock": "LOCK", "open_load": "OPEN", "low_load": "LOW", "timeout": "TIMEOUT"}
+
+
+def training_trace(result):
+    """Time (us), n and trim of a TrainingResult as equal-length arrays, checked."""
+    time = np.asarray(result.time_us, dtype=float)
+    n = np.asarray(result.n_trace)
+    trim = np.asarray(result.trim_trace)
+    if time.ndim != 1 or time.size == 0:
+        raise ValueError("training result holds no trace")
+    if n.shape != time.shape or trim.shape != time.shape:
+        raise ValueError(f"trace lengths differ: time {time.shape}, n {n.shape}, trim {trim.shape}")
+    if not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
+        raise ValueError("trace times must be finite and rising")
+    if n.min() < 0 or n.max() > 255 or trim.min() < 0 or trim.max() > 127:
+        raise ValueError("n or trim outside its code range")
+    return time, n, trim
+
+
+def flag_marks(result):
+    """(time in us, flag label, n at that time) for every flag that rose, earliest first."""
+    time, n, _ = training_trace(result)
+    seen = result.flags_seen
+    missing = set(FLAG_LABELS) - set(seen)
+    if missing:
+        raise ValueError(f"training result lacks flag times for {sorted(missing)}")
+
+    marks = []
+    for flag, label in FLAG_LABELS.items():
+        rose = seen[flag]
+        if rose is None:
+            continue
+        if not math.isfinite(rose) or not time[0] - 1e-9 <= rose <= time[-1] + 1e-9:
+            raise ValueError(f"{label} rose at {rose!r} us, outside the trace")
+        index = min(int(np.searchsorted(time, rose - 1e-9)), time.size - 1)
+        marks.append((float(rose), label, int(n[index])))
+    return sorted(marks)
+
+
+def run_training(runs, corner):
+    from txlane.model import loop
+
+    results = []
+    for label, arguments, colour in runs:
+        result = loop.train(corner=corner, seed=1, **arguments)
+        training_trace(result)
+        results.append((label, colour, result))
+    return results
+
+
+def draw_training_column(n_axes, trim_axes, results, title, corner_of_legend):
+    for index, (label, colour, result) in enumerate(results):
+        time, n, trim = training_trace(result)
+        n_axes.plot(time, n, drawstyle="steps-post", color=colour, linewidth=1.0, label=f"{label}, n {n[-1]}")
+        trim_axes.plot(time, trim, drawstyle="steps-post", color=colour, linewidth=1.0,
+                       linestyle=("-", "--")[index % 2], label=f"{label}, trim {trim[-1]}")
+
+        for rose, flag, code in flag_marks(result):
+            n_axes.plot(rose, code, marker="o", markersize=4, color=colour)
+            # text above low codes and below high ones keeps it inside the axes
+            offset = 10 if code < 200 else -14
+            n_axes.annotate(f"{flag} {rose:.1f} us", (rose, code), textcoords="offset points",
+                            xytext=(4, offset), fontsize=7, color=colour)
+
+    n_axes.set_title(title, fontsize=9)
+    n_axes.set_ylabel("n")
+    n_axes.set_ylim(-10, 270)
+    trim_axes.set_ylabel("trim")
+    trim_axes.set_xlabel("time from reset (us)")
+    for axes in (n_axes, trim_axes):
+        axes.grid(True, linewidth=0.3)
+        axes.legend(fontsize=7, loc=corner_of_legend)
+
+
+def plot_training_trace(path=PLOT_DIR / "training_trace.png", corner=None):
+    from txlane.model.params import Corner
+
+    corner = corner if corner is not None else Corner()
+    locks = run_training(LOCK_RUNS, corner)
+    bad_loads = run_training(BAD_LOAD_RUNS, corner)
+
+    figure, axes = plt.subplots(2, 2, figsize=(9, 5.6), dpi=100, sharex="col",
+                                gridspec_kw={"height_ratios": (3, 1)})
+    draw_training_column(axes[0, 0], axes[1, 0], locks, "lock, mode matching the load", "lower right")
+    draw_training_column(axes[0, 1], axes[1, 1], bad_loads, "bad loads, 75 ohm mode", "center right")
+    figure.suptitle(f"Training: RTL in Icarus (cocotb) around the loop plant of txlane.model.loop, "
+                    f"{corner.name} parameters of params.Corner, seed 1", fontsize=9)
+    figure.tight_layout()
+
+    for label, _, result in locks + bad_loads:
+        flags = ", ".join(f"{flag} at {rose:.2f} us" for rose, flag, _ in flag_marks(result)) or "no flag"
+        print(f"{label}: n = {result.n}, trim = {result.trim}, {flags}")
+    return save_small(figure, path)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     path = plot_channel_loss()
+    print(f"wrote {path.relative_to(channel.ROOT)}")
+    path = plot_training_trace()
     print(f"wrote {path.relative_to(channel.ROOT)}")
     if argv:
         path = plot_eye(argv[0], argv[1] if len(argv) > 1 else "far-end eye, typical corner, transistor lane")
