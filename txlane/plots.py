@@ -133,7 +133,7 @@ def run_training(runs, corner):
     return results
 
 
-def draw_training_column(n_axes, trim_axes, results, title, corner_of_legend):
+def draw_training_column(n_axes, trim_axes, results, title, legend_location):
     for index, (label, colour, result) in enumerate(results):
         time, n, trim = training_trace(result)
         n_axes.plot(time, n, drawstyle="steps-post", color=colour, linewidth=1.0, label=f"{label}, n {n[-1]}")
@@ -154,7 +154,7 @@ def draw_training_column(n_axes, trim_axes, results, title, corner_of_legend):
     trim_axes.set_xlabel("time from reset (us)")
     for axes in (n_axes, trim_axes):
         axes.grid(True, linewidth=0.3)
-        axes.legend(fontsize=7, loc=corner_of_legend)
+        axes.legend(fontsize=7, loc=legend_location)
 
 
 def plot_training_trace(path=PLOT_DIR / "training_trace.png", corner=None):
@@ -168,8 +168,9 @@ def plot_training_trace(path=PLOT_DIR / "training_trace.png", corner=None):
                                 gridspec_kw={"height_ratios": (3, 1)})
     draw_training_column(axes[0, 0], axes[1, 0], locks, "lock, mode matching the load", "lower right")
     draw_training_column(axes[0, 1], axes[1, 1], bad_loads, "bad loads, 75 ohm mode", "center right")
-    figure.suptitle(f"Training: RTL in Icarus (cocotb) around the loop plant of txlane.model.loop, "
-                    f"{corner.name} parameters of params.Corner, seed 1", fontsize=9)
+    figure.suptitle(f"Training, model with the logic: the RTL in Icarus (cocotb) around the plant of "
+                    f"txlane.model.loop\n{corner.name} parameters of txlane.model.params.Corner, seed 1",
+                    fontsize=9)
     figure.tight_layout()
 
     for label, _, result in locks + bad_loads:
