@@ -223,7 +223,7 @@ def train(corner=None, resistance=75.0, load=75, ffe_off=False, untrimmed_offset
     if not resistance > 0:
         raise ValueError(f"load must be a positive resistance, got {resistance!r}")
 
-    base = Path(folder) if folder is not None else ROOT / "build" / "logic"
+    base = Path(folder).resolve() if folder is not None else ROOT / "build" / "logic"
     base.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory(dir=base, prefix="train_") as work:
         work = Path(work)
