@@ -15,6 +15,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "comparator"
 SOURCES = [BENCH / "comparator_bench.sv", ROOT / "rtl" / "trim_sar.sv"]
+INTEGRATION = ["method=gear", "method=trap", "method=gear reltol=1e-4"]
 
 
 class MeasurementError(ValueError):
@@ -157,15 +158,24 @@ def run(folder, header, cells, timeline=Timeline()):
     (folder / "comparator_timeline.spice").write_text(timeline.spice())
     shutil.copyfile(BENCH / "comparator.sp", folder / "comparator.sp")
     table = folder / "comparator.txt"
-    table.unlink(missing_ok=True)
 
-    with open(folder / "comparator.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "comparator.sp"], stdout=log, stderr=subprocess.STDOUT, cwd=folder)
-    text = (folder / "comparator.log").read_text(errors="replace")
-    failed = [line for line in text.splitlines() if "Timestep too small" in line or "aborted" in line or line.startswith("Error")]
-    if done.returncode != 0 or failed or not table.is_file():
-        raise MeasurementError(f"ngspice failed (exit {done.returncode}{', ' + failed[0] if failed else ''}), see {folder / 'comparator.log'}")
-    return measure(read_table(table), timeline, header_value(header, "vdd"))
+    # The kit's npn13G2v can stop ngspice with timestep too small at a comparator clock edge, at
+    # random. The same sample then runs again with other integration settings, circuit unchanged.
+    for attempt, options in enumerate(INTEGRATION):
+        (folder / "comparator_options.spice").write_text(f".option {options}\n")
+        table.unlink(missing_ok=True)
+        log = folder / f"comparator{attempt or ''}.log"
+        with open(log, "w") as handle:
+            done = subprocess.run(["ngspice", "-b", "comparator.sp"], stdout=handle, stderr=subprocess.STDOUT, cwd=folder)
+        failed = [line for line in log.read_text(errors="replace").splitlines()
+                  if "Timestep too small" in line or "aborted" in line or line.startswith("Error")]
+        if done.returncode == 0 and not failed and table.is_file():
+            if attempt:
+                print(f"* ran with {options} after {attempt} stop(s) with the settings before", file=sys.stderr)
+            return measure(read_table(table), timeline, header_value(header, "vdd"))
+        if not any("Timestep too small" in line for line in failed):
+            break
+    raise MeasurementError(f"ngspice failed (exit {done.returncode}{', ' + failed[0] if failed else ''}), see {log}")
 
 
 def main(argv=None):

@@ -3,7 +3,7 @@ comparator bench, cal_path from one DC pad level, trimmed by the RTL search
 * corner header, cells and cal_path, and the timeline written by txlane.comparator
 .include comparator_includes.spice
 .include comparator_timeline.spice
-.option method=gear
+.include comparator_options.spice
 
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
