@@ -204,6 +204,9 @@ block simulations, CPU (s)                 171         243         156
 FFE search, eyes and jitter run, CPU (s)   20          21          20
 =========================================  ==========  ==========  ==========
 
+At 50 ohm and typ the search found 95/1/48 at n = 161, for an eye of 166.1 mV and 0.86 UI and a TJ
+of 0.422 UI (the 50 ohm mode takes all three taps from its main step).
+
 The return loss here is the model's small-signal figure at the match with FFE off, and it is under
 the specification's 8 dB at typ and slow. The adapt bench owns that row. The TJ estimate assumes the
 clock jitter, duty and noise listed above and nothing else, and 2^20 bits give crossings down to
@@ -215,20 +218,23 @@ Agreement with the transistors
 ``python3 -m txlane.model.check`` runs ``tx_driver`` with the 75 ohm channel and the receiver on
 transistors, the three tap streams of PRBS7 coming from sources at data level with 20 ps edges
 through 300 ohm, and measures the far-end eye over 254 bits after 40 bits of warm-up, with the lane
-bench's eye functions. The model's PRBS7 eye at the same codes is set beside it. At typ, n = 106 and
-beta 87:
+bench's eye functions. The model's PRBS7 eye at the same codes is set beside it, with n at the match
+(106 at typ, 133 at slow, 85 at fast) and beta 87:
 
-================  ======================  ======================  =========
-main/pre/post     transistors (mV, UI)    model (mV, UI)          error
-================  ======================  ======================  =========
-62/0/34           139.6, 0.87             149.9, 0.82             7.4%
-60/3/33           131.4, 0.84             138.8, 0.84             5.6%
-56/0/40           103.3, 0.72             111.2, 0.74             7.6%
-================  ======================  ======================  =========
+=======  ================  ======================  ======================  =========
+corner   main/pre/post     transistors (mV, UI)    model (mV, UI)          error
+=======  ================  ======================  ======================  =========
+typ      62/0/34           139.6, 0.87             149.9, 0.82             7.4%
+typ      60/3/33           131.4, 0.84             138.8, 0.84             5.6%
+typ      56/0/40           103.3, 0.72             111.2, 0.74             7.6%
+slow     62/0/34           131.5, 0.86             141.6, 0.82             7.7%
+fast     62/0/34           141.9, 0.86             154.8, 0.83             9.1%
+=======  ================  ======================  ======================  =========
 
-The model stays within 8% of the transistors on eye height at these codes, and it ranks them as the
-transistors do, so the code search can be trusted near its optimum. We did not run the check at slow
-or fast. It costs about 7 CPU-minutes a code set, so it is a command to run by hand, not a CI step.
+The model stays within 10% of the transistors on eye height at these codes, and it ranks them as the
+transistors do at typ, so the code search can be trusted near its optimum. It reads a little high at
+every point. The check costs about 7 CPU-minutes a code set, so it is a command to run by hand, not a
+CI step.
 
 The check also found the model's weak points as they were. Two of them led to changes:
 
