@@ -168,9 +168,9 @@ Results
 -------
 
 Every figure below comes from ``python3 -m txlane.model.run`` at the commit that brought the
-termination's tail gain (2a11bfc), on the cells of the working tree as they stood at 09:59 UTC, which
-held the new ``zcode_dac``, ``cgm_bias`` and ``bias_gen`` before they were committed. The headers are
-signoff's for typ, slow and fast. The block figures are schematic simulations, and the eye and
+termination's tail gain (2a11bfc), with corner headers like signoff's for typ, slow and fast. The
+cells were those of a working tree whose ``zcode_dac``, ``cgm_bias``, ``bias_gen`` and ``tail_dac5``
+were not yet committed in that form, so the table must be run again on the committed cells. The block figures are schematic simulations, and the eye and
 jitter figures are the model's at 75 ohm, at n on the match and the FFE codes that the model's own
 search found. The search ranged main from 40 up at that commit; it now starts at 1, which cannot move
 an optimum at main 62.
@@ -236,7 +236,8 @@ transistors do at typ, so the code search can be trusted near its optimum. It re
 every point. The check costs about 7 CPU-minutes a code set, so it is a command to run by hand, not a
 CI step.
 
-The check also found the model's weak points as they were. Two of them led to changes:
+The check also showed two weak points on the way. The first led to a change in the model, and the
+second went away with the cells:
 
 - A pad step taken with FFE off (main 86, pre and post at 0) gave a far-end swing 14% above the
   transistors' in a PRBS run, because with the FFE codes the pad sits about 340 mV lower and the tap
