@@ -200,7 +200,8 @@ echo "tail_err_worst_pct = $&tail_err_worst_pct"
 echo "bleed_min_ua = $&bleed_min_ua"
 echo "bleed_max_ua = $&bleed_max_ua"
 
-* repsink against beta n I_u / 8, tail at 1.0 V, beta codes 1, 59 (0.46), 87 (0.68) and 127
+* repsink against beta n I_u / 8, tail at 1.0 V, beta codes 59 (0.46), 87 (0.68) and 127
+* Code 1 is printed apart: its 2 to 8 uA are within reach of the off switches' leakage when hot.
 alter vmode dc=0
 alter vt75 dc=1.0
 set err_lo = 100
@@ -210,12 +211,17 @@ foreach beta_code 1 59 87 127
   alter vbeta dc=$beta_code
   dc vcode 60 255 13
   let err = 100*(-i(vrs)/($beta_code*v(code)*i(viunit)/1024) - 1)
-  let low = vecmin(err)
-  let high = vecmax(err)
-  let err_lo = ($err_lo + low - abs($err_lo - low))/2
-  let err_hi = ($err_hi + high + abs($err_hi - high))/2
-  set err_lo = "$&err_lo"
-  set err_hi = "$&err_hi"
+  if $beta_code = 1
+    let worst1 = vecmax(abs(err))
+    set beta1_err = "$&worst1"
+  else
+    let low = vecmin(err)
+    let high = vecmax(err)
+    let err_lo = ($err_lo + low - abs($err_lo - low))/2
+    let err_hi = ($err_hi + high + abs($err_hi - high))/2
+    set err_lo = "$&err_lo"
+    set err_hi = "$&err_hi"
+  end
   let low = vecmin(v(xdac.pb))
   let emitter_lo = ($emitter_lo + low - abs($emitter_lo - low))/2
   set emitter_lo = "$&emitter_lo"
@@ -227,6 +233,7 @@ let repsink_emitter_min_v = $emitter_lo
 echo "repsink_err_min_pct = $&repsink_err_min_pct"
 echo "repsink_err_max_pct = $&repsink_err_max_pct"
 echo "repsink_err_worst_pct = $&repsink_err_worst_pct"
+echo "repsink_err_beta1_pct = $beta1_err"
 echo "repsink_emitter_min_v = $&repsink_emitter_min_v"
 
 * power-up, code steps and the load copies, one run from zero
