@@ -446,6 +446,8 @@ def measure(header, netlist, folder, loads=params.LOADS):
         codes[load], values = match_codes(corner, header, netlist, folder, load)
         fits[load] = fit_termination(corner, load, codes[load], values)
         corner.zout_a[load], corner.zout_b[load] = fits[load]["a"], fits[load]["b"]
+        # the next mode's guess then lands on its match, which saves a pair of runs
+        corner.r_rep = fits[load]["r_rep"]
     corner.r_rep = float(np.mean([fit["r_rep"] for fit in fits.values()]))
     corner.i_unit = float(np.mean([fit["i_unit"] for fit in fits.values()]))
     corner.tail_gain = float(np.mean([tail_gain_of(corner, load, codes[load], fits[load]) for load in loads]))
