@@ -132,8 +132,8 @@ search does not finish, when ``cal_short`` is still high during the second ramp 
 change on a ramp. Under signoff the bench takes its corner header and cell netlist from
 ``SIGNOFF_HEADER`` and ``SIGNOFF_NETLIST``, and by hand from ``--header`` and ``--netlist``. When
 ngspice stops with "timestep too small" (see below), the bench runs the same sample again with trap
-integration, and then with gear and reltol 1e-4, and says so on stderr. The circuit and its mismatch
-stay the same.
+integration, then with gear and reltol 1e-4, then with gear, abstol 1e-11 and chgtol 1e-13, and says so
+on stderr. The circuit and its mismatch stay the same.
 
 Results
 -------
@@ -171,7 +171,7 @@ seed  untrimmed (mV)  after trim (mV)  trim code  integration
 ====  ==============  ===============  =========  ===========
 1     3.74            2.12             62         gear
 2     24.93           2.53             72         trap
-3                                                 stopped
+3     16.03           0.48             58         gear, abstol
 4     25.25           0.07             55         gear
 5     8.54            0.68             67         gear
 6     10.91           0.68             60         trap
@@ -191,12 +191,12 @@ seed  untrimmed (mV)  after trim (mV)  trim code  integration
 20    9.57            1.30             67         gear
 ====  ==============  ===============  =========  ===========
 
-The 19 samples that ran give at most 2.53 mV after trim (mean 1.42 mV) against the specification's 12 mV
-and our own 4 mV, from up to 57.0 mV untrimmed. All trimmed trips but one lie below zero, as the search
+The 20 samples give at most 2.53 mV after trim (mean 1.37 mV) against the specification's 12 mV and our
+own 4 mV, from up to 57.0 mV untrimmed. All trimmed trips but one lie below zero, as the search
 predicts, and that one (seed 14, +0.13 mV) is within the 0.2 mV reading. Seed 3 stopped with timestep
-too small in all three integration settings (twice in the lvl_up cascode, once with no device named), so
-it has no figure. The samples come from our own copy of signoff's corner header with the kit's mismatch
-libraries and seeds 1 to 20. signoff draws its own seeds.
+too small with gear, trap and a tighter reltol (twice in the lvl_up cascode, once with no device named)
+and ran with gear and abstol 1e-11. The samples come from our own copy of signoff's corner header with
+the kit's mismatch libraries and seeds 1 to 20. signoff draws its own seeds.
 
 Simulation hazards
 ------------------
@@ -216,7 +216,7 @@ Three changes went into the cells:
   place of floating on leakage.
 
 After these changes 3 of the 20 samples still stopped with gear integration, again at clock edges. Seeds
-2 and 6 then ran with trap, and seed 3 stopped in all three settings the bench tries. So the hazard is
-smaller but not gone, and a stop is a failed sample. Every bench of these cells runs with gear
-integration first. Device noise is silent in a transient run, so no figure here includes the
-comparator's noise.
+2 and 6 then ran with trap, and seed 3 only with the fourth setting (gear with abstol 1e-11 and chgtol
+1e-13). So the hazard is smaller but not gone, and a sample that stops in all four settings fails. Every
+bench of these cells runs with gear integration first. Device noise is silent in a transient run, so no
+figure here includes the comparator's noise.

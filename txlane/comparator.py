@@ -15,7 +15,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "comparator"
 SOURCES = [BENCH / "comparator_bench.sv", ROOT / "rtl" / "trim_sar.sv"]
-INTEGRATION = ["method=gear", "method=trap", "method=gear reltol=1e-4"]
+INTEGRATION = ["method=gear", "method=trap", "method=gear reltol=1e-4", "method=gear abstol=1e-11 chgtol=1e-13"]
 
 
 class MeasurementError(ValueError):
