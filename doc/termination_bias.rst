@@ -31,16 +31,17 @@ equal currents from a thick-oxide PMOS mirror, with R_ptat under Q2, so I_u = V_
 units are the smallest emitter the kit allows, the nearest we can get to the current density of the
 termination pairs. R_ptat is built from R_rep units (rppd, w 4 um, l 3.58 um) as 7 + 1/4 + 1/36 of them,
 which is 3.5 ln 8 = 7.278 units, so that R_rep n0 / N = 4 R_ptat / ln 8 holds with n0 = 56 and N = 4 at
-every res corner. That gives R_ptat near 1.82 kohm and I_u near 30 uA.
+every res corner. That gives R_ptat near 1.82 kohm and I_u of 30.3 uA at typ. Over the corners I_u runs
+from 25 to 42 uA, because it is PTAT and follows 1/R_ptat.
 
 The standing sink is a degenerated mirror: Q9 takes 3.5 I_u from the PMOS mirror and Q8, twice its
-size with half its emitter resistor, sinks 7 I_u (n0 / (2N) I_u) from REP. R8 is 11 R_rep long, so its
+size with half its emitter resistor, sinks 7 I_u (n0 / (2N) I_u) from REP. R8 is about 11 R_rep, so its
 emitter sits at 7 I_u R8, a ratio of resistors times V_T ln 8: 0.52 V at 0 C and 0.74 V at 100 C at any
 res corner. That keeps Q8 under vce_max with REP at vcc.
 
 A start-up follower (Qs) lifts the base line from zero and then idles below 1 uA. The start-up current
-(Rs, 200 kohm) is about five times the first version's, which brings the core in within 35 to 51 ns of
-the supply ramp.
+(Rs, 200 kohm) is about three times the first version's, which settles the core within 27 to 46 ns of
+the supply ramp over the corners.
 
 zcode_dac
 ---------
@@ -49,7 +50,7 @@ The DAC works in four steps.
 
 1. Code DAC. I_u enters an npn reference of eight units (Qnr, with a beta helper on its base line) and
    the code bits switch binary-weighted npn branches of the same unit (I_u/8 each, 1 to 128 units) by
-   NMOS switches in their emitters. The switches carry only a base line's worth of voltage, and the
+   NMOS switches in their emitters. The switches sit a few hundred millivolts above ground and the
    base line is driven by the helper, so there is no MOS gate line to charge.
 2. Current flip. The branches sum into a thick-oxide PMOS diode (Mpd) at n I_u/8, whose outputs give
    n I_u/8 to the tail reference and n I_u/16 to the beta reference.
@@ -63,8 +64,8 @@ The DAC works in four steps.
    one cascode, Qrs, whose collector is ``repsink`` and whose base sits on the beta reference. Its
    emitter stays at 0.56 V or more, and REP sees one small device.
 
-Both tails carry a bleed of I_u/4 (6 to 11 uA over the corners) from two always-on units, so an idle
-tail or a tail at code 0 never floats up. A keep-alive of about a tenth of an LSB holds the PMOS gate
+Both tails carry a bleed of I_u/4 from two always-on units (6 to 17 uA over the corners, see the
+bleed column below), so an idle tail or a tail at code 0 never floats up. A keep-alive of about a tenth of an LSB holds the PMOS gate
 line and both references at n = 0, and two clamps from ``iunit`` lift the references at power-up with
 n = 0. They are off once the references run.
 
@@ -79,8 +80,8 @@ Results
 
 All figures are from the schematics (kit junction areas, estimated wire loads, no extraction). Each
 comes from the named bench at the named corner, run with ``make bench BENCH=NAME CORNER=CORNER`` or the
-same ``signoff sim`` with another output folder. A corner marked "not run" had no finished run when this
-page was written.
+same ``signoff sim`` with another output folder. A corner marked "not run" or "not finished" had no
+finished run when this page was written.
 
 ``cgm_bias`` (bench ``cgm_bias``). The settling times are the last sample outside 1% of the final
 value after the 2 ns supply ramp. The emitter voltages come from operating points at 0 C and 100 C with
@@ -102,7 +103,7 @@ fast_slow_passives  25.3      1.024                  1.003           37         
 ``zcode_dac`` accuracy (bench ``zcode_dac``). The tail error is taken against n I_u for n from 60 to
 255 in steps of 13, both modes, the tail held at 0.6, 1.0 and 1.5 V, and the selected tail's bleed
 counts as error. The repsink error is taken against beta n I_u / 8 for beta codes 59, 87 and 127. The
-runs at typ, slow, slow_cold and fast_hot_low were made before code 1 was split off and include it.
+runs at slow, slow_cold and fast_hot_low were made before code 1 was split off and include it.
 At fast_hot_low code 1 alone gives the +6.68% (2.62 uA against 2.46 uA at n = 60, checked by an
 operating point), while code 59 at n = 60 is within 0.1%. The 0.16 uA is most likely the leakage of the
 six off beta branches at 100 C, which we have not measured on its own. The bleed is the idle tail's current over every code, and both
@@ -111,11 +112,11 @@ tails' current at code 0.
 ==================  ============  ==============  ============  =================  =======================
 corner              I_u (uA)      tail error (%)  bleed (uA)    repsink error (%)  repsink emitter min (V)
 ==================  ============  ==============  ============  =================  =======================
-typ                 not finished  not finished    not finished  not finished       not finished
+typ                 30.3          -1.18 to 0.40   7.7 to 9.0    -0.82 to -0.20     0.67
 slow                34.8          -1.36 to 0.31   8.9 to 9.3    -1.91 to -0.15     0.58
 fast                30.5          -1.12 to 0.55   7.8 to 10.0   -0.40 to 0.06      0.70
 slow_cold           25.2          -1.35 to 0.09   6.4 to 6.6    -1.25 to -0.32     0.72
-slow_cold_high      not run       not run         not run       not run            not run
+slow_cold_high      not finished  not finished    not finished  not finished       not finished
 fast_hot_low        42.0          -1.36 to 0.77   11.3 to 16.9  -0.78 to 6.68      0.55
 slow_fast_passives  not finished  not finished    not finished  not finished       not finished
 fast_slow_passives  not run       not run         not run       not run            not run
@@ -133,11 +134,11 @@ mean before.
 ==================  =============  =================  ==========================  ============  ================  =================  ============  ==============  ===================
 corner              power-up (ns)  16-code step (ns)  1 / 16 codes to I_u/4 (ns)  max V_CE (V)  max thin MOS (V)  max PMOS V_DB (V)  violations    tail75 min (V)  mean tail shift (%)
 ==================  =============  =================  ==========================  ============  ================  =================  ============  ==============  ===================
-typ                 not finished   not finished       not finished                not finished  not finished      not finished       not finished  not finished    not finished
+typ                 62             21                 11 to 32                    2.03          1.20              1.40               0             0.51            0.3
 slow                65             24                 13 to 37                    2.02          1.14              1.49               0             0.43            0.1
 fast                53             18                 10 to 29                    2.13          1.26              1.46               0             0.61            1.0
 slow_cold           79             23                 13 to 36                    1.86          1.14              1.17               0             0.40            5.0
-slow_cold_high      not run        not run            not run                     not run       not run           not run            not run       not run         not run
+slow_cold_high      not finished   not finished       not finished                not finished  not finished      not finished       not finished  not finished    not finished
 fast_hot_low        49             19                 10 to 30                    2.03          1.14              1.53               0             0.38            0.3
 slow_fast_passives  not finished   not finished       not finished                not finished  not finished      not finished       not finished  not finished    not finished
 fast_slow_passives  not run        not run            not run                     not run       not run           not run            not run       not run         not run
