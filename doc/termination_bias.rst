@@ -109,18 +109,18 @@ operating point), while code 59 at n = 60 is within 0.1%. The 0.16 uA is most li
 six off beta branches at 100 C, which we have not measured on its own. The bleed is the idle tail's current over every code, and both
 tails' current at code 0.
 
-==================  ============  ==============  ============  =================  =======================
-corner              I_u (uA)      tail error (%)  bleed (uA)    repsink error (%)  repsink emitter min (V)
-==================  ============  ==============  ============  =================  =======================
-typ                 30.3          -1.18 to 0.40   7.7 to 9.0    -0.82 to -0.20     0.67
-slow                34.8          -1.36 to 0.31   8.9 to 9.3    -1.91 to -0.15     0.58
-fast                30.5          -1.12 to 0.55   7.8 to 10.0   -0.40 to 0.06      0.70
-slow_cold           25.2          -1.35 to 0.09   6.4 to 6.6    -1.25 to -0.32     0.72
-slow_cold_high      not finished  not finished    not finished  not finished       not finished
-fast_hot_low        42.0          -1.36 to 0.77   11.3 to 16.9  -0.78 to 6.68      0.55
-slow_fast_passives  not finished  not finished    not finished  not finished       not finished
-fast_slow_passives  not run       not run         not run       not run            not run
-==================  ============  ==============  ============  =================  =======================
+==================  ========  ==============  ============  =================  =======================
+corner              I_u (uA)  tail error (%)  bleed (uA)    repsink error (%)  repsink emitter min (V)
+==================  ========  ==============  ============  =================  =======================
+typ                 30.3      -1.18 to 0.40   7.7 to 9.0    -0.82 to -0.20     0.67
+slow                34.8      -1.36 to 0.31   8.9 to 9.3    -1.91 to -0.15     0.58
+fast                30.5      -1.12 to 0.55   7.8 to 10.0   -0.40 to 0.06      0.70
+slow_cold           25.2      -1.35 to 0.09   6.4 to 6.6    -1.25 to -0.32     0.72
+slow_cold_high      25.4      -1.08 to 0.28   6.4 to 6.6    -0.96 to -0.33     0.72
+fast_hot_low        42.0      -1.36 to 0.77   11.3 to 16.9  -0.78 to 6.68      0.55
+slow_fast_passives  not run   not run         not run       not run            not run
+fast_slow_passives  not run   not run         not run       not run            not run
+==================  ========  ==============  ============  =================  =======================
 
 ``zcode_dac`` settling and device limits (bench ``zcode_dac``). Power-up is the selected tail within 1%
 after a 2 ns ramp from zero, at n = 108 (75 ohm) and 165 (50 ohm), the worse of the two. The code steps
@@ -131,18 +131,18 @@ with SDO and REP dipping by 1.05 V every 400 ps (code 160 in the 75 ohm mode, an
 in the 50 ohm mode). The mean tail shift compares the 75 ohm tail current while SDO toggles with the
 mean before.
 
-==================  =============  =================  ==========================  ============  ================  =================  ============  ==============  ===================
-corner              power-up (ns)  16-code step (ns)  1 / 16 codes to I_u/4 (ns)  max V_CE (V)  max thin MOS (V)  max PMOS V_DB (V)  violations    tail75 min (V)  mean tail shift (%)
-==================  =============  =================  ==========================  ============  ================  =================  ============  ==============  ===================
-typ                 62             21                 11 to 32                    2.03          1.20              1.40               0             0.51            0.3
-slow                65             24                 13 to 37                    2.02          1.14              1.49               0             0.43            0.1
-fast                53             18                 10 to 29                    2.13          1.26              1.46               0             0.61            1.0
-slow_cold           79             23                 13 to 36                    1.86          1.14              1.17               0             0.40            5.0
-slow_cold_high      not finished   not finished       not finished                not finished  not finished      not finished       not finished  not finished    not finished
-fast_hot_low        49             19                 10 to 30                    2.03          1.14              1.53               0             0.38            0.3
-slow_fast_passives  not finished   not finished       not finished                not finished  not finished      not finished       not finished  not finished    not finished
-fast_slow_passives  not run        not run            not run                     not run       not run           not run            not run       not run         not run
-==================  =============  =================  ==========================  ============  ================  =================  ============  ==============  ===================
+==================  =============  =================  ==========================  ============  ================  =================  ==========  ==============  ===================
+corner              power-up (ns)  16-code step (ns)  1 / 16 codes to I_u/4 (ns)  max V_CE (V)  max thin MOS (V)  max PMOS V_DB (V)  violations  tail75 min (V)  mean tail shift (%)
+==================  =============  =================  ==========================  ============  ================  =================  ==========  ==============  ===================
+typ                 62             21                 11 to 32                    2.03          1.20              1.40               0           0.51            0.3
+slow                65             24                 13 to 37                    2.02          1.14              1.49               0           0.43            0.1
+fast                53             18                 10 to 29                    2.13          1.26              1.46               0           0.61            1.0
+slow_cold           79             23                 13 to 36                    1.86          1.14              1.17               0           0.40            5.0
+slow_cold_high      73             23                 13 to 36                    2.10          1.26              1.42               0           0.65            6.0
+fast_hot_low        49             19                 10 to 30                    2.03          1.14              1.53               0           0.38            0.3
+slow_fast_passives  not run        not run            not run                     not run       not run           not run            not run     not run         not run
+fast_slow_passives  not run        not run            not run                     not run       not run           not run            not run     not run         not run
+==================  =============  =================  ==========================  ============  ================  =================  ==========  ==============  ===================
 
 ``tail_dac5`` (bench ``tail_dac``). Errors against code times 125 uA.
 
@@ -208,11 +208,13 @@ near vcc and the tail reference near 0 V at 400 ns with n = 0 (typ), so the PMOS
 its bulk. With the keep-alive and the clamps alone it still saw 1.66 V, and the reference helper 2.37 V
 from collector to emitter, at the fast corner. Cg brought both within their limits.
 
-At an FFE peak SDO and REP dip together and the tail follows them down by a V_BE. At slow_cold with
-code 160 in the 75 ohm mode it reaches 0.40 V, where the mirror units' collectors sit below their bases,
-and the tail's mean current while SDO toggles rises 5% (0.3% at fast_hot_low, 0.1% at slow). That is the stack rule's own margin (0.35 V for the mirror)
-and is left to the output stage's stack budget. Code 255 in the 75 ohm mode does not fit under an FFE
-peak at all and is not used.
+At an FFE peak SDO and REP dip together and the tail follows them down by a V_BE, to 0.40 V at
+slow_cold with code 160 in the 75 ohm mode, which is above the stack rule's 0.35 V for the mirror.
+While SDO toggles with isolated FFE peaks, the 75 ohm tail's mean current rises by 5.0% at slow_cold and
+6.0% at slow_cold_high, and by 0.1 to 1.0% at the other finished corners. We have not found the cause.
+The tail base line is the first suspect, since with 1 pF on it the mean fell 7% at typ. The final
+bench does not run code 255 in the 75 ohm mode under the pair: in an earlier version it pulled the
+tail to 0.40 V at typ and collapsed the tail reference, and the 75 ohm match range ends near 160.
 
 The self-heating of the tail units sets the mirror's accuracy against the tail voltage. Every output
 unit copies the reference unit exactly, so the heating cancels at equal V_CE, and the error comes from
