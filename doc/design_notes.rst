@@ -227,6 +227,35 @@ fits, and the FFE codes hold it near 12.0 mA (74 mV of margin with a 150 mV wave
 expressions, so the output stage bench's sweeps ran at their first value. The bench drives those nodes
 from DC sources that ``alter`` reaches.
 
+**Termination DAC rebuilt for a 200 ns start.** The PMOS DAC's gate line of about 60 pF charged to vdd
+at power-up and the tail needed 2 to 4 us. The code DAC is now npn with emitter switches, so no large
+gate line is switched, and a thick-oxide PMOS stage turns its current round into the 1:8 npn13G2v tail
+mirrors. The selected tail settles from power-up in 49 to 79 ns and a 16-code step in 18 to 24 ns at
+every corner and crossing run (``benches/blocks/zcode_dac.sp``). Three failures on the way: at n = 0 the
+PMOS gate line was dragged to vcc by the supply ramp and drain-to-bulk reached 2.56 V (a keep-alive of
+about 0.1 LSB, two clamps and a gate capacitor fix it); the tail's swing pumped the tail base line
+through the output devices' C_cb, so the mean tail fell 7% at typ (a 4 kohm bleed and about 10 pF on the
+base line fix it); the PMOS ratio was 2.6% low at the slow transistors with fast passives (the PMOS is
+now m = 48 at 2 um length). Still open: the mean tail rises 5 to 6% while SDO toggles at the two cold
+slow crossings, cause not found.
+
+**cgm_bias start-up at 30 uA.** With I_u raised to 30 uA the core took 109 ns to start at the slow
+corner at 0 C. A 200 kohm start-up resistor (was 830 kohm) and a smaller PMOS unit bring it to 27 to
+46 ns over every corner and crossing.
+
+**False drift in the bias benches.** Thick-oxide PMOS currents drifted by 2.5% over a microsecond in
+the transient benches. It was trapezoidal integration with 1 ns steps, not the circuit. The bias
+benches use Gear integration, and a supply ramp eased at both ends so the hot fast corners start.
+
+**tail_dac5 floating at code 0.** With the pre code at 0 its output floated to 1.55 V at the fast corner.
+An npn13G2v output cascode with its base on vdd holds every MOS node at or below vdd, and the mirror
+and cascode were made four times wider, since they ran in triode under the new cascode node (-5% at
+the slow corner at 0 C).
+
+**bias_gen reference at the wrong V_DS.** The reference diode sat at 0.56 V while the tails run at
+0.72 to 1.09 V, so the tails ran 4 to 14% high. A source follower from its drain to its gate puts the
+reference near 0.9 V, the middle of the tails' range, and the error is -2.5 to +2.6% there.
+
 Logic
 -----
 
