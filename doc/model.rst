@@ -167,45 +167,47 @@ cells' netlist). ``codes`` is a ``deck.Codes``. Its ``beta`` replaces the corner
 Results
 -------
 
-Every figure below comes from ``python3 -m txlane.model.run`` at the commit that brought the
-termination's tail gain (2a11bfc), with corner headers like signoff's for typ, slow and fast. The
-cells were those of a working tree whose ``zcode_dac``, ``cgm_bias``, ``bias_gen`` and ``tail_dac5``
-were not yet committed in that form, so the table must be run again on the committed cells. The block figures are schematic simulations, and the eye and
-jitter figures are the model's at 75 ohm, at n on the match and the FFE codes that the model's own
-search found. The search ranged main from 40 up at that commit; it now starts at 1, which cannot move
-an optimum at main 62.
+Every figure below comes from ``python3 -m txlane.model.run`` on the committed tree of a6ea096
+(cells netlisted from it), with corner headers like signoff's for typ, slow and fast. The block
+figures are schematic simulations, and the eye and jitter figures are the model's at 75 ohm, at n on
+the match and the FFE codes that the model's own search found.
 
 =========================================  ==========  ==========  ==========
 figure                                     typ         slow        fast
 =========================================  ==========  ==========  ==========
-I_u (uA)                                   30.42       35.20       30.63
-R_rep (ohm)                                249.2       274.2       225.8
+I_u (uA)                                   30.42       35.19       30.63
+R_rep (ohm)                                249.2       274.3       225.8
 tail gain                                  0.985       0.976       0.988
-a, b at 75 ohm (ohm)                       3655, 42.5  3899, 48.4  3340, 37.9
-a, b at 50 ohm (ohm)                       3675, 27.7  3872, 31.7  3393, 24.4
+a, b at 75 ohm (ohm)                       3624, 42.8  3866, 48.6  3350, 37.8
+a, b at 50 ohm (ohm)                       3644, 27.9  3841, 31.8  3401, 24.3
 match code at 75 / 50 ohm (beta 87 / 59)   106 / 161   133 / 204   85 / 130
-beta code that lands the match on R_L      90 / 59     91 / 59     91 / 59
-plant's SDO less the simulated (mV)        1.0 / 1.4   5.9 / 6.8   -1.4 / -0.9
-return loss, worse state, to 5 GHz (dB)    7.75        6.24        8.85
-return loss at 50 ohm (dB)                 10.74       8.11        12.37
+beta code that lands the match on R_L      91 / 59     91 / 59     91 / 59
+plant's SDO less the simulated (mV)        1.6 / 2.0   7.2 / 8.2   -1.5 / -1.0
+return loss, worse state, to 5 GHz (dB)    7.81        6.29        8.91
+return loss at 50 ohm (dB)                 10.81       8.18        12.44
 5 GHz duty after cml_clkbuf                0.4889      0.4891      0.4887
 filter tau (ns)                            95.9        110.6       68.6
-driver noise at the far end (uV rms)       164         186         154
+driver noise at the far end (uV rms)       168         189         158
 tap DAC gain, main / pre / post            1.008 /     1.008 /     1.009 /
                                            1.000 /     0.996 /     1.007 /
                                            1.008       1.008       1.009
+replica DAC gain                           1.006       1.001       1.011
 FFE codes found (main / pre / post)        62/0/34     62/0/34     62/0/34
-eye height, PRBS7 (mV)                     149.9       141.6       154.8
-eye width, PRBS7 (UI)                      0.82        0.82        0.83
-DJ, RJ (UI)                                0.317,      0.316,      0.321,
+eye height, PRBS7 (mV)                     150.2       142.0       155.2
+eye width, PRBS7 (UI)                      0.83        0.82        0.83
+DJ, RJ (UI)                                0.318,      0.316,      0.319,
                                            0.0067      0.0068      0.0067
-TJ at 1e-12, PRBS31, 2^20 bits (UI)        0.412       0.411       0.415
-block simulations, CPU (s)                 171         243         156
-FFE search, eyes and jitter run, CPU (s)   20          21          20
+TJ at 1e-12, PRBS31, 2^20 bits (UI)        0.413       0.412       0.412
+block simulations, CPU (s)                 197         272         178
+FFE search, eyes and jitter run, CPU (s)   31          30          32
 =========================================  ==========  ==========  ==========
 
-At 50 ohm and typ the search found 95/1/48 at n = 161, for an eye of 166.1 mV and 0.86 UI and a TJ
-of 0.422 UI (the 50 ohm mode takes all three taps from its main step).
+The slow corner's block runs have since lost one pair of termination runs (the 50 ohm mode now starts
+from the 75 ohm mode's R_rep), about 25 s.
+
+At 50 ohm and typ, on the cells just before (the working tree of commit 2a11bfc), the search found
+95/1/48 at n = 161, for an eye of 166.1 mV and 0.86 UI and a TJ of 0.422 UI. The 50 ohm mode takes
+all three taps from its main step.
 
 The return loss here is the model's small-signal figure at the match with FFE off, and it is under
 the specification's 8 dB at typ and slow. The adapt bench owns that row. The TJ estimate assumes the
@@ -219,12 +221,14 @@ Agreement with the transistors
 transistors, the three tap streams of PRBS7 coming from sources at data level with 20 ps edges
 through 300 ohm, and measures the far-end eye over 254 bits after 40 bits of warm-up, with the lane
 bench's eye functions. The model's PRBS7 eye at the same codes is set beside it, with n at the match
-(106 at typ, 133 at slow, 85 at fast) and beta 87:
+(106 at typ, 133 at slow, 85 at fast) and beta 87. The first row is on the committed cells of a6ea096,
+and the others on the working tree of 2a11bfc, whose cells differed from them only in small ways
+(the typ row at 62/0/34 moved from 139.6 to 140.0 mV between the two).
 
 =======  ================  ======================  ======================  =========
 corner   main/pre/post     transistors (mV, UI)    model (mV, UI)          error
 =======  ================  ======================  ======================  =========
-typ      62/0/34           139.6, 0.87             149.9, 0.82             7.4%
+typ      62/0/34           140.0, 0.86             150.2, 0.83             7.3%
 typ      60/3/33           131.4, 0.84             138.8, 0.84             5.6%
 typ      56/0/40           103.3, 0.72             111.2, 0.74             7.6%
 slow     62/0/34           131.5, 0.86             141.6, 0.82             7.7%
