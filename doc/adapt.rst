@@ -163,6 +163,26 @@ to bulk against 1.6 V, with their codes at zero (FFE off).
 The total jitter misses 0.6 UI at slow. It is the model's estimate with 0.5 ps rms clock jitter and
 the driver noise of its own .noise run.
 
+Three crossings of ``benches/corners.toml`` were run the same way, once and outside CI, with the tail
+route loads already taken out.
+
+=============================  =========  ==========  ==================  ==================
+figure                         limit      slow_cold   slow_fast_passives  fast_slow_passives
+=============================  =========  ==========  ==================  ==================
+launch (mVpp)                  720-880    809.3       809.7               815.0
+Z_out at 75 ohm (ohm)          67.5-82.5  77.68       79.15               73.57
+Z_out at 50 ohm (ohm)          45-55      50.94       52.92               47.33
+return loss to 5 GHz (dB)      8 min      6.72        6.55                7.92
+150 mV wave, 75 ohm (dB)       8 min (a)  12.88       15.02               14.49
+total jitter (UI)              0.6 max    0.595       0.627               0.570
+safe-operating violations      0          2           0                   2
+=============================  =========  ==========  ==================  ==================
+
+The passives crossings move Z_out by +5.5% (75 ohm) and +5.8% (50 ohm) with rppd at its low corner
+against slow transistors, and by -1.9% and -5.3% the other way, as the fresh review of the
+termination expected (r_E does not follow rppd). The safe-operating count at the crossings is the
+same open-pad case as at typ, with Q15 at up to 2.51 V (fast_slow_passives).
+
 Fault
 -----
 
