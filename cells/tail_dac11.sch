@@ -37,13 +37,13 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=p23 lab=vdd}
 C {devices/lab_pin.sym} 20 30 0 1 {name=p24 lab=sref}
 C {devices/lab_pin.sym} 20 0 0 1 {name=p25 lab=vss}
 T {always-on copy of the bit switch} 40 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M3 model=sg13_lv_nmos spiceprefix=X w=0.15u l=0.5u ng=1 m=127}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M3 model=sg13_lv_nmos spiceprefix=X w=0.25u l=0.4u ng=1 m=127}
 C {devices/lab_pin.sym} 20 170 0 1 {name=p26 lab=sref}
 C {devices/lab_pin.sym} -20 200 0 0 {name=p27 lab=ng}
 C {devices/lab_pin.sym} 20 230 0 1 {name=p28 lab=vss}
 C {devices/lab_pin.sym} 20 200 0 1 {name=p29 lab=vss}
 T {reference elements} 40 150 0 0 0.2 0.2 {}
-T {Elements are 0.15u/0.5u so that iref alone charges the 10362 gates on ng within the lane's 200 ns operating point. At 0.6u/2u ng took about 1 us and the replica currents started near half their codes.} 40 190 0 0 0.2 0.2 {}
+T {Elements are 0.25u/0.4u so that iref alone charges the 10362 gates on ng within the lane's 200 ns operating point. At 0.6u/2u ng took about 1 us and the replica currents started near half their codes.} 40 190 0 0 0.2 0.2 {}
 T {127 elements, not 128: the step comes out 0.8% high, as the tap DACs do at their working point} 40 170 0 0 0.2 0.2 {}
 T {two npn13G2v 4 x 5 um hold full scale (8 mA) down to out = 0.7 V within vce_max} 40 -490 0 0 0.2 0.2 {}
 T {bases on vdd hold cas, and every MOS node, below vdd whatever out does} 40 -470 0 0 0.2 0.2 {}
@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 320 -30 0 1 {name=p42 lab=c0}
 C {devices/lab_pin.sym} 280 0 0 0 {name=p43 lab=b0}
 C {devices/lab_pin.sym} 320 30 0 1 {name=p44 lab=s0}
 C {devices/lab_pin.sym} 320 0 0 1 {name=p45 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M6 model=sg13_lv_nmos spiceprefix=X w=0.15u l=0.5u ng=1 m=5}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M6 model=sg13_lv_nmos spiceprefix=X w=0.25u l=0.4u ng=1 m=5}
 C {devices/lab_pin.sym} 320 170 0 1 {name=p46 lab=s0}
 C {devices/lab_pin.sym} 280 200 0 0 {name=p47 lab=ng}
 C {devices/lab_pin.sym} 320 230 0 1 {name=p48 lab=vss}
@@ -84,7 +84,7 @@ C {devices/lab_pin.sym} 570 -30 0 1 {name=p54 lab=c1}
 C {devices/lab_pin.sym} 530 0 0 0 {name=p55 lab=b1}
 C {devices/lab_pin.sym} 570 30 0 1 {name=p56 lab=s1}
 C {devices/lab_pin.sym} 570 0 0 1 {name=p57 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 550 200 0 0 {name=M9 model=sg13_lv_nmos spiceprefix=X w=0.15u l=0.5u ng=1 m=10}
+C {sg13g2_pr/sg13_lv_nmos.sym} 550 200 0 0 {name=M9 model=sg13_lv_nmos spiceprefix=X w=0.25u l=0.4u ng=1 m=10}
 C {devices/lab_pin.sym} 570 170 0 1 {name=p58 lab=s1}
 C {devices/lab_pin.sym} 530 200 0 0 {name=p59 lab=ng}
 C {devices/lab_pin.sym} 570 230 0 1 {name=p60 lab=vss}
@@ -100,7 +100,7 @@ C {devices/lab_pin.sym} 820 -30 0 1 {name=p66 lab=c2}
 C {devices/lab_pin.sym} 780 0 0 0 {name=p67 lab=b2}
 C {devices/lab_pin.sym} 820 30 0 1 {name=p68 lab=s2}
 C {devices/lab_pin.sym} 820 0 0 1 {name=p69 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M12 model=sg13_lv_nmos spiceprefix=X w=0.15u l=0.5u ng=1 m=20}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M12 model=sg13_lv_nmos spiceprefix=X w=0.25u l=0.4u ng=1 m=20}
 C {devices/lab_pin.sym} 820 170 0 1 {name=p70 lab=s2}
 C {devices/lab_pin.sym} 780 200 0 0 {name=p71 lab=ng}
 C {devices/lab_pin.sym} 820 230 0 1 {name=p72 lab=vss}
@@ -116,7 +116,7 @@ C {devices/lab_pin.sym} 1070 -30 0 1 {name=p78 lab=c3}
 C {devices/lab_pin.sym} 1030 0 0 0 {name=p79 lab=b3}
 C {devices/lab_pin.sym} 1070 30 0 1 {name=p80 lab=s3}
 C {devices/lab_pin.sym} 1070 0 0 1 {name=p81 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1050 200 0 0 {name=M15 model=sg13_lv_nmos spiceprefix=X w=0.15u l=0.5u ng=1 m=40}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1050 200 0 0 {name=M15 model=sg13_lv_nmos spiceprefix=X w=0.25u l=0.4u ng=1 m=40}
 C {devices/lab_pin.sym} 1070 170 0 1 {name=p82 lab=s3}
 C {devices/lab_pin.sym} 1030 200 0 0 {name=p83 lab=ng}
 C {devices/lab_pin.sym} 1070 230 0 1 {name=p84 lab=vss}
@@ -132,7 +132,7 @@ C {devices/lab_pin.sym} 1320 -30 0 1 {name=p90 lab=c4}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=p91 lab=b4}
 C {devices/lab_pin.sym} 1320 30 0 1 {name=p92 lab=s4}
 C {devices/lab_pin.sym} 1320 0 0 1 {name=p93 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 200 0 0 {name=M18 model=sg13_lv_nmos spiceprefix=X w=0.15u l=0.5u ng=1 m=80}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 200 0 0 {name=M18 model=sg13_lv_nmos spiceprefix=X w=0.25u l=0.4u ng=1 m=80}
 C {devices/lab_pin.sym} 1320 170 0 1 {name=p94 lab=s4}
 C {devices/lab_pin.sym} 1280 200 0 0 {name=p95 lab=ng}
 C {devices/lab_pin.sym} 1320 230 0 1 {name=p96 lab=vss}
@@ -148,7 +148,7 @@ C {devices/lab_pin.sym} 1570 -30 0 1 {name=p102 lab=c5}
 C {devices/lab_pin.sym} 1530 0 0 0 {name=p103 lab=b5}
 C {devices/lab_pin.sym} 1570 30 0 1 {name=p104 lab=s5}
 C {devices/lab_pin.sym} 1570 0 0 1 {name=p105 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1550 200 0 0 {name=M21 model=sg13_lv_nmos spiceprefix=X w=0.15u l=0.5u ng=1 m=160}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1550 200 0 0 {name=M21 model=sg13_lv_nmos spiceprefix=X w=0.25u l=0.4u ng=1 m=160}
 C {devices/lab_pin.sym} 1570 170 0 1 {name=p106 lab=s5}
 C {devices/lab_pin.sym} 1530 200 0 0 {name=p107 lab=ng}
 C {devices/lab_pin.sym} 1570 230 0 1 {name=p108 lab=vss}
@@ -164,7 +164,7 @@ C {devices/lab_pin.sym} 1820 -30 0 1 {name=p114 lab=c6}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=p115 lab=b6}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=p116 lab=s6}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=p117 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=M24 model=sg13_lv_nmos spiceprefix=X w=0.15u l=0.5u ng=1 m=320}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=M24 model=sg13_lv_nmos spiceprefix=X w=0.25u l=0.4u ng=1 m=320}
 C {devices/lab_pin.sym} 1820 170 0 1 {name=p118 lab=s6}
 C {devices/lab_pin.sym} 1780 200 0 0 {name=p119 lab=ng}
 C {devices/lab_pin.sym} 1820 230 0 1 {name=p120 lab=vss}
@@ -180,7 +180,7 @@ C {devices/lab_pin.sym} 2070 -30 0 1 {name=p126 lab=c7}
 C {devices/lab_pin.sym} 2030 0 0 0 {name=p127 lab=b7}
 C {devices/lab_pin.sym} 2070 30 0 1 {name=p128 lab=s7}
 C {devices/lab_pin.sym} 2070 0 0 1 {name=p129 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2050 200 0 0 {name=M27 model=sg13_lv_nmos spiceprefix=X w=0.15u l=0.5u ng=1 m=640}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2050 200 0 0 {name=M27 model=sg13_lv_nmos spiceprefix=X w=0.25u l=0.4u ng=1 m=640}
 C {devices/lab_pin.sym} 2070 170 0 1 {name=p130 lab=s7}
 C {devices/lab_pin.sym} 2030 200 0 0 {name=p131 lab=ng}
 C {devices/lab_pin.sym} 2070 230 0 1 {name=p132 lab=vss}
@@ -196,7 +196,7 @@ C {devices/lab_pin.sym} 2320 -30 0 1 {name=p138 lab=c8}
 C {devices/lab_pin.sym} 2280 0 0 0 {name=p139 lab=b8}
 C {devices/lab_pin.sym} 2320 30 0 1 {name=p140 lab=s8}
 C {devices/lab_pin.sym} 2320 0 0 1 {name=p141 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 200 0 0 {name=M30 model=sg13_lv_nmos spiceprefix=X w=0.15u l=0.5u ng=1 m=1280}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 200 0 0 {name=M30 model=sg13_lv_nmos spiceprefix=X w=0.25u l=0.4u ng=1 m=1280}
 C {devices/lab_pin.sym} 2320 170 0 1 {name=p142 lab=s8}
 C {devices/lab_pin.sym} 2280 200 0 0 {name=p143 lab=ng}
 C {devices/lab_pin.sym} 2320 230 0 1 {name=p144 lab=vss}
@@ -212,7 +212,7 @@ C {devices/lab_pin.sym} 2570 -30 0 1 {name=p150 lab=c9}
 C {devices/lab_pin.sym} 2530 0 0 0 {name=p151 lab=b9}
 C {devices/lab_pin.sym} 2570 30 0 1 {name=p152 lab=s9}
 C {devices/lab_pin.sym} 2570 0 0 1 {name=p153 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2550 200 0 0 {name=M33 model=sg13_lv_nmos spiceprefix=X w=0.15u l=0.5u ng=1 m=2560}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2550 200 0 0 {name=M33 model=sg13_lv_nmos spiceprefix=X w=0.25u l=0.4u ng=1 m=2560}
 C {devices/lab_pin.sym} 2570 170 0 1 {name=p154 lab=s9}
 C {devices/lab_pin.sym} 2530 200 0 0 {name=p155 lab=ng}
 C {devices/lab_pin.sym} 2570 230 0 1 {name=p156 lab=vss}
@@ -228,7 +228,7 @@ C {devices/lab_pin.sym} 2820 -30 0 1 {name=p162 lab=c10}
 C {devices/lab_pin.sym} 2780 0 0 0 {name=p163 lab=b10}
 C {devices/lab_pin.sym} 2820 30 0 1 {name=p164 lab=s10}
 C {devices/lab_pin.sym} 2820 0 0 1 {name=p165 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 200 0 0 {name=M36 model=sg13_lv_nmos spiceprefix=X w=0.15u l=0.5u ng=1 m=5120}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 200 0 0 {name=M36 model=sg13_lv_nmos spiceprefix=X w=0.25u l=0.4u ng=1 m=5120}
 C {devices/lab_pin.sym} 2820 170 0 1 {name=p166 lab=s10}
 C {devices/lab_pin.sym} 2780 200 0 0 {name=p167 lab=ng}
 C {devices/lab_pin.sym} 2820 230 0 1 {name=p168 lab=vss}
