@@ -424,10 +424,16 @@ def model_and_logic(setup, figures):
     return found, mission, stress
 
 
+# corner parameters of this process's lane run, for the model-eye hook
+LANE_CORNERS = {}
+
+
 def lane_codes(corner, cable):
-    """Codes for the lane bench (its --codes-from hook): training at this corner and mission mode at half
-    ones, as PRBS7 has. The trim is left out, since the model's comparator is not the lane's."""
-    from .model import loop
+    """Codes for the lane bench (its --codes-from hook): n from training at this corner with mission mode at
+    half ones, as PRBS7 has, and the FFE codes of the model's search at that n, which the registers then
+    hold. Replica codes follow the logic's rule. The trim is left out, since the model's comparator is not
+    the lane's."""
+    from .model import loop, run as model
     from .model.params import Corner
 
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or f"build/adapt/lane/{corner}").resolve()
@@ -439,8 +445,20 @@ def lane_codes(corner, cable):
                         limit_us=TRAINING_LIMIT_US, folder=folder / "logic")
     if math.isnan(result.settling_us):
         raise SimulationError(f"training never locked on the {cable} ohm cable at {corner}")
-    return {"mode": MODES[cable], "n": result.n, "beta": parameters.beta_code[cable], **result.taps,
-            **{f"r{tap}": code for tap, code in result.replica.items()}}
+    trained = Codes(mode=MODES[cable], n=result.n, beta=parameters.beta_code[cable], **result.taps)
+    found, _height = model.find_ffe(parameters, trained, folder / "model")
+    LANE_CORNERS[corner] = parameters
+    return {"mode": found.mode, "n": found.n, "beta": found.beta, "main": found.main, "pre": found.pre,
+            "post": found.post}
+
+
+def lane_model_eye(codes, corner):
+    """The model's PRBS7 eye height in mV at the lane's codes, on the parameters that lane_codes measured."""
+    from .model import run as model
+
+    if corner not in LANE_CORNERS:
+        raise SimulationError(f"no model parameters for {corner}: the lane's codes did not come from lane_codes")
+    return 1e3 * model.link_eye(LANE_CORNERS[corner], codes).height
 
 
 def run(args):

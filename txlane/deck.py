@@ -1,6 +1,7 @@
 """Constants, codes and port lists shared by the lane, driver and retiming decks."""
 
 import dataclasses
+import math
 import pathlib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -83,7 +84,8 @@ class Codes:
         return CABLES[self.mode]
 
     def replica(self, code):
-        return min(2047, round(8 * code * (self.n0 / self.n + self.beta / BETA_STEPS)))
+        # round half up, as the logic's divider does
+        return min(2047, math.floor(8 * code * (self.n0 / self.n + self.beta / BETA_STEPS) + 0.5))
 
     def values(self):
         """Value of every code field, replica codes included, by port prefix."""

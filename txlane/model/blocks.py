@@ -243,7 +243,8 @@ def termination_codes(corner, load):
     match = corner.match_code(load + corner.cable_resistance, load)
     if not math.isfinite(match):
         match = TERMINATION_MATCH[load]
-    return [int(round(match * scale)) for scale in (0.9, 1.0, 1.1)]
+    # held inside the 8-bit code, since a broken replica can ask for a code beyond it
+    return [min(255, max(1, int(round(match * scale)))) for scale in (0.9, 1.0, 1.1)]
 
 
 def replica_of(corner, load, codes, values):
@@ -455,7 +456,7 @@ def measure(header, netlist, folder, loads=params.LOADS):
 
     checks = {}
     for load in loads:
-        n = int(round(corner.match_code(load + corner.cable_resistance, load)))
+        n = min(255, max(1, int(round(corner.match_code(load + corner.cable_resistance, load)))))
         step_codes = dataclasses.replace(mode_codes(corner, load, n, 0), **STEP_CODES[load])
         for tap in STEP_TAPS[load]:
             corner.waves[f"pad_step{load}_{tap}"] = pad_step(corner, header, netlist, folder, load, step_codes, tap)

@@ -83,7 +83,7 @@ class Corner:
         """Replica DAC code for tap code c, round(8 c (n0/n + beta)), saturating at 11 bits."""
         if n <= 0:
             return REPLICA_CODE_MAX if code else 0
-        return min(REPLICA_CODE_MAX, round(8 * code * (self.n0 / n + self.beta(load))))
+        return min(REPLICA_CODE_MAX, math.floor(8 * code * (self.n0 / n + self.beta(load)) + 0.5))
 
     def zout(self, n, load):
         return self.zout_a[load] / n + self.zout_b[load]
