@@ -396,7 +396,7 @@ def measure(runs, found, mission, stress):
 def model_and_logic(setup, figures):
     """Block parameters at the corner, training on them, and the codes found."""
     from .model.params import Corner
-    from .model.run import evaluate
+    from .model.run import evaluate, find_ffe
 
     corner = Corner.from_blocks(setup.header, setup.cells, setup.folder / "model")
     results = train(corner, setup.folder / "logic")
@@ -408,13 +408,16 @@ def model_and_logic(setup, figures):
     for cable in CABLES:
         found[cable], mission[cable] = trained_codes(results[cable], cable, corner.beta_code[cable])
 
-    # PRBS31 jitter at the codes that mission mode ends with on the 75 ohm cable
+    # PRBS31 jitter at the n that mission mode ends with on the 75 ohm cable, and the FFE codes of the
+    # model's search there, which the registers hold
     taps = results[75].taps
     codes = Codes(mode=MODES[75], main=taps["main"], pre=taps["pre"], post=taps["post"], n=results[75].n,
                   beta=corner.beta_code[75])
     if math.isnan(results[75].settling_us):
         print("* no tj_ui: the 75 ohm mode never reached mission mode", file=sys.stderr)
     else:
+        codes, _height = find_ffe(corner, codes, setup.folder / "model")
+        figures.update({f"ffe75_{tap}_code": getattr(codes, tap) for tap in ("main", "pre", "post")})
         link = evaluate(corner, codes, setup.folder / "model")
         figures["tj_ui"] = link["tj_ui"]
         figures["model_eye_height_mv"] = link["eye_height_mv"]
