@@ -273,9 +273,9 @@ echo "rmain_op_err_pct = $&rmain_op_err_pct"
 echo "rpost_op_err_pct = $&rpost_op_err_pct"
 
 * the lane's start: 200 ns of optran from a zero state at the time-zero levels, then the pattern
-* Steps of 100 ps are used at every corner, because at slow the lane's first try of 500 ps fails
-* to converge on a predriver npn and signoff counts that error against the bench.
-optran 0 0 0 100p 200n 0
+* Steps of 200 ps at every corner: 500 ps fails at t = 0 on a predriver npn at slow, and 100 ps
+* at typ, and signoff counts that error against the bench even when a retry succeeds.
+optran 0 0 0 200p 200n 0
 tran 2p 20n 0 5p
 set tran_ok = 0
 let tran_end = time[length(time)-1]
