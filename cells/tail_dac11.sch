@@ -24,7 +24,7 @@ T {self-biased cascode reference} -200 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -200 -150 0 0 {name=R1 w=1u l=10u model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {devices/lab_pin.sym} -200 -180 0 0 {name=p16 lab=iref}
 C {devices/lab_pin.sym} -200 -120 0 0 {name=p17 lab=ng}
-T {iref times R puts the mirror Vds near 0.21 V (0.19 to 0.23 V over the corners), low enough to fit under the npn emitters} -160 -200 0 0 0.2 0.2 {}
+T {iref times R puts the mirror Vds near 0.2 V (0.19 to 0.2 V over the corners), low enough to fit under the npn emitters} -160 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M1 model=sg13_lv_nmos spiceprefix=X w=0.15u l=0.3u ng=1 m=127}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=p18 lab=ng}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=p19 lab=iref}
