@@ -256,6 +256,16 @@ the slow corner at 0 C).
 0.72 to 1.09 V, so the tails ran 4 to 14% high. A source follower from its drain to its gate puts the
 reference near 0.9 V, the middle of the tails' range, and the error is -2.5 to +2.6% there.
 
+**Replica DACs half-settled in the lane.** In the lane REP swung 0.46 to 0.52 V against SDO's 0.80 V, and
+its slope against SDO's rose over the run, as in the first lane. The mirror gate node of ``tail_dac11``
+carried 10,362 elements of 0.6u/2u, about 12,400 um2 of gate, which the 100 uA reference alone had to
+charge, so after the 200 ns operating point each replica DAC sat near half its code (-51% at typ, -58%
+at slow). The first lane's rising slope had the same cause, not the termination. Mirror elements of
+0.25u/0.4u and cascode elements of 0.15u/0.3u, with R1 at 10 um so the mirror keeps 0.19 V, bring every
+replica current within 0.13% of its operating point from the start at typ, slow and fast, and REP's
+slope against SDO's within 1.5% of one (``benches/blocks/replica.sp``). The smaller elements carry about
+3.5 times the random error each, which no run here has simulated.
+
 Logic
 -----
 
