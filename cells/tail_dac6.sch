@@ -146,10 +146,10 @@ C {devices/lab_pin.sym} 1570 170 0 1 {name=p93 lab=s5}
 C {devices/lab_pin.sym} 1530 200 0 0 {name=p94 lab=ng}
 C {devices/lab_pin.sym} 1570 230 0 1 {name=p95 lab=vss}
 C {devices/lab_pin.sym} 1570 200 0 1 {name=p96 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -400 -150 0 0 {name=C2 model=cap_cmim spiceprefix=X w=40u l=40u m=1}
+C {sg13g2_pr/cap_cmim.sym} -400 -150 0 0 {name=C2 model=cap_cmim spiceprefix=X w=30u l=30u m=1}
 C {devices/lab_pin.sym} -400 -180 0 0 {name=p97 lab=iref}
 C {devices/lab_pin.sym} -400 -120 0 0 {name=p98 lab=vss}
-T {about 2.4 pF, holds the cascode gates while out swings} -360 -200 0 0 0.2 0.2 {}
+T {about 1.4 pF, enough now that the npn shields the cascode gates from out, and more would slow the start-up} -360 -200 0 0 0.2 0.2 {}
 T {route to the output stage} -200 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 500 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
 C {devices/lab_pin.sym} 0 470 0 0 {name=p99 lab=out}
