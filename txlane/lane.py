@@ -31,7 +31,7 @@ COMPARED_BITS = 256
 SETTLING_WINDOW = 5e-9
 # 500 ps steps reach the same operating point as 100 ps steps at typ in a third of the time. The short
 # step stays as the fallback where the long one stops on ngspice's timestep.
-OPTRAN_STEPS = ("500p", "100p")
+OPTRAN_STEPS = ("500p", "200p", "100p")
 
 LEVELS = ["ser32to8", "mux8to2", "ffe_mux", "tx_driver", "cal_path", "tx_lane"]
 BEHAVIOURAL_BLOCKS = ["ser32to8", "cml_conv", "cml_clkbuf", "mux8to2", "ffe_mux", "tx_driver", "bias_gen", "cal_path"]

@@ -169,6 +169,9 @@ def ngspice(bench, name, lines):
         raise SystemExit(f"retime: ngspice failed in {name} (exit {done.returncode}), see {name}.log")
 
 
+OPTRAN_STEPS = ("500p", "200p", "100p")
+
+
 def simulate(bench, direction, reach=SWEEP):
     """Tap differences of one run by tap, the time vector, and whether the run reached its end."""
     name = SIDES[direction]
@@ -184,15 +187,23 @@ def simulate(bench, direction, reach=SWEEP):
         column = read_table(waves)
         return column["time"], {tap: column[f"v({p})"] - column[f"v({n})"] for tap, (p, n) in TAPS.items()}
 
-    for step in MAX_STEPS:
+    # The operating point, like the lane's, can stop on one optran step and pass on a finer one.
+    optran = list(OPTRAN_STEPS)
+    steps = list(MAX_STEPS)
+    while steps:
+        step = steps[0]
         waves.unlink(missing_ok=True)
-        control = [".save " + " ".join(vectors), ".options klu", ".control", "set num_threads=1", "optran 0 0 0 500p 100n 0",
+        control = [".save " + " ".join(vectors), ".options klu", ".control", "set num_threads=1", f"optran 0 0 0 {optran[0]} 100n 0",
                    f"tran 2p {stop_time(bench.edges, reach):.4e} 0 {step}", "set wr_singlescale", "set wr_vecnames",
                    f"wrdata {waves} " + " ".join(vectors), ".endc", ".end"]
         try:
             ngspice(bench, name, lines + control)
             return (*table(), True)
         except SystemExit as error:
+            if "transient op failed" in str(error).lower() and len(optran) > 1:
+                print(f"* retime: the {name} run's operating point failed with {optran.pop(0)} steps", file=sys.stderr)
+                continue
+            steps.pop(0)
             if "timestep too small" not in str(error).lower():
                 raise
             if waves.is_file() and (partial := table())[0][-1] > drift_start(bench.edges) + PIPELINE:
