@@ -183,7 +183,8 @@ module tx_logic (
         if (!rst_sync_n) begin
             mode     <= 1'b0;
             beta     <= '0;
-            tap_main <= '0;
+            // main never sits at code 0, where its tail DAC's output would float above the MOS limit
+            tap_main <= MAIN_OFF75;
             tap_pre  <= '0;
             tap_post <= '0;
         end else begin

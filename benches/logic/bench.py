@@ -365,7 +365,7 @@ async def reset_mid_training(dut):
     held = dict(n=int(dut.n.value), trim=int(dut.trim.value), training=int(dut.training.value),
                 cal_short=int(dut.cal_short.value), lock=int(dut.lock.value), d=int(dut.d.value),
                 main=int(dut.tap_main.value))
-    expected = dict(n=0, trim=64, training=1, cal_short=0, lock=0, d=0, main=0)
+    expected = dict(n=0, trim=64, training=1, cal_short=0, lock=0, d=0, main=86)
     case.check(held == expected, f"outputs in reset {held}, expected {expected}")
 
     run = await train(dut, corner, 75.0, mission_us=2)
