@@ -189,6 +189,16 @@ out 5% low at slow_cold. The mirror and cascode devices are four times wider (0.
 the reference resistor puts the mirror V_DS near 0.2 V, which keeps the accuracy of the old cell. The
 npn needs about 0.6 V at ``out``, and the pre tap's emitters sit at 0.8 to 1.0 V.
 
+``tail_dac6`` had the same fault with the post code at 0 (1.613 V from drain to bulk at the fast corner
+in the adapt bench) and has the same cure, with the sizes of ``tail_dac5``. Its reference capacitor is
+1.4 pF, because the wider gates with the old 2.4 pF took 203 ns to settle at the slow corner from power-up.
+In ``benches/blocks/tail_dac.sp`` every MOS node stays at or below vdd at code 0 with ``out`` at 2.2 V at
+all eight corners, the worst error at codes 32 and 63 is 0.46% at typ and 1.94% at fast_hot_low, and the
+output capacitance falls from about 400 fF to 90 to 150 fF. ``tail_dac7`` keeps its cell, because the same
+cascode slowed its start-up to 350 ns at the slow corner. Main only reaches code 0 in reset, and the logic
+now holds it at the 75 ohm code there. Note that ``tail_dac7`` from a zero start is still 5.7% low at
+200 ns at the slow corner, which the lane's operating point inherits.
+
 bias_gen
 --------
 
