@@ -6,15 +6,19 @@ SDO. The fast path is npn13G2 current-mode logic on a 2.5 V supply (vcc), and th
 control are 1.2 V CMOS (vdd).
 
 In place of a poly back-termination resistor, the pad is terminated by a second transconductor. A 1/4
-replica of the output stage, driven by the same data, makes a node REP across a fixed resistor. The
-termination pair adds gm (V_REP - V_SDO) to SDO, so the output impedance is 1/gm, and a slow loop
-trims gm until the low-passed pad equals the low-passed replica. The impedance then follows the DC
-load (75 ohm or 50 ohm) and no signal current is lost in a back termination. The idea follows
-Nauta and Dijkstra, "Analog Line Driver with Adaptive Impedance Matching", sections II and III.
+replica of the output stage, driven by the same data, makes a node REP across a fixed 250 ohm resistor.
+A degenerated npn13G2v pair (one for each mode) adds gm (V_REP - V_SDO) to SDO, so the output impedance
+is Z_out(n) = 4 R_ptat / (n ln 8) + 2 R_E + 2 r_E, and a slow loop steps the pair's tail (n units of a
+constant-gm current I_u) until the low-passed pad equals the low-passed replica. The replica codes are
+round(8 c (n0/n + beta)) for tap code c, with n0 = 56 and beta a register of each mode, so the match
+lands at R_L = R_rep (n0/n + beta) / 4 and Z_out then equals the DC load. The degeneration lets the
+termination absorb waves of 150 mV from the cable, not only small signals. The idea follows Nauta and
+Dijkstra, "Analog Line Driver with Adaptive Impedance Matching", sections II and III.
 
 The lane is designed at transistor level in ngspice: xschem leaf cells in `cells/`, hand-written SPICE
-levels in `spice/`, and plain ngspice or Python benches. The logic, the bit-by-bit model, the
-calibration path and the layout of the output stage are not built yet (see Open items).
+levels in `spice/`, plain ngspice or Python benches, SystemVerilog logic in `rtl/`, and a bit-by-bit
+Python model in `txlane/model/`. The output stage is not drawn yet, and the logic has not been through
+the OpenROAD flow (see Open items).
 
 ## Block diagram
 
@@ -23,97 +27,93 @@ calibration path and the layout of the output stage are not built yet (see Open 
    -> [ser32to8: 16 x ser2_cmos @312.5M, 8 x ser2_cmos @625M] -> 8 x 1.25 Gb/s CMOS
    -> [cml_conv x 8] -> [mux8to2: 4 x 2:1 @1.25G, 2 x 2:1 @2.5G] -> E, O @5 Gb/s
    -> [ffe_mux: retiming + 3 x 2:1 @5G] -> pre, main, post @10 Gb/s
-   -> [predriver x 3] -> [out_stage: 3 tap pairs, replica, termination] -> SDO -> [pad_esd] -> channel
+   -> [predriver x 3] -> [out_stage: 3 tap pairs, replica, 75 and 50 ohm termination pairs] -> SDO -> [pad_esd]
         tail_dac5/6/7 (taps), tail_dac11 x 3 (replica), zcode_dac + cgm_bias (termination), bias_gen (vbn)
- SDO, REP -> [lp_filter x 2] -> [lvl_shift x 2] -> [strongarm + trim] -> CMP_OUT -> logic   (not built yet)
+ SDO, REP -> [cal_path: lp_filter x 2, trim_switch, lvl_shift x 2, strongarm with 7-bit trim] -> q -> logic
+ logic: trim SAR, n SAR, tracking, rail and lock rules, replica codes, PRBS7/31, registers (rtl/)
 ```
 
 A one leaves the pad as the main tap current flowing into SDO, so SDO is active low. Bit i of a word
-leaves in UI i. The conventions, port orders and the tree's bit order are in `doc/blocks.rst`, the
-output stage in `doc/out_stage.rst`, the design review in `doc/design_review.rst` and the failures met
-on the way in `doc/design_notes.rst`.
+leaves in UI i. The conventions and ports are in `doc/blocks.rst`, the output stage in
+`doc/out_stage.rst`, the termination bias in `doc/termination_bias.rst`, the calibration path in
+`doc/calibration.rst`, the logic in `doc/logic.rst`, the model in `doc/model.rst`, the adapt bench in
+`doc/adapt.rst`, the crossed corners in `doc/crossings.rst`, the design review in
+`doc/design_review.rst` and the failures met on the way in `doc/design_notes.rst`.
 
 ## Results
 
-Every figure below comes from transistors (schematic, with the kit's junction areas and estimated
-wire loads): the lane bench at each of the three corners, over 260 compared bits of PRBS7 after 100
-bits of warm-up, as printed by `.ci/run` on a clean clone of commit 9f4af63. No figure here comes from
-the model, which is not built yet, and no layout has been extracted. A transient run proves no low
-error rate: ngspice's devices are silent in transient.
+The table below gathers the runs made while the lane was built, each named. They are schematic
+(kit junction areas and estimated wire loads, no extraction), model, or logic, as the last column says.
+The clean-clone CI run's own figures replace them as they come.
 
-| figure | limit | typ | slow | fast |
-|---|---|---|---|---|
-| bits compared at the far end | at least 256 | 260 | 260 | 260 |
-| bit errors | 0 | 0 | 0 | 0 |
-| eye height at the far-end receiver node | at least 100 mV | 169.0 mV | 160.9 mV | 171.5 mV |
-| eye width at that node | at least 0.55 UI (stretch 0.65) | 0.81 UI | 0.81 UI | 0.80 UI |
-| tap stream mismatches against b(k+1), b(k), b(k-1) | 0 | 0 | 0 | 0 |
-| devices over a safe-operating limit while conducting | 0 | 0 | 0 | 0 |
-| energy per bit, all supplies and the far-end termination | 8 pJ/bit stretch, typ | 18.1 pJ/bit | 16.0 pJ/bit | 20.3 pJ/bit |
-| SDO 20-80% rise and fall, median | | 65.7, 63.9 ps | 66.7, 64.0 ps | 64.5, 63.0 ps |
-| REP 20-80% rise and fall, median | | 66.2, 59.8 ps | 69.9, 62.2 ps | 63.2, 57.8 ps |
-| termination code n found as training would | | 105 | 116 | 95 |
+| figure | limit | typ | slow | fast | run, source |
+|---|---|---|---|---|---|
+| launch amplitude, FFE off, 75 ohm | 720 to 880 mVpp | 811.6 | 809.2 | 812.8 | adapt bench, schematic |
+| Z_out at 100 MHz, 75 ohm, worse state and mission codes | 67.5 to 82.5 ohm | 76.4 | 77.4 | 75.9 | adapt bench, schematic |
+| Z_out at 100 MHz, 50 ohm | 45 to 55 ohm | 49.6 | 50.8 | 49.3 | adapt bench, schematic |
+| return loss to 5 GHz, 75 ohm, worse state | at least 8 dB | 7.56 (unmet) | 6.13 (unmet) | 8.73 | adapt bench, schematic |
+| return loss for a 150 mV wave, 75 ohm (our own row) | at least 8 dB | 13.2 | 21.1 | 8.82 | adapt bench, schematic |
+| comparator offset after trim, pad-referred, 20 samples | at most 12 mV | 2.53 worst, 1.37 mean | | | comparator bench, schematic with mismatch |
+| adaptation settling from reset | at most 200 us | 27.1 | 27.1 | 27.1 | logic in Icarus with the model |
+| total jitter at 1e-12, PRBS31 | at most 0.6 UI | 0.48 | | | model estimate |
+| open load and 25 ohm flags | 1 | 1, 1 | 1, 1 | 1, 1 | logic with the model |
+| bits compared, bit errors | at least 256, 0 | 256, 0 | | | lane, schematic |
+| eye height at the far-end receiver | at least 100 mV | 108.3 | | | lane, schematic |
+| eye width | at least 0.55 UI (stretch 0.65) | 0.75 | | | lane, schematic |
+| termination error over the compared bits (our own row) | within 5% | 0.04 | | | lane, schematic |
+| replica error over the compared bits (our own row) | within 5% | -28.1 (unmet) | | | lane, schematic |
+| energy per bit | 8 pJ/bit stretch | 18.7 | | | lane, schematic |
+| logic bench cases, failures, unknowns after reset | at least 6, 0, 0 | 18, 0, 0 | | | logic in Icarus |
+| retiming tap errors, margin | 0 | 0, 197 ps | 0, 195 ps | 0, 194 ps | retiming bench, schematic |
 
-The edge times are taken between the lowest and highest levels of the run, which with FFE on are the
-FFE peaks, so only full swings between peaks count and the figures are not comparable with the 21 to
-26 ps that the output stage bench gives with FFE off. The lane runs with the termination tail nearly
-off: `zcode_dac` takes about 3 us to settle from power-up, and the run starts from a 200 ns settling
-of the operating point, at whose end the termination pair carries under 1 uA. At the match the
-termination carries only its standing current, so the pad swing is expected to be about the same.
-What these runs lack is the absorption at the pad of reflections from the far end. The impedance,
-return loss and launch rows wait for the adapt bench. The channel itself is checked by
-`python3 -m txlane.channel --check`: 14.00 dB at 5 GHz and 0.400 ohm DC for both coax models, and the
-transient pulse within 0.43% of the FFT of S21 at its peak.
+The lane's figures at typ come from a run of commit e6c6f17 at the codes of training, before the lane
+took the model's FFE codes. The adapt bench's come from commit cb2439c at typ and from commit b88d298 at
+slow and fast, the comparator's from commit 62e67ff, the retiming bench's from commits 0b3c097 (typ) and
+4dbab51 (slow, fast).
+
+A transient run proves no low error rate, and ngspice's devices are silent in transient. The total
+jitter is the model's estimate at 1e-12, assuming 0.5 ps rms white clock jitter, the simulated 5 GHz
+duty and the driver noise of a .noise run, and nothing else. The model's PRBS31 run of 2^20 bits reaches
+about 2e-6, so the 1e-12 point is an extrapolation of the dual-Dirac fit.
 
 ![Channel loss](doc/plots/channel_loss.png)
 
-![Eye at the typical corner](doc/plots/eye_typ.png)
+![Training trace at typ](doc/plots/training_trace.png)
 
-## Codes at the typical corner
+![Bathtub at typ](doc/plots/bathtub.png)
 
-The logic and the model will find the mode codes. Until they exist, the lane runs with codes found
-by `python3 -m txlane.search`, a search on our own transistor simulations of `tx_driver` with its
-channel at the typical corner:
+## Codes
 
-- n: bisection over the 8-bit code with FFE off (main 86 codes for 75 ohm) and static ones, until SDO
-  equals REP, as training does. The lane bench repeats this search at the corner it runs, so each
-  corner's lane runs with the n that training would find there.
-- Delta: the offset added to n at the termination DAC whose Z_out at 100 MHz, worse of both static
-  states, lies nearest the load.
-- FFE: the far-end response to one main-tap bit is simulated once, scaled and shifted to the other
-  taps, and summed over PRBS7 for every main, pre and post code that keeps the peak current at or
-  below 13.3 mA. The codes of the highest eye are taken and then checked in the lane.
+The lane runs at the codes that the logic finds on the model at the corner it runs. The lane bench
+measures the model's blocks at its own corner, runs the RTL in Icarus (through cocotb) around the model's
+loop plant from reset to lock and into mission mode at half ones, takes n from there, and takes the FFE
+codes from the model's search at that n within the stack's peak (about 12.0 mA at 75 ohm). The replica
+codes follow the logic's rule. The adapt bench does the same for both modes and the two bad loads.
 
-| code | 75 ohm, typical corner | from |
-|---|---|---|
-| n (termination, FFE off) | 105 at typ, 117 at slow, 96 at fast | `find_n`, repeated by the lane bench at each corner |
-| Delta | 10 (Z_out 75.5 ohm; 9 gives 76.1, 11 gives 74.4) | `python3 -m txlane.search` at typ |
-| main, pre, post | 72, 0, 34 (9.0, 0 and 4.25 mA, peak 13.25 mA) | pulse-response search at typ, estimated eye 189 mV |
-| replica | round(8 c 128 / n) for each tap code c | the rule the logic will apply |
-
-The pre tap came out at zero: with this channel the first post-cursor dominates, and every code put
-into pre was worth more in main. Delta is about twice the 5 codes first planned, because Z_out at the
-match code is 81 to 82 ohm at typ (see the output stage's notes).
+| register | 75 ohm | 50 ohm | from |
+|---|---|---|---|
+| beta (code / 128) | 87 | 59 | the output stage bench's fit of Z_out at typ (91 and 59 fit best on the cells as committed; see Open items) |
+| main, FFE off | 86 (10.75 mA) | 127 (15.875 mA) | the specification's launch |
+| main, pre, post, FFE on | 62 to 63, 0, 33 to 34 | 95, 1, 48 | the model's search at each corner |
+| n at lock | 108 at typ | 164 at typ | the logic on the model |
 
 ## Using it
 
-The project needs ngspice, xschem, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy, scipy,
-matplotlib and pytest, and `signoff`, the sign-off command of this workplace. Only a last line of
-`SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on
-the open-items list, and is no sign-off.
+The project needs ngspice, xschem, Icarus Verilog, Yosys, the IHP SG13G2 kit under `PDK_ROOT`, Python 3
+with numpy, scipy, matplotlib, pytest and cocotb, and `signoff`, the sign-off command of this workplace.
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every
+failing item is on the open-items list, and is no sign-off.
 
 | command | what it does |
 |---|---|
-| `make lane` | netlists the cells and runs the lane bench at the typical corner (about 40 minutes on one core) |
 | `make test` | the unit tests, the channel check, the behavioural lane, and `signoff run signoff/lane.toml` |
-| `make plots` | the channel-loss plot and the typical-corner eye in `doc/plots/` |
-| `python3 -m txlane.search --header H --netlist N` | the code search above, with a corner header and the cell netlist |
+| `make lane` | netlists the cells and runs the lane bench at the typical corner |
+| `make bench BENCH=out_stage CORNER=slow_cold` | one block bench of `benches/blocks/` at one corner of `benches/corners.toml` (the three corners and five crossings) |
+| `make crossings` | every block bench at the five crossings, outside CI, into `build/crossings/` |
+| `make plots` | the channel-loss plot and the training trace in `doc/plots/` (the eye needs a lane run's waves: `python3 -m txlane.plots WAVES`) |
+| `python3 benches/logic/run.py` | the logic bench and the Icarus reset test |
 
-`.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. On a clean
-clone of commit 52ecdb9 it passed in about 81 minutes on 8 cores, with `SIGNOFF OPEN` (every failing
-item is on the open-items list). That is well above the 30 minutes we aim for: the lane bench takes
-about 40 minutes a corner on one ngspice thread, and the circuit fault reruns it at typ after the
-three corners.
+`.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. The CI run of this session is reported in the next section's list and in the design review.
 
 ## Open items
 
