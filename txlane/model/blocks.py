@@ -296,9 +296,17 @@ def termination_runs(corner, header, netlist, folder, load, codes):
             lines += driver_copy(tag, mode_codes(corner, load, n, main), state, resistance, ac=True)
             lets = {f"dsdo_{tag}": f"v({VCC}) - v(sdo_{tag})", f"drep_{tag}": f"v({VCC}) - v(rep_{tag})"}
             ac_lets = {f"zr_{tag}": f"real(v(sdo_{tag}))", f"zi_{tag}": f"imag(v(sdo_{tag}))"}
-            text = lines + control(["op"], lets)[:-2] + [f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}"]
-            text += control([], ac_lets)[2:]
-            values.update(simulate(folder, f"termination{load}_{tag}", text, list(lets) + list(ac_lets)))
+            # The operating point of some codes converges only through optran's dynamic gmin stepping, so a
+            # failed run is tried once more with it.
+            for analysis in (["op"], ["optran 0 1 1 1n 2n 0", "op"]):
+                text = lines + control(analysis, lets)[:-2] + [f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}"]
+                text += control([], ac_lets)[2:]
+                try:
+                    values.update(simulate(folder, f"termination{load}_{tag}", text, list(lets) + list(ac_lets)))
+                    break
+                except link.ModelError:
+                    if len(analysis) > 1:
+                        raise
     return values
 
 
