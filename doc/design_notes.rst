@@ -266,6 +266,27 @@ replica current within 0.13% of its operating point from the start at typ, slow 
 slope against SDO's within 1.5% of one (``benches/blocks/replica.sp``). The smaller elements carry about
 3.5 times the random error each, which no run here has simulated.
 
+**The lane would not start with the termination DAC's hold capacitors.** With about 10 pF of cmim on the
+PMOS gate line (Cg) and on the tail base line (Ctd) of ``zcode_dac``, the lane's operating point stopped
+in the DAC's npn devices at every optran setting tried (steps of 1 ns to 100 ps, gmin stepping, ``.ic``,
+an RC on the supplies). ngspice's optran starts from the last iterate of the failed Newton run, where
+vcc carried about -239 A, and a 20 ps supply step drove the PMOS drains to -1.5 V through the gate line,
+after which the HBT self-heating returned NaN. Each capacitor now sits behind a 250 ohm rppd, and the lane
+starts. The price is 2.4% of mean tail current lost while SDO toggles at typ (Ctd holds the base line
+less firmly at the data rate). The model's termination runs met the same trouble at some codes, and such
+a run is now tried again after optran's dynamic gmin stepping.
+
+**The lane's eye at the slow corner.** With the degenerated termination on and settled, the lane gave
+108.3 mV at typ and 83.3 mV at slow at FFE codes 66/0/30 (commit e6c6f17), against 169 and 161 mV from
+the first lane, which ran with its termination nearly off. SDO's edges are 53 to 69 ps between the FFE
+peaks, and the FFE peak is held near 12 mA for the termination's stack. The lane now takes the FFE codes
+of the model's search at its own corner (62 to 63 main, 33 to 34 post).
+
+**The trim switch over its drain-to-bulk limit in the lane.** The lane counts the thick-oxide PMOS of
+``trim_switch`` at 1.687 V (typ) and 1.703 V (slow) from drain to bulk, against 1.6 V. Its bulk sits on
+vcc, so a filter output more than 1.6 V below vcc puts it over, and in the lane a filter output is still
+that low after the operating point. Not mended yet.
+
 Logic
 -----
 
