@@ -33,8 +33,8 @@ First review
      - blocking
      - Termination and constant-gm core of one npn13G2v geometry, and a per-mode code offset
        Delta that cancels 2 r_E at typical. Every open-loop term is budgeted.
-     - Not built yet: ``adapt.zout75_ohm`` and ``adapt.zout50_ohm`` at every corner come with the
-       adapt bench.
+     - Built: ``adapt.zout75_ohm`` and ``adapt.zout50_ohm`` at every corner, at the codes of lock and at
+       the codes mission tracking reaches. Delta has since given way to the beta register.
    * - 3
      - A switched rppd array at REP needs about 300 fF of switch, so REP lags SDO by about 200 ps
        and the ideal eye falls to 92-102 mV.
@@ -42,22 +42,22 @@ First review
      - REP is one fixed rppd and the replica is tuned by current, through 11-bit DACs with codes
        round(8 c n0 / n).
      - Built. The lane bench prints the 20-80% edge times of SDO and REP (``lane.sdo_rise_ps``,
-       ``lane.rep_rise_ps`` and the falls). The adapt bench's copy comes later.
+       ``lane.rep_rise_ps`` and the falls), and the adapt bench prints REP's edges beside SDO's.
    * - 4
      - A PMOS returning the standing half tail has about 25 mV across it with SDO at vcc, so the
        top level droops and the loop walks Z_out by 6-8%.
      - serious
      - No PMOS at the pad. The standing half tail flows in the load, and REP carries a fixed
        standing copy.
-     - Built (``out_stage`` has no PMOS). The impedance and return-loss rows in both output states
-       come with the adapt bench.
+     - Built (``out_stage`` has no PMOS). The adapt bench measures Z_out and the return loss in both
+       output states and reports the worse.
    * - 5
      - An open load drives n to its bottom code and the lock rule fires before the rail rule, so
        OPEN and LOW never rise.
      - blocking
      - The rail rule is checked first, and lock needs n off both rails with an up and a down vote
        among the last 32 decisions.
-     - Not built yet: the logic bench's open and 25 ohm cases, rows ``open_load_flag`` and
+     - Built: the logic bench's open and 25 ohm cases, rows ``open_load_flag`` and
        ``low_load_flag``.
    * - 6
      - With main held at 10.75 mA the FFE cannot reach the planned eye (best ideal PRBS7 eye about
@@ -65,7 +65,7 @@ First review
      - serious
      - Per-cable FFE codes lower main to hold the peak. Post is 6 bits. Training runs with FFE off.
      - Built in part: the lane runs at typical with the FFE codes of a documented search on our own
-       simulations. The model's code search comes later.
+       simulations. Built since: the model's FFE search at each corner, whose codes the lane runs at.
    * - 7
      - The termination's tail node sits at vcc - V_BE, above the MOS drain-to-bulk limit.
      - serious
@@ -73,19 +73,22 @@ First review
        safe-operating limits.
      - Built. The lane bench counts every device's violations and prints ``lane.soa_violations``,
        bounded at 0 by a goal through the stretch row ``soa_violations``. The clean-clone CI run of
-       commit 52ecdb9 counted 0 at typ, slow and fast. The adapt bench's count comes later.
+       commit 52ecdb9 counted 0 at typ, slow and fast. The adapt bench counts its own runs
+       (``adapt.soa_violations``, a row of our own).
    * - 8
      - 44 emitters a side put about 106 fF at SDO, so return loss misses 8 dB.
      - serious
      - About 4 emitters of 5 um a side with the Delta compensation, and SDO's capacitance itemised
        and held to 350 fF.
-     - Itemised in the output stage's notes. ``adapt.return_loss_db`` comes with the adapt bench.
+     - Itemised in the output stage's notes. Built: ``adapt.return_loss_db`` (unmet, in the open
+       items).
    * - 9
      - A 12 mV offset moves Z_out by 3%. A 6-bit trim cannot give both range and step. The filter's
        time constant is up to 1.4 times nominal.
      - minor
      - Budget uses 2 V_os / (I R_L). 7-bit trim. Settling is budgeted at the slow time constant.
-     - Not built yet: the comparator mismatch bench and the model's settling at the slow corner.
+     - Built: the comparator bench with 20 mismatch samples (``comparator.offset_mv``) and the model's
+       settling with the logic at every corner (``adapt.settling_us``).
    * - 10
      - About 105 mW is 10.5 pJ/bit against the 8 pJ/bit stretch row.
      - minor
@@ -117,27 +120,27 @@ Second look at the changed parts
      - The tail is an npn13G2v mirror output with about 50 mV of degeneration, its reference side
        on a low node.
      - Stack rule worked in the output stage's notes. The safe-operating count is built. Z_out
-       with FFE on at the slow corner comes with the adapt bench.
+       with the FFE codes of mission mode at every corner is in the adapt bench.
    * - 13
      - The REP-side termination device conducts at D_SDO + V_BE, above npn13G2's vce_max on every
        FFE peak. The tap pairs' dump-side collectors also conduct near 1.75 V.
      - serious
      - Termination and constant-gm core are npn13G2v. Each dump-side choice is listed in the
        output stage's notes.
-     - Built. Safe-operating count in the lane bench. Return loss comes with the adapt bench.
+     - Built. Safe-operating counts in the lane and adapt benches, ``adapt.return_loss_db``.
    * - 14
      - The impedance budget missed the tracking dither, the standing drops that Delta unbalances
        and the cable's DC resistance.
      - serious
      - Track with one step per majority of 8 decisions. Set Delta from the simulated Z_out at
        typical. Size the trim for 4 mV.
-     - Not built yet: Z_out rows after tracking, and the logic bench's tracking case.
+     - Built: the Z_out rows after tracking (adapt bench) and the logic bench's ``limit_cycle`` case.
    * - 15
      - Taken from the termination DAC, the REP standing sink would follow the code, and the 50 ohm
        loop would settle at 44.9 ohm.
      - minor
      - A fixed 16 I_u from ``cgm_bias`` through an npn13G2v, joined to REP in ``tx_driver``.
-     - Built. The Z_out row at 50 ohm comes with the adapt bench.
+     - Built, with the standing current now (n0 + beta n) I_u / (2N). ``adapt.zout50_ohm``.
    * - 16
      - With R_rep C_REP equal to SDO's time constant, the pad's rise grows from 26 ps to 37 ps.
      - minor
@@ -168,16 +171,18 @@ Cases from a second review of the plan
        150 mV (4.6 to 5.0 dB), and a 41 ps 10-90% pad edge for an 806 mV launch. A degenerated pair
        with a larger tail no longer follows 1/gm = 4 R_ptat / (n ln 8), so the replica law and the
        logic change with it, and that change is reviewed first.
-     - Open: a return-loss case with a 150 mV wave joins the adapt bench, as the project's own row.
+     - Built: one degenerated pair for each mode (cases 23 to 38). ``adapt.return_loss_wave_db``, a
+       binding row of our own at every corner, with the 50 ohm figure beside it.
    * - 18
      - 50 ohm, slow corner, FFE off, 4 mV offset. Mission tracking settles on the averaged pad
        drop, which halves at 50% ones, so the offset term and the standing drop unbalanced by
        Delta double. At 25% ones Z_out moves by about 12.9%.
      - serious
-     - Not built yet. The rule for the logic and the model: cancel Delta's standing drop at REP,
-       raise the density threshold until the budget closes, and check Z_out at codes reached in
-       mission mode.
-     - Not built yet: the Z_out rows at mission-mode codes, with the logic and the model.
+     - Delta is gone: beta sets both the replica codes and REP's standing part, so nothing is left
+       unbalanced. Updates are weighted by the ones density and skipped below 25% ones.
+     - Built: the logic bench's mission cases at 25% and 50% ones with the slow corner's parameters at
+       50 ohm (Z_out within 2.5% at the codes reached), and the adapt bench's Z_out at the codes
+       that mission tracking reaches.
    * - 19
      - The only sign-off configuration is of kind models, which requires no DRC or LVS, so a drawn
        output stage with a spacing error or a wrong replica device would pass.
@@ -228,7 +233,8 @@ Found while building
      - moderate
      - Not fixed in the block bench. The adapt bench, which carries the return-loss row, must
        sweep up to and including 5 GHz.
-     - Open: the adapt bench's return-loss row.
+     - Built: the adapt bench sweeps on a 10 MHz grid that ends at 5 GHz, and a grid that stops short
+       fails.
 
 Third look: a termination for large waves
 -----------------------------------------
