@@ -98,8 +98,9 @@ First review
      - A fault aimed at an every-corner lane row reruns about 30 CPU-minutes.
      - minor
      - Faults aim at short benches, except one lane fault on the typical-corner row.
-     - Built. The one fault so far aims at ``prbs_typical``. CI's wall time is recorded with the
-       results.
+     - Built. The lane's fault (the odd stage's clock crossed) now aims at the short retiming bench, the
+       model-row fault (the replica resistor) at the adapt bench, and the logic's at the logic bench.
+       CI's wall time is recorded with the results.
 
 Second look at the changed parts
 --------------------------------
