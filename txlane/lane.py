@@ -304,9 +304,15 @@ def run_lane(codes, header, cells, folder, behavioural=(), bits=COMPARED_BITS, l
         (folder / "lane.sp").write_text("\n".join(text + control(devices, stop, probes, settling, outputs, start, step)) + "\n")
         with open(outputs["log"], "w") as handle:
             done = subprocess.run(["ngspice", "-b", str(folder / "lane.sp")], stdout=handle, stderr=subprocess.STDOUT, cwd=folder)
-        if "Transient op failed" not in outputs["log"].read_text(errors="replace"):
+        # An operating point that optran reaches with one step can still stop the transient's first
+        # step (the fast corner, in the main tap's pad-side device), and one from a finer step runs on.
+        log = outputs["log"].read_text(errors="replace")
+        if "Transient op failed" in log:
+            print(f"* lane: the operating point failed with {step} steps", file=sys.stderr)
+        elif done.returncode != 0 and "Timestep too small" in log:
+            print(f"* lane: the transient stopped after an operating point of {step} steps", file=sys.stderr)
+        else:
             break
-        print(f"* lane: the operating point failed with {step} steps", file=sys.stderr)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     if done.returncode != 0 or not outputs["waves"].is_file() or not outputs["raw"].is_file():
         raise SystemExit(f"lane: ngspice failed (exit {done.returncode}), see {outputs['log']}")
