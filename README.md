@@ -42,34 +42,42 @@ leaves in UI i. The conventions and ports are in `doc/blocks.rst`, the output st
 
 ## Results
 
-The table below gathers the runs made while the lane was built, each named. They are schematic
-(kit junction areas and estimated wire loads, no extraction), model, or logic, as the last column says.
-The clean-clone CI run's own figures replace them as they come.
+Every figure below comes from the clean-clone CI run of commit df38f77 (`.ci/run` with an empty HOME),
+as its benches printed them. Transistor figures are schematic (kit junction areas and estimated wire
+loads, no extraction). The lane compared 256 bits of PRBS7 after 30 bits of warm-up, 404 bits
+simulated in all. In that run the lane stopped at the fast corner on its first transient step, so its
+fast column is empty. The lane now retries from a finer operating point in that case (commit 8be0250),
+which a separate run of that corner's deck got past.
 
-| figure | limit | typ | slow | fast | run, source |
+| figure | limit | typ | slow | fast | source |
 |---|---|---|---|---|---|
-| launch amplitude, FFE off, 75 ohm | 720 to 880 mVpp | 811.6 | 809.2 | 812.8 | adapt bench, schematic |
-| Z_out at 100 MHz, 75 ohm, worse state and mission codes | 67.5 to 82.5 ohm | 76.4 | 77.4 | 75.9 | adapt bench, schematic |
-| Z_out at 100 MHz, 50 ohm | 45 to 55 ohm | 49.6 | 50.8 | 49.3 | adapt bench, schematic |
-| return loss to 5 GHz, 75 ohm, worse state | at least 8 dB | 7.56 (unmet) | 6.13 (unmet) | 8.73 | adapt bench, schematic |
-| return loss for a 150 mV wave, 75 ohm (our own row) | at least 8 dB | 13.2 | 21.1 | 8.82 | adapt bench, schematic |
-| comparator offset after trim, pad-referred, 20 samples | at most 12 mV | 2.53 worst, 1.37 mean | | | comparator bench, schematic with mismatch |
-| adaptation settling from reset | at most 200 us | 27.1 | 27.1 | 27.1 | logic in Icarus with the model |
-| total jitter at 1e-12, PRBS31 | at most 0.6 UI | 0.48 | | | model estimate |
+| launch amplitude, FFE off, 75 ohm | 720 to 880 mVpp | 811.6 | 810.3 | 816.2 | schematic |
+| Z_out at 100 MHz, 75 ohm, worse state and mission codes | 67.5 to 82.5 ohm | 76.4 | 77.4 | 76.1 | schematic |
+| Z_out at 100 MHz, 50 ohm | 45 to 55 ohm | 49.6 | 50.8 | 49.3 | schematic |
+| return loss to 5 GHz, 75 ohm, worse state | at least 8 dB | 7.56 (unmet) | 6.63 (unmet) | 8.16 | schematic |
+| return loss for a 150 mV wave, 75 ohm (our own row) | at least 8 dB | 13.2 | 21.9 | 9.12 | schematic |
+| the same at 50 ohm | | 14.2 | 22.2 | 9.81 | schematic |
+| comparator offset after trim, 20 samples at typ | at most 12 mV | 2.53 worst | | | schematic with mismatch |
+| adaptation settling from reset | at most 200 us | 27.1 | 27.1 | 27.1 | logic with the model |
+| total jitter at 1e-12, PRBS31 | at most 0.6 UI | 0.48 | 0.45 | 0.48 | model estimate |
 | open load and 25 ohm flags | 1 | 1, 1 | 1, 1 | 1, 1 | logic with the model |
-| bits compared, bit errors | at least 256, 0 | 256, 0 | | | lane, schematic |
-| eye height at the far-end receiver | at least 100 mV | 108.3 | | | lane, schematic |
-| eye width | at least 0.55 UI (stretch 0.65) | 0.75 | | | lane, schematic |
-| termination error over the compared bits (our own row) | within 5% | 0.04 | | | lane, schematic |
-| replica error over the compared bits (our own row) | within 5% | -28.1 (unmet) | | | lane, schematic |
-| energy per bit | 8 pJ/bit stretch | 18.7 | | | lane, schematic |
-| logic bench cases, failures, unknowns after reset | at least 6, 0, 0 | 18, 0, 0 | | | logic in Icarus |
-| retiming tap errors, margin | 0 | 0, 197 ps | 0, 195 ps | 0, 194 ps | retiming bench, schematic |
+| n at lock, 75 ohm and 50 ohm | | 108, 164 | 134, 206 | 87, 133 | logic with the model |
+| bits compared, bit errors | at least 256, 0 | 256, 0 | 256, 0 | | schematic |
+| eye height at the far-end receiver | at least 100 mV | 125.8 | 114.2 | | schematic |
+| eye width | at least 0.55 UI (stretch 0.65) | 0.84 | 0.85 | | schematic |
+| model's eye against the transistors' | at most 20% | 3.0 | 6.8 | | model and schematic |
+| tap stream mismatches | 0 | 0 | 0 | | schematic |
+| termination error (our own row) | within 5% | 0.11 | -0.33 | | schematic |
+| replica error (our own row) | within 5% | -35.4 (unmet) | -30.9 (unmet) | | schematic |
+| devices over a safe-operating limit, lane | 0 | 1 (unmet) | 1 (unmet) | | schematic |
+| devices over a safe-operating limit, adapt bench | 0 | 1 (unmet) | 0 | 1 (unmet) | schematic |
+| energy per bit | 8 pJ/bit stretch | 18.7 | 17.9 | | schematic |
+| logic bench cases, failures, unknowns after reset | at least 6, 0, 0 | 18, 0, 0 | | | logic |
+| retiming tap errors, margin | 0 | 0, 197 ps | 0, 195 ps | 0, 194 ps | schematic |
 
-The lane's figures at typ come from a run of commit e6c6f17 at the codes of training, before the lane
-took the model's FFE codes. The adapt bench's come from commit cb2439c at typ and from commit b88d298 at
-slow and fast, the comparator's from commit 62e67ff, the retiming bench's from commits 0b3c097 (typ) and
-4dbab51 (slow, fast).
+The lane ran at the codes that the logic found on the model at each corner: n 109 at typ and 135 at
+slow, beta 87, and the FFE codes of the model's search. The model's own eye at those codes is within 7%
+of the transistors'.
 
 A transient run proves no low error rate, and ngspice's devices are silent in transient. The total
 jitter is the model's estimate at 1e-12, assuming 0.5 ps rms white clock jitter, the simulated 5 GHz
@@ -113,7 +121,7 @@ failing item is on the open-items list, and is no sign-off.
 | `make plots` | the channel-loss plot and the training trace in `doc/plots/` (the eye needs a lane run's waves: `python3 -m txlane.plots WAVES`) |
 | `python3 benches/logic/run.py` | the logic bench and the Icarus reset test |
 
-`.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. The CI run of this session is reported in the next section's list and in the design review.
+`.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. On a clean clone of commit df38f77 with an empty HOME it took about 50 minutes on 8 cores, above the 30 minutes aimed for: the three lane runs take about 1,000 CPU-seconds each after their block simulations and training, the comparator's 20 samples about 4,200, and the faults rerun the adapt and retiming benches at every corner. It ended with SIGNOFF FAIL, because the lane stopped at the fast corner on its first transient step (mended in commit 8be0250, not run through CI since); every other failing item was on the open-items list.
 
 ## Open items
 
