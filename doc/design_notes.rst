@@ -287,6 +287,13 @@ of the model's search at its own corner (62 to 63 main, 33 to 34 post).
 vcc, so a filter output more than 1.6 V below vcc puts it over, and in the lane a filter output is still
 that low after the operating point. Not mended yet.
 
+**The lane stopped at the fast corner on its first step.** In the clean-clone CI run of commit df38f77 the
+lane's operating point at the fast corner came through optran's 500 ps steps, and then the transient
+stopped at 20 fs in the main tap's pad-side device (timestep 6e-24 s). A smaller first step or Gear
+integration stopped the same way, while the operating point from 200 ps steps ran through the whole
+run. The bench now goes on to the next optran step when the transient stops like that, as it already
+did when the operating point itself failed.
+
 Logic
 -----
 
