@@ -367,7 +367,16 @@ def lag_of(received, bits, lags):
     except eye.MeasurementError as error:
         if "ambiguous" not in str(error):
             raise
-        return min((eye.count_errors(received, bits, lag).errors, lag) for lag in lags)[1]
+        # lags that leave too few bits to compare are passed over, not fatal
+        counts = []
+        for lag in lags:
+            try:
+                counts.append((eye.count_errors(received, bits, lag).errors, lag))
+            except eye.MeasurementError:
+                continue
+        if not counts:
+            raise
+        return min(counts)[1]
 
 
 def termination_error_pct(tail_amps, unit_amps, n):
