@@ -471,7 +471,7 @@ def test_retime_counts_taps_off_their_bits(shifts):
     assert retime.row_errors(time, slipped, starts, retime.Reading(50e-12, -20), bits).sum() > 5
 
 
-def test_retime_refuses_garbled_waves_and_lost_bits():
+def test_retime_refuses_garbled_waves_and_counts_lost_bits_as_errors():
     bits = prbs(7, 200)
     starts = uniform_rows()
     time, waves = tap_waves(bits, -20, starts)
@@ -480,8 +480,10 @@ def test_retime_refuses_garbled_waves_and_lost_bits():
     with pytest.raises(lane.eye.MeasurementError):
         retime.row_errors(time, waves, starts, retime.Reading(50e-12, -20), bits)
     time, waves = tap_waves(bits, -20, starts)
-    with pytest.raises(SystemExit):
-        retime.row_errors(time, waves, starts, retime.Reading(50e-12, -190), bits)
+    wrong = retime.row_errors(time, waves, starts, retime.Reading(50e-12, -190), bits)
+    index = np.arange(-1, len(starts) + 1) + 190
+    lost = ((index >= len(bits))[2:] | (index >= len(bits))[1:-1] | (index >= len(bits))[:-2])
+    assert lost.any() and np.all(wrong[lost] == 3)
 
 
 def test_rows_follow_the_drifting_clock():

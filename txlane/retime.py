@@ -265,12 +265,14 @@ def row_errors(time, taps, starts, reading, bits):
     """For each row, whether pre, main or post differs from b(k+1), b(k), b(k-1) at the nominal lag."""
     streams = {tap: tap_bits(time, taps[tap], starts, reading.phase) for tap in TAPS}
     # row k of main carries sent bit k - lag
+    # A garbled stream can give a lag that takes rows outside the bits sent, and such a row counts as wrong
+    # on all three taps, so the run reports errors rather than stopping.
     index = np.arange(-1, len(starts) + 1) - reading.lag
-    if index.min() < 0 or index.max() >= len(bits):
-        raise SystemExit(f"retime: lag {reading.lag} puts the compared rows outside the bits sent")
-    sent = np.asarray(bits)[index]
+    outside = (index < 0) | (index >= len(bits))
+    sent = np.asarray(bits)[np.clip(index, 0, len(bits) - 1)]
     wrong = (streams["pre"] != sent[2:]).astype(int) + (streams["main"] != sent[1:-1]) + (streams["post"] != sent[:-2])
-    return wrong
+    rows = outside[2:] | outside[1:-1] | outside[:-2]
+    return np.where(rows, 3, wrong)
 
 
 def first_wrong(edges, starts, wrong):
