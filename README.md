@@ -121,7 +121,7 @@ failing item is on the open-items list, and is no sign-off.
 | `make plots` | the channel-loss plot and the training trace in `doc/plots/` (the eye needs a lane run's waves: `python3 -m txlane.plots WAVES`) |
 | `python3 benches/logic/run.py` | the logic bench and the Icarus reset test |
 
-`.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. On a clean clone of commit df38f77 with an empty HOME it took 47 minutes on 8 cores, above the 30 minutes aimed for: the three lane runs take about 1,000 CPU-seconds each after their block simulations and training, the comparator's 20 samples about 4,200, and the faults rerun the adapt and retiming benches at every corner. It ended with SIGNOFF FAIL: the lane stopped at the fast corner on its first transient step (mended in commit 8be0250), and the lane's fault was not caught at the fast corner, where the faulted retiming bench stopped in its lag search instead of counting errors (mended in commit b949976). Neither mend has been through the whole CI yet. Every other failing item was on the open-items list, and the logic's fault and the model-row fault were caught.
+`.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. On a clean clone of commit df38f77 with an empty HOME it took 47 minutes on 8 cores, above the 30 minutes aimed for: the three lane runs take about 1,000 CPU-seconds each after their block simulations and training, the comparator's 20 samples about 4,200, and the faults rerun the adapt and retiming benches at every corner. It ended with SIGNOFF FAIL: the lane stopped at the fast corner on its first transient step (mended in commit 8be0250), and the lane's fault was not caught at the fast corner, where the faulted retiming bench stopped in its lag search instead of counting errors (mended in commits b949976 and c4bce2f). Neither mend has been through the whole CI yet. Every other failing item was on the open-items list, and the logic's fault and the model-row fault were caught.
 
 ## Open items
 
