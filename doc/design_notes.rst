@@ -294,6 +294,12 @@ integration stopped the same way, while the operating point from 200 ps steps ra
 run. The bench now goes on to the next optran step when the transient stops like that, as it already
 did when the operating point itself failed.
 
+**The lane's fault went uncaught at the fast corner.** With the odd stage clocked on the crossed pair,
+the retiming bench at the fast corner stopped in its lag search (too few bits overlapped at the lag it
+tried, and then a lag that took the rows outside the bits sent) instead of counting tap errors, so the
+row errored rather than failed and the fault counted as not caught. The lag search now passes over lags
+that leave too few bits, and rows outside the bits sent count as wrong on all three taps.
+
 Logic
 -----
 
