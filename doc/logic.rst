@@ -86,16 +86,28 @@ ones the comparator sees mostly its own offset, so those decisions are dropped b
 Replica codes
 -------------
 
-Each replica tail gets round(8 c (n0 / n + beta)) for its tap code c, with n0 = 56 and beta = code /
-128 of the mode's beta register. That is floor((c (7168 + beta n) + 8 n) / 16 / n), so halves round
-up, and the code saturates at 2047 (also for n = 0 with c above 0). A code of c = 0 gives 0. Both
-products are made by shift and add and the quotient by long division, one bit a clock, to keep every
-adder within 17 bits at the word clock. A pass takes 28 clocks and starts again at once, and a change
-of n, beta or the tap code restarts it, so the codes follow within 30 clocks (192 ns). Note that
-Python's ``round`` rounds halves to even, so a comparison with the RTL should use ``floor(x + 0.5)``.
+Each replica tail gets round(8 c (n0 / m + beta)) for its tap code c, with n0 = 56, beta = code / 128
+of the mode's beta register and m = max(n, 64). That is floor((c (7168 + beta m) + 8 m) / 16 / m), so
+halves round up, and a code of c = 0 gives 0. Both products are made by shift and add and the quotient
+by long division, one bit a clock, to keep every adder within 17 bits at the word clock. A pass takes
+28 clocks and starts again at once, and a change of m, beta or the tap code restarts it, so the codes
+follow within 30 clocks (192 ns). Note that Python's ``round`` rounds halves to even, and that
+``floor(x + 0.5)`` in floating point misses exact halves such as 26.5, so a comparison with the RTL
+should use the integer form above (``txlane.deck.replica_code``).
+
+The floor at n = 64 is there for an open pad. Training then walks n to 0, and without the floor the
+codes would rise to 2047 and pull REP down far enough to put the REP-side termination devices (Q15,
+Q17) over the 2.2 V V_CE of npn13G2v. With the floor REP stays near its level at n = 64. The lowest
+match code over the corners is 87 at 75 ohm (fast), so no matched load sees the floor, and the codes
+stay below 1898, within 11 bits. Below the floor REP no longer follows n, so SDO stays under REP and n
+still runs to the rail and raises OPEN. A load too large to match at n = 64 (above about 97 ohm at
+typ and 88 ohm at fast in the 75 ohm mode) is no longer terminated. Most such loads raise OPEN, but a
+band a few ohm wide just above that limit settles near n = 18, where REP's standing 7 I_u balances the
+excess, and locks with Z_out far from the load.
 
 For example, at 75 ohm with n = 108, beta 87 and main 86 in training: 8 x 86 x (56/108 + 87/128) =
-824.4, so ``rep_main`` is 824.
+824.4, so ``rep_main`` is 824. On an open pad, at n = 0, it is 8 x 86 x (56/64 + 87/128) = 1070.1,
+so 1070.
 
 Registers
 ---------
@@ -212,7 +224,7 @@ sparse_data             10% ones after lock: n does not move
 registers               reset values, read back of every writable bit, STATUS and replica codes
                         after lock, and the retrain bit
 prbs_gearbox            static ones in training, then PRBS7 and PRBS31 on the bus in bit order
-replica_codes           the divider against the rule over 407 sets of c, n and beta
+replica_codes           the divider against the rule over 411 sets of c, n and beta
 ======================  =====================================================================
 
 Results of ``python3 benches/logic/run.py`` on the RTL as committed (model and RTL, typical

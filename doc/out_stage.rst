@@ -54,8 +54,9 @@ post   7.875 mA (6 b)    Q6 npn13G2 Nx=3   Q7 npn13G2v Nx=4 El=4        Q12 npn1
 
 Every dump side is an npn13G2v (vce_max 2.2 V) with its collector on vcc. At the model's 0.5 mA per um
 of emitter, the pad dump sides are sized for their tap's full scale and the replica dump sides for their
-largest current at a matched code. Near the bottom code of an open-load search the replica runs above
-that rating until the time-out.
+largest current at a matched code. On an open pad the replica codes hold at those of n = 64 (see
+Replica), where the main replica carries 17% more than at its lowest matched code at 75 ohm and 51%
+more at 50 ohm.
 
 Main dump side
 ~~~~~~~~~~~~~~
@@ -79,8 +80,8 @@ Replica
 -------
 
 REP is loaded by R1 (rppd, w = 4 um, l = 3.58 um, 250 ohm at typ) to vcc, with nothing switched. The
-replica DAC codes are round(8 c (n0 / n + beta)) for tap code c, with n0 = 56 and beta = code / 128 from
-the mode's register. REP also carries a standing current (n0 + beta n) I_u / 8: 7 I_u from ``cgm_bias``
+replica DAC codes are round(8 c (n0 / m + beta)) for tap code c, with n0 = 56, beta = code / 128 from
+the mode's register and m = max(n, 64). REP also carries a standing current (n0 + beta n) I_u / 8: 7 I_u from ``cgm_bias``
 and beta n I_u / 8 from the second output of ``zcode_dac``. Both are joined to REP outside this cell.
 With the drops measured from vcc,
 
@@ -89,6 +90,26 @@ With the drops measured from vcc,
 and the loop balances at R_L = R_rep (n0 / n + beta) / 4 whatever Z_out is. Since
 R_rep n0 / 4 = 4 R_ptat / ln 8 by construction, Z_out equals R_L at the match when
 R_rep beta / 4 = 2 R_E + 2 r_E. R_E is rppd like R_rep, and beta takes up 2 r_E at typ.
+
+The floor m = 64 protects the REP-side devices Q15 and Q17 on an open pad. Both have their bases on
+REP and their collectors on vcc, and with SDO pulled low they carry the whole tail at
+V_CE = D_REP + V_BE. Training walks n to 0 there, and without the floor the main replica code rises to
+2047 and REP falls to about 1 V, which put Q15 at 2.21 V against the 2.2 V of npn13G2v at typ. Every
+match code lies at 87 or above (Termination pairs), so the floor moves no matched code. The open-pad
+run of tx_driver (all taps at one, n = 1, FFE off) gives these V_CE, from the adapt bench's stress
+deck run at each corner:
+
+=====================  ========================  ========================
+corner                 75 ohm mode, Q15 (V)      50 ohm mode, Q17 (V)
+                       without / with floor      without / with floor
+=====================  ========================  ========================
+typ                    2.213 / 1.784             2.216 / 2.026
+fast                   2.208 / 1.721             2.209 / 1.964
+=====================  ========================  ========================
+
+SDO stays where it was (0.77 V at typ), because it is set by the tap current with nothing to feed the
+pad. The 50 ohm mode keeps less margin, since its main code of 127 gives a replica code of 1357 at the
+floor against 1070 at 75 ohm.
 
 Termination pairs
 -----------------

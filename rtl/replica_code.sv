@@ -1,10 +1,10 @@
 `timescale 1ns / 1ps
 
-// Replica tail code round(8 c (n0 / n + beta / 128)) for one tap, saturated to 11 bits.
-// With n0 = 56 this is floor((c (7168 + beta n) + 8 n) / 16 / n). Both products are formed by
+// Replica tail code round(8 c (n0 / m + beta / 128)) for one tap, with m = max(n, 64).
+// With n0 = 56 this is floor((c (7168 + beta m) + 8 m) / 16 / m). Both products are formed by
 // shift and add, a bit of the 7-bit factor a clock, and the quotient by long division, a bit a
 // clock, so no adder is wider than 17 bits. A pass takes 28 clocks and starts again at once, or
-// two clocks after n, c or beta change.
+// two clocks after m, c or beta change.
 module replica_code (
     input  logic        clk,
     input  logic        rst_n,
@@ -14,9 +14,15 @@ module replica_code (
     output logic [10:0] code
 );
 
-    typedef enum logic [2:0] {LOAD, BETA_N, OFFSET, PRODUCT, SATURATE, DIVIDE} step_t;
+    typedef enum logic [2:0] {LOAD, BETA_N, OFFSET, PRODUCT, SETUP, DIVIDE} step_t;
 
     localparam logic [15:0] N0_SCALED = 16'd7168;
+
+    // Below n = 64 the codes stay at those of 64, because an open pad walks n to 0 and the replica
+    // current there would pull REP low enough to put the REP-side termination devices over their V_CE
+    // limit. The lowest match over the corners is n = 87. The code is then at most 1897, so it needs no
+    // saturation.
+    localparam logic [7:0] N_FLOOR = 8'd64;
 
     step_t       step;
     logic [6:0]  tap_q;
@@ -31,6 +37,8 @@ module replica_code (
     logic [10:0] dividend_low;
     logic [9:0]  quotient;
     logic        changed;
+
+    wire [7:0] n_floored = n < N_FLOOR ? N_FLOOR : n;
 
     // one step of an LSB-first serial multiply: add on the high part, then shift right
     wire [16:0] sum = {1'b0, high} + (factor[0] ? {1'b0, multiplicand} : 17'd0);
@@ -61,15 +69,15 @@ module replica_code (
             changed <= 1'b0;
         end else begin
             // a change of the inputs restarts the pass a clock later
-            changed <= tap != tap_q || n != n_q || beta != beta_q;
+            changed <= tap != tap_q || n_floored != n_q || beta != beta_q;
 
             case (step)
                 LOAD: begin
                     tap_q        <= tap;
-                    n_q          <= n;
+                    n_q          <= n_floored;
                     beta_q       <= beta;
                     factor       <= beta;
-                    multiplicand <= {8'd0, n};
+                    multiplicand <= {8'd0, n_floored};
                     high         <= '0;
                     low          <= '0;
                     count        <= 4'd6;
@@ -103,17 +111,14 @@ module replica_code (
                     factor <= factor >> 1;
                     count  <= count - 4'd1;
                     if (count == 4'd0)
-                        step <= SATURATE;
+                        step <= SETUP;
                 end
 
-                // The dividend is {high, low} >> 4, 19 bits. Its top 8 bits at or above n mean a
-                // quotient of 2048 or more, and n = 0 lands here too.
-                SATURATE: begin
+                // The dividend is {high, low} >> 4, 19 bits. A quotient below 2048 keeps its top
+                // 8 bits below n, as restoring division needs.
+                SETUP: begin
                     if (tap_q == 7'd0) begin
                         code <= '0;
-                        step <= LOAD;
-                    end else if (high[15:8] >= n_q) begin
-                        code <= 11'h7ff;
                         step <= LOAD;
                     end else begin
                         partial      <= high[15:8];

@@ -1,10 +1,12 @@
 """The lane bench's own logic: codes, clock phases, flattening, safe-operating checks, and a behavioural lane."""
 
+import math
 import os
 import pathlib
 import shutil
 import subprocess
 import sys
+from fractions import Fraction
 
 import numpy as np
 import pytest
@@ -24,8 +26,20 @@ def test_replica_codes_follow_n_and_beta():
     assert codes.values()["rpost"] == 288
     assert codes.values()["rpre"] == 0
     assert deck.Codes(main=86, n=200, beta=0).replica(86) == 193
-    assert deck.Codes(main=86, n=56, beta=0).replica(86) == 688
-    assert deck.Codes(main=127, n=20, beta=127).replica(127) == 2047
+    # n below 64 counts as 64: 8 * 86 * 56 / 64 = 602, not 688 at n = 56
+    assert deck.Codes(main=86, n=56, beta=0).replica(86) == 602
+    assert deck.Codes(main=86, n=65, beta=0).replica(86) == 593
+    assert deck.Codes(main=127, n=20, beta=127).replica(127) == 1897
+
+
+def test_replica_codes_round_exact_halves_up():
+    # 8 * 3 * (56/84 + 56/128) = 26.5 exactly, which floating point puts just below the half
+    assert deck.replica_code(3, 84, 56) == 27
+    rng = np.random.default_rng(3)
+    for code, n, beta in rng.integers(0, [128, 256, 128], size=(2000, 3)):
+        floored = max(int(n), 64)
+        exact = Fraction(8 * int(code)) * (Fraction(56, floored) + Fraction(int(beta), 128)) + Fraction(1, 2)
+        assert deck.replica_code(int(code), int(n), int(beta)) == math.floor(exact)
 
 
 def test_replica_codes_from_the_caller_win():

@@ -62,6 +62,28 @@ def test_decision_sign_around_the_match():
         assert plant.decide(64, shorted=False) == expected
 
 
+def test_open_load_pushes_down_below_the_replica_floor():
+    corner = quiet_corner()
+    plant = LoopPlant(corner, math.inf, untrimmed_offset=0.0, residual_offset=0.0)
+    for n in (1, 30, 63, 64, 65):
+        codes = Codes(n, False, 87, 86, 0, 0, corner.replica_code(86, n, 75), 0, 0)
+        plant.filtered_sdo = None
+        plant.advance(1e-6, codes, 1.0, shorted=False)
+        assert plant.decide(64, shorted=False) == 0
+    assert equilibrium_code(plant, Codes(100, False, 87, 86, 0, 0, 0, 0, 0), 1.0) is None
+
+
+def test_replica_floor_leaves_a_load_above_its_reach_without_a_match():
+    corner = quiet_corner()
+    # R_rep (56/64 + 87/128) / 4 = 97.1 ohm is the largest load with a match at n = 64 or above
+    reach = corner.r_rep * (56 / 64 + 87 / 128) / 4
+    below = LoopPlant(corner, reach - 3.0, untrimmed_offset=0.0, residual_offset=0.0)
+    settled = equilibrium_code(below, Codes(100, False, 87, 86, 0, 0, 0, 0, 0), 1.0)
+    assert 64 < settled < 70
+    above = LoopPlant(corner, reach + 20.0, untrimmed_offset=0.0, residual_offset=0.0)
+    assert equilibrium_code(above, Codes(100, False, 87, 86, 0, 0, 0, 0, 0), 1.0) is None
+
+
 def test_pre_and_post_conduct_on_zeros():
     plant = LoopPlant(quiet_corner(), 75.0)
     codes = Codes(100, False, 87, main=0, pre=0, post=8, rep_main=0, rep_pre=0, rep_post=64)

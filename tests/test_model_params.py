@@ -21,12 +21,24 @@ def test_beta_is_code_over_128():
     assert Corner().beta(50) == pytest.approx(59 / 128)
 
 
-def test_replica_code_rounds_and_saturates():
+def test_replica_code_rounds_and_holds_below_the_floor():
     corner = Corner()
     # 8 * 86 * (56/108 + 87/128) = 824.37
     assert corner.replica_code(86, 108, 75) == 824
-    assert corner.replica_code(127, 10, 75) == params.REPLICA_CODE_MAX
     assert corner.replica_code(0, 108, 75) == 0
+    # 8 * 86 * (56/64 + 87/128) = 1070.1 at n = 64 and below, 1060.4 at 65
+    assert corner.replica_code(86, 65, 75) == 1060
+    assert [corner.replica_code(86, n, 75) for n in (64, 63, 1, 0)] == [1070] * 4
+    # 8 * 127 * (56/64 + 59/128) = 1357.4, the 50 ohm register's beta
+    assert corner.replica_code(127, 10, 50) == 1357
+
+
+def test_d_rep_holds_the_replica_share_below_the_floor():
+    corner = Corner()
+    # the standing part still follows n, 250 * (56 + 87/128 * 20) * 30 uA / 8
+    expected = 250 * (10.75e-3 * (56 / 64 + 87 / 128) / 4 + (56 + 87 / 128 * 20) * 30e-6 / 8)
+    assert corner.d_rep(10.75e-3, 20, 75) == pytest.approx(expected, rel=1e-9)
+    assert corner.d_rep(10.75e-3, 20, 75) < corner.d_rep(10.75e-3, 64, 75)
 
 
 def test_d_rep_by_hand():

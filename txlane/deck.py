@@ -1,7 +1,6 @@
 """Constants, codes and port lists shared by the lane, driver and retiming decks."""
 
 import dataclasses
-import math
 import pathlib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -22,6 +21,8 @@ REFERENCE_AMPS = 100e-6
 REPLICA_RATIO = 4
 N0 = 56
 BETA_STEPS = 128
+# replica codes hold at those of this n below it, to bound REP on an open pad
+N_FLOOR = 64
 TAP_STEP_AMPS = 125e-6
 CABLES = (75, 50)
 MAIN_FULL = {75: 86, 50: 127}
@@ -30,6 +31,12 @@ TRIM_NONE = 64
 
 def bits_of(name, count):
     return [f"{name}{index}" for index in range(count)]
+
+
+def replica_code(code, n, beta, n0=N0):
+    """round(8 c (n0 / m + beta / 128)) with m = max(n, N_FLOOR), halves up, as the logic's divider forms it."""
+    floored = max(n, N_FLOOR)
+    return (code * (8 * BETA_STEPS * n0 + 8 * beta * floored) + 64 * floored) // (128 * floored)
 
 
 CODE_WIDTHS = {"main": 7, "pre": 5, "post": 6, "rmain": 11, "rpre": 11, "rpost": 11, "n": 8, "beta": 7, "trim": 7}
@@ -77,15 +84,14 @@ class Codes:
         if self.mode not in (0, 1):
             raise ValueError(f"mode must be 0 (75 ohm) or 1 (50 ohm), not {self.mode}")
         if self.n == 0:
-            raise ValueError("n = 0 has no replica codes")
+            raise ValueError("n = 0 is not a bench code (an open cable's 0 runs as 1)")
 
     @property
     def cable(self):
         return CABLES[self.mode]
 
     def replica(self, code):
-        # round half up, as the logic's divider does
-        return min(2047, math.floor(8 * code * (self.n0 / self.n + self.beta / BETA_STEPS) + 0.5))
+        return replica_code(code, self.n, self.beta, self.n0)
 
     def values(self):
         """Value of every code field, replica codes included, by port prefix."""

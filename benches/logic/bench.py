@@ -25,12 +25,9 @@ FLAGS = ("open_load", "low_load", "lock", "timeout")
 
 
 def replica_expected(code, n, beta):
-    """round(8 c (56 / n + beta / 128)), half up, saturating at 11 bits."""
-    if code == 0:
-        return 0
-    if n == 0:
-        return 2047
-    return min(2047, (7168 * code + code * beta * n + 8 * n) // (16 * n))
+    """round(8 c (56 / m + beta / 128)) with m = max(n, 64), half up."""
+    floored = max(n, 64)
+    return (7168 * code + code * beta * floored + 8 * floored) // (16 * floored)
 
 
 class Case:
@@ -546,7 +543,7 @@ async def replica_codes(dut):
     await reset(dut)
     rng = np.random.default_rng(7)
     trials = [(0, 100, 87), (127, 0, 127), (127, 1, 127), (127, 255, 0), (1, 255, 0), (86, 108, 87),
-              (127, 165, 59)]
+              (127, 165, 59), (86, 0, 87), (86, 63, 87), (86, 64, 87), (86, 65, 87)]
     trials += [tuple(int(v) for v in row) for row in
                np.column_stack([rng.integers(0, 128, 400), rng.integers(0, 256, 400), rng.integers(0, 128, 400)])]
     wrong = 0

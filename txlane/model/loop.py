@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .. import deck
 from .params import Corner
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -139,11 +140,9 @@ def equilibrium_code(plant, codes, ones):
     """Real n at which the settled comparator input crosses zero, noise aside, with the replica
     codes of every n taken from the rule. None when the input keeps one sign over the whole range."""
     corner = plant.corner
-    load = codes.load
-    beta = codes.beta / 128
 
     def replica(code, n):
-        return min(2047, math.floor(8 * code * (corner.n0 / n + beta) + 0.5)) if code else 0
+        return deck.replica_code(code, n, codes.beta, corner.n0)
 
     def settled_input(n):
         trial = dataclasses.replace(codes, n=n, rep_main=replica(codes.main, n), rep_pre=replica(codes.pre, n),

@@ -3,6 +3,8 @@
 import dataclasses
 import math
 
+from .. import deck
+
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
@@ -13,7 +15,6 @@ TAPS = ("pre", "main", "post")
 MAIN_FFE_OFF = {75: 86, 50: 127}
 PEAK_CODES = {75: 96, 50: 144}
 
-REPLICA_CODE_MAX = 2047
 N_CODE_MAX = 255
 BETA_STEPS = 128
 
@@ -80,10 +81,8 @@ class Corner:
         return code * self.tap_step * self.tap_gain[tap]
 
     def replica_code(self, code, n, load):
-        """Replica DAC code for tap code c, round(8 c (n0/n + beta)), saturating at 11 bits."""
-        if n <= 0:
-            return REPLICA_CODE_MAX if code else 0
-        return min(REPLICA_CODE_MAX, math.floor(8 * code * (self.n0 / n + self.beta(load)) + 0.5))
+        """Replica DAC code for tap code c, round(8 c (n0/m + beta)) with m = max(n, 64), as the logic forms it."""
+        return deck.replica_code(code, n, self.beta_code[load], self.n0)
 
     def zout(self, n, load):
         return self.zout_a[load] / n + self.zout_b[load]
@@ -93,8 +92,9 @@ class Corner:
         return (self.n0 + self.beta(load) * n) * self.i_unit / (2 * self.replica_ratio)
 
     def d_rep(self, current, n, load):
-        """REP's drop below vcc with pad-side tap current `current`, from the plan's equation."""
-        share = (self.n0 / n + self.beta(load)) / self.replica_ratio
+        """REP's drop below vcc with pad-side tap current `current`, from the plan's equation, with the
+        replica codes held at n = 64 below it."""
+        share = (self.n0 / max(n, deck.N_FLOOR) + self.beta(load)) / self.replica_ratio
         return self.r_rep * (current * share + self.standing_rep(n, load))
 
     def standing_sdo(self, n):
