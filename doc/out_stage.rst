@@ -81,35 +81,39 @@ Replica
 
 REP is loaded by R1 (rppd, w = 4 um, l = 3.58 um, 250 ohm at typ) to vcc, with nothing switched. The
 replica DAC codes are round(8 c (n0 / m + beta)) for tap code c, with n0 = 56, beta = code / 128 from
-the mode's register and m = max(n, 64). REP also carries a standing current (n0 + beta n) I_u / 8: 7 I_u from ``cgm_bias``
-and beta n I_u / 8 from the second output of ``zcode_dac``. Both are joined to REP outside this cell.
-With the drops measured from vcc,
+the mode's register and m = max(n, 64). REP also carries a standing current (n0 + beta n) I_u / 8:
+7 I_u from ``cgm_bias`` and beta n I_u / 8 from the second output of ``zcode_dac``. Both are joined to
+REP outside this cell. With the drops measured from vcc,
 
-    D_REP = R_rep (I (n0 / n + beta) + (n0 + beta n) I_u / 2) / 4
+    D_REP = R_rep (I (n0 / m + beta) + (n0 + beta n) I_u / 2) / 4
 
-and the loop balances at R_L = R_rep (n0 / n + beta) / 4 whatever Z_out is. Since
+and for n of 64 or more the loop balances at R_L = R_rep (n0 / n + beta) / 4 whatever Z_out is. Since
 R_rep n0 / 4 = 4 R_ptat / ln 8 by construction, Z_out equals R_L at the match when
 R_rep beta / 4 = 2 R_E + 2 r_E. R_E is rppd like R_rep, and beta takes up 2 r_E at typ.
 
 The floor m = 64 protects the REP-side devices Q15 and Q17 on an open pad. Both have their bases on
 REP and their collectors on vcc, and with SDO pulled low they carry the whole tail at
 V_CE = D_REP + V_BE. Training walks n to 0 there, and without the floor the main replica code rises to
-2047 and REP falls to about 1 V, which put Q15 at 2.21 V against the 2.2 V of npn13G2v at typ. Every
-match code lies at 87 or above (Termination pairs), so the floor moves no matched code. The open-pad
-run of tx_driver (all taps at one, n = 1, FFE off) gives these V_CE, from the adapt bench's stress
-deck run at each corner:
+2047 and REP falls to about 1 V, which put Q15 at 2.21 V against the 2.2 V of npn13G2v at typ. The
+lowest match code at any corner is 87 (75 ohm at fast, in the adapt bench), so the floor moves no
+matched code. SDO on the open pad hardly moves (0.772 V before and 0.774 V after at typ), since REP
+does not set it. The table gives the largest conducting V_CE of the open-pad run of the adapt bench
+(all taps at one, n = 1, FFE off), with the corner headers that ``signoff sim`` wrote for that bench.
+The 50 ohm column is the same deck in mode 1, which the bench itself does not run.
 
-=====================  ========================  ========================
-corner                 75 ohm mode, Q15 (V)      50 ohm mode, Q17 (V)
-                       without / with floor      without / with floor
-=====================  ========================  ========================
-typ                    2.213 / 1.784             2.216 / 2.026
-fast                   2.208 / 1.721             2.209 / 1.964
-=====================  ========================  ========================
+=======  ==========================  ==========================
+corner   Q15, 75 ohm mode (V)        Q17, 50 ohm mode (V)
+         without / with the floor    without / with the floor
+=======  ==========================  ==========================
+typ      2.213 / 1.784               2.216 / 2.026
+fast     2.208 / 1.721               2.209 / 1.964
+=======  ==========================  ==========================
 
-SDO stays where it was (0.77 V at typ), because it is set by the tap current with nothing to feed the
-pad. The 50 ohm mode keeps less margin, since its main code of 127 gives a replica code of 1357 at the
-floor against 1070 at 75 ohm.
+The 50 ohm mode keeps less margin, since its main code of 127 gives a replica code of 1357 at the
+floor against 1070 at 75 ohm. With headers written by hand from ``benches/corners.toml``, Q15 stays at
+1.78 V (slow), 1.90 V (``slow_cold_high``) and 1.92 V (``fast_slow_passives``), but Q17 in the 50 ohm
+mode reaches 1.99 V, 2.14 V and 2.22 V, over its limit at ``fast_slow_passives``. A floor of 96 in
+the 50 ohm mode alone (lowest match 132) gives 1.91 V there, and needs the mode at the replica divider.
 
 Termination pairs
 -----------------
