@@ -96,16 +96,16 @@ follow within 30 clocks (192 ns). Note that Python's ``round`` rounds halves to 
 should use the integer form above (``txlane.deck.replica_code``).
 
 The floor at n = 64 is there for an open pad. Training then walks n to 0, and without the floor the
-codes would rise to 2047 and pull REP down far enough to put the REP-side termination devices (Q15,
-Q17) over the 2.2 V V_CE of npn13G2v. With the floor REP stays near its level at n = 64. The lowest
-match code found at any corner is 87 (75 ohm, fast), so no matched load sees the floor, and the largest
-code is 1897, within 11 bits. On an open pad SDO stays well below REP (0.77 V against 1.41 V at typ),
-so n still runs to the rail and raises OPEN. A load too large to match at n = 64, above R_rep (56/64 + beta)
-/ 4 (97 ohm at typ in the 75 ohm mode, about 88 ohm with rppd at its fast corner), is no longer
-terminated. Most such loads raise OPEN. A band a few ohm wide just above that limit locks at a low n
-instead, because REP's standing 7 I_u then outweighs the pad's share of the tail. Training on the model
-at typ locks at n = 66 on 95 ohm (Z_out 95 ohm), at n = 40 on 99 ohm (Z_out 130 ohm), and raises OPEN
-on 104 ohm.
+codes would rise to 2047 and pull REP down far enough to put the REP-side termination devices (Q15, Q17)
+over the 2.2 V V_CE of npn13G2v. With the floor REP stays near its level at n = 64. The lowest match
+code found at the lane's three corners is 87 (75 ohm, fast), so no matched load sees the floor, and the
+largest code is 1897, within 11 bits. On an open pad SDO stays well below REP (0.77 V against 1.41 V at
+typ), so n still runs to the rail and raises OPEN. A load too large to match at n = 64, above R_rep
+(56/64 + beta) / 4 (97 ohm at typ in the 75 ohm mode, about 88 ohm with rppd at its fast corner), is no
+longer terminated. Most such loads raise OPEN. A band a few ohm wide just above that limit locks at a
+low n instead, because REP's standing 7 I_u then outweighs the pad's share of the tail. Training on the
+model at typ locks at n = 66 on 95 ohm (Z_out 95 ohm), at n = 40 on 99 ohm (Z_out 130 ohm), and raises
+OPEN on 104 ohm.
 
 For example, at 75 ohm with n = 108, beta 87 and main 86 in training: 8 x 86 x (56/108 + 87/128) =
 824.4, so ``rep_main`` is 824. On an open pad, at n = 0, it is 8 x 86 x (56/64 + 87/128) = 1070.1,

@@ -91,15 +91,15 @@ and for n of 64 or more the loop balances at R_L = R_rep (n0 / n + beta) / 4 wha
 R_rep n0 / 4 = 4 R_ptat / ln 8 by construction, Z_out equals R_L at the match when
 R_rep beta / 4 = 2 R_E + 2 r_E. R_E is rppd like R_rep, and beta takes up 2 r_E at typ.
 
-The floor m = 64 protects the REP-side devices Q15 and Q17 on an open pad. Both have their bases on
-REP and their collectors on vcc, and with SDO pulled low they carry the whole tail at
-V_CE = D_REP + V_BE. Training walks n to 0 there, and without the floor the main replica code rises to
-2047 and REP falls to about 1 V, which put Q15 at 2.21 V against the 2.2 V of npn13G2v at typ. The
-lowest match code at any corner is 87 (75 ohm at fast, in the adapt bench), so the floor moves no
-matched code. SDO on the open pad hardly moves (0.772 V before and 0.774 V after at typ), since REP
-does not set it. The table gives the largest conducting V_CE of the open-pad run of the adapt bench
-(all taps at one, n = 1, FFE off), with the corner headers that ``signoff sim`` wrote for that bench.
-The 50 ohm column is the same deck in mode 1, which the bench itself does not run.
+The floor m = 64 protects the REP-side devices Q15 and Q17 on an open pad. Both have their bases on REP
+and their collectors on vcc, and with SDO pulled low they carry the whole tail at V_CE = D_REP + V_BE.
+Training walks n to 0 there, and without the floor the main replica code rises to 2047 and REP falls to
+about 1 V, which put Q15 at 2.21 V against the 2.2 V of npn13G2v at typ. The lowest match code at the
+lane's three corners is 87 (75 ohm at fast, in the adapt bench), so the floor moves no matched code. SDO
+on the open pad hardly moves (0.772 V before and 0.774 V after at typ), since REP does not set it. The
+table gives the largest conducting V_CE of the open-pad run of the adapt bench (all taps at one, n = 1,
+FFE off), with the corner headers that ``signoff sim`` wrote for that bench. The 50 ohm column is the
+same deck in mode 1, which the bench itself does not run.
 
 =======  ==========================  ==========================
 corner   Q15, 75 ohm mode (V)        Q17, 50 ohm mode (V)

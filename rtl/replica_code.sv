@@ -20,8 +20,8 @@ module replica_code (
 
     // Below n = 64 the codes stay at those of 64, because an open pad walks n to 0 and the replica
     // current there would pull REP low enough to put the REP-side termination devices over their V_CE
-    // limit. The lowest match over the corners is n = 87. The code is then at most 1897, so it needs no
-    // saturation.
+    // limit. The lowest match at the lane's corners is n = 87. The code is then at most 1897, so it
+    // needs no saturation.
     localparam logic [7:0] N_FLOOR = 8'd64;
 
     step_t       step;

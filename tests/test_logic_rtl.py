@@ -23,6 +23,25 @@ def load_runner():
     return module
 
 
+def load_bench():
+    sys.path.insert(0, str(RUNNER.parent))
+    spec = importlib.util.spec_from_file_location("logic_bench", RUNNER.parent / "bench.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_bench_replica_rule_holds_n_at_64_and_agrees_with_the_deck():
+    from txlane import deck
+
+    expected = load_bench().replica_expected
+    # 8 * 86 * (56/64 + 87/128) = 1070.1 at n = 64 and below, 8 * 86 * (56/65 + 87/128) = 1060.4
+    assert [expected(86, n, 87) for n in (0, 1, 63, 64, 65)] == [1070, 1070, 1070, 1070, 1060]
+    assert expected(127, 0, 127) == 1897 and expected(0, 0, 87) == 0
+    for code, n, beta in ((86, 108, 87), (127, 165, 59), (3, 84, 56), (31, 200, 5), (63, 17, 100)):
+        assert expected(code, n, beta) == deck.replica_code(code, n, beta)
+
+
 def test_yosys_reads_and_synthesises_cleanly(tmp_path):
     script = f"read_slang {' '.join(map(str, RTL))}; hierarchy -check -top tx_logic; synth -top tx_logic; check -assert"
     result = subprocess.run(["yosys", "-p", script], capture_output=True, text=True, cwd=tmp_path)
