@@ -300,6 +300,14 @@ tried, and then a lag that took the rows outside the bits sent) instead of count
 row errored rather than failed and the fault counted as not caught. The lag search now passes over lags
 that leave too few bits, and rows outside the bits sent count as wrong on all three taps.
 
+**Open pad over the REP-side device's limit.** With the pad open, training walks n to 0, so the replica
+codes round(8 c (n0/n + beta)) rose to 2047 and pulled REP to about 1 V. Q15, the REP-side device of the
+75 ohm pair, then carried the whole tail at V_CE = D_REP + V_BE, 2.21 to 2.29 V against the 2.2 V of
+npn13G2v (adapt bench, CI run of commit df38f77). The replica codes are now formed with n held at 64 or
+above, below the lowest match code of 87, in ``rtl/replica_code.sv`` and ``txlane.deck.replica_code``.
+Q15 then sees 1.78 V at typ and 1.72 V at fast, and OPEN still rises (``signoff sim`` of the adapt bench
+at commit 2b0277a).
+
 Logic
 -----
 
