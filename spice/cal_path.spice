@@ -10,7 +10,7 @@ xwire_rep rep vss cparasitic C=1f
 
 * short during trim, ahead of the shifters
 xup cal_short short_b vcc vdd vss lvl_up
-xshort sdo_filtered rep_filtered short_b vcc trim_switch
+xshort sdo_filtered rep_filtered short_b trim_switch
 
 * shifters
 xshift_sdo sdo_filtered sdo_shifted vcc vdd vss lvl_shift

@@ -16,7 +16,7 @@ vb rep 0 {level - 0.01}
 xfilter_sdo sdo a 0 lp_filter
 xfilter_rep rep b 0 lp_filter
 vsense a a_switch 0
-xswitch a_switch b short_b vcc trim_switch
+xswitch a_switch b short_b trim_switch
 xshift_sdo a shifted_sdo vcc vdd 0 lvl_shift
 xshift_rep b shifted_rep vcc vdd 0 lvl_shift
 .ends
