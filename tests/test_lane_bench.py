@@ -310,6 +310,78 @@ def test_termination_error_against_n_units():
         lane.termination_error_pct(np.array([3e-3, np.nan]), unit[:2], 108)
 
 
+# replica against the pad
+
+def tap_drop(bits, first, swing, taps=(1.0, -0.15, -0.1), delay=0.0, edge=30e-12):
+    """Drop of an FFE stream whose UI k from first carries bits[k] on the main tap, with exponential edges."""
+    time = np.arange(first - 40 * deck.UI, first + (len(bits) - 40) * deck.UI, 2e-12)
+    slot = np.floor((time - first - delay) / deck.UI).astype(int)
+    held = np.zeros_like(time)
+    for weight, lag in zip(taps, (0, -1, 1)):
+        held += weight * np.asarray(bits, dtype=float)[np.clip(slot - lag, 0, len(bits) - 1)]
+    drop = np.empty_like(held)
+    drop[0] = held[0]
+    alpha = 1 - np.exp(-np.diff(time) / edge)
+    for index in range(1, len(time)):
+        drop[index] = drop[index - 1] + alpha[index - 1] * (held[index] - drop[index - 1])
+    return time, swing * drop
+
+
+def pad_and_replica(gain, reflection=0.1, drift=0.04):
+    """A clean drop, SDO as the clean drop with a late echo and a drift, and REP as gain times the clean drop."""
+    bits = prbs(7, 400)
+    first = 40 * deck.UI
+    time, clean = tap_drop(bits, first, 0.4, delay=20e-12)
+    echo = reflection * np.interp(time - 57 * deck.UI, time, clean, left=clean[0])
+    sdo = 0.3 + clean + echo + drift * (time - time[0]) / (time[-1] - time[0])
+    rep = 0.1 + gain * clean
+    return time, sdo, rep, bits, first
+
+
+def gains(time, sdo, rep, bits, first):
+    return [lane.data_gain(time, node, bits, 80, first + 80 * deck.UI, 256) for node in (sdo, rep)]
+
+
+def test_data_gain_is_the_drop_for_a_steady_one():
+    bits = prbs(7, 400)
+    time, drop = tap_drop(bits, 40 * deck.UI, 0.4, taps=(1.0, 0.0, 0.0))
+    assert lane.data_gain(time, drop, bits, 40, 80 * deck.UI, 256) == pytest.approx(0.4, rel=0.005)
+    time, drop = tap_drop(bits, 40 * deck.UI, 0.4, delay=37e-12)
+    assert lane.data_gain(time, drop, bits, 40, 80 * deck.UI, 256) == pytest.approx(0.4 * 0.75, rel=0.005)
+
+
+@pytest.mark.parametrize("gain", [0.9, 1.0, 1.04, 2.0, -1.0])
+def test_replica_error_is_the_gain_less_one_through_echo_and_drift(gain):
+    sdo_gain, rep_gain = gains(*pad_and_replica(gain))
+    assert 1 + lane.replica_error_pct(sdo_gain, rep_gain) / 100 == pytest.approx(gain, rel=0.01)
+
+
+def test_replica_error_takes_rep_over_sdo():
+    time, sdo, rep, bits, first = pad_and_replica(0.8, reflection=0.0, drift=0.0)
+    sdo_gain, rep_gain = gains(time, sdo, rep, bits, first)
+    assert lane.replica_error_pct(rep_gain, sdo_gain) == pytest.approx(25.0, abs=0.3)
+
+
+def test_replica_error_refuses_missing_or_garbled_input():
+    time, sdo, rep, bits, first = pad_and_replica(1.0)
+    start = first + 40 * deck.UI
+    garbled = sdo.copy()
+    garbled[5000] = np.nan
+    bad_bits = bits.copy()
+    bad_bits[60] = 2
+    for arguments in [(time, None, bits, 40, start, 256), (time, sdo[:-1], bits, 40, start, 256),
+                      (time, garbled, bits, 40, start, 256), (time, sdo, None, 40, start, 256),
+                      (time, sdo, bad_bits, 40, start, 256), (time, sdo, bits, 40, start, 400),
+                      (time, sdo, bits, 40, start, 20), (time, sdo, bits, 1, start, 256),
+                      (time, sdo, bits[:200], 40, start, 256), (time, np.full_like(sdo, 0.3), np.zeros_like(bits), 40, start, 256)]:
+        with pytest.raises(lane.eye.MeasurementError):
+            lane.data_gain(*arguments)
+    with pytest.raises(lane.eye.MeasurementError):
+        lane.replica_error_pct(lane.data_gain(time, np.full_like(sdo, 0.3), bits, 40, start, 256), 0.4)
+    with pytest.raises(lane.eye.MeasurementError):
+        lane.replica_error_pct(0.4, float("nan"))
+
+
 @pytest.mark.parametrize("model, expected", [(110.0, 10.0), (90.0, 10.0), (100.0, 0.0), (200.0, 100.0)])
 def test_model_error_is_relative_to_the_transistors(model, expected):
     assert lane.model_error_pct(model, 100.0) == pytest.approx(expected)

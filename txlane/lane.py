@@ -28,7 +28,8 @@ SOA_FROM = 10e-9
 LATENCY_BITS = 110
 WARMUP_BITS = 30
 COMPARED_BITS = 256
-SETTLING_WINDOW = 5e-9
+# bits whose responses make up each node's drop, from two ahead of the main tap to five behind
+RESPONSE_LAGS = range(-2, 6)
 # 500 ps steps reach the same operating point as 100 ps steps at typ in a third of the time. The short
 # step stays as the fallback where the long one stops on ngspice's timestep.
 OPTRAN_STEPS = ("500p", "200p", "100p")
@@ -387,6 +388,47 @@ def termination_error_pct(tail_amps, unit_amps, n):
     return 100 * (tail / (n * unit) - 1)
 
 
+def bit_means(time, voltage, first, count):
+    """Mean of a piecewise-linear waveform over each of count UIs from first."""
+    time, voltage = eye._waveform(time, voltage)
+    edges = first + UI * np.arange(count + 1)
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise eye.MeasurementError(
+            f"{count} UIs from {first:.4g} fall outside the waveform ({time[0]:.4g} to {time[-1]:.4g})")
+    area = np.concatenate([[0.0], np.cumsum(np.diff(time) * (voltage[1:] + voltage[:-1]) / 2)])
+    return np.diff(np.interp(edges, time, area)) / UI
+
+
+def data_gain(time, drop, bits, first_bit, first, count, lags=RESPONSE_LAGS):
+    """A node's drop for a one held on the data, from a least-squares fit over count UIs from first.
+
+    The UI from first carries bits[first_bit] on the main tap. Each UI's mean drop is fitted by a constant,
+    a straight-line drift and one coefficient for each bit at the lags, and the bit coefficients are summed,
+    which is the drop for a steady one as a low-pass filter sees it. A reflection that comes back later
+    than the lags adds scatter and little bias, since PRBS bits at different lags hardly correlate.
+    """
+    lags = list(lags)
+    bits = eye._bits("bits", bits)
+    if first_bit - max(lags) < 0 or first_bit + count - 1 - min(lags) >= len(bits):
+        raise eye.MeasurementError(f"bits {first_bit} to {first_bit + count - 1} and their lags fall outside the {len(bits)} bits sent")
+    if count < 4 * (len(lags) + 2):
+        raise eye.MeasurementError(f"{count} bits are too few to fit {len(lags)} lags")
+    means = bit_means(time, drop, first, count)
+    index = first_bit + np.arange(count)
+    design = np.column_stack([np.ones(count), np.linspace(-1, 1, count)] + [bits[index - lag] for lag in lags])
+    if np.linalg.matrix_rank(design) < design.shape[1]:
+        raise eye.MeasurementError("the bits do not vary enough at every lag to fit a response")
+    coefficients = np.linalg.lstsq(design, means, rcond=None)[0]
+    return float(np.sum(coefficients[2:]))
+
+
+def replica_error_pct(sdo_gain, rep_gain):
+    """REP's drop for the same data against SDO's, less one, in percent."""
+    if not (np.isfinite(sdo_gain) and np.isfinite(rep_gain)) or abs(sdo_gain) < 1e-6:
+        raise eye.MeasurementError(f"no replica error from an SDO gain of {sdo_gain} V and a REP gain of {rep_gain} V")
+    return 100 * (rep_gain / sdo_gain - 1)
+
+
 def measure(outputs, bits, probes, settling, devices, codes, count, warmup_bits, start):
     column = read_table(outputs["waves"])
     time = column["time"]
@@ -455,7 +497,10 @@ def measure(outputs, bits, probes, settling, devices, codes, count, warmup_bits,
         figures["termination_error_pct"] = termination_error_pct(
             eye.resample(time, tail, uniform), eye.resample(time, unit, uniform), codes.n)
         drops = {node: supply("vcc") - column[f"v({node})"] for node in ("sdo", "rep")}
-        figures["replica_error_pct"] = 100 * (eye.window_slope(time, drops["sdo"], drops["rep"], pad_window, SETTLING_WINDOW, UI) - 1)
+        gains = {node: data_gain(time, drops[node], bits, warmup_bits, pad_window[0], count) for node in drops}
+        figures["sdo_data_gain_mv"] = 1e3 * gains["sdo"]
+        figures["rep_data_gain_mv"] = 1e3 * gains["rep"]
+        figures["replica_error_pct"] = replica_error_pct(gains["sdo"], gains["rep"])
     else:
         print("* lane: the settled figures need the transistor tx_driver", file=sys.stderr)
 

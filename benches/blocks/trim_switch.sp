@@ -10,9 +10,9 @@ rsource source cal_short 200
 xup cal_short short_b vcc vdd 0 lvl_up
 
 * three copies at vcc - 1.1, vcc - 0.93 and vcc - 0.1, with 20 mV between the pad-side inputs
-.subckt switch_case vcc vdd short_b level=1
-va sdo 0 {level + 0.01}
-vb rep 0 {level - 0.01}
+.subckt switch_case vcc vdd short_b level=1 apart=0.02
+va sdo 0 {level + apart/2}
+vb rep 0 {level - apart/2}
 xfilter_sdo sdo a 0 lp_filter
 xfilter_rep rep b 0 lp_filter
 vsense a a_switch 0
@@ -23,6 +23,10 @@ xshift_rep b shifted_rep vcc vdd 0 lvl_shift
 xlow vcc vdd short_b switch_case level={vcc-1.1}
 xmatch vcc vdd short_b switch_case level={vcc-0.93}
 xhigh vcc vdd short_b switch_case level={vcc-0.1}
+
+* junction cases: both inputs far below the normal range, and the two ends of the range apart
+xdeep vcc vdd short_b switch_case level=0.6
+xapart vcc vdd short_b switch_case level={vcc-0.6} apart=1.0
 
 .control
 tran 0.1n 3.5u 0 1n
@@ -41,6 +45,14 @@ let ron_high_ohm = d_high/i_high
 echo "ron_low_ohm = $&ron_low_ohm"
 echo "ron_match_ohm = $&ron_match_ohm"
 echo "ron_high_ohm = $&ron_high_ohm"
+
+* worst drain-to-bulk of the two devices over the run, shorted and open
+let junction_deep = max(abs(v(xdeep.xswitch.middle) - v(xdeep.a)), abs(v(xdeep.xswitch.middle) - v(xdeep.b)))
+let junction_apart = max(abs(v(xapart.xswitch.middle) - v(xapart.a)), abs(v(xapart.xswitch.middle) - v(xapart.b)))
+meas tran junction_deep_v max junction_deep
+meas tran junction_apart_v max junction_apart
+echo "junction_deep_v = $&junction_deep_v"
+echo "junction_apart_v = $&junction_apart_v"
 
 * short residue: what is left between the shifter inputs during the short
 let residue_v = v(xmatch.a) - v(xmatch.b)
