@@ -20,7 +20,7 @@ cell         ports, in netlist order
 cal_path     sdo rep clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 cal_short q vcc vdd vss
 lp_filter    in out vss
 lvl_shift    in out vcc vdd vss
-trim_switch  a b enb vcc
+trim_switch  a b enb
 lvl_up       in outb vcc vdd vss
 strongarm    inp inn clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 q vdd vss
 ===========  ================================================================================
@@ -86,20 +86,34 @@ pull-down resistance of the drivers are matched by their 2/6 um sizes. Before th
 Short during trim
 -----------------
 
-The short is a thick-oxide PMOS alone, with its bulk at vcc. An NMOS half would see up to 2.5 V from
-drain to bulk, above the model's 1.6 V, and would hardly conduct at these levels anyway. Its resistance
-is 1.8 kohm at the match level at typ and 3.1 kohm at the slow corner.
+The short is two thick-oxide PMOS in series, joined at their drains. Each has its own n-well, tied to
+its outer terminal (a for M1, b for M2), so no junction sees more than about the difference between the
+two filter outputs while the short is open, and almost nothing while it is closed. A single PMOS with
+its well on vcc had its drain junction at vcc minus the filter level, which in the lane reached 1.7 V
+after the operating point, above the model's 1.6 V. An NMOS half would see up to 2.5 V from drain to
+bulk and would hardly conduct at these levels anyway.
+
+With no body effect the devices conduct better at the low end of the range than the single PMOS did.
+At 12/0.45 um each, the pair has 1.77 kohm at the match level at typ, 2.58 kohm at the slow corner and
+3.14 kohm at vcc - 1.1 V there. The two sides carry the
+same devices, so the filters see the same load. When the short opens, the gates' charge moves both
+filter outputs by 11 to 18 mV in common mode.
+
+Below about 0.7 V the pair does not conduct, and the gate swing then couples into the floating drains.
+With both inputs at 0.6 V the drains reach 1.21 V from their wells at typ and 1.36 V at the fast
+corner as the short closes and opens. Filter outputs stay above vcc - 1.1 V in normal operation, so
+this only arises from a short toggled far outside the range.
 
 The gate must swing over the full 2.5 V, which no MOS of the kit can take from drain to bulk, so
 ``lvl_up`` uses HBTs and resistors. A thin-oxide NMOS pulls down through an npn13G2v cascode whose base
 sits at 0.55 vcc and whose emitter is held near vdd while the NMOS is off, so the cascode never conducts
 above 2.2 V and outb falls below 1 V in a few nanoseconds. A second npn13G2v, whose base follows ``in``
 through 100 ns of RC, then takes outb to about 10 mV. A 1 Mohm rhigh pulls outb back to vcc when ``in``
-falls. The switch closes within 2 ns and opens within 60 ns of ``cal_short``.
+falls. The switch closes within 2.2 ns and opens within 70 ns of ``cal_short``.
 
 Note that the short only equalises the shifter inputs when SDO and REP are near each other. With a
 difference dV between them, a current dV / (2 x 92 kohm) flows through the switch and leaves about 1% of
-dV between the shifter inputs at typ (about 1.6% at the slow corner). The search therefore wants the pad
+dV between the shifter inputs at typ (about 1.4% at the slow corner). The search therefore wants the pad
 and the replica near balance, within about 100 mV for a 1 mV error.
 
 Trim search
@@ -154,12 +168,14 @@ shifter output at vcc - 1.1, vcc - 0.93, vcc - 0.1 V (V)        0.71, 0.79, 1.17
 trip at the pad at trim code 0 and 127 (mV)                     -181.2, +172.1    -177.1, +167.0    -185.3, +178.3    strongarm
 trim step 63 to 64 and 64 to 65 (mV)                            2.69, 2.80        2.28, 3.00        2.90, 2.69        strongarm
 mean trim step over the 127 codes (mV)                          2.78              2.71              2.86              strongarm
-switch resistance at vcc - 1.1, vcc - 0.93, vcc - 0.1 V (kohm)  2.99, 1.83, 0.69  6.18, 3.05, 1.00  1.77, 1.24, 0.53  trim_switch
-switch on and off after cal_short (ns)                          0.95, 44          1.53, 53          0.70, 34          lvl_up
-highest V_CE of the lvl_up cascode while conducting (V)         1.85              1.72              1.95              lvl_up
+switch resistance at vcc - 1.1, vcc - 0.93, vcc - 0.1 V (kohm)  2.10, 1.77, 1.12  3.14, 2.58, 1.62  1.53, 1.32, 0.86  trim_switch
+switch drain to well, inputs at 0.6 V and 1 V apart (V)         1.21, 1.03        1.01, 1.08        1.36, 0.96        trim_switch
+switch on and off after cal_short (ns)                          1.30, 63          2.13, 69          0.97, 50          lvl_up
+highest V_CE of the lvl_up cascode while conducting (V)         1.87              1.72              1.97              lvl_up
 ==============================================================  ================  ================  ================  ===========
 
-Filter tau is 137.6 ns at slow_cold. At slow_cold_high the lvl_up cascode reaches 1.94 V, and its
+Filter tau is 137.6 ns at slow_cold, where the switch has 2.82, 2.23 and 1.35 kohm at the three levels.
+At slow_cold_high the lvl_up cascode reaches 1.94 V (with the single PMOS switch as its load), and its
 thin-oxide NMOS sees at most 1.30 V at any of the four corners run. The strongarm bench drives the
 shifter inputs directly, which is the same as the pad at DC, and its trips are the means of an up and a
 down ramp.
@@ -197,6 +213,9 @@ predicts, and that one (seed 14, +0.13 mV) is within the 0.2 mV reading. Seed 3 
 too small with gear, trap and a tighter reltol (twice in the lvl_up cascode, once with no device named)
 and ran with gear and abstol 1e-11. The samples come from our own copy of signoff's corner header with
 the kit's mismatch libraries and seeds 1 to 20. signoff draws its own seeds.
+
+The table was made with the single PMOS switch. With the series pair, two samples of signoff's own
+draw at typ went from 4.45 and 15.01 mV untrimmed to 1.71 mV after trim, at codes 58 and 65.
 
 Simulation hazards
 ------------------
