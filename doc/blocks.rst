@@ -108,7 +108,7 @@ cgm_bias       iunit istand vcc vss                                 see below
 pad_esd        sdo vcc vss
 lp_filter      in out vss                                           see the calibration path
 lvl_shift      in out vcc vdd vss
-trim_switch    a b enb vcc
+trim_switch    a b enb
 lvl_up         in outb vcc vdd vss
 strongarm      inp inn clk trim0 .. trim6 q vdd vss
 =============  ===================================================  ===============================================
@@ -218,7 +218,7 @@ cell           what it is
 =============  ====================================================================================
 lp_filter      rhigh of about 92 kohm and a 1.03 pF cmim, tau near 95 ns at typ
 lvl_shift      npn13G2v follower into an rppd divider from vdd, gain about 0.45
-trim_switch    thick-oxide PMOS with its bulk at vcc, on while ``enb`` is low
+trim_switch    two thick-oxide PMOS in series, each n-well on its own outer terminal, on while ``enb`` is low
 lvl_up         inverting shifter from vdd to vcc level for ``enb``, HBTs and resistors only, since
                the gate swings the full 2.5 V
 strongarm      clocked comparator with two R-2R trim ladders on its inputs and a NAND output latch

@@ -282,10 +282,20 @@ the first lane, which ran with its termination nearly off. SDO's edges are 53 to
 peaks, and the FFE peak is held near 12 mA for the termination's stack. The lane now takes the FFE codes
 of the model's search at its own corner (62 to 63 main, 33 to 34 post).
 
-**The trim switch over its drain-to-bulk limit in the lane.** The lane counts the thick-oxide PMOS of
-``trim_switch`` at 1.687 V (typ) and 1.703 V (slow) from drain to bulk, against 1.6 V. Its bulk sits on
-vcc, so a filter output more than 1.6 V below vcc puts it over, and in the lane a filter output is still
-that low after the operating point. Not mended yet.
+**The trim switch over its drain-to-bulk limit in the lane.** The lane counted the thick-oxide PMOS of
+``trim_switch`` at 1.687 V (typ) and 1.703 V (slow) from drain to bulk, against 1.6 V, because its bulk
+sat on vcc while a filter output was still more than 1.6 V below vcc after the operating point. The
+switch is now two PMOS in series, each with its n-well on its own outer terminal, so a junction sees only
+about the difference between the two filter outputs. The lane at typ counts no device over a limit
+(``signoff sim`` at commit d05f835), and the worst on-resistance fell from 6.18 to 3.14 kohm (slow,
+vcc - 1.1 V).
+
+**The replica error read from window means.** The replica error was a slope between the means of 5 ns
+windows, in which SDO's reflections and drift made up most of the spread, so it read -35% although the
+two swings agreed. It now comes from each node's least-squares response to the sent bits, with a constant
+and a drift, summed over the taps, which is what the low-passed nodes compare. This gives +0.1% in the
+replica bench with a 75 ohm load and -5.09% in the lane at typ (commit d05f835), where REP's response
+to the post tap is about 13% larger than SDO's. That part is not explained yet.
 
 **The lane stopped at the fast corner on its first step.** In the clean-clone CI run of commit df38f77 the
 lane's operating point at the fast corner came through optran's 500 ps steps, and then the transient

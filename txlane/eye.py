@@ -241,33 +241,3 @@ def edge_times(time, voltage, low=None, high=None):
     if not rise and not fall:
         raise MeasurementError("no complete 20-80% edge in the waveform")
     return EdgeTimes(np.array(rise), np.array(fall))
-
-
-# replica tracking
-
-def window_slope(time, x, y, span, window, step):
-    """Slope of y's mean against x's mean over windows of `window`, moved by `step` across span.
-
-    The means follow the density of ones from window to window, so the slope compares the two swings as
-    a low-pass filter sees them, whatever the lag between the nodes.
-    """
-    time, x = _waveform(time, x)
-    _time, y = _waveform(time, y)
-    window, step = _positive("window", window), _positive("step", step)
-    first, last = float(span[0]), float(span[1])
-    starts = np.arange(first, last - window + step / 2, step)
-    if len(starts) < 3:
-        raise MeasurementError(f"span {first:.4g} to {last:.4g} holds fewer than three windows of {window:.4g}")
-    if starts[0] < time[0] or starts[-1] + window > time[-1]:
-        raise MeasurementError(f"span {first:.4g} to {last:.4g} falls outside the waveform ({time[0]:.4g} to {time[-1]:.4g})")
-    means_x, means_y = (_window_means(time, values, starts, window) for values in (x, y))
-    spread = np.ptp(means_x)
-    if spread <= 1e-9 * max(1.0, np.abs(means_x).max()):
-        raise MeasurementError("x has the same mean in every window, so no slope can be fitted")
-    return float(np.polyfit(means_x, means_y, 1)[0])
-
-
-def _window_means(time, values, starts, window):
-    """Exact means of a piecewise-linear waveform over [start, start + window]."""
-    area = np.concatenate([[0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)])
-    return (np.interp(starts + window, time, area) - np.interp(starts, time, area)) / window

@@ -14,7 +14,7 @@ vsdo sdo 0 {vcc-0.93}
 vrep rep 0 {vcc-0.93}
 xfilter_sdo sdo a 0 lp_filter
 xfilter_rep rep b 0 lp_filter
-xswitch a b short_b vcc trim_switch
+xswitch a b short_b trim_switch
 
 .control
 save all @q.xup.xq3.qnpn13g2v[ic] @q.xup.xq2.qnpn13g2v[ic]
