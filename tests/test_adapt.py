@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from txlane import adapt, deck, driver
+from txlane import adapt, deck, driver, netlist
 
 
 # numbers
@@ -259,3 +259,16 @@ def test_wave_drift_of_a_slow_driver(tmp_path):
     found, drift = runs.wave(deck.Codes(), 75, True, "wave")
     assert drift > 2e-3
     assert 0 < found[0] < 1 / 3
+
+
+def test_safe_operating_checks_read_the_saved_nodes(tmp_path):
+    # the pad sits near vcc, so a device from the pad to ground is over 1.6 V and one from the pad to vcc is not
+    runs = standin(tmp_path, "rout sdo vcc 150")
+    runs.devices = [netlist.Device("xdrv.xnear", "sg13_lv_nmos", {"d": "sdo", "g": deck.VCC, "s": deck.VCC, "b": deck.VCC}),
+                    netlist.Device("xdrv.xfar", "sg13_lv_nmos", {"d": "sdo", "g": "0", "s": "0", "b": "0"})]
+    saved = " ".join(runs.saves(["v(sdo)"]))
+    assert f"v({deck.VCC})" in saved and "v(0)" not in saved and saved.count("v(sdo)") == 1
+    runs.wave(deck.Codes(), 75, True, "wave")
+    assert list(runs.over) == ["xdrv.xfar"]
+    assert all(check.endswith("in wave") for check in runs.over["xdrv.xfar"])
+    assert any(check.startswith("ds 2.") for check in runs.over["xdrv.xfar"])

@@ -166,13 +166,21 @@ class Runs:
     def at(self, cable):
         return dataclasses.replace(self.setup, cable=cable)
 
-    def saves(self):
-        """Collector currents that the safe-operating checks read, besides every node."""
-        names = ["all"] + [f"@q.{device.path}.q{device.model}[ic]" for device in self.devices if device.model.startswith("npn")]
+    def saves(self, vectors):
+        """The run's own vectors, and the nodes and collector currents that the safe-operating checks read.
+
+        Only these are saved, and the checks run on them in Python, because each let line of a check in
+        ngspice searches every saved vector, which took longer than the transient itself.
+        """
+        nodes = {node for device in self.devices for node in device.nodes.values() if node not in netlist.GLOBAL_NODES}
+        names = [f"v({node})" for node in sorted(nodes)]
+        names += [soa.collector_current(device) for device in self.devices if device.model.startswith("npn")]
+        names += [vector for vector in vectors if vector not in names]
         return [".save " + " ".join(names[index:index + 8]) for index in range(0, len(names), 8)]
 
-    def check(self, log, name):
-        for path, failed in soa.violations(log, self.devices).items():
+    def check(self, raw, name):
+        table = soa.read_raw(raw)
+        for path, failed in soa.violations_in(table, self.devices, table["time"] >= 0).items():
             self.over.setdefault(path, []).extend(f"{check} in {name}" for check in failed)
 
     def sweep(self, codes, cable, ones, name, band=True):
@@ -210,11 +218,12 @@ class Runs:
                   f"rline line_far line_src {cable}", f"vline line_src 0 pwl({' '.join(source)})"]
         stop = STEPS[-1][0] + LINE_DELAY + SETTLED[1]
         table = setup.folder / f"{name}.txt"
-        lines += self.saves() + [".control", "set num_threads=1", f"tran 5p {stop:.4e} 0 20p", "set wr_singlescale",
-                                  "set wr_vecnames", "let soa_window = time ge 0", *soa.control_lines(self.devices),
-                                  f"wrdata {table} v(sdo)", ".endc"]
-        log = driver.run(setup.folder, name, lines)
-        self.check(log, name)
+        raw = setup.folder / f"{name}.raw"
+        lines += self.saves(["v(sdo)"]) + [".control", "set num_threads=1", f"tran 5p {stop:.4e} 0 20p", "set wr_singlescale",
+                                            "set wr_vecnames", f"wrdata {table} v(sdo)", "set filetype=binary",
+                                            f"write {raw}", ".endc"]
+        driver.run(setup.folder, name, lines)
+        self.check(raw, name)
         column = read_table(table)
         time, pad = column["time"], column["v(sdo)"]
         reflections, drift = [], 0.0
@@ -236,11 +245,12 @@ class Runs:
         lines += driver.static_inputs(ones) + [driver.driver_call(codes)]
         if load is not None:
             lines.append(f"rload sdo {VCC} {load:g}")
-        lines += self.saves() + [".control", "set num_threads=1", f"tran 10p {STRESS_TIME:.4e} 0 50p",
-                                  "let soa_window = time ge 0", *soa.control_lines(self.devices),
-                                  f"meas tran sdo_v find v(sdo) at={STRESS_TIME:.4e}", ".endc"]
+        raw = setup.folder / f"{name}.raw"
+        lines += self.saves(["v(sdo)"]) + [".control", "set num_threads=1", f"tran 10p {STRESS_TIME:.4e} 0 50p",
+                                            f"meas tran sdo_v find v(sdo) at={STRESS_TIME:.4e}", "set filetype=binary",
+                                            f"write {raw}", ".endc"]
         log = driver.run(setup.folder, name, lines)
-        self.check(log, name)
+        self.check(raw, name)
         return driver.values(log, ["sdo_v"])["sdo_v"]
 
     def launch(self, codes, name):
@@ -251,11 +261,12 @@ class Runs:
         lines.append(driver.driver_call(codes))
         stop = len(bits) * UI
         table = setup.folder / f"{name}.txt"
-        lines += self.saves() + [".control", "set num_threads=1", f"tran 1p {stop:.4e} 0 5p", "set wr_singlescale",
-                                  "set wr_vecnames", "let soa_window = time ge 0", *soa.control_lines(self.devices),
-                                  f"wrdata {table} v(sdo) v(rep)", ".endc"]
-        log = driver.run(setup.folder, name, lines)
-        self.check(log, name)
+        raw = setup.folder / f"{name}.raw"
+        lines += self.saves(["v(sdo)", "v(rep)"]) + [".control", "set num_threads=1", f"tran 1p {stop:.4e} 0 5p",
+                                                      "set wr_singlescale", "set wr_vecnames", f"wrdata {table} v(sdo) v(rep)",
+                                                      "set filetype=binary", f"write {raw}", ".endc"]
+        driver.run(setup.folder, name, lines)
+        self.check(raw, name)
         column = read_table(table)
         time = column["time"]
         figures = {"launch_mvpp": 1e3 * launch_swing(time, column["v(sdo)"], LAUNCH_RUNS, LAUNCH_RUN_BITS * UI)}
@@ -341,17 +352,24 @@ def train(corner, folder):
     """Training with the logic around the model: both modes on their cables, then an open cable and 25 ohm."""
     from .model import loop
 
-    runs = {cable: loop.train(corner, resistance=cable, load=cable, density=MISSION_DENSITY, mission_us=MISSION_US,
-                              limit_us=TRAINING_LIMIT_US, folder=folder) for cable in CABLES}
-    runs["open"] = loop.train(corner, resistance=math.inf, load=75, limit_us=TRAINING_LIMIT_US, folder=folder)
-    runs["low"] = loop.train(corner, resistance=25.0, load=75, limit_us=TRAINING_LIMIT_US, folder=folder)
-    return runs
+    cases = {cable: dict(resistance=cable, load=cable, density=MISSION_DENSITY, mission_us=MISSION_US) for cable in CABLES}
+    cases.update(open=dict(resistance=math.inf, load=75), low=dict(resistance=25.0, load=75))
+    # Each training compiles and runs the RTL in a folder of its own, so two run at once.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {name: pool.submit(loop.train, corner, limit_us=TRAINING_LIMIT_US, folder=folder, **case) for name, case in cases.items()}
+        return {name: job.result() for name, job in jobs.items()}
 
 
 def measure(runs, found, mission, stress):
     """Every transistor figure at the codes of training, of mission tracking and of the bad loads."""
     figures, losses = {}, []
+    # longest runs first, so that the two threads finish together
     with ThreadPoolExecutor(max_workers=2) as pool:
+        launch = pool.submit(runs.launch, found[75], "launch75")
+        waves = {(cable, ones): pool.submit(runs.wave, found[cable], cable, ones, f"wave{cable}_{'ones' if ones else 'zeros'}")
+                 for cable in CABLES for ones in (True, False)}
+        pads = {(load, ones): pool.submit(runs.stress, codes, STRESS_LOADS[load], ones, f"{load}_{'ones' if ones else 'zeros'}")
+                for load, codes in stress.items() for ones in (True, False)}
         training, tracking = {}, {cable: [] for cable in CABLES}
         for cable in CABLES:
             for state in ("ones", "zeros"):
@@ -359,11 +377,6 @@ def measure(runs, found, mission, stress):
                 training[cable, state] = pool.submit(runs.sweep, found[cable], cable, ones, f"sweep{cable}_{state}")
                 tracking[cable] += [pool.submit(runs.sweep, codes, cable, ones, f"point{cable}_n{codes.n}_{state}", False)
                                     for codes in mission.get(cable, [])]
-        waves = {(cable, ones): pool.submit(runs.wave, found[cable], cable, ones, f"wave{cable}_{'ones' if ones else 'zeros'}")
-                 for cable in CABLES for ones in (True, False)}
-        launch = pool.submit(runs.launch, found[75], "launch75")
-        pads = {(load, ones): pool.submit(runs.stress, codes, STRESS_LOADS[load], ones, f"{load}_{'ones' if ones else 'zeros'}")
-                for load, codes in stress.items() for ones in (True, False)}
 
         for cable in CABLES:
             impedances = []

@@ -2,8 +2,10 @@
 
 import dataclasses
 import math
+import os
 import pathlib
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -87,6 +89,17 @@ def control(analysis, lets):
 def simulate(folder, name, lines, names):
     log = link.run_ngspice("\n".join(lines) + "\n", folder, name)
     return figures_of(log, names)
+
+
+def in_parallel(calls):
+    """Results of independent runs in order, two at a time under signoff.
+
+    Outside signoff every run rewrites the start file of the shared folder, so the runs go one at a time.
+    """
+    workers = 2 if os.environ.get("SPICE_USERINIT_DIR") else 1
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        jobs = [pool.submit(call) for call in calls]
+        return [job.result() for job in jobs]
 
 
 def bits(value, count):
@@ -288,25 +301,27 @@ def termination_runs(corner, header, netlist, folder, load, codes):
     """
     resistance = load + corner.cable_resistance
     main = params.MAIN_FFE_OFF[load]
+
+    def run(n, state):
+        tag = f"{state}{n}"
+        lines = driver_head(f"termination at n = {n}, static {state}, {load} ohm", header, netlist)
+        lines += driver_copy(tag, mode_codes(corner, load, n, main), state, resistance, ac=True)
+        lets = {f"dsdo_{tag}": f"v({VCC}) - v(sdo_{tag})", f"drep_{tag}": f"v({VCC}) - v(rep_{tag})"}
+        ac_lets = {f"zr_{tag}": f"real(v(sdo_{tag}))", f"zi_{tag}": f"imag(v(sdo_{tag}))"}
+        # The operating point of some codes converges only through optran's dynamic gmin stepping, so a
+        # failed run is tried once more with it.
+        for analysis in (["op"], ["optran 0 1 1 1n 2n 0", "op"]):
+            text = lines + control(analysis, lets)[:-2] + [f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}"]
+            text += control([], ac_lets)[2:]
+            try:
+                return simulate(folder, f"termination{load}_{tag}", text, list(lets) + list(ac_lets))
+            except link.ModelError:
+                if len(analysis) > 1:
+                    raise
+
     values = {}
-    for n in codes:
-        for state in ("ones", "zeros"):
-            tag = f"{state}{n}"
-            lines = driver_head(f"termination at n = {n}, static {state}, {load} ohm", header, netlist)
-            lines += driver_copy(tag, mode_codes(corner, load, n, main), state, resistance, ac=True)
-            lets = {f"dsdo_{tag}": f"v({VCC}) - v(sdo_{tag})", f"drep_{tag}": f"v({VCC}) - v(rep_{tag})"}
-            ac_lets = {f"zr_{tag}": f"real(v(sdo_{tag}))", f"zi_{tag}": f"imag(v(sdo_{tag}))"}
-            # The operating point of some codes converges only through optran's dynamic gmin stepping, so a
-            # failed run is tried once more with it.
-            for analysis in (["op"], ["optran 0 1 1 1n 2n 0", "op"]):
-                text = lines + control(analysis, lets)[:-2] + [f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}"]
-                text += control([], ac_lets)[2:]
-                try:
-                    values.update(simulate(folder, f"termination{load}_{tag}", text, list(lets) + list(ac_lets)))
-                    break
-                except link.ModelError:
-                    if len(analysis) > 1:
-                        raise
+    for found in in_parallel([lambda n=n, state=state: run(n, state) for n in codes for state in ("ones", "zeros")]):
+        values.update(found)
     return values
 
 
@@ -373,22 +388,24 @@ def pad_step(corner, header, netlist, folder, load, codes, tap):
 
 def pad_impedance(corner, header, netlist, folder, load, n):
     """Z_out(f) of the termination with its pad, in both static states, up to the model's top frequency."""
+    return dict(zip(("ones", "zeros"), in_parallel([lambda state=state: pad_impedance_state(corner, header, netlist, folder, load, n, state)
+                                                    for state in ("ones", "zeros")])))
+
+
+def pad_impedance_state(corner, header, netlist, folder, load, n, state):
     resistance = load + corner.cable_resistance
     main = params.MAIN_FFE_OFF[load]
-    found = {}
-    for state in ("ones", "zeros"):
-        lines = driver_head(f"pad impedance, {load} ohm, n = {n}, static {state}", header, netlist)
-        lines += driver_copy(state, mode_codes(corner, load, n, main), state, resistance, ac=True)
-        table = pathlib.Path(folder) / f"zout{load}_{state}.txt"
-        table.unlink(missing_ok=True)
-        analysis = ["set wr_singlescale", "set wr_vecnames",
-                    f"ac dec {IMPEDANCE_POINTS_PER_DECADE} 10meg {link.AC_POINTS * link.FREQ_STEP:.9e}",
-                    f"wrdata {table.name} v(sdo_{state})"]
-        simulate(folder, f"zout{load}_{state}", lines + control(analysis, {}), [])
-        data = link.read_table(table, 3)
-        total = data[:, 1] + 1j * data[:, 2]
-        found[state] = {"freq": data[:, 0], "zout": 1 / (1 / total - 1 / resistance)}
-    return found
+    lines = driver_head(f"pad impedance, {load} ohm, n = {n}, static {state}", header, netlist)
+    lines += driver_copy(state, mode_codes(corner, load, n, main), state, resistance, ac=True)
+    table = pathlib.Path(folder) / f"zout{load}_{state}.txt"
+    table.unlink(missing_ok=True)
+    analysis = ["set wr_singlescale", "set wr_vecnames",
+                f"ac dec {IMPEDANCE_POINTS_PER_DECADE} 10meg {link.AC_POINTS * link.FREQ_STEP:.9e}",
+                f"wrdata {table.name} v(sdo_{state})"]
+    simulate(folder, f"zout{load}_{state}", lines + control(analysis, {}), [])
+    data = link.read_table(table, 3)
+    total = data[:, 1] + 1j * data[:, 2]
+    return {"freq": data[:, 0], "zout": 1 / (1 / total - 1 / resistance)}
 
 
 def return_loss_db(table, load, low=10e6, high=5e9):
@@ -443,11 +460,15 @@ def measure(header, netlist, folder, loads=params.LOADS):
                             "tap_edge", "bleed"], "plan")
     origin["trim_step"] = "strongarm bench at typ"
 
-    corner.tap_gain, corner.replica_gain = dac_gains(header, netlist, folder)
-    corner.duty = clock_duty(header, netlist, folder)
+    filtered = subcircuit_ports(netlist, "lp_filter") == FILTER_PORTS
+    calls = [lambda: dac_gains(header, netlist, folder), lambda: clock_duty(header, netlist, folder)]
+    if filtered:
+        calls.append(lambda: filter_tau(header, netlist, folder))
+    found = in_parallel(calls)
+    (corner.tap_gain, corner.replica_gain), corner.duty = found[:2]
     origin.update(tap_gain="tail DACs", replica_gain="tail_dac11", duty="cml_clkbuf")
-    if subcircuit_ports(netlist, "lp_filter") == FILTER_PORTS:
-        corner.filter_tau = filter_tau(header, netlist, folder)
+    if filtered:
+        corner.filter_tau = found[2]
         origin["filter_tau"] = "lp_filter"
 
     fits, codes = {}, {}
@@ -462,15 +483,35 @@ def measure(header, netlist, folder, loads=params.LOADS):
     corner.tail_gain = float(np.mean([tail_gain_of(corner, load, codes[load], fits[load]) for load in loads]))
     origin.update(zout_a="tx_driver", zout_b="tx_driver", r_rep="tx_driver", i_unit="tx_driver", tail_gain="tx_driver")
 
+    matches = {load: min(255, max(1, int(round(corner.match_code(load + corner.cable_resistance, load))))) for load in loads}
+    load = loads[0]
+    ffe = deck.DEFAULT_CODES[load]
+    noise_codes = deck.Codes(mode=deck.CABLES.index(load), main=ffe.main, pre=ffe.pre, post=ffe.post, n=matches[load],
+                             beta=corner.beta_code[load])
+
+    # every run of the pad at once, the long steps first
+    jobs = {}
+    for load in loads:
+        step_codes = dataclasses.replace(mode_codes(corner, load, matches[load], 0), **STEP_CODES[load])
+        for tap in STEP_TAPS[load]:
+            jobs[f"pad_step{load}_{tap}"] = lambda load=load, codes=step_codes, tap=tap: pad_step(corner, header, netlist, folder, load, codes, tap)
+    for load in loads:
+        for state in ("ones", "zeros"):
+            jobs[f"zout{load}_{state}"] = lambda load=load, state=state: pad_impedance_state(corner, header, netlist, folder, load,
+                                                                                             matches[load], state)
+    jobs["noise"] = lambda: driver_noise(corner, header, netlist, folder, loads[0], matches[loads[0]], noise_codes)
+    for load in loads:
+        jobs[f"channel{load}"] = lambda load=load: link.channel_ac(load, folder)
+    found = dict(zip(jobs, in_parallel(list(jobs.values()))))
+
     checks = {}
     for load in loads:
-        n = min(255, max(1, int(round(corner.match_code(load + corner.cable_resistance, load)))))
-        step_codes = dataclasses.replace(mode_codes(corner, load, n, 0), **STEP_CODES[load])
+        n = matches[load]
         for tap in STEP_TAPS[load]:
-            corner.waves[f"pad_step{load}_{tap}"] = pad_step(corner, header, netlist, folder, load, step_codes, tap)
-        impedance = pad_impedance(corner, header, netlist, folder, load, n)
+            corner.waves[f"pad_step{load}_{tap}"] = found[f"pad_step{load}_{tap}"]
+        impedance = {state: found[f"zout{load}_{state}"] for state in ("ones", "zeros")}
         corner.waves[f"zout{load}"] = impedance["ones"]
-        corner.waves[f"channel{load}"] = link.channel_ac(load, folder)
+        corner.waves[f"channel{load}"] = found[f"channel{load}"]
         checks[f"return_loss{load}_db"] = min(return_loss_db(table, load) for table in impedance.values())
         checks[f"beta{load}_code"] = recommended_beta(corner, load)
         checks[f"match{load}_code"] = n
@@ -480,12 +521,7 @@ def measure(header, netlist, folder, loads=params.LOADS):
         checks[f"sdo{load}_error_mv"] = float(1e3 * (predicted - fits[load]["sdo_ones"][1]))
     origin.update(pad_step="tx_driver", zout="tx_driver", channel="channel AC")
 
-    load = loads[0]
-    n = checks[f"match{load}_code"]
-    ffe = deck.DEFAULT_CODES[load]
-    noise_codes = deck.Codes(mode=deck.CABLES.index(load), main=ffe.main, pre=ffe.pre, post=ffe.post, n=n,
-                             beta=corner.beta_code[load])
-    corner.driver_noise = driver_noise(corner, header, netlist, folder, load, n, noise_codes)
+    corner.driver_noise = found["noise"]
     origin["driver_noise"] = "tx_driver .noise"
     corner.origin, corner.checks = origin, checks
     return corner
