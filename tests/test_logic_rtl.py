@@ -72,6 +72,17 @@ def test_runner_refuses_an_unknown_case(tmp_path):
     assert "failures" not in result.stdout
 
 
+def test_cases_are_dealt_into_two_balanced_groups():
+    runner = load_runner()
+    for cases in (runner.CASES, runner.CASES[::-1]):
+        groups = runner.groups_of(cases)
+        assert sorted(case for group in groups for case in group) == sorted(runner.CASES)
+        loads = sorted(sum(runner.WEIGHTS[case] for case in group) for group in groups)
+        assert len(groups) == 2 and loads[1] - loads[0] <= 10
+    assert runner.groups_of(["stuck_comparator", "lock75", "ffe_off"]) == [["stuck_comparator"], ["lock75", "ffe_off"]]
+    assert runner.groups_of(["lock75"]) == [["lock75"]]
+
+
 def test_runner_prints_its_figures(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     result = subprocess.run([sys.executable, str(RUNNER), "lock75", "open_load"], capture_output=True,

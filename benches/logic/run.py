@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 BENCH = Path(__file__).resolve().parent
@@ -16,6 +17,12 @@ sys.path[:0] = [str(ROOT), str(BENCH)]
 CASES = ["lock75", "lock50", "lock_corners", "ffe_off", "open_load", "low_load", "open_then_good", "cable_removed", "stuck_comparator",
          "reset_mid_training", "mode_change", "mission_slow50_ones25", "mission_slow50_ones50",
          "limit_cycle", "sparse_data", "registers", "prbs_gearbox", "replica_codes"]
+
+# seconds of each case in one simulator at typ, for splitting the cases between two
+WEIGHTS = {"stuck_comparator": 52, "mission_slow50_ones50": 27, "mission_slow50_ones25": 27, "low_load": 26,
+           "prbs_gearbox": 23, "cable_removed": 20, "limit_cycle": 20, "sparse_data": 19, "lock_corners": 17,
+           "open_load": 13, "mode_change": 12, "replica_codes": 10, "open_then_good": 8, "registers": 7, "lock50": 7,
+           "reset_mid_training": 6, "ffe_off": 6, "lock75": 6}
 
 # figures of single cases printed beside the totals
 FIGURES = {"settling75_us": ("lock75", "settling_us"), "settling50_us": ("lock50", "settling_us"),
@@ -35,10 +42,31 @@ def reset_test(folder, rtl=ROOT / "rtl"):
     return int(found[0])
 
 
+def groups_of(cases, count=2):
+    """Cases split into groups of about equal run time, the longest cases dealt out first."""
+    groups = [[] for _ in range(count)]
+    for case in sorted(cases, key=lambda name: -WEIGHTS.get(name, 1)):
+        min(groups, key=lambda group: sum(WEIGHTS.get(name, 1) for name in group)).append(case)
+    return [group for group in groups if group]
+
+
 def cocotb_cases(folder, cases):
-    """Run the cases and return {case: passed} from cocotb's results, and the cases' own figures."""
+    """Run the cases in two simulators at once and return {case: passed} and the cases' own figures."""
+    groups = groups_of(cases)
+    with ThreadPoolExecutor(max_workers=len(groups)) as pool:
+        found = list(pool.map(lambda item: cocotb_group(folder / f"group{item[0]}", item[1]), enumerate(groups)))
+    passed, figures = {}, {}
+    for group_passed, group_figures in found:
+        passed.update(group_passed)
+        figures.update(group_figures)
+    return passed, figures
+
+
+def cocotb_group(folder, cases):
+    """Run the cases in one simulator and return {case: passed} from cocotb's results, and the cases' own figures."""
     from txlane.model.loop import build
 
+    folder.mkdir(parents=True, exist_ok=True)
     results = folder / "results.xml"
     figures_file = folder / "figures.jsonl"
     for stale in (results, figures_file):
