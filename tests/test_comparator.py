@@ -78,7 +78,7 @@ def bench_table(timeline, untrimmed, trimmed, code, done_at=None):
     t = timeline
     u, v = t.untrimmed_span, t.trimmed_span
     corners = [(0, -u), (t.untrimmed_start, -u), (t.untrimmed_start + t.untrimmed_ramp, u), (t.untrimmed_end, -u),
-               (t.untrimmed_end + 0.2e-6, 0), (t.trimmed_start - 0.2e-6, 0), (t.trimmed_start, -v),
+               (t.untrimmed_end + 0.2e-6, 0), (t.trimmed_start - t.trimmed_lead, 0), (t.trimmed_start, -v),
                (t.trimmed_start + t.trimmed_ramp, v), (t.trimmed_end, -v)]
     x = np.interp(time, *zip(*corners))
     trip = np.where(time < timeline.search_start, untrimmed, trimmed)

@@ -32,8 +32,12 @@ class Timeline:
     search_after: float = 0.5e-6
     search_time: float = 2.0e-6
     release: float = 1.5e-6
-    trimmed_ramp: float = 5e-6
-    trimmed_span: float = 0.02
+    trimmed_lead: float = 0.6e-6
+    # x moves by 0.4096 mV a comparator clock, and 13.4464 mV is 16 clocks short of 20 mV, so the clock samples
+    # the same values of x as on a pair of +-20 mV, in two thirds of the time. The lead takes the filter most
+    # of the way to -span before the pair starts, so offsets to the limit on either side are read.
+    trimmed_ramp: float = 3.3616e-6
+    trimmed_span: float = 0.0134464
 
     @property
     def untrimmed_end(self):
@@ -57,7 +61,7 @@ class Timeline:
 
     def spice(self):
         lines = [f".param {name}={getattr(self, name):.6g}" for name in
-                 ("untrimmed_start", "untrimmed_ramp", "untrimmed_span", "trimmed_ramp", "trimmed_span")]
+                 ("untrimmed_start", "untrimmed_ramp", "untrimmed_span", "trimmed_lead", "trimmed_ramp", "trimmed_span")]
         lines += [f".param trimmed_start={self.trimmed_start:.6g}", f".csparam stop_time={self.stop:.6g}"]
         return "\n".join(lines) + "\n"
 

@@ -14,10 +14,10 @@ vdd vdd 0 {vdd}
 .param u1={untrimmed_start} u2={untrimmed_start + untrimmed_ramp} u3={untrimmed_start + 2*untrimmed_ramp}
 .param t1={trimmed_start} t2={trimmed_start + trimmed_ramp} t3={trimmed_start + 2*trimmed_ramp}
 vsdo sdo 0 pwl(0 {level - untrimmed_span/2} {u1} {level - untrimmed_span/2} {u2} {level + untrimmed_span/2}
-+ {u3} {level - untrimmed_span/2} {u3 + 0.2u} {level} {t1 - 0.2u} {level} {t1} {level - trimmed_span/2}
++ {u3} {level - untrimmed_span/2} {u3 + 0.2u} {level} {t1 - trimmed_lead} {level} {t1} {level - trimmed_span/2}
 + {t2} {level + trimmed_span/2} {t3} {level - trimmed_span/2})
 vrep rep 0 pwl(0 {level + untrimmed_span/2} {u1} {level + untrimmed_span/2} {u2} {level - untrimmed_span/2}
-+ {u3} {level + untrimmed_span/2} {u3 + 0.2u} {level} {t1 - 0.2u} {level} {t1} {level + trimmed_span/2}
++ {u3} {level + untrimmed_span/2} {u3 + 0.2u} {level} {t1 - trimmed_lead} {level} {t1} {level + trimmed_span/2}
 + {t2} {level - trimmed_span/2} {t3} {level + trimmed_span/2})
 
 xcal sdo rep clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 cal_short q vcc vdd 0 cal_path
