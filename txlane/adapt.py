@@ -15,6 +15,7 @@ import numpy as np
 from . import driver, eye, netlist, soa
 from .deck import CABLES, UI, VCC, Codes
 from .driver import Setup, SimulationError
+from .model.blocks import SKIP_NEWTON
 
 MODES = {75: 0, 50: 1}
 # beta registers, code / 128, set from Z_out at typ
@@ -187,6 +188,7 @@ class Runs:
         """Z_out of the driver in one static state, over the band (with SDO - REP at DC) or at 100 MHz alone."""
         setup = self.at(cable)
         lines = driver.common(setup, f"tx_driver impedance, {cable} ohm") + driver.static_inputs(ones) + [driver.driver_call(codes)]
+        lines.append(SKIP_NEWTON)
         # The load alone sits beside the driver on nodes of its own, so one AC run gives both impedances.
         lines += ["iac 0 sdo dc 0 ac 1", *driver.channel_load(cable, "load_sdo", "load_"), "iload 0 load_sdo dc 0 ac 1"]
         table = setup.folder / f"{name}.txt"
@@ -215,7 +217,7 @@ class Runs:
             source += [f"{when:.4e} {previous}", f"{when + 30e-12:.4e} {level}"]
         lines = driver.supplies(setup, f"tx_driver wave from the cable, {cable} ohm") + driver.static_inputs(ones)
         lines += [driver.driver_call(codes), f"tline sdo 0 line_far 0 z0={cable} td={LINE_DELAY:g}",
-                  f"rline line_far line_src {cable}", f"vline line_src 0 pwl({' '.join(source)})"]
+                  f"rline line_far line_src {cable}", f"vline line_src 0 pwl({' '.join(source)})", SKIP_NEWTON]
         stop = STEPS[-1][0] + LINE_DELAY + SETTLED[1]
         table = setup.folder / f"{name}.txt"
         raw = setup.folder / f"{name}.raw"
@@ -242,7 +244,7 @@ class Runs:
         """A short run with the pad open (load None) or on a resistor to vcc, for the safe-operating count; SDO's level."""
         setup = self.setup
         lines = driver.supplies(setup, f"tx_driver on a {'open' if load is None else f'{load:g} ohm'} load")
-        lines += driver.static_inputs(ones) + [driver.driver_call(codes)]
+        lines += driver.static_inputs(ones) + [driver.driver_call(codes), SKIP_NEWTON]
         if load is not None:
             lines.append(f"rload sdo {VCC} {load:g}")
         raw = setup.folder / f"{name}.raw"
@@ -258,7 +260,7 @@ class Runs:
         setup = self.at(75)
         bits = np.repeat(LAUNCH_RUNS, LAUNCH_RUN_BITS)
         lines = driver.common(setup, "tx_driver launch, 75 ohm cable") + driver.pattern_inputs(bits, 0.0, UI)
-        lines.append(driver.driver_call(codes))
+        lines += [driver.driver_call(codes), SKIP_NEWTON]
         stop = len(bits) * UI
         table = setup.folder / f"{name}.txt"
         raw = setup.folder / f"{name}.raw"

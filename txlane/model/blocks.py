@@ -13,6 +13,10 @@ from .. import deck
 from . import link, params
 
 VCC, VDD = deck.VCC, deck.VDD
+# Plain Newton fails on the operating points of these transistor decks, which then converge by gmin stepping,
+# so the Newton attempt is skipped. The points found agree with those after the attempt to well inside
+# ngspice's tolerances (0.05 uV on SDO - REP).
+SKIP_NEWTON = ".option noopiter"
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 # tail voltage of the tap DACs, inside the range that out_stage gives them
@@ -75,7 +79,7 @@ def figures_of(log, names):
 def head(title, header, netlist, *more):
     lines = [title, f".include {pathlib.Path(header).resolve()}", f".include {pathlib.Path(netlist).resolve()}"]
     lines += [f".include {path}" for path in more]
-    return lines + [f"vvcc {VCC} 0 {{vcc}}", f"vvdd {VDD} 0 {{vdd}}"]
+    return lines + [f"vvcc {VCC} 0 {{vcc}}", f"vvdd {VDD} 0 {{vdd}}", SKIP_NEWTON]
 
 
 def control(analysis, lets):
