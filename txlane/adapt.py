@@ -350,16 +350,14 @@ def trained_codes(result, cable, beta):
     return training, mission
 
 
-def train(corner, folder):
-    """Training with the logic around the model: both modes on their cables, then an open cable and 25 ohm."""
+def train(corner, folder, pool):
+    """Training with the logic around the model, submitted to the pool: both modes on their cables, then an
+    open cable and 25 ohm. Each training compiles and runs the RTL in a folder of its own."""
     from .model import loop
 
     cases = {cable: dict(resistance=cable, load=cable, density=MISSION_DENSITY, mission_us=MISSION_US) for cable in CABLES}
     cases.update(open=dict(resistance=math.inf, load=75), low=dict(resistance=25.0, load=75))
-    # Each training compiles and runs the RTL in a folder of its own, so two run at once.
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {name: pool.submit(loop.train, corner, limit_us=TRAINING_LIMIT_US, folder=folder, **case) for name, case in cases.items()}
-        return {name: job.result() for name, job in jobs.items()}
+    return {name: pool.submit(loop.train, corner, limit_us=TRAINING_LIMIT_US, folder=folder, **case) for name, case in cases.items()}
 
 
 def measure(runs, found, mission, stress):
@@ -414,7 +412,20 @@ def model_and_logic(setup, figures):
     from .model.run import evaluate, find_ffe
 
     corner = Corner.from_blocks(setup.header, setup.cells, setup.folder / "model")
-    results = train(corner, setup.folder / "logic")
+    # The model's search and jitter at the 75 ohm codes run here while the other trainings go on in the pool.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = train(corner, setup.folder / "logic", pool)
+        # PRBS31 jitter at the n that mission mode ends with on the 75 ohm cable, and the FFE codes of the
+        # model's search there, which the registers hold
+        trained = jobs[75].result()
+        codes = Codes(mode=MODES[75], main=trained.taps["main"], pre=trained.taps["pre"], post=trained.taps["post"],
+                      n=trained.n, beta=corner.beta_code[75])
+        link = None
+        if not math.isnan(trained.settling_us):
+            codes, _height = find_ffe(corner, codes, setup.folder / "model")
+            link = evaluate(corner, codes, setup.folder / "model")
+        results = {name: job.result() for name, job in jobs.items()}
+
     figures["settling_us"] = settling_figure([results[cable] for cable in CABLES], TRAINING_LIMIT_US)
     figures["open_load_flag"] = flag_figure(results["open"], "open_load")
     figures["low_load_flag"] = flag_figure(results["low"], "low_load")
@@ -422,18 +433,10 @@ def model_and_logic(setup, figures):
     found, mission = {}, {}
     for cable in CABLES:
         found[cable], mission[cable] = trained_codes(results[cable], cable, corner.beta_code[cable])
-
-    # PRBS31 jitter at the n that mission mode ends with on the 75 ohm cable, and the FFE codes of the
-    # model's search there, which the registers hold
-    taps = results[75].taps
-    codes = Codes(mode=MODES[75], main=taps["main"], pre=taps["pre"], post=taps["post"], n=results[75].n,
-                  beta=corner.beta_code[75])
-    if math.isnan(results[75].settling_us):
+    if link is None:
         print("* no tj_ui: the 75 ohm mode never reached mission mode", file=sys.stderr)
     else:
-        codes, _height = find_ffe(corner, codes, setup.folder / "model")
         figures.update({f"ffe75_{tap}_code": getattr(codes, tap) for tap in ("main", "pre", "post")})
-        link = evaluate(corner, codes, setup.folder / "model")
         figures["tj_ui"] = link["tj_ui"]
         figures["model_eye_height_mv"] = link["eye_height_mv"]
         figures["model_eye_width_ui"] = link["eye_width_ui"]
