@@ -15,6 +15,7 @@ import numpy as np
 from . import driver, eye, netlist, soa
 from .deck import CABLES, UI, VCC, Codes
 from .driver import Setup, SimulationError
+from .model.blocks import SKIP_NEWTON
 
 MODES = {75: 0, 50: 1}
 # beta registers, code / 128, set from Z_out at typ
@@ -166,19 +167,28 @@ class Runs:
     def at(self, cable):
         return dataclasses.replace(self.setup, cable=cable)
 
-    def saves(self):
-        """Collector currents that the safe-operating checks read, besides every node."""
-        names = ["all"] + [f"@q.{device.path}.q{device.model}[ic]" for device in self.devices if device.model.startswith("npn")]
+    def saves(self, vectors):
+        """The run's own vectors, and the nodes and collector currents that the safe-operating checks read.
+
+        Only these are saved, and the checks run on them in Python, because each let line of a check in
+        ngspice searches every saved vector, which took longer than the transient itself.
+        """
+        nodes = {node for device in self.devices for node in device.nodes.values() if node not in netlist.GLOBAL_NODES}
+        names = [f"v({node})" for node in sorted(nodes)]
+        names += [soa.collector_current(device) for device in self.devices if device.model.startswith("npn")]
+        names += [vector for vector in vectors if vector not in names]
         return [".save " + " ".join(names[index:index + 8]) for index in range(0, len(names), 8)]
 
-    def check(self, log, name):
-        for path, failed in soa.violations(log, self.devices).items():
+    def check(self, raw, name):
+        table = soa.read_raw(raw)
+        for path, failed in soa.violations_in(table, self.devices, table["time"] >= 0).items():
             self.over.setdefault(path, []).extend(f"{check} in {name}" for check in failed)
 
     def sweep(self, codes, cable, ones, name, band=True):
         """Z_out of the driver in one static state, over the band (with SDO - REP at DC) or at 100 MHz alone."""
         setup = self.at(cable)
         lines = driver.common(setup, f"tx_driver impedance, {cable} ohm") + driver.static_inputs(ones) + [driver.driver_call(codes)]
+        lines.append(SKIP_NEWTON)
         # The load alone sits beside the driver on nodes of its own, so one AC run gives both impedances.
         lines += ["iac 0 sdo dc 0 ac 1", *driver.channel_load(cable, "load_sdo", "load_"), "iload 0 load_sdo dc 0 ac 1"]
         table = setup.folder / f"{name}.txt"
@@ -207,14 +217,15 @@ class Runs:
             source += [f"{when:.4e} {previous}", f"{when + 30e-12:.4e} {level}"]
         lines = driver.supplies(setup, f"tx_driver wave from the cable, {cable} ohm") + driver.static_inputs(ones)
         lines += [driver.driver_call(codes), f"tline sdo 0 line_far 0 z0={cable} td={LINE_DELAY:g}",
-                  f"rline line_far line_src {cable}", f"vline line_src 0 pwl({' '.join(source)})"]
+                  f"rline line_far line_src {cable}", f"vline line_src 0 pwl({' '.join(source)})", SKIP_NEWTON]
         stop = STEPS[-1][0] + LINE_DELAY + SETTLED[1]
         table = setup.folder / f"{name}.txt"
-        lines += self.saves() + [".control", "set num_threads=1", f"tran 5p {stop:.4e} 0 20p", "set wr_singlescale",
-                                  "set wr_vecnames", "let soa_window = time ge 0", *soa.control_lines(self.devices),
-                                  f"wrdata {table} v(sdo)", ".endc"]
-        log = driver.run(setup.folder, name, lines)
-        self.check(log, name)
+        raw = setup.folder / f"{name}.raw"
+        lines += self.saves(["v(sdo)"]) + [".control", "set num_threads=1", f"tran 5p {stop:.4e} 0 20p", "set wr_singlescale",
+                                            "set wr_vecnames", f"wrdata {table} v(sdo)", "set filetype=binary",
+                                            f"write {raw}", ".endc"]
+        driver.run(setup.folder, name, lines)
+        self.check(raw, name)
         column = read_table(table)
         time, pad = column["time"], column["v(sdo)"]
         reflections, drift = [], 0.0
@@ -233,14 +244,15 @@ class Runs:
         """A short run with the pad open (load None) or on a resistor to vcc, for the safe-operating count; SDO's level."""
         setup = self.setup
         lines = driver.supplies(setup, f"tx_driver on a {'open' if load is None else f'{load:g} ohm'} load")
-        lines += driver.static_inputs(ones) + [driver.driver_call(codes)]
+        lines += driver.static_inputs(ones) + [driver.driver_call(codes), SKIP_NEWTON]
         if load is not None:
             lines.append(f"rload sdo {VCC} {load:g}")
-        lines += self.saves() + [".control", "set num_threads=1", f"tran 10p {STRESS_TIME:.4e} 0 50p",
-                                  "let soa_window = time ge 0", *soa.control_lines(self.devices),
-                                  f"meas tran sdo_v find v(sdo) at={STRESS_TIME:.4e}", ".endc"]
+        raw = setup.folder / f"{name}.raw"
+        lines += self.saves(["v(sdo)"]) + [".control", "set num_threads=1", f"tran 10p {STRESS_TIME:.4e} 0 50p",
+                                            f"meas tran sdo_v find v(sdo) at={STRESS_TIME:.4e}", "set filetype=binary",
+                                            f"write {raw}", ".endc"]
         log = driver.run(setup.folder, name, lines)
-        self.check(log, name)
+        self.check(raw, name)
         return driver.values(log, ["sdo_v"])["sdo_v"]
 
     def launch(self, codes, name):
@@ -248,14 +260,15 @@ class Runs:
         setup = self.at(75)
         bits = np.repeat(LAUNCH_RUNS, LAUNCH_RUN_BITS)
         lines = driver.common(setup, "tx_driver launch, 75 ohm cable") + driver.pattern_inputs(bits, 0.0, UI)
-        lines.append(driver.driver_call(codes))
+        lines += [driver.driver_call(codes), SKIP_NEWTON]
         stop = len(bits) * UI
         table = setup.folder / f"{name}.txt"
-        lines += self.saves() + [".control", "set num_threads=1", f"tran 1p {stop:.4e} 0 5p", "set wr_singlescale",
-                                  "set wr_vecnames", "let soa_window = time ge 0", *soa.control_lines(self.devices),
-                                  f"wrdata {table} v(sdo) v(rep)", ".endc"]
-        log = driver.run(setup.folder, name, lines)
-        self.check(log, name)
+        raw = setup.folder / f"{name}.raw"
+        lines += self.saves(["v(sdo)", "v(rep)"]) + [".control", "set num_threads=1", f"tran 1p {stop:.4e} 0 5p",
+                                                      "set wr_singlescale", "set wr_vecnames", f"wrdata {table} v(sdo) v(rep)",
+                                                      "set filetype=binary", f"write {raw}", ".endc"]
+        driver.run(setup.folder, name, lines)
+        self.check(raw, name)
         column = read_table(table)
         time = column["time"]
         figures = {"launch_mvpp": 1e3 * launch_swing(time, column["v(sdo)"], LAUNCH_RUNS, LAUNCH_RUN_BITS * UI)}
@@ -337,21 +350,26 @@ def trained_codes(result, cable, beta):
     return training, mission
 
 
-def train(corner, folder):
-    """Training with the logic around the model: both modes on their cables, then an open cable and 25 ohm."""
+def train(corner, folder, pool):
+    """Training with the logic around the model, submitted to the pool: both modes on their cables, then an
+    open cable and 25 ohm. Each training compiles and runs the RTL in a folder of its own."""
     from .model import loop
 
-    runs = {cable: loop.train(corner, resistance=cable, load=cable, density=MISSION_DENSITY, mission_us=MISSION_US,
-                              limit_us=TRAINING_LIMIT_US, folder=folder) for cable in CABLES}
-    runs["open"] = loop.train(corner, resistance=math.inf, load=75, limit_us=TRAINING_LIMIT_US, folder=folder)
-    runs["low"] = loop.train(corner, resistance=25.0, load=75, limit_us=TRAINING_LIMIT_US, folder=folder)
-    return runs
+    cases = {cable: dict(resistance=cable, load=cable, density=MISSION_DENSITY, mission_us=MISSION_US) for cable in CABLES}
+    cases.update(open=dict(resistance=math.inf, load=75), low=dict(resistance=25.0, load=75))
+    return {name: pool.submit(loop.train, corner, limit_us=TRAINING_LIMIT_US, folder=folder, **case) for name, case in cases.items()}
 
 
 def measure(runs, found, mission, stress):
     """Every transistor figure at the codes of training, of mission tracking and of the bad loads."""
     figures, losses = {}, []
+    # longest runs first, so that the two threads finish together
     with ThreadPoolExecutor(max_workers=2) as pool:
+        launch = pool.submit(runs.launch, found[75], "launch75")
+        waves = {(cable, ones): pool.submit(runs.wave, found[cable], cable, ones, f"wave{cable}_{'ones' if ones else 'zeros'}")
+                 for cable in CABLES for ones in (True, False)}
+        pads = {(load, ones): pool.submit(runs.stress, codes, STRESS_LOADS[load], ones, f"{load}_{'ones' if ones else 'zeros'}")
+                for load, codes in stress.items() for ones in (True, False)}
         training, tracking = {}, {cable: [] for cable in CABLES}
         for cable in CABLES:
             for state in ("ones", "zeros"):
@@ -359,11 +377,6 @@ def measure(runs, found, mission, stress):
                 training[cable, state] = pool.submit(runs.sweep, found[cable], cable, ones, f"sweep{cable}_{state}")
                 tracking[cable] += [pool.submit(runs.sweep, codes, cable, ones, f"point{cable}_n{codes.n}_{state}", False)
                                     for codes in mission.get(cable, [])]
-        waves = {(cable, ones): pool.submit(runs.wave, found[cable], cable, ones, f"wave{cable}_{'ones' if ones else 'zeros'}")
-                 for cable in CABLES for ones in (True, False)}
-        launch = pool.submit(runs.launch, found[75], "launch75")
-        pads = {(load, ones): pool.submit(runs.stress, codes, STRESS_LOADS[load], ones, f"{load}_{'ones' if ones else 'zeros'}")
-                for load, codes in stress.items() for ones in (True, False)}
 
         for cable in CABLES:
             impedances = []
@@ -399,7 +412,20 @@ def model_and_logic(setup, figures):
     from .model.run import evaluate, find_ffe
 
     corner = Corner.from_blocks(setup.header, setup.cells, setup.folder / "model")
-    results = train(corner, setup.folder / "logic")
+    # The model's search and jitter at the 75 ohm codes run here while the other trainings go on in the pool.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = train(corner, setup.folder / "logic", pool)
+        # PRBS31 jitter at the n that mission mode ends with on the 75 ohm cable, and the FFE codes of the
+        # model's search there, which the registers hold
+        trained = jobs[75].result()
+        codes = Codes(mode=MODES[75], main=trained.taps["main"], pre=trained.taps["pre"], post=trained.taps["post"],
+                      n=trained.n, beta=corner.beta_code[75])
+        link = None
+        if not math.isnan(trained.settling_us):
+            codes, _height = find_ffe(corner, codes, setup.folder / "model")
+            link = evaluate(corner, codes, setup.folder / "model")
+        results = {name: job.result() for name, job in jobs.items()}
+
     figures["settling_us"] = settling_figure([results[cable] for cable in CABLES], TRAINING_LIMIT_US)
     figures["open_load_flag"] = flag_figure(results["open"], "open_load")
     figures["low_load_flag"] = flag_figure(results["low"], "low_load")
@@ -407,18 +433,10 @@ def model_and_logic(setup, figures):
     found, mission = {}, {}
     for cable in CABLES:
         found[cable], mission[cable] = trained_codes(results[cable], cable, corner.beta_code[cable])
-
-    # PRBS31 jitter at the n that mission mode ends with on the 75 ohm cable, and the FFE codes of the
-    # model's search there, which the registers hold
-    taps = results[75].taps
-    codes = Codes(mode=MODES[75], main=taps["main"], pre=taps["pre"], post=taps["post"], n=results[75].n,
-                  beta=corner.beta_code[75])
-    if math.isnan(results[75].settling_us):
+    if link is None:
         print("* no tj_ui: the 75 ohm mode never reached mission mode", file=sys.stderr)
     else:
-        codes, _height = find_ffe(corner, codes, setup.folder / "model")
         figures.update({f"ffe75_{tap}_code": getattr(codes, tap) for tap in ("main", "pre", "post")})
-        link = evaluate(corner, codes, setup.folder / "model")
         figures["tj_ui"] = link["tj_ui"]
         figures["model_eye_height_mv"] = link["eye_height_mv"]
         figures["model_eye_width_ui"] = link["eye_width_ui"]
