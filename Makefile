@@ -5,7 +5,7 @@ export PDK ?= ihp-sg13g2
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all netlists channel lane test plots clean bench
+.PHONY: all netlists channel lane test unit signoff plots clean bench
 
 all: netlists channel
 
@@ -34,8 +34,14 @@ include benches/crossings.mk
 plots: all
 	$(PYTHON) -m txlane.plots
 
+# The unit tests take a few minutes on one core, so they run beside the sign-off.
 test: all
+	$(MAKE) --no-print-directory -j2 --output-sync=target unit signoff
+
+unit:
 	$(PYTHON) -m pytest -q tests
+
+signoff:
 	signoff run signoff/lane.toml
 
 clean:

@@ -136,7 +136,9 @@ parts:
 
 #. With trim 64 from reset, x = V(sdo) - V(rep) ramps from -100 mV to +100 mV over 5 us and back.
 #. The logic runs the search with sdo and rep at the same level.
-#. After the short opens, x ramps from -20 mV to +20 mV over 5 us and back.
+#. After the short opens and a 0.6 us lead, x ramps from -13.45 mV to +13.45 mV over 3.36 us and back,
+   16 comparator clocks short of +/-20 mV at each end, so the clock samples the same values of x as a
+   +/-20 mV ramp would.
 
 On each ramp pair the trip is the mean of the x at which q rises on the way up and falls on the way
 down, so the filter lag cancels. x moves by 2 mV a comparator clock on the first pair and by 0.41 mV on

@@ -69,6 +69,21 @@ output step, the written far-end voltage fell to -1.5 V before any bit had been 
 alone too. Without ``interp`` the same run is flat at 2.5 V until the first bit arrives. The bench
 writes the simulator's own time points, and the measurements interpolate between them.
 
+**Slow safe-operating checks in the adapt bench.** The adapt bench's transistor runs checked safe
+operation with about 1,670 ``let`` lines over ``.save all``, and each one searched every saved vector,
+which took a fifth to a half of each run. The runs now save only the device nodes, collector currents and
+the vectors they read, and check the raw file in Python with the lane's functions. The violations found
+are the same.
+
+**Operating points paid twice.** Every tx_driver operating point in the adapt and block decks failed
+plain Newton before dynamic gmin stepping converged, and ``ac`` after ``op`` paid for both. The decks now
+set ``.option noopiter``. The points agree within 0.05 uV, and only the balance figures move, in their
+sixth digit.
+
+**A step limit that reversed time in d_cosim.** A 5 ns step limit in the comparator bench stopped d_cosim
+with "time reversal in Icarus Shim VPI", because ngspice rejected a long step after Icarus had advanced,
+and a trap retry then stopped on its timestep. The limit stays at 2 ns.
+
 Blocks
 ------
 
