@@ -30,9 +30,9 @@ WARMUP_BITS = 30
 COMPARED_BITS = 256
 # bits whose responses make up each node's drop, from two ahead of the main tap to five behind
 RESPONSE_LAGS = range(-2, 6)
-# 500 ps steps reach the same operating point as 100 ps steps at typ in a third of the time. The short
-# step stays as the fallback where the long one stops on ngspice's timestep.
-OPTRAN_STEPS = ("500p", "200p", "100p")
+# 200 ps steps come first because 500 ps steps, though three times faster where they hold, left an
+# operating point that stopped the transient at typ and fast. The others stay as fallbacks.
+OPTRAN_STEPS = ("200p", "100p", "500p")
 
 LEVELS = ["ser32to8", "mux8to2", "ffe_mux", "tx_driver", "cal_path", "tx_lane"]
 BEHAVIOURAL_BLOCKS = ["ser32to8", "cml_conv", "cml_clkbuf", "mux8to2", "ffe_mux", "tx_driver", "bias_gen", "cal_path"]
