@@ -185,12 +185,3 @@ C {devices/lab_pin.sym} -420 550 0 1 {name=l56 lab=tail50}
 T {R2, R3 19 ohm and R4, R5 11.3 ohm: short and wide, about 2 fF an end} -1000 580 0 0 0.2 0.2 {}
 T {Q14 to Q17: one geometry, 15 um a side. A 20 um 50 ohm pair cost 0.3 dB of return loss} -1000 600 0 0 0.2 0.2 {}
 T {while idle, and a 10 um 75 ohm pair left 28 mV of stack margin at the slow corner.} -1000 620 0 0 0.2 0.2 {}
-T {route loads} 300 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 400 0 0 {name=C1 model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 400 370 0 1 {name=l57 lab=sdo}
-C {devices/lab_pin.sym} 400 430 0 1 {name=l58 lab=vss}
-T {15 fF: sdo route to the pad and the filter tap} 430 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 400 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 800 370 0 1 {name=l59 lab=rep}
-C {devices/lab_pin.sym} 800 430 0 1 {name=l60 lab=vss}
-T {5 fF: short rep route to the filter tap} 830 330 0 0 0.2 0.2 {}
