@@ -334,32 +334,32 @@ true``. ``sh layout/build.sh`` builds both and writes ``build/layout/out_stage.g
 
 .. image:: plots/out_stage_layout.png
 
-The cell is 84.5 um wide and 114.8 um high (9703 um²), with the pad edge on the east side. The three
-tap rows (main at the bottom, then post and pre) each hold the replica pair at the west edge and the tap
-pair at the east edge, so every pad-side collector (Q1, Q4, Q6) sits next to the SDO strap and every
-replica collector (Q8, Q10, Q12) next to the REP strap. The two termination rows above them are
-mirrored about the middle of the cell: Q14 and Q16 at the east edge, Q15 and Q17 at the west edge,
-each with its R_E directly below it and the tail bar on M2 joining the two resistors. SDO and REP are
-vertical TopMetal1 straps of the same width and length along the two edges, and R1 sits at the top
-of the REP strap. A vcc trunk on M4 runs up the middle and takes one vcc line on M3 and M4 from each
-tap row and the REP-side collectors of both termination rows.
+The cell is about 84.5 um wide and 115 um high (9703 um² in signoff's ``out_stage.area_um2``), with the
+pad edge on the east side. The three tap rows (main at the bottom, then post and pre) each hold the
+replica pair at the west edge and the tap pair at the east edge, so every pad-side collector (Q1, Q4,
+Q6) sits next to the SDO strap and every replica collector (Q8, Q10, Q12) next to the REP strap. The two
+termination rows above them are mirrored about the middle of the cell: Q14 and Q16 at the east edge, Q15
+and Q17 at the west edge, each with its R_E directly below it and the tail bar on M2 joining the two
+resistors. SDO and REP are vertical TopMetal1 straps of the same width and length along the two edges,
+and R1 sits at the top of the REP strap. A vcc trunk on M4 runs up the middle and takes one vcc line on
+M3 and M4 from each tap row and the REP-side collectors of both termination rows.
 
-Metal is sized to the kit's technology LEF (1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5,
-15 mA/um on TopMetal1, 0.4 mA a via cut). Each tap tail is a strap of M4 and M5 4.2 um wide under its
-row (16.8 mA, for the 15.875 mA of the main tap at full scale), and each termination tail leaves on a
-4 um strap (M4 at 75 ohm, M3 at 50 ohm) for up to 8 mA. The pad-side collectors go straight up a
-full-width via stack to TopMetal1 and out to the strap, and the via stack starts 0.6 um above the
-collector strip to keep its plates away from the emitter.
+Metal is sized to the kit's technology LEF (1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 15 mA/um on
+TopMetal1, 0.4 mA a via cut). Each tap tail is a strap of M4 and M5 4.2 um wide under its row (16.8 mA,
+for the 15.875 mA of the main tap at full scale), and each termination tail leaves on a 4 um strap (M4
+at 75 ohm, M3 at 50 ohm) for up to 8 mA. The pad-side collectors go straight up a full-width via stack
+to TopMetal1 and out to the strap, and the via stack starts 0.6 um above the collector strip to keep its
+plates away from the emitter.
 
-Two kit traps shaped the drawing. Magic places via cuts up to 0.025 um from the edge of a painted
-via, which fails the kit's endcap rules at corners, so every via is drawn as both metals on the whole
-box and cuts on a box inset by 0.1 um (0.5 um under TopMetal1). The kit's npn13G2V PCell with a 3 um
-emitter leaves 0.04 um of Metal1 past its last emitter via (V1.c1), so the script extends each such
-emitter finger by 0.1 um.
+Two kit traps shaped the drawing. Magic places via cuts up to 0.025 um from the edge of a painted via,
+which fails the kit's endcap rules at corners, so every via is drawn as both metals on the whole box and
+cuts on a box inset by 0.1 um (0.5 um under TopMetal1). The kit's npn13G2V PCell with a 3 um emitter
+leaves 0.04 um of Metal1 past its last emitter via (V1.c1), so the script extends each such emitter
+finger by 0.1 um.
 
-The extracted netlist matches the schematic, and it carries the wiring in place of C1 and C2, which
-have left the schematic. The table compares the ``stage`` bench (75 ohm, beta code 87, worse of both
-static states) on the schematic with C1 and C2, and on the extraction.
+The extracted netlist matches the schematic, and it carries the wiring in place of C1 and C2, which have
+left the schematic. The table compares the ``stage`` bench (75 ohm, beta code 87, worse of both static
+states) on the schematic with C1 and C2, and on the extraction.
 
 ==================================================  =============  =============  =============
 figure                                              typ            slow           fast
@@ -373,11 +373,11 @@ REP capacitance at 1 GHz, schematic (fF)            109.1          120.6        
 REP capacitance at 1 GHz, extracted (fF)            143.7          154.8          134.4
 ==================================================  =============  =============  =============
 
-The extraction puts 61.9 fF of wiring on SDO, against 15 fF for C1, and 48.3 fF on REP, against 5 fF
-for C2. About 23 fF of each comes from the metal inside the kit's devices, which the schematic never
-counted. Most of it is in the termination devices, where the emitter stripes on Metal2 lie over the
-base and collector fingers (7.7 fF to the emitter of Q14 and of Q16, 6.5 fF to the emitter of Q15 and
-of Q17). The rest of SDO is our own wiring: 31 fF to ground, mostly the TopMetal1 strap and the via
-stacks of the five SDO devices, and 9 fF to the tap tails beside the pad-side collectors. The pad
+The extraction puts 61.9 fF of wiring on SDO, against 15 fF for C1, and 48.3 fF on REP, against 5 fF for
+C2. About 23 fF of each comes from the metal inside the kit's devices, which the schematic never
+counted. Most of it is in the termination devices, where the emitter stripes on Metal2 lie over the base
+and collector fingers (7.7 fF to the emitter of Q14 and of Q16, 6.5 fF to the emitter of Q15 and of
+Q17). SDO has 31 fF to ground (6 fF of it inside the devices), mostly the TopMetal1 strap and the via
+stacks of the five SDO devices, and 8.6 fF to the tap tails beside the pad-side collectors. The pad
 gains about 51 fF at 5 GHz at every corner, and the return loss drops by 1.1 to 1.5 dB. The locked row
 holds at typ (8.25 dB) and fast (9.08 dB) and fails at slow (7.32 dB against 8 dB).
