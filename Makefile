@@ -5,9 +5,9 @@ export PDK ?= ihp-sg13g2
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all netlists channel lane test unit signoff plots clean bench
+.PHONY: all netlists channel layout lane test unit signoff signoff-lane signoff-out_stage plots clean bench
 
-all: netlists channel
+all: netlists channel layout
 
 netlists: $(NETLISTS)
 
@@ -16,6 +16,11 @@ build/netlists/%.spice: cells/%.sch
 	@mkdir -p $(dir $@) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(dir $@)) $<
 	@test -s $@
+
+layout: build/layout/out_stage.gds
+
+build/layout/out_stage.gds: layout/out_stage.tcl layout/devices.py layout/build.sh
+	sh layout/build.sh
 
 channel:
 	$(PYTHON) -m txlane.channel --check
@@ -36,13 +41,15 @@ plots: all
 
 # The unit tests take a few minutes on one core, so they run beside the sign-off.
 test: all
-	$(MAKE) --no-print-directory -j2 --output-sync=target unit signoff
+	$(MAKE) --no-print-directory -j3 --output-sync=target unit signoff-lane signoff-out_stage
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run signoff/lane.toml
+signoff: signoff-lane signoff-out_stage
+
+signoff-%:
+	signoff run signoff/$*.toml
 
 clean:
 	rm -rf build
