@@ -158,6 +158,88 @@ A quick estimate of ours, not the sign-off flow, gives 1.04 ns of setup slack on
 on ``clk_bus``: Yosys synthesis onto the kit's slow library (1.08 V, 125 C), OpenROAD global
 placement with ``repair_design`` and estimated parasitics, 5% derate, ideal clocks, no routing.
 
+Place and route
+---------------
+
+The logic is placed and routed by the kit's stock OpenROAD-flow-scripts (platform ``ihp-sg13g2``)
+with ``python3 flow/run.py`` from the project's root. The script copies ``flow/`` and ``rtl/`` into
+``build/flow/design``, runs the flow's Makefile with its work folder in ``build/flow/work``, and then
+times the routed design in an openroad session of its own at each corner. It prints the figures below
+as ``name = number`` and exits non-zero when a step fails or a figure cannot be read. ``NUM_CORES``
+sets the flow's threads (2 by default). The flow's ``make lvs`` fails as installed, so the script does
+not run it.
+
+====================  =====================================================================
+file                  contents
+====================  =====================================================================
+``config.mk``         flow settings: corners, floorplan, clock tree, routing and fill
+``tx_logic.sdc``      clocks, derate and port budgets, read at every step of the flow
+``post_cts.tcl``      timing repair once the tree is built
+``make_tracks.tcl``   routing tracks on the cells' grid (0.48 um in x, 0.42 um in y)
+``fastroute.tcl``     global routing layers, with 30% of each layer's tracks held back
+``read_timing.tcl``   extraction and the final slacks at one corner
+``run.py``            the script, with its tests in ``test_run.py``
+====================  =====================================================================
+
+The SDC defines ``clk`` (6.4 ns) and ``clk_bus`` (3.2 ns) on their ports, and ``cmp_clk`` as a clock
+generated from ``clk`` divided by 8 on the ``cmp_clk`` port. ``cmp_clk`` clocks nothing inside the
+logic, so its port is no data endpoint and has no output delay. Once the tree is built, every port
+budget counts from the mean clock arrival at the registers of its clock. The flow skips its own
+repair after the tree, and ``post_cts.tcl`` reads the SDC again with the tree built and then repairs
+timing.
+
+=====================================================  =============  ============  ============
+ports                                                  clock          max (ns)      min (ns)
+=====================================================  =============  ============  ============
+``word``, ``reg_write``, ``reg_address``,              ``clk``        input 1.92    input 0.1
+``reg_write_data``
+tap and replica codes, ``n``, ``mode``, ``beta``,      ``clk``        output 1.92   output 0.0
+``trim``, ``cal_short``, flags, ``reg_read_data``
+``d``                                                  ``clk_bus``    output 0.8    output -0.1
+``cmp``, ``rst_n``                                     none           1.0 to the    no hold check
+                                                                      first flop
+=====================================================  =============  ============  ============
+
+The host's side of the word and register buses gets 30% of the word period. The serialiser's first
+CMOS stages get 0.8 ns for setup and wiring, and 0.1 ns of hold. ``cmp`` and ``rst_n`` each enter
+through two flops of their own, and a bound of 1 ns keeps the wire to the first one short. The clock
+uncertainty is 0.1 ns at setup and 0.05 ns at hold, and inputs are driven by ``sg13g2_buf_4`` and
+outputs loaded with 10 fF.
+
+The SDC sets a derate of 0.95 early and 1.05 late on cells and nets. The flow reads the SDC at each
+step and writes it out with the derate, so the derate binds in every repair and in the flow's final
+report. The script checks that the flow's final SDC still sets it, and reads it back in each of its
+own timing sessions, where the latest and earliest arrivals at the worst register-to-register
+endpoints must move by the full 5% when the derate is taken away.
+
+The flow repairs both corners at once (``CORNERS = slow fast``) with 0.05 ns of setup and hold
+margin. The final timing loads one corner at a time, with the flow's own OpenRCX extraction scaled
+10% up in R and C at the slow corner (1.08 V, 125 C) and 10% down at the fast corner (1.32 V,
+-40 C). The platform's extraction rules hold one model, so the 10% is our own allowance.
+
+Results of ``python3 flow/run.py`` at commit 6dda528 (run through ``signoff sim`` as a command bench,
+2 cores, 23.5 minutes, of which detailed routing took 15.5):
+
+=============================================  ===============================================
+figure                                         value
+=============================================  ===============================================
+setup slack, slow                              0.428 ns (``phase_word`` to ``d[30]``, the
+                                               half-word crossing)
+hold slack, slow                               0.246 ns
+setup slack, fast                              0.814 ns
+hold slack, fast                               0.037 ns (``d[4]`` against its 0.1 ns of hold)
+derate, early and late                         5%
+violations after detailed routing              0
+cells after synthesis                          5,885, of which 888 flops (91,000 um^2)
+cells after repair and the clock tree          6,261 (101,800 um^2), with 232 clock buffers
+die, core                                      511.9 x 511.9 um, 476.6 x 472.5 um
+utilisation of the core                        40% after synthesis, 45% routed
+=============================================  ===============================================
+
+The flow's own final report, with both corners loaded and the extraction unscaled, gives 0.484 ns
+of setup and 0.041 ns of hold slack. On 4 cores the run should take about 15 minutes, because
+detailed routing uses about 1.5 of its 2 threads, but that has not been run.
+
 Trim search for the comparator bench
 ------------------------------------
 

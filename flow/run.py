@@ -43,22 +43,9 @@ def stage_design():
         shutil.copy2(source, DESIGN / "rtl" / source.name)
 
 
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        raise FlowError(f"{name} is not on PATH")
-    return path
-
-
 def flow_env(cores):
     env = dict(os.environ)
-    env.update({
-        "TMPDIR": "/tmp",
-        "WORK_HOME": str(WORK),
-        "NUM_CORES": str(cores),
-        "OPENROAD_EXE": tool("openroad"),
-        "YOSYS_EXE": tool("yosys"),
-    })
+    env.update({"TMPDIR": "/tmp", "WORK_HOME": str(WORK), "NUM_CORES": str(cores)})
     return env
 
 
@@ -70,16 +57,19 @@ def run_logged(command, log, env, cwd):
         raise FlowError(f"{command[0]} exited {result.returncode}, see {log}:\n" + "\n".join(tail))
 
 
-def run_flow(env):
-    flow_home = os.environ.get("FLOW_HOME")
-    if not flow_home:
+def flow_home():
+    home = os.environ.get("FLOW_HOME")
+    if not home:
         raise FlowError("FLOW_HOME is not set")
-    makefile = Path(flow_home) / "Makefile"
+    return Path(home)
+
+
+def run_flow(home, env):
+    makefile = home / "Makefile"
     if not makefile.is_file():
         raise FlowError(f"no {makefile}")
     run_logged(["make", "-f", str(makefile), f"DESIGN_CONFIG={DESIGN / 'config.mk'}"],
                BUILD / "flow.log", env, BUILD)
-    return Path(flow_home)
 
 
 def parse_figures(text):
@@ -109,17 +99,24 @@ def sdc_derate_pct(text):
     return min(100.0 * (1.0 - found["-early"]), 100.0 * (found["-late"] - 1.0))
 
 
+def metric(metrics_text, key):
+    metrics = json.loads(metrics_text)
+    if key not in metrics:
+        raise FlowError(f"the flow's metrics hold no {key}")
+    return metrics[key]
+
+
 def route_violations(metrics_text):
     """Violations left by detailed routing, from the flow's metrics of that step."""
-    metrics = json.loads(metrics_text)
-    key = "detailedroute__route__drc_errors"
-    if key not in metrics:
-        raise FlowError(f"the route metrics hold no {key}")
-    return int(metrics[key])
+    return int(metric(metrics_text, "detailedroute__route__drc_errors"))
 
 
-def read_corner(corner, flow_home, env):
-    platform = flow_home / "platforms" / PLATFORM
+def read_corner(corner, home, env):
+    # The flow's own OpenROAD, which its Makefile runs too
+    openroad = home.parent / "tools" / "install" / "OpenROAD" / "bin" / "openroad"
+    if not os.access(openroad, os.X_OK):
+        raise FlowError(f"no {openroad}")
+    platform = home / "platforms" / PLATFORM
     libraries = {"slow": "sg13g2_stdcell_slow_1p08V_125C.lib", "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
     corner_env = dict(env)
     corner_env.update({
@@ -132,7 +129,7 @@ def read_corner(corner, flow_home, env):
         "RCX_RULES": str(platform / "rcx_patterns.rules"),
     })
     log = TIMING / f"{corner}.log"
-    run_logged([env["OPENROAD_EXE"], "-no_init", "-exit", "-threads", "1", str(ROOT / "flow" / "read_timing.tcl")],
+    run_logged([str(openroad), "-no_init", "-exit", "-threads", "1", str(ROOT / "flow" / "read_timing.tcl")],
                log, corner_env, TIMING)
     figures = parse_figures(log.read_text(errors="replace"))
     needed = ("setup_slack_ns", "hold_slack_ns", "derate_late_pct", "derate_early_pct")
@@ -146,20 +143,24 @@ def read_corner(corner, flow_home, env):
 def main():
     cores = int(os.environ.get("NUM_CORES", "2"))
     start = time.monotonic()
+    home = flow_home()
     stage_design()
     env = flow_env(cores)
-    flow_home = run_flow(env)
+    run_flow(home, env)
     results = WORK / "results" / STAGE
 
     flow_derate = sdc_derate_pct((results / "6_final.sdc").read_text())
     violations = route_violations((WORK / "logs" / STAGE / "5_2_route.json").read_text())
+    final = (WORK / "logs" / STAGE / "6_report.json").read_text()
+    cells = int(metric(final, "finish__design__instance__count__stdcell"))
+    die = float(metric(final, "finish__design__die__area"))
 
-    timing = {corner: read_corner(corner, flow_home, env) for corner in CORNERS}
+    timing = {corner: read_corner(corner, home, env) for corner in CORNERS}
     derate = min(flow_derate, *(timing[c]["session_derate_pct"] for c in CORNERS))
     for corner in CORNERS:
         # The arrival ratio shows that the derate binds in the timing, not only in the constraints.
         for side in ("late", "early"):
-            if timing[corner][f"derate_{side}_pct"] < 0.9 * DERATE_PCT:
+            if timing[corner][f"derate_{side}_pct"] < DERATE_PCT - 0.05:
                 raise FlowError(f"the {side} derate at {corner} moves an arrival by only "
                                 f"{timing[corner][f'derate_{side}_pct']:.3f}%")
 
@@ -169,7 +170,9 @@ def main():
     print(f"hold_slack_fast_ns = {timing['fast']['hold_slack_ns']:.4f}")
     print(f"derate_pct = {derate:.2f}")
     print(f"route_violations = {violations}")
-    print(f"flow_minutes = {(time.monotonic() - start) / 60:.1f}")
+    print(f"cells = {cells}")
+    print(f"die_area_um2 = {die:.0f}")
+    print(f"run_minutes = {(time.monotonic() - start) / 60:.1f}")
     return 0
 
 

@@ -45,6 +45,13 @@ def test_route_violations():
     assert flow_run.route_violations(json.dumps({"detailedroute__route__drc_errors": 0})) == 0
 
 
+def test_metric():
+    text = json.dumps({"finish__design__instance__count__stdcell": 6261, "finish__design__die__area": 262067.0})
+    assert flow_run.metric(text, "finish__design__die__area") == 262067.0
+    with pytest.raises(flow_run.FlowError):
+        flow_run.metric(text, "finish__design__core__area")
+
+
 def test_route_violations_missing_or_garbled():
     with pytest.raises(flow_run.FlowError):
         flow_run.route_violations(json.dumps({"globalroute__antenna_diodes_count": 0}))
