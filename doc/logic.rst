@@ -217,8 +217,9 @@ margin. The final timing loads one corner at a time, with the flow's own OpenRCX
 10% up in R and C at the slow corner (1.08 V, 125 C) and 10% down at the fast corner (1.32 V,
 -40 C). The platform's extraction rules hold one model, so the 10% is our own allowance.
 
-Results of ``python3 flow/run.py`` at commit 6dda528 (run through ``signoff sim`` as a command bench,
-2 cores, 23.5 minutes, of which detailed routing took 15.5):
+Results of ``python3 flow/run.py`` at commit 1250800, run through ``signoff sim`` as a command bench on
+2 cores in 20.4 minutes, of which detailed routing took 14.4. An earlier run of the same flow gave the
+same figures.
 
 =============================================  ===============================================
 figure                                         value
@@ -237,7 +238,7 @@ utilisation of the core                        40% after synthesis, 45% routed
 =============================================  ===============================================
 
 The flow's own final report, with both corners loaded and the extraction unscaled, gives 0.484 ns
-of setup and 0.041 ns of hold slack. On 4 cores the run should take about 15 minutes, because
+of setup and 0.041 ns of hold slack. On 4 cores the run should take about 13 minutes, because
 detailed routing uses about 1.5 of its 2 threads, but that has not been run.
 
 Trim search for the comparator bench

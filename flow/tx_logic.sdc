@@ -39,13 +39,14 @@ set bus_clock [at_mean_arrival clk_bus]
 set_input_delay {*}$word_clock -max [expr {0.3 * $word_period}] $word_inputs
 set_input_delay {*}$word_clock -min 0.1 $word_inputs
 
-# The codes, flags and read data are taken by registers on clk in the host and the analog blocks,
-# with the same 30% left for wiring and their setup, and no hold time of their own.
+# The read data and flags go to the host's registers on clk, and the codes to DACs that settle over
+# many clocks. We time them all as the host's inputs, with 30% of the period left for wiring and
+# setup and no hold time of their own.
 set_output_delay {*}$word_clock -max [expr {0.3 * $word_period}] $word_outputs
 set_output_delay {*}$word_clock -min 0.0 $word_outputs
 
-# ser32to8 samples d on the next rising edge of clk_bus. Its first CMOS 2:1 stages need 0.8 ns for
-# setup and the wires to them, and we give them 0.1 ns of hold.
+# ser32to8 samples d on the next rising edge of clk_bus. We leave its first CMOS 2:1 stages 0.8 ns
+# for setup and the wires to them, and hold d for 0.1 ns after the edge.
 set_output_delay {*}$bus_clock -max 0.8 $bus_outputs
 set_output_delay {*}$bus_clock -min -0.1 $bus_outputs
 
