@@ -163,14 +163,12 @@ Timing
 
 Two clocks are defined: ``clk`` at 6.4 ns and ``clk_bus`` at 3.2 ns, from one source and rising
 together. ``cmp`` and ``rst_n`` are asynchronous and each enters through its own two flops, so timing
-paths from these two ports are false. Every other path is a single cycle of its clock, and the one
+paths from these two ports have no hold check and a 1 ns bound to the first flop. Every other path is a single cycle of its clock, and the one
 crossing (``word_q`` to ``d``) is timed from ``clk`` to the next ``clk_bus`` edge. No adder in the
 word-clock logic is wider than 17 bits, and the slow steps (products, division, the tracking
 decision) are spread over several clocks.
 
-A quick estimate of ours, not the sign-off flow, gives 1.04 ns of setup slack on ``clk`` and 1.19 ns
-on ``clk_bus``: Yosys synthesis onto the kit's slow library (1.08 V, 125 C), OpenROAD global
-placement with ``repair_design`` and estimated parasitics, 5% derate, ideal clocks, no routing.
+The routed figures are in Place and route.
 
 Place and route
 ---------------

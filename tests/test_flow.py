@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-spec = importlib.util.spec_from_file_location("flow_run", Path(__file__).with_name("run.py"))
+spec = importlib.util.spec_from_file_location("flow_run", Path(__file__).resolve().parent.parent / "flow" / "run.py")
 flow_run = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(flow_run)
 

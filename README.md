@@ -17,8 +17,8 @@ Dijkstra, "Analog Line Driver with Adaptive Impedance Matching", sections II and
 
 The lane is designed at transistor level in ngspice: xschem leaf cells in `cells/`, hand-written SPICE
 levels in `spice/`, plain ngspice or Python benches, SystemVerilog logic in `rtl/`, and a bit-by-bit
-Python model in `txlane/model/`. The output stage is not drawn yet, and the logic has not been through
-the OpenROAD flow (see Open items).
+Python model in `txlane/model/`. The output stage is drawn in Magic Tcl and simulated from its extraction
+(`doc/out_stage.rst`), and the logic is routed by the kit's stock OpenROAD flow (`doc/logic.rst`).
 
 ## Block diagram
 
