@@ -1,13 +1,14 @@
 `timescale 1ns / 1ps
 
-// Replica tail code round(8 c (n0 / m + beta / 128)) for one tap, with m = max(n, 64).
-// With n0 = 56 this is floor((c (7168 + beta m) + 8 m) / 16 / m). Both products are formed by
+// Replica tail code round(8 c (n0 / m + beta / 128)) for one tap, with m = max(n, 64) at 75 ohm and
+// max(n, 96) at 50 ohm. With n0 = 56 this is floor((c (7168 + beta m) + 8 m) / 16 / m). Both products are formed by
 // shift and add, a bit of the 7-bit factor a clock, and the quotient by long division, a bit a
 // clock, so no adder is wider than 17 bits. A pass takes 28 clocks and starts again at once, or
 // two clocks after m, c or beta change.
 module replica_code (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        cable50,
     input  logic [6:0]  tap,
     input  logic [7:0]  n,
     input  logic [6:0]  beta,
@@ -18,11 +19,13 @@ module replica_code (
 
     localparam logic [15:0] N0_SCALED = 16'd7168;
 
-    // Below n = 64 the codes stay at those of 64, because an open pad walks n to 0 and the replica
-    // current there would pull REP low enough to put the REP-side termination devices over their V_CE
-    // limit. The lowest match at the lane's corners is n = 87. The code is then at most 1897, so it
-    // needs no saturation.
-    localparam logic [7:0] N_FLOOR = 8'd64;
+    // Below the floor the codes stay at those of the floor, because an open pad walks n to 0 and the
+    // replica current there would pull REP low enough to put the REP-side termination device over its
+    // V_CE limit. The lowest match is n = 87 at 75 ohm and 132 at 50 ohm. The 50 ohm floor is higher
+    // because main at 127 codes gives that mode the larger replica current. The code is then at most
+    // 1897, so it needs no saturation.
+    localparam logic [7:0] FLOOR75 = 8'd64;
+    localparam logic [7:0] FLOOR50 = 8'd96;
 
     step_t       step;
     logic [6:0]  tap_q;
@@ -38,7 +41,8 @@ module replica_code (
     logic [9:0]  quotient;
     logic        changed;
 
-    wire [7:0] n_floored = n < N_FLOOR ? N_FLOOR : n;
+    wire [7:0] floor_n   = cable50 ? FLOOR50 : FLOOR75;
+    wire [7:0] n_floored = n < floor_n ? floor_n : n;
 
     // one step of an LSB-first serial multiply: add on the high part, then shift right
     wire [16:0] sum = {1'b0, high} + (factor[0] ? {1'b0, multiplicand} : 17'd0);

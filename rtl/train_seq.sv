@@ -2,8 +2,8 @@
 
 // Training sequencer of the termination loop. After reset or restart it runs the comparator trim,
 // finds n by SAR with 16 votes a trial, and then tracks n one code per majority of 8 decisions.
-// Each tracking decision first checks the rails (16 decisions at 0 or 255 raise OPEN or LOW) and
-// then the lock rule (off both rails, an up and a down among the last 32). After the first lock the
+// Each tracking decision first checks the rails (16 decisions below the mode's replica floor or at 255
+// raise OPEN or LOW) and then the lock rule (off both rails, an up and a down among the last 32). After the first lock the
 // lane goes to mission mode, where decisions are skipped below 25% ones and weighted by the ones
 // in the filter's window.
 module train_seq #(
@@ -11,6 +11,7 @@ module train_seq #(
 ) (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       cable50,
     input  logic       restart,
     input  logic       strobe,
     input  logic       cmp,
@@ -31,6 +32,11 @@ module train_seq #(
     typedef enum logic [2:0] {START, TRIM_ARM, TRIM, RELEASE, SEARCH, TRACK} state_t;
 
     localparam int TIMER_WIDTH = $clog2(TIMEOUT_CYCLES + 1);
+
+    // Below the replica floor of replica_code the codes stop following n, and a load too large to match
+    // there finds only a false balance, so n below the floor counts as the open rail.
+    localparam logic [7:0] FLOOR75 = 8'd64;
+    localparam logic [7:0] FLOOR50 = 8'd96;
 
     state_t                 state;
     logic                   mission;
@@ -64,7 +70,8 @@ module train_seq #(
     wire              step_up     = stepping && step_next >= 6'sd16;
     wire              step_down   = stepping && step_next <= -6'sd16;
 
-    wire        at_rail   = n == 8'd0 || n == 8'd255;
+    wire        open_rail = n < (cable50 ? FLOOR50 : FLOOR75);
+    wire        at_rail   = open_rail || n == 8'd255;
     wire        rail_hit  = at_rail && rail_count >= 5'd15;
     wire [31:0] up_next   = {up_history, up};
     wire [31:0] down_next = {down_history, down};
@@ -218,9 +225,9 @@ module train_seq #(
                         if (decisions != 6'd32)
                             decisions <= decisions + 1'b1;
 
-                        // Rail rule ahead of the lock rule. Votes clamped at a rail are dropped from the
-                        // lock history, or the downs of an open load would let lock rise as soon as a
-                        // good cable lifts n off the bottom.
+                        // Rail rule ahead of the lock rule. Votes taken at a rail are dropped from the
+                        // lock history, or the downs taken below the floor would let lock rise as soon
+                        // as a cable put back lifts n over it.
                         if (at_rail) begin
                             up_history   <= '0;
                             down_history <= '0;
@@ -228,7 +235,7 @@ module train_seq #(
                             if (rail_count != 5'd16)
                                 rail_count <= rail_count + 1'b1;
                             if (rail_hit) begin
-                                open_load <= n == 8'd0;
+                                open_load <= open_rail;
                                 low_load  <= n == 8'd255;
                                 lock      <= 1'b0;
                             end

@@ -204,30 +204,33 @@ module tx_logic (
     end
 
     replica_code replica_main (
-        .clk   (clk),
-        .rst_n (rst_sync_n),
-        .tap   (tap_main),
-        .n     (n),
-        .beta  (beta),
-        .code  (rep_main)
+        .clk     (clk),
+        .rst_n   (rst_sync_n),
+        .cable50 (mode),
+        .tap     (tap_main),
+        .n       (n),
+        .beta    (beta),
+        .code    (rep_main)
     );
 
     replica_code replica_pre (
-        .clk   (clk),
-        .rst_n (rst_sync_n),
-        .tap   ({2'd0, tap_pre}),
-        .n     (n),
-        .beta  (beta),
-        .code  (rep_pre)
+        .clk     (clk),
+        .rst_n   (rst_sync_n),
+        .cable50 (mode),
+        .tap     ({2'd0, tap_pre}),
+        .n       (n),
+        .beta    (beta),
+        .code    (rep_pre)
     );
 
     replica_code replica_post (
-        .clk   (clk),
-        .rst_n (rst_sync_n),
-        .tap   ({1'd0, tap_post}),
-        .n     (n),
-        .beta  (beta),
-        .code  (rep_post)
+        .clk     (clk),
+        .rst_n   (rst_sync_n),
+        .cable50 (mode),
+        .tap     ({1'd0, tap_post}),
+        .n       (n),
+        .beta    (beta),
+        .code    (rep_post)
     );
 
     // training
@@ -244,6 +247,7 @@ module tx_logic (
     train_seq sequencer (
         .clk          (clk),
         .rst_n        (rst_sync_n),
+        .cable50      (mode),
         .restart      (retrain),
         .strobe       (strobe),
         .cmp          (cmp_sync),

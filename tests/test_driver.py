@@ -32,6 +32,14 @@ def test_driver_call_replica_codes_follow_the_rule():
     assert rmain == round(8 * 86 * (56 / 108 + 87 / 128)) == 824
 
 
+def test_driver_call_holds_the_replica_at_the_mode_floor_on_an_open_pad():
+    # the open-pad deck's n = 1: 8 * 127 * (56/96 + 59/128) = 1061 in the 50 ohm mode, 1070 at 75 ohm
+    for codes, expected in ((deck.Codes(mode=1, n=1, beta=59).ffe_off(), 1061),
+                            (deck.Codes(mode=0, n=1, beta=87).ffe_off(), 1070)):
+        nodes = ports_of(driver.driver_call(codes))
+        assert sum(1 << bit for bit in range(11) if nodes[f"rmain{bit}"] == deck.VDD) == expected
+
+
 def test_static_inputs_steer_main_into_the_pad_on_ones():
     ones = "\n".join(driver.static_inputs(True))
     zeros = "\n".join(driver.static_inputs(False))

@@ -32,14 +32,31 @@ def test_replica_codes_follow_n_and_beta():
     assert deck.Codes(main=127, n=20, beta=127).replica(127) == 1897
 
 
+def test_replica_floor_follows_the_mode():
+    # the 50 ohm mode holds at n = 96: 8 * 127 * (56/96 + 59/128) = 1061.0, and 1054.9 at 97
+    codes = deck.Codes(mode=1, main=127, pre=0, post=0, n=1, beta=59)
+    assert codes.replica(127) == 1061
+    assert deck.Codes(mode=1, main=127, pre=0, post=0, n=97, beta=59).replica(127) == 1055
+    assert deck.Codes(mode=1, main=127, n=20, beta=127).replica(127) == 1601
+    # the same codes at n = 64 give 869 in both modes, and the modes part below it
+    assert deck.replica_code(86, 64, 87, 50) == deck.replica_code(86, 96, 87, 50) == 869
+    assert deck.replica_code(86, 20, 0, 50) == 401 and deck.replica_code(86, 20, 0, 75) == 602
+    for cable in (60, 0, 1, None):
+        with pytest.raises(ValueError):
+            deck.replica_code(86, 108, 87, cable)
+
+
 def test_replica_codes_round_exact_halves_up():
     # 8 * 3 * (56/84 + 56/128) = 26.5 exactly, which floating point puts just below the half
-    assert deck.replica_code(3, 84, 56) == 27
+    assert deck.replica_code(3, 84, 56, 75) == 27
+    # at 50 ohm n = 84 counts as 96, 8 * 3 * (56/96 + 56/128) = 24.5 exactly
+    assert deck.replica_code(3, 84, 56, 50) == 25
     rng = np.random.default_rng(3)
-    for code, n, beta in rng.integers(0, [128, 256, 128], size=(2000, 3)):
-        floored = max(int(n), 64)
+    for code, n, beta, cable in zip(*rng.integers(0, [128, 256, 128], size=(2000, 3)).T,
+                                    rng.choice([75, 50], size=2000)):
+        floored = max(int(n), {75: 64, 50: 96}[int(cable)])
         exact = Fraction(8 * int(code)) * (Fraction(56, floored) + Fraction(int(beta), 128)) + Fraction(1, 2)
-        assert deck.replica_code(int(code), int(n), int(beta)) == math.floor(exact)
+        assert deck.replica_code(int(code), int(n), int(beta), int(cable)) == math.floor(exact)
 
 
 def test_replica_codes_from_the_caller_win():

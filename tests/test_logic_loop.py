@@ -84,6 +84,33 @@ def test_replica_floor_leaves_a_load_above_its_reach_without_a_match():
     assert equilibrium_code(above, Codes(100, False, 87, 86, 0, 0, 0, 0, 0), 1.0) is None
 
 
+def test_fifty_ohm_floor_sets_that_mode_reach():
+    corner = quiet_corner()
+    # R_rep (56/96 + 59/128) / 4 = 65.3 ohm at the 50 ohm floor of 96
+    reach = corner.r_rep * (56 / 96 + 59 / 128) / 4
+    assert reach == pytest.approx(65.27, abs=0.01)
+    codes = Codes(150, True, 59, 127, 0, 0, 0, 0, 0)
+    below = LoopPlant(corner, reach - 3.0, untrimmed_offset=0.0, residual_offset=0.0)
+    assert 96 < equilibrium_code(below, codes, 1.0) < 110
+    # a 75 ohm cable in the 50 ohm mode has no match left, and pushes n down from the floor
+    cable75 = LoopPlant(corner, 75.0, untrimmed_offset=0.0, residual_offset=0.0)
+    assert equilibrium_code(cable75, codes, 1.0) is None
+    for n in (1, 50, 96):
+        trial = Codes(n, True, 59, 127, 0, 0, corner.replica_code(127, n, 50), 0, 0)
+        cable75.filtered_sdo = None
+        cable75.advance(1e-6, trial, 1.0, shorted=False)
+        assert cable75.decide(64, shorted=False) == 0
+
+
+def test_a_load_just_beyond_the_reach_balances_only_below_the_floor():
+    corner = quiet_corner()
+    # 100 ohm at 75 ohm and 67 ohm at 50 ohm cross zero far below their floors, a false balance
+    for load, resistance, floor, main, beta in ((75, 100.0, 64, 86, 87), (50, 67.0, 96, 127, 59)):
+        plant = LoopPlant(corner, resistance, untrimmed_offset=0.0, residual_offset=0.0)
+        settled = equilibrium_code(plant, Codes(100, load == 50, beta, main, 0, 0, 0, 0, 0), 1.0)
+        assert settled is not None and 5 < settled < floor - 20
+
+
 def test_pre_and_post_conduct_on_zeros():
     plant = LoopPlant(quiet_corner(), 75.0)
     codes = Codes(100, False, 87, main=0, pre=0, post=8, rep_main=0, rep_pre=0, rep_post=64)

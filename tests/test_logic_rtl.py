@@ -31,15 +31,18 @@ def load_bench():
     return module
 
 
-def test_bench_replica_rule_holds_n_at_64_and_agrees_with_the_deck():
+def test_bench_replica_rule_holds_n_at_the_mode_floor_and_agrees_with_the_deck():
     from txlane import deck
 
     expected = load_bench().replica_expected
     # 8 * 86 * (56/64 + 87/128) = 1070.1 at n = 64 and below, 8 * 86 * (56/65 + 87/128) = 1060.4
-    assert [expected(86, n, 87) for n in (0, 1, 63, 64, 65)] == [1070, 1070, 1070, 1070, 1060]
-    assert expected(127, 0, 127) == 1897 and expected(0, 0, 87) == 0
-    for code, n, beta in ((86, 108, 87), (127, 165, 59), (3, 84, 56), (31, 200, 5), (63, 17, 100)):
-        assert expected(code, n, beta) == deck.replica_code(code, n, beta)
+    assert [expected(86, n, 87, False) for n in (0, 1, 63, 64, 65)] == [1070, 1070, 1070, 1070, 1060]
+    assert expected(127, 0, 127, False) == 1897 and expected(0, 0, 87, False) == 0
+    # 8 * 127 * (56/96 + 59/128) = 1061.0 at n = 96 and below, 1054.9 at 97
+    assert [expected(127, n, 59, True) for n in (0, 64, 95, 96, 97)] == [1061, 1061, 1061, 1061, 1055]
+    for code, n, beta in ((86, 108, 87), (127, 165, 59), (3, 84, 56), (31, 200, 5), (63, 17, 100), (98, 90, 59)):
+        for cable50, cable in ((False, 75), (True, 50)):
+            assert expected(code, n, beta, cable50) == deck.replica_code(code, n, beta, cable)
 
 
 def test_yosys_reads_and_synthesises_cleanly(tmp_path):
@@ -124,7 +127,7 @@ def test_training_entry_finds_the_match_and_flags_an_open_load(tmp_path):
     assert abs(found.n - corner.match_code(75.4, 75)) < 10
     for tap in ("main", "pre", "post"):
         code = found.taps[tap]
-        expected = min(2047, math.floor(8 * code * (56 / found.n + 87 / 128) + 0.5)) if code else 0
+        expected = math.floor(8 * code * (56 / max(found.n, 64) + 87 / 128) + 0.5) if code else 0
         assert found.replica[tap] == expected
     assert (found.taps["main"], found.taps["post"]) == (66, 30)
     assert 20 < found.settling_us < 200

@@ -29,8 +29,10 @@ def test_replica_code_rounds_and_holds_below_the_floor():
     # 8 * 86 * (56/64 + 87/128) = 1070.1 at n = 64 and below, 1060.4 at 65
     assert corner.replica_code(86, 65, 75) == 1060
     assert [corner.replica_code(86, n, 75) for n in (64, 63, 1, 0)] == [1070] * 4
-    # 8 * 127 * (56/64 + 59/128) = 1357.4, the 50 ohm register's beta
-    assert corner.replica_code(127, 10, 50) == 1357
+    # the 50 ohm mode holds at 96: 8 * 127 * (56/96 + 59/128) = 1061.0, not 1357 at 64
+    assert corner.replica_code(127, 10, 50) == 1061
+    assert corner.replica_code(127, 97, 50) == 1055
+    assert corner.replica_code(127, 96, 50) == corner.replica_code(127, 64, 50) == 1061
 
 
 def test_d_rep_holds_the_replica_share_below_the_floor():
@@ -39,6 +41,10 @@ def test_d_rep_holds_the_replica_share_below_the_floor():
     expected = 250 * (10.75e-3 * (56 / 64 + 87 / 128) / 4 + (56 + 87 / 128 * 20) * 30e-6 / 8)
     assert corner.d_rep(10.75e-3, 20, 75) == pytest.approx(expected, rel=1e-9)
     assert corner.d_rep(10.75e-3, 20, 75) < corner.d_rep(10.75e-3, 64, 75)
+    # 15.875 mA of main at 50 ohm, held at n = 96
+    expected = 250 * (15.875e-3 * (56 / 96 + 59 / 128) / 4 + (56 + 59 / 128 * 20) * 30e-6 / 8)
+    assert corner.d_rep(15.875e-3, 20, 50) == pytest.approx(expected, rel=1e-9)
+    assert corner.d_rep(15.875e-3, 80, 50) > corner.d_rep(15.875e-3, 20, 50)
 
 
 def test_d_rep_by_hand():

@@ -21,8 +21,9 @@ REFERENCE_AMPS = 100e-6
 REPLICA_RATIO = 4
 N0 = 56
 BETA_STEPS = 128
-# replica codes hold at those of this n below it, to bound REP on an open pad
-N_FLOOR = 64
+# Replica codes hold at those of this n below it, to bound REP on an open pad. The 50 ohm mode's main
+# code of 127 needs the higher floor, and its lowest match (132, fast) stays well above it.
+N_FLOOR = {75: 64, 50: 96}
 TAP_STEP_AMPS = 125e-6
 CABLES = (75, 50)
 MAIN_FULL = {75: 86, 50: 127}
@@ -33,9 +34,12 @@ def bits_of(name, count):
     return [f"{name}{index}" for index in range(count)]
 
 
-def replica_code(code, n, beta, n0=N0):
-    """round(8 c (n0 / m + beta / 128)) with m = max(n, N_FLOOR), halves up, as the logic's divider forms it."""
-    floored = max(n, N_FLOOR)
+def replica_code(code, n, beta, cable, n0=N0):
+    """round(8 c (n0 / m + beta / 128)) with m = max(n, N_FLOOR[cable]), halves up, as the logic's divider
+    forms it. cable is the termination mode, 75 or 50."""
+    if cable not in N_FLOOR:
+        raise ValueError(f"cable must be 75 or 50, not {cable!r}")
+    floored = max(n, N_FLOOR[cable])
     return (code * (8 * BETA_STEPS * n0 + 8 * beta * floored) + 64 * floored) // (128 * floored)
 
 
@@ -91,7 +95,7 @@ class Codes:
         return CABLES[self.mode]
 
     def replica(self, code):
-        return replica_code(code, self.n, self.beta, self.n0)
+        return replica_code(code, self.n, self.beta, self.cable, self.n0)
 
     def values(self):
         """Value of every code field, replica codes included, by port prefix."""

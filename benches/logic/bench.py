@@ -22,11 +22,12 @@ MAIN_FFE_OFF = {75: 86, 50: 127}
 TIMEOUT_US = 150.0
 SETTLING_LIMIT_US = 200.0
 FLAGS = ("open_load", "low_load", "lock", "timeout")
+REPLICA_FLOOR = {75: 64, 50: 96}
 
 
-def replica_expected(code, n, beta):
-    """round(8 c (56 / m + beta / 128)) with m = max(n, 64), half up."""
-    floored = max(n, 64)
+def replica_expected(code, n, beta, cable50):
+    """round(8 c (56 / m + beta / 128)) with m = max(n, 64) at 75 ohm and max(n, 96) at 50 ohm, half up."""
+    floored = max(n, REPLICA_FLOOR[50 if cable50 else 75])
     return (7168 * code + code * beta * floored + 8 * floored) // (16 * floored)
 
 
@@ -149,6 +150,7 @@ async def reset(dut, density=0.5, seed=1):
     dut.cmp.value = 0
     dut.density.value = round(density * 256)
     dut.data_seed.value = seed
+    dut.rc_cable50.value = 0
     dut.rc_tap.value = 0
     dut.rc_n.value = 0
     dut.rc_beta.value = 0
@@ -201,7 +203,7 @@ def check_lock(case, run, corner, resistance, load, ffe_off=False):
     case.check(codes.beta == corner.beta_code[load], f"beta {codes.beta}, register {corner.beta_code[load]}")
     for tap, code, replica in (("main", codes.main, codes.rep_main), ("pre", codes.pre, codes.rep_pre),
                                ("post", codes.post, codes.rep_post)):
-        expected = replica_expected(code, codes.n, codes.beta)
+        expected = replica_expected(code, codes.n, codes.beta, codes.cable50)
         case.check(replica == expected, f"replica {tap} code {replica}, expected {expected}")
     if run.seen["lock"] is not None:
         case.figure("settling_us", round(run.seen["lock"], 2))
@@ -310,7 +312,8 @@ async def open_then_good(dut):
 
 @cocotb.test()
 async def cable_removed(dut):
-    """The cable pulled in mission mode: n runs to the bottom, OPEN rises and lock falls"""
+    """The cable pulled in mission mode: OPEN rises below the replica floor and lock falls. Put back at
+    once, it locks again only near the match."""
     case = Case(dut, "cable_removed")
     corner = Corner()
     run = await train(dut, corner, 75.0, mission_us=5)
@@ -320,8 +323,45 @@ async def cable_removed(dut):
     raised = await run.until(lambda: run.flag("open_load"), 200)
     case.check(raised, "OPEN did not rise after the cable was pulled")
     case.check(not run.flag("lock"), "lock held with the cable pulled")
-    case.check(run.codes().n == 0, f"n = {run.codes().n} with the cable pulled")
+
+    # OPEN rises on the way down, once n has been below the replica floor for 16 decisions
+    case.check(0 < run.codes().n < REPLICA_FLOOR[75], f"n = {run.codes().n} when OPEN rose")
     case.figure("open_after_us", round(run.now_us() - pulled, 2))
+    case.figure("open_n", run.codes().n)
+
+    # The downs taken below the floor are still among the last 32 decisions when n climbs back over
+    # it, so this is where votes left in the lock history would let lock rise far below the match.
+    attached = run.now_us()
+    run.plant.set_load(75.0)
+    locked = await run.until(lambda: run.flag("lock"), 150)
+    case.check(locked, "no lock after the cable was put back")
+    settled = equilibrium_code(run.plant, run.codes(), run.density)
+    case.check(settled is not None and abs(run.codes().n - settled) <= 2,
+               f"lock rose at n = {run.codes().n}, the plant settles at {settled}")
+    case.check(not run.flag("open_load"), "OPEN still raised after the relock")
+    case.figure("relock_us", round(run.now_us() - attached, 2))
+    case.close()
+
+
+@cocotb.test()
+async def beyond_reach(dut):
+    """Loads too large to match at the replica floor raise OPEN and TIMEOUT, never lock, in both modes"""
+    case = Case(dut, "beyond_reach")
+    corner = Corner()
+    for load, resistance in ((75, 100.0), (75, 110.0), (50, 67.0), (50, 75.0)):
+        name = f"{resistance:g} ohm in the {load} ohm mode"
+        floor = REPLICA_FLOOR[load]
+        case.check(corner.match_code(resistance + corner.cable_resistance, load) < floor,
+                   f"{name} is within the replica's reach")
+        run = await train(dut, corner, resistance, load=load, limit_us=TIMEOUT_US + 20)
+        codes = run.codes()
+        case.check(run.seen["lock"] is None, f"{name}: lock rose")
+        case.check(run.flag("open_load"), f"{name}: OPEN not held at the end")
+        case.check(codes.n < floor, f"{name}: n = {codes.n}, not below the floor {floor}")
+        case.check(run.flag("timeout"), f"{name}: no time-out")
+        if run.seen["open_load"] is not None:
+            case.figure(f"open{load}_{resistance:g}_us", round(run.seen["open_load"], 2))
+        case.figure(f"n{load}_{resistance:g}", codes.n)
     case.close()
 
 
@@ -542,20 +582,24 @@ async def replica_codes(dut):
     case = Case(dut, "replica_codes")
     await reset(dut)
     rng = np.random.default_rng(7)
-    trials = [(0, 100, 87), (127, 0, 127), (127, 1, 127), (127, 255, 0), (1, 255, 0), (86, 108, 87),
-              (127, 165, 59), (86, 0, 87), (86, 63, 87), (86, 64, 87), (86, 65, 87)]
-    trials += [tuple(int(v) for v in row) for row in
-               np.column_stack([rng.integers(0, 128, 400), rng.integers(0, 256, 400), rng.integers(0, 128, 400)])]
+    trials = [(0, 100, 87, 0), (127, 0, 127, 0), (127, 1, 127, 0), (127, 255, 0, 0), (1, 255, 0, 0),
+              (86, 108, 87, 0), (127, 165, 59, 0), (86, 0, 87, 0), (86, 63, 87, 0), (86, 64, 87, 0),
+              (86, 65, 87, 0), (127, 0, 59, 1), (127, 95, 59, 1), (127, 96, 59, 1), (127, 97, 59, 1),
+              (86, 64, 87, 1), (127, 0, 127, 1)]
+    columns = [rng.integers(0, 128, 400), rng.integers(0, 256, 400), rng.integers(0, 128, 400)]
+    columns.append(rng.integers(0, 2, 400))
+    trials += [tuple(int(v) for v in row) for row in np.column_stack(columns)]
     wrong = 0
-    for tap, n, beta in trials:
-        dut.rc_tap.value, dut.rc_n.value, dut.rc_beta.value = tap, n, beta
+    for tap, n, beta, cable50 in trials:
+        dut.rc_tap.value, dut.rc_n.value, dut.rc_beta.value, dut.rc_cable50.value = tap, n, beta, cable50
         for _ in range(40):
             await FallingEdge(dut.clk)
-        if int(dut.rc_code.value) != replica_expected(tap, n, beta):
+        expected = replica_expected(tap, n, beta, cable50)
+        if int(dut.rc_code.value) != expected:
             wrong += 1
             if wrong <= 5:
-                case.check(False, f"c {tap}, n {n}, beta {beta}: code {int(dut.rc_code.value)}, "
-                                  f"expected {replica_expected(tap, n, beta)}")
+                case.check(False, f"c {tap}, n {n}, beta {beta}, mode {cable50}: code {int(dut.rc_code.value)}, "
+                                  f"expected {expected}")
     case.figure("replica_mismatches", wrong)
     case.check(wrong == 0, f"{wrong} of {len(trials)} replica codes wrong")
     case.close()

@@ -10,6 +10,7 @@ module logic_top (
     input  logic        cmp,
     input  logic [8:0]  density,
     input  logic [31:0] data_seed,
+    input  logic        rc_cable50,
     input  logic [6:0]  rc_tap,
     input  logic [7:0]  rc_n,
     input  logic [6:0]  rc_beta,
@@ -100,12 +101,13 @@ module logic_top (
 
     // a spare divider for the replica code sweep
     replica_code divider (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .tap   (rc_tap),
-        .n     (rc_n),
-        .beta  (rc_beta),
-        .code  (rc_code)
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .cable50 (rc_cable50),
+        .tap     (rc_tap),
+        .n       (rc_n),
+        .beta    (rc_beta),
+        .code    (rc_code)
     );
 
 endmodule

@@ -142,7 +142,7 @@ def equilibrium_code(plant, codes, ones):
     corner = plant.corner
 
     def replica(code, n):
-        return deck.replica_code(code, n, codes.beta, corner.n0)
+        return deck.replica_code(code, n, codes.beta, codes.load, corner.n0)
 
     def settled_input(n):
         trial = dataclasses.replace(codes, n=n, rep_main=replica(codes.main, n), rep_pre=replica(codes.pre, n),

@@ -81,8 +81,9 @@ class Corner:
         return code * self.tap_step * self.tap_gain[tap]
 
     def replica_code(self, code, n, load):
-        """Replica DAC code for tap code c, round(8 c (n0/m + beta)) with m = max(n, 64), as the logic forms it."""
-        return deck.replica_code(code, n, self.beta_code[load], self.n0)
+        """Replica DAC code for tap code c, round(8 c (n0/m + beta)) with m = max(n, the mode's floor), as the
+        logic forms it."""
+        return deck.replica_code(code, n, self.beta_code[load], load, self.n0)
 
     def zout(self, n, load):
         return self.zout_a[load] / n + self.zout_b[load]
@@ -93,8 +94,8 @@ class Corner:
 
     def d_rep(self, current, n, load):
         """REP's drop below vcc with pad-side tap current `current`, from the plan's equation, with the
-        replica codes held at n = 64 below it."""
-        share = (self.n0 / max(n, deck.N_FLOOR) + self.beta(load)) / self.replica_ratio
+        replica codes held at the mode's floor below it."""
+        share = (self.n0 / max(n, deck.N_FLOOR[load]) + self.beta(load)) / self.replica_ratio
         return self.r_rep * (current * share + self.standing_rep(n, load))
 
     def standing_sdo(self, n):
