@@ -56,12 +56,14 @@ A comparator period is 8 clocks (51.2 ns). ``cmp_clk`` is bit 2 of a free-runnin
 comparator decides on its rising edge, and ``cmp`` passes two flops before use. The sequencer reads the
 synchronised decision once a period, four clocks after the edge that made it.
 
-Every tracking decision checks the rail rule first. When n has been at 0 or 255 for 16 decisions in a
-row, OPEN (at 0) or LOW (at 255) is raised and lock falls. Otherwise the lock rule is checked: lock
-rises when n is off both rails and the last 32 decisions hold at least one up and one down. Decisions
-taken at a rail clear this history, because with an open load the history fills with downs, and the
-first up after a good cable is attached would otherwise satisfy the rule at once. OPEN and LOW fall
-when n leaves the rail, and lock stays until a rail flag or a retrain. TIMEOUT rises when lock has not
+Every tracking decision checks the rail rule first. n is at the open rail when it is below the mode's
+replica floor (64 at 75 ohm, 96 at 50 ohm, see Replica codes) and at the low rail at 255. When n has
+been at a rail for 16 decisions in a row, OPEN (open rail) or LOW (at 255) is raised and lock falls.
+Otherwise the lock rule is checked: lock rises when n is off both rails, that is at or above the floor
+and below 255, and the last 32 decisions hold at least one up and one down. Decisions taken at a rail
+clear this history, because with an open load the history fills with downs, and when the cable is put
+back the first ups over the floor would otherwise satisfy the rule at once. OPEN and LOW fall when n
+leaves the rail, and lock stays until a rail flag or a retrain. TIMEOUT rises when lock has not
 risen 150 us after training started, and stays until the next training.
 
 With the default ``settle`` of 12 periods, training takes about 27 us from reset to lock: 1.8 us of
@@ -87,29 +89,42 @@ Replica codes
 -------------
 
 Each replica tail gets round(8 c (n0 / m + beta)) for its tap code c, with n0 = 56, beta = code / 128
-of the mode's beta register and m = max(n, 64). That is floor((c (7168 + beta m) + 8 m) / 16 / m), so
-halves round up, and a code of c = 0 gives 0. Both products are made by shift and add and the quotient
-by long division, one bit a clock, to keep every adder within 17 bits at the word clock. A pass takes
+of the mode's beta register and m = max(n, floor). The floor is 64 in the 75 ohm mode and 96 in the
+50 ohm mode. That is floor((c (7168 + beta m) + 8 m) / 16 / m), so halves round up, and a code
+of c = 0 gives 0. Both products are made by shift and add and the quotient by long division, one bit a
+clock, to keep every adder within 17 bits at the word clock. A pass takes
 28 clocks and starts again at once, and a change of m, beta or the tap code restarts it, so the codes
 follow within 30 clocks (192 ns). Note that Python's ``round`` rounds halves to even, and that
 ``floor(x + 0.5)`` in floating point misses exact halves such as 26.5, so a comparison with the RTL
 should use the integer form above (``txlane.deck.replica_code``).
 
-The floor at n = 64 is there for an open pad. Training then walks n to 0, and without the floor the
-codes would rise to 2047 and pull REP down far enough to put the REP-side termination devices (Q15, Q17)
-over the 2.2 V V_CE of npn13G2v. With the floor REP stays near its level at n = 64. The lowest match
-code found at the lane's three corners is 87 (75 ohm, fast), so no matched load sees the floor, and the
-largest code is 1897, within 11 bits. On an open pad SDO stays well below REP (0.77 V against 1.41 V at
-typ), so n still runs to the rail and raises OPEN. A load too large to match at n = 64, above R_rep
-(56/64 + beta) / 4 (97 ohm at typ in the 75 ohm mode, about 88 ohm with rppd at its fast corner), is no
-longer terminated. Most such loads raise OPEN. A band a few ohm wide just above that limit locks at a
-low n instead, because REP's standing 7 I_u then outweighs the pad's share of the tail. Training on the
-model at typ locks at n = 66 on 95 ohm (Z_out 95 ohm), at n = 40 on 99 ohm (Z_out 130 ohm), and raises
-OPEN on 104 ohm.
+The floor is there for an open pad. Training then walks n to 0, and without the floor the codes would
+rise to 2047 and pull REP down far enough to put the REP-side termination devices (Q15, Q17) over the
+2.2 V V_CE of npn13G2v. With the floor REP stays near its level at the floor. The 50 ohm mode needs the
+higher floor because its main code of 127 gives it the larger replica current. At 64 its main replica
+code of 1357 put Q17 at 2.22 V at ``fast_slow_passives``, and at 96 the code is 1061 and Q17 stays at
+1.91 V (Output stage, Replica). The lowest match codes at the lane's three corners are 87 at 75 ohm
+(adapt bench) and 132 at 50 ohm (output stage bench), both at fast, so no matched load sees either
+floor, and the largest code is 1897, within 11 bits.
+
+Below the floor REP no longer follows n, and the loop finds at most a false balance there. A load too
+large to match at the floor, above R_rep (56 / floor + beta) / 4, is not terminated. That limit is
+97 ohm at typ and about 88 ohm with rppd at its fast corner in the 75 ohm mode, and 65 ohm and 59 ohm
+in the 50 ohm mode, so both floors leave the same headroom over the cable and a 75 ohm cable in the
+50 ohm mode is beyond it. A band a few ohm wide above the limit settles at a low n, where REP's standing
+7 I_u outweighs the pad's share of the tail, and larger loads run n to 0. Since n below the floor counts
+as the open rail, every such load raises OPEN and TIMEOUT and never locks. On the model at typ, 100 ohm
+in the 75 ohm mode ends at n = 24 and 67 ohm in the 50 ohm mode at n = 38, both flagged. An open pad
+keeps SDO well below REP (0.77 V against 1.41 V at typ), so n still runs to 0.
+
+The search is not held to the floor, and its second trial is 64. In the model, a load with its match
+at or above the floor keeps SDO above REP at every n below the match, so a trial below the floor keeps
+its bit as one above it would, and the search ends at the match. Only a load beyond the reach ends the
+search below the floor. The rail rule runs in tracking only.
 
 For example, at 75 ohm with n = 108, beta 87 and main 86 in training: 8 x 86 x (56/108 + 87/128) =
 824.4, so ``rep_main`` is 824. On an open pad, at n = 0, it is 8 x 86 x (56/64 + 87/128) = 1070.1,
-so 1070.
+so 1070, and in the 50 ohm mode (main 127, beta 59) 8 x 127 x (56/96 + 59/128) = 1061.0, so 1061.
 
 Registers
 ---------
@@ -294,7 +309,11 @@ ffe_off                 as lock75, with main 86, pre and post 0 in mission mode
 open_load               OPEN raised, n at 0, no lock, TIMEOUT at 150 us
 low_load                25 ohm: LOW raised, n at 255, no lock, TIMEOUT at 150 us
 open_then_good          OPEN on an open cable, then lock near the match once 75 ohm is attached
-cable_removed           the cable pulled in mission mode: n at 0, OPEN raised, lock falls
+cable_removed           the cable pulled in mission mode: OPEN raised with n below the floor but
+                        above 0, lock falls. The cable put back at once: lock rises again only
+                        within 2 codes of the plant's settled code
+beyond_reach            100 and 110 ohm in the 75 ohm mode, 67 and 75 ohm in the 50 ohm mode:
+                        OPEN and TIMEOUT raised, n below the floor, no lock
 stuck_comparator        cmp held at 0 and then at 1: OPEN or LOW with TIMEOUT, trim and n at
                         their rails, no lock
 reset_mid_training      outputs at their reset values in reset, then a clean lock
@@ -307,7 +326,7 @@ sparse_data             10% ones after lock: n does not move
 registers               reset values, read back of every writable bit, STATUS and replica codes
                         after lock, and the retrain bit
 prbs_gearbox            static ones in training, then PRBS7 and PRBS31 on the bus in bit order
-replica_codes           the divider against the rule over 411 sets of c, n and beta
+replica_codes           the divider against the rule over 417 sets of c, n, beta and mode
 ======================  =====================================================================
 
 Results of ``python3 benches/logic/run.py`` on the RTL as committed (model and RTL, typical
@@ -316,18 +335,23 @@ parameters of ``txlane.model.params.Corner`` except where named):
 ===================================================  ==============
 figure                                               value
 ===================================================  ==============
-cases, failures                                      18, 0
+cases, failures                                      19, 0
 reset_unknowns                                       0
 settling from reset to lock, 75 ohm and 50 ohm       27.07 us
-n at the end of lock75 and lock50                    112, 171
-n at slow and fast parameters, 75 ohm                142, 89
-n at slow and fast parameters, 50 ohm                218, 135
-Z_out error at those codes                           2.3%, 2.6%
+n at the end of lock75 and lock50                    108, 166
+n at slow and fast parameters, 75 ohm                138, 86
+n at slow and fast parameters, 50 ohm                211, 132
+Z_out error at those codes, slow                     0.60%, 0.50%
+Z_out error at those codes, fast                     1.35%, 2.46%
 OPEN and LOW raised after reset                      20.5 us
-relock after attaching 75 ohm to an open lane        45.9 us
-OPEN after the cable is pulled in mission mode       102.9 us
-mission, slow parameters, 50 ohm, 25% ones           n 202 to 204, Z_out error 1.11%
-mission, slow parameters, 50 ohm, 50% ones           n 202 to 204, Z_out error 1.11%
+relock after attaching 75 ohm to an open lane        45.5 us
+OPEN after the cable is pulled in mission mode       45.6 us, at n = 56
+relock after the cable is put back                   47.5 us
+loads beyond the reach at typ, n at the end          24 (100 ohm) and 0 (110 ohm) at 75 ohm,
+                                                     38 (67 ohm) and 0 (75 ohm) at 50 ohm,
+                                                     OPEN 20.5 us after reset in each
+mission, slow parameters, 50 ohm, 25% ones           n 195 to 197, Z_out error 2.47%
+mission, slow parameters, 50 ohm, 50% ones           n 196 to 198, Z_out error 2.27%
 ===================================================  ==============
 
 The slow and fast parameters are the plan-based estimates of ``txlane.model.params.estimate()``, not
@@ -339,4 +363,5 @@ and returns n, trim, the tap and replica codes, the settling time from reset in 
 time each flag first rose, and n and trim against time.
 
 A slip the bench must catch is kept as a patch in ``tests/faults/rail_votes_kept.patch``:
-with the rail votes left in the lock history, ``open_then_good`` locks at n = 16 and fails.
+with the rail votes left in the lock history, ``cable_removed`` locks again at n = 64 when the cable
+is put back, against a settled code of 108.6, and fails.

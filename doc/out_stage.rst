@@ -54,9 +54,8 @@ post   7.875 mA (6 b)    Q6 npn13G2 Nx=3   Q7 npn13G2v Nx=4 El=4        Q12 npn1
 
 Every dump side is an npn13G2v (vce_max 2.2 V) with its collector on vcc. At the model's 0.5 mA per um
 of emitter, the pad dump sides are sized for their tap's full scale and the replica dump sides for their
-largest current at a matched code. On an open pad the replica codes hold at those of n = 64 (see
-Replica), where the main replica carries 17% more than at its lowest matched code at 75 ohm and 51%
-more at 50 ohm.
+largest current at a matched code. On an open pad the replica codes hold at those of the mode's floor
+(see Replica), where the main replica carries 18% more than at its lowest matched code in either mode.
 
 Main dump side
 ~~~~~~~~~~~~~~
@@ -81,39 +80,55 @@ Replica
 
 REP is loaded by R1 (rppd, w = 4 um, l = 3.58 um, 250 ohm at typ) to vcc, with nothing switched. The
 replica DAC codes are round(8 c (n0 / m + beta)) for tap code c, with n0 = 56, beta = code / 128 from
-the mode's register and m = max(n, 64). REP also carries a standing current (n0 + beta n) I_u / 8:
+the mode's register and m = max(n, floor), with a floor of 64 in the 75 ohm mode and 96 in the 50 ohm
+mode. REP also carries a standing current (n0 + beta n) I_u / 8:
 7 I_u from ``cgm_bias`` and beta n I_u / 8 from the second output of ``zcode_dac``. Both are joined to
 REP outside this cell. With the drops measured from vcc,
 
     D_REP = R_rep (I (n0 / m + beta) + (n0 + beta n) I_u / 2) / 4
 
-and for n of 64 or more the loop balances at R_L = R_rep (n0 / n + beta) / 4 whatever Z_out is. Since
+and for n at or above the floor the loop balances at R_L = R_rep (n0 / n + beta) / 4 whatever Z_out is. Since
 R_rep n0 / 4 = 4 R_ptat / ln 8 by construction, Z_out equals R_L at the match when
 R_rep beta / 4 = 2 R_E + 2 r_E. R_E is rppd like R_rep, and beta takes up 2 r_E at typ.
 
-The floor m = 64 protects the REP-side devices Q15 and Q17 on an open pad. Both have their bases on REP
-and their collectors on vcc, and with SDO pulled low they carry the whole tail at V_CE = D_REP + V_BE.
+The floor protects the REP-side devices Q15 and Q17 on an open pad. Both have their bases on REP and
+their collectors on vcc, and with SDO pulled low they carry the whole tail at V_CE = D_REP + V_BE.
 Training walks n to 0 there, and without the floor the main replica code rises to 2047 and REP falls to
-about 1 V, which put Q15 at 2.21 V against the 2.2 V of npn13G2v at typ. The lowest match code at the
-lane's three corners is 87 (75 ohm at fast, in the adapt bench), so the floor moves no matched code. SDO
-on the open pad hardly moves (0.772 V before and 0.774 V after at typ), since REP does not set it. The
-table gives the largest conducting V_CE of the open-pad run of the adapt bench (all taps at one, n = 1,
-FFE off), with the corner headers that ``signoff sim`` wrote for that bench. The 50 ohm column is the
-same deck in mode 1, which the bench itself does not run.
+about 1 V, which put Q15 at 2.21 V against the 2.2 V of npn13G2v at typ. The 50 ohm mode needs the
+higher floor, because its main code of 127 gives a replica code of 1357 at n = 64 against 1070 at 75 ohm,
+and that put Q17 at 2.22 V at ``fast_slow_passives``. At 96 the code is 1061.
 
-=======  ==========================  ==========================
-corner   Q15, 75 ohm mode (V)        Q17, 50 ohm mode (V)
-         without / with the floor    without / with the floor
-=======  ==========================  ==========================
-typ      2.213 / 1.784               2.216 / 2.026
-fast     2.208 / 1.721               2.209 / 1.964
-=======  ==========================  ==========================
+The lowest match codes at the lane's three corners are 87 at 75 ohm (adapt bench) and 132 at 50 ohm
+(this bench, 133 in the adapt bench), both at fast, so each floor sits about 27% below its mode's
+lowest match and moves no matched code. The crossings do not go lower, because the match follows R1,
+and R1 is 228 ohm at the two hot crossings with fast passives against 226 ohm at fast. Both floors
+leave the same headroom over the cable. The largest load with a match, R_rep (n0 / floor + beta) / 4,
+is 97 ohm and 65 ohm at typ and 88 ohm and 59 ohm at fast, about 17% over the cable at fast in both
+modes. A larger load is not terminated and raises OPEN (see the logic's Replica codes). SDO on the
+open pad hardly moves (0.772 V before and 0.774 V after at typ in the 75 ohm mode), since REP does not
+set it.
 
-The 50 ohm mode keeps less margin, since its main code of 127 gives a replica code of 1357 at the
-floor against 1070 at 75 ohm. With headers written by hand from ``benches/corners.toml``, Q15 stays at
-1.78 V (slow), 1.90 V (``slow_cold_high``) and 1.92 V (``fast_slow_passives``), but Q17 in the 50 ohm
-mode reaches 1.99 V, 2.14 V and 2.22 V, over its limit at ``fast_slow_passives``. A floor of 96 in
-the 50 ohm mode alone (lowest match 132) gives 1.91 V there, and needs the mode at the replica divider.
+The table gives the largest conducting V_CE of the open-pad run of the adapt bench (all taps at one,
+n = 1, FFE off). The corner headers are those that ``make bench`` writes from ``benches/corners.toml``,
+which at typ and fast are the adapt bench's own. The 50 ohm columns are the same deck in mode 1, which
+the bench itself does not run. Without any floor Q15 reaches 2.213 V at typ and 2.208 V at fast.
+
+==================  ========================  ========================  ========================
+corner              Q15, 75 ohm mode,         Q17, 50 ohm mode,         Q17, 50 ohm mode,
+                    floor 64 (V)              floor 64 (V)              floor 96 (V)
+==================  ========================  ========================  ========================
+typ                 1.784                     2.026                     1.770
+slow                1.782                     1.994                     1.760
+fast                1.721                     1.964                     1.711
+slow_cold_high      1.897                     2.136                     1.880
+fast_slow_passives  1.92                      2.216                     1.907
+==================  ========================  ========================  ========================
+
+The 75 ohm run at ``fast_slow_passives`` stops on its time step at the end of the transient in the
+present deck, so its figure is from the deck before the adapt bench's operating-point change.
+
+With the floor of 96 no device of ``tx_driver`` is over a limit in either static state at those five
+corners, and the least margin is that of Q17 at ``fast_slow_passives``.
 
 Termination pairs
 -----------------

@@ -1,10 +1,10 @@
 `timescale 1ns / 1ps
 
 // Replica tail code round(8 c (n0 / m + beta / 128)) for one tap, with m = max(n, 64) at 75 ohm and
-// max(n, 96) at 50 ohm. With n0 = 56 this is floor((c (7168 + beta m) + 8 m) / 16 / m). Both products are formed by
-// shift and add, a bit of the 7-bit factor a clock, and the quotient by long division, a bit a
-// clock, so no adder is wider than 17 bits. A pass takes 28 clocks and starts again at once, or
-// two clocks after m, c or beta change.
+// m = max(n, 96) at 50 ohm. With n0 = 56 this is floor((c (7168 + beta m) + 8 m) / 16 / m). Both
+// products are formed by shift and add, a bit of the 7-bit factor a clock, and the quotient by long
+// division, a bit a clock, so no adder is wider than 17 bits. A pass takes 28 clocks and starts
+// again at once, or two clocks after m, c or beta change.
 module replica_code (
     input  logic        clk,
     input  logic        rst_n,
@@ -21,11 +21,10 @@ module replica_code (
 
     // Below the floor the codes stay at those of the floor, because an open pad walks n to 0 and the
     // replica current there would pull REP low enough to put the REP-side termination device over its
-    // V_CE limit. The lowest match is n = 87 at 75 ohm and 132 at 50 ohm. The 50 ohm floor is higher
-    // because main at 127 codes gives that mode the larger replica current. The code is then at most
-    // 1897, so it needs no saturation.
-    localparam logic [7:0] FLOOR75 = 8'd64;
-    localparam logic [7:0] FLOOR50 = 8'd96;
+    // V_CE limit. Each floor sits about 27% under its mode's lowest match code, and the code is then
+    // at most 1897, so it needs no saturation.
+    localparam logic [7:0] FLOOR75 = 8'd64;  // lowest match 87, Q15 at most 1.92 V on an open pad
+    localparam logic [7:0] FLOOR50 = 8'd96;  // lowest match 132, Q17 at most 1.91 V, where 64 gave 2.22 V
 
     step_t       step;
     logic [6:0]  tap_q;

@@ -2,10 +2,10 @@
 
 // Training sequencer of the termination loop. After reset or restart it runs the comparator trim,
 // finds n by SAR with 16 votes a trial, and then tracks n one code per majority of 8 decisions.
-// Each tracking decision first checks the rails (16 decisions below the mode's replica floor or at 255
-// raise OPEN or LOW) and then the lock rule (off both rails, an up and a down among the last 32). After the first lock the
-// lane goes to mission mode, where decisions are skipped below 25% ones and weighted by the ones
-// in the filter's window.
+// Each tracking decision first checks the rails (16 decisions below the mode's replica floor or at
+// 255 raise OPEN or LOW) and then the lock rule (off both rails, an up and a down among the last 32).
+// After the first lock the lane goes to mission mode, where decisions are skipped below 25% ones and
+// weighted by the ones in the filter's window.
 module train_seq #(
     parameter int TIMEOUT_CYCLES = 23438
 ) (
@@ -33,8 +33,8 @@ module train_seq #(
 
     localparam int TIMER_WIDTH = $clog2(TIMEOUT_CYCLES + 1);
 
-    // Below the replica floor of replica_code the codes stop following n, and a load too large to match
-    // there finds only a false balance, so n below the floor counts as the open rail.
+    // Below the floors of replica_code the replica codes stop following n, and a load too large to
+    // match there finds only a false balance, so n below the floor counts as the open rail.
     localparam logic [7:0] FLOOR75 = 8'd64;
     localparam logic [7:0] FLOOR50 = 8'd96;
 

@@ -21,9 +21,11 @@ REFERENCE_AMPS = 100e-6
 REPLICA_RATIO = 4
 N0 = 56
 BETA_STEPS = 128
-# Replica codes hold at those of this n below it, to bound REP on an open pad. The 50 ohm mode's main
-# code of 127 needs the higher floor, and its lowest match (132, fast) stays well above it.
-N_FLOOR = {75: 64, 50: 96}
+# Replica codes hold at those of this n below it, to bound REP on an open pad.
+N_FLOOR = {
+    75: 64,  # lowest match 87, Q15 at most 1.92 V on an open pad
+    50: 96,  # lowest match 132, Q17 at most 1.91 V, where 64 gave 2.22 V
+}
 TAP_STEP_AMPS = 125e-6
 CABLES = (75, 50)
 MAIN_FULL = {75: 86, 50: 127}
