@@ -91,7 +91,7 @@ def test_open_load_leaves_the_current_to_the_termination():
     assert corner.d_sdo(10e-3, 108, 75, math.inf) == pytest.approx(expected)
 
 
-def test_match_code_is_infinite_below_the_replica_floor():
+def test_match_code_is_infinite_below_the_beta_term():
     corner = Corner()
     assert math.isinf(corner.match_code(25.0, 75))
     assert corner.match_code(75.4, 75) == pytest.approx(56 / (4 * 75.4 / 250 - 87 / 128))

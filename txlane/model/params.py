@@ -113,7 +113,9 @@ class Corner:
         return d_rep + (resistance * (current + standing) - d_rep) / (1 + resistance / zout)
 
     def match_code(self, resistance, load):
-        """Real n at which R_L = R_rep (n0/n + beta) / N, or inf when the load is below the replica's floor."""
+        """Real n at which R_L = R_rep (n0/n + beta) / N, or inf when the load is at or below R_rep beta / N,
+        which no n reaches. It takes no account of the replica floor, so a load beyond the floor's reach
+        gets an n below the floor."""
         excess = self.replica_ratio * resistance / self.r_rep - self.beta(load)
         return self.n0 / excess if excess > 0 else math.inf
 
