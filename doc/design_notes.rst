@@ -336,6 +336,14 @@ at commit 2b0277a).
 Logic
 -----
 
+**Open pad in the 50 ohm mode, and loads beyond the replica's reach.** With one replica floor of 64,
+the 50 ohm mode's main code of 127 left a replica code of 1357 on an open pad, which put Q17 at 2.216 V
+at ``fast_slow_passives``. The floor now follows the mode (64 at 75 ohm, 96 at 50 ohm, against lowest
+matches of 87 and 132), which gives 1.907 V there. The floor also left loads just above
+R_rep (56 / floor + beta) / 4 with only a false balance below it, where 99 ohm locked at n = 40 with
+Z_out 130 ohm and no flag. n below the floor now counts as the open rail, so such loads raise OPEN and
+TIMEOUT and never lock (logic bench case ``beyond_reach``).
+
 **Lock after an open load far below the match.** Votes taken while n was clamped at the bottom stayed in
 the lock history, so when a good cable was attached the first up vote completed the up-and-down rule and
 lock rose at n = 16 against a match near 110. Votes taken at a rail now clear the history. The slip is

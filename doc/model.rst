@@ -50,8 +50,8 @@ with drops D measured down from vcc:
 - ``d_sdo``: D_SDO = D_REP + (R_L (I + S) - D_REP) / (1 + R_L / Z_out(n)), with the standing
   current S = (g n I_u + 2 I_bleed) / 2 and g the tail gain, and D_REP + Z_out (I + S) for an open
   load
-- ``match_code``: n = n0 / (N R_L / R_rep - beta), infinite when the load is below the replica's
-  floor (25 ohm is)
+- ``match_code``: n = n0 / (N R_L / R_rep - beta), infinite when the load is at or below
+  R_rep beta / N (25 ohm is)
 
 At the match SDO equals REP whatever Z_out is, so a heavier load pulls SDO below REP and asks for a
 smaller n. The tests check both.

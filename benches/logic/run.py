@@ -14,13 +14,13 @@ BENCH = Path(__file__).resolve().parent
 ROOT = BENCH.parents[1]
 sys.path[:0] = [str(ROOT), str(BENCH)]
 
-CASES = ["lock75", "lock50", "lock_corners", "ffe_off", "open_load", "low_load", "open_then_good", "cable_removed", "stuck_comparator",
-         "reset_mid_training", "mode_change", "mission_slow50_ones25", "mission_slow50_ones50",
+CASES = ["lock75", "lock50", "lock_corners", "ffe_off", "open_load", "low_load", "open_then_good", "cable_removed", "beyond_reach",
+         "stuck_comparator", "reset_mid_training", "mode_change", "mission_slow50_ones25", "mission_slow50_ones50",
          "limit_cycle", "sparse_data", "registers", "prbs_gearbox", "replica_codes"]
 
 # seconds of each case in one simulator at typ, for splitting the cases between two
 WEIGHTS = {"stuck_comparator": 52, "mission_slow50_ones50": 27, "mission_slow50_ones25": 27, "low_load": 26,
-           "prbs_gearbox": 23, "cable_removed": 20, "limit_cycle": 20, "sparse_data": 19, "lock_corners": 17,
+           "prbs_gearbox": 23, "beyond_reach": 32, "cable_removed": 12, "limit_cycle": 20, "sparse_data": 19, "lock_corners": 17,
            "open_load": 13, "mode_change": 12, "replica_codes": 10, "open_then_good": 8, "registers": 7, "lock50": 7,
            "reset_mid_training": 6, "ffe_off": 6, "lock75": 6}
 
