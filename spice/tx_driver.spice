@@ -1,4 +1,5 @@
-* tx_driver: predrivers, output stage, tail DACs, termination bias and pad
+* tx_driver: predrivers, output stage, tail DACs, termination bias, coil and pad
+.include pad_coil.spice
 
 .subckt tx_driver prep pren mainp mainn postp postn
 + main0 main1 main2 main3 main4 main5 main6 pre0 pre1 pre2 pre3 pre4 post0 post1 post2 post3 post4 post5
@@ -24,7 +25,7 @@ xw_post_p dpost_p vss cparasitic c=6f
 xw_post_n dpost_n vss cparasitic c=6f
 
 * output stage
-xout dpre_p dpre_n dmain_p dmain_n dpost_p dpost_n tpre tmain tpost rtpre rtmain rtpost tail75 tail50 sdo rep vcc vss out_stage
+xout dpre_p dpre_n dmain_p dmain_n dpost_p dpost_n tpre tmain tpost rtpre rtmain rtpost tail75 tail50 sdo_stage rep vcc vss out_stage
 
 * tap tails
 xdac_main main0 main1 main2 main3 main4 main5 main6 iref_main tmain vdd vss tail_dac7
@@ -42,6 +43,10 @@ xcgm iunit rep vcc vss cgm_bias
 xzdac n0 n1 n2 n3 n4 n5 n6 n7 mode beta0 beta1 beta2 beta3 beta4 beta5 beta6 iunit tail75 tail50 rep vcc vdd vss zcode_dac
 xw_iunit iunit vss cparasitic c=20f
 
-* pad
+* coil and pad
+* The calibration path taps sdo, the pad side of the coil, so the loop takes the coil's series
+* resistance into the match. Tapped on the stage side, Z_out at the pad would come out twice that
+* resistance above the load.
+xcoil sdo_stage sdo vss pad_coil
 xpad sdo vcc vss pad_esd
 .ends tx_driver

@@ -1,4 +1,5 @@
-out_stage block bench: three predrivers, pad, load, termination pairs at both loads
+out_stage block bench: three predrivers, coil, pad, load, termination pairs at both loads
+.include $ROOT/spice/pad_coil.spice
 
 .param n0=56 lsb=125u rlsb=3.90625u iu=29.4u bleed=10u
 .param mode=0 rload=75 nterm=108 betacode=89
@@ -43,12 +44,13 @@ Rmain_n smain_n dmain_n 300
 Rpost_p spost_p dpost_p 300
 Rpost_n spost_n dpost_n 300
 
-* predrivers, output stage, pad
+* predrivers, output stage, coil, pad
 Xpdpre dpre_p dpre_n prep pren vcc 0 vbn predriver
 Xpdmain dmain_p dmain_n mainp mainn vcc 0 vbn predriver
 Xpdpost dpost_p dpost_n postp postn vcc 0 vbn predriver
 Xdut prep pren mainp mainn postp postn tpre tmain tpost rpre rmain rpost tail75 tail50 sdo rep vcc 0 out_stage
-Xpad sdo vcc 0 pad_esd
+Xcoil sdo pad 0 pad_coil
+Xpad pad vcc 0 pad_esd
 
 * R_ptat of R_rep units (7 + 1/4 + 1/32 = 7.28, 1820 ohm), read once into iu
 Vptat ptat 0 1
@@ -88,13 +90,13 @@ Istand rep 0 {7*iu}
 Irepsink rep 0 {betacode/128*floor(nterm+0.5)*iu/8}
 Cstand rep 0 10f
 Crepsink rep 0 8f
-Cfsdo sdo 0 3f
+Cfsdo pad 0 3f
 Cfrep rep 0 3f
 
 * load to vcc through the far-end source, which also steps by twice a wave
-Rload sdo far {rload}
+Rload pad far {rload}
 Vfar far 0 dc {vcc+vwave} pwl(0 {vcc} 1n {vcc} 1.03n {vcc+vstep})
-Iac_sdo 0 sdo dc 0 ac {acsdo}
+Iac_sdo 0 pad dc 0 ac {acsdo}
 Iac_rep 0 rep dc 0 ac {acrep}
 
 .save all
@@ -168,7 +170,7 @@ foreach load 75 50
     set beta_$trial = "$&beta_trial"
     alterparam betacode = $&beta_trial
 
-    * match code by bisection; SDO above REP asks for a larger n
+    * match code by bisection at the pad, where the calibration path taps; the pad above REP asks for a larger n
     set nlo = 40
     set nhi = 255
     repeat 8
@@ -177,7 +179,7 @@ foreach load 75 50
       alterparam nterm = $nmid
       reset
       op
-      let diff = v(sdo) - v(rep)
+      let diff = v(pad) - v(rep)
       if diff gt 0
         set nlo = $nmid
         set dlo = "$&diff"
@@ -194,7 +196,7 @@ foreach load 75 50
     alterparam acsdo = 1
     reset
     ac lin 1 100meg 100meg
-    let zfit = real(1/(1/v(sdo) - 1/$load))
+    let zfit = real(1/(1/v(pad) - 1/$load))
     set z_$trial = "$&zfit"
     alterparam acsdo = 0
   end
@@ -217,16 +219,16 @@ foreach load 75 50
     alterparam spost = $state
     reset
     ac lin 500 10meg 5g
-    let zout = 1/(1/v(sdo) - 1/$load)
+    let zout = 1/(1/v(pad) - 1/$load)
     let rloss = -db((zout - $load)/(zout + $load))
     let zmag = mag(zout)
     meas ac z100 find zmag at=100meg
     meas ac rlmin min rloss
-    let ysdo = imag(1/v(sdo))
-    meas ac csdo find ysdo at=5g
-    let csdo_ff = 1e15*csdo/(2*pi*5e9)
+    let ypad = imag(1/v(pad))
+    meas ac cpad find ypad at=5g
+    let cpad_ff = 1e15*cpad/(2*pi*5e9)
     echo "zout_{$state}_$load = $&z100"
-    echo "sdo_cap_5ghz_ff_{$state}_$load = $&csdo_ff"
+    echo "pad_cap_5ghz_ff_{$state}_$load = $&cpad_ff"
     let zerr = 100*abs(z100/$load - 1)
     if zerr gt $zerr_worst
       set zerr_worst = "$&zerr"
@@ -261,8 +263,8 @@ foreach load 75 50
       alterparam vstep = {0.3*$sign}
       reset
       tran 1p 1.6n
-      meas tran vbefore avg v(sdo) from=0.8n to=1n
-      meas tran vafter avg v(sdo) from=1.4n to=1.6n
+      meas tran vbefore avg v(pad) from=0.8n to=1n
+      meas tran vafter avg v(pad) from=1.4n to=1.6n
       let gamma = abs(2*(vafter - vbefore)/(0.3*$sign) - 1)
       let wave_rl = -20*log10(gamma)
       if wave_rl lt $wave_worst
@@ -290,8 +292,10 @@ foreach load 75 50
   let stack_margin_mv = 1000*(tail_low - 0.35)
   let rep_low = v(rep)
   let sdo_low = v(sdo)
+  let pad_low = v(pad)
   echo "stack_rep_v_$load = $&rep_low"
   echo "stack_sdo_v_$load = $&sdo_low"
+  echo "stack_pad_v_$load = $&pad_low"
   echo "stack_tail_v_$load = $&tail_low"
   echo "stack_margin_mv_$load = $&stack_margin_mv"
   alterparam vwave = 0
@@ -310,8 +314,8 @@ foreach load 75 50
     tran 0.5p 6.6n
     let window = time ge 0.2n
     if $ffe = 0
-      meas tran sdo_zero avg v(sdo) from=0.9n to=1.7n
-      meas tran sdo_one avg v(sdo) from=2.5n to=3.3n
+      meas tran sdo_zero avg v(pad) from=0.9n to=1.7n
+      meas tran sdo_one avg v(pad) from=2.5n to=3.3n
       meas tran rep_zero avg v(rep) from=0.9n to=1.7n
       meas tran rep_one avg v(rep) from=2.5n to=3.3n
       let swing = sdo_zero - sdo_one
@@ -320,8 +324,8 @@ foreach load 75 50
       let s80 = sdo_one + 0.8*swing
       let r20 = rep_one + 0.2*rswing
       let r80 = rep_one + 0.8*rswing
-      meas tran tf_sdo trig v(sdo) val=$&s80 fall=1 td=1.6n targ v(sdo) val=$&s20 fall=1 td=1.6n
-      meas tran tr_sdo trig v(sdo) val=$&s20 rise=1 td=3.2n targ v(sdo) val=$&s80 rise=1 td=3.2n
+      meas tran tf_sdo trig v(pad) val=$&s80 fall=1 td=1.6n targ v(pad) val=$&s20 fall=1 td=1.6n
+      meas tran tr_sdo trig v(pad) val=$&s20 rise=1 td=3.2n targ v(pad) val=$&s80 rise=1 td=3.2n
       meas tran tf_rep trig v(rep) val=$&r80 fall=1 td=1.6n targ v(rep) val=$&r20 fall=1 td=1.6n
       meas tran tr_rep trig v(rep) val=$&r20 rise=1 td=3.2n targ v(rep) val=$&r80 rise=1 td=3.2n
       let launch_mvpp = 1000*swing
@@ -339,8 +343,8 @@ foreach load 75 50
       echo "rep_rise_ps_$load = $&rep_rise_ps"
       echo "rep_fall_ps_$load = $&rep_fall_ps"
     else
-      meas tran ffe_hi max v(sdo) from=3.3n to=6.5n
-      meas tran ffe_lo min v(sdo) from=3.3n to=6.5n
+      meas tran ffe_hi max v(pad) from=3.3n to=6.5n
+      meas tran ffe_lo min v(pad) from=3.3n to=6.5n
       let ffe_peak_mvpp = 1000*(ffe_hi - ffe_lo)
       echo "ffe_peak_mvpp_$load = $&ffe_peak_mvpp"
       echo "ffe_sdo_low_v_$load = $&ffe_lo"

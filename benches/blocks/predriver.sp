@@ -1,4 +1,5 @@
 predriver block bench: main tap of out_stage as the load
+.include $ROOT/spice/pad_coil.spice
 
 .param iu=29.4u lsb=125u rlsb=3.90625u n0=56
 .param cmain=86 rload=75 nterm=108 betacode=91 mode=0 bleed=10u
@@ -26,8 +27,9 @@ Vpre_n pren 0 {vcc-0.9}
 Vpost_p postp 0 {vcc-1.3}
 Vpost_n postn 0 {vcc-0.9}
 Xos prep pren mainp mainn postp postn tpre tmain tpost rpre rmain rpost tail75 tail50 sdo rep vcc 0 out_stage
-Xpad sdo vcc 0 pad_esd
-Rload sdo vcc {rload}
+Xcoil sdo pad 0 pad_coil
+Xpad pad vcc 0 pad_esd
+Rload pad vcc {rload}
 
 * ideal tail sinks at the typical match code of the mode, the idle pair on its bleed
 Itmain tmain 0 {cmain*lsb}

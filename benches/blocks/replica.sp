@@ -1,4 +1,5 @@
 replica block bench: REP's currents, levels and swing from a zero state, as the lane starts
+.include $ROOT/spice/pad_coil.spice
 
 .param n0=56 lsb=125u rlsb=3.90625u iu=29.4u bleed=10u
 .param nterm=111 betacode=87 rload=75
@@ -122,7 +123,8 @@ Cw_main_p mainp 0 6f
 Cw_main_n mainn 0 6f
 Cw_post_p postp 0 6f
 Cw_post_n postn 0 6f
-Xdut prep pren mainp mainn postp postn tpre tmain tpost rpre rmain rpost tail75 tail50 sdo rep vcc 0 out_stage
+Xdut prep pren mainp mainn postp postn tpre tmain tpost rpre rmain rpost tail75 tail50 sdo_stage rep vcc 0 out_stage
+Xcoil sdo_stage sdo 0 pad_coil
 Xpad sdo vcc 0 pad_esd
 
 * replica tails, each from its own 100 uA reference; the zero-volt sources read their currents
