@@ -45,8 +45,9 @@ xw_iunit iunit vss cparasitic c=20f
 
 * coil and pad
 * The calibration path taps sdo, the pad side of the coil, so the loop takes the coil's series
-* resistance into the match. Tapped on the stage side, Z_out at the pad would come out twice that
-* resistance above the load.
+* resistance into the match. Without the cmim the stage side holds about half of the pad side's
+* capacitance, and the stage node overshoots on every edge (Q1 at 1.70 V at the fast corner).
 xcoil sdo_stage sdo vss pad_coil
+xctop sdo_stage vss cap_cmim w=10e-6 l=10e-6 m=1 $ 152 fF, brings the stage side near the pad side
 xpad sdo vcc vss pad_esd
 .ends tx_driver

@@ -50,6 +50,7 @@ Xpdmain dmain_p dmain_n mainp mainn vcc 0 vbn predriver
 Xpdpost dpost_p dpost_n postp postn vcc 0 vbn predriver
 Xdut prep pren mainp mainn postp postn tpre tmain tpost rpre rmain rpost tail75 tail50 sdo rep vcc 0 out_stage
 Xcoil sdo pad 0 pad_coil
+XCtop sdo 0 cap_cmim w=10e-6 l=10e-6 m=1 $ stage-side top-up of tx_driver
 Xpad pad vcc 0 pad_esd
 
 * R_ptat of R_rep units (7 + 1/4 + 1/32 = 7.28, 1820 ohm), read once into iu

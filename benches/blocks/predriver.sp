@@ -28,6 +28,7 @@ Vpost_p postp 0 {vcc-1.3}
 Vpost_n postn 0 {vcc-0.9}
 Xos prep pren mainp mainn postp postn tpre tmain tpost rpre rmain rpost tail75 tail50 sdo rep vcc 0 out_stage
 Xcoil sdo pad 0 pad_coil
+XCtop sdo 0 cap_cmim w=10e-6 l=10e-6 m=1 $ stage-side top-up of tx_driver
 Xpad pad vcc 0 pad_esd
 Rload pad vcc {rload}
 

@@ -125,6 +125,7 @@ Cw_post_p postp 0 6f
 Cw_post_n postn 0 6f
 Xdut prep pren mainp mainn postp postn tpre tmain tpost rpre rmain rpost tail75 tail50 sdo_stage rep vcc 0 out_stage
 Xcoil sdo_stage sdo 0 pad_coil
+XCtop sdo_stage 0 cap_cmim w=10e-6 l=10e-6 m=1 $ stage-side top-up of tx_driver
 Xpad sdo vcc 0 pad_esd
 
 * replica tails, each from its own 100 uA reference; the zero-volt sources read their currents
