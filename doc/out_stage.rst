@@ -184,14 +184,136 @@ bond pad (an estimate for an 80 um pad on the top metal, because the kit's bondp
 a cmim of 8.2 um x 8.2 um (102 fF). Pad and ESD come to 198 to 203 fF at typ between 1.45 V and
 2.45 V, and about 214 fF at the cap corner.
 
+Series coil
+-----------
+
+Pad and ESD alone would leave about 12.8 dB of return loss at 5 GHz across 75 ohm. What pulled the
+return loss under 8 dB was the stage's own capacitance and the termination's roll-off sitting on the
+same node. A series coil (``pad_coil``, in ``spice/pad_coil.spice``) now joins the stage's SDO to the
+pad, so the pad and ESD capacitance, the coil and the stage-side capacitance form a low-pass pi
+section. The pad side holds the pad and ESD (214 fF at the cap corner) and half of the coil's own
+capacitance (64 fF). The stage side holds the stage (about 80 fF at 5 GHz), the other 64 fF of the coil
+and a 10 um x 10 um cmim (152 fF at typ) in ``tx_driver``. With 1.77 nH and about 290 fF at each end
+the section's cutoff is near 10 GHz. Note that it is not matched to 75 ohm in the constant-k sense
+(that would take about 160 fF at each end), because the stage is no plain 75 ohm at 5 GHz. The active
+pair's impedance rises with frequency, so L and the stage-side capacitance were found in the bench.
+
+Without the cmim the stage side has about half the pad side's capacitance, and the stage node
+overshoots on every edge because the coil holds its current while the taps switch. In the bench deck of
+commit d754571, which had no cmim, that put Q1 and Q6 at 1.61 V (typ) and 1.70 V (fast), over the
+1.6 V of npn13G2.
+
+We chose a plain spiral over a T-coil. A T-coil's match rests on its coupling factor and its bridging
+capacitance, which only a field solver can give for a drawn coil, while a single winding can be
+modelled from the kit's layer data to the accuracy below. L was chosen at the slow corner, where the
+return loss was worst. In the bench deck with ideal tails the best L was near 1.5 nH, and with 450 fF
+on the 75 ohm tail node (which brings the bench without a coil down to the adapt bench's figure) it was
+near 2.2 nH, so 1.77 nH sits between them.
+
+==================  ==================================  ==============================================
+item                value                               from
+==================  ==================================  ==============================================
+cell                inductor2, nr_r 3, w 15 um,         octagon on TopMetal2 with TopMetal1 crossings,
+                    s 2.1 um, d 100 um                  198 um across
+L                   1.77 nH                             current-sheet formula for an octagon,
+                                                        d_avg 149 um
+R at DC             1.3 ohm at 25 C                     1483 um at 11 mohm/sq (1.09 ohm), crossings
+                                                        and TopVia2 arrays
+R at 5 GHz          2.6 ohm at 25 C                     skin depth 1.3 um in 3 um of metal, and the
+                                                        inner turns crowd the current
+C to substrate      64 fF at each end                   49.2 um band 494 um round at 11.2 um of oxide,
+                                                        edge fringe included
+C end to end        3 fF                                two crossings of 225 um2 at 2.8 um
+==================  ==================================  ==============================================
+
+The model assumes the following. L holds to about 10% and C to about 30% until the drawn coil has been
+through a field solver. Both resistors follow aluminium's 0.39%/K, because the kit's layer data gives no
+temperature coefficient for TopMetal2, and there is no metal corner. The skin rise goes as f squared up
+to 5 GHz instead of as its root. The capacitors go straight to vss, without the substrate's
+resistance. The self-resonance, near 15 GHz, is well above the band. The coil carries the pad's DC
+current, up to about 17 mA, and the kit's current-density rule for TopMetal2 must be checked against
+its 15 um width when the coil is drawn.
+
+Calibration tap
+~~~~~~~~~~~~~~~
+
+The calibration path taps the pad side of the coil (``sdo``, the port of ``tx_driver``), and the
+out_stage bench finds its match code there too. At the match the pad then equals REP, so the loop takes
+the coil's resistance R_c into the match. The pair settles at Z_out = R_L - R_c and Z_out at the pad
+stays on the load. Tapped on the stage side, the pair would settle at R_L + R_c and Z_out at the pad
+would come out 2 R_c above the load (77.4 ohm at typ in the bench deck of commit d754571).
+
+The pad tap has two costs. The match code rises by 3 to 7% at 75 ohm and 6 to 12% at 50 ohm, because
+the pair now makes up R_c (at slow into 50 ohm, 242 of the 255 codes). And the pair is no longer
+balanced at the match. Its SDO side sits I_L R_c below REP, about 15 mV in the ones state, which takes
+that much from the range that absorbs a wave pulling SDO down. The 150 mV wave return loss at 75 ohm
+falls from 9.65 dB to 7.97 dB at the fast corner in the bench, under the 8 dB of our own row.
+
+A tap on the stage side with both beta registers raised by 2 R_c (R_rep beta / 4 = 2 R_E + 2 r_E + 2 R_c,
+about 5 codes) avoids both. The pair then settles balanced at the same match code, and Z_out at the pad
+is again on the load. In the bench at the fast corner, with the registers at 96 and 64, it gives a wave
+return loss of 10.14 dB at 75 ohm and 9.88 dB at 50 ohm, Z_out within 0.5% at both loads and
+804.6 mVpp of launch. R_c follows aluminium rather than rppd, which leaves about 0.4 ohm of spread over
+the corners. This needs a stage-side port on ``tx_driver`` for the calibration path, so it is not in
+the deck yet.
+
+Figures with the coil were printed by ``make bench BENCH=out_stage CORNER=<corner>`` on the deck of
+commit 360c591, and those before it come from the tables under Results (the slow column was run again
+on commit 8db7a8d and agrees).
+
+=========================================  =============  =============  =============
+75 ohm unless marked, before / with coil   typ            slow           fast
+=========================================  =============  =============  =============
+match code n, 75 ohm                       114 / 120      150 / 161      91 / 94
+match code n, 50 ohm                       166 / 177      217 / 242      132 / 140
+Z_out error, worse state (%)               0.12 / 0.53    0.34 / 0.71    0.49 / 0.76
+Z_out error at 50 ohm (%)                  0.33 / 2.05    0.80 / 1.55    0.25 / 2.41
+return loss to 5 GHz (dB)                  9.81 / 14.44   8.61 / 12.82   10.83 / 16.32
+return loss to 5 GHz at 50 ohm (dB)        13.38 / 13.82  11.57 / 14.59  14.75 / 13.00
+150 mV wave return loss (dB)               14.46 / 12.02  25.51 / 23.67  9.65 / 7.97
+150 mV wave return loss at 50 ohm (dB)     13.34 / 10.20  23.18 / 21.74  9.12 / 6.74
+launch amplitude, FFE off (mVpp)           804.5 / 789.3  799.7 / 781.2  805.1 / 792.7
+pad rise / fall, 20-80% (ps)               32.3 / 33.2,   36.9 / 36.0,   28.4 / 31.0,
+                                           27.2 / 29.3    30.8 / 31.8    25.1 / 27.6
+stack margin over 0.35 V (mV)              245 / 254      79 / 75        404 / 412
+Q1 V_CE, conducting (V)                    1.313 / 1.452  1.310 / 1.301  1.264 / 1.521
+largest npn13G2v V_CE (V)                  1.809 / 1.811  1.814 / 1.814  1.805 / 1.812
+devices over their limit                   0 / 0          0 / 0          0 / 0
+=========================================  =============  =============  =============
+
+The launch falls by about R_c / R_L (1.5 to 2.3%), because the coil's resistance now takes part of the
+output impedance from outside the pair. Q1 moves closest to its limit at the fast corner, 79 mV under
+1.6 V, and the crossed corners have not been run with the coil.
+
+With ``zcode_dac`` and the tail DACs in place of the bench sinks, the adapt bench
+(``signoff sim signoff/lane.toml adapt --corner <corner>``, commit 360c591) gives the following at the
+codes that training found. The figures before the coil are those of the CI run of commit df38f77. The
+codes are within one of those before the coil (n = 108, 135 and 87 at 75 ohm), so Z_out at the pad
+comes out 1.6 to 2.3 ohm higher than before.
+
+================================  ==============  ==============  ==============
+adapt bench, before / with coil   typ             slow            fast
+================================  ==============  ==============  ==============
+return loss to 5 GHz (dB)         7.56 / 12.55    6.63 / 11.55    8.16 / 13.41
+150 mV wave return loss (dB)      13.2 / 11.61    21.9 / 21.53    9.12 / 8.08
+launch amplitude (mVpp)           811.6 / 804.8   810.3 / 800.5   816.2 / 810.0
+Z_out at 75 ohm (ohm)             76.4 / 78.16    77.4 / 79.02    76.1 / 77.88
+Z_out at 50 ohm (ohm)             49.6 / 51.94    50.8 / 52.59    49.3 / 51.87
+devices over their limit          1 / 1           0 / 0           1 / 1
+================================  ==============  ==============  ==============
+
+The device over its limit is Q15 with an open pad (2.213 V at typ and 2.208 V at fast against 2.2 V),
+as before the coil.
+
 Capacitance at SDO and REP
 --------------------------
 
 Because the termination is active, its share of the SDO admittance is not a plain capacitor. The bench
 prints the effective capacitance Im(Y) / (2 pi f) at 5 GHz, which is what sets the return loss, and the
-items below split it at the slow corner (the cap corner) into 75 ohm with static ones. Items marked
-"removed" are the change when that part is taken out of the bench deck. The others are the model's
-junction capacitances at the operating point and the route values.
+items below split it at the slow corner (the cap corner) into 75 ohm with static ones. They were taken
+before the coil, with the pad on SDO (deck of commit 8db7a8d). Items marked "removed" are the change
+when that part is taken out of the bench deck. The others are the model's junction capacitances at the
+operating point and the route values.
 
 =================================================================  ========  ===================
 SDO item                                                           fF        found by
@@ -248,8 +370,9 @@ the bench:
 5. runs the 64-bit pattern with FFE off (main 86 or 127 codes) and on (peak 12.0 or 18.0 mA), for the
    edges, the launch amplitude and the largest V_CE of all 29 HBTs while each carries more than 1 uA.
 
-Each figure below was printed by ``make bench BENCH=out_stage CORNER=<corner>`` on the committed deck,
-at the corner named in the column.
+Each figure below was printed by ``make bench BENCH=out_stage CORNER=<corner>`` on the deck of commit
+8db7a8d, before the coil, at the corner named in the column. The coil's own figures are under Series
+coil.
 
 ======================================  ==============  ==============  ==============  ==============
 75 ohm                                  typ             slow            fast            slow_cold
