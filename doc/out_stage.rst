@@ -289,7 +289,7 @@ With ``zcode_dac`` and the tail DACs in place of the bench sinks, the adapt benc
 (``signoff sim signoff/lane.toml adapt --corner <corner>``, commit 360c591) gives the following at the
 codes that training found. The figures before the coil are those of the CI run of commit df38f77. The
 codes are within one of those before the coil (n = 108, 135 and 87 at 75 ohm), so Z_out at the pad
-comes out 1.6 to 2.3 ohm higher than before.
+comes out 1.6 to 2.6 ohm higher than before.
 
 ================================  ==============  ==============  ==============
 adapt bench, before / with coil   typ             slow            fast
