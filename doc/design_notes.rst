@@ -333,6 +333,35 @@ above, below the lowest match code of 87, in ``rtl/replica_code.sv`` and ``txlan
 Q15 then sees 1.78 V at typ and 1.72 V at fast, and OPEN still rises (``signoff sim`` of the adapt bench
 at commit 2b0277a).
 
+**Stage node overshoot after the pad coil.** With only the stage's own capacitance on its side of the
+series coil, the coil held its current through each tap edge and the stage node overshot. Q1 and Q6
+reached 1.61 V at typ and 1.70 V at fast in the out_stage bench (commit d754571). A 152 fF cmim on the
+stage side brought Q1 to 1.45 V at typ and 1.52 V at fast (commit 360c591), at a cost of about 1 dB of
+return loss at typ.
+
+**The calibration tap and the coil's resistance.** With the calibration path on the pad side of the
+coil, the termination pair settles I_L R_c away from balance, and the 150 mV wave return loss at the
+fast corner dropped to 7.97 dB in the out_stage bench (8.08 dB in the adapt bench). A stage-side tap with
+both beta registers raised by 2 R_c keeps the pair balanced at the same match code, 10.14 dB at fast
+with Z_out within 0.5% in a scratch out_stage deck.
+
+Layout
+------
+
+**Via cuts at the edge of a painted via.** Magic packed via cuts up to 0.025 um from the edge of a
+painted via, which broke the kit's end-cap rules (V1.c1, M2.c1 and the like) at corners. Every via of
+``layout/out_stage.tcl`` is drawn as both metals on the full box, with the cuts on a box inset by 0.1 um
+(0.5 um under TopMetal1).
+
+**An npn13G2V PCell that fails its own end cap.** The kit's npn13G2V PCell with a 3 um emitter leaves
+0.04 um of Metal1 past its last emitter via and fails V1.c1 inside the device. The script extends each
+such emitter finger by 0.1 um of Metal1.
+
+**Extracted capacitance well above the estimates.** The extraction put 61.9 fF on SDO and 48.3 fF on REP
+against the schematic's wire loads of 15 fF and 5 fF. About 23 fF of each is metal inside the kit's
+devices that the estimate never counted. The stage bench's return loss fell by 1.1 to 1.5 dB at every
+corner, to 7.32 dB at slow before the pad coil.
+
 Logic
 -----
 

@@ -188,10 +188,12 @@ Cases from a second review of the plan
      - The only sign-off configuration is of kind models, which requires no DRC or LVS, so a drawn
        output stage with a spacing error or a wrong replica device would pass.
      - serious
-     - Not built yet. The drawn ``out_stage`` gets a configuration of kind analog with its DRC, LVS
-       and extracted-netlist benches and the layout fault, and the lane simulates the netlist
-       extracted from that layout.
-     - Not built yet: the layout and its configuration.
+     - Built. ``signoff/out_stage.toml`` is of kind analog, with DRC, LVS and the extraction of the
+       output stage drawn by ``layout/out_stage.tcl``, and its ``stage`` bench on the extracted
+       netlist. The lane's benches simulate the same extraction.
+     - ``signoff run signoff/out_stage.toml`` (DRC, LVS, ``stage.return_loss_db``); the layout fault
+       ``rep_collector_via_missing`` (the REP-side collector of the 75 ohm pair off the vcc trunk),
+       caught by LVS.
 
 Found while building
 --------------------
