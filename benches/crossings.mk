@@ -4,8 +4,13 @@
 CROSSINGS ?= slow_cold slow_cold_high fast_hot_low slow_fast_passives fast_slow_passives
 CROSSING_BENCHES ?= $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 CROSSINGS_DIR ?= build/crossings
+CROSSINGS_ADAPT ?= slow_cold fast_hot_low slow_fast_passives fast_slow_passives
 
-.PHONY: crossings
+# figures as ngspice's echo prints them (name = value) and as its .meas prints them (name   =  value)
+CROSSING_FIGURE := ^[A-Za-z_][A-Za-z0-9_]* +=  ?[-+0-9.eE]+$$
+CROSSING_NAN := ^[A-Za-z_][A-Za-z0-9_]* +=  ?[-+]?(nan|inf)
+
+.PHONY: crossings crossings-adapt
 
 # A bench that fails or prints nothing is listed and makes the target fail once every run is done.
 crossings: netlists
@@ -19,10 +24,32 @@ crossings: netlists
 	    out=$(CROSSINGS_DIR)/$$bench.$$corner; \
 	    $(MAKE) --no-print-directory bench BENCH=$$bench CORNER=$$corner > $$out.out 2>&1 \
 	      || echo "$$bench $$corner: bench failed" >> $(CROSSINGS_DIR)/failed; \
-	    grep -E '^[A-Za-z_][A-Za-z0-9_]* = [-+0-9.eE]+$$' $$log > $$out.txt 2>/dev/null; \
+	    grep -E '$(CROSSING_FIGURE)' $$log | sed -e 's/ *=  */ = /' > $$out.txt 2>/dev/null; \
 	    test -s $$out.txt || echo "$$bench $$corner: no figures" >> $(CROSSINGS_DIR)/failed; \
+	    grep -qiE '$(CROSSING_NAN)' $$log 2>/dev/null && echo "$$bench $$corner: a figure is not a number" >> $(CROSSINGS_DIR)/failed; \
 	    cp $$log $$out.log 2>/dev/null; \
 	    sed -e "s/^\([^ ]*\) = \(.*\)$$/$$bench,$$corner,\1,\2/" $$out.txt >> $(CROSSINGS_DIR)/figures.csv; \
 	  done; \
 	done
 	@if test -s $(CROSSINGS_DIR)/failed; then cat $(CROSSINGS_DIR)/failed; exit 1; fi
+
+# The adapt bench of signoff/lane.toml at the crossings, one corner at a time (10 to 20 minutes each).
+# Its figures land in adapt.CORNER.txt and adapt.csv, to be read against the lane's limits.
+crossings-adapt: netlists
+	@mkdir -p $(CROSSINGS_DIR)
+	@rm -f $(CROSSINGS_DIR)/adapt.failed
+	$(PYTHON) -m txlane.blocks $(CROSSINGS_DIR)/adapt.toml --adapt
+	@echo "corner,figure,value" > $(CROSSINGS_DIR)/adapt.csv
+	@for corner in $(CROSSINGS_ADAPT); do \
+	  echo "crossings-adapt: $$corner"; \
+	  log=$(CROSSINGS_DIR)/adapt.sim/spec/adapt/$$corner/run.log; \
+	  out=$(CROSSINGS_DIR)/adapt.$$corner; \
+	  signoff sim $(CROSSINGS_DIR)/adapt.toml adapt --corner $$corner --out $(CROSSINGS_DIR)/adapt.sim > $$out.out 2>&1 \
+	    || echo "adapt $$corner: bench failed" >> $(CROSSINGS_DIR)/adapt.failed; \
+	  grep -E '$(CROSSING_FIGURE)' $$log | sed -e 's/ *=  */ = /' > $$out.txt 2>/dev/null; \
+	  test -s $$out.txt || echo "adapt $$corner: no figures" >> $(CROSSINGS_DIR)/adapt.failed; \
+	  grep -qiE '$(CROSSING_NAN)' $$log 2>/dev/null && echo "adapt $$corner: a figure is not a number" >> $(CROSSINGS_DIR)/adapt.failed; \
+	  cp $$log $$out.log 2>/dev/null; \
+	  sed -e "s/^\([^ ]*\) = \(.*\)$$/$$corner,\1,\2/" $$out.txt >> $(CROSSINGS_DIR)/adapt.csv; \
+	done
+	@if test -s $(CROSSINGS_DIR)/adapt.failed; then cat $(CROSSINGS_DIR)/adapt.failed; exit 1; fi
