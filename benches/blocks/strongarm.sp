@@ -1,6 +1,8 @@
 strongarm block bench, trim steps and range referred to the shifter inputs
 
-.option method=gear
+* reltol 1e-4, because at fast_slow_passives the code 65 run stopped with timestep too small in the
+* shifter's follower at 2.47 us with the default 1e-3
+.option method=gear reltol=1e-4
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 

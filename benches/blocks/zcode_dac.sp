@@ -4,6 +4,12 @@ zcode_dac block bench, tail and repsink accuracy, settling and device limits und
 * the thick-oxide PMOS currents.
 .option method=gear trtol=3
 
+* The DC sweeps run with gmin at 1e-11 S. At slow_fast_passives the emitters of the off code
+* branches are held only by leakage, and at the default 1e-12 S every code point of every sweep
+* needed dynamic gmin stepping, and the sweeps took about 35 minutes. It moves those errors by
+* under 0.001%.
+.option gmin=1e-11
+
 * supplies: steady ones for the accuracy and load copies, and a 2 ns ramp from zero for the
 * settling copies. The ramp is eased at both ends, since ngspice stops on a timestep in the hot
 * fast corners with a plain linear ramp, and it starts at 10 mV, since the operating point of the
@@ -237,176 +243,181 @@ echo "repsink_err_beta1_pct = $beta1_err"
 echo "repsink_emitter_min_v = $&repsink_emitter_min_v"
 
 * power-up, code steps and the load copies, one run from zero
+* The transient runs at the default gmin and with reltol at 1e-4. With 1e-3, the kit's HBT
+* self-heating stopped the step at the end of the supply ramp at slow_fast_passives.
+option gmin=1e-12
+option reltol=1e-4
 tran 0.5n 2210n 0 0.5n
 let t_end = time[length(time) - 1]
 if t_end lt 2.2e-6
   echo "Error: transient stopped at $&t_end s"
-end
+else
 
 * settling, the last sample outside 1% of the final value
 * Each window ends at the next step, and its final value is the mean of its last 40 ns. The steps
 * are also timed to a quarter of an LSB (I_u/4), since one LSB is under 1% of these tails.
-let powerup_worst = 0
-let step1_worst = 0
-let step16_worst = 0
-let repsink_worst = 0
-let step1_fine = 0
-let step16_fine = 0
-foreach copy p q
-  let tail = -i(esel_$copy)
-  let sink = -i(ers_$copy)
-  let unit_now = i(viunit_$copy)
-  let unit = unit_now[length(unit_now) - 1]
-  foreach start 0 600 1000 1400 1800
-    let t0 = $start*1e-9
-    let t1 = t0 + 400e-9 + 200e-9*(t0 lt 1e-9)
-    let t_from = t1 - 40e-9
-    set from_v = "$&t_from"
-    set to_v = "$&t1"
-    meas tran final avg tail from=$from_v to=$to_v
-    meas tran sink_final avg sink from=$from_v to=$to_v
-    let window = (time gt t0)*(time le t1)
-    let settle = vecmax((time - t0)*(abs(tail - final) gt 0.01*final)*window)*1e9
-    let fine = vecmax((time - t0)*(abs(tail - final) gt 0.25*unit)*window)*1e9
-    let sink_settle = vecmax((time - t0)*(abs(sink - sink_final) gt 0.01*sink_final)*window)*1e9
-    let repsink_worst = (repsink_worst + sink_settle + abs(repsink_worst - sink_settle))/2
-    if $start = 0
-      let powerup_worst = (powerup_worst + settle + abs(powerup_worst - settle))/2
-    end
-    if $start = 600
-      let step1_worst = (step1_worst + settle + abs(step1_worst - settle))/2
-      let step1_fine = (step1_fine + fine + abs(step1_fine - fine))/2
-    end
-    if $start = 1000
-      let step1_worst = (step1_worst + settle + abs(step1_worst - settle))/2
-      let step1_fine = (step1_fine + fine + abs(step1_fine - fine))/2
-    end
-    if $start = 1400
-      let step16_worst = (step16_worst + settle + abs(step16_worst - settle))/2
-      let step16_fine = (step16_fine + fine + abs(step16_fine - fine))/2
-    end
-    if $start = 1800
-      let step16_worst = (step16_worst + settle + abs(step16_worst - settle))/2
-      let step16_fine = (step16_fine + fine + abs(step16_fine - fine))/2
+  let powerup_worst = 0
+  let step1_worst = 0
+  let step16_worst = 0
+  let repsink_worst = 0
+  let step1_fine = 0
+  let step16_fine = 0
+  foreach copy p q
+    let tail = -i(esel_$copy)
+    let sink = -i(ers_$copy)
+    let unit_now = i(viunit_$copy)
+    let unit = unit_now[length(unit_now) - 1]
+    foreach start 0 600 1000 1400 1800
+      let t0 = $start*1e-9
+      let t1 = t0 + 400e-9 + 200e-9*(t0 lt 1e-9)
+      let t_from = t1 - 40e-9
+      set from_v = "$&t_from"
+      set to_v = "$&t1"
+      meas tran final avg tail from=$from_v to=$to_v
+      meas tran sink_final avg sink from=$from_v to=$to_v
+      let window = (time gt t0)*(time le t1)
+      let settle = vecmax((time - t0)*(abs(tail - final) gt 0.01*final)*window)*1e9
+      let fine = vecmax((time - t0)*(abs(tail - final) gt 0.25*unit)*window)*1e9
+      let sink_settle = vecmax((time - t0)*(abs(sink - sink_final) gt 0.01*sink_final)*window)*1e9
+      let repsink_worst = (repsink_worst + sink_settle + abs(repsink_worst - sink_settle))/2
+      if $start = 0
+        let powerup_worst = (powerup_worst + settle + abs(powerup_worst - settle))/2
+      end
+      if $start = 600
+        let step1_worst = (step1_worst + settle + abs(step1_worst - settle))/2
+        let step1_fine = (step1_fine + fine + abs(step1_fine - fine))/2
+      end
+      if $start = 1000
+        let step1_worst = (step1_worst + settle + abs(step1_worst - settle))/2
+        let step1_fine = (step1_fine + fine + abs(step1_fine - fine))/2
+      end
+      if $start = 1400
+        let step16_worst = (step16_worst + settle + abs(step16_worst - settle))/2
+        let step16_fine = (step16_fine + fine + abs(step16_fine - fine))/2
+      end
+      if $start = 1800
+        let step16_worst = (step16_worst + settle + abs(step16_worst - settle))/2
+        let step16_fine = (step16_fine + fine + abs(step16_fine - fine))/2
+      end
     end
   end
-end
-echo "powerup_settle_ns = $&powerup_worst"
-echo "step1_settle_ns = $&step1_worst"
-echo "step16_settle_ns = $&step16_worst"
-echo "repsink_settle_ns = $&repsink_worst"
-echo "step1_quarter_lsb_ns = $&step1_fine"
-echo "step16_quarter_lsb_ns = $&step16_fine"
+  echo "powerup_settle_ns = $&powerup_worst"
+  echo "step1_settle_ns = $&step1_worst"
+  echo "step16_settle_ns = $&step16_worst"
+  echo "repsink_settle_ns = $&repsink_worst"
+  echo "step1_quarter_lsb_ns = $&step1_fine"
+  echo "step16_quarter_lsb_ns = $&step16_fine"
 
 * device limits, every copy that runs in the transient, from 200 ns on in the power-up copies
 * Conducting V_CE is read on one device of each matched group. The code and beta DACs are bounded
 * from above by their summing nodes. Thin-oxide NMOS have source and bulk on vss and thick-oxide PMOS
 * on vcc, so their worst pairs are the node voltages below.
-let supply_l = v(vccs)
-let supply_m = v(vccs)
-let supply_p = v(vcc)
-let supply_q = v(vcc)
-let logic_l = v(vdds)
-let logic_m = v(vdds)
-let logic_p = v(vdd)
-let logic_q = v(vdd)
-let judged_l = time ge 0
-let judged_m = time ge 0
-let judged_p = time ge 200n
-let judged_q = time ge 200n
-let hbt_worst = 0
-let thin_worst = 0
-let thick_db_worst = 0
-let thick_dg_worst = 0
-let violations = 0
-foreach copy l m p q
-  let judged = judged_$copy
-  let supply = supply_$copy
-  let logic = logic_$copy
-  let t75 = v(t75_$copy)
-  let t50 = v(t50_$copy)
-  let rs = v(rs_$copy)
-  let vce = vector(16)
-  let vce[0] = vecmax((t75 - v(xdac_{$copy}.e75_0))*(@q.xdac_{$copy}.xq75_0.qnpn13g2v[ic] gt 1e-6)*judged)
-  let vce[1] = vecmax((t50 - v(xdac_{$copy}.e50_0))*(@q.xdac_{$copy}.xq50_0.qnpn13g2v[ic] gt 1e-6)*judged)
-  let vce[2] = vecmax((t75 - v(xdac_{$copy}.ek75))*(@q.xdac_{$copy}.xqk75.qnpn13g2v[ic] gt 1e-6)*judged)
-  let vce[3] = vecmax((t50 - v(xdac_{$copy}.ek50))*(@q.xdac_{$copy}.xqk50.qnpn13g2v[ic] gt 1e-6)*judged)
-  let vce[4] = vecmax((rs - v(xdac_{$copy}.pb))*(@q.xdac_{$copy}.xqrs.qnpn13g2v[ic] gt 1e-6)*judged)
-  let vce[5] = vecmax((supply - v(xdac_{$copy}.bn))*judged)
-  let vce[6] = vecmax((supply - v(xdac_{$copy}.bt))*judged)
-  let vce[7] = vecmax((supply - v(xdac_{$copy}.bb))*judged)
-  let vce[8] = vecmax((v(xdac_{$copy}.rt) - v(xdac_{$copy}.etr))*judged)
-  let vce[9] = vecmax((v(iunit_{$copy}) - v(xdac_{$copy}.enr))*judged)
-  let vce[10] = vecmax((v(xdac_{$copy}.rb) - v(xdac_{$copy}.ebr))*judged)
-  let vce[11] = vecmax(v(xdac_{$copy}.sum)*judged)
-  let vce[12] = vecmax(v(xdac_{$copy}.pb)*judged)
-  let vce[13] = vecmax((v(xdac_{$copy}.sum) - v(xdac_{$copy}.eka))*judged)
-  let vce[14] = vecmax((supply - v(xdac_{$copy}.rt))*(@q.xdac_{$copy}.xqct.qnpn13g2v[ic] gt 1e-6)*judged)
-  let vce[15] = vecmax((supply - v(xdac_{$copy}.rb))*(@q.xdac_{$copy}.xqcb.qnpn13g2v[ic] gt 1e-6)*judged)
-  let worst = vecmax(vce)
-  let hbt_worst = (hbt_worst + worst + abs(hbt_worst - worst))/2
-  let violations = violations + mean(vce gt 2.2)*length(vce)
+  let supply_l = v(vccs)
+  let supply_m = v(vccs)
+  let supply_p = v(vcc)
+  let supply_q = v(vcc)
+  let logic_l = v(vdds)
+  let logic_m = v(vdds)
+  let logic_p = v(vdd)
+  let logic_q = v(vdd)
+  let judged_l = time ge 0
+  let judged_m = time ge 0
+  let judged_p = time ge 200n
+  let judged_q = time ge 200n
+  let hbt_worst = 0
+  let thin_worst = 0
+  let thick_db_worst = 0
+  let thick_dg_worst = 0
+  let violations = 0
+  foreach copy l m p q
+    let judged = judged_$copy
+    let supply = supply_$copy
+    let logic = logic_$copy
+    let t75 = v(t75_$copy)
+    let t50 = v(t50_$copy)
+    let rs = v(rs_$copy)
+    let vce = vector(16)
+    let vce[0] = vecmax((t75 - v(xdac_{$copy}.e75_0))*(@q.xdac_{$copy}.xq75_0.qnpn13g2v[ic] gt 1e-6)*judged)
+    let vce[1] = vecmax((t50 - v(xdac_{$copy}.e50_0))*(@q.xdac_{$copy}.xq50_0.qnpn13g2v[ic] gt 1e-6)*judged)
+    let vce[2] = vecmax((t75 - v(xdac_{$copy}.ek75))*(@q.xdac_{$copy}.xqk75.qnpn13g2v[ic] gt 1e-6)*judged)
+    let vce[3] = vecmax((t50 - v(xdac_{$copy}.ek50))*(@q.xdac_{$copy}.xqk50.qnpn13g2v[ic] gt 1e-6)*judged)
+    let vce[4] = vecmax((rs - v(xdac_{$copy}.pb))*(@q.xdac_{$copy}.xqrs.qnpn13g2v[ic] gt 1e-6)*judged)
+    let vce[5] = vecmax((supply - v(xdac_{$copy}.bn))*judged)
+    let vce[6] = vecmax((supply - v(xdac_{$copy}.bt))*judged)
+    let vce[7] = vecmax((supply - v(xdac_{$copy}.bb))*judged)
+    let vce[8] = vecmax((v(xdac_{$copy}.rt) - v(xdac_{$copy}.etr))*judged)
+    let vce[9] = vecmax((v(iunit_{$copy}) - v(xdac_{$copy}.enr))*judged)
+    let vce[10] = vecmax((v(xdac_{$copy}.rb) - v(xdac_{$copy}.ebr))*judged)
+    let vce[11] = vecmax(v(xdac_{$copy}.sum)*judged)
+    let vce[12] = vecmax(v(xdac_{$copy}.pb)*judged)
+    let vce[13] = vecmax((v(xdac_{$copy}.sum) - v(xdac_{$copy}.eka))*judged)
+    let vce[14] = vecmax((supply - v(xdac_{$copy}.rt))*(@q.xdac_{$copy}.xqct.qnpn13g2v[ic] gt 1e-6)*judged)
+    let vce[15] = vecmax((supply - v(xdac_{$copy}.rb))*(@q.xdac_{$copy}.xqcb.qnpn13g2v[ic] gt 1e-6)*judged)
+    let worst = vecmax(vce)
+    let hbt_worst = (hbt_worst + worst + abs(hbt_worst - worst))/2
+    let violations = violations + mean(vce gt 2.2)*length(vce)
 
-  let thin = vector(23)
-  let thin[0] = vecmax(v(xdac_{$copy}.snr)*judged)
-  let thin[1] = vecmax(v(xdac_{$copy}.sn0)*judged)
-  let thin[2] = vecmax(v(xdac_{$copy}.sn1)*judged)
-  let thin[3] = vecmax(v(xdac_{$copy}.sn2)*judged)
-  let thin[4] = vecmax(v(xdac_{$copy}.sn3)*judged)
-  let thin[5] = vecmax(v(xdac_{$copy}.sn4)*judged)
-  let thin[6] = vecmax(v(xdac_{$copy}.sn5)*judged)
-  let thin[7] = vecmax(v(xdac_{$copy}.sn6)*judged)
-  let thin[8] = vecmax(v(xdac_{$copy}.sn7)*judged)
-  let thin[9] = vecmax(v(xdac_{$copy}.str)*judged)
-  let thin[10] = vecmax(v(xdac_{$copy}.s75)*judged)
-  let thin[11] = vecmax(v(xdac_{$copy}.s50)*judged)
-  let thin[12] = vecmax(v(xdac_{$copy}.sbr)*judged)
-  let thin[13] = vecmax(v(xdac_{$copy}.sb0)*judged)
-  let thin[14] = vecmax(v(xdac_{$copy}.sb1)*judged)
-  let thin[15] = vecmax(v(xdac_{$copy}.sb2)*judged)
-  let thin[16] = vecmax(v(xdac_{$copy}.sb3)*judged)
-  let thin[17] = vecmax(v(xdac_{$copy}.sb4)*judged)
-  let thin[18] = vecmax(v(xdac_{$copy}.sb5)*judged)
-  let thin[19] = vecmax(v(xdac_{$copy}.sb6)*judged)
-  let thin[20] = vecmax(v(xdac_{$copy}.modeb)*judged)
-  let thin[21] = vecmax(logic*judged)
-  let thin[22] = vecmax(abs(v(xdac_{$copy}.s75) - v(xdac_{$copy}.modeb))*judged)
-  let worst = vecmax(thin)
-  let thin_worst = (thin_worst + worst + abs(thin_worst - worst))/2
-  let violations = violations + mean(thin gt 1.6)*length(thin)
+    let thin = vector(23)
+    let thin[0] = vecmax(v(xdac_{$copy}.snr)*judged)
+    let thin[1] = vecmax(v(xdac_{$copy}.sn0)*judged)
+    let thin[2] = vecmax(v(xdac_{$copy}.sn1)*judged)
+    let thin[3] = vecmax(v(xdac_{$copy}.sn2)*judged)
+    let thin[4] = vecmax(v(xdac_{$copy}.sn3)*judged)
+    let thin[5] = vecmax(v(xdac_{$copy}.sn4)*judged)
+    let thin[6] = vecmax(v(xdac_{$copy}.sn5)*judged)
+    let thin[7] = vecmax(v(xdac_{$copy}.sn6)*judged)
+    let thin[8] = vecmax(v(xdac_{$copy}.sn7)*judged)
+    let thin[9] = vecmax(v(xdac_{$copy}.str)*judged)
+    let thin[10] = vecmax(v(xdac_{$copy}.s75)*judged)
+    let thin[11] = vecmax(v(xdac_{$copy}.s50)*judged)
+    let thin[12] = vecmax(v(xdac_{$copy}.sbr)*judged)
+    let thin[13] = vecmax(v(xdac_{$copy}.sb0)*judged)
+    let thin[14] = vecmax(v(xdac_{$copy}.sb1)*judged)
+    let thin[15] = vecmax(v(xdac_{$copy}.sb2)*judged)
+    let thin[16] = vecmax(v(xdac_{$copy}.sb3)*judged)
+    let thin[17] = vecmax(v(xdac_{$copy}.sb4)*judged)
+    let thin[18] = vecmax(v(xdac_{$copy}.sb5)*judged)
+    let thin[19] = vecmax(v(xdac_{$copy}.sb6)*judged)
+    let thin[20] = vecmax(v(xdac_{$copy}.modeb)*judged)
+    let thin[21] = vecmax(logic*judged)
+    let thin[22] = vecmax(abs(v(xdac_{$copy}.s75) - v(xdac_{$copy}.modeb))*judged)
+    let worst = vecmax(thin)
+    let thin_worst = (thin_worst + worst + abs(thin_worst - worst))/2
+    let violations = violations + mean(thin gt 1.6)*length(thin)
 
-  let thick = vector(3)
-  let thick[0] = vecmax((supply - v(xdac_{$copy}.sum))*judged)
-  let thick[1] = vecmax((supply - v(xdac_{$copy}.rt))*judged)
-  let thick[2] = vecmax((supply - v(xdac_{$copy}.rb))*judged)
-  let worst = vecmax(thick)
-  let thick_db_worst = (thick_db_worst + worst + abs(thick_db_worst - worst))/2
-  let violations = violations + mean(thick gt 1.6)*length(thick)
-  let gate_drain = vector(2)
-  let gate_drain[0] = vecmax(abs(v(xdac_{$copy}.sum) - v(xdac_{$copy}.rt))*judged)
-  let gate_drain[1] = vecmax(abs(v(xdac_{$copy}.sum) - v(xdac_{$copy}.rb))*judged)
-  let worst = vecmax(gate_drain)
-  let thick_dg_worst = (thick_dg_worst + worst + abs(thick_dg_worst - worst))/2
-  let violations = violations + mean(gate_drain gt 3.0)*length(gate_drain)
-end
-echo "hbt_vce_max_v = $&hbt_worst"
-echo "mos_thin_max_v = $&thin_worst"
-echo "mos_thick_bulk_max_v = $&thick_db_worst"
-echo "mos_thick_gate_drain_max_v = $&thick_dg_worst"
-echo "soa_violations = $&violations"
+    let thick = vector(3)
+    let thick[0] = vecmax((supply - v(xdac_{$copy}.sum))*judged)
+    let thick[1] = vecmax((supply - v(xdac_{$copy}.rt))*judged)
+    let thick[2] = vecmax((supply - v(xdac_{$copy}.rb))*judged)
+    let worst = vecmax(thick)
+    let thick_db_worst = (thick_db_worst + worst + abs(thick_db_worst - worst))/2
+    let violations = violations + mean(thick gt 1.6)*length(thick)
+    let gate_drain = vector(2)
+    let gate_drain[0] = vecmax(abs(v(xdac_{$copy}.sum) - v(xdac_{$copy}.rt))*judged)
+    let gate_drain[1] = vecmax(abs(v(xdac_{$copy}.sum) - v(xdac_{$copy}.rb))*judged)
+    let worst = vecmax(gate_drain)
+    let thick_dg_worst = (thick_dg_worst + worst + abs(thick_dg_worst - worst))/2
+    let violations = violations + mean(gate_drain gt 3.0)*length(gate_drain)
+  end
+  echo "hbt_vce_max_v = $&hbt_worst"
+  echo "mos_thin_max_v = $&thin_worst"
+  echo "mos_thick_bulk_max_v = $&thick_db_worst"
+  echo "mos_thick_gate_drain_max_v = $&thick_dg_worst"
+  echo "soa_violations = $&violations"
 
 * stack under the FFE peaks
 * The tail current is read between the pair and the DAC. Its mean over the toggling is compared with
 * the mean before, since the pair charges and discharges the tail node on every edge.
-let peaks = (time ge 2200.1n)*(time le 2210n)
-let before = (time ge 2150n)*(time lt 2200n)
-let tail_l = i(v.xpairs_l.vmeas75)
-let tail_before = mean(tail_l*before)/mean(before)
-let tail_toggling = mean(tail_l*peaks)/mean(peaks)
-let tail75_mean_shift_pct = 100*(tail_toggling/tail_before - 1)
-let tail75_min_v = vecmin(v(t75_l) + 5*(1 - peaks))
-let tail50_min_v = vecmin(v(t50_m) + 5*(1 - (time ge 2205n)))
-echo "tail75_min_v = $&tail75_min_v"
-echo "tail50_min_v = $&tail50_min_v"
-echo "tail75_mean_shift_pct = $&tail75_mean_shift_pct"
+  let peaks = (time ge 2200.1n)*(time le 2210n)
+  let before = (time ge 2150n)*(time lt 2200n)
+  let tail_l = i(v.xpairs_l.vmeas75)
+  let tail_before = mean(tail_l*before)/mean(before)
+  let tail_toggling = mean(tail_l*peaks)/mean(peaks)
+  let tail75_mean_shift_pct = 100*(tail_toggling/tail_before - 1)
+  let tail75_min_v = vecmin(v(t75_l) + 5*(1 - peaks))
+  let tail50_min_v = vecmin(v(t50_m) + 5*(1 - (time ge 2205n)))
+  echo "tail75_min_v = $&tail75_min_v"
+  echo "tail50_min_v = $&tail50_min_v"
+  echo "tail75_mean_shift_pct = $&tail75_mean_shift_pct"
+end
 .endc
