@@ -6,9 +6,10 @@ CROSSING_BENCHES ?= $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 CROSSINGS_DIR ?= build/crossings
 CROSSINGS_ADAPT ?= slow_cold fast_hot_low slow_fast_passives fast_slow_passives
 
-# figures as ngspice's echo prints them (name = value) and as its .meas prints them (name   =  value)
-CROSSING_FIGURE := ^[A-Za-z_][A-Za-z0-9_]* +=  ?[-+0-9.eE]+$$
-CROSSING_NAN := ^[A-Za-z_][A-Za-z0-9_]* +=  ?[-+]?(nan|inf)
+# figures as ngspice's echo prints them (name = value) and as its .meas prints them (name   =  value,
+# or name=  value for names of 20 characters or more)
+CROSSING_FIGURE := ^[A-Za-z_][A-Za-z0-9_]* *=  ?[-+0-9.eE]+$$
+CROSSING_NAN := ^[A-Za-z_][A-Za-z0-9_]* *=  ?[-+]?(nan|inf)
 
 .PHONY: crossings crossings-adapt
 
