@@ -35,7 +35,8 @@ crossings: netlists
 	@if test -s $(CROSSINGS_DIR)/failed; then cat $(CROSSINGS_DIR)/failed; exit 1; fi
 
 # The adapt bench of signoff/lane.toml at the crossings, one corner at a time (10 to 20 minutes each).
-# Its figures land in adapt.CORNER.txt and adapt.csv, to be read against the lane's limits.
+# Its figures land in adapt.CORNER.txt and adapt.csv, to be read against the lane's limits. Each corner
+# gets its own output folder, because signoff clears the folder it is given.
 crossings-adapt: netlists
 	@mkdir -p $(CROSSINGS_DIR)
 	@rm -f $(CROSSINGS_DIR)/adapt.failed
@@ -43,9 +44,9 @@ crossings-adapt: netlists
 	@echo "corner,figure,value" > $(CROSSINGS_DIR)/adapt.csv
 	@for corner in $(CROSSINGS_ADAPT); do \
 	  echo "crossings-adapt: $$corner"; \
-	  log=$(CROSSINGS_DIR)/adapt.sim/spec/adapt/$$corner/run.log; \
+	  log=$(CROSSINGS_DIR)/adapt.$$corner.sim/spec/adapt/$$corner/command.log; \
 	  out=$(CROSSINGS_DIR)/adapt.$$corner; \
-	  signoff sim $(CROSSINGS_DIR)/adapt.toml adapt --corner $$corner --out $(CROSSINGS_DIR)/adapt.sim > $$out.out 2>&1 \
+	  signoff sim $(CROSSINGS_DIR)/adapt.toml adapt --corner $$corner --out $$out.sim > $$out.out 2>&1 \
 	    || echo "adapt $$corner: bench failed" >> $(CROSSINGS_DIR)/adapt.failed; \
 	  grep -E '$(CROSSING_FIGURE)' $$log | sed -e 's/ *=  */ = /' > $$out.txt 2>/dev/null; \
 	  test -s $$out.txt || echo "adapt $$corner: no figures" >> $(CROSSINGS_DIR)/adapt.failed; \
