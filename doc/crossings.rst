@@ -34,6 +34,19 @@ two halves on two cores (``cml_latch`` and ``ser2_cmos``, then the other five). 
 comes from the same target with ``CROSSINGS=typ``. On a shared machine ``cml_latch`` took about
 6 minutes a corner and ``ser32to8`` about 4, and the rest under 3.
 
+The figures are read from each run's log in both forms that ngspice prints them, ``name = value``
+from ``echo`` and the padded form of ``.meas``. A figure printed as nan or inf is listed as a failure.
+
+``make crossings-adapt`` runs the adapt bench of ``signoff/lane.toml`` at the crossings named in
+``CROSSINGS_ADAPT`` (``slow_cold``, ``fast_hot_low`` and the two passives crossings unless told
+otherwise), one corner after the other. Note that the bench itself runs two ngspice at once in its
+transistor runs. Its configuration, ``build/crossings/adapt.toml``, is written by ``python3 -m
+txlane.blocks build/crossings/adapt.toml --adapt``: those corners of ``benches/corners.toml``, the
+library of ``signoff/lane.toml`` and its adapt bench unchanged, and no limits. Each corner runs in its
+own folder, ``adapt.CORNER.sim``, because signoff clears the folder it is given. The figures land in
+``adapt.CORNER.txt`` and ``adapt.csv`` and are read against the lane's limits by hand. A corner takes
+10 to 20 minutes.
+
 What counts as working
 ----------------------
 
@@ -54,14 +67,42 @@ mux8to2       no bit errors on E and O, an open eye at the ffe_mux latches
 ffe_mux       no tap errors against b(k+1), b(k), b(k-1), an open eye at the predriver inputs
 predriver     swing near 350 mV, no conducting HBT over its limit here or in the main tap it drives,
               MOS drains under 1.6 V
+tail DACs     every code step within 1% of its final value inside one tracking decision (eight
+              comparator periods, 409.6 ns), and ``tail_dac11`` within 1% inside the lane's 200 ns
+              operating point from power-up
+zcode_dac     the selected tail settled as for the tail DACs, tail and repsink errors and the mean
+              tail shift while SDO toggles within the 5% of the lane's termination row, no device over
+              its limit, and the 75 ohm tail node above the mirror's 0.35 V under the FFE peaks
+lp_filter     tau at most 140 ns (1.4 times the nominal 100 ns), so that a tracking decision spans
+              about 3 tau, and the tap capacitance well inside the 25 fF that the pad's budget gives
+              the filter tap and its route
+lvl_shift     gain between 0.4 and 1 from vcc - 1.1 V to vcc - 0.1 V, and the output at the match level
+              (vcc - 0.93 V) inside the comparator's 0.6 to 0.9 V
+strongarm     trim range of at least -120 to +120 mV at the pad, and the steps from 63 to 64 and 64 to
+              65 and the mean step above zero and at most 4 mV
+lvl_up        the switch on within a few nanoseconds and off well inside the 614 ns of release, outb
+              within 20 mV of ground and of vcc, the cascode under 2.2 V while it conducts and the
+              thin-oxide M1 drain under 1.6 V
+adapt         every printed figure inside the lane's limits
 ============  =====================================================================================
+
+The 1% band is about one step of n at lock (Z_out follows 1/n, and n is near 108 at 75 ohm). The
+steps are also timed to a quarter of an LSB, which is printed but not judged.
 
 Results
 -------
 
-Every block works and meets its limits at all five crossings. The one failure met on the way was the
-main tap's pad-side device over vce_max at ``slow_cold_high`` and ``fast_slow_passives``, which the
-new predriver mends (see Failures).
+The serialiser, the CML tree and the predriver work and meet their limits at all five crossings. The
+one failure met on the way was the main tap's pad-side device over vce_max at ``slow_cold_high`` and
+``fast_slow_passives``, which the new predriver mends (see Failures).
+
+The termination DAC, the tail DACs and the calibration cells were run later, on the commits named in
+their sections. They work at every crossing by the rules above, except ``zcode_dac`` at
+``slow_fast_passives``, whose mean 75 ohm tail falls 11.7% while SDO toggles. The adapt bench at four
+crossings meets every limit but two, the small-signal return loss (6.50 to 7.63 dB) everywhere and
+the safe-operating count (2) at ``slow_cold`` and ``fast_slow_passives``. Three benches stopped
+or misread on the way on numerical hazards (the kit's HBT model with self-heating, leakage-held nodes
+at 100 C, trapezoidal integration), and those were mended in the benches (see Failures).
 
 Serialiser (ps unless named)
 
@@ -138,6 +179,154 @@ The 50 ohm mode (main code 127) raises Q1 by at most 8 mV at the crossings. The 
 ``pad_esd`` come from the predriver bench, which loads SDO with it. The diodes leak under 15 pA over the
 SDO range at every corner.
 
+Termination DAC
+
+The ``zcode_dac`` bench at the two passives crossings, which were missing from the termination bias
+page. ``fast_slow_passives`` ran on commit 8db7a8d, ``slow_fast_passives`` on commit cc1fb65, whose
+bench sweeps at gmin 1e-11 and runs its transient at reltol 1e-4 (see Failures). On the first bench
+``slow_fast_passives`` gave the same DC rows within 0.01% and 0.01 uA before its transient stopped.
+The columns are those of the termination bias page.
+
+=====================================  ==================  ==================
+figure                                 slow_fast_passives  fast_slow_passives
+=====================================  ==================  ==================
+I_u (uA)                               42.0                25.3
+tail error, n 60 to 255 (%)            -1.73 to 0.27       -0.93 to 0.57
+bleed (uA)                             10.9 to 11.7        6.4 to 8.0
+repsink error, beta 59 to 127 (%)      -2.00 to -0.81      -0.37 to 0.09
+repsink error at beta code 1 (%)       0.95                0.32
+repsink emitter min (V)                0.57                0.71
+power-up to 1% (ns)                    54                  66
+16-code step to 1% (ns)                21                  26
+1 and 16 codes to I_u/4 (ns)           11 to 34            12 to 41
+max conducting V_CE (V)                2.07                2.14
+max thin MOS (V)                       1.15                1.27
+max PMOS V_DB (V)                      1.50                1.47
+violations                             0                   0
+tail75 min (V)                         0.39                0.62
+mean tail shift while SDO toggles (%)  -11.7               2.8
+=====================================  ==================  ==================
+
+Both settle well inside 200 ns from power-up and inside one tracking decision after a step, and no
+device is over its limit. The 75 ohm tail node keeps 38 mV above the mirror's 0.35 V at
+``slow_fast_passives``. There the mean tail falls by 11.7% under the FFE peaks, more than twice the
+5% of the termination row, so the block does not work at that crossing (see Failures).
+
+Tail DACs
+
+Settling in ``benches/blocks/tail_dac.sp`` (commit 76134a9). Each DAC starts from a 2 ns supply ramp
+at its first code and then takes four code steps 500 ns apart. The codes are 8, 31, 15, 16, 15 for
+``tail_dac5``, 30, 63, 31, 32, 31 for ``tail_dac6``, 86, 127, 63, 64, 63 for ``tail_dac7`` and 839,
+835, 1023, 1024, 1023 for ``tail_dac11`` (839 to 835 is one step of n at 86 main codes), with out held
+at 0.75 vdd. A time is the last sample outside the band around the mean of the window's last 40 ns,
+read on 1 ns steps, and the step rows give the worst of the four steps. The final error is the worst
+of the five final values against code times LSB (125 uA, or 3.906 uA for ``tail_dac11``), and shows
+that each copy was running. On an ideal RC of 20 ns in the same run the measure reads 91.2 to 92.0 ns
+for 92.1 ns and 77.3 to 78.1 ns for 78.2 ns, up to one step early, as a last sample outside should.
+
+============================  ==========  ==========  ==============  ============  ==================  ==================
+figure (ns unless named)      typ         slow_cold   slow_cold_high  fast_hot_low  slow_fast_passives  fast_slow_passives
+============================  ==========  ==========  ==============  ============  ==================  ==================
+tail_dac5 power-up to 1%      88          94          86              101           106                 82
+tail_dac5 power-up to LSB/4   73          78          73              81            86                  69
+tail_dac5 steps to 1%         37          34          31              48            48                  31
+tail_dac5 steps to LSB/4      40          36          34              51            52                  33
+tail_dac5 final error (%)     0.28        1.04        0.23            2.23          0.68                0.55
+tail_dac6 power-up to 1%      159         163         152             181           192                 145
+tail_dac6 power-up to LSB/4   164         167         156             188           198                 149
+tail_dac6 steps to 1%         66          61          58              85            86                  57
+tail_dac6 steps to LSB/4      87          81          77              112           112                 76
+tail_dac6 final error (%)     0.15        1.05        0.23            1.97          0.70                0.49
+tail_dac7 power-up to 1%      226         243         240             240           250                 231
+tail_dac7 power-up to LSB/4   270         289         285             289           298                 276
+tail_dac7 steps to 1%         58          49          50              86            83                  51
+tail_dac7 steps to LSB/4      95          75          75              135           136                 75
+tail_dac7 final error (%)     0.79        0.44        0.59            1.75          1.10                0.96
+tail_dac11 power-up to 1%     112         136         121             102           113                 111
+tail_dac11 power-up to LSB/4  174         214         189             165           174                 180
+tail_dac11 steps to 1%        6           7           6               5             3                   7
+tail_dac11 steps to LSB/4     74          87          80              75            72                  81
+tail_dac11 final error (%)    0.77        0.22        0.48            3.07          0.36                1.65
+RC check, 92.1 and 78.2       91.7, 77.8  91.8, 77.3  92.0, 78.1      91.8, 78.0    91.2, 78.0          91.8, 77.9
+============================  ==========  ==========  ==============  ============  ==================  ==================
+
+Every code step settles to 1% within 86 ns and to a quarter LSB within 136 ns, well inside a tracking
+decision, and ``tail_dac11`` comes within 1% of its code 136 ns after power-up at the latest
+(``slow_cold``), inside the 200 ns operating point. So the four DACs work at every crossing. Its
+quarter LSB takes 214 ns at ``slow_cold``. ``tail_dac7`` needs 226 to 250 ns to come within 1% from
+power-up, which is not judged here because the main code is held from reset, but the lane's operating
+point inherits it, as the termination bias page notes for the slow corner. The final errors are the
+DACs' own accuracy at out = 0.75 vdd, and the largest, 3.07% for ``tail_dac11`` and 2.23% for
+``tail_dac5``, are at ``fast_hot_low``.
+
+These runs were made on commit 76134a9, where the DC rows ran after the settling transient. Those DC
+rows are not used (see Failures). On commit 2836bfa, which runs them first, the settling figures at typ
+are the same to the last digit printed.
+
+Calibration cells
+
+The cell benches at the crossings (``make crossings CROSSING_BENCHES="lp_filter lvl_shift lvl_up
+strongarm"``) on commit 8db7a8d, except the ``strongarm`` rows at ``fast_slow_passives``, which
+come from its bench at reltol 1e-4 on commit cc1fb65 (see Failures). The typical and lane-corner
+figures are on the calibration path's page.
+
+==============================================  ==============  ==============  ==============  ==================  ==================
+figure                                          slow_cold       slow_cold_high  fast_hot_low    slow_fast_passives  fast_slow_passives
+==============================================  ==============  ==============  ==============  ==================  ==================
+filter tau (ns)                                 137.6           137.5           54.3            53.6                139.1
+filter capacitance at the tap, 5 GHz (fF)       1.52            1.52            1.52            1.52                1.52
+base-current drop in the filter (mV)            6.0             9.6             2.8             8.9                 3.0
+shifter gain at the match level                 0.445           0.458           0.445           0.443               0.458
+shifter gain from vcc - 1.1 V to vcc - 0.1 V    0.419 to 0.469  0.449 to 0.470  0.428 to 0.466  0.425 to 0.466      0.450 to 0.470
+shifter output at vcc - 1.1, - 0.93, - 0.1 (V)  0.62, 0.70,     0.77, 0.85,     0.68, 0.75,     0.67, 0.75,         0.78, 0.86,
+                                                1.08            1.24            1.13            1.13                1.24
+trip at the pad at code 0 and 127 (mV)          -179.2, +166.0  -185.3, +178.3  -176.6, +167.0  -178.2, +168.0      -185.3, +178.3
+trim step 63 to 64 and 64 to 65 (mV)            2.39, 2.90      2.80, 2.90      2.28, 2.90      2.18, 2.69          3.00, 2.80
+mean trim step over the 127 codes (mV)          2.72            2.86            2.71            2.73                2.86
+switch on and off after cal_short (ns)          1.14, 56.5      0.95, 58.6      1.14, 30.1      1.58, 28.3          0.70, 62.3
+outb low (mV), high below vcc (uV)              9.9, 25         9.7, 26         13.1, 20        16.3, 17            8.6, 25
+lvl_up cascode V_CE while conducting (V)        1.84            1.94            1.70            1.72                1.95
+lvl_up M1 drain (V)                             1.18            1.30            1.19            1.19                1.29
+==============================================  ==============  ==============  ==============  ==================  ==================
+
+All four cells work at every crossing. The filter comes closest, at 139.1 ns of tau at
+``fast_slow_passives`` (rhigh at 0 C and wcs), within 1% of the 140 ns rule, and it is fastest with
+fast passives at 100 C (53.6 ns), below the fast corner's 68.6 ns. Both go into the model through the
+adapt bench's own filter measurement. The shifter output at the match level spans 0.70 to 0.86 V, and
+the trim covers at least -176.6 to +166.0 mV with every measured step between 2.18 and 3.00 mV.
+
+Adapt bench
+
+The lane's adapt bench at four crossings, ``make crossings-adapt`` on commit aec753e, one corner after
+the other, each in 6 to 9 minutes. The figures are the bench's own, read against the lane's limits.
+
+========================================  ============  =========  ============  ==================  ==================
+figure                                    limit         slow_cold  fast_hot_low  slow_fast_passives  fast_slow_passives
+========================================  ============  =========  ============  ==================  ==================
+launch amplitude, FFE off, 75 ohm (mVpp)  720 to 880    809.6      819.0         811.7               814.8
+Z_out at 100 MHz, 75 ohm (ohm)            67.5 to 82.5  77.9       74.2          79.6                73.2
+Z_out at 100 MHz, 50 ohm (ohm)            45 to 55      51.0       48.1          52.8                47.1
+return loss to 5 GHz, 75 ohm (dB)         at least 8    6.99       7.39          6.50                7.63
+return loss for a 150 mV wave (dB)        at least 8    13.6       17.6          14.6                14.7
+the same at 50 ohm (dB)                                 14.4       18.1          15.3                16.1
+devices over a safe-operating limit       0             2          0             0                   2
+adaptation settling (us)                  at most 200   27.1       27.1          27.1                27.1
+total jitter, PRBS31 (UI)                 at most 0.6   0.525      0.460         0.423               0.473
+open load and 25 ohm flags                1             1, 1       1, 1          1, 1                1, 1
+n at lock, 75 and 50 ohm                                130, 201   91, 137       85, 131             136, 207
+FFE codes main, pre, post                               63, 1, 32  62, 1, 33     59, 2, 35           62, 2, 32
+========================================  ============  =========  ============  ==================  ==================
+
+The launch, Z_out in both modes, the wave return loss, the settling, the jitter and both flags meet
+their limits at all four crossings. Two rows do not. The small-signal return loss is 6.50 to 7.63 dB,
+under its 8 dB, as at typ (7.56) and slow (6.63) in the CI run. The safe-operating count is 2 at
+``slow_cold`` and ``fast_slow_passives``, the two crossings with the slow resistor corner at 0 C. In
+the open-load stress run (all taps at one) the REP-side termination devices Q15 and Q17 of
+``out_stage`` (npn13G2v) reach a V_CE of 2.28 and 2.24 V at ``slow_cold`` and 2.42 and 2.38 V at
+``fast_slow_passives``, over the model's 2.2 V. At ``slow_fast_passives`` the first run's folder was
+cleared by the next corner's, and the run above repeats it with the same figures wherever both
+printed them.
+
 Failures
 --------
 
@@ -170,10 +359,56 @@ from 23 to 28 mV. At the fast corner the pad-side tap base sits 23 mV further ab
 86 codes) and 31 mV further at the FFE peak in the first output stage bench (0.57 V), because the
 whole drop now scales with rppd and the fast corner has the low resistor corner.
 
+**zcode_dac bench stopped at slow_fast_passives.** The first run's transient stopped at 2.17 ns with
+timestep too small on the thermal node of the ``cgm_bias`` start-up follower, at the end of the 2 ns
+supply ramp, and before that every code point of its ten DC sweeps needed dynamic gmin stepping, so
+the sweeps alone took about 35 minutes. Neither is a fault of the circuit that we could find. With
+one settling copy alone the stop is erratic with the ramp (ramps of 3, 4 and 10 ns run, 2 and 5 ns
+stop, and so does a 0.1 ns step limit). It runs with trap integration or with reltol 1e-4, with the
+tail at 100 ns within 0.1% of the 10 ns ramp's (4514 uA), and with self-heating off in every HBT. The
+gmin stepping comes from
+the emitters of the off code branches, which only leakage holds at 100 C (the code 1 branch at code 73
+moves 1.8 mV between gmin 1e-12 and 1e-11 S). The accuracy copy alone needs it too, with self-heating
+off and with 300 iterations a point, and at gmin 1e-11 it does not, and the errors move by under
+0.001%. The bench now sweeps at gmin 1e-11 and runs its transient at reltol 1e-4 and the default gmin,
+and prints no transient figures after a stopped transient (the first run printed settling times of
+2.17 ns). It then took 8 minutes at ``slow_fast_passives``.
+
+**zcode_dac mean tail falls 11.7% at slow_fast_passives.** In the load copy at code 160 the mean 75 ohm
+tail over the isolated FFE peaks is 11.7% below its mean before them. The same copy run alone at the
+first bench's reltol of 1e-3 gives 11.2%, so it is the circuit and not the mend. The termination bias
+page has +0.1 to +6.0% at the other corners and crossings, and ``fast_slow_passives`` gives +2.8%. This
+is outside the 5% of the termination row. It is not mended here, since the cell is not this page's,
+and the lane has not run at this crossing to show what the loop makes of it.
+
+**strongarm bench stopped at fast_slow_passives.** The code 65 run stopped at 2.47 us with timestep
+too small at the shifter follower's emitter, the hazard of the calibration path's page. The same run
+finishes with reltol 1e-4, and with trap integration, both with the trip at 2.91 mV, and the bench now
+runs at reltol 1e-4. Rerun so at ``slow_cold`` its trips around code 64 move by 0.1 mV, within the
+reading step of its ramp, and its range and mean step not at all.
+
+**tail_dac11 about 5% low in a DC sweep after a transient.** While the settling transient ran ahead of
+the deck's DC sweep, the sweep began from the transient's last state, and at typ it settled
+``tail_dac11`` at codes 839 to 1024 4.6 to 5.6% low, against +0.75 to +0.77% from the deck's own
+operating point (the deck without the settling copies, as on commit 8db7a8d, gives the same +0.77%). The other DACs were the
+same both ways. The DC rows now run first. That the sweep can end 5% low from another starting state
+suggests a second DC solution of ``tail_dac11`` near its operating point, which we have not looked
+into, and which the lane's operating point could meet.
+
+**False slow tail in the tail DAC settling.** The first settling run used trapezoidal integration with
+steps of up to 1 ns, and ``tail_dac7`` then never came within a quarter LSB (31 uA) of its final value
+after three of its four steps at typ, with 21 to 37 uA of slow tail 300 ns after each. With gear the
+same steps settle to a quarter LSB within 95 ns, and with 0.2 ns steps within 104 ns, so the settling
+run uses gear, as the bias benches do.
+
 Not covered here
 ----------------
 
 ``pad_esd`` has no bench of its own. Its capacitance and leakage are printed by the predriver bench.
-The tail DAC bench was being changed while these runs were made, so it was not run, and
-``out_stage``, ``zcode_dac``, ``cgm_bias`` and the calibration path are run at the crossings by their
-own engineers.
+``trim_switch`` was being redesigned while these runs were made and was not run. ``out_stage`` and
+``cgm_bias`` are run at the crossings by their own engineers. The ``zcode_dac`` figures at
+``fast_slow_passives`` come from the bench before its mend and were not run again, and the other
+corners of the termination bias page likewise. The tail DAC bench's DC rows at the crossings ran
+after the settling transient in those runs, so they are not used, and they were not run again. The
+lane itself and the comparator bench with
+mismatch were not run at the crossings. The adapt bench was not run at ``slow_cold_high``.
