@@ -345,6 +345,19 @@ fast corner dropped to 7.97 dB in the out_stage bench (8.08 dB in the adapt benc
 both beta registers raised by 2 R_c keeps the pair balanced at the same match code, 10.14 dB at fast
 with Z_out within 0.5% in a scratch out_stage deck.
 
+**The zcode_dac bench at slow_fast_passives.** Every DC point needed gmin stepping, because the off
+code branches' emitters are held only by leakage at 100 C, and the transient stopped at the end of the
+2 ns supply ramp on the HBTs' self-heating nodes. The bench now sweeps at gmin 1e-11 and runs its
+transient at reltol 1e-4, and finishes in 8 minutes with the DC figures unchanged within 0.001%.
+
+**The strongarm bench at fast_slow_passives.** The code 65 run stopped with "timestep too small" in the
+shifter's follower. The bench now runs at reltol 1e-4 and its trips move by at most 0.1 mV.
+
+**The tail DACs' settling measure.** Trapezoidal integration at 1 ns steps gave ``tail_dac7`` a false
+slow tail of 20 to 37 uA, so the settling transient uses gear. A DC sweep run after that transient
+settled ``tail_dac11`` about 5% low, so the DC rows now run first. Whether ``tail_dac11`` has a second DC
+solution, which the lane's operating point could also meet, is still open.
+
 Layout
 ------
 

@@ -118,8 +118,8 @@ fast                30.5      -1.12 to 0.55   7.8 to 10.0   -0.40 to 0.06      0
 slow_cold           25.2      -1.35 to 0.09   6.4 to 6.6    -1.25 to -0.32     0.72
 slow_cold_high      25.4      -1.08 to 0.28   6.4 to 6.6    -0.96 to -0.33     0.72
 fast_hot_low        42.0      -1.36 to 0.77   11.3 to 16.9  -0.78 to 6.68      0.55
-slow_fast_passives  not run   not run         not run       not run            not run
-fast_slow_passives  not run   not run         not run       not run            not run
+slow_fast_passives  42.0      -1.73 to 0.27   10.9 to 11.7  -2.00 to -0.81     0.57
+fast_slow_passives  25.3      -0.93 to 0.57   6.4 to 8.0    -0.37 to 0.09      0.71
 ==================  ========  ==============  ============  =================  =======================
 
 ``zcode_dac`` settling and device limits (bench ``zcode_dac``). Power-up is the selected tail within 1%
@@ -140,9 +140,14 @@ fast                53             18                 10 to 29                  
 slow_cold           79             23                 13 to 36                    1.86          1.14              1.17               0           0.40            5.0
 slow_cold_high      73             23                 13 to 36                    2.10          1.26              1.42               0           0.65            6.0
 fast_hot_low        49             19                 10 to 30                    2.03          1.14              1.53               0           0.38            0.3
-slow_fast_passives  not run        not run            not run                     not run       not run           not run            not run     not run         not run
-fast_slow_passives  not run        not run            not run                     not run       not run           not run            not run     not run         not run
+slow_fast_passives  54             21                 11 to 34                    2.07          1.15              1.50               0           0.39            -11.7
+fast_slow_passives  66             26                 12 to 41                    2.14          1.27              1.47               0           0.62            2.8
 ==================  =============  =================  ==========================  ============  ================  =================  ==========  ==============  ===================
+
+At ``slow_fast_passives`` the mean 75 ohm tail falls by 11.7% while SDO toggles, against the 5% that
+the lane's termination row allows, so ``zcode_dac`` misses there. The same copy at the old reltol of
+1e-3 gives -11.2%, so this is the circuit and not the bench's tolerance. We have not found the cause
+yet, and it stays listed in the crossed corners' results.
 
 ``tail_dac5`` (bench ``tail_dac``). Errors against code times 125 uA.
 
