@@ -115,6 +115,32 @@ floor against 1070 at 75 ohm. With headers written by hand from ``benches/corner
 mode reaches 1.99 V, 2.14 V and 2.22 V, over its limit at ``fast_slow_passives``. A floor of 96 in
 the 50 ohm mode alone (lowest match 132) gives 1.91 V there, and needs the mode at the replica divider.
 
+Replica against the pad in the lane
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lane bench fitted REP's drop 5.3% below SDO's at typ, while the replica bench gives REP's drop
+between held ones and held zeros within 0.12% of SDO's (``rep_held_error_pct``). The replica is not
+the cause. With the lane's channel in place of the 75 ohm load, the lane's codes (n = 109, main 62,
+post 33) and a Newton operating point, the same fit gives -0.4%, and held data gives -0.5%, which is
+the 0.9 ohm of DC resistance in the package and cable.
+
+The error comes from the lane's start. ngspice's ``optran`` does not advance the history of the 2 ns
+lossless line in the channel, so during the pseudo-transient each end of the line looks like 75 ohm to
+ground. The transient then starts with SDO at 0.70 V and the far end at 1.25 V, and the slow sections
+of the cable ladder keep SDO's mean drop 110 mV above REP's at 5 ns and still 55 mV above it at 35 ns.
+A pad at the balance point stays within 5 mV of REP. The lane bench prints this offset over the compared
+bits (``pad_offset_mv``) and its change from the first half to the second (``pad_offset_change_mv``).
+
+=============================================  ===============  ================  ===============
+lane at typ, n = 109                           replica error    pad offset        offset change
+=============================================  ===============  ================  ===============
+channel as generated (2 ns lossless line)      -5.33%           72.7 mV           -20.1 mV
+the same line as 400 LC sections               -1.29%           21.0 mV           0.5 mV
+=============================================  ===============  ================  ===============
+
+The 21 mV that remains with LC sections is the skin-effect sections of the ladder, whose time constants
+reach microseconds and which 200 ns of ``optran`` leaves unsettled. It stays constant over the run.
+
 Termination pairs
 -----------------
 

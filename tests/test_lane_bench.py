@@ -396,6 +396,27 @@ def test_replica_error_refuses_missing_or_garbled_input():
         lane.replica_error_pct(0.4, float("nan"))
 
 
+def test_standing_offset_is_sdo_less_rep_and_follows_a_drift():
+    time, sdo, rep, bits, first = pad_and_replica(1.0, reflection=0.0, drift=0.0)
+    start = first + 80 * deck.UI
+    assert lane.standing_offset(time, sdo, rep, start, 256) == pytest.approx(0.2, abs=1e-4)
+    assert lane.standing_offset(time, rep, sdo, start, 256) == pytest.approx(-0.2, abs=1e-4)
+    time, sdo, rep, bits, first = pad_and_replica(1.0, reflection=0.0, drift=0.04)
+    halves = [lane.standing_offset(time, sdo, rep, start + bit * deck.UI, 128) for bit in (0, 128)]
+    assert halves[1] - halves[0] == pytest.approx(0.04 * 128 / 400, rel=0.01)
+
+
+def test_standing_offset_refuses_missing_or_garbled_input():
+    time, sdo, rep, bits, first = pad_and_replica(1.0)
+    start = first + 80 * deck.UI
+    garbled = sdo.copy()
+    garbled[5000] = np.nan
+    for arguments in [(time, None, rep, start, 256), (time, sdo[:-1], rep, start, 256), (time, garbled, rep, start, 256),
+                      (time, sdo, rep, start, 400)]:
+        with pytest.raises(lane.eye.MeasurementError):
+            lane.standing_offset(*arguments)
+
+
 @pytest.mark.parametrize("model, expected", [(110.0, 10.0), (90.0, 10.0), (100.0, 0.0), (200.0, 100.0)])
 def test_model_error_is_relative_to_the_transistors(model, expected):
     assert lane.model_error_pct(model, 100.0) == pytest.approx(expected)

@@ -422,6 +422,15 @@ def data_gain(time, drop, bits, first_bit, first, count, lags=RESPONSE_LAGS):
     return float(np.sum(coefficients[2:]))
 
 
+def standing_offset(time, sdo_drop, rep_drop, first, count):
+    """SDO's mean drop less REP's over count UIs from first.
+
+    At the loop's balance point the two means agree within a few millivolts, so a larger value, or one
+    that changes across the compared bits, means the pad was still settling when they were compared.
+    """
+    return float(np.mean(bit_means(time, sdo_drop, first, count)) - np.mean(bit_means(time, rep_drop, first, count)))
+
+
 def replica_error_pct(sdo_gain, rep_gain):
     """REP's drop for the same data against SDO's, less one, in percent."""
     if not (np.isfinite(sdo_gain) and np.isfinite(rep_gain)) or abs(sdo_gain) < 1e-6:
@@ -501,6 +510,10 @@ def measure(outputs, bits, probes, settling, devices, codes, count, warmup_bits,
         figures["sdo_data_gain_mv"] = 1e3 * gains["sdo"]
         figures["rep_data_gain_mv"] = 1e3 * gains["rep"]
         figures["replica_error_pct"] = replica_error_pct(gains["sdo"], gains["rep"])
+        half = count // 2
+        halves = [standing_offset(time, drops["sdo"], drops["rep"], pad_window[0] + start_bit * UI, half) for start_bit in (0, half)]
+        figures["pad_offset_mv"] = 1e3 * standing_offset(time, drops["sdo"], drops["rep"], pad_window[0], count)
+        figures["pad_offset_change_mv"] = 1e3 * (halves[1] - halves[0])
     else:
         print("* lane: the settled figures need the transistor tx_driver", file=sys.stderr)
 

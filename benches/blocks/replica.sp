@@ -272,6 +272,24 @@ let rpost_op_err_pct = 100*(op_rpost/(code_rpost*3.90625e-6) - 1)
 echo "rmain_op_err_pct = $&rmain_op_err_pct"
 echo "rpost_op_err_pct = $&rpost_op_err_pct"
 
+* held ones against held zeros at the FFE codes, REP's drop against SDO's
+alterparam hold = 1
+alterparam stat = 1
+reset
+op
+let held_rep = v(vcc) - v(rep)
+let held_sdo = v(vcc) - v(sdo)
+set held_rep = "$&held_rep"
+set held_sdo = "$&held_sdo"
+alterparam stat = 0
+reset
+op
+let rep_held_error_pct = 100*(($held_rep - v(vcc) + v(rep))/($held_sdo - v(vcc) + v(sdo)) - 1)
+echo "rep_held_error_pct = $&rep_held_error_pct"
+alterparam hold = 0
+alterparam stat = 1
+reset
+
 * the lane's start: 200 ns of optran from a zero state at the time-zero levels, then the pattern
 * Steps of 200 ps at every corner: 500 ps fails at t = 0 on a predriver npn at slow, and 100 ps
 * at typ, and signoff counts that error against the bench even when a retry succeeds.
