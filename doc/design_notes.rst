@@ -84,6 +84,14 @@ sixth digit.
 with "time reversal in Icarus Shim VPI", because ngspice rejected a long step after Icarus had advanced,
 and a trap retry then stopped on its timestep. The limit stays at 2 ns.
 
+**The lane ran its compared bits off balance.** ngspice's ``optran`` does not advance the history of a
+lossless line, so the channel's 2 ns bulk delay looked like 75 ohm to ground at both ends while the
+lane's operating point was found. The transient began with SDO at 0.70 V and the far end at 1.25 V
+instead of about 1.77 V and 1.79 V, and the cable ladder's slow sections kept SDO's mean drop 55 to
+110 mV above REP's through the compared bits. That alone read as a replica error of -5.3% at typ. The
+bulk delay is now 200 LC sections (cut-off near 32 GHz), and the channel check still passes. With 400
+sections in a test channel the lane's replica error at typ was -1.29%.
+
 Blocks
 ------
 

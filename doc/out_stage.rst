@@ -154,7 +154,8 @@ the same line as 400 LC sections               -1.29%           21.0 mV         
 =============================================  ===============  ================  ===============
 
 The 21 mV that remains with LC sections is the skin-effect sections of the ladder, whose time constants
-reach microseconds and which 200 ns of ``optran`` leaves unsettled. It stays constant over the run.
+reach microseconds and which 200 ns of ``optran`` leaves unsettled. It stays constant over the run. The channel's bulk delay is now
+drawn as 200 LC sections (``txlane/channel.py``), so the lane starts from the second row's state.
 
 Termination pairs
 -----------------

@@ -1,4 +1,5 @@
 import dataclasses
+import re
 
 import numpy as np
 import pytest
@@ -57,7 +58,7 @@ def test_pulse_check_catches_gain_and_delay_errors(checked):
 def test_stale_netlist_is_caught(tmp_path):
     channel.write_netlists(tmp_path)
     path = channel.netlist_path(50, tmp_path)
-    path.write_text(path.read_text().replace("td=2n", "td=3n"))
+    path.write_text(re.sub(r"(?m)^(Ld1 lad d1) \S+$", r"\1 1n", path.read_text()))
     assert channel.stale_netlists(tmp_path) == [path.name]
 
 

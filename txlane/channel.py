@@ -31,6 +31,10 @@ DIELECTRIC_DB = 1.5
 
 # ladder
 LADDER_SECTIONS = 10
+# The bulk delay is drawn as LC sections, not as a lossless line. optran does not advance a line's
+# history, so the lane's operating point saw each end of a T line as z0 to ground and the lane ran
+# its compared bits with SDO still 50 to 100 mV off its balance. 200 sections cut off near 32 GHz.
+DELAY_SECTIONS = 200
 FIT_BAND = (30e3, 60e9)
 FIT_POLES_PER_DECADE = 1.5
 DIELECTRIC_F_HIGH = 100e9
@@ -238,7 +242,14 @@ def cable_subckt(model):
                                  2 * shunt_resistances, shunt_capacitances / 2)
 
     lines.append("* bulk delay")
-    lines.append(f"T1 lad 0 out 0 z0={z0:g} td={BULK_DELAY * 1e9:g}n rel=10")
+    delay_inductance = z0 * BULK_DELAY / DELAY_SECTIONS
+    delay_capacitance = BULK_DELAY / z0 / DELAY_SECTIONS
+    taps = ["lad"] + [f"d{index}" for index in range(1, DELAY_SECTIONS)] + ["out"]
+    lines.append(f"Cd0 lad 0 {value(delay_capacitance / 2)}")
+    for index in range(DELAY_SECTIONS):
+        last = index == DELAY_SECTIONS - 1
+        lines.append(f"Ld{index + 1} {taps[index]} {taps[index + 1]} {value(delay_inductance)}")
+        lines.append(f"Cd{index + 1} {taps[index + 1]} 0 {value(delay_capacitance / 2 if last else delay_capacitance)}")
     lines.append(f".ends {model.name}")
     return lines
 
@@ -289,7 +300,7 @@ def netlist_text(z0):
         f"* {z0:g} ohm channel: package trace, connector, coax of {CABLE_LOSS_DB:g} dB at 5 GHz",
         f"* coax loss at 5 GHz: about {skin_db:.1f} dB skin and DC, "
         f"{DIELECTRIC_DB:g} dB dielectric",
-        f"* coax ladder: {LADDER_SECTIONS} sections, then a {BULK_DELAY * 1e9:g} ns lossless line",
+        f"* coax ladder: {LADDER_SECTIONS} sections, then a {BULK_DELAY * 1e9:g} ns delay of {DELAY_SECTIONS} LC sections",
         "",
     ]
     lines += package_subckt() + [""]
