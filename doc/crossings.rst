@@ -102,7 +102,9 @@ their sections. They work at every crossing by the rules above, except ``zcode_d
 crossings meets every limit but two, the small-signal return loss (6.50 to 7.63 dB) everywhere and
 the safe-operating count (2) at ``slow_cold`` and ``fast_slow_passives``. Three benches stopped
 or misread on the way on numerical hazards (the kit's HBT model with self-heating, leakage-held nodes
-at 100 C, trapezoidal integration), and those were mended in the benches (see Failures).
+at 100 C, trapezoidal integration), and those were mended in the benches (see Failures). With the
+pad coil, the predriver bench puts main's Q1 over 1.6 V in the 50 ohm mode at three crossings (With the
+pad coil, below).
 
 Serialiser (ps unless named)
 
@@ -178,6 +180,29 @@ pad capacitance (fF)                   199    214         213             186   
 The 50 ohm mode (main code 127) raises Q1 by at most 8 mV at the crossings. The pad capacitance and the leakage of
 ``pad_esd`` come from the predriver bench, which loads SDO with it. The diodes leak under 15 pA over the
 SDO range at every corner.
+
+With the pad coil
+
+The series coil and its stage-side cmim came after the runs above, so the two benches around the pad
+were run again at the five crossings (``make crossings`` with ``CROSSING_BENCHES=out_stage`` and
+``predriver``, on commit 2305ac5, schematic output stage, calibration tap on the pad side).
+
+==========================================  =========  ==============  ============  ==================  ==================
+figure                                      slow_cold  slow_cold_high  fast_hot_low  slow_fast_passives  fast_slow_passives
+==========================================  =========  ==============  ============  ==================  ==================
+return loss to 5 GHz, 75 ohm (dB)           13.07      13.10           16.31         14.17               15.11
+150 mV wave return loss, 75 ohm (dB)        14.10      14.10           14.01         15.15               14.01
+Z_out error, 75 ohm / 50 ohm (%)            0.5 / 1.9  0.5 / 1.9       1.1 / 2.4     4.6 / 5.6           3.9 / 5.1
+out_stage devices over their limit          0          0               0             0                   0
+main Q1 V_CE, predriver bench, 75 ohm (V)   1.376      1.393           1.227         1.218               1.351
+the same, 50 ohm mode, main code 127 (V)    1.602      1.618           1.477         1.463               1.633
+==========================================  =========  ==============  ============  ==================  ==================
+
+The output stage works at every crossing with the coil. The predriver bench does not: in the 50 ohm
+mode at full main code the stage node now overshoots by 66 to 73 mV on the main tap's turn-off, and
+Q1 conducts at 1.602 to 1.633 V at ``slow_cold``, ``slow_cold_high`` and ``fast_slow_passives``,
+against the 1.6 V of npn13G2 (1.543 V at typ). This is listed, not mended. A larger stage-side cmim
+or an npn13G2v for main's pad side would each cover it, at some cost in return loss or in edge rate.
 
 Termination DAC
 

@@ -400,3 +400,67 @@ condition sound.
      - The densities are at the model's rating and are listed in the output stage's notes. The duty term
        and the power are carried in the model and the datasheet.
      - The model's jitter run (``adapt.tj_ui``); ``lane.energy_pj_per_bit``.
+
+Review of the pad coil
+----------------------
+
+The extracted output stage left the return loss at 7.3 dB at the slow corner, so a series coil
+(``pad_coil``, 1.77 nH, 1.3 ohm at 25 C) now joins the stage to the pad, with a 152 fF cmim on the
+stage side. A fresh reviewer read the specification and the changed plan, and worked the cases below by
+hand and with small frequency-domain sketches of ideal elements (no ngspice, no transistors). The
+return loss at the cap corner, the 150 mV wave, the stability of the termination with the coil, the eye
+and the stack rule held in that working.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 39
+     - 2.625 V: with the tap emitters following vcc, a pad-side npn13G2 switching on from a run of
+       zeros would conduct near 1.64 V at the top of the stage node before any ringing, and the top-up
+       cannot lower that.
+     - serious
+     - Checked by simulation. The predriver's level does not follow vcc, so the static top is lower.
+       With the coil and the top-up the output stage bench puts the main tap's Q1 at 1.45 V (typ),
+       1.30 V (slow) and 1.52 V (fast), and no device over its limit at the five crossings.
+     - The output stage bench's safe-operating count at every corner and crossing; the lane's and the
+       adapt bench's ``soa_violations``.
+   * - 40
+     - The plan let beta absorb the coil's resistance while the loop senses the pad, which already
+       absorbs it. Z_out would then sit at R_L - R_c, 2.3 to 3.3% low at 50 ohm on top of the budget.
+     - serious
+     - Beta is not changed for a pad-side tap. A stage-side tap keeps the pair balanced at the match,
+       and then, and only then, both beta registers carry 2 R_c.
+     - ``adapt.zout75_ohm`` and ``adapt.zout50_ohm`` at every corner.
+   * - 41
+     - The model's loop plant treated the pad and the stage node as one, so the codes the logic finds
+       on the model are off by 5 to 7 codes at 75 ohm and 11 to 15 at 50 ohm, and Z_out by up to 3.3%.
+     - moderate
+     - The model carries the coil's resistance at the corner's temperature in its match.
+     - The adapt bench's Z_out at the codes the logic found; ``lane.model_error_pct``.
+   * - 42
+     - The top-up lowers the stage node's overshoot only when REP is slow or the termination is off;
+       with a 10 ps REP it raises the pad's overshoot.
+     - moderate
+     - The top-up was sized in the output stage bench at the fast corner with the termination matched
+       and REP as drawn (about 30 ps). A sweep against REP's speed and the termination at code 0 has
+       not been run.
+     - The output stage bench at fast and at the crossings; the sweep is not built.
+   * - 43
+     - The launch amplitude falls by about R_c / R_L to 788 to 792 mV, and the eye by about 2%.
+     - minor
+     - Measured: 800 to 810 mVpp in the adapt bench with the coil, inside 720 to 880 mVpp.
+     - ``adapt.launch_mvpp``; the lane's eye rows.
+   * - 44
+     - With the real end capacitances the pi section is about 52 to 55 ohm, not matched to 75 ohm,
+       and the figure rests on a lumped model of a coil that is neither drawn nor solved.
+     - minor
+     - The output stage notes say so. The return loss holds 10 to 12 dB in the reviewer's sketch at the
+       model's bounds (L -10%, C +30%, termination +10%).
+     - ``adapt.return_loss_db`` and ``stage.return_loss_db`` at every corner; a run at the coil
+       model's bounds has not been made.
