@@ -64,8 +64,8 @@ module lane_regs (
             main50       <= 7'd98;
             pre50        <= 5'd0;
             post50       <= 6'd46;
-            beta75       <= 7'd87;
-            beta50       <= 7'd59;
+            beta75       <= 7'd92;
+            beta50       <= 7'd64;
             settle       <= 6'd12;
             track_enable <= 1'b1;
             retrain      <= 1'b0;

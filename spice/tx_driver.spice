@@ -8,7 +8,7 @@
 + rpost0 rpost1 rpost2 rpost3 rpost4 rpost5 rpost6 rpost7 rpost8 rpost9 rpost10
 + n0 n1 n2 n3 n4 n5 n6 n7 mode beta0 beta1 beta2 beta3 beta4 beta5 beta6
 + iref_main iref_pre iref_post iref_rmain iref_rpre iref_rpost
-+ sdo rep vcc vdd vss vbn
++ sdo sdo_stage rep vcc vdd vss vbn
 
 * predrivers
 * Pre and post enter crossed, so their tap currents subtract from main.
@@ -44,9 +44,10 @@ xzdac n0 n1 n2 n3 n4 n5 n6 n7 mode beta0 beta1 beta2 beta3 beta4 beta5 beta6 iun
 xw_iunit iunit vss cparasitic c=20f
 
 * coil and pad
-* The calibration path taps sdo, the pad side of the coil, so the loop takes the coil's series
-* resistance into the match. Without the cmim the stage side holds about half of the pad side's
-* capacitance, and the stage node overshoots on every edge (Q1 at 1.70 V at the fast corner).
+* The calibration path taps sdo_stage, so the termination pair is balanced at the match and keeps its
+* whole range for a wave from the cable, and the beta registers carry 2 R_c for the coil. Without the
+* cmim the stage side holds about half of the pad side's capacitance, and the stage node overshoots on
+* every edge (Q1 at 1.70 V at the fast corner).
 xcoil sdo_stage sdo vss pad_coil
 xctop sdo_stage vss cap_cmim w=10e-6 l=10e-6 m=1 $ 152 fF, brings the stage side near the pad side
 xpad sdo vcc vss pad_esd

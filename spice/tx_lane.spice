@@ -10,7 +10,7 @@
 + n0 n1 n2 n3 n4 n5 n6 n7 mode beta0 beta1 beta2 beta3 beta4 beta5 beta6
 + iref_bias iref_main iref_pre iref_post iref_rmain iref_rpre iref_rpost
 + cmp_clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 cal_short cmp_out
-+ sdo rep vcc vdd vss
++ sdo sdo_stage rep vcc vdd vss
 
 * bias
 xbias iref_bias vbn vcc vdd vss bias_gen
@@ -48,8 +48,8 @@ xdrv prep pren mainp mainn postp postn
 + rpost0 rpost1 rpost2 rpost3 rpost4 rpost5 rpost6 rpost7 rpost8 rpost9 rpost10
 + n0 n1 n2 n3 n4 n5 n6 n7 mode beta0 beta1 beta2 beta3 beta4 beta5 beta6
 + iref_main iref_pre iref_post iref_rmain iref_rpre iref_rpost
-+ sdo rep vcc vdd vss vbn tx_driver
++ sdo sdo_stage rep vcc vdd vss vbn tx_driver
 
 * calibration path
-xcal sdo rep cmp_clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 cal_short cmp_out vcc vdd vss cal_path
+xcal sdo_stage rep cmp_clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 cal_short cmp_out vcc vdd vss cal_path
 .ends tx_lane

@@ -135,7 +135,8 @@ def standin(tmp_path, body):
     cells = tmp_path / "cells.spice"
     cells.write_text(".subckt bias_gen iref vbn vcc vdd vss\nrref iref vss 6k\nrvbn vbn vss 6k\n.ends\n")
     level = tmp_path / "tx_driver.spice"
-    level.write_text(".subckt tx_driver " + " ".join(deck.TX_DRIVER_PORTS) + "\n" + body + "\n.ends\n")
+    # the stage side of the coil tied to the pad, so the balance reads the stand-in's own SDO
+    level.write_text(".subckt tx_driver " + " ".join(deck.TX_DRIVER_PORTS) + "\n" + body + "\nvstage sdo_stage sdo dc 0\n.ends\n")
     return adapt.Runs(driver.Setup(header, cells, tmp_path, 75, levels=(level,)))
 
 

@@ -10,7 +10,9 @@ from txlane.model.params import Corner
 
 
 def quiet_corner(**changes):
-    return dataclasses.replace(Corner(), bleed=0.0, comparator_noise=0.0, **changes)
+    # the registers and the bare pad of the figures worked by hand below
+    settings = dict(bleed=0.0, comparator_noise=0.0, beta_code={75: 87, 50: 59}, coil_resistance=0.0)
+    return dataclasses.replace(Corner(), **{**settings, **changes})
 
 
 def exact_codes(n=56, main=16, beta=64):
@@ -180,3 +182,14 @@ def test_plant_rejects_garbled_input():
         plant.advance(1e-9, exact_codes(), 1.5, shorted=False)
     with pytest.raises(ValueError):
         plant.advance(-1e-9, exact_codes(), 0.5, shorted=False)
+
+
+def test_the_plant_balances_the_stage_side_where_the_corner_places_the_match():
+    corner = quiet_corner(coil_resistance=1.3)
+    plant = LoopPlant(corner, 75.0, untrimmed_offset=0.0, residual_offset=0.0)
+    settled = equilibrium_code(plant, Codes(100, False, 87, 86, 0, 0, 0, 0, 0), 1.0)
+    assert settled == pytest.approx(corner.match_code(75.4, 75), abs=0.5)
+    # 1.3 ohm more on the stage side's load lowers the match by about 4 codes
+    bare = equilibrium_code(LoopPlant(quiet_corner(), 75.0, untrimmed_offset=0.0, residual_offset=0.0),
+                            Codes(100, False, 87, 86, 0, 0, 0, 0, 0), 1.0)
+    assert 3.0 < bare - settled < 5.0

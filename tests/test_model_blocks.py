@@ -116,7 +116,8 @@ def test_termination_codes_bracket_the_match():
 
 def test_recommended_beta_lands_the_match_on_the_load():
     # a = R_rep n0 / N and b = R_rep beta / N give back beta itself
-    corner = Corner(r_rep=250.0, zout_a={75: 3500.0, 50: 3500.0}, zout_b={75: 250 * 0.6797 / 4, 50: 250 * 0.4609 / 4})
+    corner = Corner(r_rep=250.0, zout_a={75: 3500.0, 50: 3500.0}, zout_b={75: 250 * 0.6797 / 4, 50: 250 * 0.4609 / 4},
+                    beta_code={75: 87, 50: 59}, coil_resistance=0.0)
     assert blocks.recommended_beta(corner, 75) == 87
     assert blocks.recommended_beta(corner, 50) == 59
     # a 4.6% larger gm term needs a larger beta, and the match then meets Z_out
@@ -126,6 +127,19 @@ def test_recommended_beta_lands_the_match_on_the_load():
     corner.beta_code[75] = code
     n = corner.match_code(75.4, 75)
     assert corner.zout(n, 75) == pytest.approx(75.4, rel=0.005)
+
+
+def test_recommended_beta_takes_the_coil_into_the_match():
+    # the pad's b holds the pair's R_rep beta / N - 2 R_c and the coil's R_c, so beta comes back
+    corner = Corner(r_rep=250.0, zout_a={75: 3500.0, 50: 3500.0}, coil_resistance=1.3,
+                    zout_b={75: 250 * 92 / 128 / 4 - 1.3, 50: 250 * 64 / 128 / 4 - 1.3})
+    assert blocks.recommended_beta(corner, 75) == 92
+    assert blocks.recommended_beta(corner, 50) == 64
+    n = corner.match_code(75.4, 75)
+    assert corner.zout(n, 75) == pytest.approx(75.4, rel=1e-9)
+    # read as if the coil were not there, beta comes out R_c / (R_rep / N) x 128 = 2.7 codes low
+    corner.coil_resistance = 0.0
+    assert blocks.recommended_beta(corner, 75) == 89
 
 
 def test_recommended_beta_fails_without_room_for_gm():

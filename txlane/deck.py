@@ -52,10 +52,10 @@ DRIVER_CODES = (bits_of("main", 7) + bits_of("pre", 5) + bits_of("post", 6)
                 + bits_of("rmain", 11) + bits_of("rpre", 11) + bits_of("rpost", 11)
                 + bits_of("n", 8) + ["mode"] + bits_of("beta", 7))
 
-TX_DRIVER_PORTS = TAP_INPUTS + DRIVER_CODES + REFERENCES + ["sdo", "rep", "vcc", "vdd", "vss", "vbn"]
+TX_DRIVER_PORTS = TAP_INPUTS + DRIVER_CODES + REFERENCES + ["sdo", "sdo_stage", "rep", "vcc", "vdd", "vss", "vbn"]
 TX_LANE_PORTS = (bits_of("d", 32) + ["ck312", "ck625", "ck1p", "ck1n", "ck2p", "ck2n", "ck5p", "ck5n"]
                  + DRIVER_CODES + ["iref_bias"] + REFERENCES
-                 + ["cmp_clk"] + bits_of("trim", 7) + ["cal_short", "cmp_out", "sdo", "rep", "vcc", "vdd", "vss"])
+                 + ["cmp_clk"] + bits_of("trim", 7) + ["cal_short", "cmp_out", "sdo", "sdo_stage", "rep", "vcc", "vdd", "vss"])
 CAL_PATH_PORTS = ["sdo", "rep", "clk"] + bits_of("trim", 7) + ["cal_short", "q", "vcc", "vdd", "vss"]
 
 
@@ -73,7 +73,7 @@ class Codes:
     pre: int = 0
     post: int = 30
     n: int = 108
-    beta: int = 87
+    beta: int = 92
     trim: int = TRIM_NONE
     n0: int = N0
     rmain: int | None = None
@@ -112,7 +112,7 @@ class Codes:
 
 # The FFE codes hold the peak near 12.0 mA at 75 ohm and 18 mA at 50 ohm. n and beta are the plan's
 # match points at typ, until the logic finds them on the model.
-DEFAULT_CODES = {75: Codes(), 50: Codes(mode=1, main=99, pre=0, post=45, n=165, beta=59)}
+DEFAULT_CODES = {75: Codes(), 50: Codes(mode=1, main=99, pre=0, post=45, n=165, beta=64)}
 
 
 def code_nodes(value, count):

@@ -33,7 +33,7 @@ class Setup:
 def driver_call(codes, inputs=TAP_INPUTS):
     """The x line of tx_driver, with its code ports tied to vdd or ground."""
     nodes = {**dict(zip(TAP_INPUTS, inputs)), **code_ties(codes), **{name: name for name in REFERENCES}}
-    nodes.update(sdo="sdo", rep="rep", vcc=VCC, vdd=VDD, vss="0", vbn="vbn")
+    nodes.update(sdo="sdo", sdo_stage="sdo_stage", rep="rep", vcc=VCC, vdd=VDD, vss="0", vbn="vbn")
     return instance("xdrv", "tx_driver", TX_DRIVER_PORTS, nodes)
 
 

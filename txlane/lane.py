@@ -220,7 +220,7 @@ def settling_probes(found, codes):
 
 def control(devices, stop, probes, settling, outputs, start, optran_step=OPTRAN_STEPS[0]):
     """Transient run and the vectors that the comparison and the safe-operating checks read."""
-    vectors = ["v(rx)", "v(sdo)", "v(rep)", "i(vvcc)", "i(vvdd)"]
+    vectors = ["v(rx)", "v(sdo)", "v(sdo_stage)", "v(rep)", "i(vvcc)", "i(vvdd)"]
     for p, n in probes.taps.values():
         vectors += [f"v({p})", f"v({n})"]
     if settling:
@@ -496,11 +496,11 @@ def measure(outputs, bits, probes, settling, devices, codes, count, warmup_bits,
         uniform = np.arange(pad_window[0], pad_window[1], UI / 20)
         figures["termination_error_pct"] = termination_error_pct(
             eye.resample(time, tail, uniform), eye.resample(time, unit, uniform), codes.n)
-        drops = {node: supply("vcc") - column[f"v({node})"] for node in ("sdo", "rep")}
+        drops = {node: supply("vcc") - column[f"v({node})"] for node in ("sdo_stage", "rep")}
         gains = {node: data_gain(time, drops[node], bits, warmup_bits, pad_window[0], count) for node in drops}
-        figures["sdo_data_gain_mv"] = 1e3 * gains["sdo"]
+        figures["sdo_data_gain_mv"] = 1e3 * gains["sdo_stage"]
         figures["rep_data_gain_mv"] = 1e3 * gains["rep"]
-        figures["replica_error_pct"] = replica_error_pct(gains["sdo"], gains["rep"])
+        figures["replica_error_pct"] = replica_error_pct(gains["sdo_stage"], gains["rep"])
     else:
         print("* lane: the settled figures need the transistor tx_driver", file=sys.stderr)
 

@@ -137,14 +137,14 @@ foreach load 75 50
   if $load = 75
     alterparam mode = 0
     alterparam rload = 75
-    set beta = 91
+    set beta = 96
     set peak_main = 66
     set peak_post = 30
     set ffe_off_main = 86
   else
     alterparam mode = 1
     alterparam rload = 50
-    set beta = 59
+    set beta = 64
     set peak_main = 99
     set peak_post = 45
     set ffe_off_main = 127
@@ -171,7 +171,7 @@ foreach load 75 50
     set beta_$trial = "$&beta_trial"
     alterparam betacode = $&beta_trial
 
-    * match code by bisection at the pad, where the calibration path taps; the pad above REP asks for a larger n
+    * match code by bisection on the stage side of the coil, where the calibration path taps; SDO above REP asks for a larger n
     set nlo = 40
     set nhi = 255
     repeat 8
@@ -180,7 +180,7 @@ foreach load 75 50
       alterparam nterm = $nmid
       reset
       op
-      let diff = v(pad) - v(rep)
+      let diff = v(sdo) - v(rep)
       if diff gt 0
         set nlo = $nmid
         set dlo = "$&diff"

@@ -507,7 +507,7 @@ async def registers(dut):
     case = Case(dut, "registers")
     corner = Corner()
     await reset(dut)
-    resets = {CONTROL: 0, FFE75: 66 | 30 << 16, FFE50: 98 | 46 << 16, BETA: 87 | 59 << 8, LOOP: 12 | 1 << 8}
+    resets = {CONTROL: 0, FFE75: 66 | 30 << 16, FFE50: 98 | 46 << 16, BETA: 92 | 64 << 8, LOOP: 12 | 1 << 8}
     for address, value in resets.items():
         read_back = await read(dut, address)
         case.check(read_back == value, f"register {address} resets to {read_back:#x}, expected {value:#x}")

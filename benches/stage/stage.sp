@@ -1,10 +1,10 @@
-Output stage return loss at the pad into 75 ohm, adapted at the corner's match code, with pad_esd
+Output stage return loss at the pad into 75 ohm, adapted at the corner's match code, with the coil and pad_esd
 
 .include ../../build/netlists/predriver.spice
 .include ../../build/netlists/pad_esd.spice
 
 .param n0=56 lsb=125u rlsb=3.90625u iu=29.4u bleed=10u
-.param rload=75 nterm=108 betacode=87 cmain=86 state=1 acpad=0 acrep=0
+.param rload=75 nterm=108 betacode=92 cmain=86 state=1 acpad=0 acrep=0
 .param ratio={n0/floor(nterm+0.5)+betacode/128}
 .param rmain={rlsb*floor(8*cmain*ratio+0.5)}
 
@@ -35,7 +35,7 @@ Xpdmain dmain_p dmain_n mainp mainn vcc 0 vbn predriver
 Xpdpost dpost_p dpost_n postp postn vcc 0 vbn predriver
 Xdut prep pren mainp mainn postp postn tpre tmain tpost rpre rmain rpost tail75 tail50 sdo rep vcc 0 out_stage
 
-* pad, ESD and anything between them and the stage
+* coil, pad and ESD
 .include pad.sp
 
 * R_ptat of R_rep units (7 + 1/4 + 1/32 = 7.28, 1820 ohm), read once into iu
@@ -96,7 +96,7 @@ alterparam iu = $iu_amps
 let iu_ua = v(iu)
 echo "iu_ua = $&iu_ua"
 
-* match code by bisection at ones; SDO above REP asks for a larger n
+* match code by bisection at ones on the stage side, where the calibration path taps; SDO above REP asks for a larger n
 set nlo = 40
 set nhi = 255
 repeat 8

@@ -230,7 +230,7 @@ def time_constant(time, values, start):
 
 def driver_copy(tag, codes, inputs, load_ohms, ac=False):
     """One tx_driver with its own references and static tap inputs (ones or zeros), SDO on a resistor to vcc."""
-    nodes = {port: f"{port}_{tag}" for port in deck.TAP_INPUTS + deck.REFERENCES + ["sdo", "rep"]}
+    nodes = {port: f"{port}_{tag}" for port in deck.TAP_INPUTS + deck.REFERENCES + ["sdo", "sdo_stage", "rep"]}
     nodes.update(deck.code_ties(codes))
     nodes.update({"vcc": VCC, "vdd": VDD, "vss": "0", "vbn": "vbn"})
     lines = [deck.instance(f"xdrv_{tag}", "tx_driver", deck.TX_DRIVER_PORTS, nodes)]
@@ -349,13 +349,17 @@ def fit_termination(corner, load, codes, values):
 def tail_gain_of(corner, load, codes, fitted):
     """Termination tail over n I_u, from SDO's standing drop with static zeros, the bleed taken as set.
 
-    With no tap current in SDO, D_SDO - D_REP = (R_L S - D_REP) / (1 + R_L / Z_out), where S is the
-    standing current into SDO, (tail + 2 bleed) / 2.
+    With no tap current the stage node sits at D_stage = D_SDO (R_L + R_c) / R_L, and
+    D_stage - D_REP = ((R_L + R_c) S - D_REP) / (1 + (R_L + R_c) / (Z_out - R_c)), where S is the
+    standing current into it, (tail + 2 bleed) / 2.
     """
     resistance = load + corner.cable_resistance
+    coil = corner.coil_resistance
+    line = resistance + coil
     gains = []
     for n, sdo, rep, zout in zip(codes, fitted["sdo_zeros"], fitted["rep_zeros"], fitted["zout_zeros"]):
-        standing = ((sdo - rep) * (1 + resistance / zout) + rep) / resistance
+        stage = sdo * line / resistance
+        standing = ((stage - rep) * (1 + line / (zout - coil)) + rep) / line
         gains.append((2 * standing - 2 * corner.bleed) / (n * corner.i_unit))
     return float(np.mean(gains))
 
@@ -436,16 +440,18 @@ def driver_noise(corner, header, netlist, folder, load, n, codes):
 # the whole corner
 
 def recommended_beta(corner, load):
-    """The beta code at which the loop's match lands on Z_out(n) = R_L, as the register would be set at typ.
+    """The beta code at which the loop's match lands on Z_out(n) = R_L at the pad, as the register would
+    be set at typ.
 
-    With Z_out = a/n + b the match needs a/n = R_L - b, and beta = N R_L / R_rep - n0 / n.
+    With Z_out = a/n + b the match needs a/n = R_L - b, and the stage side balances REP where
+    R_L + R_c = R_rep (n0/n + beta) / N.
     """
     resistance = load + corner.cable_resistance
     gm_part = resistance - corner.zout_b[load]
     if gm_part <= 0:
         raise link.ModelError(f"b of {corner.zout_b[load]:.1f} ohm leaves no room for gm at {load} ohm")
     n = corner.zout_a[load] / gm_part
-    beta = corner.replica_ratio * resistance / corner.r_rep - corner.n0 / n
+    beta = corner.replica_ratio * (resistance + corner.coil_resistance) / corner.r_rep - corner.n0 / n
     return int(round(params.BETA_STEPS * beta))
 
 
@@ -463,6 +469,7 @@ def measure(header, netlist, folder, loads=params.LOADS):
     origin = dict.fromkeys(["filter_tau", "comparator_offset", "comparator_noise", "sdo_capacitance", "rep_tau",
                             "tap_edge", "bleed"], "plan")
     origin["trim_step"] = "strongarm bench at typ"
+    origin["coil_resistance"] = "pad_coil.spice at the corner's temperature"
 
     filtered = subcircuit_ports(netlist, "lp_filter") == FILTER_PORTS
     calls = [lambda: dac_gains(header, netlist, folder), lambda: clock_duty(header, netlist, folder)]

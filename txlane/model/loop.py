@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import deck
-from .params import Corner
+from .params import Corner, stage_drop
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "logic"
@@ -80,7 +80,8 @@ class LoopPlant:
         return pad, replica
 
     def drops(self, codes, ones):
-        """Drops of SDO and REP below vcc, averaged over the data."""
+        """Drops below vcc of the stage side of the coil, which the calibration path senses, and of REP,
+        averaged over the data."""
         corner = self.corner
         n = codes.n
         beta = codes.beta / 128
@@ -89,21 +90,13 @@ class LoopPlant:
         standing_rep = (corner.n0 + beta * n) * corner.i_unit / (2 * corner.replica_ratio)
         d_rep = corner.r_rep * (replica + standing_rep)
 
-        # half of each tail, bleeds included, flows into the pad
+        # half of each tail, bleeds included, flows into the stage node
         standing_pad = (n * corner.i_unit + 2 * corner.bleed) / 2
         zout = corner.zout(n, codes.load) if n > 0 else math.inf
-        if math.isinf(self.resistance) and math.isinf(zout):
-            d_sdo = corner.vcc
-        elif math.isinf(self.resistance):
-            d_sdo = d_rep + zout * (pad + standing_pad)
-        elif math.isinf(zout):
-            d_sdo = self.resistance * (pad + standing_pad)
-        else:
-            ratio = self.resistance / zout
-            d_sdo = d_rep + (self.resistance * (pad + standing_pad) - d_rep) / (1 + ratio)
+        d_stage = stage_drop(d_rep, pad + standing_pad, zout, self.resistance, corner.coil_resistance)
 
-        # the pad cannot fall below ground
-        return min(d_sdo, corner.vcc), min(d_rep, corner.vcc)
+        # the stage node cannot fall below ground
+        return min(d_stage, corner.vcc), min(d_rep, corner.vcc)
 
     def advance(self, seconds, codes, ones, shorted):
         """Move both filters on by `seconds` with the drive held; the short ties their outputs."""

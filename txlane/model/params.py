@@ -2,6 +2,7 @@
 
 import dataclasses
 import math
+import pathlib
 
 from .. import deck
 
@@ -18,9 +19,52 @@ PEAK_CODES = {75: 96, 50: 144}
 N_CODE_MAX = 255
 BETA_STEPS = 128
 
+# ngspice's TNOM, which no deck of ours changes, so the coil's tc1 counts from 27 C
+NOMINAL_CELSIUS = 27.0
+COIL_DECK = deck.ROOT / "spice" / "pad_coil.spice"
+
 
 def thermal_voltage(celsius):
     return BOLTZMANN * (celsius + 273.15) / CHARGE
+
+
+def coil_resistance(celsius, path=COIL_DECK):
+    """DC resistance of pad_coil at `celsius`, from the value and tc1 of its Rdc line as ngspice applies them."""
+    for line in pathlib.Path(path).read_text().splitlines():
+        fields = line.split("$")[0].split()
+        if not fields or fields[0].lower() != "rdc":
+            continue
+        if len(fields) < 4:
+            raise ValueError(f"Rdc in {path} has no value: {line!r}")
+        value = float(fields[3])
+        settings = dict(field.lower().split("=", 1) for field in fields[4:] if "=" in field)
+        return value * (1 + float(settings.get("tc1", 0.0)) * (celsius - NOMINAL_CELSIUS))
+    raise ValueError(f"no Rdc line in {path}")
+
+
+def stage_drop(d_rep, current, zout, resistance, coil):
+    """Drop of the stage node, where the loop senses, below vcc.
+
+    The pair (Z_out at the pad less the coil) pulls the stage node towards D_REP while `current` flows
+    out of it, and the load `resistance` feeds it through the coil's `coil` ohms. Either impedance may
+    be math.inf. Both infinite gives math.inf, which callers clip at vcc.
+    """
+    pair = zout - coil
+    if math.isinf(resistance) and math.isinf(pair):
+        return math.inf
+    if math.isinf(resistance):
+        return d_rep + pair * current
+    line = resistance + coil
+    if math.isinf(pair):
+        return line * current
+    return d_rep + (line * current - d_rep) / (1 + line / pair)
+
+
+def pad_drop(stage, resistance, coil):
+    """Drop of the pad below vcc, the load's own share of the stage node's drop."""
+    if math.isinf(resistance):
+        return stage
+    return stage * resistance / (resistance + coil)
 
 
 @dataclasses.dataclass
@@ -43,10 +87,12 @@ class Corner:
     tap_gain: dict = dataclasses.field(default_factory=lambda: {tap: 1.0 for tap in TAPS})
     replica_gain: float = 1.0
 
-    # termination, Z_out(n) = a / n + b for each load
+    # termination, Z_out(n) = a / n + b at the pad for each load, the coil's R_c(T) included in b
     zout_a: dict = dataclasses.field(default_factory=lambda: {75: 3500.0, 50: 3500.0})
     zout_b: dict = dataclasses.field(default_factory=lambda: {75: 42.4, 50: 28.6})
-    beta_code: dict = dataclasses.field(default_factory=lambda: {75: 87, 50: 59})
+    beta_code: dict = dataclasses.field(default_factory=lambda: {75: 92, 50: 64})
+    # pad_coil at this corner's temperature unless given
+    coil_resistance: float = None
 
     # calibration path, referred to the pad (trim step: the strongarm bench's mean step at typ)
     filter_tau: float = 100e-9
@@ -69,6 +115,10 @@ class Corner:
     # where each number came from, and the block runs' own checks
     origin: dict = dataclasses.field(default_factory=dict)
     checks: dict = dataclasses.field(default_factory=dict)
+
+    def __post_init__(self):
+        if self.coil_resistance is None:
+            self.coil_resistance = coil_resistance(self.temperature)
 
     @property
     def thermal_voltage(self):
@@ -102,21 +152,21 @@ class Corner:
         """Half of each tail, bleeds included, flows into SDO."""
         return (n * self.i_unit * self.tail_gain + 2 * self.bleed) / 2
 
+    def d_stage(self, current, n, load, resistance):
+        """Drop below vcc of the stage side of the coil, which the loop senses, into a DC load `resistance`
+        (ohm, cable included, math.inf when open), termination in mode `load`."""
+        total = current + self.standing_sdo(n)
+        return stage_drop(self.d_rep(current, n, load), total, self.zout(n, load), resistance, self.coil_resistance)
+
     def d_sdo(self, current, n, load, resistance):
-        """SDO's drop below vcc into a DC load `resistance` (ohm, cable included), termination in mode `load`."""
-        d_rep = self.d_rep(current, n, load)
-        standing = self.standing_sdo(n)
-        zout = self.zout(n, load)
-        # An open load leaves the whole current to the termination.
-        if math.isinf(resistance):
-            return d_rep + zout * (current + standing)
-        return d_rep + (resistance * (current + standing) - d_rep) / (1 + resistance / zout)
+        """The pad's drop below vcc, as d_stage less the coil's share."""
+        return pad_drop(self.d_stage(current, n, load, resistance), resistance, self.coil_resistance)
 
     def match_code(self, resistance, load):
-        """Real n at which R_L = R_rep (n0/n + beta) / N, or inf when the load is at or below R_rep beta / N,
-        which no n reaches. It takes no account of the replica floor, so a load beyond the floor's reach
-        gets an n below the floor."""
-        excess = self.replica_ratio * resistance / self.r_rep - self.beta(load)
+        """Real n at which R_L + R_c = R_rep (n0/n + beta) / N, so that the stage side equals REP, or inf when
+        the load is at or below R_rep beta / N - R_c, which no n reaches. It takes no account of the replica
+        floor, so a load beyond the floor's reach gets an n below the floor."""
+        excess = self.replica_ratio * (resistance + self.coil_resistance) / self.r_rep - self.beta(load)
         return self.n0 / excess if excess > 0 else math.inf
 
     @classmethod
@@ -142,6 +192,7 @@ def estimate(name):
     spread = ESTIMATES[name]
     base = Corner()
     r_ptat = base.r_rep * base.n0 * math.log(8) / (4 * base.replica_ratio) * spread["rppd"]
+    coil = coil_resistance(spread["temperature"])
     return Corner(
         name=name,
         vcc=spread["vcc"],
@@ -149,7 +200,8 @@ def estimate(name):
         i_unit=thermal_voltage(spread["temperature"]) * math.log(8) / r_ptat,
         r_rep=base.r_rep * spread["rppd"],
         zout_a={load: base.zout_a[load] * spread["rppd"] for load in LOADS},
-        zout_b={load: DEGENERATION_OHMS[load] * spread["rppd"] + EMITTER_OHMS[load] * spread["emitter"]
+        zout_b={load: DEGENERATION_OHMS[load] * spread["rppd"] + EMITTER_OHMS[load] * spread["emitter"] + coil
                 for load in LOADS},
+        coil_resistance=coil,
         filter_tau=base.filter_tau * spread["tau"],
     )

@@ -8,7 +8,7 @@
 + rpost0 rpost1 rpost2 rpost3 rpost4 rpost5 rpost6 rpost7 rpost8 rpost9 rpost10
 + n0 n1 n2 n3 n4 n5 n6 n7 mode beta0 beta1 beta2 beta3 beta4 beta5 beta6
 + iref_main iref_pre iref_post iref_rmain iref_rpre iref_rpost
-+ sdo rep vcc vdd vss vbn
++ sdo sdo_stage rep vcc vdd vss vbn
 epre dpre 0 prep pren 1
 emain dmain 0 mainp mainn 1
 epost dpost 0 postp postn 1
@@ -22,6 +22,7 @@ bpost sdo vss i = (1 - v(upost)) * 125u * ((v(post0) > 0.6) + 2*(v(post1) > 0.6)
 + + 8*(v(post3) > 0.6) + 16*(v(post4) > 0.6) + 32*(v(post5) > 0.6))
 rback sdo vcc 75
 cpad sdo vss 200f
+vstage sdo_stage sdo dc 0
 erep rep vss sdo vss 1
 riref_main iref_main vss 6k
 riref_pre iref_pre vss 6k
