@@ -108,13 +108,13 @@ code of 1357 put Q17 at 2.22 V at ``fast_slow_passives``, and at 96 the code is 
 floor, and the largest code is 1897, within 11 bits.
 
 Below the floor REP no longer follows n, and the loop finds at most a false balance there. A load too
-large to match at the floor, above R_rep (56 / floor + beta) / 4, is not terminated. That limit is
-97 ohm at typ and about 88 ohm with rppd at its fast corner in the 75 ohm mode, and 65 ohm and 59 ohm
-in the 50 ohm mode, so both floors leave the same headroom over the cable and a 75 ohm cable in the
+large to match at the floor, above R_rep (56 / floor + beta) / 4 - R_c with the coil's R_c of about
+1.3 ohm, is not terminated. That limit is 98 ohm at typ and about 88 ohm with rppd at its fast corner
+in the 75 ohm mode, and 66 ohm and 60 ohm in the 50 ohm mode, so both floors leave the same headroom over the cable and a 75 ohm cable in the
 50 ohm mode is beyond it. A band a few ohm wide above the limit settles at a low n, where REP's standing
 7 I_u outweighs the pad's share of the tail, and larger loads run n to 0. Since n below the floor counts
 as the open rail, every such load raises OPEN and TIMEOUT and never locks. On the model at typ, 100 ohm
-in the 75 ohm mode ends at n = 24 and 67 ohm in the 50 ohm mode at n = 38, both flagged. An open pad
+in the 75 ohm mode ends at n = 40 and 67 ohm in the 50 ohm mode at n = 75, both flagged. An open pad
 keeps SDO well below REP (0.77 V against 1.41 V at typ), so n still runs to 0.
 
 The search is not held to the floor, and its second trial is 64. In the model, a load with its match
@@ -122,9 +122,9 @@ at or above the floor keeps SDO above REP at every n below the match, so a trial
 its bit as one above it would, and the search ends at the match. Only a load beyond the reach ends the
 search below the floor. The rail rule runs in tracking only.
 
-For example, at 75 ohm with n = 108, beta 87 and main 86 in training: 8 x 86 x (56/108 + 87/128) =
-824.4, so ``rep_main`` is 824. On an open pad, at n = 0, it is 8 x 86 x (56/64 + 87/128) = 1070.1,
-so 1070, and in the 50 ohm mode (main 127, beta 59) 8 x 127 x (56/96 + 59/128) = 1061.0, so 1061.
+For example, at 75 ohm with n = 108, beta 92 and main 86 in training: 8 x 86 x (56/108 + 92/128) =
+851.3, so ``rep_main`` is 851. On an open pad, at n = 0, it is 8 x 86 x (56/64 + 92/128) = 1096.5,
+so 1097, and in the 50 ohm mode (main 127, beta 64) 8 x 127 x (56/96 + 64/128) = 1100.7, so 1101.
 
 Registers
 ---------
@@ -139,7 +139,7 @@ address  name      fields                                                       
                    2 PRBS31), [8] retrain (write 1, reads 0)
 1        FFE75     [6:0] main, [12:8] pre, [21:16] post                                     main 66, post 30
 2        FFE50     [6:0] main, [12:8] pre, [21:16] post                                     main 98, post 46
-3        BETA      [6:0] beta at 75 ohm, [14:8] beta at 50 ohm                              87, 59
+3        BETA      [6:0] beta at 75 ohm, [14:8] beta at 50 ohm                              92, 64
 4        LOOP      [5:0] settle (comparator periods), [8] mission tracking on              12, on
 5        STATUS    [0] OPEN, [1] LOW, [2] LOCK, [3] TIMEOUT, [4] training, [15:8] n,        read only
                    [22:16] trim

@@ -29,9 +29,11 @@ i_unit                 30 uA         REP's standing drop in ``tx_driver`` with s
 r_rep                  250 ohm       REP's drop between static ones and zeros over the replica current
 tap_gain               1.0 per tap   tail DAC currents against code at 0.9 V
 replica_gain           1.0           ``tail_dac11`` current against code
-zout_a, zout_b         3500, 42.4 /  Z_out at 100 MHz at three codes around the match, both states
-                       28.6 ohm
-beta_code              87 / 59       the register, not simulated
+zout_a, zout_b         3500, 42.4 /  Z_out at the pad at 100 MHz at three codes around the match, both
+                       28.6 ohm      states, so b holds the coil's R_c
+beta_code              92 / 64       the register, not simulated
+coil_resistance        1.29 ohm      Rdc of ``spice/pad_coil.spice`` and its tc1 at the corner's
+                                     temperature, counted from ngspice's TNOM of 27 C
 filter_tau             100 ns        ``lp_filter`` step, when the netlist holds it (ports in, out, vss)
 comparator_offset      4 mV          plan budget at the pad, until the comparator bench reports
 comparator_noise       1 mV rms      plan, as above
@@ -47,14 +49,20 @@ Loads are keyed by their impedance (75 or 50). A few methods carry the DC equati
 with drops D measured down from vcc:
 
 - ``d_rep``: D_REP = R_rep (I (n0/n + beta)/N + (n0 + beta n) I_u / (2N))
-- ``d_sdo``: D_SDO = D_REP + (R_L (I + S) - D_REP) / (1 + R_L / Z_out(n)), with the standing
-  current S = (g n I_u + 2 I_bleed) / 2 and g the tail gain, and D_REP + Z_out (I + S) for an open
-  load
-- ``match_code``: n = n0 / (N R_L / R_rep - beta), infinite when the load is at or below
-  R_rep beta / N (25 ohm is)
+- ``d_stage``: the stage side of the coil, where the calibration path taps,
+  D_stage = D_REP + ((R_L + R_c) (I + S) - D_REP) / (1 + (R_L + R_c) / (Z_out(n) - R_c)), with the
+  standing current S = (g n I_u + 2 I_bleed) / 2 and g the tail gain, and
+  D_REP + (Z_out - R_c) (I + S) for an open load
+- ``d_sdo``: the pad, D_SDO = D_stage R_L / (R_L + R_c), and D_stage for an open load
+- ``match_code``: n = n0 / (N (R_L + R_c) / R_rep - beta), infinite when the load is at or below
+  R_rep beta / N - R_c (25 ohm is)
 
-At the match SDO equals REP whatever Z_out is, so a heavier load pulls SDO below REP and asks for a
-smaller n. The tests check both.
+Z_out(n) = a/n + b is the impedance at the pad, so the pair alone is Z_out - R_c. At the match the
+stage side equals REP whatever Z_out is, so a heavier load pulls it below REP and asks for a smaller n.
+The beta registers carry 2 R_c, so that Z_out at the pad lands on R_L at the match: the match needs
+a/n = R_L - b, and R_rep beta / N = b + R_c, where b already holds one R_c. The loop plant reads the
+same equations. The tests check each of them with R_c = 0, where they give the pad-only answers, and
+with R_c = 1.3 ohm, which lowers the match code at 75.4 ohm from 106.3 to 102.3 at beta 87.
 
 Block simulations
 -----------------
