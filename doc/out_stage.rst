@@ -136,16 +136,17 @@ Termination pairs
 =======  ===================  =======================  ==========================  ===============
 load     SDO side, REP side   R_E (rppd, each side)    tail at the match           beta register
 =======  ===================  =======================  ==========================  ===============
-75 ohm   Q14, Q15             R2, R3: 16 x 0.9 um,     2.7 to 5.0 mA               91 (0.711)
+75 ohm   Q14, Q15             R2, R3: 16 x 0.9 um,     2.7 to 5.0 mA               96 (0.750)
                               19.0 ohm at typ          (n = 91 to 150)
-50 ohm   Q16, Q17             R4, R5: 20 x 0.6 um,     3.9 to 7.2 mA               59 (0.461)
+50 ohm   Q16, Q17             R4, R5: 20 x 0.6 um,     3.9 to 7.2 mA               64 (0.500)
                               11.3 ohm at typ          (n = 132 to 217)
 =======  ===================  =======================  ==========================  ===============
 
 All four devices are npn13G2v with Nx=3 and El=5 (15 um of emitter). The REP-side device conducts at
-V_CE = D_SDO + V_BE, up to 1.84 V in the bench, so npn13G2 would not do. The beta registers are
-the codes that put Z_out on the load at typ (the bench's fit gives 91.07 and 59.38). The tail and code
-ranges above are those of the four corners in Results.
+V_CE = D_SDO + V_BE, up to 1.84 V in the bench, so npn13G2 would not do. The bench's beta registers
+are the codes that put Z_out on the load at typ with the coil and the stage tap (its fit gives 96.05
+and 64.65, and 91.07 and 59.38 before the coil). The lane's registers are 92 and 64 (Series coil). The
+tail and code ranges above are those of the four corners in Results, before the coil.
 
 The resistors are short and wide so that each end carries only about 2 fF. About a quarter of R2's
 value and a third of R4's is contact head, which does not follow the rppd corner, so R_E tracks R_rep
@@ -277,28 +278,29 @@ its 15 um width when the coil is drawn.
 Calibration tap
 ~~~~~~~~~~~~~~~
 
-The calibration path taps the pad side of the coil (``sdo``, the port of ``tx_driver``), and the
-out_stage bench finds its match code there too. At the match the pad then equals REP, so the loop takes
-the coil's resistance R_c into the match. The pair settles at Z_out = R_L - R_c and Z_out at the pad
-stays on the load. Tapped on the stage side, the pair would settle at R_L + R_c and Z_out at the pad
-would come out 2 R_c above the load (77.4 ohm at typ in the bench deck of commit d754571).
+The calibration path taps the stage side of the coil (``sdo_stage``, a port of ``tx_driver``), and the
+out_stage bench finds its match code there too. At the match the stage side equals REP, so the pair
+is balanced and keeps its whole range for a wave from the cable. The loop then balances at
+R_L + R_c = R_rep (n0 / n + beta) / 4, and the beta registers carry 2 R_c on top of 2 R_E + 2 r_E
+(R_rep beta / 4 = 2 R_E + 2 r_E + 2 R_c), so the pair settles at R_L - R_c and Z_out at the pad,
+R_pair + R_c, is on the load.
 
-The pad tap has two costs. The match code rises by 3 to 7% at 75 ohm and 6 to 12% at 50 ohm, because
-the pair now makes up R_c (at slow into 50 ohm, 242 of the 255 codes). And the pair is no longer
-balanced at the match. Its SDO side sits I_L R_c below REP, about 15 mV in the ones state, which takes
-that much from the range that absorbs a wave pulling SDO down. The 150 mV wave return loss at 75 ohm
-falls from 9.65 dB to 7.97 dB at the fast corner in the bench, under the 8 dB of our own row.
+Both registers were raised by 5 codes, to 92 and 64. That is 2 R_c / (R_rep / 4) x 128 = 5.3 codes
+with R_c = 1.29 ohm at typ, and the out_stage bench at typ agrees. Its beta fit is 91.08 and 59.38
+without the coil and 96.05 and 64.65 with the coil and the stage tap, 4.97 and 5.27 codes higher.
+The registers were held below the fit at 75 ohm before the coil, and they keep that offset. The bench
+holds its own registers at 96 and 64.
 
-A tap on the stage side with both beta registers raised by 2 R_c (R_rep beta / 4 = 2 R_E + 2 r_E + 2 R_c,
-about 5 codes) avoids both. The pair then settles balanced at the same match code, and Z_out at the pad
-is again on the load. In the bench at the fast corner, with the registers at 96 and 64, it gives a wave
-return loss of 10.14 dB at 75 ohm and 9.88 dB at 50 ohm, Z_out within 0.5% at both loads and
-804.6 mVpp of launch. R_c follows aluminium rather than rppd, which leaves about 0.4 ohm of spread over
-the corners. This needs a stage-side port on ``tx_driver`` for the calibration path, so it is not in
-the deck yet.
+R_c follows aluminium rather than rppd, so about 0.4 ohm of it is not tracked by beta over the corners
+(1.16 ohm at fast, 1.67 ohm at slow). At slow into 50 ohm that puts Z_out 2.2% high in the bench.
 
-Figures with the coil were printed by ``make bench BENCH=out_stage CORNER=<corner>`` on the deck of
-commit 360c591, and those before it come from the tables under Results (the slow column was run again
+The pad tap, which this replaced, settled at the same match codes with the pair off balance, its SDO
+side I_L R_c (about 15 mV) below REP in the ones state. That took as much from the range that absorbs
+a wave pulling SDO down, and the 150 mV wave return loss at 75 ohm fell to 7.97 dB at the fast corner
+in the bench, under the 8 dB of our own row.
+
+In the next table the columns with the coil are those of the pad tap. They were printed by
+``make bench BENCH=out_stage CORNER=<corner>`` on the deck of commit 360c591, and those before it come from the tables under Results (the slow column was run again
 on commit 8db7a8d and agrees).
 
 =========================================  =============  =============  =============
@@ -324,6 +326,34 @@ devices over their limit                   0 / 0          0 / 0          0 / 0
 The launch falls by about R_c / R_L (1.5 to 2.3%), because the coil's resistance now takes part of the
 output impedance from outside the pair. Q1 moves closest to its limit at the fast corner, 79 mV under
 1.6 V, and the crossed corners have not been run with the coil.
+
+With the stage tap and the bench's registers at 96 and 64, the same command on the deck of commit
+fef73f5 prints the following, beside the pad tap of the table above.
+
+=========================================  =============  =============  =============
+75 ohm unless marked, pad / stage tap      typ            slow           fast
+=========================================  =============  =============  =============
+match code n, 75 ohm                       120 / 119      161 / 156      94 / 94
+match code n, 50 ohm                       177 / 175      242 / 230      140 / 138
+Z_out error, worse state (%)               0.53 / 0.13    0.71 / 1.16    0.76 / 0.42
+Z_out error at 50 ohm (%)                  2.05 / 0.72    1.55 / 2.15    2.41 / 0.50
+return loss to 5 GHz (dB)                  14.44 / 14.60  12.82 / 12.80  16.32 / 16.67
+return loss to 5 GHz at 50 ohm (dB)        13.82 / 13.23  14.59 / 13.86  13.00 / 12.59
+150 mV wave return loss (dB)               12.02 / 15.55  23.67 / 25.99  7.97 / 10.14
+150 mV wave return loss at 50 ohm (dB)     10.20 / 14.99  21.74 / 23.60  6.74 / 9.88
+launch amplitude, FFE off (mVpp)           789.3 / 803.9  781.2 / 799.8  792.7 / 804.6
+stack margin over 0.35 V (mV)              254 / 222      75 / 43        412 / 383
+Q1 V_CE, conducting (V)                    1.452 / 1.477  1.301 / 1.329  1.521 / 1.549
+largest npn13G2v V_CE (V)                  1.811 / 1.861  1.814 / 1.869  1.812 / 1.860
+devices over their limit                   0 / 0          0 / 0          0 / 0
+=========================================  =============  =============  =============
+
+The balanced pair gains 2.1 to 3.5 dB of wave return loss at fast, and the launch comes back to within
+0.2% of its figure before the coil. The stage tap and the higher beta cost 29 to 32 mV of stack margin,
+16 mV of it from the 5 codes of beta alone (a run at typ with 91 gave 238 mV). At slow into 75 ohm
+43 mV are left. Q1
+comes to 51 mV under its 1.6 V at fast. The bench's beta fit at slow into 50 ohm does not converge,
+because its second trial asks for a code above 255.
 
 With ``zcode_dac`` and the tail DACs in place of the bench sinks, the adapt bench
 (``signoff sim signoff/lane.toml adapt --corner <corner>``, commit 360c591) gives the following at the
@@ -544,3 +574,20 @@ Q17). SDO has 31 fF to ground (6 fF of it inside the devices), mostly the TopMet
 stacks of the five SDO devices, and 8.6 fF to the tap tails beside the pad-side collectors. The pad
 gains about 51 fF at 5 GHz at every corner, and the return loss drops by 1.1 to 1.5 dB. The locked row
 holds at typ (8.25 dB) and fast (9.08 dB) and fails at slow (7.32 dB against 8 dB).
+
+The ``stage`` bench now holds the coil and the 152 fF cmim between the stage and ``pad_esd``, as
+``tx_driver`` does, and finds the match on the stage side with beta code 92. Run on the extraction by
+``signoff run signoff/out_stage.toml`` at commit fef73f5, it gives the following.
+
+==================================================  =============  =============  =============
+figure, extracted, with the coil                    typ            slow           fast
+==================================================  =============  =============  =============
+match code n                                        112            144            89
+Z_out at 100 MHz, ones / zeros (ohm)                76.87 / 76.75  78.00 / 77.93  76.69 / 76.57
+return loss to 5 GHz (dB)                           12.85          11.41          14.36
+pad capacitance at 5 GHz, ones (fF)                 154.6          169.6          130.4
+REP capacitance at 1 GHz (fF)                       143.3          154.7          134.0
+==================================================  =============  =============  =============
+
+The locked row now holds at every corner, with 3.4 dB to spare at slow. Z_out sits 2.2 to 4.0% above
+the load here, because the lane's register of 92 is 4 codes under the bench's fit.
