@@ -127,7 +127,7 @@ def test_training_entry_finds_the_match_and_flags_an_open_load(tmp_path):
     assert abs(found.n - corner.match_code(75.4, 75)) < 10
     for tap in ("main", "pre", "post"):
         code = found.taps[tap]
-        expected = math.floor(8 * code * (56 / max(found.n, 64) + 87 / 128) + 0.5) if code else 0
+        expected = math.floor(8 * code * (56 / max(found.n, 64) + 92 / 128) + 0.5) if code else 0
         assert found.replica[tap] == expected
     assert (found.taps["main"], found.taps["post"]) == (66, 30)
     assert 20 < found.settling_us < 200
