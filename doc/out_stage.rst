@@ -375,6 +375,30 @@ devices over their limit          1 / 1           0 / 0           1 / 1
 The device over its limit is Q15 with an open pad (2.213 V at typ and 2.208 V at fast against 2.2 V),
 as before the coil.
 
+With the stage tap and the registers at 92 and 64, the same command at commit fef73f5, on the
+extraction of the output stage, gives the following. The pad-tap figures are those of the table above.
+
+================================  ==============  ==============  ==============
+adapt bench, pad / stage tap      typ             slow            fast
+================================  ==============  ==============  ==============
+return loss to 5 GHz (dB)         12.55 / 11.55   11.55 / 10.64   13.41 / 12.31
+150 mV wave return loss (dB)      11.61 / 14.08   21.53 / 22.51   8.08 / 9.38
+the same at 50 ohm (dB)           \- / 15.59      \- / 23.12      \- / 10.62
+launch amplitude (mVpp)           804.8 / 814.9   800.5 / 810.3   810.0 / 813.5
+Z_out at 75 ohm (ohm)             78.16 / 77.01   79.02 / 77.93   77.88 / 75.90
+Z_out at 50 ohm (ohm)             51.94 / 50.25   52.59 / 51.46   51.87 / 49.47
+n at 75 ohm and 50 ohm            \- / 110, 173   \- / 139, 218   \- / 91, 139
+devices over their limit          1 / 0           0 / 0           1 / 0
+settling from reset (us)          \- / 27.07      \- / 27.07      \- / 27.07
+================================  ==============  ==============  ==============
+
+The return loss to 5 GHz is about 1 dB lower than in the pad-tap column, which was run on the
+schematic, and the extraction alone took 1.1 to 1.5 dB (Layout). At the trained codes the stage side
+sits 3.4 mV (typ), 1.7 mV (slow) and 9.8 mV (fast) below REP in the ones state at 75 ohm, and within
+1.4 mV of it with zeros, so the model's codes are at most a few codes high at fast. Z_out at 75 ohm
+stays 1 to 4% high because the 75 ohm register is 4 codes under the bench's fit. Both flags rose in
+every column, and no device was over its limit.
+
 Capacitance at SDO and REP
 --------------------------
 
