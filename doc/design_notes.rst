@@ -366,6 +366,14 @@ slow tail of 20 to 37 uA, so the settling transient uses gear. A DC sweep run af
 settled ``tail_dac11`` about 5% low, so the DC rows now run first. Whether ``tail_dac11`` has a second DC
 solution, which the lane's operating point could also meet, is still open.
 
+**A calibration tap on the pad side leaves the termination pair off balance.** With the series coil
+between the stage and the pad, balancing the pad against REP left the pair's SDO side I_L R_c (about
+15 mV) below REP, and that range was lost to a wave pulling SDO down (7.97 dB of wave return loss at
+fast in the out_stage bench). We moved the tap to the stage side of the coil and raised both beta
+registers by 2 R_c / (R_rep / 4) x 128, 5 codes (to 92 and 64), so the pair settles balanced at the
+same match code and Z_out at the pad, R_pair + R_c, stays on the load (10.14 dB at fast). The model now
+takes R_c(T) from ``pad_coil`` at each corner.
+
 Layout
 ------
 

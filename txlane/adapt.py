@@ -13,13 +13,13 @@ from typing import NamedTuple
 import numpy as np
 
 from . import driver, eye, netlist, soa
-from .deck import CABLES, UI, VCC, Codes
+from .deck import CABLES, DEFAULT_CODES, UI, VCC, Codes
 from .driver import Setup, SimulationError
 from .model.blocks import SKIP_NEWTON
 
 MODES = {75: 0, 50: 1}
-# beta registers, code / 128, set from Z_out at typ
-BETA = {75: 87, 50: 59}
+# beta registers, code / 128
+BETA = {load: codes.beta for load, codes in DEFAULT_CODES.items()}
 WAVE = 0.150
 ZOUT_FREQUENCY = 100e6
 BAND = (10e6, 5e9)
@@ -194,7 +194,7 @@ class Runs:
         table = setup.folder / f"{name}.txt"
         lines += [".control", "set num_threads=1"]
         if band:
-            lines += ["op", "let sdo_minus_rep = v(sdo) - v(rep)", "print sdo_minus_rep", SWEEP]
+            lines += ["op", "let sdo_minus_rep = v(sdo_stage) - v(rep)", "print sdo_minus_rep", SWEEP]
         else:
             lines.append(f"ac lin 1 {ZOUT_FREQUENCY:g} {ZOUT_FREQUENCY:g}")
         lines += ["set wr_singlescale", "set wr_vecnames", "let total_re = real(v(sdo))", "let total_im = imag(v(sdo))",
