@@ -228,7 +228,8 @@ tx_driver and tx_lane
 ---------------------
 
 ``tx_driver`` (``spice/tx_driver.spice``) is the analog end of the lane: three predrivers,
-``out_stage``, the six tail DACs, ``cgm_bias``, ``zcode_dac`` and ``pad_esd``. Inside it the pre and
+``out_stage``, the six tail DACs, ``cgm_bias``, ``zcode_dac``, ``pad_coil`` with its stage-side cmim, and
+``pad_esd``. Inside it the pre and
 post streams enter their predrivers crossed, so their currents subtract from main, and both
 ``istand`` and ``repsink`` are tied to ``rep``. ``tx_lane`` (``spice/tx_lane.spice``) adds
 ``bias_gen``, the serialiser tree and ``cal_path`` around it. Their ports, in order:
@@ -247,7 +248,9 @@ ports                                                             tx_lane  tx_dr
 ``iref_main iref_pre iref_post iref_rmain iref_rpre iref_rpost``  yes      yes        100 uA references of the tail DACs
 ``cmp_clk trim0 .. trim6 cal_short``                              yes                 from the logic to ``cal_path``
 ``cmp_out``                                                       yes                 ``q`` of ``cal_path``, to the logic's synchroniser
-``sdo rep vcc vdd vss``                                           yes      yes        pad, replica node and supplies
+``sdo``                                                           yes      yes        the pad
+``sdo_stage``                                                              yes        the output stage's side of the pad coil, which the calibration path reads
+``rep vcc vdd vss``                                               yes      yes        replica node and supplies
 ``vbn``                                                                    yes        tail bias from ``bias_gen``
 ================================================================  =======  =========  ==================================================
 

@@ -9,10 +9,13 @@ In place of a poly back-termination resistor, the pad is terminated by a second 
 replica of the output stage, driven by the same data, makes a node REP across a fixed 250 ohm resistor.
 A degenerated npn13G2v pair (one for each mode) adds gm (V_REP - V_SDO) to SDO, so the output impedance
 is Z_out(n) = 4 R_ptat / (n ln 8) + 2 R_E + 2 r_E, and a slow loop steps the pair's tail (n units of a
-constant-gm current I_u) until the low-passed pad equals the low-passed replica. The replica codes are
-round(8 c (n0/n + beta)) for tap code c, with n0 = 56 and beta a register of each mode, so the match
-lands at R_L = R_rep (n0/n + beta) / 4 and Z_out then equals the DC load. The degeneration lets the
-termination absorb waves of 150 mV from the cable, not only small signals. The idea follows Nauta and
+constant-gm current I_u) until the low-passed stage node equals the low-passed replica. The replica
+codes are round(8 c (n0/m + beta)) for tap code c, with m = n held at the mode's floor (64 or 96) or
+above, n0 = 56 and beta a register of each mode, so the match lands at R_L = R_rep (n0/n + beta) / 4
+and Z_out then equals the DC load. The degeneration lets the termination absorb waves of 150 mV from
+the cable, not only small signals. A series coil (``pad_coil``, 1.77 nH) between the output stage and
+the pad keeps the stage's capacitance and the termination's roll-off off the pad, and the beta
+registers carry its resistance. The idea follows Nauta and
 Dijkstra, "Analog Line Driver with Adaptive Impedance Matching", sections II and III.
 
 The lane is designed at transistor level in ngspice: xschem leaf cells in `cells/`, hand-written SPICE
@@ -27,9 +30,9 @@ Python model in `txlane/model/`. The output stage is drawn in Magic Tcl and simu
    -> [ser32to8: 16 x ser2_cmos @312.5M, 8 x ser2_cmos @625M] -> 8 x 1.25 Gb/s CMOS
    -> [cml_conv x 8] -> [mux8to2: 4 x 2:1 @1.25G, 2 x 2:1 @2.5G] -> E, O @5 Gb/s
    -> [ffe_mux: retiming + 3 x 2:1 @5G] -> pre, main, post @10 Gb/s
-   -> [predriver x 3] -> [out_stage: 3 tap pairs, replica, 75 and 50 ohm termination pairs] -> SDO -> [pad_esd]
+   -> [predriver x 3] -> [out_stage: 3 tap pairs, replica, 75 and 50 ohm termination pairs] -> [pad_coil] -> SDO [pad_esd]
         tail_dac5/6/7 (taps), tail_dac11 x 3 (replica), zcode_dac + cgm_bias (termination), bias_gen (vbn)
- SDO, REP -> [cal_path: lp_filter x 2, trim_switch, lvl_shift x 2, strongarm with 7-bit trim] -> q -> logic
+ stage side of the coil, REP -> [cal_path: lp_filter x 2, trim_switch, lvl_shift x 2, strongarm with 7-bit trim] -> q -> logic
  logic: trim SAR, n SAR, tracking, rail and lock rules, replica codes, PRBS7/31, registers (rtl/)
 ```
 
