@@ -13,7 +13,7 @@ constant-gm current I_u) until the low-passed stage node equals the low-passed r
 codes are round(8 c (n0/m + beta)) for tap code c, with m = n held at the mode's floor (64 or 96) or
 above, n0 = 56 and beta a register of each mode, so the match lands at R_L = R_rep (n0/n + beta) / 4
 and Z_out then equals the DC load. The degeneration lets the termination absorb waves of 150 mV from
-the cable, not only small signals. A series coil (``pad_coil``, 1.77 nH) between the output stage and
+the cable, not only small signals. A series coil (`pad_coil`, 1.77 nH) between the output stage and
 the pad keeps the stage's capacitance and the termination's roll-off off the pad, and the beta
 registers carry its resistance. The idea follows Nauta and
 Dijkstra, "Analog Line Driver with Adaptive Impedance Matching", sections II and III.
