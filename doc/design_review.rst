@@ -434,14 +434,18 @@ and the stack rule held in that working.
      - The plan let beta absorb the coil's resistance while the loop senses the pad, which already
        absorbs it. Z_out would then sit at R_L - R_c, 2.3 to 3.3% low at 50 ohm on top of the budget.
      - serious
-     - Beta is not changed for a pad-side tap. A stage-side tap keeps the pair balanced at the match,
-       and then, and only then, both beta registers carry 2 R_c.
+     - The calibration path senses the stage side of the coil, which keeps the pair balanced at the
+       match, and so both beta registers carry 2 R_c (92 and 64, from the output stage bench's fit
+       at typ: +4.97 and +5.27 codes). With a pad-side tap beta would have stayed at the pair's own.
      - ``adapt.zout75_ohm`` and ``adapt.zout50_ohm`` at every corner.
    * - 41
      - The model's loop plant treated the pad and the stage node as one, so the codes the logic finds
        on the model are off by 5 to 7 codes at 75 ohm and 11 to 15 at 50 ohm, and Z_out by up to 3.3%.
      - moderate
-     - The model carries the coil's resistance at the corner's temperature in its match.
+     - The model reads R_c(T) from ``pad_coil`` (1.29, 1.67 and 1.16 ohm at typ, slow and fast) and
+       takes its match and the pad's drop through it. At the model's codes the stage node sits 3.4 mV
+       (typ), 1.7 mV (slow) and 9.8 mV (fast) from REP in the ones state, about 1, 1 and 3 codes; the
+       one-code bound at fast is not met.
      - The adapt bench's Z_out at the codes the logic found; ``lane.model_error_pct``.
    * - 42
      - The top-up lowers the stage node's overshoot only when REP is slow or the termination is off;
