@@ -92,6 +92,14 @@ instead of about 1.77 V and 1.79 V, and the cable ladder's slow sections kept SD
 bulk delay is now 200 LC sections (cut-off near 32 GHz), and the channel check still passes. With 400
 sections in a test channel the lane's replica error at typ was -1.29%.
 
+**The model's eye above the settled lane's.** Once the lane started from the right state (channel delay
+as LC sections), the stage tap and the extraction in, the transistor eye at typ was 106.6 mV and the
+model's at the same codes about 134 mV, a model error of 25.5% (25.0% at fast, 18.3% at slow; lane
+bench at commit dc31728). With the lane off balance the two had agreed within 3 to 9%. The stage node
+still starts 12 to 27 mV off REP, because 200 ns of optran leaves the cable ladder's skin sections
+(microsecond time constants) unsettled, and the model assumes a balanced pair. Which of the two makes
+the gap is not known yet. The row stands in the open items.
+
 Blocks
 ------
 
