@@ -48,8 +48,12 @@ unit:
 
 signoff: signoff-lane signoff-out_stage
 
-signoff-%:
-	signoff run signoff/$*.toml
+# explicit rules, since make applies no pattern rule to a phony target
+signoff-lane:
+	signoff run signoff/lane.toml
+
+signoff-out_stage:
+	signoff run signoff/out_stage.toml
 
 clean:
 	rm -rf build
