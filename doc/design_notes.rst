@@ -100,6 +100,12 @@ still starts 12 to 27 mV off REP, because 200 ns of optran leaves the cable ladd
 (microsecond time constants) unsettled, and the model assumes a balanced pair. Which of the two makes
 the gap is not known yet. The row stands in the open items.
 
+**A sign-off that ran nothing.** When ``make test`` first ran the two sign-off configurations beside the
+unit tests, they were phony targets of one pattern rule (``signoff-%``). make applies no pattern rule to
+a phony target, so it printed "Nothing to be done" for both and the test target passed on the unit
+tests alone (a clean-clone run of commit c8052d7, stopped after 3 minutes). The two rules are now
+written out.
+
 Blocks
 ------
 
