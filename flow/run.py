@@ -44,7 +44,10 @@ def stage_design():
 
 
 def flow_env(cores):
-    env = dict(os.environ)
+    # A make above us (make test) passes its jobs and output-sync flags down, and the flow's own
+    # Makefile then stops at its floorplan with "No rule to make target". The flow runs on a clean slate.
+    env = {name: value for name, value in os.environ.items()
+           if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
     env.update({"TMPDIR": "/tmp", "WORK_HOME": str(WORK), "NUM_CORES": str(cores)})
     return env
 
