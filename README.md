@@ -45,42 +45,44 @@ leaves in UI i. The conventions and ports are in `doc/blocks.rst`, the output st
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit df38f77 (`.ci/run` with an empty HOME),
-as its benches printed them. Transistor figures are schematic (kit junction areas and estimated wire
-loads, no extraction). The lane compared 256 bits of PRBS7 after 30 bits of warm-up, 404 bits
-simulated in all. In that run the lane stopped at the fast corner on its first transient step, so its
-fast column is empty. The lane now retries from a finer operating point in that case (commit 8be0250),
-which a separate run of that corner's deck got past.
+Every figure below comes from the clean-clone CI run of commit 032cf90 (`.ci/run` with an empty HOME,
+8 cores, 35.7 minutes), as its benches printed them. Transistor figures simulate the schematic with the
+output stage's extraction (capacitance only) in its place, and the pad coil as our lumped model. The
+lane compared 256 bits of PRBS7 after 30 bits of warm-up, 404 bits simulated in all, at the codes that
+the logic found on the model at each corner.
 
 | figure | limit | typ | slow | fast | source |
 |---|---|---|---|---|---|
-| launch amplitude, FFE off, 75 ohm | 720 to 880 mVpp | 811.6 | 810.3 | 816.2 | schematic |
-| Z_out at 100 MHz, 75 ohm, worse state and mission codes | 67.5 to 82.5 ohm | 76.4 | 77.4 | 76.1 | schematic |
-| Z_out at 100 MHz, 50 ohm | 45 to 55 ohm | 49.6 | 50.8 | 49.3 | schematic |
-| return loss to 5 GHz, 75 ohm, worse state | at least 8 dB | 7.56 (unmet) | 6.63 (unmet) | 8.16 | schematic |
-| return loss for a 150 mV wave, 75 ohm (our own row) | at least 8 dB | 13.2 | 21.9 | 9.12 | schematic |
-| the same at 50 ohm | | 14.2 | 22.2 | 9.81 | schematic |
-| comparator offset after trim, 20 samples at typ | at most 12 mV | 2.53 worst | | | schematic with mismatch |
+| launch amplitude, FFE off, 75 ohm | 720 to 880 mVpp | 814.9 | 810.3 | 813.5 | transistors |
+| Z_out at 100 MHz, 75 ohm, worse state and mission codes | 67.5 to 82.5 ohm | 77.0 | 77.9 | 75.9 | transistors |
+| Z_out at 100 MHz, 50 ohm | 45 to 55 ohm | 50.3 | 51.5 | 49.5 | transistors |
+| return loss to 5 GHz, 75 ohm, worse state (adapt bench) | at least 8 dB | 11.55 | 10.64 | 12.31 | transistors |
+| the same, output stage alone with its coil and pad (stage bench) | at least 8 dB | 12.85 | 11.41 | 14.36 | extracted layout |
+| return loss for a 150 mV wave, 75 ohm (our own row) | at least 8 dB | 14.08 | 22.51 | 9.38 | transistors |
+| the same at 50 ohm | | 15.59 | 23.12 | 10.62 | transistors |
+| comparator offset after trim, 20 samples at typ | at most 12 mV | 2.32 worst (36.2 untrimmed) | | | transistors with mismatch |
 | adaptation settling from reset | at most 200 us | 27.1 | 27.1 | 27.1 | logic with the model |
-| total jitter at 1e-12, PRBS31 | at most 0.6 UI | 0.48 | 0.45 | 0.48 | model estimate |
+| total jitter at 1e-12, PRBS31 | at most 0.6 UI | 0.43 | 0.45 | 0.46 | model estimate |
 | open load and 25 ohm flags | 1 | 1, 1 | 1, 1 | 1, 1 | logic with the model |
-| n at lock, 75 ohm and 50 ohm | | 108, 164 | 134, 206 | 87, 133 | logic with the model |
-| bits compared, bit errors | at least 256, 0 | 256, 0 | 256, 0 | | schematic |
-| eye height at the far-end receiver | at least 100 mV | 125.8 | 114.2 | | schematic |
-| eye width | at least 0.55 UI (stretch 0.65) | 0.84 | 0.85 | | schematic |
-| model's eye against the transistors' | at most 20% | 3.0 | 6.8 | | model and schematic |
-| tap stream mismatches | 0 | 0 | 0 | | schematic |
-| termination error (our own row) | within 5% | 0.11 | -0.33 | | schematic |
-| replica error (our own row) | within 5% | -35.4 (unmet) | -30.9 (unmet) | | schematic |
-| devices over a safe-operating limit, lane | 0 | 1 (unmet) | 1 (unmet) | | schematic |
-| devices over a safe-operating limit, adapt bench | 0 | 1 (unmet) | 0 | 1 (unmet) | schematic |
-| energy per bit | 8 pJ/bit stretch | 18.7 | 17.9 | | schematic |
-| logic bench cases, failures, unknowns after reset | at least 6, 0, 0 | 18, 0, 0 | | | logic |
-| retiming tap errors, margin | 0 | 0, 197 ps | 0, 195 ps | 0, 194 ps | schematic |
+| n at lock, 75 ohm and 50 ohm | | 110, 173 | 139, 218 | 91, 139 | logic with the model |
+| bits compared, bit errors | at least 256, 0 | 256, 0 | 256, 0 | 256, 0 | transistors |
+| eye height at the far-end receiver | at least 100 mV | 106.6 | 103.0 | 109.4 | transistors |
+| eye width | at least 0.55 UI (stretch 0.65) | 0.84 | 0.84 | 0.82 | transistors |
+| model's eye against the transistors' | at most 20% | 25.5 (unmet) | 18.3 | 25.0 (unmet) | model and transistors |
+| tap stream mismatches | 0 | 0 | 0 | 0 | transistors |
+| termination error (our own row) | within 5% | -0.05 | -0.45 | 0.35 | transistors |
+| replica error (our own row) | within 5% | -0.79 | 3.52 | -0.88 | transistors |
+| devices over a safe-operating limit, lane and adapt bench | 0 | 0, 0 | 0, 0 | 0, 0 | transistors |
+| energy per bit | 8 pJ/bit stretch | 18.6 | 17.8 | 20.1 | transistors |
+| retiming tap errors, margin | 0 | 0, 197 ps | 0, 195 ps | 0, 194 ps | transistors |
+| logic bench cases, failures, unknowns after reset | at least 6, 0, 0 | 19, 0, 0 | | | logic |
+| routed logic: setup and hold slack at slow, at fast | at least 0 ns, 5% derate | 0.544, 0.229; 0.817, 0.033 | | | flow |
+| routing violations | 0 | 0 | | | flow |
 
-The lane ran at the codes that the logic found on the model at each corner: n 109 at typ and 135 at
-slow, beta 87, and the FFE codes of the model's search. The model's own eye at those codes is within 7%
-of the transistors'.
+The output stage passes the kit's DRC with no error and matches its schematic in LVS (9,703 um2), and
+its layout fault (the REP-side collector of the 75 ohm pair left off the vcc trunk) is caught by LVS.
+The three faults of the lane's configuration were caught in the same run. The lane ran at n 113, 140
+and 90 with beta 92 and the FFE codes of the model's search (main 62, pre 4, post 30 at typ).
 
 A transient run proves no low error rate, and ngspice's devices are silent in transient. The total
 jitter is the model's estimate at 1e-12, assuming 0.5 ps rms white clock jitter, the simulated 5 GHz
@@ -89,9 +91,16 @@ about 2e-6, so the 1e-12 point is an extrapolation of the dual-Dirac fit.
 
 ![Channel loss](doc/plots/channel_loss.png)
 
+![Far-end eye at typ](doc/plots/eye_typ.png)
+
 ![Training trace at typ](doc/plots/training_trace.png)
 
 ![Bathtub at typ](doc/plots/bathtub.png)
+
+![Output stage layout](doc/plots/out_stage_layout.png)
+
+The eye was drawn by `python3 -m txlane.plots` from the waves of a lane run at typ on commit dc31728,
+the same circuit and codes as the CI run (`signoff sim`, eye 106.58 mV there too).
 
 ## Codes
 
@@ -103,28 +112,31 @@ codes follow the logic's rule. The adapt bench does the same for both modes and 
 
 | register | 75 ohm | 50 ohm | from |
 |---|---|---|---|
-| beta (code / 128) | 87 | 59 | the output stage bench's fit of Z_out at typ (91 and 59 fit best on the cells as committed; see Open items) |
+| beta (code / 128) | 92 | 64 | the output stage bench's fit of Z_out at typ with the pad coil (96.05 and 64.65; the 75 ohm register stays 4 codes under its fit, as it did before the coil) |
 | main, FFE off | 86 (10.75 mA) | 127 (15.875 mA) | the specification's launch |
-| main, pre, post, FFE on | 62 to 63, 0, 33 to 34 | 95, 1, 48 | the model's search at each corner |
-| n at lock | 108 at typ | 164 at typ | the logic on the model |
+| main, pre, post, FFE on | 59 to 62, 4 to 7, 28 to 31 | | the model's search at each corner (CI run of commit 032cf90) |
+| n at lock | 110 at typ | 173 at typ | the logic on the model |
 
 ## Using it
 
-The project needs ngspice, xschem, Icarus Verilog, Yosys, the IHP SG13G2 kit under `PDK_ROOT`, Python 3
+The project needs ngspice, xschem, Icarus Verilog, Yosys, Magic, KLayout's Python module, the kit's stock
+OpenROAD-flow-scripts under `FLOW_HOME`, the IHP SG13G2 kit under `PDK_ROOT`, Python 3
 with numpy, scipy, matplotlib, pytest and cocotb, and `signoff`, the sign-off command of this workplace.
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every
 failing item is on the open-items list, and is no sign-off.
 
 | command | what it does |
 |---|---|
-| `make test` | the unit tests, the channel check, the behavioural lane, and `signoff run signoff/lane.toml` |
+| `make test` | the netlists, the channel check and the layout, then the unit tests beside `signoff run signoff/lane.toml` and `signoff run signoff/out_stage.toml` |
+| `make layout` | the output stage's GDS in `build/layout/` from `layout/out_stage.tcl` |
+| `python3 flow/run.py` | the logic through the kit's stock OpenROAD flow, with its slacks at slow and fast |
 | `make lane` | netlists the cells and runs the lane bench at the typical corner |
 | `make bench BENCH=out_stage CORNER=slow_cold` | one block bench of `benches/blocks/` at one corner of `benches/corners.toml` (the three corners and five crossings) |
 | `make crossings` | every block bench at the five crossings, outside CI, into `build/crossings/` |
 | `make plots` | the channel-loss plot and the training trace in `doc/plots/` (the eye needs a lane run's waves: `python3 -m txlane.plots WAVES`) |
 | `python3 benches/logic/run.py` | the logic bench and the Icarus reset test |
 
-`.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. On a clean clone of commit df38f77 with an empty HOME it took 47 minutes on 8 cores, above the 30 minutes aimed for: the three lane runs take about 1,000 CPU-seconds each after their block simulations and training, the comparator's 20 samples about 4,200, and the faults rerun the adapt and retiming benches at every corner. It ended with SIGNOFF FAIL: the lane stopped at the fast corner on its first transient step (mended in commit 8be0250), and the lane's fault was not caught at the fast corner, where the faulted retiming bench stopped in its lag search instead of counting errors (mended in commits b949976 and c4bce2f). Neither mend has been through the whole CI yet. Every other failing item was on the open-items list, and the logic's fault and the model-row fault were caught.
+`.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. On a clean clone of commit 032cf90 with an empty HOME it took 35.7 minutes on 8 cores, above the 30 minutes aimed for. signoff starts the benches in the order of the locked rows, so the three lane runs (about 1,000 CPU-seconds each after their block simulations and training) began after the adapt runs and the comparator's 20 samples, and the flow's routing and the faults came after them. It ended with `SIGNOFF PASS` for `signoff/out_stage.toml` and `SIGNOFF OPEN` for `signoff/lane.toml`, whose one failing item, the model's agreement at typ and fast, is on the open-items list. `SIGNOFF OPEN` is no sign-off.
 
 ## Open items
 
