@@ -40,7 +40,7 @@ A one leaves the pad as the main tap current flowing into SDO, so SDO is active 
 leaves in UI i. The conventions and ports are in `doc/blocks.rst`, the output stage in
 `doc/out_stage.rst`, the termination bias in `doc/termination_bias.rst`, the calibration path in
 `doc/calibration.rst`, the logic in `doc/logic.rst`, the model in `doc/model.rst`, the adapt bench in
-`doc/adapt.rst`, the crossed corners in `doc/crossings.rst`, the design review in
+`doc/adapt.rst`, the crossed corners in `doc/crossings.rst`, the datasheet in `doc/datasheet.rst`, the design review in
 `doc/design_review.rst` and the failures met on the way in `doc/design_notes.rst`.
 
 ## Results
