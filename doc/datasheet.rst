@@ -5,7 +5,7 @@ The transmit lane takes a 64-bit word at 156.25 MHz and sends it as a 10 Gb/s NR
 or 50 ohm coax from one pad, SDO. It is built on IHP SG13G2: npn13G2 current-mode logic on a 2.5 V
 supply (vcc) for the fast path, and 1.2 V CMOS (vdd) for the serialiser, the bias, the comparator and
 the logic. The pad is terminated by an active transconductor instead of a back-termination resistor. A
-slow loop compares the low-passed pad with a replica node and steps the termination's tail until the
+slow loop compares the low-passed stage side of the pad coil with a replica node and steps the termination's tail until the
 output impedance equals the DC load, so no signal current is lost in a back termination. A three-tap
 FFE driver, set per cable by registers, opens the eye after 14 dB of cable loss at 5 GHz.
 
@@ -39,7 +39,7 @@ pin                                    direction  function
 ``reg_write``, ``reg_address[2:0]``,   in         register write port on ``clk``
 ``reg_write_data[31:0]``
 ``reg_read_data[31:0]``                out        register read, one clock after the address
-``ck625``                              in         625 MHz CMOS clock of the serialiser
+``ck312``, ``ck625``                   in         312.5 MHz and 625 MHz CMOS clocks of the serialiser
 ``ck1p/n``, ``ck2p/n``, ``ck5p/n``     in         1.25, 2.5 and 5 GHz CML clocks at data level (5 GHz with
                                                   25 ps edges and 49% duty)
 ``iref_*``                             in         seven 100 uA reference currents (bias and tail DACs)
