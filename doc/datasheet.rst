@@ -81,26 +81,26 @@ Performance
 Every figure in this table was printed by the clean-clone CI run of commit 032cf90 (``.ci/run``
 with an empty HOME, 8 cores), by the bench named in the last column. The lane compares 256 bits of
 PRBS7 after 30 bits of warm-up, 404 bits simulated in all, at the codes that the logic found on the
-model at the same corner. Transistor figures come from the schematic with the output stage's
-extraction (capacitance only) in place of its schematic.
+model at the same corner. Figures marked schematic come from the cells' schematics with the output stage's
+extraction (capacitance only) in place of its schematic, and the pad coil as our lumped model.
 
 =============================================  ==================  =========  =========  =========  ==================
 figure                                         limit               typ        slow       fast       source
 =============================================  ==================  =========  =========  =========  ==================
-launch amplitude, FFE off, 75 ohm (mVpp)       720 to 880          814.9      810.3      813.5      transistors
-Z_out at 100 MHz, 75 ohm (ohm)                 67.5 to 82.5        77.0       77.9       75.9       transistors
-Z_out at 100 MHz, 50 ohm (ohm)                 45 to 55            50.3       51.5       49.5       transistors
-return loss to 5 GHz, 75 ohm (dB)              at least 8          11.55      10.64      12.31      transistors
-150 mV wave return loss, 75 ohm (dB)           at least 8          14.08      22.51      9.38       transistors
-comparator offset after trim (mV)              at most 12          2.32                             20 mismatch samples
-eye height, far end, 75 ohm cable (mV)         at least 100        106.6      103.0      109.4      transistors
-eye width (UI)                                 at least 0.55       0.84       0.84       0.82       transistors
-bits compared, bit errors                      256, 0              256, 0     256, 0     256, 0     transistors
+launch amplitude, FFE off, 75 ohm (mVpp)       720 to 880          814.9      810.3      813.5      schematic
+Z_out at 100 MHz, 75 ohm (ohm)                 67.5 to 82.5        77.0       77.9       75.9       schematic
+Z_out at 100 MHz, 50 ohm (ohm)                 45 to 55            50.3       51.5       49.5       schematic
+return loss to 5 GHz, 75 ohm (dB)              at least 8          11.55      10.64      12.31      schematic
+150 mV wave return loss, 75 ohm (dB)           at least 8          14.08      22.51      9.38       schematic
+comparator offset after trim (mV)              at most 12          2.32                             schematic, 20 samples
+eye height, far end, 75 ohm cable (mV)         at least 100        106.6      103.0      109.4      schematic
+eye width (UI)                                 at least 0.55       0.84       0.84       0.82       schematic
+bits compared, bit errors                      256, 0              256, 0     256, 0     256, 0     schematic
 adaptation settling from reset (us)            at most 200         27.1       27.1       27.1       logic with model
 total jitter at 1e-12, PRBS31 (UI)             at most 0.6         0.43       0.45       0.46       model estimate
 open load, 25 ohm load flagged                 1, 1                1, 1       1, 1       1, 1       logic with model
-model's eye against the transistors' (%)       at most 20          25.5       18.3       25.0       model
-energy per bit (pJ/bit)                        8 (stretch)         18.6       17.8       20.1       transistors
+model's eye against the transistors' (%)       at most 20          25.5       18.3       25.0       model vs schematic
+energy per bit (pJ/bit)                        8 (stretch)         18.6       17.8       20.1       schematic
 routed logic, setup / hold slack (ns)          at least 0                     0.544 /    0.817 /    flow, 5% derate
                                                                               0.229      0.033
 routing violations                             0                   0                                flow

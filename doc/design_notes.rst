@@ -106,6 +106,12 @@ a phony target, so it printed "Nothing to be done" for both and the test target 
 tests alone (a clean-clone run of commit c8052d7, stopped after 3 minutes). The two rules are now
 written out.
 
+**The flow stopped under make test.** Run by hand, ``flow/run.py`` routed the logic, but under
+``make test`` the flow's own Makefile inherited the jobs and output-sync flags of the make above it and
+stopped at its floorplan with "No rule to make target 2_1_floorplan.sdc" (CI run of commit 41ab6bb).
+The script now starts the flow's make without MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES, and the
+CI run of commit 032cf90 routed it.
+
 Blocks
 ------
 
@@ -387,6 +393,16 @@ fast in the out_stage bench). We moved the tap to the stage side of the coil and
 registers by 2 R_c / (R_rep / 4) x 128, 5 codes (to 92 and 64), so the pair settles balanced at the
 same match code and Z_out at the pad, R_pair + R_c, stays on the load (10.14 dB at fast). The model now
 takes R_c(T) from ``pad_coil`` at each corner.
+
+**Main's pad-side device over its limit with the coil at three crossings.** With the pad coil, the
+predriver bench in the 50 ohm mode at full main code puts the stage node 66 to 73 mV over its settled
+top on the main tap's turn-off, and Q1 conducts at 1.602 to 1.633 V at slow_cold, slow_cold_high and
+fast_slow_passives against the 1.6 V of npn13G2 (commit 2305ac5). Not mended yet: a larger stage-side
+cmim or an npn13G2v on main's pad side would cover it.
+
+**zcode_dac's tail low under toggling at slow_fast_passives.** In the termination DAC bench the mean
+75 ohm tail falls 11.7% while SDO toggles at that crossing, against at most 6% elsewhere, and the same
+copy at reltol 1e-3 gives -11.2%, so it is the circuit. The cause has not been found.
 
 Layout
 ------

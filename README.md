@@ -49,32 +49,34 @@ Every figure below comes from the clean-clone CI run of commit 032cf90 (`.ci/run
 8 cores, 35.7 minutes), as its benches printed them. Transistor figures simulate the schematic with the
 output stage's extraction (capacitance only) in its place, and the pad coil as our lumped model. The
 lane compared 256 bits of PRBS7 after 30 bits of warm-up, 404 bits simulated in all, at the codes that
-the logic found on the model at each corner.
+the logic found on the model at each corner. Every lane figure was taken with the termination and the
+bias settled (termination error within 0.45% of n I_u), but the pad still starts 12 to 27 mV off REP,
+because 200 ns of optran leaves the cable ladder's slow skin sections unsettled (pending).
 
 | figure | limit | typ | slow | fast | source |
 |---|---|---|---|---|---|
-| launch amplitude, FFE off, 75 ohm | 720 to 880 mVpp | 814.9 | 810.3 | 813.5 | transistors |
-| Z_out at 100 MHz, 75 ohm, worse state and mission codes | 67.5 to 82.5 ohm | 77.0 | 77.9 | 75.9 | transistors |
-| Z_out at 100 MHz, 50 ohm | 45 to 55 ohm | 50.3 | 51.5 | 49.5 | transistors |
-| return loss to 5 GHz, 75 ohm, worse state (adapt bench) | at least 8 dB | 11.55 | 10.64 | 12.31 | transistors |
+| launch amplitude, FFE off, 75 ohm | 720 to 880 mVpp | 814.9 | 810.3 | 813.5 | schematic, extracted out_stage |
+| Z_out at 100 MHz, 75 ohm, worse state and mission codes | 67.5 to 82.5 ohm | 77.0 | 77.9 | 75.9 | schematic, extracted out_stage |
+| Z_out at 100 MHz, 50 ohm | 45 to 55 ohm | 50.3 | 51.5 | 49.5 | schematic, extracted out_stage |
+| return loss to 5 GHz, 75 ohm, worse state (adapt bench) | at least 8 dB | 11.55 | 10.64 | 12.31 | schematic, extracted out_stage |
 | the same, output stage alone with its coil and pad (stage bench) | at least 8 dB | 12.85 | 11.41 | 14.36 | extracted layout |
-| return loss for a 150 mV wave, 75 ohm (our own row) | at least 8 dB | 14.08 | 22.51 | 9.38 | transistors |
-| the same at 50 ohm | | 15.59 | 23.12 | 10.62 | transistors |
-| comparator offset after trim, 20 samples at typ | at most 12 mV | 2.32 worst (36.2 untrimmed) | | | transistors with mismatch |
+| return loss for a 150 mV wave, 75 ohm (our own row) | at least 8 dB | 14.08 | 22.51 | 9.38 | schematic, extracted out_stage |
+| the same at 50 ohm | | 15.59 | 23.12 | 10.62 | schematic, extracted out_stage |
+| comparator offset after trim, 20 samples at typ | at most 12 mV | 2.32 worst (36.2 untrimmed) | | | schematic with mismatch |
 | adaptation settling from reset | at most 200 us | 27.1 | 27.1 | 27.1 | logic with the model |
 | total jitter at 1e-12, PRBS31 | at most 0.6 UI | 0.43 | 0.45 | 0.46 | model estimate |
 | open load and 25 ohm flags | 1 | 1, 1 | 1, 1 | 1, 1 | logic with the model |
 | n at lock, 75 ohm and 50 ohm | | 110, 173 | 139, 218 | 91, 139 | logic with the model |
-| bits compared, bit errors | at least 256, 0 | 256, 0 | 256, 0 | 256, 0 | transistors |
-| eye height at the far-end receiver | at least 100 mV | 106.6 | 103.0 | 109.4 | transistors |
-| eye width | at least 0.55 UI (stretch 0.65) | 0.84 | 0.84 | 0.82 | transistors |
-| model's eye against the transistors' | at most 20% | 25.5 (unmet) | 18.3 | 25.0 (unmet) | model and transistors |
-| tap stream mismatches | 0 | 0 | 0 | 0 | transistors |
-| termination error (our own row) | within 5% | -0.05 | -0.45 | 0.35 | transistors |
-| replica error (our own row) | within 5% | -0.79 | 3.52 | -0.88 | transistors |
-| devices over a safe-operating limit, lane and adapt bench | 0 | 0, 0 | 0, 0 | 0, 0 | transistors |
-| energy per bit | 8 pJ/bit stretch | 18.6 | 17.8 | 20.1 | transistors |
-| retiming tap errors, margin | 0 | 0, 197 ps | 0, 195 ps | 0, 194 ps | transistors |
+| bits compared, bit errors | at least 256, 0 | 256, 0 | 256, 0 | 256, 0 | schematic, extracted out_stage |
+| eye height at the far-end receiver | at least 100 mV | 106.6 | 103.0 | 109.4 | schematic, extracted out_stage |
+| eye width | at least 0.55 UI (stretch 0.65) | 0.84 | 0.84 | 0.82 | schematic, extracted out_stage |
+| model's eye against the transistors' | at most 20% | 25.5 (unmet) | 18.3 | 25.0 (unmet) | model against schematic with extracted out_stage |
+| tap stream mismatches | 0 | 0 | 0 | 0 | schematic, extracted out_stage |
+| termination error (our own row) | within 5% | -0.05 | -0.45 | 0.35 | schematic, extracted out_stage |
+| replica error (our own row) | within 5% | -0.79 | 3.52 | -0.88 | schematic, extracted out_stage |
+| devices over a safe-operating limit, lane and adapt bench | 0 | 0, 0 | 0, 0 | 0, 0 | schematic, extracted out_stage |
+| energy per bit | 8 pJ/bit stretch | 18.6 | 17.8 | 20.1 | schematic, extracted out_stage |
+| retiming tap errors, margin | 0 | 0, 197 ps | 0, 195 ps | 0, 194 ps | schematic, extracted out_stage |
 | logic bench cases, failures, unknowns after reset | at least 6, 0, 0 | 19, 0, 0 | | | logic |
 | routed logic: setup and hold slack at slow, at fast | at least 0 ns, 5% derate | 0.544, 0.229; 0.817, 0.033 | | | flow |
 | routing violations | 0 | 0 | | | flow |
