@@ -179,3 +179,38 @@ def test_tail_gain_is_read_back_from_the_standing_drop():
               "rep_zeros": np.array([truth.d_rep(0.0, n, load) for n in codes]),
               "sdo_zeros": np.array([truth.d_sdo(0.0, n, load, resistance) for n in codes])}
     assert blocks.tail_gain_of(corner, load, codes, fitted) == pytest.approx(0.955, rel=1e-9)
+
+
+def test_pattern_source_holds_each_bit_and_edges_at_its_ui():
+    line = blocks.pattern_source("vx", "x", ["a", "a", "b", "a"], 1e-9, edge=20e-12)
+    words = line.split("pwl(")[1].rstrip(")").split()
+    points = list(zip(map(float, words[0::2]), words[1::2]))
+    assert points == [(0.0, "a"), (1.2e-9, "a"), (1.22e-9, "b"), (1.3e-9, "b"), (1.32e-9, "a")]
+
+
+def test_driver_prbs_drives_pre_ahead_and_post_behind_main(tmp_path, monkeypatch):
+    from txlane import deck as lane_deck
+    decks = []
+
+    def fake(folder, name, lines, names):
+        decks.append(lines)
+        grid = np.arange(0, 20e-9, 1e-12)
+        (tmp_path / f"{name}.txt").write_text("time drop\n" + "\n".join(f"{t:.6e} 0.25" for t in grid) + "\n")
+        return {}
+
+    monkeypatch.setattr(blocks, "simulate", fake)
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 25\n.param vcc=2.5\n.param vdd=1.2\n")
+    codes = lane_deck.Codes(mode=0, n=110, beta=92, main=62, pre=4, post=30)
+    record = blocks.driver_prbs(Corner(), header, header, tmp_path, 75, codes)
+    assert record["drop"].shape == (127, link.STEPS)
+    assert np.allclose(record["drop"], 0.25)
+    sources = {line.split()[0]: line for line in decks[0] if line.startswith("v") and "pwl(" in line}
+    assert set(sources) == {f"v{tap}{side}_prbs" for tap in ("pre", "main", "post") for side in "pn"}
+
+    def first_edge(name):
+        return float(sources[name].split("pwl(")[1].split()[2])
+
+    assert first_edge("vpostp_prbs") - first_edge("vmainp_prbs") == pytest.approx(link.UI)
+    assert first_edge("vmainp_prbs") - first_edge("vprep_prbs") == pytest.approx(link.UI)
+    assert not any(line.startswith(("rmainp_prbs data", "rprep_prbs data")) for line in decks[0])

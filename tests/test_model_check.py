@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from txlane.model import check, link
+from txlane.model import blocks, check, link
 
 UI = link.UI
 
@@ -48,7 +48,7 @@ def test_stream_shorter_than_the_compared_bits_fails():
 
 def test_streams_carry_the_next_and_the_last_bit():
     bits = np.array([0, 1, 1, 0, 1])
-    found = check.streams(bits)
+    found = blocks.tap_streams(bits)
     assert found["main"].tolist() == [1, 1, 0]
     assert found["pre"].tolist() == [1, 0, 1]
     assert found["post"].tolist() == [0, 1, 1]

@@ -172,3 +172,53 @@ def test_pre_and_post_fall_back_to_the_main_step():
     pre = link.far_end_pulse(corner, flat_channel(), "pre", 100, 75)
     main = link.far_end_pulse(corner, flat_channel(), "main", 100, 75)
     assert np.allclose(pre, main)
+
+
+def nrz_record(volts=0.5, ohms=75.0):
+    """One PRBS7 period of an ideal NRZ drop at the pad into R_L, a one holding `volts`."""
+    from txlane.prbs import prbs
+    bits = prbs(7, 127)
+    drop = np.repeat(volts * bits.astype(float), link.STEPS).reshape(127, link.STEPS)
+    return {"bits": bits, "drop": drop, "resistance": ohms}
+
+
+def test_pattern_into_its_own_load_keeps_its_eye():
+    found = link.measured_pattern_eye(measured_corner(), flat_channel(ohms=75.0), nrz_record(), 75)
+    assert found.height == pytest.approx(0.5, rel=0.02)
+    assert found.width > 0.9
+
+
+def test_pattern_into_an_open_channel_doubles_as_the_norton_source():
+    found = link.measured_pattern_eye(measured_corner(), flat_channel(ohms=1e9), nrz_record(), 75)
+    assert found.height == pytest.approx(1.0, rel=0.02)
+
+
+def test_pattern_turned_in_time_gives_the_same_eye():
+    record = nrz_record()
+    turned = dict(record, drop=np.roll(record["drop"].ravel(), 1234).reshape(record["drop"].shape))
+    assert link.measured_pattern_eye(measured_corner(), flat_channel(), turned, 75).height == pytest.approx(
+        link.measured_pattern_eye(measured_corner(), flat_channel(), record, 75).height, rel=0.01)
+
+
+def test_pattern_of_the_linear_pad_gives_the_linear_eye():
+    from txlane.prbs import prbs
+    corner = measured_corner()
+    freq = link.frequencies()[:link.AC_POINTS + 1]
+    # a one-pole cable of 60 ps behind a 75 ohm input
+    lossy = link.Channel(75, freq, np.full(len(freq), 75.0, dtype=complex), 1 / (1 + 2j * np.pi * freq * 60e-12))
+    bits = prbs(7, 127)
+    pad = link.far_end_pulse(corner, flat_channel(), "main", 100, 75)
+    far = link.far_end_pulse(corner, lossy, "main", 100, 75)
+    record = {"bits": bits, "resistance": 75.0,
+              "drop": 1e-3 * link.periodic_wave(bits, link.response_rows(pad, link.cursor_index(pad)))}
+    expected = link.pattern_eye(bits, 1e-3 * link.periodic_wave(bits, link.response_rows(far, link.cursor_index(far))))
+    found = link.measured_pattern_eye(corner, lossy, record, 75)
+    assert expected.height < 0.9 * 75e-3
+    assert found.height == pytest.approx(expected.height, rel=0.01)
+
+
+def test_pattern_off_the_model_grid_fails():
+    record = nrz_record()
+    record["drop"] = record["drop"][:, ::2]
+    with pytest.raises(link.ModelError):
+        link.measured_pattern_eye(measured_corner(), flat_channel(), record, 75)

@@ -445,16 +445,22 @@ def model_and_logic(setup, figures):
     return found, mission, stress
 
 
-# corner parameters of this process's lane run, for the model-eye hook
+# corner parameters of this process's lane run, and its PRBS run of the driver, for the model-eye hook
 LANE_CORNERS = {}
+LANE_PATTERNS = {}
+PATTERN_RUNS = ThreadPoolExecutor(max_workers=1)
 
 
 def lane_codes(corner, cable):
     """Codes for the lane bench (its --codes-from hook): n from training at this corner with mission mode at
     half ones, as PRBS7 has, and the FFE codes of the model's search at that n, which the registers then
     hold. Replica codes follow the logic's rule. The trim is left out, since the model's comparator is not
-    the lane's."""
-    from .model import loop, run as model
+    the lane's.
+
+    The driver's PRBS run at those codes starts here and runs beside the lane's transient, since only the
+    model-eye hook reads it.
+    """
+    from .model import blocks, loop, run as model
     from .model.params import Corner
 
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or f"build/adapt/lane/{corner}").resolve()
@@ -469,17 +475,24 @@ def lane_codes(corner, cable):
     trained = Codes(mode=MODES[cable], n=result.n, beta=parameters.beta_code[cable], **result.taps)
     found, _height = model.find_ffe(parameters, trained, folder / "model")
     LANE_CORNERS[corner] = parameters
+    LANE_PATTERNS[corner] = PATTERN_RUNS.submit(blocks.driver_prbs, model.mode_corner(parameters, found), header, cells,
+                                                folder / "pattern", cable, found)
     return {"mode": found.mode, "n": found.n, "beta": found.beta, "main": found.main, "pre": found.pre,
             "post": found.post}
 
 
 def lane_model_eye(codes, corner):
-    """The model's PRBS7 eye height in mV at the lane's codes, on the parameters that lane_codes measured."""
-    from .model import run as model
+    """The model's PRBS7 eye height in mV at the lane's codes, from the driver's PRBS run at those codes
+    on the parameters that lane_codes measured."""
+    from .model import link, run as model
 
-    if corner not in LANE_CORNERS:
+    if corner not in LANE_CORNERS or corner not in LANE_PATTERNS:
         raise SimulationError(f"no model parameters for {corner}: the lane's codes did not come from lane_codes")
-    return 1e3 * model.link_eye(LANE_CORNERS[corner], codes).height
+    parameters = model.mode_corner(LANE_CORNERS[corner], codes)
+    record = LANE_PATTERNS[corner].result()
+    if record["codes"] != codes:
+        raise SimulationError(f"the driver's PRBS run used {record['codes']}, not the lane's {codes}")
+    return 1e3 * link.measured_pattern_eye(parameters, model.channel_of(parameters, codes.cable), record, codes.cable).height
 
 
 def run(args):

@@ -10,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from .. import deck
+from ..prbs import prbs
 from . import link, params
 
 VCC, VDD = deck.VCC, deck.VDD
@@ -45,6 +46,8 @@ STEP_TAPS = {75: ("main", "pre", "post"), 50: ("main",)}
 STEP_START = 0.3e-9
 STEP_EDGE = 20e-12
 STEP_STOP = 1.8e-9
+# bits ahead of the PRBS run's period, beyond the termination's slowest response to the pattern's start
+PRBS_WARMUP_BITS = 40
 IMPEDANCE_POINTS_PER_DECADE = 40
 NOISE_BAND = (10e6, 30e9)
 FILTER_PORTS = ["in", "out", "vss"]
@@ -392,6 +395,57 @@ def pad_step(corner, header, netlist, folder, load, codes, tap):
     drop = sign * (data[:, 1] - data[before, 1][-1]) / corner.tap_current(tap, getattr(codes, tap))
     after = data[:, 0] >= STEP_START
     return {"time": data[after, 0] - STEP_START, "drop": drop[after], "resistance": resistance}
+
+
+def tap_streams(bits):
+    """Tap streams of UI k: pre b(k+1), main b(k), post b(k-1), for bits[1:-1]."""
+    return {"pre": bits[2:], "main": bits[1:-1], "post": bits[:-2]}
+
+
+def pattern_source(name, node, levels, start, edge=STEP_EDGE):
+    """A PWL source that holds each bit's level for one UI from start, with linear edges at each UI's start."""
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            begin = start + index * link.UI
+            points += [(begin, levels[index - 1]), (begin + edge, levels[index])]
+    return f"{name} {node} 0 pwl(" + " ".join(f"{time:.5e} {level}" for time, level in points) + ")"
+
+
+def driver_prbs(corner, header, netlist, folder, load, codes):
+    """SDO's drop over one PRBS7 period with every tap running at its code, into R_L at the pad.
+
+    Main carries bit m in UI m, pre bit m + 1 and post bit m - 1, as the FFE mux gives them. The period
+    follows PRBS_WARMUP_BITS, which cover the termination's slowest response to the pattern's start.
+    Returns the bits and the drop on the model's 1 ps grid, UI m starting at row m's first phase.
+    """
+    resistance = load + corner.cable_resistance
+    period = 127
+    streams = tap_streams(prbs(7, PRBS_WARMUP_BITS + period + 2))
+    lines = driver_head(f"PRBS7 at every tap, {load} ohm, n = {codes.n}", header, netlist)
+    lines += [line for line in driver_copy("prbs", codes, "zeros", resistance)
+              if not re.match(r"r(pre|main|post)[pn]_prbs ", line)]
+    for tap, stream in streams.items():
+        high = [DATA_HIGH if bit else DATA_LOW for bit in stream]
+        low = [DATA_LOW if bit else DATA_HIGH for bit in stream]
+        lines += [pattern_source(f"v{tap}p_prbs", f"{tap}p_src", high, STEP_START),
+                  pattern_source(f"v{tap}n_prbs", f"{tap}n_src", low, STEP_START),
+                  f"r{tap}p_prbs {tap}p_src {tap}p_prbs 300", f"r{tap}n_prbs {tap}n_src {tap}n_prbs 300"]
+    name = f"pad_prbs{load}"
+    table = pathlib.Path(folder) / f"{name}.txt"
+    table.unlink(missing_ok=True)
+    first = STEP_START + PRBS_WARMUP_BITS * link.UI
+    stop = first + (period + 1) * link.UI
+    analysis = [f"tran 1p {stop:.4e} 0 2p", "set wr_singlescale", "set wr_vecnames",
+                f"wrdata {table.name} v({VCC})-v(sdo_prbs)"]
+    simulate(folder, name, lines + control(analysis, {}), [])
+    data = link.read_table(table, 2)
+    grid = first + np.arange(period * link.STEPS) * link.SAMPLE
+    if data[-1, 0] < grid[-1]:
+        raise link.ModelError(f"the PRBS run stopped at {data[-1, 0]:.4g} s, before its period ended")
+    drop = np.interp(grid, data[:, 0], data[:, 1])
+    return {"bits": np.asarray(streams["main"][PRBS_WARMUP_BITS:PRBS_WARMUP_BITS + period]),
+            "drop": drop.reshape(period, link.STEPS), "resistance": resistance, "codes": codes}
 
 
 def pad_impedance(corner, header, netlist, folder, load, n):

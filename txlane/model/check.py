@@ -20,23 +20,10 @@ DELAYS = (1.8e-9, 2.8e-9)
 RECENTRE_PASSES = 6
 
 
-def streams(bits):
-    """Tap streams of UI k: pre b(k+1), main b(k), post b(k-1), for bits[1:-1]."""
-    return {"pre": bits[2:], "main": bits[1:-1], "post": bits[:-2]}
-
-
 def data_source(name, node, stream, one_high):
     """A PWL source at data level through 300 ohm, changing at every UI boundary of the stream."""
-    def level(bit):
-        return "{vcc}" if bit == one_high else "{vcc-0.3}"
-
-    points, last = [f"0 {level(stream[0])}"], stream[0]
-    for index, bit in enumerate(stream):
-        if bit != last:
-            time = START + index * link.UI
-            points += [f"{time:.5e} {level(last)}", f"{time + EDGE:.5e} {level(bit)}"]
-            last = bit
-    return [f"v{name} {name}_src 0 pwl({' '.join(points)})", f"r{name} {name}_src {node} 300"]
+    levels = [blocks.DATA_HIGH if bit == one_high else blocks.DATA_LOW for bit in stream]
+    return [blocks.pattern_source(f"v{name}", f"{name}_src", levels, START, EDGE), f"r{name} {name}_src {node} 300"]
 
 
 def transistor_deck(header, netlist, codes, bits, table):
@@ -44,7 +31,7 @@ def transistor_deck(header, netlist, codes, bits, table):
     lines = blocks.driver_head(f"tx_driver with PRBS7 into channel{load}", header, netlist,
                                deck.ROOT / "channel" / f"channel{load}.spice")
     lines += [line for line in blocks.driver_copy("x", codes, "zeros", None) if not line.startswith(("rpre", "rmain", "rpost"))]
-    for tap, stream in streams(bits).items():
+    for tap, stream in blocks.tap_streams(bits).items():
         lines += data_source(f"{tap}p", f"{tap}p_x", stream, 1) + data_source(f"{tap}n", f"{tap}n_x", stream, 0)
     lines += [f"xchannel sdo_x rx channel{load}", f"rrx rx {deck.VCC} {load}", "crx rx 0 250f"]
     stop = START + (len(bits) + 20) * link.UI
@@ -99,7 +86,7 @@ def compare(corner, header, netlist, codes, folder):
     table.unlink(missing_ok=True)
     blocks.simulate(folder, "check", transistor_deck(header, netlist, codes, bits, table), [])
     data = link.read_table(table, 2)
-    sent = streams(bits)["main"][WARMUP_BITS:WARMUP_BITS + COMPARED_BITS].astype(int)
+    sent = blocks.tap_streams(bits)["main"][WARMUP_BITS:WARMUP_BITS + COMPARED_BITS].astype(int)
     measured = aligned_eye(data[:, 0], data[:, 1], sent, WARMUP_BITS)
     model = run.link_eye(corner, codes, folder)
     error = 100 * abs(model.height - measured.height) / measured.height

@@ -298,6 +298,32 @@ def prbs7_eye(corner, channel, codes, n, load):
     return pattern_eye(bits, drop_wave(corner, codes, waves))
 
 
+def measured_pattern_eye(corner, channel, record, load):
+    """PRBS7 eye at the far-end node from SDO's drop into R_L in a transistor run of every tap.
+
+    The drop is one period of a periodic pattern, so its spectrum lies on the period's harmonics. It
+    becomes the Norton current through the termination's admittance, which then drives the channel.
+    The rows are turned so that the pattern's bits line up with the far end's.
+    """
+    bits, drop = np.asarray(record["bits"]), np.asarray(record["drop"], dtype=float)
+    period, steps = drop.shape
+    if steps != STEPS or period != len(bits):
+        raise ModelError("the PRBS run's drop is not one period of rows on the model's grid")
+    freq = np.fft.rfftfreq(period * steps, SAMPLE)
+    termination = 1 / measured_zout(corner, load, freq)
+    impedance = np.interp(freq, channel.freq, channel.impedance.real) + 1j * np.interp(freq, channel.freq, channel.impedance.imag)
+    transfer = np.interp(freq, channel.freq, channel.transfer.real) + 1j * np.interp(freq, channel.freq, channel.transfer.imag)
+    transfer[freq > channel.freq[-1]] = 0
+    spectrum = np.fft.rfft(drop.ravel()) * (termination + 1 / record["resistance"]) / (termination + 1 / impedance)
+    far = np.fft.irfft(spectrum * transfer, period * steps)
+
+    # the shift that best lines the far end up with the bits, each held for a whole UI
+    pattern = np.repeat(np.asarray(bits, dtype=float) - 0.5, steps)
+    correlation = np.fft.irfft(np.fft.rfft(far - far.mean()) * np.conj(np.fft.rfft(pattern)), period * steps)
+    shift = int(np.argmax(correlation))
+    return pattern_eye(bits, np.roll(far, -shift).reshape(period, steps))
+
+
 # FFE search
 
 def best_ffe(corner, channel, n, load, peak_codes=None):
