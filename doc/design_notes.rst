@@ -95,10 +95,14 @@ sections in a test channel the lane's replica error at typ was -1.29%.
 **The model's eye above the settled lane's.** Once the lane started from the right state (channel delay
 as LC sections), the stage tap and the extraction in, the transistor eye at typ was 106.6 mV and the
 model's at the same codes about 134 mV, a model error of 25.5% (25.0% at fast, 18.3% at slow; lane
-bench at commit dc31728). With the lane off balance the two had agreed within 3 to 9%. The stage node
-still starts 12 to 27 mV off REP, because 200 ns of optran leaves the cable ladder's skin sections
-(microsecond time constants) unsettled, and the model assumes a balanced pair. Which of the two makes
-the gap is not known yet. The row stands in the open items.
+bench at commit dc31728). With the lane off balance the two had agreed within 3 to 9%. The stage
+node's standing offset from REP (26 mV at typ) was not the cause, since it moved by 0.5 mV across the
+compared bits. The driver is: in a PRBS7 run into R_L, its pad leaves the sum of its measured steps by
+31 mV rms, mostly in a term that follows every transition whatever its direction, which no sum of
+steps can give. The transistor driver with the channel gave 115.1 mV at the lane's codes and the
+driver's own PRBS7 drop through the model's channel 116.6 mV. The lane's model eye now comes from that
+PRBS run at the lane's codes (see the model page, The lane's comparison), which put the model 7.5 to
+9.4% high on the CI files of commit 032cf90. The rest lies in the lane's serialiser path.
 
 **A sign-off that ran nothing.** When ``make test`` first ran the two sign-off configurations beside the
 unit tests, they were phony targets of one pattern rule (``signoff-%``). make applies no pattern rule to

@@ -468,3 +468,27 @@ and the stack rule held in that working.
        model's bounds (L -10%, C +30%, termination +10%).
      - ``adapt.return_loss_db`` and ``stage.return_loss_db`` at every corner; a run at the coil
        model's bounds has not been made.
+
+Found in the lane's comparison
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 45
+     - The model's eye rests on the superposition of measured pad steps, but at the FFE peaks the
+       driver's pad follows each transition with a second-order term of about 70 mV at the stage
+       node. The linear model read 18 to 26% above the settled lane, over the specification's 20%.
+     - serious
+     - The lane's model eye comes from the driver's own PRBS7 run into R_L at the lane's codes,
+       carried through the measured Z_out(f) and the channel. The FFE search, training and the
+       jitter run stay linear, and the model page says how far that reads high.
+     - ``lane.model_error_pct`` at every corner; ``txlane.model.check`` by hand for the driver with
+       the channel on transistors.
+

@@ -266,10 +266,51 @@ puts SDO within the ``sdo_error`` of the results table of the simulated value, o
 tail gain is taken from SDO's standing drop. Without it, the slow corner's tail (about 4% under
 n I_u) left the plant 8 mV off at 75 ohm and 9 mV at 50 ohm.
 
+The lane's comparison
+~~~~~~~~~~~~~~~~~~~~~
+
+The lane bench sets the model's eye beside its own at the codes that the logic trained on the model.
+Once the lane ran settled (commit dc31728 onward), the linear model read 25.5% high at typ, 18.3% at
+slow and 25.0% at fast (CI run of commit 032cf90: 133.8 against 106.6 mV at typ), against the
+specification's 20%. We split the gap on the files of that run's typ corner (its corner header, cell
+netlist and waves) with two runs of the driver alone, by hand, using ``blocks.driver_prbs`` and
+``link.measured_pattern_eye`` of commit 8499555 and ``check.compare``:
+
+======================================================================  ==========
+run at typ, n = 113, main/pre/post 62/4/30                              eye (mV)
+======================================================================  ==========
+model, linear pad steps                                                 133.8
+model, the driver's own PRBS7 drop into R_L through the linear channel  116.6
+tx_driver and channel on transistors (``txlane.model.check``'s deck)    115.1
+the lane (CI run of commit 032cf90)                                     106.6
+======================================================================  ==========
+
+The driver is not linear at the FFE peaks. In a PRBS7 run of ``tx_driver`` into R_L with all three
+taps at their codes, the pad's drop leaves the sum of the measured rising steps by 31 mV rms (at
+n = 109, 60/4/32). Most of it depends on whether the bit follows a transition, whatever its
+direction: the stage node first stays about 70 mV high and then falls about 70 mV low against the
+linear sum. A term in b(k) b(k-1) is second order, so neither the steps nor separate rising and
+falling steps (38.7 mV rms, tried) can superpose it. Once the pad's drop is taken from the driver's
+own PRBS7 run, the far end through the measured Z_out(f) and the channel lands within 1.5 mV of the
+transistor driver with the channel, so the channel's side of the model holds. The last 8 to 10 mV
+lie in the lane's own data path (the serialiser's edges and timing at the taps), which the model
+does not see.
+
+The lane's model eye therefore comes from ``blocks.driver_prbs``, one PRBS7 period after 40 bits of
+warm-up with every tap at the lane's codes, into R_L + R_cable. ``lane_codes`` starts it when the
+codes are known, and it runs beside the lane's transient, since only the model-eye hook reads it.
+``link.measured_pattern_eye`` turns its drop into the Norton current through the termination's
+measured admittance and drives the channel with it on the pattern's harmonics. The same files at
+slow (n = 140, 59/6/31) and fast (n = 90, 61/7/28) gave 111.4 and 117.6 mV against the lane's 103.0
+and 109.4 mV, 8.2% and 7.5% high. The lane bench itself, on commit 8499555 at typ (``signoff sim
+signoff/lane.toml lane --corner typ``), gave 106.58 mV on transistors and a model error of 9.37%. The FFE search, the training and the PRBS31 jitter run still use
+the linear steps, so their eye reads 9 to 16% high and the TJ estimate holds none of the driver's
+second-order term (the PRBS7 run's eye is 0.83 UI wide at typ against the linear 0.87).
+
 Limits
 ------
 
-The model is linear, and a driver whose termination tail or pad level moves with the data is not.
+The model is linear outside the lane's eye, and a driver whose termination tail or pad level moves with the data is not.
 The pad steps are taken once at the match and at one set of FFE codes and reused at every code. The
 comparator's offset and noise are the plan's until the comparator bench reports them, and the bleed
 is the most the tails may carry, since the standing drop gives only the sum of tail and bleed.
