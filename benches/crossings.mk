@@ -4,7 +4,7 @@
 CROSSINGS ?= slow_cold slow_cold_high fast_hot_low slow_fast_passives fast_slow_passives
 CROSSING_BENCHES ?= $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 CROSSINGS_DIR ?= build/crossings
-CROSSINGS_ADAPT ?= slow_cold fast_hot_low slow_fast_passives fast_slow_passives
+CROSSINGS_ADAPT ?= $(CROSSINGS)
 
 # figures as ngspice's echo prints them (name = value) and as its .meas prints them (name   =  value,
 # or name=  value for names of 20 characters or more)
@@ -34,13 +34,19 @@ crossings: netlists
 	done
 	@if test -s $(CROSSINGS_DIR)/failed; then cat $(CROSSINGS_DIR)/failed; exit 1; fi
 
-# The adapt bench of signoff/lane.toml at the crossings, one corner at a time (10 to 20 minutes each).
+# The adapt bench of signoff/lane.toml at the crossings, one corner at a time (3 to 5 minutes each).
 # Its figures land in adapt.CORNER.txt and adapt.csv, to be read against the lane's limits. Each corner
-# gets its own output folder, because signoff clears the folder it is given.
-crossings-adapt: netlists
+# gets its own output folder, because signoff clears the folder it is given. txlane.blocks copies the
+# lane's library alone, so the lane's [[cell]] tables are added to its configuration here, to run the
+# out_stage of the lane's own adapt bench (from its extraction) and not the schematic.
+crossings-adapt: netlists layout
 	@mkdir -p $(CROSSINGS_DIR)
 	@rm -f $(CROSSINGS_DIR)/adapt.failed
 	$(PYTHON) -m txlane.blocks $(CROSSINGS_DIR)/adapt.toml --adapt
+	$(PYTHON) -c 'import tomllib; from txlane.blocks import toml_value; \
+	  cells = tomllib.load(open("signoff/lane.toml", "rb")).get("cell", []); \
+	  print("".join("\n[[cell]]\n" + "".join(f"{key} = {toml_value(value)}\n" for key, value in cell.items()) for cell in cells), end="")' \
+	  >> $(CROSSINGS_DIR)/adapt.toml
 	@echo "corner,figure,value" > $(CROSSINGS_DIR)/adapt.csv
 	@for corner in $(CROSSINGS_ADAPT); do \
 	  echo "crossings-adapt: $$corner"; \
