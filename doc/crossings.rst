@@ -38,14 +38,15 @@ The figures are read from each run's log in both forms that ngspice prints them,
 from ``echo`` and the padded form of ``.meas``. A figure printed as nan or inf is listed as a failure.
 
 ``make crossings-adapt`` runs the adapt bench of ``signoff/lane.toml`` at the crossings named in
-``CROSSINGS_ADAPT`` (``slow_cold``, ``fast_hot_low`` and the two passives crossings unless told
-otherwise), one corner after the other. Note that the bench itself runs two ngspice at once in its
-transistor runs. Its configuration, ``build/crossings/adapt.toml``, is written by ``python3 -m
-txlane.blocks build/crossings/adapt.toml --adapt``: those corners of ``benches/corners.toml``, the
-library of ``signoff/lane.toml`` and its adapt bench unchanged, and no limits. Each corner runs in its
-own folder, ``adapt.CORNER.sim``, because signoff clears the folder it is given. The figures land in
-``adapt.CORNER.txt`` and ``adapt.csv`` and are read against the lane's limits by hand. A corner takes
-10 to 20 minutes.
+``CROSSINGS_ADAPT`` (all five unless told otherwise), one corner after the other. Note that the bench
+itself runs two ngspice at once in its block simulations and its transistor runs. Its configuration,
+``build/crossings/adapt.toml``, is written by ``python3 -m txlane.blocks build/crossings/adapt.toml
+--adapt``: those corners of ``benches/corners.toml``, the library of ``signoff/lane.toml`` and its
+adapt bench unchanged, and no limits. That script copies the library alone, so the target appends the
+lane's ``[[cell]]`` tables itself, and ``out_stage`` runs from its extraction as in the lane's own
+adapt bench. Each corner runs in its own folder, ``adapt.CORNER.sim``, because signoff clears the
+folder it is given. The figures land in ``adapt.CORNER.txt`` and ``adapt.csv`` and are read against
+the lane's limits by hand. A corner took 3 to 5 minutes on the shared machine.
 
 What counts as working
 ----------------------
@@ -98,9 +99,8 @@ one failure met on the way was the main tap's pad-side device over vce_max at ``
 
 The termination DAC, the tail DACs and the calibration cells were run later, on the commits named in
 their sections. They work at every crossing by the rules above, except ``zcode_dac`` at
-``slow_fast_passives``, whose mean 75 ohm tail falls 11.7% while SDO toggles. The adapt bench at four
-crossings meets every limit but two, the small-signal return loss (6.50 to 7.63 dB) everywhere and
-the safe-operating count (2) at ``slow_cold`` and ``fast_slow_passives``. Three benches stopped
+``slow_fast_passives``, whose mean 75 ohm tail falls 11.7% while SDO toggles. The adapt bench, run
+again with the pad coil at all five crossings, meets every limit of the lane. Three benches stopped
 or misread on the way on numerical hazards (the kit's HBT model with self-heating, leakage-held nodes
 at 100 C, trapezoidal integration), and those were mended in the benches (see Failures). With the
 pad coil, the predriver bench puts main's Q1 over 1.6 V in the 50 ohm mode at three crossings (With the
@@ -322,35 +322,69 @@ the trim covers at least -176.6 to +166.0 mV with every measured step between 2.
 
 Adapt bench
 
-The lane's adapt bench at four crossings, ``make crossings-adapt`` on commit aec753e, one corner after
-the other, each in 6 to 9 minutes. The figures are the bench's own, read against the lane's limits.
+The lane's adapt bench at the five crossings, ``make crossings-adapt`` on commit 3706cf5, one corner
+after the other, each in 3 to 5 minutes. The tree holds the series pad coil with its stage-side cmim,
+the calibration tap on the stage side of the coil, the beta registers 92 and 64 and the replica codes
+held at those of n = 64 below it, and ``out_stage`` runs from its extraction (capacitance only), as in
+the lane's own adapt bench. The new ``trim_switch`` is in the bench's cell list, but none of its decks
+places it. The figures are the bench's own, read against the lane's limits.
 
-========================================  ============  =========  ============  ==================  ==================
-figure                                    limit         slow_cold  fast_hot_low  slow_fast_passives  fast_slow_passives
-========================================  ============  =========  ============  ==================  ==================
-launch amplitude, FFE off, 75 ohm (mVpp)  720 to 880    809.6      819.0         811.7               814.8
-Z_out at 100 MHz, 75 ohm (ohm)            67.5 to 82.5  77.9       74.2          79.6                73.2
-Z_out at 100 MHz, 50 ohm (ohm)            45 to 55      51.0       48.1          52.8                47.1
-return loss to 5 GHz, 75 ohm (dB)         at least 8    6.99       7.39          6.50                7.63
-return loss for a 150 mV wave (dB)        at least 8    13.6       17.6          14.6                14.7
-the same at 50 ohm (dB)                                 14.4       18.1          15.3                16.1
-devices over a safe-operating limit       0             2          0             0                   2
-adaptation settling (us)                  at most 200   27.1       27.1          27.1                27.1
-total jitter, PRBS31 (UI)                 at most 0.6   0.525      0.460         0.423               0.473
-open load and 25 ohm flags                1             1, 1       1, 1          1, 1                1, 1
-n at lock, 75 and 50 ohm                                130, 201   91, 137       85, 131             136, 207
-FFE codes main, pre, post                               63, 1, 32  62, 1, 33     59, 2, 35           62, 2, 32
-========================================  ============  =========  ============  ==================  ==================
+========================================  ============  ==========  ==============  ============  ==================  ==================
+figure                                    limit         slow_cold   slow_cold_high  fast_hot_low  slow_fast_passives  fast_slow_passives
+========================================  ============  ==========  ==============  ============  ==================  ==================
+launch amplitude, FFE off, 75 ohm (mVpp)  720 to 880    809.7       811.4           822.2         811.8               814.4
+Z_out at 100 MHz, 75 ohm (ohm)            67.5 to 82.5  77.6        76.9            76.2          80.9                72.8
+Z_out at 100 MHz, 50 ohm (ohm)            45 to 55      50.8        50.3            48.6          54.2                46.8
+return loss to 5 GHz, 75 ohm (dB)         at least 8    10.85       10.88           10.99         10.03               11.57
+the same, schematic out_stage (dB)                      12.05       12.08           12.38         11.19               12.98
+return loss for a 150 mV wave (dB)        at least 8    15.0        15.9            17.4          14.7                16.5
+the same at 50 ohm (dB)                                 16.5        18.1            18.4          15.6                19.7
+devices over a safe-operating limit       0             0           0               0             0                   0
+adaptation settling (us)                  at most 200   27.1        27.1            27.1          27.1                27.1
+total jitter, PRBS31 (UI)                 at most 0.6   0.475       0.482           0.432         0.429               0.452
+open load and 25 ohm flags                1             1, 1        1, 1            1, 1          1, 1                1, 1
+n at lock, 75 and 50 ohm                                137, 217    139, 221        91, 140       86, 133             144, 226
+n in mission mode, 75 ohm                               140 to 142  141 to 142      91 to 92      88 to 89            144 to 145
+n in mission mode, 50 ohm                               220 to 223  223 to 225      140 to 141    136 to 137          228 to 229
+FFE codes main, pre, post                               62, 4, 30   63, 2, 31       61, 5, 30     59, 6, 31           61, 7, 28
+========================================  ============  ==========  ==============  ============  ==================  ==================
 
-The launch, Z_out in both modes, the wave return loss, the settling, the jitter and both flags meet
-their limits at all four crossings. Two rows do not. The small-signal return loss is 6.50 to 7.63 dB,
-under its 8 dB, as at typ (7.56) and slow (6.63) in the CI run. The safe-operating count is 2 at
-``slow_cold`` and ``fast_slow_passives``, the two crossings with the slow resistor corner at 0 C. In
-the open-load stress run (all taps at one) the REP-side termination devices Q15 and Q17 of
-``out_stage`` (npn13G2v) reach a V_CE of 2.28 and 2.24 V at ``slow_cold`` and 2.42 and 2.38 V at
-``fast_slow_passives``, over the model's 2.2 V. At ``slow_fast_passives`` the first run's folder was
-cleared by the next corner's, and the run above repeats it with the same figures wherever both
-printed them.
+Every figure meets its limit at every crossing. The smallest margins are at ``slow_fast_passives``,
+where Z_out reaches 80.9 ohm at 75 ohm and 54.2 ohm at 50 ohm (7.8% and 8.3% high) and the return loss
+is 10.03 dB. Both Z_out figures come from the state with every tap at zero. With every tap at one they
+are 79.0 and 49.1 ohm, because main's pad-side Q1 then conducts with its base-collector junction 0.50 V
+forward (V_CE 0.44 V at 16 mA, 50 ohm mode) and at 100 C adds 2.1 mS across the stage node at 100 MHz,
+against 0.76 mS at ``fast_hot_low`` and 0.03 mS at ``slow_cold``. The termination pair carries the same
+current and gm in both states there (2.78 mA and 78 mS on the SDO side), so the zeros state shows the
+termination alone, about 8% above the load. At the cold crossings the two states lie within 0.5 ohm
+of each other. These currents come from the 50 ohm sweep decks of the schematic run below, rerun with
+0 V sources in series with the stage's pad-side collectors.
+
+The row for the schematic ``out_stage`` comes from the same target on commit b0bcc36, which ran the
+schematic. It found the same n at lock, the launch, Z_out and wave figures within 0.02, and no device
+over its limit, so the extraction costs 1.2 to 1.4 dB of return loss. The model's pad steps are taken
+on the same ``out_stage``, so its FFE codes and jitter moved with the extraction (0.414 to 0.451 UI on
+the schematic).
+
+Each transistor run started settled. From the collector currents that the transient runs save, the
+termination tail at time zero is within -1.3% to +0.4% of n I_u in both modes at every crossing, and
+SDO - REP at the codes of lock is -7.3 to +4.1 mV. While the taps toggle in the launch run, the tail
+moves by at most 0.6%, I_u by 1.7% and ``vbn`` by 5 mV. The pad moves by at most 0.14 mV inside the
+wave run's read window. The devices closest to a limit are ``cgm_bias`` Q8 at a V_CE of 2.04 V
+(npn13G2v, 2.2 V) in the open-load run at the two crossings with vcc at 2.625 V, and main's Q1 at
+1.40 to 1.41 V (npn13G2, 1.6 V) in the 50 ohm wave runs at the cold crossings.
+
+The two failures of the first run, on commit aec753e at four crossings, no longer hold. Its
+small-signal return loss was 6.50 to 7.63 dB, before the series pad coil and its stage-side cmim.
+Its safe-operating count was 2 at ``slow_cold`` and ``fast_slow_passives``, where the REP-side
+termination devices Q15 and Q17 of ``out_stage`` (npn13G2v) reached 2.28 and 2.24 V and 2.42 and
+2.38 V in the open-load stress run, over the model's 2.2 V. The replica codes now hold at those of
+n = 64 below it, so in that run the open pad leaves REP at 1.19 V at ``slow_cold`` and 1.40 V at
+``fast_slow_passives``, and Q15 and Q17 reach 1.91 and 1.87 V and 1.95 and 1.91 V.
+
+The bench drives the taps only in the 75 ohm mode, so it does not reach the overshoot of the 50 ohm
+mode at full main code that puts Q1 over 1.6 V in the predriver bench (With the pad coil, above). That
+failure still stands.
 
 Failures
 --------
@@ -436,4 +470,4 @@ Not covered here
 corners of the termination bias page likewise. The tail DAC bench's DC rows at the crossings ran
 after the settling transient in those runs, so they are not used, and they were not run again. The
 lane itself and the comparator bench with
-mismatch were not run at the crossings. The adapt bench was not run at ``slow_cold_high``.
+mismatch were not run at the crossings.
