@@ -36,17 +36,12 @@ crossings: netlists
 
 # The adapt bench of signoff/lane.toml at the crossings, one corner at a time (3 to 5 minutes each).
 # Its figures land in adapt.CORNER.txt and adapt.csv, to be read against the lane's limits. Each corner
-# gets its own output folder, because signoff clears the folder it is given. txlane.blocks copies the
-# lane's library alone, so the lane's [[cell]] tables are added to its configuration here, to run the
-# out_stage of the lane's own adapt bench (from its extraction) and not the schematic.
+# gets its own output folder, because signoff clears the folder it is given. The configuration carries the
+# lane's [[cell]] tables, so out_stage runs from its extraction as in the lane's own adapt bench.
 crossings-adapt: netlists layout
 	@mkdir -p $(CROSSINGS_DIR)
 	@rm -f $(CROSSINGS_DIR)/adapt.failed
 	$(PYTHON) -m txlane.blocks $(CROSSINGS_DIR)/adapt.toml --adapt
-	$(PYTHON) -c 'import tomllib; from txlane.blocks import toml_value; \
-	  cells = tomllib.load(open("signoff/lane.toml", "rb")).get("cell", []); \
-	  print("".join("\n[[cell]]\n" + "".join(f"{key} = {toml_value(value)}\n" for key, value in cell.items()) for cell in cells), end="")' \
-	  >> $(CROSSINGS_DIR)/adapt.toml
 	@echo "corner,figure,value" > $(CROSSINGS_DIR)/adapt.csv
 	@for corner in $(CROSSINGS_ADAPT); do \
 	  echo "crossings-adapt: $$corner"; \

@@ -56,6 +56,10 @@ minutes = 30
 name = "wave_return_loss"
 figure = "adapt.return_loss_wave_db"
 min = 8
+
+[[cell]]
+name = "out_stage"
+layout = "build/layout/out_stage.gds"
 """
 
 
@@ -70,6 +74,7 @@ def test_adapt_configuration_keeps_the_crossings_in_order_and_the_adapt_bench_al
     assert config["library"]["cells"] == ["out_stage", "zcode_dac"]
     assert config["kind"] == "models" and config["models"]["no_liberty"]
     assert "include" not in config and "spec" not in config
+    assert config["cell"] == [{"name": "out_stage", "layout": "build/layout/out_stage.gds"}]
 
 
 def test_adapt_configuration_of_the_tree_has_the_five_crossings():

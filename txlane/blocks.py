@@ -33,7 +33,7 @@ def toml_value(value):
 
 
 def adapt_configuration(corners_text=None, lane_text=None, crossings=CROSSINGS):
-    """The adapt bench of signoff/lane.toml, its cells and nothing else, at the crossings of benches/corners.toml."""
+    """The adapt bench of signoff/lane.toml, its library and drawn cells and nothing else, at the crossings of benches/corners.toml."""
     if corners_text is None:
         corners_text = (ROOT / "benches" / "corners.toml").read_text()
     if lane_text is None:
@@ -57,6 +57,9 @@ def adapt_configuration(corners_text=None, lane_text=None, crossings=CROSSINGS):
         lines += ["", "[[corner]]"] + [f"{key} = {toml_value(value)}" for key, value in by_name[name].items()]
     lines += ["", "[library]"] + [f"{key} = {toml_value(value)}" for key, value in lane["library"].items()]
     lines += ["", "[[bench]]"] + [f"{key} = {toml_value(value)}" for key, value in benches[0].items()]
+    # the lane's drawn cells, so that the bench simulates their extraction as the lane's does
+    for cell in lane.get("cell", []):
+        lines += ["", "[[cell]]"] + [f"{key} = {toml_value(value)}" for key, value in cell.items()]
     return "\n".join(lines) + "\n"
 
 
