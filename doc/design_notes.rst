@@ -104,6 +104,12 @@ driver's own PRBS7 drop through the model's channel 116.6 mV. The lane's model e
 PRBS run at the lane's codes (see the model page, The lane's comparison), which put the model 7.5 to
 9.4% high on the CI files of commit 032cf90. The rest lies in the lane's serialiser path.
 
+**Crossings adapt bench on the schematic output stage.** ``txlane.blocks --adapt`` copied the lane's
+library but not its ``[[cell]]`` tables, so ``make crossings-adapt`` simulated the schematic
+``out_stage`` while the lane's adapt bench uses the extraction, and the crossings' return loss read 1.2
+to 1.4 dB high. The configuration now carries the lane's drawn cells, and the target builds the layout
+first.
+
 **A sign-off that ran nothing.** When ``make test`` first ran the two sign-off configurations beside the
 unit tests, they were phony targets of one pattern rule (``signoff-%``). make applies no pattern rule to
 a phony target, so it printed "Nothing to be done" for both and the test target passed on the unit
