@@ -324,7 +324,8 @@ def run_lane(codes, header, cells, folder, behavioural=(), bits=COMPARED_BITS, l
     figures["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     figures["simulated_bits"] = latency_bits + warmup_bits + bits + 8
     if model_eye is not None:
-        figures["model_error_pct"] = model_error_pct(float(model_eye(codes, corner)), figures["eye_height_mv"])
+        figures["model_eye_height_mv"] = float(model_eye(codes, corner))
+        figures["model_error_pct"] = model_error_pct(figures["model_eye_height_mv"], figures["eye_height_mv"])
     return figures
 
 
