@@ -63,3 +63,9 @@ def test_flag_outside_the_trace_fails():
 def test_garbled_trace_fails(changes):
     with pytest.raises(ValueError):
         plots.training_trace(result({}, **changes))
+
+
+@pytest.mark.parametrize("argument", ["typ", "nocorner=waves.txt", "slow="])
+def test_eye_argument_needs_a_corner_and_waves(argument):
+    with pytest.raises(SystemExit):
+        plots.main(["--eye", argument])

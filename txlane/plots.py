@@ -1,5 +1,6 @@
 """Plots for the documentation."""
 
+import argparse
 import math
 import sys
 from pathlib import Path
@@ -179,14 +180,26 @@ def plot_training_trace(path=PLOT_DIR / "training_trace.png", corner=None):
     return save_small(figure, path)
 
 
+CORNER_NAMES = {"typ": "typical", "slow": "slow", "fast": "fast"}
+
+
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    path = plot_channel_loss()
-    print(f"wrote {path.relative_to(channel.ROOT)}")
-    path = plot_training_trace()
-    print(f"wrote {path.relative_to(channel.ROOT)}")
-    if argv:
-        path = plot_eye(argv[0], argv[1] if len(argv) > 1 else "far-end eye, typical corner, transistor lane")
+    parser = argparse.ArgumentParser(prog="python3 -m txlane.plots")
+    parser.add_argument("--eye", action="append", default=[], metavar="CORNER=WAVES",
+                        help="a lane run's waves.txt, drawn as doc/plots/eye_CORNER.png; may be given for each corner")
+    args = parser.parse_args(argv)
+    eyes = []
+    for text in args.eye:
+        corner, _, waves = text.partition("=")
+        if corner not in CORNER_NAMES or not waves:
+            parser.error(f"--eye takes CORNER=WAVES with CORNER one of {', '.join(CORNER_NAMES)}, not {text!r}")
+        eyes.append((corner, waves))
+
+    paths = [plot_channel_loss(), plot_training_trace()]
+    for corner, waves in eyes:
+        title = f"far-end eye, {CORNER_NAMES[corner]} corner, transistor lane"
+        paths.append(plot_eye(waves, title, PLOT_DIR / f"eye_{corner}.png"))
+    for path in paths:
         print(f"wrote {path.relative_to(channel.ROOT)}")
     return 0
 

@@ -135,7 +135,7 @@ failing item is on the open-items list, and is no sign-off.
 | `make lane` | netlists the cells and runs the lane bench at the typical corner |
 | `make bench BENCH=out_stage CORNER=slow_cold` | one block bench of `benches/blocks/` at one corner of `benches/corners.toml` (the three corners and five crossings) |
 | `make crossings` | every block bench at the five crossings, outside CI, into `build/crossings/` |
-| `make plots` | the channel-loss plot and the training trace in `doc/plots/` (the eye needs a lane run's waves: `python3 -m txlane.plots WAVES`) |
+| `make plots` | the channel-loss plot and the training trace in `doc/plots/` (the eyes need lane runs' waves: `python3 -m txlane.plots --eye typ=WAVES --eye slow=WAVES --eye fast=WAVES`) |
 | `python3 benches/logic/run.py` | the logic bench and the Icarus reset test |
 
 `.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. On a clean clone of commit 032cf90 with an empty HOME it took 35.7 minutes on 8 cores, above the 30 minutes aimed for. signoff starts the benches in the order of the locked rows, so the three lane runs (about 1,000 CPU-seconds each after their block simulations and training) began after the adapt runs and the comparator's 20 samples, and the flow's routing and the faults came after them. It ended with `SIGNOFF PASS` for `signoff/out_stage.toml` and `SIGNOFF OPEN` for `signoff/lane.toml`, whose one failing item, the model's agreement at typ and fast, is on the open-items list. `SIGNOFF OPEN` is no sign-off.
