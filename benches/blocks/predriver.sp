@@ -2,7 +2,7 @@ predriver block bench: main tap of out_stage as the load
 .include $ROOT/spice/pad_coil.spice
 
 .param iu=29.4u lsb=125u rlsb=3.90625u n0=56
-.param cmain=86 rload=75 nterm=108 betacode=91 mode=0 bleed=10u
+.param cmain=86 rload=75 nterm=108 betacode=92 mode=0 bleed=10u hold=0
 .param ratio={n0/nterm+betacode/128}
 
 * supplies and vbn
@@ -11,8 +11,10 @@ Vdd vdd 0 {vdd}
 Iref 0 vbn 100u
 XMref vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u m=2
 
-* 1010 at 10 Gb/s, then runs of 4, through the 300 ohm cml_mux2 load
-Vpat pat 0 pwl(0 0 487.5p 0 512.5p 1 587.5p 1 612.5p 0 687.5p 0 712.5p 1 787.5p 1 812.5p 0 887.5p 0 912.5p 1 987.5p 1 1012.5p 0 1087.5p 0 1112.5p 1 1487.5p 1 1512.5p 0 1887.5p 0 1912.5p 1 2287.5p 1 2312.5p 0)
+* 1010 at 10 Gb/s, then runs of 4, through the 300 ohm cml_mux2 load; hold parks a one for the match
+Vhold hold 0 dc {hold}
+Vpat patd 0 pwl(0 0 487.5p 0 512.5p 1 587.5p 1 612.5p 0 687.5p 0 712.5p 1 787.5p 1 812.5p 0 887.5p 0 912.5p 1 987.5p 1 1012.5p 0 1087.5p 0 1112.5p 1 1487.5p 1 1512.5p 0 1887.5p 0 1912.5p 1 2287.5p 1 2312.5p 0)
+Bpat pat 0 v=v(patd)*(1-v(hold))+v(hold)
 Bdp sp 0 v=v(vcc)-0.3+0.3*v(pat)
 Bdn sn 0 v=v(vcc)-0.3*v(pat)
 Rdp sp dp 300
@@ -32,18 +34,37 @@ XCtop sdo 0 cap_cmim w=10e-6 l=10e-6 m=1 $ stage-side top-up of tx_driver
 Xpad pad vcc 0 pad_esd
 Rload pad vcc {rload}
 
-* ideal tail sinks at the typical match code of the mode, the idle pair on its bleed
+* R_ptat of R_rep units (7 + 1/4 + 1/32 = 7.28, 1820 ohm), read once into iu
+Vptat ptat 0 1
+XRp1 ptat p1 0 rppd w=4u l=3.58u b=0 m=1
+XRp2 p1 p2 0 rppd w=4u l=3.58u b=0 m=1
+XRp3 p2 p3 0 rppd w=4u l=3.58u b=0 m=1
+XRp4 p3 p4 0 rppd w=4u l=3.58u b=0 m=1
+XRp5 p4 p5 0 rppd w=4u l=3.58u b=0 m=1
+XRp6 p5 p6 0 rppd w=4u l=3.58u b=0 m=1
+XRp7 p6 p7 0 rppd w=4u l=3.58u b=0 m=1
+XRp8 p7 p8 0 rppd w=4u l=3.58u b=0 m=4
+XRp9 p8 0 0 rppd w=4u l=3.58u b=0 m=32
+Biu iu 0 v=1e6*1.380649e-23*(temper+273.15)/1.602177e-19*log(8)*abs(i(Vptat))
+
+* ideal tail sinks with the drain capacitance of the real DACs
+* The termination takes the corner's unit current at the mode's match code, as the loop sets it.
 Itmain tmain 0 {cmain*lsb}
 Irmain rmain 0 {rlsb*floor(8*cmain*ratio+0.5)}
 Itpre tpre 0 0
 Itpost tpost 0 0
 Irpre rpre 0 0
 Irpost rpost 0 0
-It75 tail75 0 {(1-mode)*nterm*iu+mode*bleed}
-It50 tail50 0 {mode*nterm*iu+(1-mode)*bleed}
-Istand rep 0 {7*iu+betacode/128*nterm*iu/8}
+It75 tail75 0 {(1-mode)*nterm*iu+bleed}
+It50 tail50 0 {mode*nterm*iu+bleed}
+Istand rep 0 {7*iu}
+Irepsink rep 0 {betacode/128*nterm*iu/8}
 Ctmain tmain 0 120f
 Crmain rmain 0 30f
+Ct75 tail75 0 40f
+Ct50 tail50 0 50f
+Cstand rep 0 10f
+Crepsink rep 0 8f
 
 * a second pad on its own node for its capacitance and leakage
 Vpadc padc 0 dc {vcc-0.5} ac 1
@@ -55,6 +76,14 @@ Xpadc padc vcc 0 pad_esd
 
 .control
 set num_threads=1
+
+* unit current at this corner
+op
+let iu_corner = 1e-6*v(iu)
+set iu_amps = "$&iu_corner"
+alterparam iu = $iu_amps
+let iu_ua = v(iu)
+echo "iu_ua = $&iu_ua"
 
 * HBTs of the safe-operating check: path, model, collector, emitter
 set hbt_names = ( pd_q1 pd_q2 pd_q3 pd_q4 q1 q8 q2 q3 )
@@ -84,16 +113,39 @@ foreach load 75 50
   if $load = 75
     alterparam cmain = 86
     alterparam rload = 75
-    alterparam nterm = 108
-    alterparam betacode = 91
+    alterparam betacode = 92
     alterparam mode = 0
   else
     alterparam cmain = 127
     alterparam rload = 50
-    alterparam nterm = 165
-    alterparam betacode = 59
+    alterparam betacode = 64
     alterparam mode = 1
   end
+
+  * match code by bisection with main held at one, SDO above REP asking for a larger n
+  alterparam hold = 1
+  set nlo = 40
+  set nhi = 255
+  repeat 8
+    let mid = floor(($nlo + $nhi)/2)
+    set nmid = "$&mid"
+    alterparam nterm = $nmid
+    reset
+    op
+    let diff = v(sdo) - v(rep)
+    if diff gt 0
+      set nlo = $nmid
+      set dlo = "$&diff"
+    else
+      set nhi = $nmid
+      set dhi = "$&diff"
+    end
+  end
+  let nmatch = $nlo + $dlo/($dlo - $dhi)
+  let ncode = floor(nmatch + 0.5)
+  echo "n_code_$load = $&ncode"
+  alterparam nterm = $&ncode
+  alterparam hold = 0
   reset
   tran 0.5p 2.4n
 
@@ -114,6 +166,8 @@ foreach load 75 50
   meas tran icc avg i(vccp) from=0.4n to=2.3n
   meas tran vsup avg v(vccp) from=0.4n to=2.3n
   meas tran op_peak max v(mainp) from=0.3n to=2.3n
+  meas tran stage_high avg v(sdo) from=1.6n to=1.85n
+  meas tran stage_peak max v(sdo) from=0.3n to=2.3n
 
   * forward V_BC of the predriver pair and of the pad-side tap
   let window = time ge 0.3n
@@ -142,6 +196,7 @@ foreach load 75 50
 
   let op_drop = vsup - op_high
   let overshoot_mv = 1000*(op_peak - op_high)
+  let stage_overshoot_mv = 1000*(stage_peak - stage_high)
   let swing_mv = 1000*swing
   let rise_ps = 1e12*trise
   let fall_ps = 1e12*tfall
@@ -151,6 +206,7 @@ foreach load 75 50
   echo "op_high_below_vcc_v_$load = $&op_drop"
   echo "swing_mv_$load = $&swing_mv"
   echo "overshoot_mv_$load = $&overshoot_mv"
+  echo "stage_overshoot_mv_$load = $&stage_overshoot_mv"
   echo "rise_2080_ps_$load = $&rise_ps"
   echo "fall_2080_ps_$load = $&fall_ps"
   echo "delay_ps_$load = $&delay_ps"
