@@ -407,12 +407,13 @@ else
 
 * stack under the FFE peaks
 * The tail current is read between the pair and the DAC. Its mean over the toggling is compared with
-* the mean before, since the pair charges and discharges the tail node on every edge.
+* the mean before, since the pair charges and discharges the tail node on every edge. Both means are
+* taken over time by meas, and the toggling one over whole periods. A plain mean of the samples
+* weights the edges, where the steps crowd and the pair is cut off, and read 11.6% low at
+* slow_fast_passives.
   let peaks = (time ge 2200.1n)*(time le 2210n)
-  let before = (time ge 2150n)*(time lt 2200n)
-  let tail_l = i(v.xpairs_l.vmeas75)
-  let tail_before = mean(tail_l*before)/mean(before)
-  let tail_toggling = mean(tail_l*peaks)/mean(peaks)
+  meas tran tail_before avg i(v.xpairs_l.vmeas75) from=2150n to=2200n
+  meas tran tail_toggling avg i(v.xpairs_l.vmeas75) from=2200n to=2210n
   let tail75_mean_shift_pct = 100*(tail_toggling/tail_before - 1)
   let tail75_min_v = vecmin(v(t75_l) + 5*(1 - peaks))
   let tail50_min_v = vecmin(v(t50_m) + 5*(1 - (time ge 2205n)))
