@@ -248,8 +248,9 @@ echo "repsink_emitter_min_v = $&repsink_emitter_min_v"
 option gmin=1e-12
 option reltol=1e-4
 tran 0.5n 2210n 0 0.5n
+* The toggling ends with the run, and meas reads a window cut short without complaint.
 let t_end = time[length(time) - 1]
-if t_end lt 2.2e-6
+if t_end lt 2209.9e-9
   echo "Error: transient stopped at $&t_end s"
 else
 
