@@ -54,11 +54,17 @@ meas tran junction_apart_v max junction_apart
 echo "junction_deep_v = $&junction_deep_v"
 echo "junction_apart_v = $&junction_apart_v"
 
-* short residue: what is left between the shifter inputs during the short
+* short residue: what is left between the shifter inputs during the short, and its share of the 20 mV
 let residue_v = v(xmatch.a) - v(xmatch.b)
 meas tran residue find residue_v at=2u
 let residue_mv = residue*1000
 echo "short_residue_mv = $&residue_mv"
+foreach case low match high
+  let residue_v = v(x{$case}.a) - v(x{$case}.b)
+  meas tran residue_{$case} find residue_v at=2u
+  let residue_pct = 100*residue_{$case}/0.02
+  echo "short_residue_pct_$case = $&residue_pct"
+end
 
 * common-mode step at the filter outputs when the short opens
 let mid = (v(xmatch.a) + v(xmatch.b))/2
