@@ -65,8 +65,8 @@ cml_conv      swing near 0.3 V, every conducting V_CE under 1.6 V and the bleed 
 cml_latch     clock to q plus setup well inside the 100 ps half period at 5 GHz, swing near 0.3 V
 mux8to2       no bit errors on E and O, an open eye at the ffe_mux latches
 ffe_mux       no tap errors against b(k+1), b(k), b(k-1), an open eye at the predriver inputs
-predriver     swing near 350 mV, no conducting HBT over its limit here or in the main tap it drives,
-              MOS drains under 1.6 V
+predriver     swing near 350 mV, no conducting HBT over its limit here or in the main tap it drives
+              with the termination at its match, MOS drains under 1.6 V
 tail DACs     every code step within 1% of its final value inside one tracking decision (eight
               comparator periods, 409.6 ns), and ``tail_dac11`` within 1% inside the lane's 200 ns
               operating point from power-up
@@ -80,6 +80,9 @@ lvl_shift     gain between 0.4 and 1 from vcc - 1.1 V to vcc - 0.1 V, and the ou
               (vcc - 0.93 V) inside the comparator's 0.6 to 0.9 V
 strongarm     trim range of at least -120 to +120 mV at the pad, and the steps from 63 to 64 and 64 to
               65 and the mean step above zero and at most 4 mV
+trim_switch   with the short closed, at most 2% of the difference between the filter outputs left
+              between them at the match level (vcc - 0.93 V), and every drain within 1.6 V of its
+              well in the junction cases
 lvl_up        the switch on within a few nanoseconds and off well inside the 614 ns of release, outb
               within 20 mV of ground and of vcc, the cascode under 2.2 V while it conducts and the
               thin-oxide M1 drain under 1.6 V
@@ -89,6 +92,11 @@ adapt         every printed figure inside the lane's limits
 The 1% band is about one step of n at lock (Z_out follows 1/n, and n is near 108 at 75 ohm). The
 steps are also timed to a quarter of an LSB, which is printed but not judged.
 
+The trim runs with static ones at the mode's main code, where SDO and REP sit near the match level, so
+the switch is judged there and its other levels are printed. With the pad and the replica within the
+100 mV of each other that the calibration path's page asks for during the trim, 2% leaves at most
+2 mV in the trimmed offset, half of our own 4 mV and well inside the specification's 12 mV.
+
 Results
 -------
 
@@ -97,14 +105,19 @@ one failure met on the way was the main tap's pad-side device over vce_max at ``
 ``fast_slow_passives``, which the new predriver mends (see Failures).
 
 The termination DAC, the tail DACs and the calibration cells were run later, on the commits named in
-their sections. They work at every crossing by the rules above, except ``zcode_dac`` at
-``slow_fast_passives``, whose mean 75 ohm tail falls 11.7% while SDO toggles. The adapt bench at four
-crossings meets every limit but two, the small-signal return loss (6.50 to 7.63 dB) everywhere and
-the safe-operating count (2) at ``slow_cold`` and ``fast_slow_passives``. Three benches stopped
-or misread on the way on numerical hazards (the kit's HBT model with self-heating, leakage-held nodes
-at 100 C, trapezoidal integration), and those were mended in the benches (see Failures). With the
-pad coil, the predriver bench puts main's Q1 over 1.6 V in the 50 ohm mode at three crossings (With the
-pad coil, below).
+their sections. They work at every crossing by the rules above. The trim switch, redesigned after
+those runs, works at every crossing too, with ``slow_fast_passives`` at the edge of its rule. The
+adapt bench at four crossings meets every limit but two, the small-signal return loss (6.50 to
+7.63 dB) everywhere and the safe-operating count (2) at ``slow_cold`` and ``fast_slow_passives``.
+Three benches stopped or misread on the way on numerical hazards (the kit's HBT model with
+self-heating, leakage-held nodes at 100 C, trapezoidal integration), and those were mended in the
+benches (see Failures).
+
+Two later failures were the benches' own. With the pad coil, the predriver bench put main's Q1 over
+1.6 V in the 50 ohm mode at three crossings, because its termination was not at the corner's match
+(With the pad coil, below). The ``zcode_dac`` bench read the mean 75 ohm tail 11.7% low while SDO
+toggles at ``slow_fast_passives``, because it averaged the samples of a run whose steps crowd at the
+edges. Both benches are mended, and the circuits are unchanged.
 
 Serialiser (ps unless named)
 
@@ -198,11 +211,71 @@ main Q1 V_CE, predriver bench, 75 ohm (V)   1.376      1.393           1.227    
 the same, 50 ohm mode, main code 127 (V)    1.602      1.618           1.477         1.463               1.633
 ==========================================  =========  ==============  ============  ==================  ==================
 
-The output stage works at every crossing with the coil. The predriver bench does not: in the 50 ohm
-mode at full main code the stage node now overshoots by 66 to 73 mV on the main tap's turn-off, and
-Q1 conducts at 1.602 to 1.633 V at ``slow_cold``, ``slow_cold_high`` and ``fast_slow_passives``,
-against the 1.6 V of npn13G2 (1.543 V at typ). This is listed, not mended. A larger stage-side cmim
-or an npn13G2v for main's pad side would each cover it, at some cost in return loss or in edge rate.
+The output stage works at every crossing with the coil. The predriver bench did not: in the 50 ohm
+mode at full main code Q1 conducted at 1.602 to 1.633 V at ``slow_cold``, ``slow_cold_high`` and
+``fast_slow_passives``, against the 1.6 V of npn13G2 (1.564 V at typ). The fault was in the bench's
+load and not in the circuit (see Failures). The 66 to 73 mV first given for this failure as the stage
+node's overshoot were the overshoot of the predriver's own output (``overshoot_mv_50``). The stage node
+itself rises 128 to 262 mV over its settled top when a run of ones ends, and Q1 reaches its peak V_CE
+in the last microamperes of its turn-off, while its collector climbs.
+
+With the load mended, both benches were run at the three corners and the five crossings on commit
+68d1094 (``python3 -m txlane.blocks build/blocks.toml``, then ``signoff sim build/blocks.toml predriver``
+and ``out_stage`` with ``--corner`` naming the eight corners and ``-j 2``, the same decks as ``make
+bench``). The stage-side cmim, the predriver and the output stage are unchanged, so the output stage
+bench gives the figures of the circuit as it stands. Q1 stays under 1.6 V everywhere, at 1.526 V at
+the fast corner at most.
+
+Predriver bench, mended load (V unless named)
+
+=================================  =====  =====  =====  ==========  ==============  ============  ==================  ==================
+figure                             typ    slow   fast   slow_cold   slow_cold_high  fast_hot_low  slow_fast_passives  fast_slow_passives
+=================================  =====  =====  =====  ==========  ==============  ============  ==================  ==================
+match code n, 75 / 50 ohm          112 /  144 /  89 /   141 / 225   141 / 225       90 / 139      90 / 142            140 / 224
+                                   175    230    138
+Q1 V_CE, 50 ohm, main code 127     1.463  1.331  1.526  1.474       1.488           1.364         1.348               1.496
+the same, first bench load         1.564  1.546  1.553  1.602       1.618           1.477         1.463               1.633
+Q1 V_CE, 75 ohm, main code 86      1.290  1.284  1.255  1.371       1.388           1.148         1.191               1.347
+main dump side V_CE, 50 ohm        1.581  1.633  1.508  1.675       1.697           1.458         1.480               1.660
+stage node overshoot, 50 ohm (mV)  199    128    262    162         163             215           193                 180
+stage node overshoot, 75 ohm (mV)  19     19     19     20          20              18            19                  20
+predriver output overshoot,        62.6   42.8   76.1   56.3        56.3            49.4          37.4                53.7
+50 ohm (mV)
+swing, 75 ohm (mV)                 374    401    349    395         404             348           335                 413
+20-80% rise, fall, 75 ohm (ps)     13.0,  19.2,  10.2,  15.6, 8.5   15.7, 8.4       12.1, 7.1     15.4, 9.8           11.7, 6.2
+                                   7.4    10.6   5.9
+delay, 75 ohm (ps)                 11.9   15.2   9.7    13.5        13.3            11.3          14.1                10.5
+power (mW)                         14.4   13.8   15.4   13.3        15.0            14.1          13.8                15.4
+=================================  =====  =====  =====  ==========  ==============  ============  ==================  ==================
+
+No other figure of the bench got worse by more than 1.3% or a few millivolts. The predriver's levels,
+swing, edges, delay and power hardly depend on the load, the forward V_BC of the predriver pair rises
+by at most 9 mV (to 0.273 V at ``fast_slow_passives``), and the main dump side (npn13G2v, 2.2 V) by at
+most 3 mV. Q1 at 75 ohm, the replica's Q8 and the forward V_BC of Q1 all fall, by up to 79 mV.
+
+Output stage bench (dB, ohm and ps unless named)
+
+===================================  =====  =====  =====  ==========  ==============  ============  ==================  ==================
+figure                               typ    slow   fast   slow_cold   slow_cold_high  fast_hot_low  slow_fast_passives  fast_slow_passives
+===================================  =====  =====  =====  ==========  ==============  ============  ==================  ==================
+return loss to 5 GHz, 75 ohm         14.60  12.80  16.67  13.13       13.16           16.05         13.93               15.18
+the same, 50 ohm                     13.23  13.86  12.59  14.09       14.08           12.45         13.04               13.15
+150 mV wave return loss, 75 ohm      15.55  25.99  10.14  18.31       18.30           17.40         16.97               18.54
+the same, 50 ohm                     14.99  23.60  9.88   17.61       17.55           16.61         16.51               17.72
+Z_out error, 75 / 50 ohm (%)         0.1 /  1.2 /  0.4 /  0.6 / 0.3   0.6 / 0.3       1.3 / 2.2     5.1 / 7.0           4.1 / 5.4
+                                     0.7    2.2    0.5
+launch, 75 / 50 ohm (mVpp)           804 /  800 /  805 /  803 / 790   803 / 790       803 / 789     798 / 778           805 / 792
+                                     791    784    793
+SDO 20-80% rise, fall, 75 ohm        32.6,  35.3,  30.4,  34.6, 30.1  34.5, 29.9      30.9, 28.2    32.3, 30.1          33.1, 29.4
+                                     28.8   31.3   27.2
+Q1 V_CE (V)                          1.477  1.329  1.549  1.477       1.490           1.389         1.367               1.501
+devices over their limit             0      0      0      0           0               0             0                   0
+===================================  =====  =====  =====  ==========  ==============  ============  ==================  ==================
+
+The output stage bench's own pattern ends its runs of ones in a single zero, so its Q1 peak comes on
+the following turn-on and not on the turn-off. Its Z_out error is the worse static state at the
+bench's own beta registers (96 and 64), which sit about 8 and 4 codes under the beta fit at
+``slow_fast_passives``.
 
 Termination DAC
 
@@ -230,12 +303,37 @@ max PMOS V_DB (V)                      1.50                1.47
 violations                             0                   0
 tail75 min (V)                         0.39                0.62
 mean tail shift while SDO toggles (%)  -11.7               2.8
+the same, time mean (%)                0.85                1.36
 =====================================  ==================  ==================
 
 Both settle well inside 200 ns from power-up and inside one tracking decision after a step, and no
 device is over its limit. The 75 ohm tail node keeps 38 mV above the mirror's 0.35 V at
-``slow_fast_passives``. There the mean tail falls by 11.7% under the FFE peaks, more than twice the
-5% of the termination row, so the block does not work at that crossing (see Failures).
+``slow_fast_passives``. The mean tail shift of the first runs was a plain mean of unevenly spaced
+samples and read -11.7% there (see Failures). The last row is the mended bench's time mean over whole
+periods, from the runs below, and the block works at both crossings.
+
+The mended bench at the three corners and the five crossings, ``slow_cold_high`` and
+``slow_fast_passives`` on commit c976eef and the rest on commit 2c45c33 (the same deck), with
+``signoff sim build/blocks.toml zcode_dac`` and the corners named, two at a time. The bench's other
+rows stay within the termination row and the device limits at every corner.
+
+==========================  =====  =====  =====  =========  ==============  ============  ==================  ==================
+figure                      typ    slow   fast   slow_cold  slow_cold_high  fast_hot_low  slow_fast_passives  fast_slow_passives
+==========================  =====  =====  =====  =========  ==============  ============  ==================  ==================
+mean tail shift (%)         1.24   0.84   1.03   1.40       1.38            0.86          0.85                1.36
+the same, first bench (%)   0.3    0.1    1.0    5.0        6.0             0.3           -11.7               2.8
+tail75 min (V)              0.49   0.45   0.58   0.41       0.65            0.36          0.39                0.62
+tail error (%)              -1.18  -1.36  -1.12  -1.35 to   -1.08 to        -1.36 to      -1.73 to            -0.93 to
+                            to     to     to     0.09       0.28            0.77          0.27                0.57
+                            0.40   0.31   0.55
+max conducting V_CE (V)     2.06   2.08   2.15   1.92       2.17            2.03          2.07                2.14
+violations                  0      0      0      0          0               0             0                   0
+==========================  =====  =====  =====  =========  ==============  ============  ==================  ==================
+
+With the time mean the 75 ohm tail rises by 0.8 to 1.4% while SDO toggles, with the same sign and
+size at every corner, against the 5% of the termination row, so ``zcode_dac`` works at every crossing.
+The 75 ohm tail node comes closest to the mirror's 0.35 V at ``fast_hot_low`` (0.36 V, 0.38 V in the
+first run), under code 160 at 42 uA of I_u, which is far above the loop's match code there.
 
 Tail DACs
 
@@ -320,6 +418,55 @@ fast passives at 100 C (53.6 ns), below the fast corner's 68.6 ns. Both go into 
 adapt bench's own filter measurement. The shifter output at the match level spans 0.70 to 0.86 V, and
 the trim covers at least -176.6 to +166.0 mV with every measured step between 2.18 and 3.00 mV.
 
+Trim switch
+
+The ``trim_switch`` bench (two thick-oxide PMOS in series, each n-well on its own outer terminal) at
+typ and the five crossings, on commit 2c45c33 (``signoff sim build/blocks.toml trim_switch`` with the
+six corners, two at a time). The bench holds the short for 2 us through ``lvl_up`` between two filters
+whose pad-side inputs are 20 mV apart, at three levels, and reads the figures 1.9 us into the short,
+some 14 tau of the slowest filter.
+
+==============================================  =====  =========  ==============  ============  ==================  ==================
+figure                                          typ    slow_cold  slow_cold_high  fast_hot_low  slow_fast_passives  fast_slow_passives
+==============================================  =====  =========  ==============  ============  ==================  ==================
+on-resistance at vcc - 1.1 V (kohm)             2.10   2.82       2.05            2.33          3.14                1.52
+the same at vcc - 0.93 V                        1.77   2.23       1.78            1.95          2.58                1.32
+the same at vcc - 0.1 V                         1.12   1.35       1.26            1.16          1.61                0.86
+residue at vcc - 0.93 V (% of the difference)   0.87   0.83       0.66            1.50          1.98                0.49
+the same at vcc - 1.1 V                         1.03   1.04       0.76            1.79          2.40                0.57
+the same at vcc - 0.1 V                         0.55   0.50       0.47            0.90          1.25                0.32
+drain to well, inputs both at 0.6 V (V)         1.21   1.12       1.25            1.09          1.01                1.37
+drain to well, inputs 1 V apart (V)             1.03   1.08       1.08            0.95          1.07                0.96
+common-mode step at release (mV)                12.7   10.5       12.5            13.1          12.0                13.5
+==============================================  =====  =========  ==============  ============  ==================  ==================
+
+The switch works at every crossing by the rule above. ``slow_fast_passives`` is at the edge of it, at
+1.98% at the match level, because slow PMOS at 100 C meet the lowest filter resistors (filter tau
+53.6 ns there, against about 95 ns at typ). At vcc - 1.1 V it leaves 2.40% there, which only matters
+if the filter outputs sit that low during the trim. The residue follows the on-resistance against the
+two filter resistors in series (1.77 kohm against 2 x 92 kohm gives 0.95% at typ, and 0.87% is read).
+Every drain stays at least 0.23 V inside the 1.6 V of its well. The release step is common mode and
+is printed but not judged.
+
+The two gates of the new switch load ``lvl_up`` more than the single PMOS of the calibration cells'
+runs above, so its bench, whose load is the switch between two filters at the match level, was run
+again at the same six corners on the same commit.
+
+=============================================  =====  =========  ==============  ============  ==================  ==================
+figure                                         typ    slow_cold  slow_cold_high  fast_hot_low  slow_fast_passives  fast_slow_passives
+=============================================  =====  =========  ==============  ============  ==================  ==================
+switch on and off after cal_short (ns)         1.30,  1.56,      1.28,           1.63,         2.20,               0.96,
+                                               62.5   77.5       82.1            41.8          38.3                89.6
+outb low (mV), high below vcc (uV)             10.3,  9.9,       9.7,            13.1,         16.3,               8.6,
+                                               119    113        118             148           130                 170
+lvl_up cascode V_CE while conducting (V)       1.87   1.85       1.96            1.73          1.72                1.96
+lvl_up M1 drain (V)                            1.24   1.18       1.30            1.19          1.19                1.29
+=============================================  =====  =========  ==============  ============  ==================  ==================
+
+``lvl_up`` still works at every crossing with the new switch. It opens the switch 35 to 44% later than
+with the single PMOS (89.6 ns at ``fast_slow_passives``, well inside the 614 ns of release), and the
+cascode rises by at most 30 mV, to 1.96 V against its 2.2 V.
+
 Adapt bench
 
 The lane's adapt bench at four crossings, ``make crossings-adapt`` on commit aec753e, one corner after
@@ -399,12 +546,46 @@ off and with 300 iterations a point, and at gmin 1e-11 it does not, and the erro
 and prints no transient figures after a stopped transient (the first run printed settling times of
 2.17 ns). It then took 8 minutes at ``slow_fast_passives``.
 
-**zcode_dac mean tail falls 11.7% at slow_fast_passives.** In the load copy at code 160 the mean 75 ohm
-tail over the isolated FFE peaks is 11.7% below its mean before them. The same copy run alone at the
-first bench's reltol of 1e-3 gives 11.2%, so it is the circuit and not the mend. The termination bias
-page has +0.1 to +6.0% at the other corners and crossings, and ``fast_slow_passives`` gives +2.8%. This
-is outside the 5% of the termination row. It is not mended here, since the cell is not this page's,
-and the lane has not run at this crossing to show what the loop makes of it.
+**zcode_dac mean tail read 11.7% low at slow_fast_passives.** In the load copy at code 160 the bench
+read the mean 75 ohm tail over the isolated FFE peaks 11.7% below its mean before them. The fault was
+the bench's average, not the circuit. It took the plain mean of the samples in each window, and the
+transient's steps crowd at the 50 edges of the toggling, where the pair is cut off for a moment and
+its current to the DAC falls towards zero, so those moments counted far more than their time. Before
+the toggling the steps are all 0.5 ns, so that window read true. A copy of the load alone at this
+crossing (code 160, supplies steady, toggling from 50 ns) gave -11.6% by the plain mean and +1.5% by
+the time mean of the same samples, +0.9% over whole periods, and at code 90 -15.2% against +1.5%.
+The same weighting made the +5.0% and +6.0% at ``slow_cold`` and ``slow_cold_high`` on the
+termination bias page, which had no cause either. The bench now takes both means with ``meas avg``,
+which integrates over time, and the toggling one over 25 whole periods (2200 to 2210 ns), and it
+prints no transient figures unless the run reaches 2210 ns, since ``meas`` reads a window cut short
+without complaint. ``tests/test_zcode_bench.py`` runs those lines on a pulse train whose time mean
+falls by exactly 25% (the plain mean reads -44.9% there).
+
+**Main's Q1 over vce_max in the predriver bench with the coil.** In the 50 ohm mode at main code 127
+the predriver bench put Q1 at 1.602 to 1.633 V at ``slow_cold``, ``slow_cold_high`` and
+``fast_slow_passives``. Q1 peaks on its turn-off after a run of ones: the coil keeps carrying its
+current into the stage node, which rises 130 to 260 mV over its settled top, while Q1 still carries a
+few microamperes. The bench's load was not the circuit's in two ways. Its termination tail was n I_u
+with I_u fixed at the typical 29.4 uA and n at the typical match (165), where the loop sets n at the
+match for the corner's own I_u, and at ``slow_cold_high`` that is 225 units of 24.7 uA, 15% more
+current. The tail nodes and REP also had none of the DAC drain capacitance that the output stage
+bench gives them (40 and 50 fF on the tails, 10 and 8 fF on REP). At ``slow_cold_high`` the match
+alone brings Q1 to 1.567 V, and the capacitances to 1.488 V, most of that from the 50 fF under the
+50 ohm pair (1.531 V without it). More capacitance there lowers Q1 further (1.421 V with 150 fF,
+1.385 V with 300 fF). The bench now reads I_u from R_ptat at the corner and finds each mode's match
+code by bisection with main held at one, as the output stage bench does, carries the same
+capacitances and runs at the lane's beta registers (92 and 64, in place of 91 and 59).
+
+The real ``zcode_dac`` puts more than 50 fF on that node. Alone with ``cgm_bias`` at
+``slow_cold_high``, code 225 in the 50 ohm mode and tail50 held at 0.9 V, an AC run reads 286 fF at
+1 GHz and 358 fF at 5 GHz at tail50, and 17 fF at repsink. With both cells in place of the ideal sinks
+and capacitances, the same predriver deck puts Q1 at 1.398 V and the stage node's overshoot at 40 mV
+(both checks are copies of the bench decks, run once and not kept). So the bench's 50 fF is on the
+safe side for Q1, and the stage-side cmim and the predriver need no change. A bigger cmim would have
+cost return loss for a fault that was not in the circuit. The DAC's larger capacitance costs little
+there itself. In a copy of the output stage bench at typ with ``zcode_dac`` at code 119 in place of
+the ideal 75 ohm tail, the return loss to 5 GHz is 14.36 dB against 14.60 dB, with its worst point
+moved from 5 GHz to 3.2 GHz, and Z_out at 100 MHz 74.3 to 74.6 ohm against 74.9 to 75.0 ohm.
 
 **strongarm bench stopped at fast_slow_passives.** The code 65 run stopped at 2.47 us with timestep
 too small at the shifter follower's emitter, the hazard of the calibration path's page. The same run
@@ -430,10 +611,11 @@ Not covered here
 ----------------
 
 ``pad_esd`` has no bench of its own. Its capacitance and leakage are printed by the predriver bench.
-``trim_switch`` was being redesigned while these runs were made and was not run. ``out_stage`` and
-``cgm_bias`` are run at the crossings by their own engineers. The ``zcode_dac`` figures at
-``fast_slow_passives`` come from the bench before its mend and were not run again, and the other
-corners of the termination bias page likewise. The tail DAC bench's DC rows at the crossings ran
-after the settling transient in those runs, so they are not used, and they were not run again. The
-lane itself and the comparator bench with
-mismatch were not run at the crossings. The adapt bench was not run at ``slow_cold_high``.
+``out_stage`` and ``cgm_bias`` are run at the crossings by their own engineers, and the output stage
+bench was run here only beside the predriver bench's mend. The first table of the termination DAC
+comes from the bench before its mends, and the mended bench's runs follow it. The tail DAC bench's DC
+rows at the crossings ran after the settling transient in those runs, so they are not used, and they
+were not run again. The lane itself and the comparator bench with mismatch were not run at the
+crossings. The adapt bench was not run at ``slow_cold_high``, nor at any crossing with the pad coil.
+Q1 at full main code in the 50 ohm mode has been checked with the real ``zcode_dac`` only once, in the
+copy of the predriver deck at ``slow_cold_high`` (see Failures).
