@@ -289,8 +289,8 @@ PMOS gate line was dragged to vcc by the supply ramp and drain-to-bulk reached 2
 about 0.1 LSB, two clamps and a gate capacitor fix it); the tail's swing pumped the tail base line
 through the output devices' C_cb, so the mean tail fell 7% at typ (a 4 kohm bleed and about 10 pF on the
 base line fix it); the PMOS ratio was 2.6% low at the slow transistors with fast passives (the PMOS is
-now m = 48 at 2 um length). Still open: the mean tail rises 5 to 6% while SDO toggles at the two cold
-slow crossings, cause not found.
+now m = 48 at 2 um length). A rise of 5 to 6% of the mean tail while SDO toggles at the two cold slow
+crossings was the bench's sample mean (see below).
 
 **cgm_bias start-up at 30 uA.** With I_u raised to 30 uA the core took 109 ns to start at the slow
 corner at 0 C. A 200 kohm start-up resistor (was 830 kohm) and a smaller PMOS unit bring it to 27 to
@@ -404,15 +404,17 @@ registers by 2 R_c / (R_rep / 4) x 128, 5 codes (to 92 and 64), so the pair sett
 same match code and Z_out at the pad, R_pair + R_c, stays on the load (10.14 dB at fast). The model now
 takes R_c(T) from ``pad_coil`` at each corner.
 
-**Main's pad-side device over its limit with the coil at three crossings.** With the pad coil, the
-predriver bench in the 50 ohm mode at full main code puts the stage node 66 to 73 mV over its settled
-top on the main tap's turn-off, and Q1 conducts at 1.602 to 1.633 V at slow_cold, slow_cold_high and
-fast_slow_passives against the 1.6 V of npn13G2 (commit 2305ac5). Not mended yet: a larger stage-side
-cmim or an npn13G2v on main's pad side would cover it.
+**Main's pad-side device over its limit in the predriver bench.** The predriver bench put main's Q1 at
+1.602 to 1.633 V in the 50 ohm mode at three crossings because its load was not the circuit's. The
+termination ran on the typical I_u at the typical match code, with no DAC drain capacitance on the
+tails or REP. The bench now reads I_u from R_ptat, finds each mode's match code by bisection and
+carries the output stage bench's capacitances. Q1 comes to at most 1.526 V (fast), and the real
+zcode_dac, with about 290 fF on its tail, takes it lower still (1.398 V at slow_cold_high).
 
-**zcode_dac's tail low under toggling at slow_fast_passives.** In the termination DAC bench the mean
-75 ohm tail falls 11.7% while SDO toggles at that crossing, against at most 6% elsewhere, and the same
-copy at reltol 1e-3 gives -11.2%, so it is the circuit. The cause has not been found.
+**zcode_dac's tail low under toggling at slow_fast_passives.** The bench averaged the samples of the
+toggling window, and the transient's steps crowd at the edges where the pair is briefly cut off, so
+it read the mean tail 11.7% low at slow_fast_passives and 5 to 6% high at the cold slow crossings. It
+now takes time means with meas avg over whole periods, and the shift is +0.8 to +1.4% at every corner.
 
 Layout
 ------

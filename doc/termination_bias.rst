@@ -144,10 +144,12 @@ slow_fast_passives  54             21                 11 to 34                  
 fast_slow_passives  66             26                 12 to 41                    2.14          1.27              1.47               0           0.62            2.8
 ==================  =============  =================  ==========================  ============  ================  =================  ==========  ==============  ===================
 
-At ``slow_fast_passives`` the mean 75 ohm tail falls by 11.7% while SDO toggles, against the 5% that
-the lane's termination row allows, so ``zcode_dac`` misses there. The same copy at the old reltol of
-1e-3 gives -11.2%, so this is the circuit and not the bench's tolerance. We have not found the cause
-yet, and it stays listed in the crossed corners' results.
+The last column of this table is the bench's first reading, a plain mean of the transient's samples.
+Its steps crowd at the toggling edges, where the pair is briefly cut off, so that mean read -11.7% at
+``slow_fast_passives`` and +5.0 and +6.0% at the two cold slow crossings. The bench now takes time
+means over 25 whole periods (commits c976eef and 2c45c33), and the shift is +0.84 to +1.40% at typ,
+slow, fast and the five crossings, inside the 5% of the lane's termination row. The crossed corners
+page (Failures) has the figures.
 
 ``tail_dac5`` (bench ``tail_dac``). Errors against code times 125 uA.
 
@@ -225,9 +227,10 @@ from collector to emitter, at the fast corner. Cg brought both within their limi
 
 At an FFE peak SDO and REP dip together and the tail follows them down by a V_BE, to 0.40 V at
 slow_cold with code 160 in the 75 ohm mode, which is above the stack rule's 0.35 V for the mirror.
-While SDO toggles with isolated FFE peaks, the 75 ohm tail's mean current rises by 5.0% at slow_cold and
-6.0% at slow_cold_high, and by 0.1 to 1.0% at the other finished corners. We have not found the cause.
-The tail base line is the first suspect, since with 1 pF on it the mean fell 7% at typ. The final
+While SDO toggles with isolated FFE peaks, the 75 ohm tail's mean current rises by 0.84 to 1.40% at
+every corner and crossing, taken as a time mean (the first bench's sample mean read 5 to 6% at the cold
+slow crossings). With 1 pF on the tail base line the mean fell 7% at typ, so the base line keeps its
+bleed and capacitor. The final
 bench does not run code 255 in the 75 ohm mode under the pair: in an earlier version it pulled the
 tail to 0.40 V at typ and collapsed the tail reference, and the 75 ohm match range ends near 160.
 
