@@ -34,7 +34,7 @@ bench: netlists
 	$(PYTHON) -m txlane.blocks build/blocks.toml
 	signoff sim build/blocks.toml $(BENCH) --corner $(CORNER)
 
-include benches/crossings.mk
+include benches/crossings.mk benches/margin.mk
 
 plots: all
 	$(PYTHON) -m txlane.plots

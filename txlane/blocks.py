@@ -1,5 +1,6 @@
 """Writes the block-bench configuration (the corners of benches/corners.toml, every cell and every deck),
-or with --adapt the lane's adapt bench at the crossed corners."""
+with --adapt the lane's adapt bench at the crossed corners, or with --margin the model's margin scan at the
+lane's corners."""
 
 import argparse
 import pathlib
@@ -7,6 +8,9 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CROSSINGS = ("slow_cold", "slow_cold_high", "fast_hot_low", "slow_fast_passives", "fast_slow_passives")
+MARGIN_CORNERS = ("typ", "slow", "fast")
+MARGIN_COMMAND = "python3 -m txlane.model.margin"
+MARGIN_MINUTES = 45
 
 
 def configuration():
@@ -32,43 +36,67 @@ def toml_value(value):
     raise ValueError(f"no TOML form for {value!r}")
 
 
-def adapt_configuration(corners_text=None, lane_text=None, crossings=CROSSINGS):
-    """The adapt bench of signoff/lane.toml, its library and drawn cells and nothing else, at the crossings of benches/corners.toml."""
-    if corners_text is None:
-        corners_text = (ROOT / "benches" / "corners.toml").read_text()
-    if lane_text is None:
-        lane_text = (ROOT / "signoff" / "lane.toml").read_text()
-    corners = tomllib.loads(corners_text)
-    lane = tomllib.loads(lane_text)
-
-    by_name = {corner["name"]: corner for corner in corners.get("corner", [])}
-    missing = [name for name in crossings if name not in by_name]
-    if missing:
-        raise ValueError(f"benches/corners.toml has no corner {', '.join(missing)}")
-    benches = [bench for bench in lane.get("bench", []) if bench.get("name") == "adapt"]
+def lane_bench(lane, name):
+    benches = [bench for bench in lane.get("bench", []) if bench.get("name") == name]
     if len(benches) != 1:
-        raise ValueError(f"signoff/lane.toml has {len(benches)} adapt benches, not one")
+        raise ValueError(f"signoff/lane.toml has {len(benches)} {name} benches, not one")
+    return benches[0]
+
+
+def single_bench_configuration(corners, names, lane, bench, note):
+    """One bench with the lane's library and drawn cells, at the named corners of a parsed corners file, in
+    the order given."""
+    by_name = {corner["name"]: corner for corner in corners.get("corner", [])}
+    missing = [name for name in names if name not in by_name]
+    if missing:
+        raise ValueError(f"the corners file has no corner {', '.join(missing)}")
     if "library" not in lane:
         raise ValueError("signoff/lane.toml has no [library]")
 
     lines = [f"kind = {toml_value(corners['kind'])}", f"kit = {toml_value(corners['kit'])}", "", "[models]",
-             'no_liberty = "the lane\'s adapt bench at the crossed corners, run by hand"']
-    for name in crossings:
+             f"no_liberty = {toml_value(note)}"]
+    for name in names:
         lines += ["", "[[corner]]"] + [f"{key} = {toml_value(value)}" for key, value in by_name[name].items()]
     lines += ["", "[library]"] + [f"{key} = {toml_value(value)}" for key, value in lane["library"].items()]
-    lines += ["", "[[bench]]"] + [f"{key} = {toml_value(value)}" for key, value in benches[0].items()]
+    lines += ["", "[[bench]]"] + [f"{key} = {toml_value(value)}" for key, value in bench.items()]
     # the lane's drawn cells, so that the bench simulates their extraction as the lane's does
     for cell in lane.get("cell", []):
         lines += ["", "[[cell]]"] + [f"{key} = {toml_value(value)}" for key, value in cell.items()]
     return "\n".join(lines) + "\n"
 
 
+def adapt_configuration(corners_text=None, lane_text=None, crossings=CROSSINGS):
+    """The adapt bench of signoff/lane.toml, its library and drawn cells and nothing else, at the crossings of benches/corners.toml."""
+    if corners_text is None:
+        corners_text = (ROOT / "benches" / "corners.toml").read_text()
+    if lane_text is None:
+        lane_text = (ROOT / "signoff" / "lane.toml").read_text()
+    corners, lane = tomllib.loads(corners_text), tomllib.loads(lane_text)
+    return single_bench_configuration(corners, crossings, lane, lane_bench(lane, "adapt"),
+                                      "the lane's adapt bench at the crossed corners, run by hand")
+
+
+def margin_configuration(limits_text=None, lane_text=None, corners=MARGIN_CORNERS):
+    """The model's margin scan, a command bench with the adapt bench's cells, at the corners of the lane's limits."""
+    if limits_text is None:
+        limits_text = (ROOT / "signoff" / "lane.limits.toml").read_text()
+    if lane_text is None:
+        lane_text = (ROOT / "signoff" / "lane.toml").read_text()
+    limits, lane = tomllib.loads(limits_text), tomllib.loads(lane_text)
+    bench = {"name": "margin", "command": MARGIN_COMMAND, "cell": lane_bench(lane, "adapt")["cell"],
+             "minutes": MARGIN_MINUTES}
+    return single_bench_configuration(limits, corners, lane, bench,
+                                      "the model's margin scan of the trained point, run by hand")
+
+
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("target", type=pathlib.Path)
-    parser.add_argument("--adapt", action="store_true", help="the adapt bench at the crossings")
+    which = parser.add_mutually_exclusive_group()
+    which.add_argument("--adapt", action="store_true", help="the adapt bench at the crossings")
+    which.add_argument("--margin", action="store_true", help="the margin scan at typ, slow and fast")
     args = parser.parse_args()
     args.target.parent.mkdir(parents=True, exist_ok=True)
-    text = adapt_configuration() if args.adapt else configuration()
+    text = adapt_configuration() if args.adapt else margin_configuration() if args.margin else configuration()
     if not args.target.is_file() or args.target.read_text() != text:
         args.target.write_text(text)

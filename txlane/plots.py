@@ -180,6 +180,46 @@ def plot_training_trace(path=PLOT_DIR / "training_trace.png", corner=None):
     return save_small(figure, path)
 
 
+MARGIN_COLOURS = {"typ": "tab:blue", "slow": "tab:red", "fast": "tab:green"}
+
+
+def plot_margin_scan(scans, path=PLOT_DIR / "margin_scan.png", limit_mv=100.0):
+    """Model eye against n and against main at each corner, from the rows of txlane.model.margin."""
+    figure, axes = plt.subplots(1, 2, figsize=(9, 3.6), dpi=100, sharey=True)
+    for corner, rows in scans.items():
+        colour = MARGIN_COLOURS.get(corner, "black")
+        point = [row for row in rows if row["scan"] == "trained"]
+        if len(point) != 1:
+            raise ValueError(f"the {corner} scan holds {len(point)} trained points, not one")
+        point = point[0]
+        for panel, key in zip(axes, ("n", "main")):
+            part = sorted((row for row in rows if row["scan"] == key), key=lambda row: row[key])
+            if not part:
+                raise ValueError(f"the {corner} scan holds no rows over {key}")
+            panel.plot([row[key] for row in part], [row["eye_height_mv"] for row in part], color=colour,
+                       marker="." if key == "n" else None, linewidth=1.0, label=corner)
+            panel.plot(point[key], point["eye_height_mv"], marker="o", markersize=6, color=colour,
+                       markerfacecolor="none")
+        label = f"{corner}: n {point['n']}, {point['main']}/{point['pre']}/{point['post']}"
+        axes[1].plot([], [], color=colour, marker="o", markerfacecolor="none", linestyle="none", label=label)
+
+    for panel in axes:
+        panel.axhline(limit_mv, color="black", linestyle="--", linewidth=0.8)
+        panel.grid(True, linewidth=0.3)
+    axes[0].set_xlabel("termination code n (trained FFE codes)")
+    axes[1].set_xlabel("main code (trained n, pre and post)")
+    axes[0].set_ylabel("far-end eye height, PRBS7 (mV)")
+    axes[0].legend(fontsize=7, loc="lower right")
+    handles, labels = axes[1].get_legend_handles_labels()
+    trained = [index for index, text in enumerate(labels) if ":" in text]
+    axes[1].legend([handles[index] for index in trained], [labels[index] for index in trained], fontsize=7,
+                   loc="lower right", title="trained point, main/pre/post", title_fontsize=7)
+    figure.suptitle(f"Margin scan of the trained point, linear model, 75 ohm, limit {limit_mv:g} mV dashed",
+                    fontsize=9)
+    figure.tight_layout()
+    return save_small(figure, path)
+
+
 CORNER_NAMES = {"typ": "typical", "slow": "slow", "fast": "fast"}
 
 
