@@ -96,3 +96,28 @@ def test_adapt_configuration_fails_without_the_adapt_bench():
 def test_adapt_configuration_fails_on_garbled_toml():
     with pytest.raises(tomllib.TOMLDecodeError):
         blocks.adapt_configuration(CORNERS, LANE.replace("[library]", "[library"), crossings=("slow_cold",))
+
+
+def test_margin_configuration_takes_the_lane_corners_and_the_adapt_bench_cells():
+    text = blocks.margin_configuration(CORNERS, LANE, corners=("typ", "slow_cold"))
+    config = tomllib.loads(text)
+    assert [corner["name"] for corner in config["corner"]] == ["typ", "slow_cold"]
+    assert config["bench"] == [{"name": "margin", "command": "python3 -m txlane.model.margin",
+                                "cell": ["out_stage", "zcode_dac"], "minutes": blocks.MARGIN_MINUTES}]
+    assert config["library"]["cells"] == ["out_stage", "zcode_dac"]
+    assert config["cell"] == [{"name": "out_stage", "layout": "build/layout/out_stage.gds"}]
+    assert "include" not in config and "spec" not in config
+
+
+def test_margin_configuration_of_the_tree_has_typ_slow_and_fast():
+    config = tomllib.loads(blocks.margin_configuration())
+    assert [corner["name"] for corner in config["corner"]] == ["typ", "slow", "fast"]
+    assert config["corner"][1]["temp"] == 100 and config["corner"][2]["process"] == "ff"
+    assert [bench["name"] for bench in config["bench"]] == ["margin"]
+
+
+def test_margin_configuration_fails_without_a_corner_or_the_adapt_bench():
+    with pytest.raises(ValueError, match="slow"):
+        blocks.margin_configuration(CORNERS, LANE, corners=("typ", "slow"))
+    with pytest.raises(ValueError, match="0 adapt benches"):
+        blocks.margin_configuration(CORNERS, LANE.replace('name = "adapt"', 'name = "adapted"'), corners=("typ",))

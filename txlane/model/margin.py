@@ -14,7 +14,7 @@ from . import blocks, link, params, run as model
 
 CABLE = 75
 LIMIT_MV = 100.0
-N_SCALES = (0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3)
+N_SCALES = tuple(round(0.7 + 0.05 * step, 2) for step in range(13))
 SCAN_FILE = "margin_scan.csv"
 COLUMNS = ("scan", "n", "main", "pre", "post", "eye_height_mv", "eye_width_ui")
 SCANS = ("trained", "n", "main")
@@ -196,6 +196,7 @@ def run(args):
             raise SimulationError(f"no {what}")
     name = os.environ.get("SIGNOFF_CORNER") or folder.name
 
+    start = model.cpu_seconds()
     corner = params.Corner.from_blocks(header, cells, folder / "model")
     trained = trained_codes(corner, CABLE, folder)
     corners = {n: corner_at(corner, header, cells, folder / "scan", CABLE, n) for n in scan_n_codes(trained.n)}
@@ -203,7 +204,10 @@ def run(args):
     write_scan(folder / SCAN_FILE, rows)
 
     figures = summary(rows)
+    # the trained point on the pad that the block runs took at the match, as the lane's linear model reads it
+    figures["trained_eye_match_pad_mv"] = 1e3 * model.link_eye(corner, trained).height
     figures["match_code"] = int(round(corner.match_code(CABLE + corner.cable_resistance, CABLE)))
+    figures["cpu_s"] = model.cpu_seconds() - start
     if "n_low_code" not in figures:
         print(f"* {name}: the trained point's eye is under {LIMIT_MV:g} mV, so no range holds", file=sys.stderr)
     print(f"* {name}: scan written to {folder / SCAN_FILE}", file=sys.stderr)
