@@ -203,8 +203,11 @@ def plot_margin_scan(scans, path=PLOT_DIR / "margin_scan.png", limit_mv=100.0):
         label = f"{corner}: n {point['n']}, {point['main']}/{point['pre']}/{point['post']}"
         axes[1].plot([], [], color=colour, marker="o", markerfacecolor="none", linestyle="none", label=label)
 
+    # a closed eye (negative height) is left below the axes, so the margin near the limit stays readable
+    top = max(row["eye_height_mv"] for rows in scans.values() for row in rows)
     for panel in axes:
         panel.axhline(limit_mv, color="black", linestyle="--", linewidth=0.8)
+        panel.set_ylim(0, 10 * math.ceil(top / 10) + 10)
         panel.grid(True, linewidth=0.3)
     axes[0].set_xlabel("termination code n (trained FFE codes)")
     axes[1].set_xlabel("main code (trained n, pre and post)")
