@@ -307,6 +307,63 @@ signoff/lane.toml lane --corner typ``), gave 106.58 mV on transistors and a mode
 the linear steps, so their eye reads 9 to 16% high and the TJ estimate holds none of the driver's
 second-order term (the PRBS7 run's eye is 0.83 UI wide at typ against the linear 0.87).
 
+Margin scan
+-----------
+
+``python3 -m txlane.model.margin`` shows how far the lane's trained point sits from the specification's
+eye-height limit of 100 mV at the far end when its codes move. It is a command bench like the adapt
+bench. It fills the ``Corner`` from the block simulations, trains n on the model with mission mode at
+half ones and takes the FFE codes of the search at that n, as ``lane_codes`` does for the lane bench.
+It then reads ``run.link_eye`` at the trained FFE codes over n from 0.7 to 1.3 times the trained n in
+steps of 0.05, and at the trained n over every main code that fits within the mode's peak beside the
+trained pre and post. It prints the trained point's eye and the ranges of n and of main over which the
+eye stays at or above 100 mV, and writes the scan as ``margin_scan.csv`` in its folder.
+
+The block runs take the pad steps and Z_out(f) at the match alone, and once they exist the link reads
+n nowhere else, so a scan on them would be flat in n. The bench therefore takes the three pad steps
+(the other taps at 60/4/32) and the static-ones Z_out(f) again at each scanned n, with the replica
+codes that the logic forms at that n. This costs about 30 s a code with two runs at a time. The main
+scan reuses the pad of the trained n, since the model is linear in the codes. We scan main alone
+because the search leaves main, pre and post on the stack's peak of 96 codes, so main can only fall
+within it, and a fall of main (a DAC gain or a register error) is what closes the eye. The trade of post
+against main is the search's own, and it sits at its optimum.
+
+``make margin-scan`` writes the configuration (the lane's typ, slow and fast corners, its library and
+``[[cell]]`` tables and this one bench, so ``out_stage`` runs from its extraction), runs ``signoff
+sim`` at each corner into ``build/margin``, and draws ``doc/plots/margin_scan.png`` from the three
+scans. It is kept out of CI. Each corner took 12 to 15 CPU-minutes and 7 to 9 minutes of wall time.
+
+The figures below come from ``make margin-scan`` on commit 50a3d4f. They are the linear model's
+figures, which read high by the amounts that the lane's comparison above gives: 9 to 16% above the
+driver's own PRBS7 run through the channel, and 18 to 26% above the lane's transistor eye at these
+same codes. On the pad taken at the match, the trained point gives 133.8, 121.8 and 136.8 mV, which
+agree with the lane's model figures at the same codes in the CI run of commit 032cf90.
+
+=======  =========  =============  ==================  =======================  ===================
+corner   trained n  main/pre/post  model eye (mV)      n at or above 100 mV     main at or above
+                                   at the trained                               100 mV
+                                   point
+=======  =========  =============  ==================  =======================  ===================
+typ      113        62/4/30        133.5               79 to 147 (whole scan)   51 to 62
+slow     140        59/6/31        121.8               98 to 182 (whole scan)   53 to 59
+fast     90         61/7/28        137.1               63 to 117 (whole scan)   52 to 61
+=======  =========  =============  ==================  =======================  ===================
+
+.. image:: plots/margin_scan.png
+
+At every corner the model's eye stays above 100 mV over the whole scan of n. The eye is highest
+within 9 codes of the trained n, and it falls faster below it than above it (116.6 mV at n = 79 at
+typ, 129.3 mV at n = 147). Below the match the termination pair is steered off balance in the
+static-ones state, and its Z_out at 100 MHz rises from 76 ohm at n = 113 to 131 ohm at n = 79 at typ,
+and to 236 ohm at n = 63 at fast, where the replica codes are held at those of the floor of 64. Main
+has the smaller margin, 11, 6 and 9 codes (18%, 10% and 15%) at typ, slow and fast, and the stack's
+peak bounds it from above.
+
+If the model's excess at the trained point held over the whole scan, the limit would lie at 125.5,
+118.3 and 125.0 mV of model eye at typ, slow and fast. Main then meets it from 58, 58 and 57 upward,
+and n from 90, 112 and 72 to the top of the scan. This reading is rough, because the excess was
+measured at the trained point alone.
+
 Limits
 ------
 
