@@ -35,6 +35,7 @@ bench: netlists
 	signoff sim build/blocks.toml $(BENCH) --corner $(CORNER)
 
 include benches/crossings.mk
+include benches/review.mk
 
 plots: all
 	$(PYTHON) -m txlane.plots
