@@ -3,6 +3,7 @@
 
 REVIEW_DIR ?= build/review
 REVIEW_COIL_CORNERS ?= typ slow fast
+REVIEW_TAIL_DAC_CORNERS ?= typ slow fast
 
 # figures as echo and .meas print them, as in crossings.mk
 REVIEW_FIGURE := ^[A-Za-z_][A-Za-z0-9_]* *=  ?[-+0-9.eE]+$$
@@ -63,11 +64,14 @@ review-coil-bounds: netlists layout $(REVIEW_DIR)/review.toml
 	done
 	@grep -H -E '^(n_code|return_loss_db|wave_return_loss_db|zout_100mhz_ohm_1) ' $(REVIEW_DIR)/coil_bounds.*.txt
 
-# tail_dac11's starting points, supply and reference cycles and the lane's optran start, at typ
+# tail_dac11's starting points, supply and reference cycles and the lane's optran start, 8 minutes a corner
 review-tail-dac: netlists
 	@mkdir -p $(REVIEW_DIR)
-	$(MAKE) --no-print-directory bench BENCH=tail_dac CORNER=typ > $(REVIEW_DIR)/tail_dac.typ.out 2>&1 \
-	  || { tail -20 $(REVIEW_DIR)/tail_dac.typ.out; exit 1; }
-	@cp build/signoff/blocks.sim.tail_dac/spec/tail_dac/typ/run.log $(REVIEW_DIR)/tail_dac.typ.log
-	@$(call review_collect,$(REVIEW_DIR)/tail_dac.typ.log,$(REVIEW_DIR)/tail_dac.typ.txt)
-	@grep -E '^dac11_(ns_|nodeset|cycle|refcycle|optran|c839_0v9_ua)' $(REVIEW_DIR)/tail_dac.typ.txt
+	@for corner in $(REVIEW_TAIL_DAC_CORNERS); do \
+	  out=$(REVIEW_DIR)/tail_dac.$$corner; \
+	  echo "review-tail-dac: $$corner"; \
+	  $(MAKE) --no-print-directory bench BENCH=tail_dac CORNER=$$corner > $$out.out 2>&1 || { tail -20 $$out.out; exit 1; }; \
+	  cp build/signoff/blocks.sim.tail_dac/spec/tail_dac/$$corner/run.log $$out.log; \
+	  $(call review_collect,$$out.log,$$out.txt); \
+	done
+	@grep -H -E '^dac11_(ns_|nodeset|cycle|refcycle|optran|c839_0v9_ua)' $(REVIEW_DIR)/tail_dac.*.txt

@@ -426,6 +426,78 @@ sits 3.4 mV (typ), 1.7 mV (slow) and 9.8 mV (fast) below REP in the ones state a
 stays 1 to 4% high because the 75 ohm register is 4 codes under the bench's fit. Both flags rose in
 every column, and no device was over its limit.
 
+Top-up against REP's speed
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stage-side cmim was sized at the fast corner with the termination matched and REP as drawn. A faster
+REP, or a termination at code 0, changes what the termination does on an edge, so we checked that the
+top-up still helps there. ``benches/stage/topup.sp`` runs the schematic at the fast corner into 75 ohm
+with FFE off (main 86), the bench's beta of 96 and its match code (94). It scales the top-up's area from
+none to 1.5 times and sets REP's time constant from 10 to 45 ps. REP is slowed by a capacitor to vcc. It
+is made faster by a resistor to vcc with the replica and standing currents raised in the same ratio, so
+REP keeps its levels and swing. A negative capacitor at REP, tried first, stopped the transient on its
+time step. As drawn, REP has 94.4 fF at 1 GHz and a time constant of 21.3 ps here. The last row holds
+the termination at code 0 (the bleed alone) with REP as drawn.
+
+The pattern holds 10 zeros, 16 ones and 16 zeros, and the overshoot is the peak past the level that each
+run settles to, the worse of both edges. Each cell gives the stage node's overshoot and the pad's, in
+mV, as printed by ``make review-topup`` at commit 2f74ec9. The REP rise is its 20-80% edge with the cmim
+as drawn, and Q1's V_CE is its largest while conducting, also with the cmim as drawn.
+
+=====================  ======  =========  =========  =========  =========  ===========
+REP time constant      REP     top-up     top-up     top-up     top-up     Q1 V_CE (V)
+                       rise    none       76 fF      152 fF     228 fF
+                       (ps)
+=====================  ======  =========  =========  =========  =========  ===========
+10 ps                  13.1    216 / 85   127 / 62   65 / 53    39 / 53    1.374
+15 ps                  17.4    273 / 100  142 / 60   55 / 45    18 / 41    1.264
+as drawn (21.3 ps)     23.3    267 / 93   132 / 51   31 / 27    16 / 21    1.246
+30 ps                  35.1    256 / 83   118 / 40   17 / 5.9   8.5 / 4.5  1.236
+45 ps                  63.0    242 / 70   103 / 26   1.8 / 0.3  0.4 / 0.3  1.233
+termination at code 0  25.9    394 / 186  240 / 134  113 / 88   29 / 48    1.390
+=====================  ======  =========  =========  =========  =========  ===========
+
+The failing case of the review (the top-up helping only with a slow REP or the termination off, and
+raising the pad's overshoot with a 10 ps REP) does not occur in this bench. The top-up lowers the stage
+node's overshoot in every row, and the pad's in every row up to the drawn size. With a 10 ps REP it
+takes the pad's from 85 mV to 53 mV. What a faster REP does raise is the pad's overshoot at the drawn top-up, from 27 mV as drawn to
+53 mV at 10 ps, and Q1's V_CE by 0.13 V, still 0.23 V under its 1.6 V. At code 0 the termination no
+longer damps the coil, and the drawn top-up leaves 113 mV at the stage node and 88 mV at the pad, with
+Q1 at 1.390 V. The run covers FFE off only, and the extraction, whose REP is slower (Layout), was not
+run.
+
+Coil model at its bounds
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``pad_coil`` takes no parameters, so ``benches/stage/coil_bounds.sp`` scales its elements in place with
+ngspice's ``alter`` after the netlist is read: both inductors by ``lscale`` and the three capacitors by
+``cscale``, which ``make review-coil-bounds`` passes with ``--at``. The bench is the ``stage`` bench of
+``signoff/out_stage.toml`` (extracted output stage, beta 92, main 86, the cmim, the coil and
+``pad_esd``), with the 150 mV wave of the out_stage bench added. With the nominal coil it reproduces the
+stage bench's match codes and return loss. For the termination at +10% (``zscale`` 1.1) it takes the
+largest code whose Z_out at 100 MHz with static ones is at or above 82.5 ohm. The figures were printed
+by ``make review-coil-bounds`` at commit 2f74ec9.
+
+Each cell gives the nominal coil, then L -10% with C +30%, then the same with the termination +10%.
+
+=====================================  ======================  ======================  ======================
+75 ohm, extracted output stage         typ                     slow                    fast
+=====================================  ======================  ======================  ======================
+n                                      112 / 112 / 99          144 / 144 / 125         89 / 89 / 80
+Z_out at 100 MHz, ones (ohm)           76.87 / 76.86 / 82.55   78.00 / 77.99 / 82.84   76.69 / 76.69 / 83.30
+return loss to 5 GHz (dB)              12.85 / 10.62 / 9.61    11.41 / 9.55 / 8.81     14.36 / 11.72 / 10.42
+150 mV wave return loss (dB)           13.62 / 13.63 / 7.73    22.61 / 22.61 / 14.65   9.29 / 9.29 / 5.32
+=====================================  ======================  ======================  ======================
+
+The small-signal return loss holds 8 dB at the bounds at all three corners, with 0.81 dB to spare at
+slow, against 10 to 12 dB in the review's sketch. The coil's bounds alone take 1.9 to 2.6 dB. The wave
+return loss does not see the coil, because it is read 0.4 to 0.6 ns after the step, but with the
+termination 10% high it falls under our own 8 dB row at typ (7.73 dB) and fast (5.32 dB). There n is 10
+to 13% under the match, so the pair has less tail and is no longer balanced at the stage node, and both
+leave less of its range for the wave. We have not separated the two. The loop holds Z_out within a few
+percent of the load (the adapt bench's Z_out rows), so +10% is the specification's edge rather than a
+state the loop settles in, but the wave row has no margin for it at fast.
+
 Capacitance at SDO and REP
 --------------------------
 

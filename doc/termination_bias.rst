@@ -239,3 +239,52 @@ reads about 1% low at 0.6 V.
 In transient runs we use Gear integration. With trapezoidal steps of 1 ns the thick-oxide PMOS currents
 show a slow false drift of about 2% that goes away at 0.2 ns. The power-up ramps are eased at both
 ends, because ngspice stops on a timestep in the hot fast corners with a plain linear 2 ns ramp.
+
+tail_dac11 has one operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When the ``tail_dac`` bench ran its DC rows after the settling transient, ``tail_dac11`` read 4.6 to 5.6%
+low at typ, which suggested a second DC solution that the lane's operating point could meet. There is
+none that we can reach. The low reading comes from ngspice, which carries the npn13G2v devices' state
+from a transient into a later DC run in the same session. In a small deck run by hand, a copy at code
+839 read 3.303 mA in a DC run before a 2.5 us transient, and 3.14 mA and then 3.34 mA at the two points
+of the same dummy sweep after it. After a 100 ns transient it read 3.07 mA, with 0.28 mA of base current
+drawn from vdd against 5 uA before. The transient itself held the copy at 3.303 mA throughout, a
+``reset`` between the transient and the DC run gave back 3.303 mA, and turning the npn models'
+self-heating off did not remove the error. A wrong DC result after a transient with the kit's HBTs is
+also reported in the IHP Open PDK's issue tracker (issue 995, "BJT modelling showing strange
+behaviour").
+
+The bench now checks the cell from other states at code 839 with out at 0.9 V. Four copies start from
+their own nodesets (every node at ground, every node at 1.2 V, the reference high with the output stack
+collapsed, and the reference starved with the stack high). Two more copies follow the DC sweep, which
+takes their supply and reference, or the reference alone, from full scale to zero and back in 20 steps,
+each point starting from the one before. Last, after a ``reset``, the deck starts as the lane does, from
+200 ns of ``optran`` (``optran 0 0 0 200p 200n 0``), and the plain rows at codes 32, 839, 1024 and 2047
+are read at the transient's first point and after 20 ns. Each figure was printed by
+``make review-tail-dac``, which runs ``make bench BENCH=tail_dac`` at each corner, on the deck of commit
+2f74ec9.
+
+================================================  =========================  =========================  =========================
+figure                                            typ                        slow                       fast
+================================================  =========================  =========================  =========================
+code 839, plain DC row (uA)                       3302.6                     3289.8                     3320.1
+four nodesets, largest gap to the plain row (%)   3e-9                       9e-9                       6e-9
+supply cycle, largest gap down against up (%)     1.3e-3                     3.8e-5                     4.7e-5
+reference cycle, largest gap down against up (%)  4e-8                       4e-8                       3e-8
+optran start, codes 32 / 839 / 1024 / 2047 (%)    4.67 / 0.17 / 0.13 / 0.06  6.41 / 0.21 / 0.17 / 0.08  0.40 / 0.14 / 0.14 / 0.11
+optran start after 20 ns, worst of the four (%)   0.10                       0.013                      0.35
+================================================  =========================  =========================  =========================
+
+The gaps of the cycles are taken at equal supply or reference, against the current at full scale. Every
+start and both cycles end on the same point, well within the solver's tolerance, so the lane's optran
+has no second point to land on. The optran leaves each row a few uA short (5 to 8 uA at typ and slow,
+0.5 to 9 uA at fast), which is 0.06 to 0.21% at the replica's working codes and up to 6.4% at code 32
+(125 uA), and after 20 ns of transient every row is within 0.35% of its DC value. A ``tail_dac11`` 5%
+low would put the lane's replica error near -5%, while the CI run of commit 032cf90 gave -0.79% at typ.
+Its +3.52% at slow has the other sign and is not explained by ``tail_dac11``.
+
+At fast the bench's settling transient stopped on its time step at 2.0001 us, in ``tail_dac5``'s DC copy
+at code 15 and 0.7 V, so ``make review-tail-dac`` failed there and the fast column is read from that
+run's log. The deck of commit b0bcc36, before these rows, stops at the same point, and the fault has
+not been looked into.

@@ -51,7 +51,7 @@ Rtop sdo ctop {topup > 0 ? 1e-3 : 1e12}
 * REP made slower by added capacitance, or faster by a resistor to vcc
 * The resistor adds (speed - 1) times REP's own conductance, and the replica and standing currents
 * grow by speed, so REP keeps its levels and swing while its time constant falls by speed. A negative
-* capacitance stopped the transient at 10 ps.
+* capacitance at REP, tried first, stopped the transient on its time step.
 Cslow rep vcc {max(crep_add, 1e-18)}
 Rfast rep vcc {speed > 1 ? 1/((speed - 1)*grep) : 1e12}
 
@@ -157,9 +157,9 @@ echo "rep_tau_ps = $&tau_ps"
 alterparam acrep = 0
 alterparam hold = 0
 
-* edges at each top-up and REP time constant, then with the termination at code 0
-* Overshoot is the peak past the level that each run of bits settles to, the worse of both edges.
-* REP's time constant in ps, 1 for REP as drawn and 0 for the run at code 0 with REP as drawn
+* edges at each REP time constant and top-up
+* REP's time constant is in ps, with 1 for REP as drawn and 0 for the termination at code 0 with REP as
+* drawn. Overshoot is the peak past the level that each run of bits settles to, the worse of both edges.
 alterparam grep = $grep
 foreach rep 10 15 1 30 45 0
   alterparam nterm = $ncode
