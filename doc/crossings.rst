@@ -632,9 +632,9 @@ reading step of its ramp, and its range and mean step not at all.
 the deck's DC sweep, the sweep began from the transient's last state, and at typ it settled
 ``tail_dac11`` at codes 839 to 1024 4.6 to 5.6% low, against +0.75 to +0.77% from the deck's own
 operating point (the deck without the settling copies, as on commit 8db7a8d, gives the same +0.77%). The other DACs were the
-same both ways. The DC rows now run first. That the sweep can end 5% low from another starting state
-suggests a second DC solution of ``tail_dac11`` near its operating point, which we have not looked
-into, and which the lane's operating point could meet.
+same both ways. The DC rows now run first. The low reading is ngspice's leftover npn13G2v state from
+the transient, not a second solution: a reset before the DC run restores it, and ``tail_dac11`` has
+one operating point (termination bias page).
 
 **False slow tail in the tail DAC settling.** The first settling run used trapezoidal integration with
 steps of up to 1 ns, and ``tail_dac7`` then never came within a quarter LSB (31 uA) of its final value

@@ -393,8 +393,10 @@ shifter's follower. The bench now runs at reltol 1e-4 and its trips move by at m
 
 **The tail DACs' settling measure.** Trapezoidal integration at 1 ns steps gave ``tail_dac7`` a false
 slow tail of 20 to 37 uA, so the settling transient uses gear. A DC sweep run after that transient
-settled ``tail_dac11`` about 5% low, so the DC rows now run first. Whether ``tail_dac11`` has a second DC
-solution, which the lane's operating point could also meet, is still open.
+settled ``tail_dac11`` about 5% low. A DC run after a transient in the same ngspice session starts from
+the npn13G2v devices' leftover state, so the DC rows run first, and a reset clears the state.
+``tail_dac11`` has one operating point. Four nodesets, a supply cycle and a reference cycle agree within
+0.002%, and the lane's optran start comes within 0.21% at the replica's codes (termination bias page).
 
 **A calibration tap on the pad side leaves the termination pair off balance.** With the series coil
 between the stage and the pad, balancing the pad against REP left the pair's SDO side I_L R_c (about

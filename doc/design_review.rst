@@ -451,10 +451,13 @@ and the stack rule held in that working.
      - The top-up lowers the stage node's overshoot only when REP is slow or the termination is off;
        with a 10 ps REP it raises the pad's overshoot.
      - moderate
-     - The top-up was sized in the output stage bench at the fast corner with the termination matched
-       and REP as drawn (about 30 ps). A sweep against REP's speed and the termination at code 0 has
-       not been run.
-     - The output stage bench at fast and at the crossings; the sweep is not built.
+     - Checked by simulation. The cmim stays as drawn.
+     - Built: ``benches/stage/topup.sp`` (``make review-topup``, schematic, fast, FFE off). It sweeps
+       the top-up from none to 228 fF against REP's time constant from 10 to 45 ps and at termination
+       code 0. The top-up lowers the stage node's overshoot in every case and the pad's up to its
+       drawn size (85 to 53 mV with a 10 ps REP), so the failing case does not occur. A faster REP
+       raises the pad's overshoot at the drawn top-up from 27 to 53 mV. Not run with FFE on or on the
+       extraction.
    * - 43
      - The launch amplitude falls by about R_c / R_L to 788 to 792 mV, and the eye by about 2%.
      - minor
@@ -464,10 +467,13 @@ and the stack rule held in that working.
      - With the real end capacitances the pi section is about 52 to 55 ohm, not matched to 75 ohm,
        and the figure rests on a lumped model of a coil that is neither drawn nor solved.
      - minor
-     - The output stage notes say so. The return loss holds 10 to 12 dB in the reviewer's sketch at the
-       model's bounds (L -10%, C +30%, termination +10%).
-     - ``adapt.return_loss_db`` and ``stage.return_loss_db`` at every corner; a run at the coil
-       model's bounds has not been made.
+     - Measured on the extraction at the bounds (L -10%, C +30%, termination +10%): 9.61, 8.81 and
+       10.42 dB at typ, slow and fast against the sketch's 10 to 12 dB. The 150 mV wave falls to
+       7.73 dB (typ) and 5.32 dB (fast) when the termination is also 10% high, under our own 8 dB,
+       and stays listed.
+     - Built: ``benches/stage/coil_bounds.sp`` (``make review-coil-bounds``). It is the stage bench
+       with the wave added and the coil's elements scaled by ``alter``, since ``pad_coil`` takes no
+       parameters.
 
 Found in the lane's comparison
 ------------------------------
