@@ -110,6 +110,13 @@ library but not its ``[[cell]]`` tables, so ``make crossings-adapt`` simulated t
 to 1.4 dB high. The configuration now carries the lane's drawn cells, and the target builds the layout
 first.
 
+**A margin scan flat in n.** A scan of the model's eye over n was flat, because once the block runs
+hold measured pad steps and Z_out(f) the link reads n nowhere else, and both are taken at the match
+alone. The margin bench (``txlane.model.margin``) takes the three pad steps and the static-ones Z_out(f)
+again at each scanned n, with the replica codes of that n, about 30 s a code. Below the match the
+re-measured pad shows the termination pair off balance (Z_out at 100 MHz 131 ohm at n = 79 at typ),
+which the pad at the match never saw.
+
 **A sign-off that ran nothing.** When ``make test`` first ran the two sign-off configurations beside the
 unit tests, they were phony targets of one pattern rule (``signoff-%``). make applies no pattern rule to
 a phony target, so it printed "Nothing to be done" for both and the test target passed on the unit

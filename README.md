@@ -135,6 +135,9 @@ failing item is on the open-items list, and is no sign-off.
 | `make lane` | netlists the cells and runs the lane bench at the typical corner |
 | `make bench BENCH=out_stage CORNER=slow_cold` | one block bench of `benches/blocks/` at one corner of `benches/corners.toml` (the three corners and five crossings) |
 | `make crossings` | every block bench at the five crossings, outside CI, into `build/crossings/` |
+| `make crossings-adapt` | the adapt bench at the five crossings, outside CI, into `build/crossings/` |
+| `make margin-scan` | the model's margin scan of the trained point at typ, slow and fast, outside CI, into `build/margin/`, and `doc/plots/margin_scan.png` |
+| `make review` | the review's benches outside CI (the stage-side top-up against REP's speed, return loss at the coil model's bounds, tail_dac11's operating point), into `build/review/` |
 | `make plots` | the channel-loss plot and the training trace in `doc/plots/` (the eyes need lane runs' waves: `python3 -m txlane.plots --eye typ=WAVES --eye slow=WAVES --eye fast=WAVES`) |
 | `python3 benches/logic/run.py` | the logic bench and the Icarus reset test |
 
