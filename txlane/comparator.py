@@ -27,7 +27,9 @@ class Timeline:
     """Times in seconds and spans in volts of x = sdo - rep, which runs from -span to +span and back."""
 
     untrimmed_start: float = 0.3e-6
-    untrimmed_ramp: float = 5e-6
+    # x moves by 4.07 mV a comparator clock. The pair lasts 98 5/16 clocks, which puts the search and the trimmed
+    # pair at the phase of the clock that the trimmed span below was chosen at, so their samples of x stay put.
+    untrimmed_ramp: float = 2.5168e-6
     untrimmed_span: float = 0.1
     search_after: float = 0.5e-6
     search_time: float = 2.0e-6
