@@ -194,7 +194,10 @@ class Runs:
         table = setup.folder / f"{name}.txt"
         lines += [".control", "set num_threads=1"]
         if band:
-            lines += ["op", "let sdo_minus_rep = v(sdo_stage) - v(rep)", "print sdo_minus_rep", SWEEP]
+            # The AC run keeps its operating point as a plot of its own, so SDO - REP is read there and the
+            # point, which takes longer than the sweep, is solved once.
+            lines += ["option keepopinfo", SWEEP, "setplot op1", "let sdo_minus_rep = v(sdo_stage) - v(rep)",
+                      "print sdo_minus_rep", "setplot ac1"]
         else:
             lines.append(f"ac lin 1 {ZOUT_FREQUENCY:g} {ZOUT_FREQUENCY:g}")
         lines += ["set wr_singlescale", "set wr_vecnames", "let total_re = real(v(sdo))", "let total_im = imag(v(sdo))",

@@ -312,11 +312,12 @@ def termination_runs(corner, header, netlist, folder, load, codes):
         lines += driver_copy(tag, mode_codes(corner, load, n, main), state, resistance, ac=True)
         lets = {f"dsdo_{tag}": f"v({VCC}) - v(sdo_{tag})", f"drep_{tag}": f"v({VCC}) - v(rep_{tag})"}
         ac_lets = {f"zr_{tag}": f"real(v(sdo_{tag}))", f"zi_{tag}": f"imag(v(sdo_{tag}))"}
-        # The operating point of some codes converges only through optran's dynamic gmin stepping, so a
-        # failed run is tried once more with it.
-        for analysis in (["op"], ["optran 0 1 1 1n 2n 0", "op"]):
-            text = lines + control(analysis, lets)[:-2] + [f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}"]
-            text += control([], ac_lets)[2:]
+        # The AC run keeps its operating point as a plot of its own, where the drops are read, so the point
+        # is solved once. Some codes converge only through optran's dynamic gmin stepping, so a failed run
+        # is tried once more with it.
+        ac = ["option keepopinfo", f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}", "setplot op1"]
+        for analysis in (ac, ["optran 0 1 1 1n 2n 0", *ac]):
+            text = lines + control(analysis, lets)[:-2] + ["setplot ac1"] + control([], ac_lets)[2:]
             try:
                 return simulate(folder, f"termination{load}_{tag}", text, list(lets) + list(ac_lets))
             except link.ModelError:
