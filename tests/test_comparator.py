@@ -126,3 +126,8 @@ def test_read_table_fails_on_an_empty_or_garbled_file(tmp_path):
         comparator.read_table(garbled)
     with pytest.raises(MeasurementError):
         comparator.read_table(tmp_path / "missing.txt")
+
+
+def test_timeline_keeps_the_clock_phase_of_ramps_of_5_us():
+    earlier = Timeline(untrimmed_ramp=5e-6).trimmed_start - Timeline().trimmed_start
+    assert earlier / CLOCK == pytest.approx(97, abs=1e-6)

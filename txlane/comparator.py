@@ -27,8 +27,9 @@ class Timeline:
     """Times in seconds and spans in volts of x = sdo - rep, which runs from -span to +span and back."""
 
     untrimmed_start: float = 0.3e-6
-    # x moves by 4.07 mV a comparator clock. The pair lasts 98 5/16 clocks, which puts the search and the trimmed
-    # pair at the phase of the clock that the trimmed span below was chosen at, so their samples of x stay put.
+    # x moves by 4.07 mV a comparator clock. The pair's length sets the clock phase of the search and of the
+    # trimmed pair, and a new phase moves a trimmed figure by up to 0.4 mV, so the pair lasts 98 5/16 clocks,
+    # a whole number fewer than a pair of 5 us, and keeps the phase of the figures recorded with those.
     untrimmed_ramp: float = 2.5168e-6
     untrimmed_span: float = 0.1
     search_after: float = 0.5e-6
