@@ -47,7 +47,7 @@ rtrim0 trim0_source trim0 100
 
 .control
 save v(sdo) v(rep) v(q) v(clk) v(cal_short) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
-* The d_cosim and bridge devices make ngspice cut trtol to 1, which doubles the steps at every comparator
+* The d_cosim and bridge devices make ngspice cut trtol to 1, which nearly doubles the steps at each comparator
 * clock. The offset is read from decisions 0.4 mV apart, so the transient keeps the usual trtol of 7.
 set xtrtol=7
 tran 1n $&stop_time 0 2n
