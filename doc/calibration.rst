@@ -134,15 +134,18 @@ both sdo and rep) with the logic in Icarus through ngspice's d_cosim. The Verilo
 clock, synchronises q in two flops as ``tx_logic`` does, and runs ``rtl/trim_sar.sv``. The run has three
 parts:
 
-#. With trim 64 from reset, x = V(sdo) - V(rep) ramps from -100 mV to +100 mV over 5 us and back.
+#. With trim 64 from reset, x = V(sdo) - V(rep) ramps from -100 mV to +100 mV over 2.5168 us and back.
 #. The logic runs the search with sdo and rep at the same level.
 #. After the short opens and a 0.6 us lead, x ramps from -13.45 mV to +13.45 mV over 3.36 us and back,
    16 comparator clocks short of +/-20 mV at each end, so the clock samples the same values of x as a
    +/-20 mV ramp would.
 
 On each ramp pair the trip is the mean of the x at which q rises on the way up and falls on the way
-down, so the filter lag cancels. x moves by 2 mV a comparator clock on the first pair and by 0.41 mV on
-the second, so the untrimmed trip is read to about 1 mV and the trimmed one to about 0.2 mV. The bench
+down, so the filter lag cancels. x moves by 4.1 mV a comparator clock on the first pair and by 0.41 mV on
+the second, so the untrimmed trip is read to about 2 mV and the trimmed one to about 0.2 mV. The first
+ramp is 97 comparator clocks shorter than 5 us, so the search and the second pair keep their clock
+phase. The transient sets xtrtol=7, because ngspice otherwise cuts trtol to 1 in a deck with XSPICE
+devices. The bench
 prints ``offset_mv`` and ``offset_untrimmed_mv`` as magnitudes, and ``trim_code``. A run fails when the
 search does not finish, when ``cal_short`` is still high during the second ramp pair, or when q does not
 change on a ramp. Under signoff the bench takes its corner header and cell netlist from

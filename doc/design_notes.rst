@@ -117,6 +117,18 @@ again at each scanned n, with the replica codes of that n, about 30 s a code. Be
 re-measured pad shows the termination pair off balance (Z_out at 100 MHz 131 ohm at n = 79 at typ),
 which the pad at the match never saw.
 
+**The comparator bench held the lane back in CI.** Its 20 samples took 120 to 390 s of CPU each, and
+signoff started the lane's runs only after them. ngspice cuts trtol to 1 in a deck with XSPICE devices,
+which nearly doubled the steps at each comparator clock, and half the run was the untrimmed ramp pair.
+The bench now sets xtrtol=7 and runs ramps of 2.5168 us, which keeps the clock phase of the search and
+the trimmed ramps. A sample takes 80 to 95 s, the worst trimmed offset is unchanged at 2.32 mV, and two
+samples ended one trim code higher on a near tie.
+
+**Operating points solved twice.** The adapt bench's sweeps and the model's termination runs solved
+each operating point by ``op`` and again inside ``ac``. With ``keepopinfo`` the AC run leaves its
+operating point as a plot, and the DC figures are read there. Every figure is unchanged and the adapt
+bench takes 13% less CPU.
+
 **A sign-off that ran nothing.** When ``make test`` first ran the two sign-off configurations beside the
 unit tests, they were phony targets of one pattern rule (``signoff-%``). make applies no pattern rule to
 a phony target, so it printed "Nothing to be done" for both and the test target passed on the unit
