@@ -5,7 +5,7 @@ export PDK ?= ihp-sg13g2
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all netlists channel layout lane test unit signoff signoff-lane signoff-out_stage plots clean bench
+.PHONY: all netlists channel layout lane test unit signoff signoff-lane signoff-out_stage plots clean bench power
 
 all: netlists channel layout
 
@@ -33,6 +33,11 @@ CORNER ?= typ
 bench: netlists
 	$(PYTHON) -m txlane.blocks build/blocks.toml
 	signoff sim build/blocks.toml $(BENCH) --corner $(CORNER)
+
+# the supply power of every block of the lane at one corner, outside CI (about 20 minutes at typ)
+power: all
+	$(PYTHON) -m txlane.power configure build/power.toml
+	signoff sim build/power.toml power --corner $(CORNER)
 
 include benches/crossings.mk
 
