@@ -21,6 +21,9 @@ METERED = {"tx_lane": "xlane", "tx_driver": "xlane.xdrv"}
 # top-level elements of the bench that draw from a supply, by what they stand for
 BENCH_PARTS = {"sg13g2_buf_1": "bus buffers (bench)", "i": "reference currents", "r": "far-end load (tap and termination current)"}
 NODE_COUNTS = {"r": 2, "c": 2, "l": 2, "i": 2, "d": 2}
+# Meters are 1 mohm resistors, a few microvolts at the lane's currents. Zero-volt sources in the calls
+# of tx_lane stopped optran at the first step of every one of its step sizes.
+METER_OHMS = "1m"
 PRBS7_PERIOD = 127
 
 
@@ -30,7 +33,7 @@ class PowerError(Exception):
 
 @dataclasses.dataclass
 class Meter:
-    """A zero-volt source between a supply and one element's supply pin."""
+    """A small resistor between a supply and one element's supply pin."""
 
     element: str
     block: str
@@ -66,8 +69,9 @@ def element_nodes(words):
 def metered_lines(lines, supplies, path, skip=()):
     """Element lines with every supply node moved behind a meter of its own, and the meters.
 
-    supplies maps a supply's name to its node in these lines. An element whose node list cannot be told
-    from its line (a source or a controlled source) may not touch a supply, since it would go unmetered.
+    supplies maps a supply's name to its node in these lines. The elements named in skip, and the calls
+    of a level that carries its own meters, are left as they are. An element whose node list cannot be
+    told from its line (a source or a controlled source) may not touch a supply, since it would go unmetered.
     """
     out, meters = [], []
     for line in lines:
@@ -76,16 +80,19 @@ def metered_lines(lines, supplies, path, skip=()):
             out.append(line)
             continue
         positions, block = element_nodes(words)
+        if block in METERED:
+            out.append(line)
+            continue
         touched = [name for name, node in supplies.items() if any(words[index] == node for index in positions)]
         if touched and words[0][0].lower() not in ("x", *NODE_COUNTS):
             raise PowerError(f"{words[0]} touches {', '.join(touched)} and cannot be metered")
         for name in touched:
             node = supplies[name]
             own = f"{name}_{words[0]}".lower()
-            meter = f"vmeter_{words[0]}_{name}".lower()
+            meter = f"rmeter_{words[0]}_{name}".lower()
             words = [own if index in positions and word == node else word for index, word in enumerate(words)]
-            out.append(f"{meter} {node} {own} 0")
-            vector = f"i(v.{path}.{meter})" if path else f"i({meter})"
+            out.append(f"{meter} {node} {own} {METER_OHMS}")
+            vector = f"@r.{path}.{meter}[i]" if path else f"@{meter}[i]"
             meters.append(Meter(words[0].lower(), block, name, vector))
         out.append(" ".join(words))
     return out, meters
@@ -126,8 +133,10 @@ def time_mean(time, values, first, last):
         raise PowerError("the waveform holds a value that is not a number")
     if not time[0] <= first < last <= time[-1]:
         raise PowerError(f"the window {first:.4g} to {last:.4g} s falls outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
-    area = np.concatenate([[0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)])
-    return float(np.diff(np.interp([first, last], time, area))[0] / (last - first))
+    inside = (time > first) & (time < last)
+    times = np.concatenate([[first], time[inside], [last]])
+    levels = np.concatenate([[np.interp(first, time, values)], values[inside], [np.interp(last, time, values)]])
+    return float(np.sum(np.diff(times) * (levels[1:] + levels[:-1]) / 2) / (last - first))
 
 
 def block_power(table, meters, volts, first, last):
@@ -195,7 +204,7 @@ def power_deck(codes, header, cells, folder, latency_bits, warmup_bits, bits):
     total = latency_bits + warmup_bits + bits + 32
     sent = prbs(7, (total // 32 + 2) * 32)
     text = lane.deck(header, metered, codes, lane.Timing(), sent, 0.0)
-    body, found = metered_lines(text[1:], {"vcc": VCC, "vdd": VDD}, "", skip=("vvcc", "vvdd", "xlane"))
+    body, found = metered_lines(text[1:], {"vcc": VCC, "vdd": VDD}, "", skip=("vvcc", "vvdd"))
     text = text[:1] + body
     meters += found
 
