@@ -45,6 +45,12 @@ cpostn postn 0 20f
 
 .control
 tran 0.5p 3.6n
+
+* supply power with the clock buffer and bias, taken before linearize leaves this plot
+meas tran supply_ma avg i(vcc) from=0.5n to=3.5n
+meas tran supply_v avg v(vcc) from=0.5n to=3.5n
+let supply_mw = -supply_ma * supply_v * 1000
+print supply_mw
 let dpre = v(prep) - v(pren)
 let dmain = v(mainp) - v(mainn)
 let dpost = v(postp) - v(postn)

@@ -69,6 +69,12 @@ xlo op on ck2n ck2p lo lon vcc 0 vbn cml_latch
 
 .control
 tran 0.5p 5.2n
+
+* supply power with the clock buffers and bias, taken before linearize leaves this plot
+meas tran supply_ma avg i(vcc) from=1.2n to=5.2n
+meas tran supply_v avg v(vcc) from=1.2n to=5.2n
+let supply_mw = -supply_ma * supply_v * 1000
+print supply_mw
 let de = v(ep) - v(en)
 let do = v(op) - v(on)
 let ds0 = v(xdut.s0p) - v(xdut.s0n)
