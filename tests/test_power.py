@@ -104,6 +104,7 @@ def test_block_power_adds_each_blocks_pins_on_each_supply():
     assert rows[1][0] == "cml_conv x 2" and rows[1][1:] == pytest.approx((10.0, 1.2, 100 * 11.2 / 36.2))
     text = power.rst_table(rows)
     assert "total" in text and "36.20" not in text and "35.00" in text and "1.20" in text
+    assert "-0.00" not in power.rst_table([("tail_dac7", 0.0, -0.002, -0.001)])
 
 
 def test_a_missing_meter_or_supply_vector_fails():

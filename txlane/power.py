@@ -273,8 +273,10 @@ def rst_table(rows):
     rule = "  ".join("=" * width for width in widths)
     lines = [rule, "  ".join(f"{head:<{width}}" for head, width in zip(("block", "vcc mW", "vdd mW", "share %"), widths)), rule]
     for block, vcc, vdd, share in rows:
+        # a draw a few microwatts below zero prints as 0.00, not -0.00
+        vcc, vdd, share = round(vcc, 2) + 0.0, round(vdd, 2) + 0.0, round(share, 1) + 0.0
         lines.append(f"{block:<44}  {vcc:>8.2f}  {vdd:>8.2f}  {share:>8.1f}")
-    total_vcc, total_vdd = sum(row[1] for row in rows), sum(row[2] for row in rows)
+    total_vcc, total_vdd = round(sum(row[1] for row in rows), 2) + 0.0, round(sum(row[2] for row in rows), 2) + 0.0
     lines += [f"{'total':<44}  {total_vcc:>8.2f}  {total_vdd:>8.2f}  {100.0:>8.1f}", rule]
     return "\n".join(lines)
 
