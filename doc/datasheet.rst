@@ -118,10 +118,89 @@ estimate extrapolated from about 2e-6 to 1e-12 by a dual-Dirac fit.
 Power
 -----
 
-The lane takes 18.6 pJ/bit at typ (the lane bench's supply currents over the compared bits, vcc and
-vdd together), against the 8 pJ/bit stretch goal. The power by block and by supply has not been
-measured yet. The review's list (predrivers at their budget, the 1.25 GHz mux stage at its rate, the
-1.25 and 2.5 GHz clock buffers resized, three-latch 2:1 stages) is where the energy can come down.
+At typ the lane takes 186.5 mW, 184.3 mW from vcc and 2.1 mW from vdd, which is 18.65 pJ/bit against
+the 8 pJ/bit stretch goal. The CML tree (cml_conv, mux8to2, ffe_mux and the three clock buffers) takes
+48.5% of it, the predrivers 21.4%, and the output stage with the current it draws through the load
+26.8%.
+
+=============================================  ========  ========  =========
+block                                          vcc mW    vdd mW    share (%)
+=============================================  ========  ========  =========
+mux8to2                                        43.00     0.00      23.1
+predriver x 3                                  39.93     0.00      21.4
+out_stage                                      30.44     0.00      16.3
+cml_clkbuf x 3                                 25.89     0.00      13.9
+far-end load (tap and termination current)     19.48     0.00      10.4
+ffe_mux                                        17.65     0.00      9.5
+cml_conv x 8                                   3.88      0.00      2.1
+zcode_dac                                      3.25      0.00      1.7
+ser32to8                                       0.00      1.09      0.6
+reference currents (seven 100 uA inputs)       0.00      0.84      0.5
+cgm_bias                                       0.58      0.00      0.3
+cal_path                                       0.23      0.08      0.2
+bus buffers (bench)                            0.00      0.07      0.0
+bias_gen                                       0.00      0.03      0.0
+tail DACs (tail_dac5, 6, 7 and 11 x 3)         0.00      0.01      0.0
+pad_esd                                        0.00      0.00      0.0
+total                                          184.33    2.13      100.0
+=============================================  ========  ========  =========
+
+The table was printed by ``make power`` at typ on commit 8df15e0 (schematic, extracted out_stage). It
+runs the lane bench's deck at the lane's own codes (n 113, main 62, pre 4, post 30, beta 92) with a
+1 mohm resistor in every supply pin of every block, and averages each pin's current over two PRBS7
+periods (254 UI) after the warm-up. The termination was settled in that run (tail within 0.13% of
+n I_u, vbn at 0.551 V). The meters add up to the supply sources' total within 1e-5%, and the total
+matches the lane bench's 18.6 pJ/bit in the CI run of commit 032cf90. Zero-volt sources were tried
+first, but in tx_lane's calls they stopped optran at its first step, so the meters are resistors that
+drop a few microvolts.
+
+A tail current is charged where it enters from a supply. The tap, replica and termination tails sink
+through the DACs to ground, so they appear at the output stage's vcc pin and in the far-end load row,
+while the DACs' own vdd current is a few microamperes. The far-end load row is the current that the
+pad-side tap and termination devices draw through the cable from the receiver's 75 ohm to vcc. The
+reference currents and the bus buffers, which stand in for the logic's flip-flops, belong to the bench
+and are listed so that the rows add up. The logic itself is not in the lane bench or in this table.
+Only typ was run, because the run takes about 20 CPU-minutes.
+
+Energy attempts
+~~~~~~~~~~~~~~~
+
+Three changes to the largest consumers were simulated, each on its own branch from the tree of the
+table. Every block figure below is from ``make bench BENCH=NAME CORNER=typ`` (schematic) against the
+same bench on commit 42be9e7. The lane saving is the bench's saving per cell times the cells in the lane.
+
+=====================  ========  =====================  ================================================
+change                 commit    saved in the lane      cost in the block benches at typ
+=====================  ========  =====================  ================================================
+cml_latch at 0.3 mA    845ae07   10.6 mW, 1.06 pJ/bit   clock to q 16.1 to 21.4 ps, setup 8.8 to 12.5 ps
+cml_clkbuf followers   e533c8b   6.4 mW, 0.64 pJ/bit    clock fall 20.9 to 30.0 ps, levels 20 mV higher
+predriver at 4.0 mA    ae30752   9.5 mW, 0.95 pJ/bit    tap-base rise 13.0 to 13.8 ps, delay +1.0 ps
+=====================  ========  =====================  ================================================
+
+**cml_latch at 0.3 mA.** The tail goes from 8 to 6 units and the loads from 2.6 um to 3.7 um, so the
+swing stays at 282 mV (284 mV before). Each latch saves 0.26 mW, and the lane holds 41 of them
+(30 in mux8to2, 11 in ffe_mux). The tap eye of the ffe_mux bench stays at 310 mV and that of the
+mux8to2 bench at 311 mV, with no errors. At the slow corner clock to q goes from 21.2 to 27.8 ps and
+setup from 10.6 to 15.3 ps, and both eyes stay at 322 mV.
+
+**cml_clkbuf followers at 0.8 mA.** The follower sinks go from 24 to 16 units each, and their drop
+resistors from 1.2 um to 1.8 um, so the sink drains keep their level. Each buffer saves 2.1 mW. The
+clock's fall slows from 20.9 to 30.0 ps and its delay from 8.9 to 10.1 ps, the smaller V_BE lifts both
+clock levels by about 20 mV, and the ffe_mux tap delay goes from 9.3 to 10.0 ps. The tap eyes stay at
+311 mV (ffe_mux) and 313 mV (mux8to2) with no errors.
+
+**Predriver at 4.0 mA.** The tail stack goes from 544 over 136 units to 408 over 102, the loads from
+70 to 93 ohm and the common-mode resistor from 102 to 135 ohm, so the swing (375 mV) and the high level
+(0.520 V below vcc) stay where they were. Each predriver saves 3.15 mW. The main dump side's V_CE rises
+from 1.563 to 1.599 V at 75 ohm and from 1.579 to 1.617 V at 50 ohm, under the npn13G2v's 2.2 V.
+
+RESULT_PLACEHOLDER
+
+Even with all three the lane would stay near 16 pJ/bit. The output stage and its load take about 50 mW
+for the launch amplitude and the termination, which the specification fixes, so 8 pJ/bit (80 mW) would
+leave about 30 mW for the serialiser, the CML tree, the clocks and the predrivers, which take 130 mW
+today. Reaching it needs a different tree (fewer latches per 2:1 stage, or CMOS up to 2.5 Gb/s) rather
+than smaller currents in this one.
 
 Plots
 -----
