@@ -1,4 +1,4 @@
-"""Supply power of every block of the transistor lane, from zero-volt meters in a copy of the lane's deck."""
+"""Supply power of every block of the transistor lane, from meter resistors in a copy of the lane's deck."""
 
 import argparse
 import dataclasses
@@ -12,7 +12,7 @@ import tomllib
 import numpy as np
 
 from . import lane, netlist
-from .deck import ROOT, UI, VCC, VDD, Codes
+from .deck import ROOT, UI, VCC, VDD
 from .prbs import prbs
 
 SUPPLIES = {"vcc": VCC, "vdd": VDD}
@@ -331,6 +331,7 @@ def main(argv=None):
     if not cells or not pathlib.Path(cells).is_file():
         raise SystemExit("power: no cell netlist (SIGNOFF_NETLIST)")
     codes = lane.chosen_codes(args, corner)
+    # the lane's default of 256 compared bits becomes two whole PRBS7 periods
     bits = args.bits if args.bits != lane.COMPARED_BITS else 2 * PRBS7_PERIOD
     try:
         figures, rows = run_power(codes, header, cells, folder, args.latency_bits, args.warmup_bits, bits)
