@@ -194,7 +194,15 @@ clock levels by about 20 mV, and the ffe_mux tap delay goes from 9.3 to 10.0 ps.
 (0.520 V below vcc) stay where they were. Each predriver saves 3.15 mW. The main dump side's V_CE rises
 from 1.563 to 1.599 V at 75 ohm and from 1.579 to 1.617 V at 50 ohm, under the npn13G2v's 2.2 V.
 
-RESULT_PLACEHOLDER
+All three together (branch commit f432c77) were run in the lane bench and in ``make power`` at typ.
+The lane bench gave 16.26 pJ/bit (18.6 before), an eye of 107.0 mV high and 0.83 UI wide (106.6 mV and
+0.84 UI in CI), 256 bits with no error, no tap error and no device over a safe-operating limit, with the
+termination within 0.07% and the replica within 0.59%. The model's eye then differs from the
+transistors' by 28.5% (25.5% in CI), which leaves the model's agreement further from its 20%. The power
+run (16.27 pJ/bit) puts the savings at 9.2 mW for the latches, 5.9 mW for the clock buffers and 8.6 mW
+for the predrivers, 23.7 mW in all.
+
+STATUS_PLACEHOLDER
 
 Even with all three the lane would stay near 16 pJ/bit. The output stage and its load take about 50 mW
 for the launch amplitude and the termination, which the specification fixes, so 8 pJ/bit (80 mW) would
