@@ -194,17 +194,36 @@ clock levels by about 20 mV, and the ffe_mux tap delay goes from 9.3 to 10.0 ps.
 (0.520 V below vcc) stay where they were. Each predriver saves 3.15 mW. The main dump side's V_CE rises
 from 1.563 to 1.599 V at 75 ohm and from 1.579 to 1.617 V at 50 ohm, under the npn13G2v's 2.2 V.
 
-All three together (branch commit f432c77) were run in the lane bench and in ``make power`` at typ.
-The lane bench gave 16.26 pJ/bit (18.6 before), an eye of 107.0 mV high and 0.83 UI wide (106.6 mV and
-0.84 UI in CI), 256 bits with no error, no tap error and no device over a safe-operating limit, with the
-termination within 0.07% and the replica within 0.59%. The model's eye then differs from the
-transistors' by 28.5% (25.5% in CI), which leaves the model's agreement further from its 20%. The power
-run (16.27 pJ/bit) puts the savings at 9.2 mW for the latches, 5.9 mW for the clock buffers and 8.6 mW
-for the predrivers, 23.7 mW in all.
+All three together (commit f432c77) were run in the lane bench at typ and slow, in the retiming bench
+at typ and slow, and in ``make power`` at typ. The lane and power runs took the codes that their own
+training found.
 
-STATUS_PLACEHOLDER
+================================================  ==============  ==============
+figure                                            typ             slow
+================================================  ==============  ==============
+energy per bit, lane bench (pJ/bit)               16.26 (18.6)    15.64 (17.8)
+eye height (mV)                                   107.0 (106.6)   103.4 (103.0)
+eye width (UI)                                    0.83 (0.84)     0.84 (0.84)
+bits compared, bit errors                         256, 0          256, 0
+tap errors, devices over a safe-operating limit   0, 0            0, 0
+termination error, replica error (%)              -0.07, -0.59    -0.44, 3.57
+model's eye against the transistors' (%)          28.5 (25.5)     17.5 (18.3)
+retiming margin (ps)                              195.0 (197)     195.0 (195)
+================================================  ==============  ==============
 
-Even with all three the lane would stay near 16 pJ/bit. The output stage and its load take about 50 mW
+The figures in brackets are those of the CI run of commit 032cf90. The power run at typ (16.27 pJ/bit)
+puts the savings in the lane at 9.2 mW for the latches, 5.9 mW for the clock buffers and 8.6 mW for the
+predrivers, 23.7 mW in all. The model's agreement at typ moves further from its 20%. At the two
+crossings where main's Q1 already conducts above 1.6 V in the predriver bench's 50 ohm mode, the
+predriver change raises it by 2 to 4 mV (1.618 to 1.622 V at ``slow_cold_high``, 1.633 to 1.635 V at
+``fast_slow_passives``) and slows the tap-base rise at ``slow_cold_high`` from 15.6 to 18.5 ps. The fast
+corner, the adapt bench's rows and the crossings of the CML benches were not run on these changes.
+
+The latch and clock-buffer changes could land once the fast corner and the crossings hold, for about
+15 mW (1.5 pJ/bit). The predriver change should wait for the fix of main's Q1 at the crossings, which it
+makes slightly worse.
+
+Even with all three the lane stays near 16 pJ/bit. The output stage and its load take about 50 mW
 for the launch amplitude and the termination, which the specification fixes, so 8 pJ/bit (80 mW) would
 leave about 30 mW for the serialiser, the CML tree, the clocks and the predrivers, which take 130 mW
 today. Reaching it needs a different tree (fewer latches per 2:1 stage, or CMOS up to 2.5 Gb/s) rather
