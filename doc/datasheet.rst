@@ -194,20 +194,20 @@ clock levels by about 20 mV, and the ffe_mux tap delay goes from 9.3 to 10.0 ps.
 (0.520 V below vcc) stay where they were. Each predriver saves 3.15 mW. The main dump side's V_CE rises
 from 1.563 to 1.599 V at 75 ohm and from 1.579 to 1.617 V at 50 ohm, under the npn13G2v's 2.2 V.
 
-All three together (commit f432c77) were run in the lane bench at typ and slow, in the retiming bench
-at typ and slow, and in the adapt bench and ``make power`` at typ. The lane, adapt and power runs took
-the codes that their own training found.
+All three together (commit f432c77) were run in the lane bench at typ, slow and fast, in the retiming
+bench at typ and slow, and in the adapt bench and ``make power`` at typ. The lane, adapt and power runs
+took the codes that their own training found.
 
-================================================  ==============  ==============
-figure                                            typ             slow
-================================================  ==============  ==============
-energy per bit, lane bench (pJ/bit)               16.26 (18.6)    15.64 (17.8)
-eye height (mV)                                   107.0 (106.6)   103.4 (103.0)
-eye width (UI)                                    0.83 (0.84)     0.84 (0.84)
-bits compared, bit errors                         256, 0          256, 0
-tap errors, devices over a safe-operating limit   0, 0            0, 0
-termination error, replica error (%)              -0.07, -0.59    -0.44, 3.57
-model's eye against the transistors' (%)          28.5 (25.5)     17.5 (18.3)
+================================================  ==============  ==============  ==============
+figure                                            typ             slow            fast
+================================================  ==============  ==============  ==============
+energy per bit, lane bench (pJ/bit)               16.26 (18.6)    15.64 (17.8)    17.46 (20.1)
+eye height (mV)                                   107.0 (106.6)   103.4 (103.0)   109.1 (109.4)
+eye width (UI)                                    0.83 (0.84)     0.84 (0.84)     0.80 (0.82)
+bits compared, bit errors                         256, 0          256, 0          256, 0
+tap errors, devices over a safe-operating limit   0, 0            0, 0            0, 0
+termination error, replica error (%)              -0.07, -0.59    -0.44, 3.57     0.33, -0.98
+model's eye against the transistors' (%)          28.5 (25.5)     17.5 (18.3)     30.2 (25.0)
 retiming margin (ps)                              195.0 (197)     195.0 (195)
 launch amplitude, FFE off, 75 ohm (mVpp)          814.9 (814.9)
 Z_out at 100 MHz, 75 ohm (ohm)                    77.0 (77.0)
@@ -215,20 +215,21 @@ Z_out at 100 MHz, 50 ohm (ohm)                    50.2 (50.3)
 return loss to 5 GHz, 75 ohm (dB)                 11.30 (11.55)
 150 mV wave return loss, 75 ohm (dB)              14.08 (14.08)
 total jitter at 1e-12, model (UI)                 0.44 (0.43)
-================================================  ==============  ==============
+================================================  ==============  ==============  ==============
 
 The figures in brackets are those of the CI run of commit 032cf90. The power run at typ (16.27 pJ/bit)
 puts the savings in the lane at 9.2 mW for the latches, 5.9 mW for the clock buffers and 8.6 mW for the
-predrivers, 23.7 mW in all. The model's agreement at typ moves further from its 20%. At the two
+predrivers, 23.7 mW in all. The model's agreement at typ and fast moves further from its 20%. At the two
 crossings where main's Q1 already conducts above 1.6 V in the predriver bench's 50 ohm mode, the
 predriver change raises it by 2 to 4 mV (1.618 to 1.622 V at ``slow_cold_high``, 1.633 to 1.635 V at
 ``fast_slow_passives``) and slows the tap-base rise at ``slow_cold_high`` from 15.6 to 18.5 ps. The
-return loss at typ drops by 0.25 dB, and which change costs it was not separated. The fast corner and
-the crossings of the CML benches were not run on these changes.
+return loss at typ drops by 0.25 dB, and which change costs it was not separated. The crossings of the
+CML benches, the retiming bench at fast and the adapt bench at slow and fast were not run on these
+changes.
 
-The latch and clock-buffer changes could land once the fast corner and the crossings hold, for about
-15 mW (1.5 pJ/bit). The predriver change should wait for the fix of main's Q1 at the crossings, which it
-makes slightly worse.
+The latch and clock-buffer changes could land once the crossings hold, for about 15 mW (1.5 pJ/bit).
+The predriver change should wait for the fix of main's Q1 at the crossings, which it makes slightly
+worse.
 
 Even with all three the lane stays near 16 pJ/bit. The output stage and its load take about 50 mW
 for the launch amplitude and the termination, which the specification fixes, so 8 pJ/bit (80 mW) would
