@@ -129,6 +129,11 @@ each operating point by ``op`` and again inside ``ac``. With ``keepopinfo`` the 
 operating point as a plot, and the DC figures are read there. Every figure is unchanged and the adapt
 bench takes 13% less CPU.
 
+**Zero-volt meters stopped optran.** With a zero-volt source in every supply pin of tx_lane's calls,
+optran failed at its first step for all three step sizes, though the same sources in tx_driver's calls
+and at the top level ran. We did not find the cause. The power run meters with 1 mohm resistors
+instead, which drop a few microvolts and settle as the lane bench does.
+
 **A sign-off that ran nothing.** When ``make test`` first ran the two sign-off configurations beside the
 unit tests, they were phony targets of one pattern rule (``signoff-%``). make applies no pattern rule to
 a phony target, so it printed "Nothing to be done" for both and the test target passed on the unit

@@ -138,6 +138,7 @@ failing item is on the open-items list, and is no sign-off.
 | `make crossings-adapt` | the adapt bench at the five crossings, outside CI, into `build/crossings/` |
 | `make margin-scan` | the model's margin scan of the trained point at typ, slow and fast, outside CI, into `build/margin/`, and `doc/plots/margin_scan.png` |
 | `make review` | the review's benches outside CI (the stage-side top-up against REP's speed, return loss at the coil model's bounds, tail_dac11's operating point), into `build/review/` |
+| `make power` | the supply power of every block of the lane at one corner (`CORNER=typ`), outside CI, about 20 minutes |
 | `make plots` | the channel-loss plot and the training trace in `doc/plots/` (the eyes need lane runs' waves: `python3 -m txlane.plots --eye typ=WAVES --eye slow=WAVES --eye fast=WAVES`) |
 | `python3 benches/logic/run.py` | the logic bench and the Icarus reset test |
 
