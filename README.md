@@ -45,13 +45,13 @@ leaves in UI i. The conventions and ports are in `doc/blocks.rst`, the output st
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 032cf90 (`.ci/run` with an empty HOME,
-8 cores, 35.7 minutes), as its benches printed them. Transistor figures simulate the schematic with the
+Every figure below comes from the clean-clone CI run of commit e5a4d00 (`.ci/run` with an empty HOME,
+8 cores, 31.7 minutes), as its benches printed them. Transistor figures simulate the schematic with the
 output stage's extraction (capacitance only) in its place, and the pad coil as our lumped model. The
 lane compared 256 bits of PRBS7 after 30 bits of warm-up, 404 bits simulated in all, at the codes that
 the logic found on the model at each corner. Every lane figure was taken with the termination and the
-bias settled (termination error within 0.45% of n I_u), but the pad still starts 12 to 27 mV off REP,
-because 200 ns of optran leaves the cable ladder's slow skin sections unsettled (pending).
+bias settled (termination error within 0.45% of n I_u). The stage node keeps a standing offset of about
+26 mV from REP at typ, which moved by 0.5 mV across the compared bits.
 
 | figure | limit | typ | slow | fast | source |
 |---|---|---|---|---|---|
@@ -62,7 +62,7 @@ because 200 ns of optran leaves the cable ladder's slow skin sections unsettled 
 | the same, output stage alone with its coil and pad (stage bench) | at least 8 dB | 12.85 | 11.41 | 14.36 | extracted layout |
 | return loss for a 150 mV wave, 75 ohm (our own row) | at least 8 dB | 14.08 | 22.51 | 9.38 | schematic, extracted out_stage |
 | the same at 50 ohm | | 15.59 | 23.12 | 10.62 | schematic, extracted out_stage |
-| comparator offset after trim, 20 samples at typ | at most 12 mV | 2.32 worst (36.2 untrimmed) | | | schematic with mismatch |
+| comparator offset after trim, 20 samples at typ | at most 12 mV | 2.32 worst (36.3 untrimmed) | | | schematic with mismatch |
 | adaptation settling from reset | at most 200 us | 27.1 | 27.1 | 27.1 | logic with the model |
 | total jitter at 1e-12, PRBS31 | at most 0.6 UI | 0.43 | 0.45 | 0.46 | model estimate |
 | open load and 25 ohm flags | 1 | 1, 1 | 1, 1 | 1, 1 | logic with the model |
@@ -70,7 +70,7 @@ because 200 ns of optran leaves the cable ladder's slow skin sections unsettled 
 | bits compared, bit errors | at least 256, 0 | 256, 0 | 256, 0 | 256, 0 | schematic, extracted out_stage |
 | eye height at the far-end receiver | at least 100 mV | 106.6 | 103.0 | 109.4 | schematic, extracted out_stage |
 | eye width | at least 0.55 UI (stretch 0.65) | 0.84 | 0.84 | 0.82 | schematic, extracted out_stage |
-| model's eye against the transistors' | at most 20% | 25.5 (unmet) | 18.3 | 25.0 (unmet) | model against schematic with extracted out_stage |
+| model's eye against the transistors' (model eye from the driver's PRBS7 run) | at most 20% | 9.37 (116.6 mV) | 8.17 (111.4 mV) | 7.49 (117.6 mV) | model against schematic with extracted out_stage |
 | tap stream mismatches | 0 | 0 | 0 | 0 | schematic, extracted out_stage |
 | termination error (our own row) | within 5% | -0.05 | -0.45 | 0.35 | schematic, extracted out_stage |
 | replica error (our own row) | within 5% | -0.79 | 3.52 | -0.88 | schematic, extracted out_stage |
@@ -95,14 +95,21 @@ about 2e-6, so the 1e-12 point is an extrapolation of the dual-Dirac fit.
 
 ![Far-end eye at typ](doc/plots/eye_typ.png)
 
+![Far-end eye at slow](doc/plots/eye_slow.png)
+
+![Far-end eye at fast](doc/plots/eye_fast.png)
+
+![Margin scan of the trained point](doc/plots/margin_scan.png)
+
 ![Training trace at typ](doc/plots/training_trace.png)
 
 ![Bathtub at typ](doc/plots/bathtub.png)
 
 ![Output stage layout](doc/plots/out_stage_layout.png)
 
-The eye was drawn by `python3 -m txlane.plots` from the waves of a lane run at typ on commit dc31728,
-the same circuit and codes as the CI run (`signoff sim`, eye 106.58 mV there too).
+The eyes were drawn by `python3 -m txlane.plots` from the lane waves of the CI run of commit 032cf90,
+whose lane circuit and codes commit e5a4d00 keeps (its eye heights are the same to the printed digit).
+The margin scan is the linear model's (`make margin-scan`, `doc/model.rst`).
 
 ## Codes
 
@@ -116,7 +123,7 @@ codes follow the logic's rule. The adapt bench does the same for both modes and 
 |---|---|---|---|
 | beta (code / 128) | 92 | 64 | the output stage bench's fit of Z_out at typ with the pad coil (96.05 and 64.65; the 75 ohm register stays 4 codes under its fit, as it did before the coil) |
 | main, FFE off | 86 (10.75 mA) | 127 (15.875 mA) | the specification's launch |
-| main, pre, post, FFE on | 59 to 62, 4 to 7, 28 to 31 | | the model's search at each corner (CI run of commit 032cf90) |
+| main, pre, post, FFE on | 59 to 62, 4 to 7, 28 to 31 | | the model's search at each corner (CI run of commit e5a4d00) |
 | n at lock | 110 at typ | 173 at typ | the logic on the model |
 
 ## Using it
@@ -142,7 +149,7 @@ failing item is on the open-items list, and is no sign-off.
 | `make plots` | the channel-loss plot and the training trace in `doc/plots/` (the eyes need lane runs' waves: `python3 -m txlane.plots --eye typ=WAVES --eye slow=WAVES --eye fast=WAVES`) |
 | `python3 benches/logic/run.py` | the logic bench and the Icarus reset test |
 
-`.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. On a clean clone of commit 032cf90 with an empty HOME it took 35.7 minutes on 8 cores, above the 30 minutes aimed for. signoff starts the benches in the order of the locked rows, so the three lane runs (about 1,000 CPU-seconds each after their block simulations and training) began after the adapt runs and the comparator's 20 samples, and the flow's routing and the faults came after them. It ended with `SIGNOFF PASS` for `signoff/out_stage.toml` and `SIGNOFF OPEN` for `signoff/lane.toml`, whose one failing item, the model's agreement at typ and fast, is on the open-items list. `SIGNOFF OPEN` is no sign-off.
+`.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. On a clean clone of commit e5a4d00 with an empty HOME it took 31.7 minutes on 8 cores, above the 30 minutes aimed for. signoff starts the benches in the order of the locked rows, so the three lane runs (about 1,100 CPU-seconds each after their block simulations and training) began about 6 minutes in, after the adapt runs and the comparator's 20 samples, and the rows took 26.6 minutes in all. The three faults then took 4.7 minutes. It ended with `SIGNOFF PASS` for `signoff/out_stage.toml` and `SIGNOFF PASS` for `signoff/lane.toml`, with every row met at typ, slow and fast and the energy stretch row printed as missed. The open-items list still holds parts of our own (review items and the power at slow and fast).
 
 ## Open items
 
