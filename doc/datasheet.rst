@@ -246,6 +246,26 @@ leave about 30 mW for the serialiser, the CML tree, the clocks and the predriver
 today. Reaching it needs a different tree (fewer latches per 2:1 stage, or CMOS up to 2.5 Gb/s) rather
 than smaller currents in this one.
 
+Release runs
+------------
+
+``signoff run --release`` was run once on each configuration, on a clean clone of commit e5a4d00
+after its CI run. Both ended in ``SIGNOFF PASS`` with nothing open: ``signoff/lane.toml`` with 31 of
+31 rows at typ, slow and fast, its goal and 3 of 3 faults (32.0 minutes), and
+``signoff/out_stage.toml`` with DRC, LVS, extraction, its row at three corners and its fault. What the
+two runs list beside the verdict is written here as printed:
+
+- the energy stretch row missed on the schematic (18.6 pJ/bit at typ against 8), and the eye-width
+  stretch row and the tap-errors row met
+- every cell but ``out_stage`` simulated from its SPICE netlist with no layout extracted
+- the adapt, comparator, lane, logic, flow and retime benches are the project's own commands, whose
+  figures are taken as printed; the logic and flow benches run once, with no corner
+- for ``out_stage``: wire resistance not extracted (capacitance only), mismatch not simulated, density
+  rules not run on the cell, antenna rules not run
+
+The open-items list (``signoff/pending``) holds only parts of our own, which signoff does not read, and
+the datasheet lists them under Not met.
+
 Plots
 -----
 
