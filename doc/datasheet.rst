@@ -167,7 +167,26 @@ while the DACs' own vdd current is a few microamperes. The far-end load row is t
 pad-side tap and termination devices draw through the cable from the receiver's 75 ohm to vcc. The
 reference currents and the bus buffers, which stand in for the logic's flip-flops, belong to the bench
 and are listed so that the rows add up. The logic itself is not in the lane bench or in this table.
-Only typ was run, because the run takes about 20 CPU-minutes.
+The slow and fast corners were run later, by ``signoff sim build/power.toml power --corner slow`` (and
+fast) on commit 461d310, whose cells and power script are those of the typ run. The termination was
+settled in both (-0.43% and +0.22% of n I_u), and the meters add up to the supplies within 5e-5%.
+
+=============================================  ===========  ===========  ===========
+block, vcc mW (ser32to8 and references: vdd)   typ          slow         fast
+=============================================  ===========  ===========  ===========
+mux8to2                                        43.00        39.89        47.38
+predriver x 3                                  39.93        38.11        42.89
+out_stage                                      30.44        29.95        32.20
+cml_clkbuf x 3                                 25.89        23.81        28.51
+far-end load (tap and termination current)     19.48        19.76        19.84
+ffe_mux                                        17.65        16.37        19.45
+cml_conv x 8                                   3.88         3.58         4.38
+zcode_dac                                      3.25         4.14         2.92
+the rest, vcc                                  0.81         0.80         0.96
+vdd, every block                               2.13         1.99         2.31
+total (mW)                                     186.46       178.40       200.84
+energy per bit (pJ/bit)                        18.65        17.84        20.08
+=============================================  ===========  ===========  ===========
 
 Energy attempts
 ~~~~~~~~~~~~~~~
@@ -292,7 +311,6 @@ The open items are kept in ``signoff/pending``, and CI prints them.
 - Energy per bit is 17.8 to 20.1 pJ/bit against the 8 pJ/bit stretch goal. Three recorded attempts
   (above) reach 15.6 to 17.5 pJ/bit together and have not landed. With this CML tree the goal is out
   of reach.
-- The power by block at slow and fast has not been run.
 - Review items still open: the top-up sweep with FFE on and on the extraction (case 42), the 150 mV
   wave return loss at the coil model's bounds with the termination 10% high (7.73 dB at typ and
   5.32 dB at fast against our own 8 dB, case 44), the model's match code within one code of the
