@@ -149,7 +149,7 @@ failing item is on the open-items list, and is no sign-off.
 | `make plots` | the channel-loss plot and the training trace in `doc/plots/` (the eyes need lane runs' waves: `python3 -m txlane.plots --eye typ=WAVES --eye slow=WAVES --eye fast=WAVES`) |
 | `python3 benches/logic/run.py` | the logic bench and the Icarus reset test |
 
-`.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. On a clean clone of commit e5a4d00 with an empty HOME it took 31.7 minutes on 8 cores, above the 30 minutes aimed for. signoff starts the benches in the order of the locked rows, so the three lane runs (about 1,100 CPU-seconds each after their block simulations and training) began about 6 minutes in, after the adapt runs and the comparator's 20 samples, and the rows took 26.6 minutes in all. The three faults then took 4.7 minutes. It ended with `SIGNOFF PASS` for `signoff/out_stage.toml` and `SIGNOFF PASS` for `signoff/lane.toml`, with every row met at typ, slow and fast and the energy stretch row printed as missed. The open-items list still holds parts of our own (review items and the power at slow and fast).
+`.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. On a clean clone of commit e5a4d00 with an empty HOME it took 31.7 minutes on 8 cores, above the 30 minutes aimed for. signoff starts the benches in the order of the locked rows, so the three lane runs (about 1,100 CPU-seconds each after their block simulations and training) began about 6 minutes in, after the adapt runs and the comparator's 20 samples, and the rows took 26.6 minutes in all. The three faults then took 4.7 minutes. It ended with `SIGNOFF PASS` for `signoff/out_stage.toml` and `SIGNOFF PASS` for `signoff/lane.toml`, with every row met at typ, slow and fast and the energy stretch row printed as missed. The open-items list still holds items of our own (review items and the CI time).
 
 ## Open items
 
