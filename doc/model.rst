@@ -302,9 +302,8 @@ codes are known, and it runs beside the lane's transient, since only the model-e
 ``link.measured_pattern_eye`` turns its drop into the Norton current through the termination's
 measured admittance and drives the channel with it on the pattern's harmonics. The same files at
 slow (n = 140, 59/6/31) and fast (n = 90, 61/7/28) gave 111.4 and 117.6 mV against the lane's 103.0
-and 109.4 mV, 8.2% and 7.5% high. The lane bench itself, on commit 8499555 at typ (``signoff sim
-signoff/lane.toml lane --corner typ``), gave 106.58 mV on transistors and a model error of 9.37%, and at fast 109.44 mV and 7.49% (model eye
-117.63 mV). The FFE search, the training and the PRBS31 jitter run still use
+and 109.4 mV, 8.2% and 7.5% high. In the CI run of commit e5a4d00 the lane bench gave model errors of 9.37, 8.17 and 7.49% at typ, slow
+and fast (model eyes 116.56, 111.37 and 117.63 mV against 106.58, 102.96 and 109.44 mV). The FFE search, the training and the PRBS31 jitter run still use
 the linear steps, so their eye reads 9 to 16% high and the TJ estimate holds none of the driver's
 second-order term (the PRBS7 run's eye is 0.83 UI wide at typ against the linear 0.87).
 
