@@ -111,8 +111,8 @@ The output stage alone, drawn and extracted, with its pad coil, pad and ESD and 
 corner's match code, gives 12.85, 11.41 and 14.36 dB of return loss (typ, slow, fast; ``stage`` bench of
 ``signoff/out_stage.toml``, same run), with zero DRC errors and an LVS match. Its area is 9,703 um2.
 
-The model's eye in the agreement row comes from the driver's own PRBS7 run into R_L at the lane's
-codes, carried through the measured Z_out(f) and the channel: 116.6, 111.4 and 117.6 mV at typ, slow
+The model's eye in the agreement row (same run) comes from the driver's own PRBS7 run into R_L at the
+lane's codes, carried through the measured Z_out(f) and the channel: 116.6, 111.4 and 117.6 mV at typ, slow
 and fast. The linear model, which the code search, the training and the jitter run use, reads 133.8,
 121.8 and 136.8 mV there (``doc/model.rst``, The lane's comparison).
 
@@ -168,7 +168,8 @@ pad-side tap and termination devices draw through the cable from the receiver's 
 reference currents and the bus buffers, which stand in for the logic's flip-flops, belong to the bench
 and are listed so that the rows add up. The logic itself is not in the lane bench or in this table.
 The slow and fast corners were run later, by ``signoff sim build/power.toml power --corner slow`` (and
-fast) on commit 461d310, whose cells and power script are those of the typ run. The termination was
+fast) on commit 461d310 (schematic, extracted out_stage), whose cells and power script are those of the
+typ run. The termination was
 settled in both (-0.43% and +0.22% of n I_u), and the meters add up to the supplies within 5e-5%.
 
 =============================================  ===========  ===========  ===========

@@ -134,6 +134,12 @@ optran failed at its first step for all three step sizes, though the same source
 and at the top level ran. We did not find the cause. The power run meters with 1 mohm resistors
 instead, which drop a few microvolts and settle as the lane bench does.
 
+**A larger step limit stops the lane.** To cut CI time, the lane's transient was tried at a 7 ps and a
+10 ps step limit. Every run, after each of the three optran steps, stopped with "timestep too small" in
+zcode_dac's xqrs (npn13G2v) at 0.34 or 2.1 ns, after the HBT model reported a NaN from its temperature
+limiting. So the 5 ps limit is held by the transient's first nanoseconds, not by accuracy, and it
+stays until that device's start is understood.
+
 **A sign-off that ran nothing.** When ``make test`` first ran the two sign-off configurations beside the
 unit tests, they were phony targets of one pattern rule (``signoff-%``). make applies no pattern rule to
 a phony target, so it printed "Nothing to be done" for both and the test target passed on the unit

@@ -50,8 +50,8 @@ Every figure below comes from the clean-clone CI run of commit e5a4d00 (`.ci/run
 output stage's extraction (capacitance only) in its place, and the pad coil as our lumped model. The
 lane compared 256 bits of PRBS7 after 30 bits of warm-up, 404 bits simulated in all, at the codes that
 the logic found on the model at each corner. Every lane figure was taken with the termination and the
-bias settled (termination error within 0.45% of n I_u). The stage node keeps a standing offset of about
-26 mV from REP at typ, which moved by 0.5 mV across the compared bits.
+bias settled (termination error within 0.45% of n I_u). The stage node keeps a standing offset from REP
+of 25.9, 12.3 and 27.5 mV at typ, slow and fast, which moved by at most 1.4 mV across the compared bits.
 
 | figure | limit | typ | slow | fast | source |
 |---|---|---|---|---|---|
