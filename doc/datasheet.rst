@@ -61,15 +61,17 @@ mission tracking; STATUS reads OPEN, LOW, LOCK, TIMEOUT, training, n and the tri
 Operating conditions
 --------------------
 
-==========================  ==================================================
+==========================  ===========================================================================
 condition                   range
-==========================  ==================================================
+==========================  ===========================================================================
 vcc                         2.375 to 2.625 V
 vdd                         1.14 to 1.26 V
 junction temperature        0 to 100 C
 load                        75 ohm or 50 ohm to vcc through its cable, DC-coupled
-reference currents          100 uA each
-==========================  ==================================================
+reference currents          100 uA each, into pins that sit at up to 1.03 V (bias_gen's at slow_cold,
+                            termination-bias page), so each source needs its compliance above that,
+                            for example from vcc
+==========================  ===========================================================================
 
 The three corners of every run are typ (tt, 1.2 V, 2.5 V, 25 C), slow (ss, 1.14 V, 2.375 V, 100 C,
 worst-case resistors, capacitors and HBTs) and fast (ff, 1.26 V, 2.625 V, 0 C, best case). The blocks

@@ -498,3 +498,22 @@ Found in the lane's comparison
      - ``lane.model_error_pct`` at every corner; ``txlane.model.check`` by hand for the driver with
        the channel on transistors.
 
+
+Found in the datasheet
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 46
+     - The reference currents were given without their pins' voltage. bias_gen's pin sits at 1.03 V
+       at slow_cold, so a 100 uA source from vdd can fall short and the launch with it.
+     - minor
+     - The operating conditions give the pins' highest voltage and ask for compliance above it.
+     - ``bias_gen`` bench at the eight corners (termination-bias page).
