@@ -130,7 +130,15 @@ codes follow the logic's rule. The adapt bench does the same for both modes and 
 
 The project needs ngspice, xschem, Icarus Verilog, Yosys, Magic, KLayout's Python module, the kit's stock
 OpenROAD-flow-scripts under `FLOW_HOME`, the IHP SG13G2 kit under `PDK_ROOT`, Python 3
-with numpy, scipy, matplotlib, pytest and cocotb, and `signoff`, the sign-off command of this workplace.
+with the packages of `requirements.txt`, and `signoff`, the sign-off command of this workplace. `.ci/run`
+installs the packages in a virtual environment, `build/venv`, and puts its `bin` first on `PATH`, so the
+benches' `python3` is that environment's. To work by hand, do the same:
+
+```
+python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt
+export PATH="$PWD/build/venv/bin:$PATH"
+```
+
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every
 failing item is on the open-items list, and is no sign-off.
 
