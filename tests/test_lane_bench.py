@@ -450,8 +450,21 @@ def test_codes_come_from_defaults_file_and_command_line(tmp_path):
     table = tmp_path / "codes.json"
     table.write_text('{"n": 101, "beta": 80, "trim": 70, "rmain": 640}')
     codes = lane.chosen_codes(lane.parse(["--codes", str(table), "--n", "99"]), "typ")
-    assert (codes.n, codes.beta, codes.trim, codes.main, codes.values()["rmain"]) == (99, 80, 70, 66, 640)
+    assert (codes.n, codes.beta, codes.trim, codes.main, codes.values()["rmain"]) == (99, 80, 70, deck.DEFAULT_CODES[75].main, 640)
     assert lane.chosen_codes(lane.parse(["--cable", "50"]), "typ") == deck.DEFAULT_CODES[50]
+
+
+def test_register_rows_see_the_eye_only_at_the_register_set():
+    figures = {"eye_height_mv": 104.5, "eye_width_ui": 0.81}
+    main, pre, post = deck.FFE_REGISTERS[75]
+    assert lane.register_figures(deck.Codes(main=main, pre=pre, post=post), figures) == {
+        "register_eye_height_mv": 104.5, "register_eye_width_ui": 0.81}
+    assert lane.register_figures(deck.Codes(main=main - 1, pre=pre, post=post), figures) == {}
+    assert lane.register_figures(deck.Codes(main=main, pre=pre + 1, post=post), figures) == {}
+    assert lane.register_figures(deck.Codes(main=main, pre=pre, post=post - 1), figures) == {}
+    fifty = deck.FFE_REGISTERS[50]
+    assert lane.register_figures(deck.Codes(mode=1, main=fifty[0], pre=fifty[1], post=fifty[2], n=165), figures) != {}
+    assert lane.register_figures(deck.Codes(mode=1, main=main, pre=pre, post=post, n=165), figures) == {}
 
 
 def codes_hook(corner, cable):

@@ -117,7 +117,18 @@ def test_runner_prints_its_figures(tmp_path, monkeypatch):
     assert 20 < float(figures["settling75_us"]) < 200
 
 
+def test_ffe_registers_reset_to_the_deck_sets():
+    from txlane import deck
+
+    text = (ROOT / "rtl" / "lane_regs.sv").read_text()
+    for cable, codes in deck.FFE_REGISTERS.items():
+        found = tuple(int(re.search(rf"\b{tap}{cable}\s*<=\s*\d+'d(\d+);", text).group(1)) for tap in ("main", "pre", "post"))
+        assert found == codes
+    assert (deck.DEFAULT_CODES[75].main, deck.DEFAULT_CODES[75].pre, deck.DEFAULT_CODES[75].post) == deck.FFE_REGISTERS[75]
+
+
 def test_training_entry_finds_the_match_and_flags_an_open_load(tmp_path):
+    from txlane import deck
     from txlane.model.loop import train
     from txlane.model.params import Corner
 
@@ -129,7 +140,7 @@ def test_training_entry_finds_the_match_and_flags_an_open_load(tmp_path):
         code = found.taps[tap]
         expected = math.floor(8 * code * (56 / max(found.n, 64) + 92 / 128) + 0.5) if code else 0
         assert found.replica[tap] == expected
-    assert (found.taps["main"], found.taps["post"]) == (66, 30)
+    assert (found.taps["main"], found.taps["pre"], found.taps["post"]) == deck.FFE_REGISTERS[75]
     assert 20 < found.settling_us < 200
     assert len(found.time_us) == len(found.n_trace) == len(found.trim_trace) > 100
 

@@ -412,20 +412,18 @@ def measure(runs, found, mission, stress):
 def model_and_logic(setup, figures):
     """Block parameters at the corner, training on them, and the codes found."""
     from .model.params import Corner
-    from .model.run import evaluate, find_ffe
+    from .model.run import evaluate
 
     corner = Corner.from_blocks(setup.header, setup.cells, setup.folder / "model")
-    # The model's search and jitter at the 75 ohm codes run here while the other trainings go on in the pool.
+    # The model's jitter at the 75 ohm codes runs here while the other trainings go on in the pool.
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = train(corner, setup.folder / "logic", pool)
-        # PRBS31 jitter at the n that mission mode ends with on the 75 ohm cable, and the FFE codes of the
-        # model's search there, which the registers hold
+        # PRBS31 jitter at the n that mission mode ends with on the 75 ohm cable and the FFE75 register's set
         trained = jobs[75].result()
         codes = Codes(mode=MODES[75], main=trained.taps["main"], pre=trained.taps["pre"], post=trained.taps["post"],
                       n=trained.n, beta=corner.beta_code[75])
         link = None
         if not math.isnan(trained.settling_us):
-            codes, _height = find_ffe(corner, codes, setup.folder / "model")
             link = evaluate(corner, codes, setup.folder / "model")
         results = {name: job.result() for name, job in jobs.items()}
 
@@ -456,9 +454,9 @@ PATTERN_RUNS = ThreadPoolExecutor(max_workers=1)
 
 def lane_codes(corner, cable):
     """Codes for the lane bench (its --codes-from hook): n from training at this corner with mission mode at
-    half ones, as PRBS7 has, and the FFE codes of the model's search at that n, which the registers then
-    hold. Replica codes follow the logic's rule. The trim is left out, since the model's comparator is not
-    the lane's.
+    half ones, as PRBS7 has, and the FFE codes that the cable's register loaded at lock. A chip does not
+    know its corner, so the register holds one set for every corner and no search runs here. Replica
+    codes follow the logic's rule. The trim is left out, since the model's comparator is not the lane's.
 
     The driver's PRBS run at those codes starts here and runs beside the lane's transient, since only the
     model-eye hook reads it.
@@ -475,8 +473,7 @@ def lane_codes(corner, cable):
                         limit_us=TRAINING_LIMIT_US, folder=folder / "logic")
     if math.isnan(result.settling_us):
         raise SimulationError(f"training never locked on the {cable} ohm cable at {corner}")
-    trained = Codes(mode=MODES[cable], n=result.n, beta=parameters.beta_code[cable], **result.taps)
-    found, _height = model.find_ffe(parameters, trained, folder / "model")
+    found = Codes(mode=MODES[cable], n=result.n, beta=parameters.beta_code[cable], **result.taps)
     LANE_CORNERS[corner] = parameters
     LANE_PATTERNS[corner] = PATTERN_RUNS.submit(blocks.driver_prbs, model.mode_corner(parameters, found), header, cells,
                                                 folder / "pattern", cable, found)

@@ -59,6 +59,10 @@ TX_LANE_PORTS = (bits_of("d", 32) + ["ck312", "ck625", "ck1p", "ck1n", "ck2p", "
 CAL_PATH_PORTS = ["sdo", "rep", "clk"] + bits_of("trim", 7) + ["cal_short", "q", "vcc", "vdd", "vss"]
 
 
+# main, pre and post of the FFE75 and FFE50 registers after reset, as rtl/lane_regs.sv sets them
+FFE_REGISTERS = {75: (66, 0, 30), 50: (98, 0, 46)}
+
+
 @dataclasses.dataclass
 class Codes:
     """Register settings of one mode, as the logic loads them after training.
@@ -69,9 +73,9 @@ class Codes:
     """
 
     mode: int = 0
-    main: int = 66
-    pre: int = 0
-    post: int = 30
+    main: int = FFE_REGISTERS[75][0]
+    pre: int = FFE_REGISTERS[75][1]
+    post: int = FFE_REGISTERS[75][2]
     n: int = 108
     beta: int = 92
     trim: int = TRIM_NONE

@@ -13,8 +13,8 @@ import sys
 import numpy as np
 
 from . import eye, netlist, soa
-from .deck import (CML_CLOCKS, CMP_CLOCK_PERIOD, DEFAULT_CODES, PERIODS, REFERENCE_AMPS, REFERENCES, ROOT, STAGES,
-                   TX_LANE_PORTS, UI, VCC, VDD, Codes, clock_source, code_ties, instance)
+from .deck import (CML_CLOCKS, CMP_CLOCK_PERIOD, DEFAULT_CODES, FFE_REGISTERS, PERIODS, REFERENCE_AMPS, REFERENCES, ROOT,
+                   STAGES, TX_LANE_PORTS, UI, VCC, VDD, Codes, clock_source, code_ties, instance)
 from .prbs import bus_words, prbs
 
 PRBS7_PERIOD = 127
@@ -570,6 +570,18 @@ def chosen_codes(args, corner):
     return codes
 
 
+def register_figures(codes, figures):
+    """The eye again under the names of the FFE register's rows, when the lane ran the cable's register set.
+
+    Any other set prints nothing here, so those rows fail when the lane runs codes that a chip's
+    register would not hold.
+    """
+    if (codes.main, codes.pre, codes.post) != FFE_REGISTERS[codes.cable]:
+        print(f"* lane: FFE {codes.main}/{codes.pre}/{codes.post} is not the FFE{codes.cable} register's set", file=sys.stderr)
+        return {}
+    return {"register_eye_height_mv": figures["eye_height_mv"], "register_eye_width_ui": figures["eye_width_ui"]}
+
+
 def main(argv=None):
     args = parse(argv)
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
@@ -594,6 +606,8 @@ def main(argv=None):
 
     # signoff adds the bench's name: bits becomes lane.bits
     print(f"termination_code = {codes.n}\nbeta_code = {codes.beta}\ntrim_code = {codes.trim}")
+    print(f"ffe_main_code = {codes.main}\nffe_pre_code = {codes.pre}\nffe_post_code = {codes.post}")
+    figures.update(register_figures(codes, figures))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
