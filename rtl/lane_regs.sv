@@ -58,9 +58,9 @@ module lane_regs (
             cable50      <= 1'b0;
             ffe_off      <= 1'b0;
             source       <= 2'd0;
-            main75       <= 7'd66;
-            pre75        <= 5'd0;
-            post75       <= 6'd30;
+            main75       <= 7'd59;
+            pre75        <= 5'd6;
+            post75       <= 6'd31;
             main50       <= 7'd98;
             pre50        <= 5'd0;
             post50       <= 6'd46;

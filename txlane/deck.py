@@ -60,7 +60,7 @@ CAL_PATH_PORTS = ["sdo", "rep", "clk"] + bits_of("trim", 7) + ["cal_short", "q",
 
 
 # main, pre and post of the FFE75 and FFE50 registers after reset, as rtl/lane_regs.sv sets them
-FFE_REGISTERS = {75: (66, 0, 30), 50: (98, 0, 46)}
+FFE_REGISTERS = {75: (59, 6, 31), 50: (98, 0, 46)}
 
 
 @dataclasses.dataclass

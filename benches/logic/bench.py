@@ -17,7 +17,7 @@ from txlane.prbs import prbs
 
 CONTROL, FFE75, FFE50, BETA, LOOP, STATUS, REPLICA, REPPOST = range(8)
 SOURCE_WORD, SOURCE_PRBS7, SOURCE_PRBS31 = 0, 1, 2
-FFE_CODES = {75: (66, 0, 30), 50: (98, 0, 46)}
+FFE_CODES = {75: (59, 6, 31), 50: (98, 0, 46)}
 MAIN_FFE_OFF = {75: 86, 50: 127}
 TIMEOUT_US = 150.0
 SETTLING_LIMIT_US = 200.0
@@ -507,7 +507,7 @@ async def registers(dut):
     case = Case(dut, "registers")
     corner = Corner()
     await reset(dut)
-    resets = {CONTROL: 0, FFE75: 66 | 30 << 16, FFE50: 98 | 46 << 16, BETA: 92 | 64 << 8, LOOP: 12 | 1 << 8}
+    resets = {CONTROL: 0, FFE75: 59 | 6 << 8 | 31 << 16, FFE50: 98 | 46 << 16, BETA: 92 | 64 << 8, LOOP: 12 | 1 << 8}
     for address, value in resets.items():
         read_back = await read(dut, address)
         case.check(read_back == value, f"register {address} resets to {read_back:#x}, expected {value:#x}")
