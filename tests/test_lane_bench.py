@@ -60,7 +60,7 @@ def test_replica_codes_round_exact_halves_up():
 
 
 def test_replica_codes_from_the_caller_win():
-    codes = deck.Codes(rmain=600, rpost=250)
+    codes = deck.Codes(pre=0, rmain=600, rpost=250)
     assert (codes.values()["rmain"], codes.values()["rpost"], codes.values()["rpre"]) == (600, 250, 0)
     assert codes.ffe_off().values()["rmain"] == codes.ffe_off().replica(86)
 
@@ -747,3 +747,11 @@ def test_retime_needs_its_cells(tmp_path):
     cells.write_text(".subckt cml_latch d dn ck ckn q qn vcc vss vbn\n.ends\n")
     with pytest.raises(SystemExit, match="cml_conv"):
         retime.main(["--header", str(header), "--netlist", str(cells), "--folder", str(tmp_path)])
+
+
+def test_model_hook_gives_a_height_or_a_mapping_with_one():
+    assert lane.model_figures(110.0, 100.0) == {"model_eye_height_mv": 110.0, "model_error_pct": pytest.approx(10.0)}
+    found = lane.model_figures({"model_eye_height_mv": 90.0, "ideal_eye_height_mv": 130.0}, 100.0)
+    assert found["model_error_pct"] == pytest.approx(10.0) and found["ideal_eye_height_mv"] == 130.0
+    with pytest.raises(lane.eye.MeasurementError):
+        lane.model_figures({"ideal_eye_height_mv": 130.0}, 100.0)

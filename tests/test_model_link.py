@@ -222,3 +222,13 @@ def test_pattern_off_the_model_grid_fails():
     record["drop"] = record["drop"][:, ::2]
     with pytest.raises(link.ModelError):
         link.measured_pattern_eye(measured_corner(), flat_channel(), record, 75)
+
+
+def test_ideal_driver_on_a_matched_line_gives_the_codes_times_r_l():
+    found = link.ideal_eye(flat_channel(), {"main": 80, "pre": 0, "post": 0}, 75)
+    assert found.height == pytest.approx(80 * 125e-6 * 75.0, rel=0.02)
+    # the worst one follows a pre of another one, and the worst zero has none
+    found = link.ideal_eye(flat_channel(), {"main": 80, "pre": 20, "post": 0}, 75)
+    assert found.height == pytest.approx(60 * 125e-6 * 75.0, rel=0.02)
+    found = link.ideal_eye(flat_channel(), {"main": 80, "pre": 0, "post": 20}, 75)
+    assert found.height == pytest.approx(60 * 125e-6 * 75.0, rel=0.02)

@@ -482,17 +482,22 @@ def lane_codes(corner, cable):
 
 
 def lane_model_eye(codes, corner):
-    """The model's PRBS7 eye height in mV at the lane's codes, from the driver's PRBS run at those codes
-    on the parameters that lane_codes measured."""
+    """The model's PRBS7 eye height in mV at the lane's codes, on the parameters that lane_codes measured:
+    the model that trains, searches and estimates the jitter. Beside it, for reading the gap, the eye of
+    the driver's own PRBS run at those codes through the same channel, and the eye of an ideal driver at
+    the same codes, the physical bound."""
     from .model import link, run as model
 
     if corner not in LANE_CORNERS or corner not in LANE_PATTERNS:
         raise SimulationError(f"no model parameters for {corner}: the lane's codes did not come from lane_codes")
     parameters = model.mode_corner(LANE_CORNERS[corner], codes)
+    channel = model.channel_of(parameters, codes.cable)
     record = LANE_PATTERNS[corner].result()
     if record["codes"] != codes:
         raise SimulationError(f"the driver's PRBS run used {record['codes']}, not the lane's {codes}")
-    return 1e3 * link.measured_pattern_eye(parameters, model.channel_of(parameters, codes.cable), record, codes.cable).height
+    return {"model_eye_height_mv": 1e3 * model.link_eye(parameters, codes).height,
+            "driver_prbs_eye_mv": 1e3 * link.measured_pattern_eye(parameters, channel, record, codes.cable).height,
+            "ideal_eye_height_mv": 1e3 * link.ideal_eye(channel, model.tap_codes(codes), codes.cable).height}
 
 
 def run(args):

@@ -266,12 +266,24 @@ def model_error_pct(model_mv, transistor_mv):
     return 100 * abs(model_mv - transistor_mv) / transistor_mv
 
 
+def model_figures(found, transistor_mv):
+    """The model-eye hook's figures, a height in mV or a mapping that holds model_eye_height_mv, and the
+    model's error against the transistor eye."""
+    figures = dict(found) if isinstance(found, dict) else {"model_eye_height_mv": found}
+    if "model_eye_height_mv" not in figures:
+        raise eye.MeasurementError("the model-eye hook gave no model_eye_height_mv")
+    figures = {name: float(value) for name, value in figures.items()}
+    figures["model_error_pct"] = model_error_pct(figures["model_eye_height_mv"], transistor_mv)
+    return figures
+
+
 def run_lane(codes, header, cells, folder, behavioural=(), bits=COMPARED_BITS, latency_bits=LATENCY_BITS,
              warmup_bits=WARMUP_BITS, model_eye=None, corner="typ"):
     """Simulate the lane at the given codes and return its figures.
 
     model_eye, when given, is called with the codes and the corner's name and must return the model's eye
-    height in mV at the same corner and codes, which adds model_error_pct.
+    height in mV at the same corner and codes, which adds model_error_pct. It may instead return a
+    mapping that holds model_eye_height_mv and other figures to print beside it.
     """
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -324,8 +336,7 @@ def run_lane(codes, header, cells, folder, behavioural=(), bits=COMPARED_BITS, l
     figures["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     figures["simulated_bits"] = latency_bits + warmup_bits + bits + 8
     if model_eye is not None:
-        figures["model_eye_height_mv"] = float(model_eye(codes, corner))
-        figures["model_error_pct"] = model_error_pct(figures["model_eye_height_mv"], figures["eye_height_mv"])
+        figures.update(model_figures(model_eye(codes, corner), figures["eye_height_mv"]))
     return figures
 
 

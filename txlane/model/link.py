@@ -8,7 +8,7 @@ import subprocess
 
 import numpy as np
 
-from .. import eye
+from .. import deck, eye
 from ..prbs import prbs
 from . import params
 
@@ -24,6 +24,10 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 # UIs of response kept ahead of and after the cursor
 PRECURSOR_UI = 4
 POSTCURSOR_UI = 200
+
+# the physical bound: the specification's pad and ESD capacitance, and the ideal driver's edges
+PAD_CAPACITANCE = 200e-15
+IDEAL_EDGE = 20e-12
 
 # the FFE search's ranges
 SEARCH_MAIN = range(1, 128)
@@ -250,6 +254,17 @@ def tap_responses(corner, channel, n, load):
     return responses
 
 
+def ideal_responses(channel, load, capacitance=PAD_CAPACITANCE, edge=IDEAL_EDGE):
+    """Tap responses of an ideal driver: tap currents with linear edges, and a termination of exactly R_L
+    that takes no signal current, so the Norton current is twice the tap's, beside the pad's capacitance."""
+    impedance, transfer = channel.on_grid()
+    freq = frequencies()
+    pad = 2 * bit_current(freq, edge) / (1 / load + 2j * np.pi * freq * capacitance + 1 / impedance)
+    pulse = np.fft.irfft(pad * transfer, POINTS) / SAMPLE
+    rows = response_rows(pulse, cursor_index(pulse))
+    return {"pre": Response(-rows.rows, rows.first - 1), "main": rows, "post": Response(-rows.rows, rows.first + 1)}
+
+
 def folded(response, period):
     """A response folded onto a periodic pattern: row q sums every row j with j = q (mod period)."""
     rows = np.zeros((period, response.rows.shape[1]))
@@ -296,6 +311,14 @@ def prbs7_eye(corner, channel, codes, n, load):
     bits = prbs(7, 127)
     waves = code_waves(bits, tap_responses(corner, channel, n, load))
     return pattern_eye(bits, drop_wave(corner, codes, waves))
+
+
+def ideal_eye(channel, codes, load):
+    """PRBS7 eye of the ideal driver at the codes' tap currents, 125 uA a code."""
+    bits = prbs(7, 127)
+    waves = code_waves(bits, ideal_responses(channel, load))
+    drop = sum(codes[tap] * deck.TAP_STEP_AMPS * waves[tap] for tap in params.TAPS)
+    return pattern_eye(bits, drop)
 
 
 def measured_pattern_eye(corner, channel, record, load):
