@@ -214,3 +214,78 @@ def test_driver_prbs_drives_pre_ahead_and_post_behind_main(tmp_path, monkeypatch
     assert first_edge("vpostp_prbs") - first_edge("vmainp_prbs") == pytest.approx(link.UI)
     assert first_edge("vmainp_prbs") - first_edge("vprep_prbs") == pytest.approx(link.UI)
     assert not any(line.startswith(("rmainp_prbs data", "rprep_prbs data")) for line in decks[0])
+
+
+def stepped_corner():
+    """A pad measured as an ideal step of 75 ohm per ampere into 75 ohm, every tap falling back to main's."""
+    corner = Corner()
+    time = np.arange(0, 1.5e-9, 1e-12)
+    corner.waves["pad_step75_main"] = {"time": time, "drop": np.full(len(time), 75.0), "resistance": 75.0}
+    return corner
+
+
+def synthetic_record(corner, rows, count=300, seed=11):
+    """A pattern run whose drop is the steps' own plus the given term rows from lag -2 and a constant."""
+    from txlane import deck as lane_deck
+    bits = np.random.default_rng(seed).integers(0, 2, blocks.PRBS_WARMUP_BITS + count + 2)
+    streams = blocks.tap_streams(bits)
+    codes = lane_deck.Codes(main=60, pre=4, post=32)
+    drop = link.linear_pad_drop(corner, 75, streams, codes) + 0.3
+    main = corner.tap_current("main", 60)
+    sequences = link.term_sequences(np.asarray(streams["main"], dtype=float))
+    for term, kernel in rows.items():
+        flat = kernel.ravel()
+        for event in np.nonzero(sequences[term])[0]:
+            start = (event - 2) * link.STEPS
+            inside = slice(max(start, 0), min(start + len(flat), len(drop)))
+            drop[inside] += main * flat[inside.start - start:inside.stop - start]
+    drop = drop.reshape(len(sequences["correction"]), link.STEPS)[blocks.PRBS_WARMUP_BITS:]
+    return {"streams": streams, "drop": drop, "resistance": 75.4, "codes": codes}
+
+
+def test_driver_terms_are_recovered_from_a_pattern_run():
+    corner = stepped_corner()
+    rng = np.random.default_rng(5)
+    lags = len(blocks.TERM_LAGS)
+    rows = {term: rng.normal(0.0, 2.0, (lags, link.STEPS)) for term in link.DRIVER_TERMS}
+    terms, before, after = blocks.fit_driver_terms(corner, 75, synthetic_record(corner, rows))
+    assert terms["first"] == -2 and terms["resistance"] == 75.4
+    for term in link.DRIVER_TERMS:
+        assert np.allclose(terms[term], rows[term], atol=1e-9)
+    assert before > 0.01 and after < 1e-9
+
+
+def test_a_run_without_terms_leaves_no_terms():
+    corner = stepped_corner()
+    terms, before, after = blocks.fit_driver_terms(corner, 75, synthetic_record(corner, {}))
+    assert all(np.abs(terms[term]).max() < 1e-9 for term in link.DRIVER_TERMS)
+    assert before < 1e-9
+
+
+def test_driver_terms_from_too_short_a_run_fail():
+    corner = stepped_corner()
+    with pytest.raises(link.ModelError):
+        blocks.fit_driver_terms(corner, 75, synthetic_record(corner, {}, count=60))
+
+
+def test_term_pattern_runs_seeded_bits_with_the_taps_related(tmp_path, monkeypatch):
+    from txlane import deck as lane_deck
+    decks = []
+
+    def fake(folder, name, lines, names):
+        decks.append((name, lines))
+        grid = np.arange(0, 40e-9, 1e-12)
+        (tmp_path / f"{name}.txt").write_text("time drop\n" + "\n".join(f"{t:.6e} 0.25" for t in grid) + "\n")
+        return {}
+
+    monkeypatch.setattr(blocks, "simulate", fake)
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 25\n.param vcc=2.5\n.param vdd=1.2\n")
+    codes = lane_deck.Codes(mode=0, n=110, beta=92, main=60, pre=4, post=32)
+    record = blocks.term_pattern(Corner(), header, header, tmp_path, 75, codes)
+    again = blocks.term_pattern(Corner(), header, header, tmp_path, 75, codes)
+    assert decks[0][0] == "pad_pattern75" and record["drop"].shape == (blocks.TERM_BITS, link.STEPS)
+    assert all(np.array_equal(record["streams"][tap], again["streams"][tap]) for tap in ("pre", "main", "post"))
+    main = np.asarray(record["streams"]["main"])
+    assert np.array_equal(np.asarray(record["streams"]["pre"])[:-1], main[1:])
+    assert np.array_equal(np.asarray(record["streams"]["post"])[1:], main[:-1])

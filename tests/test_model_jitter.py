@@ -102,3 +102,15 @@ def test_empirical_bathtub_counts_both_edges():
     assert curve.tolist() == [0.5, 0.0, 0.5]
     with pytest.raises(link.ModelError):
         plots.empirical_bathtub(np.array([0.5]), np.array([]))
+
+
+def test_driver_terms_join_the_run():
+    corner = Corner(duty=0.5, driver_noise=1e-3)
+    responses = ramp_responses()
+    silent = {**responses, **{term: link.Response(np.zeros_like(responses["main"].rows), 0) for term in link.DRIVER_TERMS}}
+    plain = jitter.run(corner, responses, CODES, bits=1 << 14, clock_jitter=0.0)
+    assert jitter.run(corner, silent, CODES, bits=1 << 14, clock_jitter=0.0).random == pytest.approx(plain.random, rel=1e-9)
+    # a correction that repeats main's own response doubles every edge, which halves noise over slope
+    doubled = {**silent, "correction": responses["main"]}
+    assert jitter.run(corner, doubled, CODES, bits=1 << 14, clock_jitter=0.0).random == pytest.approx(plain.random / 2, rel=0.05)
+

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from txlane import deck
 from txlane.model import link
 from txlane.model.params import Corner
 
@@ -222,6 +223,70 @@ def test_pattern_off_the_model_grid_fails():
     record["drop"] = record["drop"][:, ::2]
     with pytest.raises(link.ModelError):
         link.measured_pattern_eye(measured_corner(), flat_channel(), record, 75)
+
+
+def test_term_sequences_mark_transitions_and_lone_bits():
+    found = link.term_sequences(np.array([0, 1, 1, 0, 1, 0, 0, 0]))
+    assert list(found["correction"]) == [0, 1, 1, 0, 1, 0, 0, 0]
+    assert list(found["transition"]) == [0, 1, 0, 1, 1, 1, 0, 0]
+    # bit 3 and bit 4 each differ from both neighbours, and are marked one UI later
+    assert list(found["lone"]) == [0, 0, 0, 0, 1, 1, 0, 0]
+    assert list(link.term_sequences(np.array([1, 0, 0, 1, 0, 1, 1, 1]))["lone"]) == [0, 0, 0, 0, 1, 1, 0, 0]
+
+
+def test_linear_pad_drop_of_an_instant_step_follows_the_bits():
+    corner = measured_corner()
+    codes = deck.Codes(main=8, pre=2, post=0)
+    main = np.array([0, 1, 1, 0, 1, 0])
+    streams = {"pre": np.roll(main, -1), "main": main, "post": np.zeros(6)}
+    drop = link.linear_pad_drop(corner, 75, streams, codes).reshape(6, link.STEPS)
+    expected = 75.0 * 125e-6 * (8 * main - 2 * streams["pre"])
+    # right up to a constant, since each stream's first bit counts as held before the run
+    assert np.allclose(drop[:, 50] - drop[0, 50], expected - expected[0])
+    with pytest.raises(link.ModelError):
+        link.linear_pad_drop(Corner(), 75, streams, codes)
+
+
+def term_corner(**rows):
+    """A measured corner whose driver terms are the given rows from lag 0, zero where not given."""
+    corner = measured_corner()
+    terms = {"first": 0, "resistance": 75.0}
+    for term in link.DRIVER_TERMS:
+        terms[term] = rows.get(term, np.zeros((2, link.STEPS)))
+    corner.waves["driver_terms75"] = terms
+    return corner
+
+
+def test_a_term_of_the_step_itself_reaches_the_far_end_as_main_does():
+    rows = np.zeros((2, link.STEPS))
+    rows[0] = 75.0
+    corner = term_corner(correction=rows)
+    term = link.far_end_pulse(corner, flat_channel(), "correction", 100, 75)
+    main = link.far_end_pulse(corner, flat_channel(), "main", 100, 75)
+    assert np.allclose(term, main, atol=1e-6 * main.max())
+
+
+def test_terms_ride_on_main_current_and_count_their_own_events():
+    # a smooth bump of 75 V per ampere in the middle of the event's UI, so the cursor sits there
+    rows = np.zeros((2, link.STEPS))
+    rows[0] = 75.0 * np.sin(np.pi * np.arange(link.STEPS) / link.STEPS) ** 2
+    bits = np.array([0, 1, 1, 0, 1, 0, 0, 0])
+    waves = link.code_waves(bits, link.tap_responses(term_corner(transition=rows), flat_channel(), 100, 75))
+    assert set(waves) == {"pre", "main", "post", *link.DRIVER_TERMS}
+    # a transition in either direction adds the same drop in its own UI, read where the bump peaks
+    found = waves["transition"][:, int(np.argmax(waves["transition"][1]))]
+    assert np.allclose(found, 75.0 * link.term_sequences(bits)["transition"], atol=0.02 * 75.0)
+    amperes = link.tap_amperes(Corner(), {"main": 40, "pre": 3, "post": 9})
+    assert amperes["transition"] == amperes["lone"] == amperes["correction"] == amperes["main"] == pytest.approx(40 * 125e-6)
+
+
+def test_a_correction_of_the_whole_step_doubles_the_eye():
+    rows = np.zeros((2, link.STEPS))
+    rows[0] = 75.0
+    codes = {"main": 40, "pre": 0, "post": 0}
+    plain = link.prbs7_eye(measured_corner(), flat_channel(), codes, 100, 75)
+    doubled = link.prbs7_eye(term_corner(correction=rows), flat_channel(), codes, 100, 75)
+    assert doubled.height == pytest.approx(2 * plain.height, rel=0.01)
 
 
 def test_ideal_driver_on_a_matched_line_gives_the_codes_times_r_l():

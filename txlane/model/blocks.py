@@ -43,11 +43,19 @@ DATA_HIGH, DATA_LOW = "{vcc}", "{vcc-0.3}"
 # tap devices compress. The 50 ohm mode takes every tap's response from its main step.
 STEP_CODES = {75: {"main": 60, "pre": 4, "post": 32}, 50: {"main": 90, "pre": 0, "post": 54}}
 STEP_TAPS = {75: ("main", "pre", "post"), 50: ("main",)}
+# The 50 ohm mode's eye is no row of ours, so its model stays linear.
+TERM_LOADS = (75,)
 STEP_START = 0.3e-9
 STEP_EDGE = 20e-12
 STEP_STOP = 1.8e-9
 # bits ahead of the PRBS run's period, beyond the termination's slowest response to the pattern's start
 PRBS_WARMUP_BITS = 40
+# The driver's terms are measured on a pattern of their own, random bits of a fixed seed, at STEP_CODES.
+# Random bits keep a transition from being a shifted copy of the bits, as it is in a PRBS.
+TERM_BITS = 300
+TERM_SEED = 3
+# UIs from an event at which each term is fitted
+TERM_LAGS = range(-2, 16)
 IMPEDANCE_POINTS_PER_DECADE = 40
 NOISE_BAND = (10e6, 30e9)
 FILTER_PORTS = ["in", "out", "vss"]
@@ -413,17 +421,16 @@ def pattern_source(name, node, levels, start, edge=STEP_EDGE):
     return f"{name} {node} 0 pwl(" + " ".join(f"{time:.5e} {level}" for time, level in points) + ")"
 
 
-def driver_prbs(corner, header, netlist, folder, load, codes):
-    """SDO's drop over one PRBS7 period with every tap running at its code, into R_L at the pad.
+def driver_pattern(corner, header, netlist, folder, load, codes, streams, name):
+    """SDO's drop into R_L at the pad with each tap running its stream at its code, one UI a bit.
 
-    Main carries bit m in UI m, pre bit m + 1 and post bit m - 1, as the FFE mux gives them. The period
-    follows PRBS_WARMUP_BITS, which cover the termination's slowest response to the pattern's start.
-    Returns the bits and the drop on the model's 1 ps grid, UI m starting at row m's first phase.
+    The first PRBS_WARMUP_BITS bits cover the termination's slowest response to the pattern's start.
+    Returns the drop after them on the model's 1 ps grid, row r being UI PRBS_WARMUP_BITS + r from its
+    first phase.
     """
     resistance = load + corner.cable_resistance
-    period = 127
-    streams = tap_streams(prbs(7, PRBS_WARMUP_BITS + period + 2))
-    lines = driver_head(f"PRBS7 at every tap, {load} ohm, n = {codes.n}", header, netlist)
+    rows = len(streams["main"]) - PRBS_WARMUP_BITS
+    lines = driver_head(f"tap patterns, {load} ohm, n = {codes.n}", header, netlist)
     lines += [line for line in driver_copy("prbs", codes, "zeros", resistance)
               if not re.match(r"r(pre|main|post)[pn]_prbs ", line)]
     for tap, stream in streams.items():
@@ -432,21 +439,69 @@ def driver_prbs(corner, header, netlist, folder, load, codes):
         lines += [pattern_source(f"v{tap}p_prbs", f"{tap}p_src", high, STEP_START),
                   pattern_source(f"v{tap}n_prbs", f"{tap}n_src", low, STEP_START),
                   f"r{tap}p_prbs {tap}p_src {tap}p_prbs 300", f"r{tap}n_prbs {tap}n_src {tap}n_prbs 300"]
-    name = f"pad_prbs{load}"
     table = pathlib.Path(folder) / f"{name}.txt"
     table.unlink(missing_ok=True)
     first = STEP_START + PRBS_WARMUP_BITS * link.UI
-    stop = first + (period + 1) * link.UI
+    stop = first + (rows + 1) * link.UI
     analysis = [f"tran 1p {stop:.4e} 0 2p", "set wr_singlescale", "set wr_vecnames",
                 f"wrdata {table.name} v({VCC})-v(sdo_prbs)"]
     simulate(folder, name, lines + control(analysis, {}), [])
     data = link.read_table(table, 2)
-    grid = first + np.arange(period * link.STEPS) * link.SAMPLE
+    grid = first + np.arange(rows * link.STEPS) * link.SAMPLE
     if data[-1, 0] < grid[-1]:
-        raise link.ModelError(f"the PRBS run stopped at {data[-1, 0]:.4g} s, before its period ended")
+        raise link.ModelError(f"the pattern run stopped at {data[-1, 0]:.4g} s, before its last bit ended")
     drop = np.interp(grid, data[:, 0], data[:, 1])
-    return {"bits": np.asarray(streams["main"][PRBS_WARMUP_BITS:PRBS_WARMUP_BITS + period]),
-            "drop": drop.reshape(period, link.STEPS), "resistance": resistance, "codes": codes}
+    return {"streams": streams, "drop": drop.reshape(rows, link.STEPS), "resistance": resistance, "codes": codes}
+
+
+def driver_prbs(corner, header, netlist, folder, load, codes):
+    """SDO's drop over one PRBS7 period with every tap running at its code, into R_L at the pad.
+
+    Main carries bit m in UI m, pre bit m + 1 and post bit m - 1, as the FFE mux gives them. Returns the
+    bits and the drop on the model's 1 ps grid, UI m starting at row m's first phase.
+    """
+    streams = tap_streams(prbs(7, PRBS_WARMUP_BITS + 127 + 2))
+    record = driver_pattern(corner, header, netlist, folder, load, codes, streams, f"pad_prbs{load}")
+    record["bits"] = np.asarray(streams["main"][PRBS_WARMUP_BITS:])
+    return record
+
+
+def term_pattern(corner, header, netlist, folder, load, codes):
+    """The driver into R_L on TERM_BITS random bits of TERM_SEED, the taps related as the FFE mux relates them."""
+    bits = np.random.default_rng(TERM_SEED).integers(0, 2, PRBS_WARMUP_BITS + TERM_BITS + 2)
+    return driver_pattern(corner, header, netlist, folder, load, codes, tap_streams(bits), f"pad_pattern{load}")
+
+
+def fit_driver_terms(corner, load, record, lags=TERM_LAGS):
+    """The driver's terms, from what its measured steps leave of a pattern run, per ampere of main current.
+
+    For UI u of the run, at every phase,
+        D(u) - D_steps(u) = d0 + I_main sum_j (c(j) b(u - j) + q(j) T(u - j) + l(j) T(u - j) T(u - j - 1))
+    where T(k) = (b(k) - b(k-1))^2 marks a transition and T(k) T(k - 1) a lone bit k - 1. The rows c,
+    q and l are fitted by least squares. Rows whose lags reach past the bits sent are left out.
+    Returns the rows and the residual's rms before and after, in volts.
+    """
+    lags = list(lags)
+    streams, drop = record["streams"], record["drop"]
+    bits = np.asarray(streams["main"], dtype=float)
+    linear = link.linear_pad_drop(corner, load, streams, record["codes"]).reshape(len(bits), link.STEPS)
+    first = len(bits) - drop.shape[0]
+    rows = np.arange(first, len(bits))
+    rows = rows[(rows - max(lags) >= 2) & (rows - min(lags) < len(bits))]
+    if len(rows) < 4 * (3 * len(lags) + 1):
+        raise link.ModelError(f"{len(rows)} UIs are too few to fit the driver's terms over {len(lags)} lags")
+    residual = drop[rows - first] - linear[rows]
+    sequences = link.term_sequences(bits)
+    main = corner.tap_current("main", record["codes"].main)
+    design = np.column_stack([np.ones(len(rows))] + [main * sequences[term][rows - lag] for term in link.DRIVER_TERMS
+                                                     for lag in lags])
+    coefficients, *_ = np.linalg.lstsq(design, residual, rcond=None)
+    left = residual - design @ coefficients
+    terms = {"first": lags[0], "resistance": record["resistance"]}
+    for index, term in enumerate(link.DRIVER_TERMS):
+        terms[term] = coefficients[1 + index * len(lags):1 + (index + 1) * len(lags)]
+    before = residual - residual.mean()
+    return terms, float(np.sqrt(np.mean(before ** 2))), float(np.sqrt(np.mean(left ** 2)))
 
 
 def pad_impedance(corner, header, netlist, folder, load, n):
@@ -555,8 +610,12 @@ def measure(header, netlist, folder, loads=params.LOADS):
     noise_codes = deck.Codes(mode=deck.CABLES.index(load), main=ffe.main, pre=ffe.pre, post=ffe.post, n=matches[load],
                              beta=corner.beta_code[load])
 
-    # every run of the pad at once, the long steps first
+    # every run of the pad at once, the long ones first
     jobs = {}
+    for load in loads:
+        step_codes = dataclasses.replace(mode_codes(corner, load, matches[load], 0), **STEP_CODES[load])
+        if load in TERM_LOADS:
+            jobs[f"pad_pattern{load}"] = lambda load=load, codes=step_codes: term_pattern(corner, header, netlist, folder, load, codes)
     for load in loads:
         step_codes = dataclasses.replace(mode_codes(corner, load, matches[load], 0), **STEP_CODES[load])
         for tap in STEP_TAPS[load]:
@@ -575,6 +634,11 @@ def measure(header, netlist, folder, loads=params.LOADS):
         n = matches[load]
         for tap in STEP_TAPS[load]:
             corner.waves[f"pad_step{load}_{tap}"] = found[f"pad_step{load}_{tap}"]
+        if load in TERM_LOADS:
+            terms, before, after = fit_driver_terms(corner, load, found[f"pad_pattern{load}"])
+            corner.waves[f"driver_terms{load}"] = terms
+            checks[f"step_residual{load}_mv"] = 1e3 * before
+            checks[f"term_residual{load}_mv"] = 1e3 * after
         impedance = {state: found[f"zout{load}_{state}"] for state in ("ones", "zeros")}
         corner.waves[f"zout{load}"] = impedance["ones"]
         corner.waves[f"channel{load}"] = found[f"channel{load}"]
@@ -585,7 +649,7 @@ def measure(header, netlist, folder, loads=params.LOADS):
         current = corner.tap_current("main", params.MAIN_FFE_OFF[load])
         predicted = corner.d_sdo(current, codes[load][1], load, load + corner.cable_resistance)
         checks[f"sdo{load}_error_mv"] = float(1e3 * (predicted - fits[load]["sdo_ones"][1]))
-    origin.update(pad_step="tx_driver", zout="tx_driver", channel="channel AC")
+    origin.update(pad_step="tx_driver", zout="tx_driver", channel="channel AC", driver_terms="tx_driver pattern run")
 
     corner.driver_noise = found["noise"]
     origin["driver_noise"] = "tx_driver .noise"

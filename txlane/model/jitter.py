@@ -52,6 +52,12 @@ def edge_rows(response):
     return link.Response(slope.reshape(response.rows.shape), response.first)
 
 
+def event_rows(response):
+    """Slope of a driver term's own response, which one event starts, volts per second per ampere."""
+    slope = np.gradient(response.rows.ravel(), link.SAMPLE)
+    return link.Response(slope.reshape(response.rows.shape), response.first)
+
+
 @dataclasses.dataclass
 class Jitter:
     deterministic: float
@@ -136,7 +142,7 @@ def crossing_times(wave, bits, previous, threshold):
 def eye_centre(responses, amperes):
     """Best phase of the PRBS7 eye and the threshold in the middle of its opening, as a far-end drop."""
     bits = prbs(7, 127)
-    drop = sum(amperes[tap] * link.periodic_wave(bits, responses[tap]) for tap in params.TAPS)
+    drop = sum(amperes[name] * wave for name, wave in link.code_waves(bits, responses).items())
     ones = bits == 1
     openings = drop[ones].min(axis=0) - drop[~ones].max(axis=0)
     centre = int(np.argmax(openings))
@@ -151,7 +157,8 @@ def run(corner, responses, codes, bits=RUN_BITS, seed=SEED, clock_jitter=CLOCK_J
     Assumed: white clock jitter at every UI boundary, common to the three taps, the 5 GHz duty
     moving every second boundary by (2 duty - 1) UI, and the driver noise as Gaussian voltage at the
     far end, turned into time through the slope at each crossing. The deterministic jitter is taken
-    as the peak-to-peak of the clean crossings, an upper bound of the dual-Dirac DJ.
+    as the peak-to-peak of the clean crossings, an upper bound of the dual-Dirac DJ. A driver term's
+    events move with main's boundary.
     """
     if bits < 4 * link.POSTCURSOR_UI:
         raise link.ModelError(f"a jitter run needs at least {4 * link.POSTCURSOR_UI} bits, not {bits}")
@@ -168,26 +175,33 @@ def run(corner, responses, codes, bits=RUN_BITS, seed=SEED, clock_jitter=CLOCK_J
 
     # Rows run from one bit's eye centre to the next, so each crossing sits near the middle of a row.
     # A tap's transition of bit k leaves at boundary k plus the tap's offset and takes that boundary's timing.
-    offsets = {"pre": -1, "main": 0, "post": 1}
-    rows = common_rows({tap: shifted_rows(responses[tap], centre - link.STEPS) for tap in params.TAPS})
+    # The correction is a bit's response, as a tap's is. A transition's or a lone bit's response starts
+    # at its event, so its own slope, not a step's, carries the timing of that boundary.
+    offsets = {"pre": -1, "post": 1}
+    names = list(responses)
+    stepped = set(params.TAPS) | {"correction"}
+    rows = common_rows({name: shifted_rows(responses[name], centre - link.STEPS) for name in names})
     first, length = rows["main"].first, rows["main"].rows.shape[0]
     convolver = Convolver(first, length, CHUNK_BITS)
-    pulses = {tap: amperes[tap] * convolver.spectrum_of_rows(rows[tap].rows) for tap in params.TAPS}
-    edges = {tap: amperes[tap] * convolver.spectrum_of_rows(edge_rows(rows[tap]).rows) for tap in params.TAPS}
-    timed = {tap: (changes * np.roll(duty, -offsets[tap]), changes * np.roll(clock, -offsets[tap]))
-             for tap in params.TAPS}
+    sequences = {**dict.fromkeys(params.TAPS, pattern), **link.term_sequences(pattern)}
+    events = {name: changes if name in stepped else sequences[name] for name in names}
+    pulses = {name: amperes[name] * convolver.spectrum_of_rows(rows[name].rows) for name in names}
+    edges = {name: amperes[name] * convolver.spectrum_of_rows(
+                 (edge_rows(rows[name]) if name in stepped else event_rows(rows[name])).rows) for name in names}
+    timed = {name: (events[name] * np.roll(duty, -offsets.get(name, 0)), events[name] * np.roll(clock, -offsets.get(name, 0)))
+             for name in names}
 
     clean_times, jitter_times, jitter_slopes = [], [], []
     for first_row in range(length, bits, CHUNK_BITS):
         count = min(CHUNK_BITS, bits - first_row)
-        pattern_spectrum = convolver.spectrum_of_sequence(pattern, first_row)[:, None]
         clean = 0
         moved = 0
-        for tap in params.TAPS:
-            duty_spectrum = convolver.spectrum_of_sequence(timed[tap][0], first_row)[:, None]
-            clock_spectrum = convolver.spectrum_of_sequence(timed[tap][1], first_row)[:, None]
-            clean = clean + pattern_spectrum * pulses[tap] - duty_spectrum * edges[tap]
-            moved = moved - clock_spectrum * edges[tap]
+        for name in names:
+            sequence_spectrum = convolver.spectrum_of_sequence(sequences[name], first_row)[:, None]
+            duty_spectrum = convolver.spectrum_of_sequence(timed[name][0], first_row)[:, None]
+            clock_spectrum = convolver.spectrum_of_sequence(timed[name][1], first_row)[:, None]
+            clean = clean + sequence_spectrum * pulses[name] - duty_spectrum * edges[name]
+            moved = moved - clock_spectrum * edges[name]
         clean = convolver.rows(clean)[:count]
         moved = convolver.rows(moved)[:count]
         window = pattern[first_row - 1:first_row + count]

@@ -25,6 +25,11 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 PRECURSOR_UI = 4
 POSTCURSOR_UI = 200
 
+# The driver's terms beyond its linear steps, each carried by the main tap's current: a correction of
+# the bit's own response, one for every transition, and one for every lone bit (a bit that differs from
+# both of its neighbours), all measured at the pad into R_L.
+DRIVER_TERMS = ("correction", "transition", "lone")
+
 # the physical bound: the specification's pad and ESD capacitance, and the ideal driver's edges
 PAD_CAPACITANCE = 200e-15
 IDEAL_EDGE = 20e-12
@@ -179,6 +184,59 @@ def pad_voltage(corner, tap, n, load, channel_impedance):
     return pulse * (termination + 1 / resistance) / (termination + load_admittance)
 
 
+def held_step(step, count):
+    """A measured step on the 1 ps grid from its start, zero before it and held at its last value after it."""
+    time = np.arange(count) * SAMPLE
+    return np.interp(time + step["time"][0], step["time"], step["drop"], left=0.0, right=step["drop"][-1])
+
+
+def linear_pad_drop(corner, load, streams, codes):
+    """SDO's drop into R_L that the measured steps give for tap streams of one UI a bit from t = 0.
+
+    Each stream's first bit counts as held before the run, so the drop is right up to a constant. Pre and
+    post take current out of SDO.
+    """
+    count = len(streams["main"]) * STEPS
+    signs = {"pre": -1.0, "main": 1.0, "post": -1.0}
+    total = np.zeros(count)
+    for tap in params.TAPS:
+        step = corner.waves.get(f"pad_step{load}_{tap}", corner.waves.get(f"pad_step{load}_main"))
+        if step is None:
+            raise ModelError(f"the corner holds no pad step at {load} ohm")
+        bits = np.asarray(streams[tap], dtype=float)
+        changes = np.zeros(count)
+        changes[::STEPS] = np.diff(bits, prepend=bits[0])
+        response = np.fft.irfft(np.fft.rfft(changes, 2 * count) * np.fft.rfft(held_step(step, count), 2 * count), 2 * count)
+        total += signs[tap] * corner.tap_current(tap, getattr(codes, tap)) * response[:count]
+    return total
+
+
+def term_sequences(bits):
+    """The main stream's events for each driver term: its bits, its transitions and its lone bits.
+
+    Bit k's transition is the change from bit k - 1, and its lone bit is bit k - 1, so the pattern is
+    taken as periodic, bit -1 being the last.
+    """
+    bits = np.asarray(bits, dtype=float)
+    transition = (bits - np.roll(bits, 1)) ** 2
+    return {"correction": bits, "transition": transition, "lone": transition * np.roll(transition, 1)}
+
+
+def term_pad(corner, term, load, channel_impedance):
+    """SDO's drop into the channel per ampere of main current for one event of a driver term, on the FFT grid.
+
+    The term's rows were measured into R_L, so, as for a step, the drop becomes the Norton current
+    through the termination's measured admittance.
+    """
+    terms = corner.waves[f"driver_terms{load}"]
+    flat = np.asarray(terms[term], dtype=float).ravel()
+    kernel = np.zeros(POINTS)
+    np.add.at(kernel, (terms["first"] * STEPS + np.arange(len(flat))) % POINTS, flat)
+    freq = frequencies()
+    termination = 1 / measured_zout(corner, load, freq)
+    return np.fft.rfft(kernel) * SAMPLE * (termination + 1 / terms["resistance"]) / (termination + 1 / channel_impedance)
+
+
 def measured_zout(corner, load, freq):
     table = corner.waves[f"zout{load}"]
     real = np.interp(freq, table["freq"], table["zout"].real)
@@ -214,9 +272,13 @@ class Response:
 
 
 def far_end_pulse(corner, channel, tap, n, load):
-    """Far-end drop against time (1 ps steps) for one UI of one ampere of tap current."""
+    """Far-end drop against time (1 ps steps) for one UI of one ampere of tap current, or for one event
+    of a driver term per ampere of main current."""
     impedance, transfer = channel.on_grid()
-    spectrum = pad_voltage(corner, tap, n, load, impedance) * transfer
+    if tap in DRIVER_TERMS:
+        spectrum = term_pad(corner, tap, load, impedance) * transfer
+    else:
+        spectrum = pad_voltage(corner, tap, n, load, impedance) * transfer
     return np.fft.irfft(spectrum, POINTS) / SAMPLE
 
 
@@ -237,20 +299,25 @@ def response_rows(pulse, cursor):
     return Response(pulse[index].reshape(count, STEPS), -PRECURSOR_UI)
 
 
+def streams_of(corner, load):
+    """The taps, and the driver terms where the corner holds them for the load."""
+    return params.TAPS + (DRIVER_TERMS if f"driver_terms{load}" in corner.waves else ())
+
+
 def tap_responses(corner, channel, n, load):
-    """Response of each tap, cursors aligned on main's, with the tap's UI offset applied.
+    """Response of each tap and driver term, cursors aligned on main's, with the tap's UI offset applied.
 
     Pre carries b(k+1) and post b(k-1), so a bit's pre pulse leaves one UI early and its post pulse
-    one UI late. Pre and post subtract.
+    one UI late. Pre and post subtract. A driver term's events are counted in main's UIs.
     """
-    pulses = {tap: far_end_pulse(corner, channel, tap, n, load) for tap in params.TAPS}
+    pulses = {name: far_end_pulse(corner, channel, name, n, load) for name in streams_of(corner, load)}
     cursor = cursor_index(pulses["main"])
-    shifts = {"pre": -1, "main": 0, "post": 1}
-    signs = {"pre": -1.0, "main": 1.0, "post": -1.0}
+    shifts = {"pre": -1, "post": 1}
+    signs = {"pre": -1.0, "post": -1.0}
     responses = {}
-    for tap in params.TAPS:
-        rows = response_rows(pulses[tap], cursor)
-        responses[tap] = Response(signs[tap] * rows.rows, rows.first + shifts[tap])
+    for name, pulse in pulses.items():
+        rows = response_rows(pulse, cursor)
+        responses[name] = Response(signs.get(name, 1.0) * rows.rows, rows.first + shifts.get(name, 0))
     return responses
 
 
@@ -282,17 +349,20 @@ def periodic_wave(bits, response):
 
 
 def code_waves(bits, responses):
-    """Far-end drop per code of each tap for a repeated pattern."""
-    return {tap: periodic_wave(bits, response) for tap, response in responses.items()}
+    """Far-end drop per ampere of each tap and driver term for a repeated pattern."""
+    sequences = term_sequences(bits)
+    return {name: periodic_wave(sequences.get(name, bits), response) for name, response in responses.items()}
 
 
 def tap_amperes(corner, codes):
-    return {tap: corner.tap_current(tap, codes[tap]) for tap in params.TAPS}
+    """Current of each tap at its code, and of main for every driver term."""
+    amperes = {tap: corner.tap_current(tap, codes[tap]) for tap in params.TAPS}
+    return {**amperes, **{term: amperes["main"] for term in DRIVER_TERMS}}
 
 
 def drop_wave(corner, codes, waves):
     amperes = tap_amperes(corner, codes)
-    return sum(amperes[tap] * waves[tap] for tap in params.TAPS)
+    return sum(amperes[name] * wave for name, wave in waves.items())
 
 
 @dataclasses.dataclass
@@ -357,8 +427,12 @@ def best_ffe(corner, channel, n, load, peak_codes=None):
 
 
 def search_codes(corner, bits, waves, peak):
-    """Every code set within the peak, post codes at once; the highest opening at any phase wins."""
+    """Every code set within the peak, post codes at once; the highest opening at any phase wins.
+
+    The driver terms scale with main's current, so they join main's wave.
+    """
     unit = {tap: corner.tap_current(tap, 1) * waves[tap] for tap in params.TAPS}
+    unit["main"] = unit["main"] + sum(corner.tap_current("main", 1) * waves[term] for term in DRIVER_TERMS if term in waves)
     ones, zeros = bits == 1, bits == 0
 
     best = None
