@@ -427,6 +427,10 @@ def model_and_logic(setup, figures):
             link = evaluate(corner, codes, setup.folder / "model")
         results = {name: job.result() for name, job in jobs.items()}
 
+    # how much of the driver's pattern run the steps leave, and the driver's terms after them
+    for name in ("step_residual75_mv", "term_residual75_mv"):
+        if name in corner.checks:
+            figures[name] = corner.checks[name]
     figures["settling_us"] = settling_figure([results[cable] for cable in CABLES], TRAINING_LIMIT_US)
     figures["open_load_flag"] = flag_figure(results["open"], "open_load")
     figures["low_load_flag"] = flag_figure(results["low"], "low_load")

@@ -172,8 +172,8 @@ def read_scan(path):
 # the bench
 
 def trained_codes(corner, cable, folder):
-    """n from training on the model with mission mode at half ones, and the FFE codes of the model's search
-    at that n, as the lane bench takes them."""
+    """n from training on the model with mission mode at half ones, and the FFE codes that the logic loaded
+    from the cable's register, as the lane bench takes them."""
     from ..adapt import MISSION_US, MODES, TRAINING_LIMIT_US
     from . import loop
 
@@ -181,9 +181,7 @@ def trained_codes(corner, cable, folder):
                         limit_us=TRAINING_LIMIT_US, folder=folder / "logic")
     if math.isnan(result.settling_us):
         raise SimulationError(f"training never locked on the {cable} ohm cable")
-    trained = deck.Codes(mode=MODES[cable], n=result.n, beta=corner.beta_code[cable], **result.taps)
-    found, _height = model.find_ffe(corner, trained, folder / "model")
-    return found
+    return deck.Codes(mode=MODES[cable], n=result.n, beta=corner.beta_code[cable], **result.taps)
 
 
 def run(args):
@@ -204,7 +202,7 @@ def run(args):
     write_scan(folder / SCAN_FILE, rows)
 
     figures = summary(rows)
-    # the trained point on the pad that the block runs took at the match, as the lane's linear model reads it
+    # the trained point on the pad that the block runs took at the match, as the lane's model reads it
     figures["trained_eye_match_pad_mv"] = 1e3 * model.link_eye(corner, trained).height
     figures["match_code"] = int(round(corner.match_code(CABLE + corner.cable_resistance, CABLE)))
     figures["cpu_s"] = model.cpu_seconds() - start

@@ -70,7 +70,8 @@ def main(argv=None):
     corner.name = args.corner
     load = args.cable
     n = int(round(corner.match_code(load + corner.cable_resistance, load)))
-    codes, _ = run.find_ffe(corner, deck.Codes(mode=deck.CABLES.index(load), n=n, beta=corner.beta_code[load]))
+    main, pre, post = deck.FFE_REGISTERS[load]
+    codes = deck.Codes(mode=deck.CABLES.index(load), main=main, pre=pre, post=post, n=n, beta=corner.beta_code[load])
     corner = run.mode_corner(corner, codes)
     responses = link.tap_responses(corner, run.channel_of(corner, load), codes.n, load)
     found = jitter.run(corner, responses, run.tap_codes(codes))
