@@ -273,3 +273,45 @@ def test_safe_operating_checks_read_the_saved_nodes(tmp_path):
     assert list(runs.over) == ["xdrv.xfar"]
     assert all(check.endswith("in wave") for check in runs.over["xdrv.xfar"])
     assert any(check.startswith("ds 2.") for check in runs.over["xdrv.xfar"])
+
+
+def test_lane_model_eye_judges_the_model_and_prints_its_neighbours(monkeypatch):
+    from concurrent.futures import Future
+
+    from txlane.model import link
+    from txlane.model.params import Corner
+    from txlane.prbs import prbs
+
+    corner = Corner()
+    time = np.arange(0, 1.5e-9, 1e-12)
+    corner.waves["pad_step75_main"] = {"time": time, "drop": np.full(len(time), 75.0), "resistance": 75.0}
+    freq = link.frequencies()[:link.AC_POINTS + 1]
+    corner.waves["zout75"] = {"freq": freq[1:], "zout": np.full(len(freq) - 1, 75.0, dtype=complex)}
+    corner.waves["channel75"] = link.Channel(75, freq, np.full(len(freq), 75.0, dtype=complex), np.ones(len(freq), dtype=complex))
+    codes = deck.Codes(main=40, pre=0, post=0, n=100, beta=92)
+    bits = prbs(7, 127)
+    record = Future()
+    record.set_result({"bits": bits, "resistance": 75.0, "codes": codes,
+                       "drop": np.repeat(0.3 * bits.astype(float), link.STEPS).reshape(127, link.STEPS)})
+    monkeypatch.setitem(adapt.LANE_CORNERS, "typ", corner)
+    monkeypatch.setitem(adapt.LANE_PATTERNS, "typ", record)
+    plain = adapt.lane_model_eye(codes, "typ")
+    assert set(plain) == {"model_eye_height_mv", "steps_model_eye_mv", "driver_prbs_eye_mv", "ideal_eye_height_mv"}
+    # 40 codes of 125 uA into 75 ohm is 375 mV, with no driver terms to tell the two models apart
+    assert plain["model_eye_height_mv"] == pytest.approx(375.0, rel=0.03) == plain["steps_model_eye_mv"]
+    assert plain["ideal_eye_height_mv"] == pytest.approx(375.0, rel=0.03)
+    assert plain["driver_prbs_eye_mv"] == pytest.approx(300.0, rel=0.03)
+
+    # a correction term of the whole step doubles the model's eye and leaves the steps alone as they were
+    rows = np.zeros((2, link.STEPS))
+    rows[0] = 75.0
+    corner.waves["driver_terms75"] = {"first": 0, "resistance": 75.0, "correction": rows,
+                                      "transition": np.zeros_like(rows), "lone": np.zeros_like(rows)}
+    found = adapt.lane_model_eye(codes, "typ")
+    assert found["model_eye_height_mv"] == pytest.approx(2 * plain["model_eye_height_mv"], rel=0.02)
+    assert found["steps_model_eye_mv"] == pytest.approx(plain["steps_model_eye_mv"], rel=1e-6)
+
+    with pytest.raises(driver.SimulationError):
+        adapt.lane_model_eye(deck.Codes(main=41, pre=0, post=0, n=100, beta=92), "typ")
+    with pytest.raises(driver.SimulationError):
+        adapt.lane_model_eye(codes, "slow")

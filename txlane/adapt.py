@@ -487,9 +487,9 @@ def lane_codes(corner, cable):
 
 def lane_model_eye(codes, corner):
     """The model's PRBS7 eye height in mV at the lane's codes, on the parameters that lane_codes measured:
-    the model that trains, searches and estimates the jitter. Beside it, for reading the gap, the eye of
-    the driver's own PRBS run at those codes through the same channel, and the eye of an ideal driver at
-    the same codes, the physical bound."""
+    the model that trains, searches and estimates the jitter. Beside it, for reading the gap, the same
+    model without the driver's terms, the eye of the driver's own PRBS run at those codes through the
+    same channel, and the eye of an ideal driver at the same codes, the physical bound."""
     from .model import link, run as model
 
     if corner not in LANE_CORNERS or corner not in LANE_PATTERNS:
@@ -499,7 +499,10 @@ def lane_model_eye(codes, corner):
     record = LANE_PATTERNS[corner].result()
     if record["codes"] != codes:
         raise SimulationError(f"the driver's PRBS run used {record['codes']}, not the lane's {codes}")
+    steps_alone = dataclasses.replace(parameters, waves={name: wave for name, wave in parameters.waves.items()
+                                                         if not name.startswith("driver_terms")})
     return {"model_eye_height_mv": 1e3 * model.link_eye(parameters, codes).height,
+            "steps_model_eye_mv": 1e3 * model.link_eye(steps_alone, codes).height,
             "driver_prbs_eye_mv": 1e3 * link.measured_pattern_eye(parameters, channel, record, codes.cable).height,
             "ideal_eye_height_mv": 1e3 * link.ideal_eye(channel, model.tap_codes(codes), codes.cable).height}
 
