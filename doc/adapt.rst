@@ -17,9 +17,9 @@ Steps
 2. ``txlane.model.loop.train`` runs the RTL in Icarus around the loop plant four times: 75 ohm and
    50 ohm on their own cables, each followed by 20 us of mission mode at 25% ones, then an open cable
    and 25 ohm in the 75 ohm mode. Each run lasts at most 300 us from reset.
-3. The model's FFE search at the n that mission mode ends with on the 75 ohm cable gives the FFE codes
-   that the registers hold (printed as ``ffe75_main_code`` and so on), and the model's ``evaluate``
-   gives the PRBS31 total jitter at those codes.
+3. The model's ``evaluate`` gives the PRBS31 total jitter at the n that mission mode ends with on the
+   75 ohm cable and at the FFE codes that the logic loaded from the FFE75 register (printed as
+   ``ffe75_main_code`` and so on).
 4. The transistor runs below use the codes found. Training's codes are those at the moment lock rose,
    with FFE off at the mode's main code (86 or 127). Mission's codes are the FFE codes the logic loads
    after lock, at the lowest and at the highest n that tracking visits at 25% ones. Z_out falls as n
@@ -114,8 +114,9 @@ comparator's residual offset, so a few millivolts are expected, and 1 mV is wort
 While designing, ``--codes bisection`` replaces the model and the logic by a bisection on the
 transistors (``txlane/search.py``), which prints no model or logic figures. The lane bench can take its
 codes from the same training through ``--codes-from txlane.adapt:lane_codes``, which trains the
-cable's mode and runs mission mode at half ones, as PRBS7 has, and leaves the trim at 64 because the
-model's comparator is not the lane's.
+cable's mode and runs mission mode at half ones, as PRBS7 has, keeps the FFE codes that the logic
+loaded from the cable's register, and leaves the trim at 64 because the model's comparator is not the
+lane's.
 
 Results
 -------

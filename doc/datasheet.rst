@@ -225,7 +225,8 @@ from 1.563 to 1.599 V at 75 ohm and from 1.579 to 1.617 V at 50 ohm, under the n
 
 All three together (commit f432c77) were run in the lane bench at typ, slow and fast, in the retiming
 bench at typ and slow, and in the adapt bench and ``make power`` at typ. The lane, adapt and power runs
-took the codes that their own training found.
+took the n that their own training found and the FFE codes of the model's search at each corner, as
+the benches did before the FFE75 register held one set for every corner.
 
 ================================================  ==============  ==============  ==============
 figure                                            typ             slow            fast
@@ -248,8 +249,8 @@ total jitter at 1e-12, model (UI)                 0.44 (0.43)
 
 The figures in brackets are those of the CI run of commit 032cf90. The power run at typ (16.27 pJ/bit)
 puts the savings in the lane at 9.2 mW for the latches, 5.9 mW for the clock buffers and 8.6 mW for the
-predrivers, 23.7 mW in all. The model's agreement in this table is the linear model's, before the lane
-took its model eye from the driver's PRBS7 run (``doc/model.rst``, The lane's comparison). In the
+predrivers, 23.7 mW in all. The model's agreement in this table is that of the model before it carried
+the driver's terms (``doc/model.rst``, Driver terms). In the
 predriver bench's 50 ohm mode as it then was, the predriver change raised main's Q1 by 2 to 4 mV (1.618
 to 1.622 V at ``slow_cold_high``, 1.633 to 1.635 V at ``fast_slow_passives``), and it slows the tap-base
 rise at ``slow_cold_high`` from 15.6 to 18.5 ps. That bench's load has since been mended, and Q1 now
@@ -300,11 +301,10 @@ Plots
 .. image:: plots/training_trace.png
 .. image:: plots/out_stage_layout.png
 
-The eyes were drawn from the waves of the lane runs at typ, slow and fast in the CI run of commit
-032cf90, whose lane circuit and codes the later commits keep (the eye heights are those of the table).
-The training trace, the bathtub and the margin scan come from the model, the margin scan from ``make
-margin-scan`` on commit 50a3d4f (``doc/model.rst``, Margin scan), and the channel loss from an AC run of
-the channel netlist.
+The eyes were drawn from the waves of the lane bench at typ, slow and fast on commit 3de6d36, whose
+lane circuit and codes the later commits keep. The training trace, the bathtub and the margin scan come
+from the model at the FFE75 register's set, the margin scan from the margin bench on commit c21d454
+(``doc/model.rst``, Margin scan), and the channel loss from an AC run of the channel netlist.
 
 Not met
 -------

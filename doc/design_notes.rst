@@ -100,9 +100,32 @@ node's standing offset from REP (26 mV at typ) was not the cause, since it moved
 compared bits. The driver is: in a PRBS7 run into R_L, its pad leaves the sum of its measured steps by
 31 mV rms, mostly in a term that follows every transition whatever its direction, which no sum of
 steps can give. The transistor driver with the channel gave 115.1 mV at the lane's codes and the
-driver's own PRBS7 drop through the model's channel 116.6 mV. The lane's model eye now comes from that
-PRBS run at the lane's codes (see the model page, The lane's comparison), which put the model 7.5 to
-9.4% high on the CI files of commit 032cf90. The rest lies in the lane's serialiser path.
+driver's own PRBS7 drop through the model's channel 116.6 mV. For a while the lane's model eye
+came from that PRBS run at the lane's codes, which put the model 7.5 to 9.4% high on the CI files of
+commit 032cf90, but that judged a transistor run, not the model (see the next note).
+
+**The model row judged a transistor run.** The model_agreement row took its model eye from the
+driver's PRBS7 transistor run at the lane's pattern and codes, while the model that trains, searches
+the FFE codes and estimates the jitter still summed linear steps and read 18 to 26% above the lane. The
+row now reads ``run.link_eye``, that model, and the driver's PRBS eye is printed beside it only to read
+the gap by. The cause was mended in the model: three terms of the driver, a correction of each bit's
+response, one for every transition and one for every lone bit, ride on the main current and are
+fitted to a pattern run of their own (see the model page, Driver terms). Two ways that did not carry
+the term were tried first on scratch runs at typ. The even part of a rising and a falling main step
+(a single transition's own term) left 30 mV of the 34 mV rms, because a transition among others is not
+a lone step. A fit on random bits driven on each tap independently left 30 to 43 mV, because the tap
+devices then reach pad levels that the FFE never gives them, where a response per ampere no longer
+holds across codes. Fitting on the lane's PRBS7 itself was ruled out: its transitions are its bits
+shifted by six UIs, so a transition term and a linear response cannot be told apart there.
+
+**One FFE set for every corner.** The lane bench took its FFE codes from the model's search at its own
+corner (62/4/30 at typ, 59/6/31 at slow, 61/7/28 at fast), though a chip does not know its corner and
+its FFE75 register holds one set. At slow, the driver end of the lane gave 97.8 mV at the typical
+corner's codes and 75.6 mV at the register's old reset of 66/0/30, and the whole lane gave 70.0 mV at
+66/0/30 (lane bench of commit 01fee65 at slow), all under the specification's 100 mV. The lane now
+takes the codes that the logic loads from the register at lock, and FFE75 resets to 59/6/31, which
+gave 106.3, 102.8 and 103.9 mV at typ, slow and fast (lane bench of commit bbdbd93). The margin at
+slow is 2.8 mV, against an ideal driver's 133.2 mV at the same codes through the same channel.
 
 **Crossings adapt bench on the schematic output stage.** ``txlane.blocks --adapt`` copied the lane's
 library but not its ``[[cell]]`` tables, so ``make crossings-adapt`` simulated the schematic

@@ -492,11 +492,17 @@ Found in the lane's comparison
        driver's pad follows each transition with a second-order term of about 70 mV at the stage
        node. The linear model read 18 to 26% above the settled lane, over the specification's 20%.
      - serious
-     - The lane's model eye comes from the driver's own PRBS7 run into R_L at the lane's codes,
-       carried through the measured Z_out(f) and the channel. The FFE search, training and the
-       jitter run stay linear, and the model page says how far that reads high.
-     - ``lane.model_error_pct`` at every corner; ``txlane.model.check`` by hand for the driver with
-       the channel on transistors.
+     - The model carries transition, lone-bit and correction terms of the driver, fitted to a
+       pattern run of random bits at the steps' codes. The row judges that model, the one that
+       trains, searches and estimates the jitter.
+     - ``lane.model_error_pct`` at every corner, with ``lane.driver_prbs_eye_mv`` beside it;
+       ``txlane.model.check`` by hand for the driver with the channel on transistors.
+   * - 47
+     - A chip does not know its corner, but the lane ran the model's search at each corner. At slow the
+       register's reset of 66/0/30 gave 70.0 mV and the typical corner's codes 97.8 mV at the driver end.
+     - serious
+     - FFE75 resets to one set, 59/6/31, and the lane runs the register's set at every corner.
+     - ``register_eye_height`` and ``register_eye_width`` rows of the lane bench at every corner.
 
 
 Found in the datasheet

@@ -137,8 +137,8 @@ address  name      fields                                                       
 =======  ========  ======================================================================  ====================
 0        CONTROL   [0] cable (1 = 50 ohm), [1] FFE off, [3:2] source (0 word, 1 PRBS7,     0
                    2 PRBS31), [8] retrain (write 1, reads 0)
-1        FFE75     [6:0] main, [12:8] pre, [21:16] post                                     main 66, post 30
-2        FFE50     [6:0] main, [12:8] pre, [21:16] post                                     main 98, post 46
+1        FFE75     [6:0] main, [12:8] pre, [21:16] post                                     59, 6, 31
+2        FFE50     [6:0] main, [12:8] pre, [21:16] post                                     98, 0, 46
 3        BETA      [6:0] beta at 75 ohm, [14:8] beta at 50 ohm                              92, 64
 4        LOOP      [5:0] settle (comparator periods), [8] mission tracking on              12, on
 5        STATUS    [0] OPEN, [1] LOW, [2] LOCK, [3] TIMEOUT, [4] training, [15:8] n,        read only
@@ -147,8 +147,12 @@ address  name      fields                                                       
 7        REPPOST   [10:0] post replica code                                                read only
 =======  ========  ======================================================================  ====================
 
-The reset FFE codes hold the peak at 12.0 mA at 75 ohm and 18.0 mA at 50 ohm. They stand in until the
-model's per-cable code search gives its own.
+FFE75 resets to main 59, pre 6, post 31, which is also the value to write for the 75 ohm cable. A chip
+does not know its corner, so this one set must hold the far-end eye at every corner, and the lane bench
+runs it at typ, slow and fast: 106.3, 102.8 and 103.9 mV of eye height and 0.83, 0.84 and 0.83 UI of
+width (lane bench of commit bbdbd93, ``signoff sim`` at each corner, schematic with the extracted output
+stage). Both resets fill the stack's peak, 12.0 mA at 75 ohm and 18.0 mA at 50 ohm. FFE50's reset has
+not been judged by a lane run, because the specification's eye rows name the 75 ohm cable.
 
 Ports
 -----

@@ -2,10 +2,11 @@ Bit-by-bit model
 ================
 
 The model is what we use where a transistor run would be far too long: training with the logic
-around it, the FFE code search, and a million bits of PRBS31 for the total jitter. It is linear. Each
-tap's far-end response to one bit comes from the pad and the channel, the data pattern is summed over
-those responses, and the eye is measured with the same functions as the lane bench
-(``txlane/eye.py``). Its numbers come from short block simulations at the corner being judged, so
+around it, the FFE code search, and a million bits of PRBS31 for the total jitter. Each tap's
+far-end response to one bit comes from the pad and the channel, and three terms of the driver carry
+what a sum of those responses cannot: a correction of each bit's response, a term for every
+transition and one for every lone bit. The data pattern is summed over the responses and the terms,
+and the eye is measured with the same functions as the lane bench (``txlane/eye.py``). Its numbers come from short block simulations at the corner being judged, so
 the model of the slow corner is fed by the slow corner's transistors.
 
 The code is in ``txlane/model/``: ``params.py`` (the numbers of one corner), ``blocks.py`` (the block
@@ -81,6 +82,9 @@ tx_driver, termination       operating point and Z_out at 100 MHz, static ones a
                              codes 10% apart around the match
 tx_driver, pad steps         SDO's drop after each tap steps into R_L, the others holding zeros at
                              60/4/32 (75 ohm) or 90/0/54 (50 ohm, main only), n at the match
+tx_driver, pattern run       SDO's drop into R_L over 300 random bits (seed 3) after 40 of warm-up,
+                             every tap at 60/4/32 and n at the match, for the driver's terms
+                             (75 ohm only)
 lp_filter                    tau from a 1 V step
 tx_driver, pad impedance     Z_out(f) from 10 MHz to 61 GHz in both states, and the return loss
 tx_driver, noise             integrated ``.noise`` at the far-end node with the channel
@@ -126,9 +130,45 @@ UI late, both subtracting. For a periodic pattern each tap's response is folded 
 length and convolved circularly, which gives one row a bit with that bit's cursor in the middle of
 the row. The eye height and width then come from ``eye.eye_height`` and ``eye.eye_width``.
 
+Driver terms
+~~~~~~~~~~~~
+
+A sum of steps misses much of what the driver does at the FFE peaks. In a PRBS7 run of ``tx_driver``
+into R_L at 59/6/31, the pad's drop leaves the sum of the measured steps by 35 to 39 mV rms over the
+three corners, and most of it follows every transition, whatever its direction. The model therefore
+adds three terms, each carried by the main tap's current:
+
+    D_SDO(u) = (the taps' steps) + I_main sum_j ( c(j) b(u-j) + q(j) T(u-j) + l(j) T(u-j) T(u-j-1) )
+
+Here b(k) is bit k, T(k) = (b(k) - b(k-1))^2 marks a transition into bit k, and T(k) T(k-1) marks a
+lone bit k - 1, one that differs from both of its neighbours. c corrects each bit's own response. Each
+of c, q and l holds 100 phases for each of the 18 UIs from two ahead of the event to 15 after it, in
+volts per ampere of main current at the pad into R_L.
+
+They are fitted by least squares, phase by phase, to what the steps leave of a pattern run of their
+own: 300 random bits of a fixed seed after 40 bits of warm-up, the taps related as the FFE mux relates
+them, at the steps' codes of 60/4/32 and n at the match. A PRBS will not do here, because its
+transitions are its own bits shifted (PRBS7's by six UIs), so a transition term and a linear response
+to a later bit cannot be told apart on it. Random bits driven on each tap independently will not do
+either. They take the tap devices to pad levels that the FFE never gives them, and there a response per
+ampere no longer holds from one code set to the next. The adapt bench prints what the steps leave of
+the pattern run and what the terms leave after them (``step_residual75_mv``, ``term_residual75_mv``).
+
+The terms reach the far end as a step does: the fitted drop becomes a Norton current through the
+termination's measured admittance and drives the channel. They scale with main's current, so the FFE
+search adds them to main's wave, and they are right near the codes where they were measured, that is
+near the stack's peak, where the search and the register sit. The 50 ohm mode stays linear, since its
+eye is no row of ours.
+
 The FFE search tries every main, pre and post code whose sum stays within the mode's peak (96 codes,
 12.0 mA, at 75 ohm and 144 codes at 50 ohm) and keeps the highest PRBS7 opening at any phase. It
-takes about 4 s.
+takes about 4 s. The lane and the adapt bench no longer use it: they run the FFE75 register's set,
+which it helped to choose.
+
+An ideal driver gives the physical bound on the lane's eye at the same codes (``link.ideal_eye``):
+tap currents of exactly 125 uA a code with 20 ps edges, a termination of exactly R_L that takes no
+signal current, so that the Norton current is twice the tap's, and the specification's 200 fF at the
+pad, into the same channel. The lane bench prints it as ``ideal_eye_height_mv``.
 
 Total jitter
 ------------
@@ -139,7 +179,8 @@ eye's threshold, twice: once clean and once with the random parts. It is an esti
 - 0.5 ps rms white clock jitter on every UI boundary, the same for the three taps (seed 31)
 - the 5 GHz duty moving every second boundary by (2 duty - 1) UI
 - the driver noise as Gaussian voltage at the far end, turned into time by the slope at the crossing
-- the clock jitter entering linearly through the slope of each tap's step response
+- the clock jitter entering linearly through the slope of each tap's step response, of the
+  correction's, and of the transition and lone-bit terms' own responses, each at its boundary
 
 DJ is the peak-to-peak of the clean crossings, which bounds the dual-Dirac DJ from above, RJ is the
 rms of the difference between the two runs, and TJ = DJ + 2 Q(1e-12) RJ with Q = 7.03. The run takes
@@ -160,6 +201,7 @@ call                                                returns
                                                     highest eye, and that eye in volts
 ``run.link_eye(corner, codes)``                     the PRBS7 eye (height in volts, width in UI),
                                                     for the lane's model comparison
+``link.ideal_eye(channel, codes, load)``            the ideal driver's PRBS7 eye, the bound
 ``run.evaluate(corner, codes)``                     ``eye_height_mv``, ``eye_width_ui``,
                                                     ``dj_ui``, ``rj_ui``, ``tj_ui``
 ``python3 -m txlane.model.run``                     the block runs, the match, the FFE search and
@@ -176,9 +218,10 @@ Results
 -------
 
 Every figure below comes from ``python3 -m txlane.model.run`` on the committed tree of a6ea096
-(cells netlisted from it), with corner headers like signoff's for typ, slow and fast. The block
-figures are schematic simulations, and the eye and jitter figures are the model's at 75 ohm, at n on
-the match and the FFE codes that the model's own search found.
+(cells netlisted from it), with corner headers like signoff's for typ, slow and fast. They are
+schematic simulations of the blocks, taken before the driver's terms and the extracted output stage;
+the model's eye and jitter at the lane's codes now come from the lane and adapt benches (The lane's
+comparison, below).
 
 =========================================  ==========  ==========  ==========
 figure                                     typ         slow        fast
@@ -200,31 +243,20 @@ tap DAC gain, main / pre / post            1.008 /     1.008 /     1.009 /
                                            1.000 /     0.996 /     1.007 /
                                            1.008       1.008       1.009
 replica DAC gain                           1.006       1.001       1.011
-FFE codes found (main / pre / post)        62/0/34     62/0/34     62/0/34
-eye height, PRBS7 (mV)                     150.2       142.0       155.2
-eye width, PRBS7 (UI)                      0.83        0.82        0.83
-DJ, RJ (UI)                                0.318,      0.316,      0.319,
-                                           0.0067      0.0068      0.0067
-TJ at 1e-12, PRBS31, 2^20 bits (UI)        0.413       0.412       0.412
 block simulations, CPU (s)                 197         272         178
-FFE search, eyes and jitter run, CPU (s)   31          30          32
 =========================================  ==========  ==========  ==========
 
-The slow corner's block runs have since lost one pair of termination runs (the 50 ohm mode now starts
-from the 75 ohm mode's R_rep), about 25 s.
-
-At 50 ohm and typ, on the cells just before (the working tree of commit 2a11bfc), the search found
-95/1/48 at n = 161, for an eye of 166.1 mV and 0.86 UI and a TJ of 0.422 UI. The 50 ohm mode takes
-all three taps from its main step.
+The block runs have since lost one pair of termination runs at slow (the 50 ohm mode now starts from
+the 75 ohm mode's R_rep), about 25 s, and gained the pattern run for the driver's terms, about 4
+CPU-minutes, which runs beside the others.
 
 The return loss here is the model's small-signal figure at the match with FFE off, and it is under
-the specification's 8 dB at typ and slow. The adapt bench owns that row. The TJ estimate assumes the
-clock jitter, duty and noise listed above and nothing else, and 2^20 bits give crossings down to
-about 2e-6, so the 1e-12 point is the dual-Dirac extrapolation.
+the specification's 8 dB at typ and slow. The adapt bench owns that row.
 
 Agreement with the transistors
 ------------------------------
 
+This check was made on the model before it carried the driver's terms.
 ``python3 -m txlane.model.check`` runs ``tx_driver`` with the 75 ohm channel and the receiver on
 transistors, the three tap streams of PRBS7 coming from sources at data level with 20 ps edges
 through 300 ohm, and measures the far-end eye over 254 bits after 40 bits of warm-up, with the lane
@@ -269,43 +301,32 @@ n I_u) left the plant 8 mV off at 75 ohm and 9 mV at 50 ohm.
 The lane's comparison
 ~~~~~~~~~~~~~~~~~~~~~
 
-The lane bench sets the model's eye beside its own at the codes that the logic trained on the model.
-Once the lane ran settled (commit dc31728 onward), the linear model read 25.5% high at typ, 18.3% at
-slow and 25.0% at fast (CI run of commit 032cf90: 133.8 against 106.6 mV at typ), against the
-specification's 20%. We split the gap on the files of that run's typ corner (its corner header, cell
-netlist and waves) with two runs of the driver alone, by hand, using ``blocks.driver_prbs`` and
-``link.measured_pattern_eye`` of commit 8499555 and ``check.compare``:
+The lane bench sets the model's eye (``run.link_eye``, the model that trains, searches and estimates
+the jitter) beside its own at the lane's corner and codes: the n that the logic trained on the model
+and the FFE75 register's 59/6/31. Beside them it prints the eye of the driver's own PRBS7 run at those
+codes, carried through the measured Z_out(f) and the same channel (``blocks.driver_prbs`` and
+``link.measured_pattern_eye``, started when the codes are known and run beside the lane's transient),
+and the ideal driver's eye. The figures below are from the lane bench of commit 3de6d36 at each corner
+(``signoff sim``), schematic with the extracted output stage; the step model's figures are the
+adapt bench's at the same codes.
 
-======================================================================  ==========
-run at typ, n = 113, main/pre/post 62/4/30                              eye (mV)
-======================================================================  ==========
-model, linear pad steps                                                 133.8
-model, the driver's own PRBS7 drop into R_L through the linear channel  116.6
-tx_driver and channel on transistors (``txlane.model.check``'s deck)    115.1
-the lane (CI run of commit 032cf90)                                     106.6
-======================================================================  ==========
+==========================================================  ==========  ==========  ==========
+eye at 59/6/31 (mV)                                         typ         slow        fast
+==========================================================  ==========  ==========  ==========
+ideal driver at the same codes, the bound                   133.2       133.2       133.2
+the step model alone (steps without the driver's terms)     126.4       121.8       127.5
+the model                                                   120.1       113.5       119.8
+the driver's own PRBS7 run through the channel              114.9       111.5       115.7
+the lane                                                    106.3       102.8       103.9
+model error against the lane (%)                            13.0        10.4        15.2
+==========================================================  ==========  ==========  ==========
 
-The driver is not linear at the FFE peaks. In a PRBS7 run of ``tx_driver`` into R_L with all three
-taps at their codes, the pad's drop leaves the sum of the measured rising steps by 31 mV rms (at
-n = 109, 60/4/32). Most of it depends on whether the bit follows a transition, whatever its
-direction: the stage node first stays about 70 mV high and then falls about 70 mV low against the
-linear sum. A term in b(k) b(k-1) is second order, so neither the steps nor separate rising and
-falling steps (38.7 mV rms, tried) can superpose it. Once the pad's drop is taken from the driver's
-own PRBS7 run, the far end through the measured Z_out(f) and the channel lands within 1.5 mV of the
-transistor driver with the channel, so the channel's side of the model holds. The last 8 to 10 mV
-lie in the lane's own data path (the serialiser's edges and timing at the taps), which the model
-does not see.
-
-The lane's model eye therefore comes from ``blocks.driver_prbs``, one PRBS7 period after 40 bits of
-warm-up with every tap at the lane's codes, into R_L + R_cable. ``lane_codes`` starts it when the
-codes are known, and it runs beside the lane's transient, since only the model-eye hook reads it.
-``link.measured_pattern_eye`` turns its drop into the Norton current through the termination's
-measured admittance and drives the channel with it on the pattern's harmonics. The same files at
-slow (n = 140, 59/6/31) and fast (n = 90, 61/7/28) gave 111.4 and 117.6 mV against the lane's 103.0
-and 109.4 mV, 8.2% and 7.5% high. In the CI run of commit e5a4d00 the lane bench gave model errors of 9.37, 8.17 and 7.49% at typ, slow
-and fast (model eyes 116.56, 111.37 and 117.63 mV against 106.58, 102.96 and 109.44 mV). The FFE search, the training and the PRBS31 jitter run still use
-the linear steps, so their eye reads 9 to 16% high and the TJ estimate holds none of the driver's
-second-order term (the PRBS7 run's eye is 0.83 UI wide at typ against the linear 0.87).
+The driver's terms close about two thirds of the step model's gap to the driver's own run at slow and
+fast and half of it at typ. The last 5 to 8 mV between the driver's run and the lane lie in the lane's
+own data path, which the model does not see: the taps' inputs come from ffe_mux and its retiming on
+the 5 GHz clock of 49% duty, not from the sources of 20 ps edges that every driver run uses. Slower
+source edges are not it (30, 40 and 50 ps gave 113.7, 113.3 and 112.8 mV against 114.1 mV at typ in
+scratch runs).
 
 Margin scan
 -----------
@@ -313,61 +334,58 @@ Margin scan
 ``python3 -m txlane.model.margin`` shows how far the lane's trained point sits from the specification's
 eye-height limit of 100 mV at the far end when its codes move. It is a command bench like the adapt
 bench. It fills the ``Corner`` from the block simulations, trains n on the model with mission mode at
-half ones and takes the FFE codes of the search at that n, as ``lane_codes`` does for the lane bench.
-It then reads ``run.link_eye`` at the trained FFE codes over n from 0.7 to 1.3 times the trained n in
-steps of 0.05, and at the trained n over every main code that fits within the mode's peak beside the
-trained pre and post. It prints the trained point's eye and the ranges of n and of main over which the
-eye stays at or above 100 mV, and writes the scan as ``margin_scan.csv`` in its folder.
+half ones and takes the FFE75 register's set, as ``lane_codes`` does for the lane bench. It then reads
+``run.link_eye`` at those FFE codes over n from 0.7 to 1.3 times the trained n in steps of 0.05, and at
+the trained n over every main code up to the register's beside its pre and post. It prints the trained
+point's eye and the ranges of n and of main over which the eye stays at or above 100 mV, and writes the
+scan as ``margin_scan.csv`` in its folder.
 
 The block runs take the pad steps and Z_out(f) at the match alone, and once they exist the link reads
 n nowhere else, so a scan on them would be flat in n. The bench therefore takes the three pad steps
 (the other taps at 60/4/32) and the static-ones Z_out(f) again at each scanned n, with the replica
-codes that the logic forms at that n. This costs about 30 s a code with two runs at a time. The main
-scan reuses the pad of the trained n, since the model is linear in the codes. We scan main alone
-because the search leaves main, pre and post on the stack's peak of 96 codes, so main can only fall
-within it, and a fall of main (a DAC gain or a register error) is what closes the eye. The trade of post
-against main is the search's own, and it sits at its optimum.
+codes that the logic forms at that n. This costs about 30 s a code with two runs at a time. The
+driver's terms stay those of the match. The main scan reuses the pad of the trained n, since the
+model scales with the codes. We scan main alone because the register fills the stack's peak of 96
+codes, so main can only fall within it, and a fall of main (a DAC gain or a register error) is what
+closes the eye.
 
 ``make margin-scan`` writes the configuration (the lane's typ, slow and fast corners, its library and
 ``[[cell]]`` tables and this one bench, so ``out_stage`` runs from its extraction), runs ``signoff
 sim`` at each corner into ``build/margin``, and draws ``doc/plots/margin_scan.png`` from the three
-scans. It is kept out of CI. Each corner took 12 to 15 CPU-minutes and 7 to 9 minutes of wall time.
+scans. It is kept out of CI. Each corner took 6.5 to 7.5 CPU-minutes.
 
-The figures below come from ``make margin-scan`` on commit 50a3d4f. They are the linear model's
-figures, which read high by the amounts that the lane's comparison above gives: 9 to 16% above the
-driver's own PRBS7 run through the channel, and 18 to 26% above the lane's transistor eye at these
-same codes. On the pad taken at the match, the trained point gives 133.8, 121.8 and 136.8 mV, which
-agree with the lane's model figures at the same codes in the CI run of commit 032cf90.
+The figures below come from the margin bench on commit c21d454, its three corners run side by side
+with the configuration that ``make margin-scan`` writes. They are the model's figures, which read 10
+to 15% above the lane's transistor eye at the trained point (The lane's comparison).
 
 =======  =========  =============  ==================  =======================  ===================
 corner   trained n  main/pre/post  model eye (mV)      n at or above 100 mV     main at or above
                                    at the trained                               100 mV
                                    point
 =======  =========  =============  ==================  =======================  ===================
-typ      113        62/4/30        133.5               79 to 147 (whole scan)   51 to 62
-slow     140        59/6/31        121.8               98 to 182 (whole scan)   53 to 59
-fast     90         61/7/28        137.1               63 to 117 (whole scan)   52 to 61
+typ      113        59/6/31        120.0               79 to 147 (whole scan)   53 to 59
+slow     141        59/6/31        113.2               99 to 183 (whole scan)   54 to 59
+fast     90         59/6/31        120.1               63 to 117 (whole scan)   53 to 59
 =======  =========  =============  ==================  =======================  ===================
 
 .. image:: plots/margin_scan.png
 
-At every corner the model's eye stays above 100 mV over the whole scan of n. The eye is highest
-within 9 codes of the trained n, and it falls faster below it than above it (116.6 mV at n = 79 at
-typ, 129.3 mV at n = 147). Below the match the termination pair is steered off balance in the
-static-ones state, and its Z_out at 100 MHz rises from 76 ohm at n = 113 to 131 ohm at n = 79 at typ,
-and to 236 ohm at n = 63 at fast, where the replica codes are held at those of the floor of 64. Main
-has the smaller margin, 11, 6 and 9 codes (18%, 10% and 15%) at typ, slow and fast, and the stack's
-peak bounds it from above.
+At every corner the model's eye stays above 100 mV over the whole scan of n, and it is flat within
+about 1 mV from 0.9 to 1.1 times the trained n. It falls faster below the match than above it (109.8 mV
+at n = 79 and 117.9 mV at n = 147 at typ), because below the match the termination pair is steered off
+balance in the static-ones state. Main has the smaller margin, 6, 5 and 6 codes (10%, 8% and 10%) at
+typ, slow and fast, about 3.2 mV of eye a code.
 
-If the model's excess at the trained point held over the whole scan, the limit would lie at 125.5,
-118.3 and 125.0 mV of model eye at typ, slow and fast. Main then meets it from 58, 58 and 57 upward,
-and n from 90, 112 and 72 to the top of the scan. This reading is rough, because the excess was
-measured at the trained point alone.
+If the model's excess over the lane at the trained point held over the whole scan, the limit would lie
+at 113.0, 110.4 and 115.2 mV of model eye at typ, slow and fast, and main would meet it only from 57,
+57 and 58 upward. This reading is rough, because the excess was measured at the trained point alone,
+but it says what the lane's 2.8 mV at slow says: a main current 3 codes (5%) low would cost the row.
 
 Limits
 ------
 
-The model is linear outside the lane's eye, and a driver whose termination tail or pad level moves with the data is not.
-The pad steps are taken once at the match and at one set of FFE codes and reused at every code. The
+The pad steps and the driver's terms are taken once, at the match and at one set of FFE codes near the
+peak, and reused at every code, the terms scaled by main's current. The model is therefore best near
+the peak, and it does not see the lane's data path ahead of the driver's tap inputs. The
 comparator's offset and noise are the plan's until the comparator bench reports them, and the bleed
 is the most the tails may carry, since the standing drop gives only the sum of tail and bleed.

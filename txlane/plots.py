@@ -217,7 +217,7 @@ def plot_margin_scan(scans, path=PLOT_DIR / "margin_scan.png", limit_mv=100.0):
     trained = [index for index, text in enumerate(labels) if ":" in text]
     axes[1].legend([handles[index] for index in trained], [labels[index] for index in trained], fontsize=7,
                    loc="lower right", title="trained point, main/pre/post", title_fontsize=7)
-    figure.suptitle(f"Margin scan of the trained point, linear model, 75 ohm, limit {limit_mv:g} mV dashed",
+    figure.suptitle(f"Margin scan of the trained point, model, 75 ohm, limit {limit_mv:g} mV dashed",
                     fontsize=9)
     figure.tight_layout()
     return save_small(figure, path)

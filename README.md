@@ -107,24 +107,33 @@ about 2e-6, so the 1e-12 point is an extrapolation of the dual-Dirac fit.
 
 ![Output stage layout](doc/plots/out_stage_layout.png)
 
-The eyes were drawn by `python3 -m txlane.plots` from the lane waves of the CI run of commit 032cf90,
-whose lane circuit and codes commit e5a4d00 keeps (its eye heights are the same to the printed digit).
-The margin scan is the linear model's (`make margin-scan`, `doc/model.rst`).
+The eyes were drawn by `python3 -m txlane.plots` from the lane waves of the lane bench at commit
+3de6d36 (`signoff sim` at each corner), whose lane circuit and codes the later commits keep. The margin
+scan is the model's, at the FFE75 register's set (`make margin-scan`, `doc/model.rst`), and the bathtub
+is the model's PRBS31 run at typ at the same codes (`python3 -m txlane.model.plots`).
 
 ## Codes
 
-The lane runs at the codes that the logic finds on the model at the corner it runs. The lane bench
-measures the model's blocks at its own corner, runs the RTL in Icarus (through cocotb) around the model's
-loop plant from reset to lock and into mission mode at half ones, takes n from there, and takes the FFE
-codes from the model's search at that n within the stack's peak (about 12.0 mA at 75 ohm). The replica
-codes follow the logic's rule. The adapt bench does the same for both modes and the two bad loads.
+The lane runs at the n that the logic finds on the model at the corner it runs, and at the FFE codes
+that the cable's register holds. The lane bench measures the model's blocks at its own corner, runs the
+RTL in Icarus (through cocotb) around the model's loop plant from reset to lock and into mission mode at
+half ones, and takes n and the FFE codes that the logic loaded at lock from there. A chip does not know
+its corner, so the FFE75 register holds one set for the 75 ohm cable, and the lane runs that set at typ,
+slow and fast. The replica codes follow the logic's rule. The adapt bench does the same for both modes
+and the two bad loads.
 
 | register | 75 ohm | 50 ohm | from |
 |---|---|---|---|
 | beta (code / 128) | 92 | 64 | the output stage bench's fit of Z_out at typ with the pad coil (96.05 and 64.65; the 75 ohm register stays 4 codes under its fit, as it did before the coil) |
 | main, FFE off | 86 (10.75 mA) | 127 (15.875 mA) | the specification's launch |
-| main, pre, post, FFE on | 59 to 62, 4 to 7, 28 to 31 | | the model's search at each corner (CI run of commit e5a4d00) |
+| FFE75 and FFE50 (main, pre, post), the reset and the value to write | 59, 6, 31 | 98, 0, 46 | 75 ohm: the lane's eye, 106.3 / 102.8 / 103.9 mV and 0.83 / 0.84 / 0.83 UI at typ / slow / fast (lane bench of commit bbdbd93); 50 ohm: fills the peak of 18.0 mA, and no lane run has judged it |
 | n at lock | 110 at typ | 173 at typ | the logic on the model |
+
+The 75 ohm set meets the specification's 100 mV with 2.8 mV to spare at slow. An ideal driver at the same
+codes (tap currents of exactly 125 uA a code with 20 ps edges, a termination of exactly 75 ohm that takes
+no signal current, and the specification's 200 fF at the pad) gives 133.2 mV through the same channel, so
+the lane keeps 77 to 80% of that bound. The rest is lost in the driver's own edges and settling, which
+is also why the ideal driver's own best set (65, 3, 28, for 166.5 mV) is not the lane's.
 
 ## Using it
 
