@@ -188,24 +188,31 @@ def test_pattern_source_holds_each_bit_and_edges_at_its_ui():
     assert points == [(0.0, "a"), (1.2e-9, "a"), (1.22e-9, "b"), (1.3e-9, "b"), (1.32e-9, "a")]
 
 
-def test_driver_prbs_drives_pre_ahead_and_post_behind_main(tmp_path, monkeypatch):
-    from txlane import deck as lane_deck
+def flat_simulator(tmp_path, monkeypatch, stop):
+    """blocks.simulate replaced by a run that writes a drop of 0.25 V up to `stop`; returns the decks it got
+    and a corner header."""
     decks = []
 
     def fake(folder, name, lines, names):
-        decks.append(lines)
-        grid = np.arange(0, 20e-9, 1e-12)
+        decks.append((name, lines))
+        grid = np.arange(0, stop, 1e-12)
         (tmp_path / f"{name}.txt").write_text("time drop\n" + "\n".join(f"{t:.6e} 0.25" for t in grid) + "\n")
         return {}
 
     monkeypatch.setattr(blocks, "simulate", fake)
     header = tmp_path / "header.spice"
     header.write_text(".temp 25\n.param vcc=2.5\n.param vdd=1.2\n")
+    return decks, header
+
+
+def test_driver_prbs_drives_pre_ahead_and_post_behind_main(tmp_path, monkeypatch):
+    from txlane import deck as lane_deck
+    decks, header = flat_simulator(tmp_path, monkeypatch, 20e-9)
     codes = lane_deck.Codes(mode=0, n=110, beta=92, main=62, pre=4, post=30)
     record = blocks.driver_prbs(Corner(), header, header, tmp_path, 75, codes)
     assert record["drop"].shape == (127, link.STEPS)
     assert np.allclose(record["drop"], 0.25)
-    sources = {line.split()[0]: line for line in decks[0] if line.startswith("v") and "pwl(" in line}
+    sources = {line.split()[0]: line for line in decks[0][1] if line.startswith("v") and "pwl(" in line}
     assert set(sources) == {f"v{tap}{side}_prbs" for tap in ("pre", "main", "post") for side in "pn"}
 
     def first_edge(name):
@@ -213,7 +220,7 @@ def test_driver_prbs_drives_pre_ahead_and_post_behind_main(tmp_path, monkeypatch
 
     assert first_edge("vpostp_prbs") - first_edge("vmainp_prbs") == pytest.approx(link.UI)
     assert first_edge("vmainp_prbs") - first_edge("vprep_prbs") == pytest.approx(link.UI)
-    assert not any(line.startswith(("rmainp_prbs data", "rprep_prbs data")) for line in decks[0])
+    assert not any(line.startswith(("rmainp_prbs data", "rprep_prbs data")) for line in decks[0][1])
 
 
 def stepped_corner():
@@ -270,17 +277,7 @@ def test_driver_terms_from_too_short_a_run_fail():
 
 def test_term_pattern_runs_seeded_bits_with_the_taps_related(tmp_path, monkeypatch):
     from txlane import deck as lane_deck
-    decks = []
-
-    def fake(folder, name, lines, names):
-        decks.append((name, lines))
-        grid = np.arange(0, 40e-9, 1e-12)
-        (tmp_path / f"{name}.txt").write_text("time drop\n" + "\n".join(f"{t:.6e} 0.25" for t in grid) + "\n")
-        return {}
-
-    monkeypatch.setattr(blocks, "simulate", fake)
-    header = tmp_path / "header.spice"
-    header.write_text(".temp 25\n.param vcc=2.5\n.param vdd=1.2\n")
+    decks, header = flat_simulator(tmp_path, monkeypatch, 40e-9)
     codes = lane_deck.Codes(mode=0, n=110, beta=92, main=60, pre=4, post=32)
     record = blocks.term_pattern(Corner(), header, header, tmp_path, 75, codes)
     again = blocks.term_pattern(Corner(), header, header, tmp_path, 75, codes)
