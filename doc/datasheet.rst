@@ -80,10 +80,10 @@ are also run at five crossings of these ranges (``doc/crossings.rst``).
 Performance
 -----------
 
-Every figure in this table was printed by the clean-clone CI run of commit e5a4d00 (``.ci/run``
+Every figure in this table was printed by the clean-clone CI run of commit 8cb581c (``.ci/run``
 with an empty HOME, 8 cores), by the bench named in the last column. The lane compares 256 bits of
-PRBS7 after 30 bits of warm-up, 404 bits simulated in all, at the codes that the logic found on the
-model at the same corner. Figures marked schematic come from the cells' schematics with the output stage's
+PRBS7 after 30 bits of warm-up, 404 bits simulated in all, at the n that the logic found on the model
+at the same corner and at the FFE75 register's set, 59/6/31. Figures marked schematic come from the cells' schematics with the output stage's
 extraction (capacitance only) in place of its schematic, and the pad coil as our lumped model.
 
 =============================================  ==================  =========  =========  =========  ==================
@@ -95,34 +95,39 @@ Z_out at 100 MHz, 50 ohm (ohm)                 45 to 55            50.3       51
 return loss to 5 GHz, 75 ohm (dB)              at least 8          11.55      10.64      12.31      schematic
 150 mV wave return loss, 75 ohm (dB)           at least 8          14.08      22.51      9.38       schematic
 comparator offset after trim (mV)              at most 12          2.32                             schematic, 20 samples
-eye height, far end, 75 ohm cable (mV)         at least 100        106.6      103.0      109.4      schematic
-eye width (UI)                                 at least 0.55       0.84       0.84       0.82       schematic
+eye height, far end, 75 ohm cable (mV)         at least 100        106.3      102.8      103.9      schematic
+eye width (UI)                                 at least 0.55       0.83       0.84       0.83       schematic
 bits compared, bit errors                      256, 0              256, 0     256, 0     256, 0     schematic
 adaptation settling from reset (us)            at most 200         27.1       27.1       27.1       logic with model
-total jitter at 1e-12, PRBS31 (UI)             at most 0.6         0.43       0.45       0.46       model estimate
+total jitter at 1e-12, PRBS31 (UI)             at most 0.6         0.44       0.45       0.43       model estimate
 open load, 25 ohm load flagged                 1, 1                1, 1       1, 1       1, 1       logic with model
-model's eye against the transistors' (%)       at most 20          9.37       8.17       7.49       model vs schematic
+model's eye against the transistors' (%)       at most 20          13.00      10.39      15.24      model vs schematic
 energy per bit (pJ/bit)                        8 (stretch)         18.6       17.8       20.1       schematic
-routed logic, setup / hold slack (ns)          at least 0                     0.544 /    0.817 /    flow, 5% derate
-                                                                              0.229      0.033
+routed logic, setup / hold slack (ns)          at least 0                     0.555 /    0.821 /    flow, 5% derate
+                                                                              0.219      0.058
 routing violations                             0                   0                                flow
 =============================================  ==================  =========  =========  =========  ==================
 
 
 The output stage alone, drawn and extracted, with its pad coil, pad and ESD and adapted at each
 corner's match code, gives 12.85, 11.41 and 14.36 dB of return loss (typ, slow, fast; ``stage`` bench of
-``signoff/out_stage.toml``, same run), with zero DRC errors and an LVS match. Its area is 9,703 um2.
+``signoff/out_stage.toml``, same run, its tails sunk by ideal current sources with the DACs' drain
+capacitance), with zero DRC errors and an LVS match. Its area is 9,703 um2.
 
-The model's eye in the agreement row (same run) comes from the driver's own PRBS7 run into R_L at the
-lane's codes, carried through the measured Z_out(f) and the channel: 116.6, 111.4 and 117.6 mV at typ, slow
-and fast. The linear model, which the code search, the training and the jitter run use, reads 133.8,
-121.8 and 136.8 mV there (``doc/model.rst``, The lane's comparison).
+The eye rows hold with 6.3, 2.8 and 3.9 mV to spare. An ideal driver at the same codes (tap currents of
+exactly 125 uA a code with 20 ps edges, a termination of exactly 75 ohm that takes no signal current,
+200 fF at the pad) gives 133.2 mV through the same channel, so the lane keeps 77 to 80% of that bound
+(same run, ``ideal_eye_height_mv``). The FFE75 register's reset is the set that the lane runs.
+
+The model's eye in the agreement row (same run) is that of the model that trains, searches the codes
+and estimates the jitter: 120.1, 113.5 and 119.8 mV at typ, slow and fast. Without the driver's terms
+its steps alone give 126.4, 121.8 and 127.5 mV, and the driver's own PRBS7 run through the same channel
+gives 114.9, 111.5 and 115.7 mV (``doc/model.rst``, The lane's comparison).
 
 The error rate is not measured. The model's PRBS31 run of 2^20 bits with 0.5 ps rms white clock jitter,
 the simulated 5 GHz duty and the driver noise of a .noise run gives the total jitter above, an
-estimate extrapolated from about 2e-6 to 1e-12 by a dual-Dirac fit. The run uses the linear pad steps,
-so it holds none of the driver's second-order term at the FFE peaks, whose PRBS7 eye is 0.04 UI
-narrower than the linear one at typ.
+estimate extrapolated from about 2e-6 to 1e-12 by a dual-Dirac fit. The run carries the driver's
+transition and lone-bit terms.
 
 Power
 -----
@@ -319,3 +324,6 @@ The open items are kept in ``signoff/pending``, and CI prints them.
   5.32 dB at fast against our own 8 dB, case 44), the model's match code within one code of the
   transistors' at fast (about 3 codes off, case 41), and the tail DAC bench's settling run, which stops
   at fast.
+- The output stage's own bench sinks its tails with ideal current sources and the DACs' drain
+  capacitance in place of the tail DACs and zcode_dac (14.36 dB at typ against 14.60 dB with the real
+  DACs). The lane and adapt benches use the real blocks.

@@ -150,8 +150,7 @@ address  name      fields                                                       
 FFE75 resets to main 59, pre 6, post 31, which is also the value to write for the 75 ohm cable. A chip
 does not know its corner, so this one set must hold the far-end eye at every corner, and the lane bench
 runs it at typ, slow and fast: 106.3, 102.8 and 103.9 mV of eye height and 0.83, 0.84 and 0.83 UI of
-width (lane bench of commit bbdbd93, ``signoff sim`` at each corner, schematic with the extracted output
-stage). Both resets fill the stack's peak, 12.0 mA at 75 ohm and 18.0 mA at 50 ohm. FFE50's reset has
+width (CI run of commit 8cb581c, schematic with the extracted output stage). Both resets fill the stack's peak, 12.0 mA at 75 ohm and 18.0 mA at 50 ohm. FFE50's reset has
 not been judged by a lane run, because the specification's eye rows name the 75 ohm cable.
 
 Ports

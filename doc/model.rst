@@ -152,7 +152,9 @@ transitions are its own bits shifted (PRBS7's by six UIs), so a transition term 
 to a later bit cannot be told apart on it. Random bits driven on each tap independently will not do
 either. They take the tap devices to pad levels that the FFE never gives them, and there a response per
 ampere no longer holds from one code set to the next. The adapt bench prints what the steps leave of
-the pattern run and what the terms leave after them (``step_residual75_mv``, ``term_residual75_mv``).
+the pattern run and what the terms leave after them (``step_residual75_mv``, ``term_residual75_mv``):
+37.2, 34.8 and 39.4 mV rms, and then 6.5, 3.5 and 9.1 mV, at typ, slow and fast in the CI run of commit
+8cb581c.
 
 The terms reach the far end as a step does: the fitted drop becomes a Norton current through the
 termination's measured admittance and drives the channel. They scale with main's current, so the FFE
@@ -306,9 +308,8 @@ the jitter) beside its own at the lane's corner and codes: the n that the logic 
 and the FFE75 register's 59/6/31. Beside them it prints the eye of the driver's own PRBS7 run at those
 codes, carried through the measured Z_out(f) and the same channel (``blocks.driver_prbs`` and
 ``link.measured_pattern_eye``, started when the codes are known and run beside the lane's transient),
-and the ideal driver's eye. The figures below are from the lane bench of commit 3de6d36 at each corner
-(``signoff sim``), schematic with the extracted output stage; the step model's figures are the
-adapt bench's at the same codes.
+the same model without the driver's terms, and the ideal driver's eye. The figures below are from the
+lane bench in the CI run of commit 8cb581c, schematic with the extracted output stage.
 
 ==========================================================  ==========  ==========  ==========
 eye at 59/6/31 (mV)                                         typ         slow        fast
@@ -321,12 +322,12 @@ the lane                                                    106.3       102.8   
 model error against the lane (%)                            13.0        10.4        15.2
 ==========================================================  ==========  ==========  ==========
 
-The driver's terms close about two thirds of the step model's gap to the driver's own run at slow and
-fast and half of it at typ. The last 5 to 8 mV between the driver's run and the lane lie in the lane's
-own data path, which the model does not see: the taps' inputs come from ffe_mux and its retiming on
-the 5 GHz clock of 49% duty, not from the sources of 20 ps edges that every driver run uses. Slower
-source edges are not it (30, 40 and 50 ps gave 113.7, 113.3 and 112.8 mV against 114.1 mV at typ in
-scratch runs).
+The driver's terms close about half of the step model's gap to the driver's own run at typ, two thirds
+at fast and four fifths at slow. The last 9 to 12 mV between the driver's run and the lane lie in the
+lane's own data path, which the model does not see: the taps' inputs come from ffe_mux and its
+retiming on the 5 GHz clock of 49% duty, not from the sources of 20 ps edges that every driver run
+uses. Slower source edges are not the cause: in scratch runs at typ at the match, 30, 40 and 50 ps
+gave 113.7, 113.3 and 112.8 mV against 114.1 mV at 20 ps.
 
 Margin scan
 -----------

@@ -45,13 +45,14 @@ leaves in UI i. The conventions and ports are in `doc/blocks.rst`, the output st
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit e5a4d00 (`.ci/run` with an empty HOME,
-8 cores, 31.7 minutes), as its benches printed them. Transistor figures simulate the schematic with the
+Every figure below comes from the clean-clone CI run of commit 8cb581c (`.ci/run` with an empty HOME,
+8 cores, 20.8 minutes), as its benches printed them. Transistor figures simulate the schematic with the
 output stage's extraction (capacitance only) in its place, and the pad coil as our lumped model. The
-lane compared 256 bits of PRBS7 after 30 bits of warm-up, 404 bits simulated in all, at the codes that
-the logic found on the model at each corner. Every lane figure was taken with the termination and the
-bias settled (termination error within 0.45% of n I_u). The stage node keeps a standing offset from REP
-of 25.9, 12.3 and 27.5 mV at typ, slow and fast, which moved by at most 1.4 mV across the compared bits.
+lane compared 256 bits of PRBS7 after 30 bits of warm-up, 404 bits simulated in all, at the n that the
+logic found on the model at each corner and the FFE75 register's set, 59/6/31. Every lane figure was
+taken with the termination and the bias settled (termination error within 0.44% of n I_u). The stage
+node keeps a standing offset from REP of 25.9, 12.7 and 27.4 mV at typ, slow and fast, which moved by
+at most 1.4 mV across the compared bits.
 
 | figure | limit | typ | slow | fast | source |
 |---|---|---|---|---|---|
@@ -59,32 +60,33 @@ of 25.9, 12.3 and 27.5 mV at typ, slow and fast, which moved by at most 1.4 mV a
 | Z_out at 100 MHz, 75 ohm, worse state and mission codes | 67.5 to 82.5 ohm | 77.0 | 77.9 | 75.9 | schematic, extracted out_stage |
 | Z_out at 100 MHz, 50 ohm | 45 to 55 ohm | 50.3 | 51.5 | 49.5 | schematic, extracted out_stage |
 | return loss to 5 GHz, 75 ohm, worse state (adapt bench) | at least 8 dB | 11.55 | 10.64 | 12.31 | schematic, extracted out_stage |
-| the same, output stage alone with its coil and pad (stage bench) | at least 8 dB | 12.85 | 11.41 | 14.36 | extracted layout |
+| the same, output stage alone with its coil and pad (stage bench, ideal tail sinks) | at least 8 dB | 12.85 | 11.41 | 14.36 | extracted layout, ideal tail sinks |
 | return loss for a 150 mV wave, 75 ohm (our own row) | at least 8 dB | 14.08 | 22.51 | 9.38 | schematic, extracted out_stage |
 | the same at 50 ohm | | 15.59 | 23.12 | 10.62 | schematic, extracted out_stage |
 | comparator offset after trim, 20 samples at typ | at most 12 mV | 2.32 worst (36.3 untrimmed) | | | schematic with mismatch |
 | adaptation settling from reset | at most 200 us | 27.1 | 27.1 | 27.1 | logic with the model |
-| total jitter at 1e-12, PRBS31 | at most 0.6 UI | 0.43 | 0.45 | 0.46 | model estimate |
+| total jitter at 1e-12, PRBS31 | at most 0.6 UI | 0.44 | 0.45 | 0.43 | model estimate |
 | open load and 25 ohm flags | 1 | 1, 1 | 1, 1 | 1, 1 | logic with the model |
 | n at lock, 75 ohm and 50 ohm | | 110, 173 | 139, 218 | 91, 139 | logic with the model |
 | bits compared, bit errors | at least 256, 0 | 256, 0 | 256, 0 | 256, 0 | schematic, extracted out_stage |
-| eye height at the far-end receiver | at least 100 mV | 106.6 | 103.0 | 109.4 | schematic, extracted out_stage |
-| eye width | at least 0.55 UI (stretch 0.65) | 0.84 | 0.84 | 0.82 | schematic, extracted out_stage |
-| model's eye against the transistors' (model eye from the driver's PRBS7 run) | at most 20% | 9.37 (116.6 mV) | 8.17 (111.4 mV) | 7.49 (117.6 mV) | model against schematic with extracted out_stage |
+| eye height at the far-end receiver, FFE75 register's set | at least 100 mV | 106.3 | 102.8 | 103.9 | schematic, extracted out_stage |
+| eye width, the same | at least 0.55 UI (stretch 0.65) | 0.83 | 0.84 | 0.83 | schematic, extracted out_stage |
+| ideal driver's eye at the same codes, the bound | | 133.2 | 133.2 | 133.2 | model of an ideal driver |
+| model's eye against the transistors' | at most 20% | 13.00 (120.1 mV) | 10.39 (113.5 mV) | 15.24 (119.8 mV) | model against schematic with extracted out_stage |
 | tap stream mismatches | 0 | 0 | 0 | 0 | schematic, extracted out_stage |
-| termination error (our own row) | within 5% | -0.05 | -0.45 | 0.35 | schematic, extracted out_stage |
-| replica error (our own row) | within 5% | -0.79 | 3.52 | -0.88 | schematic, extracted out_stage |
+| termination error (our own row) | within 5% | -0.02 | -0.43 | 0.44 | schematic, extracted out_stage |
+| replica error (our own row) | within 5% | -0.80 | 3.27 | -1.23 | schematic, extracted out_stage |
 | devices over a safe-operating limit, lane and adapt bench | 0 | 0, 0 | 0, 0 | 0, 0 | schematic, extracted out_stage |
 | energy per bit | 8 pJ/bit stretch | 18.6 | 17.8 | 20.1 | schematic, extracted out_stage |
 | retiming tap errors, margin | 0 | 0, 197 ps | 0, 195 ps | 0, 194 ps | schematic, extracted out_stage |
 | logic bench cases, failures, unknowns after reset | at least 6, 0, 0 | 19, 0, 0 | | | logic |
-| routed logic: setup and hold slack at slow, at fast | at least 0 ns, 5% derate | 0.544, 0.229; 0.817, 0.033 | | | flow |
+| routed logic: setup and hold slack at slow, at fast | at least 0 ns, 5% derate | 0.555, 0.219; 0.821, 0.058 | | | flow |
 | routing violations | 0 | 0 | | | flow |
 
 The output stage passes the kit's DRC with no error and matches its schematic in LVS (9,703 um2), and
 its layout fault (the REP-side collector of the 75 ohm pair left off the vcc trunk) is caught by LVS.
-The three faults of the lane's configuration were caught in the same run. The lane ran at n 113, 140
-and 90 with beta 92 and the FFE codes of the model's search (main 62, pre 4, post 30 at typ).
+The three faults of the lane's configuration were caught in the same run. The lane ran at n 113, 141
+and 90 with beta 92 and the FFE75 register's set, main 59, pre 6, post 31, at every corner.
 
 A transient run proves no low error rate, and ngspice's devices are silent in transient. The total
 jitter is the model's estimate at 1e-12, assuming 0.5 ps rms white clock jitter, the simulated 5 GHz
@@ -126,14 +128,15 @@ and the two bad loads.
 |---|---|---|---|
 | beta (code / 128) | 92 | 64 | the output stage bench's fit of Z_out at typ with the pad coil (96.05 and 64.65; the 75 ohm register stays 4 codes under its fit, as it did before the coil) |
 | main, FFE off | 86 (10.75 mA) | 127 (15.875 mA) | the specification's launch |
-| FFE75 and FFE50 (main, pre, post), the reset and the value to write | 59, 6, 31 | 98, 0, 46 | 75 ohm: the lane's eye, 106.3 / 102.8 / 103.9 mV and 0.83 / 0.84 / 0.83 UI at typ / slow / fast (lane bench of commit bbdbd93); 50 ohm: fills the peak of 18.0 mA, and no lane run has judged it |
+| FFE75 and FFE50 (main, pre, post), the reset and the value to write | 59, 6, 31 | 98, 0, 46 | 75 ohm: the lane's eye, 106.3 / 102.8 / 103.9 mV and 0.83 / 0.84 / 0.83 UI at typ / slow / fast (CI run of commit 8cb581c); 50 ohm: fills the peak of 18.0 mA, and no lane run has judged it |
 | n at lock | 110 at typ | 173 at typ | the logic on the model |
 
 The 75 ohm set meets the specification's 100 mV with 2.8 mV to spare at slow. An ideal driver at the same
 codes (tap currents of exactly 125 uA a code with 20 ps edges, a termination of exactly 75 ohm that takes
 no signal current, and the specification's 200 fF at the pad) gives 133.2 mV through the same channel, so
-the lane keeps 77 to 80% of that bound. The rest is lost in the driver's own edges and settling, which
-is also why the ideal driver's own best set (65, 3, 28, for 166.5 mV) is not the lane's.
+the lane keeps 77 to 80% of that bound, short of the 90% that the plan set for it. The rest is lost in
+the driver's own edges and settling (the driver's own PRBS7 run through the same channel gives 111 to
+116 mV), which is also why the ideal driver's own best set (65, 3, 28, for 166.5 mV) is not the lane's.
 
 ## Using it
 
@@ -166,7 +169,7 @@ failing item is on the open-items list, and is no sign-off.
 | `make plots` | the channel-loss plot and the training trace in `doc/plots/` (the eyes need lane runs' waves: `python3 -m txlane.plots --eye typ=WAVES --eye slow=WAVES --eye fast=WAVES`) |
 | `python3 benches/logic/run.py` | the logic bench and the Icarus reset test |
 
-`.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. On a clean clone of commit e5a4d00 with an empty HOME it took 31.7 minutes on 8 cores, above the 30 minutes aimed for. signoff starts the benches in the order of the locked rows, so the three lane runs (about 1,100 CPU-seconds each after their block simulations and training) began about 6 minutes in, after the adapt runs and the comparator's 20 samples, and the rows took 26.6 minutes in all. The three faults then took 4.7 minutes. It ended with `SIGNOFF PASS` for `signoff/out_stage.toml` and `SIGNOFF PASS` for `signoff/lane.toml`, with every row met at typ, slow and fast and the energy stretch row printed as missed. The open-items list still holds items of our own (review items and the CI time).
+`.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. On a clean clone of commit 8cb581c with an empty HOME it took 20.8 minutes on 8 cores, within the 30 minutes aimed for. signoff's rows took 15.3 minutes, with each lane's transient at 540 to 590 CPU-seconds after its block simulations and training, and the three faults then took 5.2 minutes. It ended with `SIGNOFF PASS` for `signoff/out_stage.toml` and `SIGNOFF PASS` for `signoff/lane.toml`, with every row met at typ, slow and fast and the energy stretch row printed as missed. The open-items list still holds items of our own (review items and the energy stretch).
 
 ## Open items
 
