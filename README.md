@@ -134,9 +134,10 @@ and the two bad loads.
 The 75 ohm set meets the specification's 100 mV with 2.8 mV to spare at slow. An ideal driver at the same
 codes (tap currents of exactly 125 uA a code with 20 ps edges, a termination of exactly 75 ohm that takes
 no signal current, and the specification's 200 fF at the pad) gives 133.2 mV through the same channel, so
-the lane keeps 77 to 80% of that bound, short of the 90% that the plan set for it. The rest is lost in
-the driver's own edges and settling (the driver's own PRBS7 run through the same channel gives 111 to
-116 mV), which is also why the ideal driver's own best set (65, 3, 28, for 166.5 mV) is not the lane's.
+the lane keeps 77 to 80% of that bound, short of the 90% that the plan set for it. The driver's own
+edges and settling take most of the rest (its own PRBS7 run through the same channel gives 111 to
+116 mV), and the data path ahead of it takes 9 to 12 mV (same run, `doc/model.rst`, The lane's
+comparison).
 
 ## Using it
 
