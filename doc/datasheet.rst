@@ -277,9 +277,9 @@ than smaller currents in this one.
 Release runs
 ------------
 
-``signoff run --release`` was run once on each configuration, on a clean clone of commit e5a4d00
-after its CI run. Both ended in ``SIGNOFF PASS`` with nothing open: ``signoff/lane.toml`` with 31 of
-31 rows at typ, slow and fast, its goal and 3 of 3 faults (32.0 minutes), and
+``signoff run --release`` was run once on each configuration, on the clean clone of commit 8cb581c
+after its CI run. Both ended in ``SIGNOFF PASS`` with nothing open: ``signoff/lane.toml`` with 33 of
+33 rows at typ, slow and fast, its goal and 3 of 3 faults (22.1 minutes), and
 ``signoff/out_stage.toml`` with DRC, LVS, extraction, its row at three corners and its fault. What the
 two runs list beside the verdict is written here as printed:
 
@@ -288,8 +288,9 @@ two runs list beside the verdict is written here as printed:
 - every cell but ``out_stage`` simulated from its SPICE netlist with no layout extracted
 - the adapt, comparator, lane, logic, flow and retime benches are the project's own commands, whose
   figures are taken as printed; the logic and flow benches run once, with no corner
-- for ``out_stage``: wire resistance not extracted (capacitance only), mismatch not simulated, density
-  rules not run on the cell, antenna rules not run
+- for ``out_stage``: wire resistance not extracted (capacitance only), kit devices in the stage bench's
+  deck that are in no layout (28), mismatch not simulated,
+  density rules not run on the cell, antenna rules not run
 
 The open-items list (``signoff/pending``) holds only parts of our own, which signoff does not read, and
 the datasheet lists them under Not met.
