@@ -135,7 +135,8 @@ Driver terms
 
 A sum of steps misses much of what the driver does at the FFE peaks. In a PRBS7 run of ``tx_driver``
 into R_L at 59/6/31, the pad's drop leaves the sum of the measured steps by 35 to 39 mV rms over the
-three corners, and most of it follows every transition, whatever its direction. The model therefore
+three corners (scratch runs at the match on the CI corner files), and most of it follows every
+transition, whatever its direction. The model therefore
 adds three terms, each carried by the main tap's current:
 
     D_SDO(u) = (the taps' steps) + I_main sum_j ( c(j) b(u-j) + q(j) T(u-j) + l(j) T(u-j) T(u-j-1) )
