@@ -135,7 +135,7 @@ Driver terms
 
 A sum of steps misses much of what the driver does at the FFE peaks. In a PRBS7 run of ``tx_driver``
 into R_L at 59/6/31, the pad's drop leaves the sum of the measured steps by 35 to 39 mV rms over the
-three corners (scratch runs at the match on the CI corner files), and most of it follows every
+three corners (scratch runs at the match on the corner files of the lane runs of commit bbdbd93), and most of it follows every
 transition, whatever its direction. The model therefore
 adds three terms, each carried by the main tap's current:
 
