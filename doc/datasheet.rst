@@ -122,7 +122,8 @@ exactly 125 uA a code with 20 ps edges, a termination of exactly 75 ohm that tak
 The model's eye in the agreement row (same run) is that of the model that trains, searches the codes
 and estimates the jitter: 120.1, 113.5 and 119.8 mV at typ, slow and fast. Without the driver's terms
 its steps alone give 126.4, 121.8 and 127.5 mV, and the driver's own PRBS7 run through the same channel
-gives 114.9, 111.5 and 115.7 mV (``doc/model.rst``, The lane's comparison).
+gives 114.9, 111.5 and 115.7 mV (tx_driver on transistors with its tap inputs from sources of 20 ps
+edges through 300 ohm in place of ffe_mux) (``doc/model.rst``, The lane's comparison).
 
 The error rate is not measured. The model's PRBS31 run of 2^20 bits with 0.5 ps rms white clock jitter,
 the simulated 5 GHz duty and the driver noise of a .noise run gives the total jitter above, an

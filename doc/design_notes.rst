@@ -120,9 +120,10 @@ shifted by six UIs, so a transition term and a linear response cannot be told ap
 
 **One FFE set for every corner.** The lane bench took its FFE codes from the model's search at its own
 corner (62/4/30 at typ, 59/6/31 at slow, 61/7/28 at fast), though a chip does not know its corner and
-its FFE75 register holds one set. At slow, the driver end of the lane gave 97.8 mV at the typical
-corner's codes and 75.6 mV at the register's old reset of 66/0/30, and the whole lane gave 70.0 mV at
-66/0/30 (lane bench of commit 01fee65 at slow), all under the specification's 100 mV. The lane now
+its FFE75 register holds one set. At slow the lane gave 70.0 mV at the register's old reset of 66/0/30
+(lane bench of commit 01fee65 at slow, termination error -0.46%), under the specification's 100 mV. A
+run of the lane's driver end reported with the fault gave 97.8 mV at slow at the typical corner's
+62/4/30; we did not run that case in the lane. The lane now
 takes the codes that the logic loads from the register at lock, and FFE75 resets to 59/6/31, which
 gave 106.3, 102.8 and 103.9 mV at typ, slow and fast (lane bench of commit bbdbd93). The margin at
 slow is 2.8 mV, against an ideal driver's 133.2 mV at the same codes through the same channel.
@@ -385,8 +386,9 @@ a run is now tried again after optran's dynamic gmin stepping.
 **The lane's eye at the slow corner.** With the degenerated termination on and settled, the lane gave
 108.3 mV at typ and 83.3 mV at slow at FFE codes 66/0/30 (commit e6c6f17), against 169 and 161 mV from
 the first lane, which ran with its termination nearly off. SDO's edges are 53 to 69 ps between the FFE
-peaks, and the FFE peak is held near 12 mA for the termination's stack. The lane now takes the FFE codes
-of the model's search at its own corner (62 to 63 main, 33 to 34 post).
+peaks, and the FFE peak is held near 12 mA for the termination's stack. The lane then took the FFE codes
+of the model's search at its own corner (62 to 63 main, 33 to 34 post), and now takes the FFE75
+register's one set (see One FFE set for every corner, above).
 
 **The trim switch over its drain-to-bulk limit in the lane.** The lane counted the thick-oxide PMOS of
 ``trim_switch`` at 1.687 V (typ) and 1.703 V (slow) from drain to bulk, against 1.6 V, because its bulk

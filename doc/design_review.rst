@@ -65,7 +65,8 @@ First review
      - serious
      - Per-cable FFE codes lower main to hold the peak. Post is 6 bits. Training runs with FFE off.
      - Built in part: the lane runs at typical with the FFE codes of a documented search on our own
-       simulations. Built since: the model's FFE search at each corner, whose codes the lane runs at.
+       simulations. Built since: the FFE75 register's one set, 59/6/31, which the lane runs at every
+       corner (rows ``register_eye_height`` and ``register_eye_width``).
    * - 7
      - The termination's tail node sits at vcc - V_BE, above the MOS drain-to-bulk limit.
      - serious
@@ -499,7 +500,7 @@ Found in the lane's comparison
        ``txlane.model.check`` by hand for the driver with the channel on transistors.
    * - 47
      - A chip does not know its corner, but the lane ran the model's search at each corner. At slow the
-       register's reset of 66/0/30 gave 70.0 mV and the typical corner's codes 97.8 mV at the driver end.
+       lane at the register's old reset of 66/0/30 gave 70.0 mV, under the specification's 100 mV.
      - serious
      - FFE75 resets to one set, 59/6/31, and the lane runs the register's set at every corner.
      - ``register_eye_height`` and ``register_eye_width`` rows of the lane bench at every corner.

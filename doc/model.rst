@@ -155,7 +155,8 @@ either. They take the tap devices to pad levels that the FFE never gives them, a
 ampere no longer holds from one code set to the next. The adapt bench prints what the steps leave of
 the pattern run and what the terms leave after them (``step_residual75_mv``, ``term_residual75_mv``):
 37.2, 34.8 and 39.4 mV rms, and then 6.5, 3.5 and 9.1 mV, at typ, slow and fast in the CI run of commit
-8cb581c.
+8cb581c. Like the pad steps, the pattern run drives the taps from sources of 20 ps edges through 300 ohm
+in place of ffe_mux, and the residuals are rms over every phase of the waveform, not over bit means.
 
 The terms reach the far end as a step does: the fitted drop becomes a Norton current through the
 termination's measured admittance and drives the channel. They scale with main's current, so the FFE

@@ -136,7 +136,7 @@ codes (tap currents of exactly 125 uA a code with 20 ps edges, a termination of 
 no signal current, and the specification's 200 fF at the pad) gives 133.2 mV through the same channel, so
 the lane keeps 77 to 80% of that bound, short of the 90% that the plan set for it. The driver's own
 edges and settling take most of the rest (its own PRBS7 run through the same channel gives 111 to
-116 mV), and the data path ahead of it takes 9 to 12 mV (same run, `doc/model.rst`, The lane's
+116 mV, with its tap inputs from sources of 20 ps edges through 300 ohm in place of ffe_mux), and the data path ahead of it takes 9 to 12 mV (same run, `doc/model.rst`, The lane's
 comparison).
 
 ## Using it
